@@ -1,0 +1,1 @@
+"""Characterisation of extracted sky130_fd_sc_hd cells in ngspice."""
