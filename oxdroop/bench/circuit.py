@@ -1,0 +1,68 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+SUPPLY_PORTS = {"VPWR", "VGND", "VPB", "VNB"}
+
+
+class CircuitError(Exception):
+    pass
+
+
+def template(name):
+    return (DECKS / name).read_text()
+
+
+def subckt_ports(netlist, cell):
+    text = Path(netlist).read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return fields[2:]
+    raise CircuitError(f"{netlist} has no .subckt {cell}")
+
+
+def node(pin):
+    return pin.lower()
+
+
+@dataclass
+class Circuit:
+    deck: str
+    params: dict
+    inputs: list
+    outputs: list
+
+
+def comb_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options):
+    ports = subckt_ports(netlist, cell)
+    missing = [pin for pin in inputs + outputs if pin not in ports]
+    if missing or not SUPPLY_PORTS <= set(ports):
+        raise CircuitError(f"{cell}: ports {ports} lack {missing or sorted(SUPPLY_PORTS - set(ports))}")
+    params = {"vdd": vdd, "ramp": 1e-11, "t_first": 1e-11, "t_second": 1e-9}
+    level_params, sources = [], []
+    ramp_line = template("input_ramp.sp").strip()
+    for pin in inputs:
+        params[f"from_{node(pin)}"] = 0.0
+        params[f"to_{node(pin)}"] = 0.0
+        level_params.append(f".param from_{node(pin)}=0 to_{node(pin)}=0")
+        sources.append(ramp_line.format(pin=pin, node=node(pin)))
+    load_params, loads = [], []
+    load_line = template("load.sp").strip()
+    for pin in outputs:
+        params[f"cload_{node(pin)}"] = 1e-15
+        load_params.append(f".param cload_{node(pin)}=1e-15")
+        loads.append(load_line.format(pin=pin, node=node(pin)))
+    deck = template("comb.sp").format(
+        cell=cell, family=family, models=models, process=process, netlist=netlist,
+        temp=temp, options=" ".join(f"{key}={value}" for key, value in sorted(options.items())),
+        vdd=vdd, level_params="\n".join(level_params), load_params="\n".join(load_params),
+        input_sources="\n".join(sources), ports=" ".join(node(pin) for pin in ports),
+        loads="\n".join(loads))
+    return Circuit(deck, params, list(inputs), list(outputs))

@@ -1,0 +1,160 @@
+import multiprocessing
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy
+
+from . import cache as result_cache
+from .reduce import MeasureError, edge_crossings, threshold_time
+from .session import Session, SessionError
+
+CODE_FILES = [Path(__file__).resolve().parent / name for name in
+              ("session.py", "reduce.py", "runner.py", "circuit.py")] + \
+             sorted((Path(__file__).resolve().parent.parent / "decks").glob("*.sp"))
+
+_worker = {}
+
+
+def _start_worker(run_root, counter):
+    os.environ["OMP_NUM_THREADS"] = "1"
+    with counter.get_lock():
+        index = counter.value
+        counter.value += 1
+    folder = Path(run_root) / f"w{index}"
+    folder.mkdir(parents=True, exist_ok=True)
+    _worker.update(folder=folder, session=None, deck=None)
+
+
+def _session(deck):
+    if _worker.get("session") is None:
+        _worker["session"] = Session(_worker["folder"])
+    if _worker["deck"] != deck:
+        _worker["session"].load(deck)
+        _worker["deck"] = deck
+    return _worker["session"]
+
+
+# WINDOW
+def window_for(ramp, delay, transition):
+    return ramp + delay + 4.0 * transition
+
+
+def max_step_for(ramp, transition):
+    return max(1e-13, min(ramp, transition) / 25.0)
+
+
+def _simulate(session, block, point, window, step_scale, options):
+    ramp = point["ramp"]
+    t_first = 1e-11
+    t_second = t_first + ramp + window
+    stop = t_second + ramp + window
+    params = dict(point["params"])
+    params.update(ramp=ramp, t_first=t_first, t_second=t_second)
+    max_step = max_step_for(ramp, point["transition_guess"]) * step_scale
+    inputs = result_cache.key_inputs(
+        deck=block["deck"], params={**params, "stop": stop, "max_step": max_step},
+        netlist=Path(block["netlist"]), corner=block["family"], ngspice_version=block["version"],
+        lib_path=Path(block["models"]), section=block["process"], init=[],
+        options=options or {}, code_files=CODE_FILES)
+    store = result_cache.Cache(Path(block["cache"]))
+    hit = store.get(inputs)
+    if hit is not None:
+        return hit
+    session.alter(params)
+    vectors = [point["input"].lower(), point["output"].lower(), f"v_{point['input'].lower()}#branch"]
+    run = session.tran(max_step, stop, max_step, vectors, ("vpwr", block["vdd"]), options=options)
+    value = reduce_run(run, point, block["vdd"], run.supply, t_first, t_second, stop)
+    store.put(inputs, value)
+    return value
+
+
+def reduce_run(run, point, vdd, supply, t_first, t_second, stop):
+    time_axis = run.vectors["time"]
+    input_wave = run.vectors[point["input"].lower()]
+    output_wave = run.vectors[point["output"].lower()]
+    current = run.vectors[f"v_{point['input'].lower()}#branch"]
+    level_in = supply * point["input_threshold"]
+    edges = []
+    for start, stop_edge, input_rising in ((t_first, t_second, True), (t_second, stop, False)):
+        output_rising = bool(numpy.interp(start, time_axis, output_wave) < 0.5 * supply)
+        input_time = threshold_time(time_axis, input_wave, level_in, input_rising, start, stop_edge)
+        crossings = edge_crossings(time_axis, output_wave, supply, output_rising, start, stop_edge)
+        inside = (time_axis >= start) & (time_axis <= stop_edge)
+        charge = float(abs(numpy.trapezoid(current[inside], time_axis[inside])))
+        edges.append({"input_rising": input_rising, "output_rising": output_rising,
+                      "input_time": input_time, "crossings": [float(x) for x in crossings],
+                      "charge": charge})
+    return {"supply": float(supply), "edges": edges}
+
+
+def _measure(session, block, point, step_scale=1.0, options=None):
+    delay, transition = point["delay_guess"], point["transition_guess"]
+    window = window_for(point["ramp"], delay, transition)
+    last_error = None
+    for attempt in range(1 + block["doublings"]):
+        try:
+            value = _simulate(session, block, point, window, step_scale, options)
+            value["window"] = window
+            return value
+        except MeasureError as error:
+            last_error = error
+            if "99%" not in str(error):
+                break
+            window *= 2.0
+    return {"error": f"{point['name']}: {last_error}"}
+
+
+def edge_figures(edge, lower, upper, threshold):
+    crossings = edge["crossings"]
+    index = round(threshold * 100) - 1
+    delay = crossings[index] - edge["input_time"]
+    low, high = crossings[round(lower * 100) - 1], crossings[round(upper * 100) - 1]
+    return delay, abs(high - low)
+
+
+def measure_block(block):
+    os.environ["OMP_NUM_THREADS"] = "1"
+    results = []
+    neighbours = {}
+    try:
+        session = _session(block["deck"])
+    except SessionError as error:
+        return [{"error": f"{block['name']}: {error}"} for _ in block["points"]]
+    for point in block["points"]:
+        near = neighbours.get(point["table"])
+        if near is not None:
+            point = dict(point, delay_guess=near[0], transition_guess=near[1])
+        try:
+            value = _measure(session, block, point, point.get("step_scale", 1.0), point.get("options"))
+        except SessionError as error:
+            value = {"error": f"{point['name']}: {error}"}
+        if "error" not in value:
+            figures = [edge_figures(edge, block["slew_lower"], block["slew_upper"], block["output_threshold"])
+                       for edge in value["edges"]]
+            neighbours[point["table"]] = (max(f[0] for f in figures), max(f[1] for f in figures))
+        results.append(value)
+    return results
+
+
+def run_blocks(blocks, jobs, run_root, label="points"):
+    total = sum(len(block["points"]) for block in blocks)
+    counter = multiprocessing.get_context("spawn").Value("i", 0)
+    done = 0
+    started = time.monotonic()
+    results = [None] * len(blocks)
+    order = sorted(range(len(blocks)), key=lambda index: -len(blocks[index]["points"]))
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("spawn"),
+                             initializer=_start_worker, initargs=(str(run_root), counter)) as pool:
+        futures = {pool.submit(measure_block, blocks[index]): index for index in order}
+        for future in as_completed(futures):
+            index = futures[future]
+            results[index] = future.result()
+            done += len(blocks[index]["points"])
+            print(f"  {label}: {done}/{total} after {time.monotonic() - started:.0f} s ({blocks[index]['name']})",
+                  file=sys.stderr, flush=True)
+    return results
+
+

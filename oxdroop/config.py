@@ -1,0 +1,78 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PREFIX = "sky130_fd_sc_hd__"
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    role: str
+    family: str
+
+
+def full_name(cell):
+    return cell if cell.startswith(PREFIX) else PREFIX + cell
+
+
+def short_name(cell):
+    return cell[len(PREFIX):] if cell.startswith(PREFIX) else cell
+
+
+class Flow:
+    def __init__(self, path=None):
+        self.path = Path(path) if path else ROOT / "flow.toml"
+        if not self.path.is_file():
+            raise ConfigError(f"no flow file at {self.path}")
+        with open(self.path, "rb") as handle:
+            self.data = tomllib.load(handle)
+        self.kit = self.data["kit"]
+        self.library = self.data["library"]
+        self.cells = dict(self.data["cells"])
+        self.fractions = list(self.data["ecsm"]["fractions"])
+        self.seeds = dict(self.data["seeds"])
+        self.bench = dict(self.data["bench"])
+        self.accuracy = dict(self.data["accuracy"])
+        self.refined = self.data.get("refined", {})
+        self._corners = {}
+        for entry in self.data["corner"]:
+            corner = Corner(entry["name"], entry["process"], float(entry["temp"]),
+                            float(entry["vdd"]), entry["role"], entry["name"])
+            self._corners[corner.name] = corner
+
+    def corner(self, name):
+        if name not in self._corners:
+            raise ConfigError(f"corner {name} is not in {self.path.name}")
+        return self._corners[name]
+
+    def scope(self, name):
+        scopes = self.data.get("scope", {})
+        if name not in scopes:
+            raise ConfigError(f"scope {name} is not in {self.path.name}")
+        entry = scopes[name]
+        for cell in entry["cells"]:
+            if cell not in self.cells:
+                raise ConfigError(f"scope {name} names {cell}, which has no class")
+        return list(entry["cells"]), [self.corner(corner) for corner in entry["corners"]]
+
+    def cell_class(self, cell):
+        return self.cells[short_name(cell)]
+
+
+def jobs():
+    value = os.environ.get("OXDROOP_JOBS")
+    if value is None:
+        return os.cpu_count() or 1
+    if not value.isdigit() or int(value) < 1:
+        raise ConfigError(f"OXDROOP_JOBS must be a positive integer, not {value!r}")
+    return int(value)

@@ -1,0 +1,1 @@
+C_LOAD_{pin} {node} 0 {{cload_{node}}}

@@ -1,0 +1,167 @@
+from pathlib import Path
+
+import numpy
+
+LEF = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
+PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+PG_VOLTAGES = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}
+
+
+class LibertyError(Exception):
+    pass
+
+
+def lef_area(cell, lef=LEF):
+    inside = False
+    for line in Path(lef).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and fields[:1] == ["SIZE"]:
+            return float(fields[1]) * float(fields[3])
+        elif inside and fields[:2] == ["END", cell]:
+            break
+    raise LibertyError(f"{cell} has no SIZE in {lef}")
+
+
+def number(value):
+    if not numpy.isfinite(value):
+        raise LibertyError(f"value {value} cannot be written")
+    return f"{value:.10g}"
+
+
+def row(values):
+    return ", ".join(number(value) for value in values)
+
+
+def table_lines(name, template, index_1, index_2, values, indent, inner=()):
+    pad = " " * indent
+    lines = [f'{pad}{name} ("{template}") {{',
+             f'{pad}    index_1 ("{row(index_1)}");',
+             f'{pad}    index_2 ("{row(index_2)}");']
+    rows = [f'"{row(values[i])}"' for i in range(values.shape[0])]
+    lines.append(f"{pad}    values ({(', ' + chr(92) + chr(10) + pad + '        ').join(rows)});")
+    return lines + list(inner) + [f"{pad}}}"]
+
+
+def template_name(index_1, index_2):
+    return f"oxdroop_del_{len(index_1)}_{len(index_2)}"
+
+
+def header_lines(name, corner, header, templates):
+    time_ns = header.time_unit / 1e-9
+    lines = [
+        f'library ("{name}") {{',
+        '    technology ("cmos");',
+        '    delay_model : "table_lookup";',
+        f'    time_unit : "{number(time_ns)}ns";',
+        f'    voltage_unit : "{number(header.voltage_unit)}V";',
+        f'    leakage_power_unit : "{number(header.leakage_power_unit / 1e-9)}nW";',
+        f'    current_unit : "{number(header.current_unit / 1e-3)}mA";',
+        '    pulling_resistance_unit : "1kohm";',
+        f'    capacitive_load_unit ({number(header.capacitive_load_unit / 1e-12)}, "pf");',
+        f'    input_threshold_pct_rise : {number(header.input_threshold_pct_rise)};',
+        f'    input_threshold_pct_fall : {number(header.input_threshold_pct_fall)};',
+        f'    output_threshold_pct_rise : {number(header.output_threshold_pct_rise)};',
+        f'    output_threshold_pct_fall : {number(header.output_threshold_pct_fall)};',
+        f'    slew_lower_threshold_pct_rise : {number(header.slew_lower_threshold_pct_rise)};',
+        f'    slew_lower_threshold_pct_fall : {number(header.slew_lower_threshold_pct_fall)};',
+        f'    slew_upper_threshold_pct_rise : {number(header.slew_upper_threshold_pct_rise)};',
+        f'    slew_upper_threshold_pct_fall : {number(header.slew_upper_threshold_pct_fall)};',
+        f'    slew_derate_from_library : {number(header.slew_derate_from_library)};',
+        f'    nom_process : {number(header.nom_process)};',
+        f'    nom_temperature : {number(corner.temp)};',
+        f'    nom_voltage : {number(corner.vdd)};',
+        f'    default_operating_conditions : "{corner.name}";',
+        f'    operating_conditions ("{corner.name}") {{',
+        f'        voltage : {number(corner.vdd)};',
+        f'        process : {number(header.nom_process)};',
+        f'        temperature : {number(corner.temp)};',
+        '    }',
+    ]
+    for rail, value in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
+        lines.append(f'    voltage_map ("{rail}", {number(value)});')
+    for template, (size_1, size_2) in sorted(templates.items()):
+        lines += [f'    lu_table_template ("{template}") {{',
+                  '        variable_1 : "input_net_transition";',
+                  '        variable_2 : "total_output_net_capacitance";',
+                  f'        index_1 ("{row(range(1, size_1 + 1))}");',
+                  f'        index_2 ("{row(range(1, size_2 + 1))}");',
+                  '    }']
+    return lines
+
+
+def ecsm_lines(fractions, waveforms, indent):
+    pad = " " * indent
+    lines = []
+    for position, times in enumerate(waveforms):
+        if times is None:
+            raise LibertyError("an ECSM waveform is missing")
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise LibertyError(f"ECSM waveform {position} is not monotone")
+        lines += [f"{pad}ecsm_waveform ({position}) {{",
+                  f'{pad}    index_1 ("{row(fractions)}");',
+                  f'{pad}    values ("{row(times)}");',
+                  f"{pad}}}"]
+    return lines
+
+
+def cell_lines(model, fractions):
+    kit_cell = model.kit_cell
+    lines = [f'    cell ("{kit_cell.name}") {{', f"        area : {number(lef_area(kit_cell.name))};"]
+    for pg_name in ("VGND", "VNB", "VPB", "VPWR"):
+        lines += [f'        pg_pin ("{pg_name}") {{',
+                  f'            pg_type : "{PG_TYPES[pg_name]}";',
+                  f'            voltage_name : "{PG_VOLTAGES[pg_name]}";',
+                  '        }']
+    for pin_name, pin in sorted(kit_cell.pins.items()):
+        lines += [f'        pin ("{pin_name}") {{', f'            direction : "{pin.direction}";',
+                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        if pin.direction == "input":
+            capacitance = model.capacitance.get(pin_name)
+            if not capacitance or set(capacitance) != {"rise", "fall"}:
+                raise LibertyError(f"{kit_cell.name} pin {pin_name} has no measured capacitance")
+            rise, fall = capacitance["rise"] / 1e-12, capacitance["fall"] / 1e-12
+            lines += [f"            capacitance : {number((rise + fall) / 2)};",
+                      f"            rise_capacitance : {number(rise)};",
+                      f"            fall_capacitance : {number(fall)};"]
+        else:
+            arcs = [arc for arc in model.arcs if arc.output == pin_name]
+            lines.append(f'            function : "{pin.function}";')
+            if pin.three_state:
+                lines.append(f'            three_state : "{pin.three_state}";')
+            if arcs:
+                lines.append(f"            max_capacitance : {number(min(arc.index_2[-1] for arc in arcs))};")
+                lines.append(f"            max_transition : {number(min(arc.index_1[-1] for arc in arcs))};")
+            for arc in arcs:
+                template = template_name(arc.index_1, arc.index_2)
+                lines += ["            timing () {",
+                          f'                related_pin : "{arc.related}";',
+                          f'                timing_sense : "{arc.sense}";',
+                          '                timing_type : "combinational";']
+                for table in ("cell_rise", "cell_fall"):
+                    lines += table_lines(table, template, arc.index_1, arc.index_2, arc.tables[table], 16)
+                for edge in ("rise", "fall"):
+                    name = f"{edge}_transition"
+                    waveforms = [times for row_times in arc.ecsm[edge] for times in row_times]
+                    lines += table_lines(name, template, arc.index_1, arc.index_2, arc.tables[name], 16,
+                                         ecsm_lines(fractions, waveforms, 20))
+                lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def write_library(path, name, corner, header, models, fractions):
+    templates = {}
+    for model in models:
+        for arc in model.arcs:
+            templates[template_name(arc.index_1, arc.index_2)] = (len(arc.index_1), len(arc.index_2))
+    lines = header_lines(name, corner, header, templates)
+    for model in sorted(models, key=lambda item: item.cell):
+        lines += cell_lines(model, fractions)
+    lines.append("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
