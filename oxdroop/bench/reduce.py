@@ -1,0 +1,144 @@
+import numpy
+
+LEVELS = numpy.arange(1, 100) / 100.0
+BAND = LEVELS[0]
+FAR = LEVELS[-1]
+
+
+class MeasureError(Exception):
+    def __init__(self, reason: str):
+        super().__init__(reason)
+        self.reason = reason
+
+
+# INPUT CHECKS
+
+def _window(time, voltage, start: float, stop: float):
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    if time.ndim != 1 or voltage.ndim != 1:
+        raise MeasureError("time and voltage must be one-dimensional")
+    if time.size != voltage.size:
+        raise MeasureError(f"time has {time.size} samples but voltage has {voltage.size}")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(voltage))):
+        raise MeasureError("waveform holds NaN or infinite samples")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if not (numpy.isfinite(start) and numpy.isfinite(stop) and start < stop):
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s is not an interval")
+
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples between {start:.4g} s and {stop:.4g} s")
+    return time[inside], voltage[inside]
+
+
+def _check_supply(supply: float):
+    if not (numpy.isfinite(supply) and supply > 0):
+        raise MeasureError(f"supply {supply} V is not a positive number")
+
+
+def _check_table(crossings):
+    crossings = numpy.asarray(crossings, dtype=float)
+    if crossings.shape != LEVELS.shape:
+        raise MeasureError(f"crossing table has shape {crossings.shape}, expected {LEVELS.shape}")
+    if not numpy.all(numpy.isfinite(crossings)):
+        raise MeasureError("crossing table holds NaN or infinite times")
+    steps = numpy.diff(crossings)
+    if not (numpy.all(steps > 0) or numpy.all(steps < 0)):
+        raise MeasureError("crossing table is not monotone")
+    return crossings
+
+
+# OUTPUT EDGE
+
+def edge_crossings(time, voltage, supply: float, rising: bool, start: float, stop: float):
+    _check_supply(supply)
+    time, voltage = _window(time, voltage, start, stop)
+
+    # progress toward the far rail, 0 at the start rail and 1 at the far one
+    progress = voltage / supply if rising else 1.0 - voltage / supply
+
+    if abs(progress[0]) > BAND:
+        raise MeasureError(f"output starts at {100 * progress[0]:.2f}% of the swing, outside the 1% band of its start rail")
+
+    outside = numpy.flatnonzero(progress > BAND)
+    if outside.size == 0:
+        raise MeasureError("output never left the 1% band of its start rail")
+
+    # Levels are counted from the last sample in the band, so an overshoot
+    # beyond the start rail (Miller feedthrough) before that is never judged.
+    edge = progress[outside[0] - 1:]
+    edge_time = time[outside[0] - 1:]
+    above = edge[None, :] > LEVELS[:, None]
+    changes = above[:, 1:] != above[:, :-1]
+    counts = changes.sum(axis=1)
+
+    if numpy.any(counts > 1):
+        clipped = numpy.clip(edge, BAND, FAR)
+        peak = numpy.maximum.accumulate(clipped)
+        bottom = int(numpy.argmax(peak - clipped))
+        top = int(numpy.argmax(clipped[:bottom + 1]))
+        amplitude = (peak[bottom] - clipped[bottom]) * supply
+        raise MeasureError(f"glitch of {amplitude:.4g} V at {edge_time[top]:.4g} s, level crossed more than once")
+
+    if edge[-1] <= FAR:
+        raise MeasureError(f"output did not reach 99% of the swing by {stop:.4g} s, it ends at {100 * edge[-1]:.2f}%")
+
+    # CROSSING TIMES
+    after = numpy.argmax(changes, axis=1) + 1
+    before = after - 1
+    weight = (LEVELS - edge[before]) / (edge[after] - edge[before])
+    times = edge_time[before] + weight * (edge_time[after] - edge_time[before])
+    return times if rising else times[::-1].copy()
+
+
+# INPUT THRESHOLD
+
+def threshold_time(time, voltage, level: float, rising: bool, start: float, stop: float) -> float:
+    time, voltage = _window(time, voltage, start, stop)
+    if not numpy.isfinite(level):
+        raise MeasureError(f"threshold {level} V is not a number")
+
+    sign = 1.0 if rising else -1.0
+    signal = sign * voltage
+    target = sign * level
+    hits = numpy.flatnonzero((signal[:-1] <= target) & (signal[1:] > target))
+    if hits.size == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"no {direction} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s")
+
+    index = hits[0]
+    weight = (target - signal[index]) / (signal[index + 1] - signal[index])
+    return float(time[index] + weight * (time[index + 1] - time[index]))
+
+
+# READ-BACK
+
+def level_voltage(crossings, supply: float, t: float) -> float:
+    _check_supply(supply)
+    crossings = _check_table(crossings)
+    levels = LEVELS * supply
+    if crossings[0] > crossings[-1]:
+        crossings = crossings[::-1]
+        levels = levels[::-1]
+
+    if not (crossings[0] <= t <= crossings[-1]):
+        raise MeasureError(f"time {t:.4g} s is outside the 1% to 99% span {crossings[0]:.4g} s to {crossings[-1]:.4g} s")
+    return float(numpy.interp(t, crossings, levels))
+
+
+def fraction_time(crossings, fraction: float) -> float:
+    crossings = _check_table(crossings)
+    if not (BAND <= fraction <= FAR):
+        raise MeasureError(f"fraction {fraction} is outside 0.01 to 0.99")
+
+    # Snap to the table at whole percents, because 0.29 * 100 is not 29 in floating point.
+    position = 100.0 * fraction - 1.0
+    nearest = round(position)
+    if abs(position - nearest) < 1e-9:
+        return float(crossings[nearest])
+
+    lower = int(numpy.floor(position))
+    weight = position - lower
+    return float(crossings[lower] + weight * (crossings[lower + 1] - crossings[lower]))

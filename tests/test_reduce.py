@@ -1,0 +1,223 @@
+import re
+
+import numpy
+import pytest
+
+from oxdroop.bench.reduce import MeasureError, edge_crossings, fraction_time, level_voltage, threshold_time
+
+SUPPLY = 1.8
+NS = 1e-9
+STOP = 12 * NS
+
+
+def piecewise(corners, count=4001):
+    times = [corner[0] for corner in corners]
+    values = [corner[1] for corner in corners]
+    time = numpy.union1d(numpy.linspace(0.0, STOP, count), times)
+    return time, numpy.interp(time, times, values)
+
+
+def ramp(final=1.0, begin=2 * NS, end=6 * NS):
+    return piecewise([(0.0, 0.0), (begin, 0.0), (end, final * SUPPLY), (STOP, final * SUPPLY)])
+
+
+def flipped(time, voltage):
+    return time, SUPPLY - voltage
+
+
+def glitch_amplitude(error):
+    return float(re.search(r"glitch of (\S+) V", error.value.reason).group(1))
+
+
+# CLEAN EDGES
+
+def test_rising_edge_matches_analytic():
+    time, voltage = ramp()
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    expected = 2 * NS + numpy.arange(1, 100) / 100 * 4 * NS
+    numpy.testing.assert_allclose(crossings, expected, rtol=0, atol=1e-21)
+
+
+def test_falling_edge_matches_analytic():
+    time, voltage = flipped(*ramp())
+    crossings = edge_crossings(time, voltage, SUPPLY, False, 0.0, STOP)
+    expected = 2 * NS + (1 - numpy.arange(1, 100) / 100) * 4 * NS
+    numpy.testing.assert_allclose(crossings, expected, rtol=0, atol=1e-21)
+    assert crossings[0] > crossings[-1]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_miller_bump_beyond_start_rail_passes(rising):
+    time, voltage = piecewise([(0.0, 0.0), (1 * NS, -0.05), (2 * NS, 0.0), (6 * NS, SUPPLY), (STOP, SUPPLY)])
+    if not rising:
+        time, voltage = flipped(time, voltage)
+    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+    assert fraction_time(crossings, 0.5) == pytest.approx(4 * NS, rel=1e-12)
+
+
+def test_exponential_tail_to_995_passes():
+    tau = 1 * NS
+    time = numpy.linspace(0.0, 2 * NS + tau * numpy.log(200.0), 20001)
+    voltage = SUPPLY * (1 - numpy.exp(-numpy.clip(time - 2 * NS, 0.0, None) / tau))
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, time[-1])
+    assert fraction_time(crossings, 0.5) == pytest.approx(2 * NS + tau * numpy.log(2.0), rel=1e-6)
+
+
+def test_small_wiggle_between_levels_passes():
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (4 * NS, 0.503 * SUPPLY), (4.1 * NS, 0.501 * SUPPLY),
+                               (6 * NS, SUPPLY), (7 * NS, 1.0004 * SUPPLY), (8 * NS, 0.9996 * SUPPLY), (STOP, SUPPLY)])
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    assert numpy.all(numpy.diff(crossings) > 0)
+
+
+# REJECTED EDGES
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_glitch_fails_with_amplitude(rising):
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (3 * NS, 0.6 * SUPPLY), (4 * NS, 0.4 * SUPPLY),
+                               (6 * NS, SUPPLY), (STOP, SUPPLY)])
+    if not rising:
+        time, voltage = flipped(time, voltage)
+    with pytest.raises(MeasureError, match="glitch") as error:
+        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+    assert glitch_amplitude(error) == pytest.approx(0.2 * SUPPLY, rel=1e-3)
+    assert "3e-09 s" in error.value.reason
+
+
+def test_return_to_start_band_is_a_glitch():
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (3 * NS, 0.05 * SUPPLY), (4 * NS, 0.005 * SUPPLY),
+                               (6 * NS, SUPPLY), (STOP, SUPPLY)])
+    with pytest.raises(MeasureError, match="glitch") as error:
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    assert glitch_amplitude(error) == pytest.approx(0.04 * SUPPLY, rel=1e-3)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_tail_stuck_at_98_fails(rising):
+    time, voltage = ramp(final=0.98)
+    if not rising:
+        time, voltage = flipped(time, voltage)
+    with pytest.raises(MeasureError, match="did not reach 99%"):
+        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+
+
+def test_edge_ending_at_989_fails():
+    time, voltage = ramp(final=0.989)
+    with pytest.raises(MeasureError, match="did not reach 99%"):
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+
+
+def test_edge_ending_at_991_passes():
+    time, voltage = ramp(final=0.991)
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    assert crossings[-1] == pytest.approx(2 * NS + 0.99 / 0.991 * 4 * NS, rel=1e-12)
+
+
+def test_edge_reaching_99_after_stop_fails():
+    time, voltage = ramp()
+    with pytest.raises(MeasureError, match="did not reach 99%"):
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, 5.9 * NS)
+
+
+def test_output_never_leaving_start_band_fails():
+    time = numpy.linspace(0.0, STOP, 101)
+    voltage = numpy.full_like(time, 0.009 * SUPPLY)
+    with pytest.raises(MeasureError, match="never left"):
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+
+
+def test_output_starting_outside_band_fails():
+    time, voltage = ramp()
+    with pytest.raises(MeasureError, match="outside the 1% band"):
+        edge_crossings(time, voltage + 0.011 * SUPPLY, SUPPLY, True, 0.0, STOP)
+
+
+def test_unequal_lengths_fail():
+    time, voltage = ramp()
+    with pytest.raises(MeasureError, match="samples"):
+        edge_crossings(time, voltage[:-1], SUPPLY, True, 0.0, STOP)
+
+
+def test_nan_fails():
+    time, voltage = ramp()
+    voltage[len(voltage) // 2] = numpy.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+
+
+def test_empty_window_fails():
+    time, voltage = ramp()
+    with pytest.raises(MeasureError, match="fewer than two samples"):
+        edge_crossings(time, voltage, SUPPLY, True, 20 * NS, 30 * NS)
+
+
+def test_unordered_time_fails():
+    time, voltage = ramp()
+    time[10], time[11] = time[11], time[10]
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+
+
+# INPUT THRESHOLD
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_threshold_time(rising):
+    time, voltage = ramp()
+    if not rising:
+        time, voltage = flipped(time, voltage)
+    assert threshold_time(time, voltage, 0.3 * SUPPLY, rising, 0.0, STOP) == pytest.approx(
+        2 * NS + (0.3 if rising else 0.7) * 4 * NS, rel=1e-12)
+
+
+def test_threshold_without_crossing_fails():
+    time, voltage = ramp(final=0.49)
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        threshold_time(time, voltage, 0.5 * SUPPLY, True, 0.0, STOP)
+
+
+def test_threshold_in_wrong_direction_fails():
+    time, voltage = ramp()
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        threshold_time(time, voltage, 0.5 * SUPPLY, False, 0.0, STOP)
+
+
+# READ-BACK
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_level_voltage_reads_back(rising):
+    time, voltage = ramp()
+    if not rising:
+        time, voltage = flipped(time, voltage)
+    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+    probe = 3.3 * NS
+    assert level_voltage(crossings, SUPPLY, probe) == pytest.approx(numpy.interp(probe, time, voltage), rel=1e-9)
+
+
+def test_level_voltage_just_outside_span_fails():
+    time, voltage = ramp()
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    assert level_voltage(crossings, SUPPLY, crossings[0]) == pytest.approx(0.01 * SUPPLY)
+    with pytest.raises(MeasureError, match="outside the 1% to 99% span"):
+        level_voltage(crossings, SUPPLY, crossings[0] - 1e-15)
+    with pytest.raises(MeasureError, match="outside the 1% to 99% span"):
+        level_voltage(crossings, SUPPLY, crossings[-1] + 1e-15)
+
+
+def test_level_voltage_rejects_garbled_table():
+    with pytest.raises(MeasureError, match="shape"):
+        level_voltage(numpy.arange(98.0), SUPPLY, 1.0)
+    with pytest.raises(MeasureError, match="monotone"):
+        level_voltage(numpy.r_[numpy.arange(50.0), numpy.arange(49.0)], SUPPLY, 1.0)
+
+
+def test_fraction_time():
+    time, voltage = ramp()
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    assert fraction_time(crossings, 0.29) == crossings[28]
+    assert fraction_time(crossings, 0.295) == pytest.approx(2 * NS + 0.295 * 4 * NS, rel=1e-12)
+    assert fraction_time(crossings, 0.01) == crossings[0]
+    assert fraction_time(crossings, 0.99) == crossings[-1]
+    with pytest.raises(MeasureError, match="outside 0.01 to 0.99"):
+        fraction_time(crossings, 0.0099)
+    with pytest.raises(MeasureError, match="outside 0.01 to 0.99"):
+        fraction_time(crossings, 0.9901)
