@@ -345,7 +345,7 @@ def check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root
     tolerance_pct = float(flow.bench["convergence_tolerance_pct"])
     tolerance_time = float(flow.bench["convergence_tolerance_ps"]) * 1e-12 / header.time_unit
     options = bench_options(flow)
-    tight = dict(options, reltol=float(options.get("reltol", 1e-3)) / 10.0)
+    tight = {"reltol": float(options.get("reltol", 1e-3)) / 10.0}
     points, owners = [], []
     for arc in arcs:
         last_1, last_2 = len(arc.index_1) - 1, len(arc.index_2) - 1

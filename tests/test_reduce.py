@@ -84,12 +84,22 @@ def test_glitch_fails_with_amplitude(rising):
     assert "3e-09 s" in error.value.reason
 
 
-def test_return_to_start_band_is_a_glitch():
-    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (3 * NS, 0.05 * SUPPLY), (4 * NS, 0.005 * SUPPLY),
+def test_return_to_start_band_past_disturbance_is_a_glitch():
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (3 * NS, 0.051 * SUPPLY), (4 * NS, 0.005 * SUPPLY),
                                (6 * NS, SUPPLY), (STOP, SUPPLY)])
     with pytest.raises(MeasureError, match="glitch") as error:
         edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
-    assert glitch_amplitude(error) == pytest.approx(0.04 * SUPPLY, rel=1e-3)
+    assert glitch_amplitude(error) == pytest.approx(0.041 * SUPPLY, rel=1e-3)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_coupling_dip_back_in_band_before_edge_passes(rising):
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (2.5 * NS, 0.049 * SUPPLY), (3 * NS, 0.0),
+                               (3.5 * NS, -0.03 * SUPPLY), (4 * NS, 0.0), (8 * NS, SUPPLY), (STOP, SUPPLY)])
+    if not rising:
+        time, voltage = flipped(time, voltage)
+    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+    assert fraction_time(crossings, 0.5) == pytest.approx(6 * NS, rel=1e-12)
 
 
 @pytest.mark.parametrize("rising", [True, False])

@@ -3,6 +3,7 @@ import numpy
 LEVELS = numpy.arange(1, 100) / 100.0
 BAND = LEVELS[0]
 FAR = LEVELS[-1]
+DISTURBANCE = 0.05  # below the first ECSM fraction
 
 
 class MeasureError(Exception):
@@ -66,10 +67,16 @@ def edge_crossings(time, voltage, supply: float, rising: bool, start: float, sto
     if outside.size == 0:
         raise MeasureError("output never left the 1% band of its start rail")
 
-    # Levels are counted from the last sample in the band, so an overshoot
-    # beyond the start rail (Miller feedthrough) before that is never judged.
-    edge = progress[outside[0] - 1:]
-    edge_time = time[outside[0] - 1:]
+    # Levels are counted from the last sample in the band before the output passes 5%,
+    # so an overshoot beyond the start rail (Miller feedthrough) and a coupling dip that
+    # returns to the band before the edge (clkbuf_8's X as A starts to move) are not judged.
+    beyond = numpy.flatnonzero(progress > DISTURBANCE)
+    if beyond.size == 0:
+        raise MeasureError(f"output did not reach 99% of the swing by {stop:.4g} s, "
+                           f"it peaks at {100 * progress.max():.2f}%")
+    begin = numpy.flatnonzero(progress[:beyond[0]] <= BAND)[-1]
+    edge = progress[begin:]
+    edge_time = time[begin:]
     above = edge[None, :] > LEVELS[:, None]
     changes = above[:, 1:] != above[:, :-1]
     counts = changes.sum(axis=1)

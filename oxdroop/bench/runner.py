@@ -9,7 +9,7 @@ import numpy
 
 from . import cache as result_cache
 from .reduce import MeasureError, edge_crossings, threshold_time
-from .session import Session, SessionError
+from .session import SETUP_COMMANDS, Session, SessionError
 
 CODE_FILES = [Path(__file__).resolve().parent / name for name in
               ("session.py", "reduce.py", "runner.py", "circuit.py")] + \
@@ -56,8 +56,8 @@ def _simulate(session, block, point, window, step_scale, options):
     max_step = max_step_for(ramp, point["transition_guess"]) * step_scale
     inputs = result_cache.key_inputs(
         deck=block["deck"], params={**params, "stop": stop, "max_step": max_step},
-        netlist=Path(block["netlist"]), corner=block["family"], ngspice_version=block["version"],
-        lib_path=Path(block["models"]), section=block["process"], init=[],
+        netlist=Path(block["netlist"]), corner=block["family"], ngspice_version=session.version,
+        lib_path=Path(block["models"]), section=block["process"], init=list(SETUP_COMMANDS),
         options=options or {}, code_files=CODE_FILES)
     store = result_cache.Cache(Path(block["cache"]))
     hit = store.get(inputs)
