@@ -17,6 +17,7 @@ from .kit import Kit
 MODELS = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
 EDGES = ("rise", "fall")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+STATES_PER_BLOCK = 3
 
 
 class CharacteriseError(Exception):
@@ -74,8 +75,11 @@ def full_ramp(slew, header):
     return slew * header.time_unit * header.slew_derate_from_library / (upper - lower)
 
 
-def netlist_path(cell):
-    return ROOT / "tests" / "cases" / "cells" / f"{full_name(cell)}.spice"
+NETLISTS = ROOT / "tests" / "cases" / "cells"
+
+
+def netlist_path(cell, folder=None):
+    return Path(folder or NETLISTS) / f"{full_name(cell)}.spice"
 
 
 def bench_options(flow):
@@ -147,19 +151,19 @@ def point_request(arc, kit_cell, state, slew, load, header, corner, table, extra
     return request
 
 
-def block_for(name, cell, corner, header, deck, points, flow):
+def block_for(name, cell, corner, header, deck, points, flow, netlists=None):
     lower, upper, _, output_threshold = thresholds(header)
     return {"name": name, "deck": deck, "points": points, "family": corner.family,
             "process": corner.process, "vdd": corner.vdd, "models": str(MODELS),
-            "netlist": str(netlist_path(cell)), "cache": os.environ.get("OXDROOP_CACHE", str(ROOT / "build" / "cache")),
+            "netlist": str(netlist_path(cell, netlists)), "cache": os.environ.get("OXDROOP_CACHE", str(ROOT / "build" / "cache")),
             "doublings": int(flow.bench["window_doublings"]),
             "slew_lower": lower, "slew_upper": upper, "output_threshold": output_threshold}
 
 
-def cell_circuit(kit_cell, corner, flow):
+def cell_circuit(kit_cell, corner, flow, netlists=None):
     inputs = sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "input")
     outputs = sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "output")
-    return circuit.comb_circuit(kit_cell.name, corner.name, str(netlist_path(kit_cell.name)), str(MODELS),
+    return circuit.comb_circuit(kit_cell.name, corner.name, str(netlist_path(kit_cell.name, netlists)), str(MODELS),
                                 corner.process, corner.temp, corner.vdd, inputs, outputs,
                                 bench_options(flow))
 
@@ -267,26 +271,31 @@ def characterise(flow, cells, corners, jobs, out_root, log=sys.stderr):
     return models
 
 
-def characterise_cell(flow, kit, header, corner, cell, jobs, run_root, log):
+def characterise_cell(flow, kit, header, corner, cell, jobs, run_root, log, netlists=None, validate=True):
     kit_cell, arcs = combinational_arcs(kit, corner, cell, flow.refined)
-    deck = cell_circuit(kit_cell, corner, flow).deck
+    deck = cell_circuit(kit_cell, corner, flow, netlists).deck
     seed = int(flow.seeds["heldout"])
     count = int(flow.accuracy["heldout_points"])
     blocks, owners = [], []
     for arc in arcs:
-        points = []
         arc.heldout = heldout_points(arc.index_1, arc.index_2, count, seed, f"{arc.name}/{corner.name}")
-        for state_index, state in enumerate(arc.states):
-            for i, slew in enumerate(arc.index_1):
-                for j, load in enumerate(arc.index_2):
-                    table = f"{arc.name}/{state_index}"
+        # Three side states a block at most, so that one arc with many states (C1 of a221oi_2)
+        # does not hold the last worker long after the others have finished.
+        for first in range(0, len(arc.states), STATES_PER_BLOCK):
+            points = []
+            for state_index in range(first, min(first + STATES_PER_BLOCK, len(arc.states))):
+                state = arc.states[state_index]
+                for i, slew in enumerate(arc.index_1):
+                    for j, load in enumerate(arc.index_2):
+                        table = f"{arc.name}/{state_index}"
+                        points.append(point_request(arc, kit_cell, state, slew, load, header, corner, table))
+                        owners.append((arc, "grid", (i, j), state_index))
+                for position, (slew, load) in enumerate(arc.heldout):
+                    table = f"{arc.name}/{state_index}/heldout"
                     points.append(point_request(arc, kit_cell, state, slew, load, header, corner, table))
-                    owners.append((arc, "grid", (i, j), state_index))
-            for position, (slew, load) in enumerate(arc.heldout):
-                table = f"{arc.name}/{state_index}/heldout"
-                points.append(point_request(arc, kit_cell, state, slew, load, header, corner, table))
-                owners.append((arc, "heldout", position, state_index))
-        blocks.append(block_for(f"{arc.name} {corner.name}", kit_cell.name, corner, header, deck, points, flow))
+                    owners.append((arc, "heldout", position, state_index))
+            blocks.append(block_for(f"{arc.name} states {first}+ {corner.name}", kit_cell.name, corner, header,
+                                    deck, points, flow, netlists))
     total = sum(len(block["points"]) for block in blocks)
     print(f"{short_name(cell)} {corner.name}: {total} transients", file=log, flush=True)
     results = [value for block_results in run_blocks(blocks, jobs, run_root) for value in block_results]
@@ -299,7 +308,7 @@ def characterise_cell(flow, kit, header, corner, cell, jobs, run_root, log):
         fill_arc(arc, collected[(id(arc), "grid")], header, flow.fractions)
         model.errors.extend(arc.errors)
     model.capacitance = pin_capacitance(arcs, {id(arc): collected[(id(arc), "grid")] for arc in arcs})
-    if not model.errors:
+    if not model.errors and validate:
         model.heldout = compare_heldout(arcs, collected, header, flow)
         model.convergence = check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root, log)
         model.transients += len(model.convergence)

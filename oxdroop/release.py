@@ -98,7 +98,7 @@ def kit_medians(scope, out, corners, models):
         if not any("reference" in line and ("PASS" in line or "FAIL" in line) for line in lines):
             raise ReleaseError(f"signoff reference run did not finish:\n{finished.stdout}{finished.stderr}")
     medians = {}
-    source = ROOT / "build" / "signoff" / "oxdroop_hd" / "models"
+    source = ROOT / "build" / "signoff" / f"oxdroop_hd-{scope}_unreleased" / "models"
     for corner in corners:
         if not any(model.corner == corner.name and not model.errors for model in models):
             continue
