@@ -355,8 +355,9 @@ def check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root
     tolerance_time = float(flow.bench["convergence_tolerance_ps"]) * 1e-12 / header.time_unit
     options = bench_options(flow)
     tight = {"reltol": float(options.get("reltol", 1e-3)) / 10.0}
-    points, owners = [], []
+    blocks, owners = [], []
     for arc in arcs:
+        points = []
         last_1, last_2 = len(arc.index_1) - 1, len(arc.index_2) - 1
         for i, j in ((0, 0), (0, last_2), (last_1, 0), (last_1, last_2)):
             states = sorted({int(arc.slowest[edge][i, j]) for edge in EDGES})
@@ -366,9 +367,10 @@ def check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root
                                             arc.index_2[j], header, corner, table,
                                             {"step_scale": 0.5, "options": tight}))
                 owners.append((arc, i, j, state_index))
-    block = block_for(f"{short_name(kit_cell.name)} {corner.name} convergence", kit_cell.name, corner,
-                      header, deck, points, flow)
-    results = run_blocks([block], jobs, run_root, "convergence")[0]
+        blocks.append(block_for(f"{arc.name} {corner.name} convergence", kit_cell.name, corner,
+                                header, deck, points, flow))
+    results = [value for block_results in run_blocks(blocks, jobs, run_root, "convergence")
+               for value in block_results]
     lower, upper, _, output_threshold = thresholds(header)
     rows = []
     for (arc, i, j, state_index), value in zip(owners, results):

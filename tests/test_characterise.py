@@ -1,0 +1,104 @@
+import numpy
+import pytest
+
+from oxdroop import characterise
+from oxdroop.bench import reduce
+from oxdroop.characterise import (Arc, CharacteriseError, ecsm_times, heldout_points, slowest, table_error,
+                                  wrong_direction)
+from oxdroop.function import SideState
+
+SUPPLY = 1.8
+PS = 1e-12
+
+
+def edge(input_time, start, rising_output, input_rising=True, length=100 * PS):
+    crossings = start + numpy.arange(1, 100) / 100.0 * length
+    if not rising_output:
+        crossings = crossings[::-1].copy()
+    return {"input_rising": input_rising, "output_rising": rising_output, "input_time": input_time,
+            "crossings": list(crossings), "charge": 0.0}
+
+
+def run(delay_rise, delay_fall):
+    return {"supply": SUPPLY, "edges": [edge(0.0, delay_rise - 50 * PS, True),
+                                        edge(0.0, delay_fall - 50 * PS, False, input_rising=False)]}
+
+
+def figures(item):
+    return item["crossings"][49] - item["input_time"], 0.0
+
+
+# SLOWEST SIDE STATE
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_state_is_picked_in_either_order(order):
+    runs = [run(100 * PS, 300 * PS), run(200 * PS, 150 * PS)]
+    runs = [runs[index] for index in order]
+    delay, _, state, _, _ = slowest(runs, True, figures)
+    assert delay == pytest.approx(200 * PS)
+    assert runs[state]["edges"][0]["crossings"][49] == pytest.approx(200 * PS)
+    delay, _, state, _, _ = slowest(runs, False, figures)
+    assert delay == pytest.approx(300 * PS)
+
+
+def test_slowest_without_that_edge_fails():
+    only_rising = [{"supply": SUPPLY, "edges": [edge(0.0, 0.0, True)]}]
+    with pytest.raises(CharacteriseError):
+        slowest(only_rising, False, figures)
+
+
+# EDGE DIRECTION AGAINST THE SENSE
+def test_output_against_sense_fails():
+    arc = Arc("cell", "Y", "A", "negative_unate", [SideState({"B": 0}, "negative_unate")],
+              numpy.array([1.0, 2.0]), numpy.array([1.0, 2.0]))
+    assert wrong_direction(arc, [run(100 * PS, 100 * PS)])
+    arc.sense = "positive_unate"
+    assert not wrong_direction(arc, [run(100 * PS, 100 * PS)])
+
+
+# HELD-OUT POINTS
+def test_heldout_points_cover_first_and_last_interval_off_grid():
+    index_1 = numpy.array([0.01, 0.05, 0.2, 1.5])
+    index_2 = numpy.array([0.0005, 0.002, 0.01, 0.1])
+    points = heldout_points(index_1, index_2, 6, 1808, "clkbuf_8/A-X")
+    assert len(points) == 6
+    assert index_1[-2] < points[0][0] < index_1[-1] and index_2[-2] < points[0][1] < index_2[-1]
+    assert index_1[0] < points[1][0] < index_1[1] and index_2[0] < points[1][1] < index_2[1]
+    for slew, load in points:
+        assert slew not in index_1 and load not in index_2
+    assert points == heldout_points(index_1, index_2, 6, 1808, "clkbuf_8/A-X")
+    assert points != heldout_points(index_1, index_2, 6, 1809, "clkbuf_8/A-X")
+
+
+def test_table_error_bound_is_the_larger_of_percent_and_time():
+    error, bound = table_error(0.103, 0.100, 5.0, 0.002)
+    assert error == pytest.approx(0.003) and bound == pytest.approx(0.005)
+    error, bound = table_error(0.0115, 0.010, 5.0, 0.002)
+    assert bound == pytest.approx(0.002) and error < bound
+    error, bound = table_error(0.0121, 0.010, 5.0, 0.002)
+    assert error > bound
+
+
+# ECSM READ-BACK
+def test_ecsm_times_are_measured_from_the_input_threshold():
+    item = edge(10 * PS, 20 * PS, True)
+    times = ecsm_times(item, [0.05, 0.5, 0.95], SUPPLY, 1e-9)
+    assert times == pytest.approx([(25 - 10) * 1e-3, (70 - 10) * 1e-3, (115 - 10) * 1e-3])
+
+
+def test_ecsm_read_back_catches_fractions_of_another_supply(monkeypatch):
+    item = edge(0.0, 0.0, True)
+    nominal = 1.80
+    dropped = 1.74
+    original = reduce.fraction_time
+
+    def normalised_to_nominal(crossings, fraction):
+        return original(crossings, fraction * nominal / dropped)
+
+    monkeypatch.setattr(characterise, "fraction_time", normalised_to_nominal)
+    with pytest.raises(CharacteriseError, match="reads back"):
+        ecsm_times(item, [0.5], dropped, 1e-9)
+
+
+def test_ecsm_read_back_passes_on_the_run_supply():
+    item = edge(0.0, 0.0, False)
+    assert len(ecsm_times(item, [0.05, 0.95], 1.28, 1e-9)) == 2

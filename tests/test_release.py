@@ -1,0 +1,90 @@
+import pytest
+
+from oxdroop import release
+from oxdroop.config import Flow
+from oxdroop.release import ReleaseError, cell_medians, gate, pending_keys, worst
+
+CELL = "sky130_fd_sc_hd__a221oi_2"
+
+
+# WORST ROW
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_is_the_largest_share_of_its_bound_in_either_order(order):
+    rows = [{"error": 3.0, "bound": 10.0}, {"error": 1.5, "bound": 2.0}]
+    rows = [rows[index] for index in order]
+    assert worst(rows)["error"] == 1.5
+
+
+def test_worst_prefers_a_failed_run():
+    rows = [{"error": 9.0, "bound": 10.0}, {"error": "no crossing", "bound": ""}]
+    assert worst(rows)["error"] == "no crossing"
+
+
+# KIT MEDIANS FROM SIGNOFF'S REFERENCE FILE
+def write_reference(path, rows):
+    lines = ["cell,arc,timing_type,table,index,own_ps,kit_ps"]
+    lines += [f"{cell},A-Y,combinational,cell_rise,0 {position},{own},{kit}"
+              for position, (cell, own, kit) in enumerate(rows)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_cell_medians_per_cell(tmp_path):
+    path = write_reference(tmp_path / "reference.tt.csv", [
+        ("a", 110, 100), ("a", 95, 100), ("a", 130, 100), ("b", 100, 100), ("b", 101, 100), ("b", 150, 100)])
+    medians = cell_medians(path, "tt")
+    assert medians[("a", "tt")] == (3, pytest.approx(10.0))
+    assert medians[("b", "tt")] == (3, pytest.approx(1.0))
+
+
+def test_cell_medians_fail_on_missing_columns(tmp_path):
+    path = tmp_path / "reference.tt.csv"
+    path.write_text("cell,arc,own\nx,A-Y,3\n")
+    with pytest.raises(ReleaseError, match="columns"):
+        cell_medians(path, "tt")
+
+
+def test_cell_medians_fail_on_a_zero_kit_value(tmp_path):
+    path = write_reference(tmp_path / "reference.tt.csv", [("a", 10, 0)])
+    with pytest.raises(ReleaseError, match="cannot scale"):
+        cell_medians(path, "tt")
+
+
+def test_cell_medians_fail_on_a_garbled_number(tmp_path):
+    path = write_reference(tmp_path / "reference.tt.csv", [("a", "ten", 100)])
+    with pytest.raises(ValueError):
+        cell_medians(path, "tt")
+
+
+# GATE AGAINST THE PENDING LIST
+def verdict(corner, released):
+    return {"cell": CELL, "corner": corner, "released": released, "median_pct": 12.5,
+            "reasons": [] if released else ["kit median 12.5% over 10%"]}
+
+
+def test_gate_fails_for_a_left_out_cell_without_a_row(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing yet\n")
+    monkeypatch.setattr(release, "pending_keys", lambda: pending_keys(pending))
+    assert gate(Flow(), "ci", [verdict("tt_025C_1v80", False)]) == 1
+
+
+def test_gate_passes_with_a_cell_row_or_a_corner_row(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  kit median 12.5%\n"
+                       "oxdroop_hd:liberty:ss_n40C_1v28/present  no cell passed\n")
+    monkeypatch.setattr(release, "pending_keys", lambda: pending_keys(pending))
+    verdicts = [verdict("tt_025C_1v80", False), verdict("ss_n40C_1v28", False)]
+    assert gate(Flow(), "ci", verdicts) == 0
+
+
+def test_gate_passes_for_released_cells(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    monkeypatch.setattr(release, "pending_keys", lambda: pending_keys(pending))
+    assert gate(Flow(), "ci", [verdict("tt_025C_1v80", True)]) == 0
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(ReleaseError, match="missing"):
+        pending_keys(tmp_path / "pending")

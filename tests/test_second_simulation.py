@@ -1,0 +1,91 @@
+import os
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from oxdroop import characterise
+from oxdroop.config import Flow
+from oxdroop.kit import Kit
+
+CELL = "sky130_fd_sc_hd__clkbuf_8"
+CORNER = "tt_025C_1v80"
+SMALL_GRID = {"index_1": [0.01, 0.2], "index_2": [0.0005, 0.02]}
+
+MEAS_DECK = """second simulation of {cell} by plain ngspice measures
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+.options method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+V_VPWR vpwr 0 1.8
+V_VPB vpb 0 1.8
+V_VGND vgnd 0 0
+V_VNB vnb 0 0
+V_A a 0 PWL(0 0 {start} 0 {end} 1.8)
+X_DUT a vgnd vnb vpb vpwr x {cell}
+C_LOAD x 0 {load}
+.tran 0.1p {stop} 0 0.5p
+.meas tran input_mid when v(a)=0.9 rise=1
+.meas tran output_mid when v(x)=0.9 rise=1
+.meas tran output_low when v(x)=0.36 rise=1
+.meas tran output_high when v(x)=1.44 rise=1
+.end
+"""
+
+
+def measure(tmp_path, slew_ns, load_pf):
+    ramp = slew_ns * 1e-9 / 0.6
+    start = 50e-12
+    deck = MEAS_DECK.format(cell=CELL, models=characterise.MODELS, netlist=characterise.netlist_path(CELL),
+                            start=start, end=start + ramp, load=load_pf * 1e-12, stop=start + ramp + 3e-9)
+    path = tmp_path / "meas.sp"
+    path.write_text(deck)
+    finished = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
+                              env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=300)
+    values = {}
+    for line in finished.stdout.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[1] == "=" and fields[0] in {"input_mid", "output_mid", "output_low", "output_high"}:
+            values[fields[0]] = float(fields[2])
+    assert len(values) == 4, finished.stdout[-2000:]
+    return values
+
+
+@pytest.fixture(scope="module")
+def small_model(tmp_path_factory):
+    flow = Flow()
+    flow.refined = {"clkbuf_8": {CORNER: {"X.A": SMALL_GRID}}}
+    kit = Kit()
+    folder = tmp_path_factory.mktemp("small")
+    os.environ["OXDROOP_CACHE"] = str(folder / "cache")
+    try:
+        model = characterise.characterise_cell(flow, kit, kit.header(CORNER), flow.corner(CORNER), "clkbuf_8",
+                                               2, folder / "run", sys.stderr)
+    finally:
+        del os.environ["OXDROOP_CACHE"]
+    assert not model.errors
+    return model
+
+
+def test_heldout_error_agrees_with_a_plain_measure_run(small_model, tmp_path):
+    row = next(row for row in small_model.heldout if row["table"] == "cell_rise")
+    values = measure(tmp_path, row["slew"], row["load"])
+    delay = (values["output_mid"] - values["input_mid"]) / 1e-9
+    second_error = abs(row["table_value"] - delay)
+    assert row["simulated"] == pytest.approx(delay, abs=0.3e-3)
+    assert row["error"] == pytest.approx(second_error, abs=0.3e-3)
+
+
+def test_ecsm_crossing_agrees_with_a_plain_measure_run(small_model, tmp_path):
+    arc = small_model.arcs[0]
+    slew, load = arc.index_1[1], arc.index_2[0]
+    values = measure(tmp_path, slew, load)
+    waveform = numpy.array(arc.ecsm["rise"][1][0])
+    fractions = Flow().fractions
+    low = waveform[fractions.index(0.2)]
+    high = waveform[fractions.index(0.8)]
+    assert low == pytest.approx((values["output_low"] - values["input_mid"]) / 1e-9, abs=0.3e-3)
+    assert high == pytest.approx((values["output_high"] - values["input_mid"]) / 1e-9, abs=0.3e-3)
+    assert arc.tables["rise_transition"][1, 0] == pytest.approx(
+        (values["output_high"] - values["output_low"]) / 1e-9, abs=0.3e-3)
