@@ -202,3 +202,12 @@ def test_fallback_when_inspice_is_missing(tmp_path):
     assert result["backend"] == "ctypes"
     assert "InSpice cannot be imported" in result["forced"]
     assert max(result["vectors"]["y"]) > 1.0
+
+
+def test_known_model_notices_pass_and_others_fail():
+    from oxdroop.bench.session import known_notice
+    assert known_notice("Checking parameters for BSIM 4.5 model x_dut.x4:nshort_model.48")
+    assert known_notice("Warning: Eta0 = -0.0286127 is negative.")
+    assert not known_notice("Warning: Eta0 = 0.0286127 is negative.")
+    assert not known_notice("Warning: Toxe = -1e-09 is not positive.")
+    assert not known_notice("Checking parameters for BSIM 4.5 model x_dut.x4:pshort_model.48 and more")

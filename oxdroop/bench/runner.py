@@ -25,6 +25,11 @@ def _start_worker(run_root, counter):
         counter.value += 1
     folder = Path(run_root) / f"w{index}"
     folder.mkdir(parents=True, exist_ok=True)
+
+    # libngspice prints model checks straight to the process streams, so they go to the run folder.
+    log = os.open(folder / "worker.log", os.O_WRONLY | os.O_CREAT | os.O_APPEND, 0o644)
+    os.dup2(log, 1)
+    os.dup2(log, 2)
     _worker.update(folder=folder, session=None, deck=None)
 
 

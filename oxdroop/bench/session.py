@@ -1,4 +1,5 @@
 import ctypes
+import logging
 import ctypes.util
 import math
 import os
@@ -24,6 +25,14 @@ OPTION_LINE = re.compile(r"^\s*(\w+)\s*(?:\([^)]*\))?\s*=\s*(\S+)\s*$")
 NAME = re.compile(r"[A-Za-z_]\w*")
 VERSION = re.compile(r"\bngspice-\S+")
 
+# Kit model notices that are passed. The ss corner's nfet_01v8 bins carry a negative Eta0,
+# and BSIM 4.5 reports it each time the devices are set up. The value is the kit's own and
+# is used as shipped. Any other line with "warning" still fails the command.
+KNOWN_NOTICES = (
+    re.compile(r"^Checking parameters for BSIM 4\.5 model [\w.:]+:nshort_model\.\d+$"),
+    re.compile(r"^Warning: Eta0 = -[0-9.e+-]+ is negative\.$"),
+)
+
 _process = {"engine": None, "session": None}
 
 
@@ -36,6 +45,10 @@ class Run:
     plot: str
     vectors: dict[str, numpy.ndarray]
     supply: float
+
+
+def known_notice(line: str) -> bool:
+    return any(pattern.match(line.strip()) for pattern in KNOWN_NOTICES)
 
 
 # INSPICE
@@ -297,6 +310,8 @@ class Session:
             raise SessionError("no deck is loaded")
 
     def _judge(self, action: str, output: list[str], errors: list[str]):
+        output = [line for line in output if not known_notice(line)]
+        errors = [line for line in errors if not known_notice(line)]
         flagged = [line for line in output + errors if PROBLEM.search(line)]
         flagged += [line for line in errors if line.strip() and not line.startswith("Note:") and line not in flagged]
         if flagged:
