@@ -121,11 +121,11 @@ def cell_medians(path, corner):
         rows = list(csv.DictReader(handle))
     if not rows or not {"cell", "own_ps", "kit_ps"} <= set(rows[0]):
         raise ReleaseError(f"{path} has no cell, own_ps and kit_ps columns")
+    # Scaled by the kit value's magnitude, as signoff scales it, because the kit has
+    # negative delays where a slow input ramp meets a light load.
     for row in rows:
         own, kit = float(row["own_ps"]), float(row["kit_ps"])
-        if kit <= 0:
-            raise ReleaseError(f"{path}: kit value {kit} for {row['cell']} cannot scale an error")
-        errors.setdefault(row["cell"], []).append(abs(own / kit - 1.0) * 100.0)
+        errors.setdefault(row["cell"], []).append(abs(own - kit) / max(abs(kit), 1e-3) * 100.0)
     return {(cell, corner): (len(values), statistics.median(values)) for cell, values in errors.items()}
 
 

@@ -44,10 +44,9 @@ def test_cell_medians_fail_on_missing_columns(tmp_path):
         cell_medians(path, "tt")
 
 
-def test_cell_medians_fail_on_a_zero_kit_value(tmp_path):
-    path = write_reference(tmp_path / "reference.tt.csv", [("a", 10, 0)])
-    with pytest.raises(ReleaseError, match="cannot scale"):
-        cell_medians(path, "tt")
+def test_cell_medians_scale_by_the_kit_magnitude(tmp_path):
+    path = write_reference(tmp_path / "reference.tt.csv", [("a", -9, -10), ("a", -12, -10), ("a", -10, -10)])
+    assert cell_medians(path, "tt")[("a", "tt")] == (3, pytest.approx(10.0))
 
 
 def test_cell_medians_fail_on_a_garbled_number(tmp_path):

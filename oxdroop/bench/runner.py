@@ -44,7 +44,7 @@ def _session(deck):
 
 # WINDOW
 def window_for(ramp, delay, transition):
-    return ramp + delay + 4.0 * transition
+    return ramp + max(delay, 0.0) + 4.0 * transition
 
 
 def max_step_for(ramp, transition):
@@ -96,8 +96,7 @@ def reduce_run(run, point, vdd, supply, t_first, t_second, stop):
 
 
 def _measure(session, block, point, step_scale=1.0, options=None):
-    delay, transition = point["delay_guess"], point["transition_guess"]
-    window = window_for(point["ramp"], delay, transition)
+    window = window_for(point["ramp"], point["window_delay"], point["window_transition"])
     last_error = None
     for attempt in range(1 + block["doublings"]):
         try:
@@ -129,9 +128,12 @@ def measure_block(block):
     except SessionError as error:
         return [{"error": f"{block['name']}: {error}"} for _ in block["points"]]
     for point in block["points"]:
+        point = dict(point, window_delay=point["delay_guess"], window_transition=point["transition_guess"])
         near = neighbours.get(point["table"])
         if near is not None:
-            point = dict(point, delay_guess=near[0], transition_guess=near[1])
+            # The neighbour's measured figures, scaled by the kit's trend between the two points
+            scale = point["transition_guess"] / near[3]
+            point.update(window_delay=max(near[0], 0.0) * scale, window_transition=near[1] * scale)
         try:
             value = _measure(session, block, point, point.get("step_scale", 1.0), point.get("options"))
         except SessionError as error:
@@ -139,7 +141,8 @@ def measure_block(block):
         if "error" not in value:
             figures = [edge_figures(edge, block["slew_lower"], block["slew_upper"], block["output_threshold"])
                        for edge in value["edges"]]
-            neighbours[point["table"]] = (max(f[0] for f in figures), max(f[1] for f in figures))
+            neighbours[point["table"]] = (max(f[0] for f in figures), max(f[1] for f in figures),
+                                          point["delay_guess"], point["transition_guess"])
         results.append(value)
     return results
 

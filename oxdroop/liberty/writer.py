@@ -91,14 +91,15 @@ def header_lines(name, corner, header, templates):
     return lines
 
 
-def ecsm_lines(fractions, waveforms, indent):
+def ecsm_lines(fractions, waveforms, indent, rising):
     pad = " " * indent
     lines = []
     for position, times in enumerate(waveforms):
         if times is None:
             raise LibertyError("an ECSM waveform is missing")
-        if any(later <= earlier for earlier, later in zip(times, times[1:])):
-            raise LibertyError(f"ECSM waveform {position} is not monotone")
+        steps = [later - earlier for earlier, later in zip(times, times[1:])]
+        if not all(step > 0 if rising else step < 0 for step in steps):
+            raise LibertyError(f"ECSM waveform {position} does not {'rise' if rising else 'fall'} monotonically")
         lines += [f"{pad}ecsm_waveform ({position}) {{",
                   f'{pad}    index_1 ("{row(fractions)}");',
                   f'{pad}    values ("{row(times)}");',
@@ -145,7 +146,7 @@ def cell_lines(model, fractions):
                     name = f"{edge}_transition"
                     waveforms = [times for row_times in arc.ecsm[edge] for times in row_times]
                     lines += table_lines(name, template, arc.index_1, arc.index_2, arc.tables[name], 16,
-                                         ecsm_lines(fractions, waveforms, 20))
+                                         ecsm_lines(fractions, waveforms, 20, edge == "rise"))
                 lines.append("            }")
         lines.append("        }")
     lines.append("    }")

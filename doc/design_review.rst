@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second set of cases was found later by reading the plan and the specification. Each row below gives the failing case, its severity, what the project does about it, and the test or run that covers it. A row whose part is not built yet names its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The CI sample was the whole build, about 142 core-minutes, because ss points cost about three times tt points.
+     - high
+     - A ``ci`` scope in ``flow.toml`` (clkbuf_8 and a221oi_2 at the two kit corners for now), windows sized from the neighbouring point, blocks of at most three side states so that two workers stay busy.
+     - ``make bench`` on ``OXDROOP_JOBS=2``, recorded in ``doc/results.md`` with its run.
+   * - 2
+     - Flop constraints by bisection need about 3,400 runs a corner.
+     - high
+     - Not built yet. The Brent search with at most 10 evaluations stays the plan.
+     - ``oxdroop:arc:constraints``
+   * - 3
+     - Refinement of every midpoint in every side state costs 4,872 runs a pass.
+     - high
+     - Not built yet. The tables use the kit's index grids, and ``flow.toml`` has a ``refined`` table for committed indices.
+     - ``oxdroop:stage:refinement``
+   * - 4
+     - Counting 101 levels rejects every point, because a falling edge never reaches 0% and Miller feedthrough crosses 100% twice.
+     - high
+     - Levels 1% to 99% of the run's supply, counted from the last sample in the start band before the output passes 5%. An overshoot beyond the start rail and a coupling dip that returns to the band before the edge are allowed (clkbuf_8's X dips 1.4% as A starts to fall at tt). A reversal after that is a glitch and its amplitude is reported.
+     - ``tests/test_reduce.py``: Miller bump and asymptotic tail pass, a 60% to 40% glitch and a tail stuck at 98% fail, a 4.9% dip passes and a 5.1% one fails.
+   * - 5
+     - ebufn_4's TE_B arcs cannot be measured with a floating Z.
+     - high
+     - Not built yet. The disable bench follows the second review's case 6 below.
+     - ``oxdroop:arc:three_state``
+   * - 6
+     - After ``alterparam`` and ``reset`` a parse error can leave the previous plot in place.
+     - high
+     - The session fails on any error or warning line since the last command (two kit model notices are passed by exact pattern), on any other stderr line, on a plot name seen before, and on a supply read back more than 0.1 mV from the one asked for.
+     - ``tests/test_session.py``: misspelled parameter, invalid expression, plot name repeated, supply 0.2 mV away fails and 0.05 mV passes.
+   * - 7
+     - The cache key missed changed model includes and a changed reducer.
+     - medium
+     - The key covers the rendered deck and parameters, the netlist content, the corner, the ngspice version, every model file the section includes, the init commands, the options and the bench, deck and reduction sources. The inputs are stored and compared on read.
+     - ``tests/test_cache.py``: one changed byte in a copied include and in a copied reducer each miss.
+   * - 8
+     - Ramp-dominated sweep points push a class derate to 1.35 per 10 mV.
+     - high
+     - Not built yet.
+     - ``oxdroop:stage:sweep``
+   * - 9
+     - A straight line in the log misses the ratio at 25 mV by 0.006 at ss.
+     - medium
+     - Not built yet. The quadratic fit stays the plan.
+     - ``oxdroop:stage:derates``
+   * - 10
+     - Playback below about 4 fF needs a negative capacitor.
+     - high
+     - Not built yet.
+     - ``oxdroop:stage:playback``
+   * - 11
+     - A non-unate arc written as one table overstates delays by 1.15 to 2.8 times.
+     - medium
+     - Side states are grouped by sense and each group becomes its own timing group. No cell of the ``ci`` scope has a non-unate arc yet.
+     - ``oxdroop:arc:non_unate``
+   * - 12
+     - ebufn_4's load index includes Z's own pin capacitance.
+     - medium
+     - Not built yet.
+     - ``oxdroop:stage:findings``
+   * - 13
+     - Minimum pulse width at large slews is the ramp length.
+     - medium
+     - Not built yet.
+     - ``oxdroop:arc:constraints``
+   * - 14
+     - The slew sensitivity compared 5 ns at ss with 1.5 ns at tt.
+     - medium
+     - Not built yet.
+     - ``oxdroop:stage:sensitivity``
+
+Second review
+-------------
+
+The cases were found by reading the plan and the specification. Where a part is built, the shortest run that shows the case was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The drift of the shipped tables under supply sag is never reported, because kit disagreement compares only at a matching corner.
+     - high
+     - Not built yet. At every dropped step the extracted delays and slews are to be compared with the shipped table of the family's base corner, per arc, point and step.
+     - ``oxdroop:stage:drift``
+   * - 2
+     - Cells that miss the kit median are left out of the Liberty that findings read, so the worst cells drop out of the findings.
+     - high
+     - Characterise writes every measured cell to ``build/SCOPE/unreleased/CORNER/``, signoff's reference check reads that library, and the released library is filtered from it. Findings, when built, read the unreleased library.
+     - ``make check`` writes both libraries; ``oxdroop:stage:findings``
+   * - 3
+     - Ten of the twelve dropped supplies get no Liberty file, so a 30 mV sag at tt cannot be timed.
+     - high
+     - Each of the twelve steps stands in the pending list as a full library. The plan's full-run budget does not hold these ten libraries and is not used for planning here.
+     - ``oxdroop:corner:*``
+   * - 4
+     - Leaving inv_1 out makes Yosys mapping and the timed-path gate impossible.
+     - high
+     - Not built yet. Proof is to map and time against the unreleased library, keeping the 10% path gate and the filtered release.
+     - ``oxdroop:stage:proof``
+   * - 5
+     - The plan allowed a bound up to twice the stated one for a class of arcs.
+     - high
+     - No bound is widened. ``flow.toml`` holds 5% or 2 ps, the signoff configuration has no ``wider`` key, and a cell that misses is left out and listed with its measured error.
+     - ``tests/test_characterise.py`` (bound just past 2 ps fails), the release gate
+   * - 6
+     - The disable bench held Z at its driven rail, where the enabled driver carries no current.
+     - high
+     - Not built yet. Z is to be held at the rail opposite to its driven value and the fall of the source current to 10% timed.
+     - ``oxdroop:arc:three_state``

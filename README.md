@@ -1,0 +1,44 @@
+# oxdroop
+
+oxdroop re-extracts sky130_fd_sc_hd cells from their layouts with parasitic R and C, characterises them in ngspice through libngspice, and writes Liberty with NLDM tables and ECSM voltage waveforms. It then reports how far the kit's shipped tables lie from the extracted cells. Every number in a written library comes from the project's own ngspice runs.
+
+## Two commands
+
+On a fresh machine, from a clone of this repository:
+
+| Command | What it does |
+|---|---|
+| `make libs` | builds `.venv`, extracts the cells, characterises scope `full` and writes `build/full/lib/CORNER/oxdroop_hd__CORNER.lib` with datasheets |
+| `make check` | builds `.venv`, runs the tests, builds scope `ci`, prints `signoff/pending` and runs `signoff run signoff/oxdroop_hd.toml` |
+
+`.ci/run` installs the system packages it needs, checks that the tools below are on the machine, and calls `make check`. `OXDROOP_JOBS` sets the number of worker processes (default: the number of cores). Other targets are `make lvs` (netgen on every committed netlist against the kit CDL) and `make bench` (the `ci` scope from an empty cache, with the time and transient count of each stage).
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| Python 3.12 or newer | the package; InSpice needs 3.12 (`/usr/bin/python3.13` is used where present) |
+| ngspice 45 and libngspice | every simulation, through InSpice or the ctypes fallback |
+| Magic | RC extraction of the kit layouts (`extresist`) |
+| netgen | LVS of the simulated netlists against the kit CDL |
+| OpenSTA (`sta`) and Yosys | read by signoff's `liberty` check |
+| signoff | the project's sign-off; only `SIGNOFF PASS`, its last line, is signed off |
+| sky130A PDK in `$PDK_ROOT` (`/opt/pdk`) | layouts, CDL, device models, Liberty headers, grids and function strings |
+
+Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Every package named in the plan was served. When InSpice cannot be imported, the bench falls back to its own ctypes binding of libngspice, and the tests run one deck through both.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| `oxdroop/` | the package: kit reader, function strings, bench (session, cache, reduction), deck templates, characterisation, Liberty writer, release |
+| `oxdroop/extract/` | Magic extraction script, reducer and netgen LVS |
+| `flow.toml` | cells and classes, corners, ECSM fractions, seeds, bench options, scopes |
+| `signoff/` | signoff configuration, locked limits, scope files and the pending list |
+| `tests/cases/cells/` | the committed extracted netlists |
+| `tests/faults/` | planted faults |
+| `doc/` | results, design review and notes |
+
+## Open items
+
+`signoff/pending` lists every cell, arc, corner, stage and fault of the plan that is not built yet, and every cell left out of a library with its measured figure. CI prints it before signoff runs.
