@@ -17,7 +17,7 @@ MEAS_DECK = """second simulation of {cell} by plain ngspice measures
 .lib "{models}" tt
 .include "{netlist}"
 .temp 25
-.options method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+.options method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15
 V_VPWR vpwr 0 1.8
 V_VPB vpb 0 1.8
 V_VGND vgnd 0 0

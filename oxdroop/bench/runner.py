@@ -105,7 +105,7 @@ def _measure(session, block, point, step_scale=1.0, options=None):
             return value
         except MeasureError as error:
             last_error = error
-            if "99%" not in str(error):
+            if "99%" not in str(error) and "never left" not in str(error):
                 break
             window *= 2.0
     return {"error": f"{point['name']}: {last_error}"}
@@ -132,8 +132,9 @@ def measure_block(block):
         near = neighbours.get(point["table"])
         if near is not None:
             # The neighbour's measured figures, scaled by the kit's trend between the two points
-            scale = point["transition_guess"] / near[3]
-            point.update(window_delay=max(near[0], 0.0) * scale, window_transition=near[1] * scale)
+            delay_scale = point["delay_guess"] / near[2] if min(point["delay_guess"], near[2]) > 0 else 1.0
+            point.update(window_delay=max(near[0], 0.0) * delay_scale,
+                         window_transition=near[1] * point["transition_guess"] / near[3])
         try:
             value = _measure(session, block, point, point.get("step_scale", 1.0), point.get("options"))
         except SessionError as error:
