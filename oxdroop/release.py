@@ -130,19 +130,24 @@ def cell_medians(path, corner):
 
 
 # RELEASE
+def median_failures(model, median, bound):
+    if model.errors:
+        return []
+    if median is None:
+        return ["signoff gave no kit median"]
+    if median[1] > bound:
+        return [f"kit median {median[1]:.2f}% over {bound:g}%"]
+    return []
+
+
 def release(flow, scope, out, corners, headers, models, medians):
     bound = float(flow.accuracy["kit_median_pct"])
     verdicts = []
     for corner in corners:
         passed = []
         for model in (model for model in models if model.corner == corner.name):
-            reasons = gate_failures(model)
             median = medians.get((model.cell, corner.name))
-            if not model.errors:
-                if median is None:
-                    reasons.append("signoff gave no kit median")
-                elif median[1] > bound:
-                    reasons.append(f"kit median {median[1]:.1f}% over {bound:g}%")
+            reasons = gate_failures(model) + median_failures(model, median, bound)
             verdicts.append({"cell": model.cell, "corner": corner.name, "released": not reasons,
                              "median_pct": None if median is None else round(median[1], 2),
                              "reasons": reasons})

@@ -87,3 +87,43 @@ def test_gate_passes_for_released_cells(tmp_path, monkeypatch):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(ReleaseError, match="missing"):
         pending_keys(tmp_path / "pending")
+
+
+# KIT MEDIAN LIMIT
+class Measured:
+    errors = []
+
+
+def test_median_just_past_the_limit_is_left_out():
+    assert release.median_failures(Measured(), (196, 10.01), 10.0)
+    assert not release.median_failures(Measured(), (196, 10.0), 10.0)
+    assert not release.median_failures(Measured(), (196, 9.99), 10.0)
+
+
+def test_missing_median_is_left_out():
+    assert release.median_failures(Measured(), None, 10.0) == ["signoff gave no kit median"]
+
+
+class Model:
+    def __init__(self, heldout_error, convergence_difference):
+        self.errors = []
+        self.heldout = [{"arc": "clkbuf_8/A-X", "table": "cell_rise", "slew": 0.1, "load": 0.01,
+                         "error": heldout_error, "bound": 0.002}]
+        self.convergence = [{"arc": "clkbuf_8/A-X", "table": "cell_rise", "point": [0, 0],
+                             "difference": convergence_difference, "bound": 0.0001}]
+
+
+def test_heldout_error_just_past_its_bound_is_left_out():
+    assert release.gate_failures(Model(0.00201, 0.0))
+    assert not release.gate_failures(Model(0.00199, 0.0))
+
+
+def test_convergence_difference_just_past_its_bound_is_left_out():
+    assert release.gate_failures(Model(0.0, 0.000101))
+    assert not release.gate_failures(Model(0.0, 0.000099))
+
+
+def test_missing_validation_is_left_out():
+    model = Model(0.0, 0.0)
+    model.heldout = []
+    assert release.gate_failures(model) == ["held-out or convergence sample missing"]
