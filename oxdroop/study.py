@@ -1,13 +1,15 @@
 """Kit medians of the scope's cells from a C-only extraction and from the kit's schematic netlist."""
 import argparse
 import csv
+import hashlib
 import re
 import subprocess
 import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import release
+from . import characterise, release
+from .bench.runner import CODE_FILES
 from .characterise import characterise_cell, netlist_path
 from .config import ROOT, Flow, full_name, jobs, short_name
 from .extract import cdl_ports, kit_paths
@@ -147,6 +149,13 @@ def write_medians(path, medians):
 
 
 # STUDY
+def bench_code():
+    digest = hashlib.sha256()
+    for path in [*CODE_FILES, Path(characterise.__file__)]:
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
 def study(kind, scope):
     flow = Flow()
     cells, corners = flow.scope(scope)
@@ -160,9 +169,14 @@ def study(kind, scope):
 
     kit = Kit(flow.kit)
     workers = jobs()
+    code = bench_code()
     headers = {corner.name: kit.header(corner.name) for corner in corners}
     models = [characterise_cell(flow, kit, headers[corner.name], corner, cell, workers, out / "run", sys.stderr,
                                 netlists=folder, validate=False) for corner in corners for cell in cells]
+    # Each cell and corner starts fresh workers that import the bench as it then is, so an
+    # edit during the run would mix two versions in one table of figures.
+    if bench_code() != code:
+        raise StudyError("the bench code changed during the run, so its figures would mix two versions; run again")
     left_out = [model for model in models if model.errors]
     for model in left_out:
         print(f"left out {short_name(model.cell)} {model.corner}: {len(model.errors)} errors, "

@@ -33,13 +33,18 @@ def _start_worker(run_root, counter):
     _worker.update(folder=folder, session=None, deck=None)
 
 
-def _session(deck):
+def _session():
     if _worker.get("session") is None:
         _worker["session"] = Session(_worker["folder"])
-    if _worker["deck"] != deck:
-        _worker["session"].load(deck)
-        _worker["deck"] = deck
     return _worker["session"]
+
+
+def _load(session, deck):
+    # Loading takes seconds, so a block served from the cache never loads its deck.
+    if _worker["deck"] != deck:
+        _worker["deck"] = None
+        session.load(deck)
+        _worker["deck"] = deck
 
 
 # WINDOW
@@ -68,6 +73,7 @@ def _simulate(session, block, point, window, step_scale, options):
     hit = store.get(inputs)
     if hit is not None:
         return hit
+    _load(session, block["deck"])
     session.alter(params)
     vectors = [point["input"].lower(), point["output"].lower(), f"v_{point['input'].lower()}#branch"]
     run = session.tran(max_step, stop, max_step, vectors, ("vpwr", block["vdd"]), options=options)
@@ -124,7 +130,7 @@ def measure_block(block):
     results = []
     neighbours = {}
     try:
-        session = _session(block["deck"])
+        session = _session()
     except SessionError as error:
         return [{"error": f"{block['name']}: {error}"} for _ in block["points"]]
     for point in block["points"]:
