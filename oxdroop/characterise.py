@@ -79,7 +79,7 @@ NETLISTS = ROOT / "tests" / "cases" / "cells"
 
 
 def netlist_path(cell, folder=None):
-    return Path(folder or NETLISTS) / f"{full_name(cell)}.spice"
+    return (Path(folder or NETLISTS) / f"{full_name(cell)}.spice").resolve()
 
 
 def bench_options(flow):
@@ -310,7 +310,8 @@ def characterise_cell(flow, kit, header, corner, cell, jobs, run_root, log, netl
     model.capacitance = pin_capacitance(arcs, {id(arc): collected[(id(arc), "grid")] for arc in arcs})
     if not model.errors and validate:
         model.heldout = compare_heldout(arcs, collected, header, flow)
-        model.convergence = check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root, log)
+        model.convergence = check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root, log,
+                                              netlists)
         model.transients += len(model.convergence)
     return model
 
@@ -350,7 +351,7 @@ def compare_heldout(arcs, collected, header, flow):
     return rows
 
 
-def check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root, log):
+def check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root, log, netlists=None):
     tolerance_pct = float(flow.bench["convergence_tolerance_pct"])
     tolerance_time = float(flow.bench["convergence_tolerance_ps"]) * 1e-12 / header.time_unit
     options = bench_options(flow)
@@ -368,7 +369,7 @@ def check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root
                                             {"step_scale": 0.5, "options": tight}))
                 owners.append((arc, i, j, state_index))
         blocks.append(block_for(f"{arc.name} {corner.name} convergence", kit_cell.name, corner,
-                                header, deck, points, flow))
+                                header, deck, points, flow, netlists))
     results = [value for block_results in run_blocks(blocks, jobs, run_root, "convergence")
                for value in block_results]
     lower, upper, _, output_threshold = thresholds(header)

@@ -1,4 +1,3 @@
-"""Kit medians of the scope's cells from a C-only extraction and from the kit's schematic netlist."""
 import argparse
 import csv
 import hashlib
@@ -18,6 +17,8 @@ from .liberty.writer import LibertyError
 
 KINDS = ("c", "schematic")
 SCHEMATIC = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# The combined model library sets scale=1.0u for both netlists, so the kit's sizes keep
+# their values here and only lose the suffix.
 SCHEMATIC_SCALE = Decimal("1e-6")  # metres per size unit of the kit's schematic netlist
 TARGET_UNIT = Decimal("1e-6")  # metres per size unit of the extracted netlists
 

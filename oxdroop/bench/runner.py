@@ -53,7 +53,10 @@ def window_for(ramp, delay, transition):
 
 
 def max_step_for(ramp, transition):
-    return max(1e-13, min(ramp, transition) / 25.0)
+    # Bounded by the longer of the two, because a fast ramp into a heavy load would otherwise
+    # force picosecond steps over a window of nanoseconds. The PWL corners are breakpoints,
+    # and the truncation error control resolves the ramp itself.
+    return max(1e-13, max(ramp, transition) / 25.0)
 
 
 def _simulate(session, block, point, window, step_scale, options):

@@ -1,0 +1,38 @@
+# Side study: C-only and schematic netlists against the kit
+
+We characterised clkbuf_8 and a221oi_2 at tt_025C_1v80 and ss_n40C_1v28 from two more netlists of the same cells, and read the kit median of each the way the library reads its own. The bench, grids, side states and thresholds are the library's. Only the netlist changes. Nothing in the library's extraction, netlists or models was chosen from these figures.
+
+## Netlists
+
+- RC is the library's own extraction, committed under `tests/cases/cells/`.
+- C-only is the same Magic extraction with `extresist` off. It keeps every capacitance to ground and every coupling capacitance, and has no wire resistance.
+- Schematic is the cell's subcircuit from the kit's `sky130_fd_sc_hd.spice`, with its transistor sizes written as plain numbers (`w=1e+06u l=150000u` becomes `w=1 l=0.15`). The port order is the CDL's, and the study stops if it differs.
+
+The combined model library sets `.option scale=1.0u`, and the extracted netlists give their sizes in that unit. The kit's values with their suffix evaluated are already in the same unit, so the rewrite changes the notation and not the values. An operating point of clkbuf_8 at tt gave the same output voltage and supply current from the kit's text and from the rewritten file. Areas (ad, as, area) are rescaled with the square of the factor and perimeters (pd, ps, perim) with the factor. The two subcircuits give only w and l, though, so the device models take their default of zero junction area and perimeter. The schematic figures therefore leave out junction capacitance as well as all wiring.
+
+## Method
+
+Each cell and corner is characterised with `characterise_cell(..., validate=False)`, so the held-out comparison and the convergence runs are skipped. The Liberty is written by the release writer into `build/study/KIND/lib/CORNER/`. The reference check is then run with `signoff run signoff/oxdroop_hd.toml -D scope=study_KIND --only reference`. The per-cell median is taken over that cell's rows of `reference.CORNER.csv`, as `release.cell_medians` takes it, from 196 entries for clkbuf_8 and 980 for a221oi_2 at each corner.
+
+## Results
+
+Kit median error in percent:
+
+| Cell | Corner | RC | C-only | Schematic |
+|---|---|---|---|---|
+| clkbuf_8 | tt_025C_1v80 | 3.55 | 5.45 | 19.25 |
+| clkbuf_8 | ss_n40C_1v28 | 10.62 | 13.41 | 28.01 |
+| a221oi_2 | tt_025C_1v80 | 18.30 | 5.15 | 9.65 |
+| a221oi_2 | ss_n40C_1v28 | 10.74 | 9.49 | 20.70 |
+
+The columns were made by these commands:
+
+| Column | Command | Figures read from |
+|---|---|---|
+| RC | `make libs-ci` (`python -m oxdroop libs --scope ci`) | `build/ci/kit_medians.csv` |
+| C-only | `OXDROOP_JOBS=3 python -m oxdroop.study --kind c --scope ci` | `build/study/c/kit_medians.csv` |
+| Schematic | `OXDROOP_JOBS=3 python -m oxdroop.study --kind schematic --scope ci` | `build/study/schematic/kit_medians.csv` |
+
+The RC column is the library's ci run as `build/ci/kit_medians.csv` held it when this note was written. The two study columns were run with the same bench code and options (`reltol` 1e-4).
+
+The three netlists fall in the same order in 46 of the 48 arc and table medians. The schematic is the fastest, C-only lies between, and RC is the slowest. The exceptions are the falling delay and fall transition of clkbuf_8 at ss, where C-only is slightly slower than RC. The schematic is faster than the kit in every arc and table median, and its signed median per cell and corner runs from -9.6% to -28%. The error is lowest for C-only with a221oi_2, and for RC with clkbuf_8. We read this as a comparison of netlists, not as a reason to change the library's extraction.
