@@ -1,0 +1,58 @@
+# Results
+
+Every figure below comes from one run of `make bench` (`OXDROOP_JOBS=2`, empty cache, scope `ci`) on a clean clone of main at commit 2ab0b9f, on the 8-core development machine with a second clone running `.ci/run` on two more workers beside it. The kit medians come from signoff's reference check on the unreleased library of that run (`build/ci/reference/reference.CORNER.csv`, per cell as `release.cell_medians` takes them). The held-out and convergence figures come from `build/ci/validate/heldout.csv` and `convergence.csv` of the same run.
+
+## Released libraries
+
+| Cell | tt_025C_1v80 | ss_n40C_1v28 |
+|---|---|---|
+| clkbuf_8 | released | left out: kit median 10.62% |
+| a221oi_2 | left out: kit median 18.30%, held-out 4.04 ps against 2.30 ps | left out: kit median 10.75% |
+
+The tt library holds clkbuf_8 alone. No cell passed at ss_n40C_1v28, so that corner has no library and stands in `signoff/pending` as a corner. The unreleased libraries in `build/ci/unreleased/` hold both cells at both corners.
+
+## Agreement with the kit
+
+Median of abs(own - kit) / abs(kit) over the delay and transition entries of the kit's grid, per cell and corner. The bound is 10%.
+
+| Cell | Corner | Entries | Median |
+|---|---|---|---|
+| clkbuf_8 | tt_025C_1v80 | 196 | 3.57% |
+| clkbuf_8 | ss_n40C_1v28 | 196 | 10.62% |
+| a221oi_2 | tt_025C_1v80 | 980 | 18.30% |
+| a221oi_2 | ss_n40C_1v28 | 980 | 10.75% |
+
+signoff's own figure over both cells is 16.38% at tt and 10.71% at ss. Nothing in the extraction or the models was changed after these figures were seen. The side study in `side_study.md` gives the same medians for a C-only extraction and for the kit's schematic netlist.
+
+## Held-out gate
+
+Six off-grid points per arc, drawn with seed 1808, simulated in every side state and compared with the bilinear interpolation of the table. The bound is 5% of the simulated value or 2 ps, whichever is larger. The worst point of each table:
+
+| Cell | Corner | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| clkbuf_8 | tt_025C_1v80 | 2.30 / 9.84 ps | 9.38 / 51.67 ps | 0.62 / 4.57 ps | 1.56 / 33.95 ps |
+| clkbuf_8 | ss_n40C_1v28 | 29.89 / 86.36 ps | 2.45 / 50.01 ps | 0.15 / 7.74 ps | 2.57 / 5.72 ps |
+| a221oi_2 | tt_025C_1v80 | 6.58 / 22.36 ps | **19.56 / 19.49 ps** | 28.33 / 59.49 ps | **4.04 / 2.30 ps** |
+| a221oi_2 | ss_n40C_1v28 | 11.52 / 219.82 ps | 40.27 / 66.92 ps | 3.77 / 92.89 ps | 2.53 / 5.02 ps |
+
+Each entry is the error against its own bound. The two misses of a221oi_2 at tt lie at a fast input into a light load (A1 to Y fall_transition, slew 0.021 ns, load 0.93 fF) and at a slow input into a heavy load (C1 to Y cell_fall, slew 1.17 ns, load 55 fF). The kit's 7 by 7 grid is too coarse there, and refinement is not built yet.
+
+## Convergence sample
+
+The four corner points of every table, rerun in their slowest side state with half the maximum step and reltol divided by ten (1e-5). Delay and transition must agree within 0.2% or 0.1 ps. Every point passed. The closest to its bound was a221oi_2's fall_transition at ss (slew 5 ns, load 0.5 fF) with 0.72 ps against 0.94 ps.
+
+The first runs used reltol 1e-3 and a step bounded by the shorter of the ramp and the transition. The sample then missed by up to 7 ps on a221oi_2 at tt, because the step followed the previous point's transition. The step now depends on the point alone (the longer of the ramp and the kit's transition, divided by 25) and reltol is 1e-4.
+
+## Bench times
+
+`make bench` on two workers, from an empty cache:
+
+| Stage | Seconds | Transients |
+|---|---|---|
+| extract (eleven cells) | 2.3 | |
+| characterise (both cells, both corners, held-out and convergence) | 508.9 | 2,612 |
+| write unreleased | 0.1 | |
+| kit medians (signoff reference) | 4.4 | |
+| release | 0.0 | |
+
+The whole target took 8 min 49 s. That is about 0.39 s of one worker a transient, model loads included.
