@@ -68,7 +68,7 @@ def _simulate(session, block, point, window, step_scale, options):
     params.update(ramp=ramp, t_first=t_first, t_second=t_second)
     max_step = max_step_for(ramp, point["transition_guess"]) * step_scale
     inputs = result_cache.key_inputs(
-        deck=block["deck"], params={**params, "stop": stop, "max_step": max_step},
+        deck=block["deck"].replace(block["root"], "$ROOT"), params={**params, "stop": stop, "max_step": max_step},
         netlist=Path(block["netlist"]), corner=block["family"], ngspice_version=session.version,
         lib_path=Path(block["models"]), section=block["process"], init=list(SETUP_COMMANDS),
         options=options or {}, code_files=CODE_FILES)
