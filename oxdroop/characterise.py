@@ -262,18 +262,20 @@ def table_error(table_value, simulated, bound_pct, bound_time):
 
 
 # PIPELINE
-def characterise(flow, cells, corners, jobs, out_root, log=sys.stderr):
-    kit = Kit(flow.kit)
-    run_root = out_root / "run"
-    models = []
-    for corner in corners:
-        header = kit.header(corner.name)
-        for cell in cells:
-            models.append(characterise_cell(flow, kit, header, corner, cell, jobs, run_root, log))
-    return models
+@dataclass
+class Plan:
+    flow: object
+    header: object
+    corner: object
+    kit_cell: object
+    arcs: list
+    deck: str
+    blocks: list
+    owners: list
+    netlists: object
 
 
-def characterise_cell(flow, kit, header, corner, cell, jobs, run_root, log, netlists=None, validate=True):
+def plan_cell(flow, kit, header, corner, cell, netlists=None):
     kit_cell, arcs = combinational_arcs(kit, corner, cell, flow.refined)
     deck = cell_circuit(kit_cell, corner, flow, netlists).deck
     seed = int(flow.seeds["heldout"])
@@ -284,38 +286,68 @@ def characterise_cell(flow, kit, header, corner, cell, jobs, run_root, log, netl
         # Three side states a block at most, so that one arc with many states (C1 of a221oi_2)
         # does not hold the last worker long after the others have finished.
         for first in range(0, len(arc.states), STATES_PER_BLOCK):
-            points = []
+            points, block_owners = [], []
             for state_index in range(first, min(first + STATES_PER_BLOCK, len(arc.states))):
                 state = arc.states[state_index]
                 for i, slew in enumerate(arc.index_1):
                     for j, load in enumerate(arc.index_2):
                         table = f"{arc.name}/{state_index}"
                         points.append(point_request(arc, kit_cell, state, slew, load, header, corner, table))
-                        owners.append((arc, "grid", (i, j), state_index))
+                        block_owners.append((arc, "grid", (i, j), state_index))
                 for position, (slew, load) in enumerate(arc.heldout):
                     table = f"{arc.name}/{state_index}/heldout"
                     points.append(point_request(arc, kit_cell, state, slew, load, header, corner, table))
-                    owners.append((arc, "heldout", position, state_index))
+                    block_owners.append((arc, "heldout", position, state_index))
             blocks.append(block_for(f"{arc.name} states {first}+ {corner.name}", kit_cell.name, corner, header,
                                     deck, points, flow, netlists))
-    total = sum(len(block["points"]) for block in blocks)
-    print(f"{short_name(cell)} {corner.name}: {total} transients", file=log, flush=True)
-    results = [value for block_results in run_blocks(blocks, jobs, run_root) for value in block_results]
+            owners.append(block_owners)
+    return Plan(flow, header, corner, kit_cell, arcs, deck, blocks, owners, netlists)
+
+
+def assemble(plan, block_results, validate):
     collected = {}
-    for (arc, kind, where, state_index), value in zip(owners, results):
-        slots = collected.setdefault((id(arc), kind), {})
-        slots.setdefault(where, [None] * len(arc.states))[state_index] = value
-    model = CellModel(kit_cell.name, corner.name, kit_cell, arcs, transients=total)
-    for arc in arcs:
-        fill_arc(arc, collected[(id(arc), "grid")], header, flow.fractions)
+    for block_owners, results in zip(plan.owners, block_results):
+        for (arc, kind, where, state_index), value in zip(block_owners, results):
+            slots = collected.setdefault((id(arc), kind), {})
+            slots.setdefault(where, [None] * len(arc.states))[state_index] = value
+    total = sum(len(block["points"]) for block in plan.blocks)
+    model = CellModel(plan.kit_cell.name, plan.corner.name, plan.kit_cell, plan.arcs, transients=total)
+    for arc in plan.arcs:
+        fill_arc(arc, collected[(id(arc), "grid")], plan.header, plan.flow.fractions)
         model.errors.extend(arc.errors)
-    model.capacitance = pin_capacitance(arcs, {id(arc): collected[(id(arc), "grid")] for arc in arcs})
+    model.capacitance = pin_capacitance(plan.arcs, {id(arc): collected[(id(arc), "grid")] for arc in plan.arcs})
     if not model.errors and validate:
-        model.heldout = compare_heldout(arcs, collected, header, flow)
-        model.convergence = check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root, log,
-                                              netlists)
-        model.transients += len(model.convergence)
+        model.heldout = compare_heldout(plan.arcs, collected, plan.header, plan.flow)
     return model
+
+
+def run_plans(plans, jobs, run_root, log, validate=True):
+    for plan in plans:
+        total = sum(len(block["points"]) for block in plan.blocks)
+        print(f"{short_name(plan.kit_cell.name)} {plan.corner.name}: {total} transients", file=log, flush=True)
+    blocks = [block for plan in plans for block in plan.blocks]
+    results = iter(run_blocks(blocks, jobs, run_root))
+    models = [assemble(plan, [next(results) for _ in plan.blocks], validate) for plan in plans]
+    if validate:
+        checked = [(plan, model) for plan, model in zip(plans, models) if not model.errors]
+        samples = [convergence_blocks(plan) for plan, _ in checked]
+        results = iter(run_blocks([block for blocks, _ in samples for block in blocks], jobs, run_root,
+                                  "convergence"))
+        for (plan, model), (blocks, owners) in zip(checked, samples):
+            values = [value for _ in blocks for value in next(results)]
+            model.convergence = convergence_rows(plan, owners, values)
+            model.transients += len(owners)
+    return models
+
+
+def characterise(flow, cells, corners, jobs, out_root, log=sys.stderr):
+    kit = Kit(flow.kit)
+    plans = [plan_cell(flow, kit, kit.header(corner.name), corner, cell) for corner in corners for cell in cells]
+    return run_plans(plans, jobs, out_root / "run", log)
+
+
+def characterise_cell(flow, kit, header, corner, cell, jobs, run_root, log, netlists=None, validate=True):
+    return run_plans([plan_cell(flow, kit, header, corner, cell, netlists)], jobs, run_root, log, validate)[0]
 
 
 def slowest_figures(results, header):
@@ -353,27 +385,30 @@ def compare_heldout(arcs, collected, header, flow):
     return rows
 
 
-def check_convergence(flow, kit_cell, arcs, header, corner, deck, jobs, run_root, log, netlists=None):
-    tolerance_pct = float(flow.bench["convergence_tolerance_pct"])
-    tolerance_time = float(flow.bench["convergence_tolerance_ps"]) * 1e-12 / header.time_unit
-    options = bench_options(flow)
+def convergence_blocks(plan):
+    options = bench_options(plan.flow)
     tight = {"reltol": float(options.get("reltol", 1e-3)) / 10.0}
     blocks, owners = [], []
-    for arc in arcs:
+    for arc in plan.arcs:
         points = []
         last_1, last_2 = len(arc.index_1) - 1, len(arc.index_2) - 1
         for i, j in ((0, 0), (0, last_2), (last_1, 0), (last_1, last_2)):
             states = sorted({int(arc.slowest[edge][i, j]) for edge in EDGES})
             for state_index in states:
                 table = f"{arc.name}/{state_index}/convergence"
-                points.append(point_request(arc, kit_cell, arc.states[state_index], arc.index_1[i],
-                                            arc.index_2[j], header, corner, table,
+                points.append(point_request(arc, plan.kit_cell, arc.states[state_index], arc.index_1[i],
+                                            arc.index_2[j], plan.header, plan.corner, table,
                                             {"step_scale": 0.5, "options": tight}))
                 owners.append((arc, i, j, state_index))
-        blocks.append(block_for(f"{arc.name} {corner.name} convergence", kit_cell.name, corner,
-                                header, deck, points, flow, netlists))
-    results = [value for block_results in run_blocks(blocks, jobs, run_root, "convergence")
-               for value in block_results]
+        blocks.append(block_for(f"{arc.name} {plan.corner.name} convergence", plan.kit_cell.name, plan.corner,
+                                plan.header, plan.deck, points, plan.flow, plan.netlists))
+    return blocks, owners
+
+
+def convergence_rows(plan, owners, results):
+    header, flow = plan.header, plan.flow
+    tolerance_pct = float(flow.bench["convergence_tolerance_pct"])
+    tolerance_time = float(flow.bench["convergence_tolerance_ps"]) * 1e-12 / header.time_unit
     lower, upper, _, output_threshold = thresholds(header)
     rows = []
     for (arc, i, j, state_index), value in zip(owners, results):
