@@ -210,9 +210,10 @@ def gate(flow, scope, verdicts):
               + ("" if verdict["released"] else f" ({'; '.join(verdict['reasons'][:3])})"))
         if verdict["released"]:
             continue
-        cell_key = f"{flow.library}:liberty:{verdict['cell']}/{verdict['corner']}/present"
-        corner_key = f"{flow.library}:liberty:{verdict['corner']}/present"
-        if cell_key not in keys and corner_key not in keys:
+        names = (flow.library, f"{flow.library}-{scope}")
+        wanted = {f"{name}:liberty:{item}" for name in names
+                  for item in (f"{verdict['cell']}/{verdict['corner']}/present", f"{verdict['corner']}/present")}
+        if not wanted & keys:
             print(f"  gate: {verdict['cell']} at {verdict['corner']} is left out and has no row in signoff/pending")
             status = 1
     return status

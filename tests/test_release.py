@@ -127,3 +127,11 @@ def test_missing_validation_is_left_out():
     model = Model(0.0, 0.0)
     model.heldout = []
     assert release.gate_failures(model) == ["held-out or convergence sample missing"]
+
+
+def test_gate_takes_a_row_narrowed_to_the_scope_and_not_another(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text(f"oxdroop_hd-full:liberty:{CELL}/tt_025C_1v80/present  kit median 12.5%\n")
+    monkeypatch.setattr(release, "pending_keys", lambda: pending_keys(pending))
+    assert gate(Flow(), "full", [verdict("tt_025C_1v80", False)]) == 0
+    assert gate(Flow(), "ci", [verdict("tt_025C_1v80", False)]) == 1
