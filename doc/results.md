@@ -56,3 +56,25 @@ The first runs used reltol 1e-3 and a step bounded by the shorter of the ramp an
 | release | 0.0 | |
 
 The whole target took 8 min 49 s. That is about 0.39 s of one worker a transient, model loads included.
+
+## Full scope
+
+`python -m oxdroop libs --scope full` (`OXDROOP_JOBS=7`, commit 6be212a) characterised the eight combinational cells at both kit corners: 6,818 transients in 739 s. The figures of clkbuf_8 and a221oi_2 equal those of the ci run above. clkbuf_8 at tt_025C_1v80 is again the only released cell.
+
+| Cell | Entries | Median tt_025C_1v80 | Median ss_n40C_1v28 | Worst held-out against bound, tt | ss |
+|---|---|---|---|---|---|
+| clkbuf_8 | 196 | 3.57% | 10.62% | 2.30 / 9.84 ps | 2.57 / 5.72 ps |
+| a221oi_2 | 980 | 18.30% | 10.75% | **4.04 / 2.30 ps** | 40.27 / 66.92 ps |
+| mux2i_1 | 784 | 13.85% | 16.21% | 12.98 / 15.42 ps | **37.72 / 30.31 ps** |
+| fa_1 | 1,764 | 13.30% | 22.56% | 6.07 / 13.71 ps | 4.85 / 23.03 ps |
+| inv_1 | 196 | 15.90% | 28.60% | 30.48 / 36.99 ps | 62.74 / 102.54 ps |
+| nand2_1 | 392 | 20.04% | 25.62% | 6.30 / 7.95 ps | 57.78 / 79.63 ps |
+| nor2_1 | 392 | 17.88% | 21.70% | **11.80 / 10.97 ps** | 3.72 / 6.45 ps |
+| xor2_1 | | not measured | not measured | | |
+
+- xor2_1 is not measured. With A low, its output moves by 0.099 V at tt (0.064 V at ss) as B rises at 0.01 ns and then falls back before the edge, so the reduction rejects the run as a glitch. No table is written.
+- The convergence sample missed on two left-out cells at ss, both at a 5 ns slew into 0.5 fF: inv_1's fall_transition by 1.08 ps against 1.06 ps and nor2_1's by 1.15 ps against 1.09 ps.
+- inv_1's 15.9% at tt agrees with the 16% that was measured while the method was planned.
+- Every cell at ss lies further from the kit than 10%. The RC extraction with the combined models is slower than the kit's tables at tt for every cell but clkbuf_8.
+
+Every left-out cell stands in `signoff/pending` with these figures.
