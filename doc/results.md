@@ -75,6 +75,6 @@ The whole target took 8 min 49 s. That is about 0.39 s of one worker a transient
 - xor2_1 is not measured. With A low, its output moves by 0.099 V at tt (0.064 V at ss) as B rises at 0.01 ns and then falls back before the edge, so the reduction rejects the run as a glitch. No table is written.
 - The convergence sample missed on two left-out cells at ss, both at a 5 ns slew into 0.5 fF: inv_1's fall_transition by 1.08 ps against 1.06 ps and nor2_1's by 1.15 ps against 1.09 ps.
 - inv_1's 15.9% at tt agrees with the 16% that was measured while the method was planned.
-- Every cell at ss lies further from the kit than 10%. The RC extraction with the combined models is slower than the kit's tables at tt for every cell but clkbuf_8.
+- Every cell at ss lies further from the kit than 10%. The signed median of (own - kit) / abs(kit) is positive for every cell at tt (3.6% for clkbuf_8, 13.3% to 20.0% for the others), so the extracted cells are slower than the kit's tables there. At ss the sign differs by cell, from -14.4% (fa_1) to +12.2% (nor2_1). These signed figures were computed from the same reference files.
 
 Every left-out cell stands in `signoff/pending` with these figures.
