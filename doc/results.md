@@ -78,3 +78,7 @@ The whole target took 8 min 49 s. That is about 0.39 s of one worker a transient
 - Every cell at ss lies further from the kit than 10%. The signed median of (own - kit) / abs(kit) is positive for every cell at tt (3.6% for clkbuf_8, 13.3% to 20.0% for the others), so the extracted cells are slower than the kit's tables there. At ss the sign differs by cell, from -14.4% (fa_1) to +12.2% (nor2_1). These signed figures were computed from the same reference files.
 
 Every left-out cell stands in `signoff/pending` with these figures.
+
+## signoff on the unreleased libraries
+
+As a measurement and not a sign-off, `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs` judged the unreleased libraries of the full run, which hold every measured cell at both corners. Its arcs check passed 424 of 424 items, so signoff's own ngspice runs agree with our tables within 5% or 2 ps at its chosen grid points, between points and at bends, for mux2i_1's split S to Y arcs and fa_1's split arcs to SUM too. Its liberty check passed every item but the absence of xor2_1, which the glitch keeps out. These cells stay out of the released libraries because of the kit median alone, except where the held-out or convergence figures above also miss.
