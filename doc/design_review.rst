@@ -68,8 +68,8 @@ First review
    * - 11
      - A non-unate arc written as one table overstates delays by 1.15 to 2.8 times.
      - medium
-     - Side states are grouped by sense and each group becomes its own timing group. No cell of the ``ci`` scope has a non-unate arc yet.
-     - ``oxdroop:arc:non_unate``
+     - Side states are grouped by sense and each group becomes its own timing group, as the kit writes them.
+     - The full run: mux2i_1's S to Y and fa_1's arcs to SUM are written as split groups, and signoff's ``liberty`` senses and ``arcs`` pass on them in the unreleased libraries (``doc/results.md``).
    * - 12
      - ebufn_4's load index includes Z's own pin capacitance.
      - medium
@@ -113,7 +113,7 @@ The cases were found by reading the plan and the specification. Where a part is 
    * - 3
      - Ten of the twelve dropped supplies get no Liberty file, so a 30 mV sag at tt cannot be timed.
      - high
-     - Each of the twelve steps stands in the pending list as a full library. The plan's full-run budget does not hold these ten libraries and is not used for planning here.
+     - Each of the twelve steps stands in the pending list as a full library. At the measured cost of the full run (3,409 transients a corner for the eight combinational cells, 0.39 s of one worker each) the twelve libraries add about 41,000 transients, 4.4 core-hours, before the flops and ebufn_4.
      - ``oxdroop:corner:*``
    * - 4
      - Leaving inv_1 out makes Yosys mapping and the timed-path gate impossible.
