@@ -8,7 +8,7 @@ On a fresh machine, from a clone of this repository:
 
 | Command | What it does |
 |---|---|
-| `make libs` | builds `.venv`, extracts the cells, characterises scope `full` and writes `build/full/lib/CORNER/oxdroop_hd__CORNER.lib` with datasheets |
+| `make libs` | builds `.venv`, extracts the cells, characterises scope `full` (the eight combinational cells at tt_025C_1v80 and ss_n40C_1v28) and writes `build/full/lib/CORNER/oxdroop_hd__CORNER.lib` with datasheets |
 | `make check` | builds `.venv`, runs the tests, builds scope `ci`, prints `signoff/pending` and runs `signoff run signoff/oxdroop_hd.toml` |
 
 `.ci/run` installs the system packages it needs, checks that the tools below are on the machine, and calls `make check`. `OXDROOP_JOBS` sets the number of worker processes (default: the number of cores). Other targets are `make lvs` (netgen on every committed netlist against the kit CDL) and `make bench` (the `ci` scope from an empty cache, with the time and transient count of each stage).
@@ -38,6 +38,10 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Ev
 | `tests/cases/cells/` | the committed extracted netlists |
 | `tests/faults/` | planted faults |
 | `doc/` | results, design review and notes |
+
+## Scopes and libraries
+
+`flow.toml` names the scopes. `ci` holds clkbuf_8 and a221oi_2, and `full` the eight combinational cells. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample and its kit median meet their bounds. `doc/results.md` gives the figures of the last runs.
 
 ## Open items
 
