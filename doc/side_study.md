@@ -20,19 +20,19 @@ Kit median error in percent:
 
 | Cell | Corner | RC | C-only | Schematic |
 |---|---|---|---|---|
-| clkbuf_8 | tt_025C_1v80 | 3.55 | 5.45 | 19.25 |
-| clkbuf_8 | ss_n40C_1v28 | 10.62 | 13.41 | 28.01 |
-| a221oi_2 | tt_025C_1v80 | 18.30 | 5.15 | 9.65 |
-| a221oi_2 | ss_n40C_1v28 | 10.74 | 9.49 | 20.70 |
+| clkbuf_8 | tt_025C_1v80 | 3.57 | 5.45 | 19.24 |
+| clkbuf_8 | ss_n40C_1v28 | 10.62 | 13.41 | 27.98 |
+| a221oi_2 | tt_025C_1v80 | 18.30 | 5.14 | 9.66 |
+| a221oi_2 | ss_n40C_1v28 | 10.75 | 9.49 | 20.70 |
 
 The columns were made by these commands:
 
 | Column | Command | Figures read from |
 |---|---|---|
-| RC | `make libs-ci` (`python -m oxdroop libs --scope ci`) | `build/ci/kit_medians.csv` |
+| RC | `make bench` (`python -m oxdroop libs --scope ci` from an empty cache), the run of `results.md` | `build/ci/kit_medians.csv` |
 | C-only | `OXDROOP_JOBS=3 python -m oxdroop.study --kind c --scope ci` | `build/study/c/kit_medians.csv` |
 | Schematic | `OXDROOP_JOBS=3 python -m oxdroop.study --kind schematic --scope ci` | `build/study/schematic/kit_medians.csv` |
 
-The RC column is the library's ci run as `build/ci/kit_medians.csv` held it when this note was written. The two study columns were run with the same bench code and options (`reltol` 1e-4).
+The study columns were run again at commit a49887d, with the bench that made the RC column (`reltol` 1e-4, the step bounded by the longer of the ramp and the transition).
 
 The three netlists fall in the same order in 46 of the 48 arc and table medians. The schematic is the fastest, C-only lies between, and RC is the slowest. The exceptions are the falling delay and fall transition of clkbuf_8 at ss, where C-only is slightly slower than RC. The schematic is faster than the kit in every arc and table median, and its signed median per cell and corner runs from -9.6% to -28%. The error is lowest for C-only with a221oi_2, and for RC with clkbuf_8. We read this as a comparison of netlists, not as a reason to change the library's extraction.
