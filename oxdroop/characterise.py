@@ -153,8 +153,6 @@ def point_request(arc, kit_cell, state, slew, load, header, corner, table, extra
 
 def block_for(name, cell, corner, header, deck, points, flow, netlists=None):
     lower, upper, _, output_threshold = thresholds(header)
-    # The key holds the deck with the project's folder masked, so that a copy of the project
-    # (a planted fault) is served from the copied cache.
     return {"name": name, "deck": deck, "root": str(ROOT), "points": points, "family": corner.family,
             "process": corner.process, "vdd": corner.vdd, "models": str(MODELS),
             "netlist": str(netlist_path(cell, netlists)), "cache": os.environ.get("OXDROOP_CACHE", str(ROOT / "build" / "cache")),

@@ -98,15 +98,17 @@ def kit_medians(scope, out, corners, models):
         if not any("reference" in line and ("PASS" in line or "FAIL" in line) for line in lines):
             raise ReleaseError(f"signoff reference run did not finish:\n{finished.stdout}{finished.stderr}")
     medians = {}
-    source = ROOT / "build" / "signoff" / f"oxdroop_hd-{scope}_unreleased" / "models"
+    source = ROOT / "build" / "signoff" / f"oxdroop_hd-{scope}_unreleased"
+    figures = json.loads((source / "report.json").read_text()).get("figures", {})
     for corner in corners:
         if not any(model.corner == corner.name and not model.errors for model in models):
             continue
-        path = source / f"reference.{corner.name}.csv"
+        path = source / "models" / f"reference.{corner.name}.csv"
         if not path.is_file():
             raise ReleaseError(f"signoff wrote no {path.name}")
         (out / "reference" / path.name).write_bytes(path.read_bytes())
         medians.update(cell_medians(path, corner.name))
+        agree_with_signoff(path, figures.get(f"kit_median_error_{corner.name}_extracted_pct"))
     with open(out / "kit_medians.csv", "w", newline="") as handle:
         table = csv.writer(handle)
         table.writerow(["cell", "corner", "entries", "median_pct"])
@@ -115,7 +117,18 @@ def kit_medians(scope, out, corners, models):
     return medians
 
 
-def cell_medians(path, corner):
+def agree_with_signoff(path, figure, tolerance=0.01):
+    """Our median over every row of the file against signoff's own figure, in percent."""
+    if figure is None:
+        raise ReleaseError(f"signoff reported no extracted kit median beside {path.name}")
+    every = [error for (_, _), (_, errors) in rows_by_cell(path).items() for error in errors]
+    ours = statistics.median(every)
+    if abs(ours - figure) > tolerance:
+        raise ReleaseError(f"{path.name}: median {ours:.4f}% over {len(every)} entries, signoff gives {figure:.4f}%")
+    return ours
+
+
+def rows_by_cell(path):
     errors = {}
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
@@ -126,7 +139,12 @@ def cell_medians(path, corner):
     for row in rows:
         own, kit = float(row["own_ps"]), float(row["kit_ps"])
         errors.setdefault(row["cell"], []).append(abs(own - kit) / max(abs(kit), 1e-3) * 100.0)
-    return {(cell, corner): (len(values), statistics.median(values)) for cell, values in errors.items()}
+    return {(cell, None): (len(values), values) for cell, values in errors.items()}
+
+
+def cell_medians(path, corner):
+    return {(cell, corner): (count, statistics.median(values))
+            for (cell, _), (count, values) in rows_by_cell(path).items()}
 
 
 # RELEASE

@@ -135,3 +135,13 @@ def test_gate_takes_a_row_narrowed_to_the_scope_and_not_another(tmp_path, monkey
     monkeypatch.setattr(release, "pending_keys", lambda: pending_keys(pending))
     assert gate(Flow(), "full", [verdict("tt_025C_1v80", False)]) == 0
     assert gate(Flow(), "ci", [verdict("tt_025C_1v80", False)]) == 1
+
+
+# SIGNOFF'S OWN FIGURE
+def test_overall_median_agrees_with_signoff_and_a_factor_of_two_does_not(tmp_path):
+    path = write_reference(tmp_path / "reference.tt.csv", [("a", 110, 100), ("b", 96, 100), ("b", 103, 100)])
+    assert release.agree_with_signoff(path, 4.0) == pytest.approx(4.0)
+    with pytest.raises(ReleaseError, match="signoff gives"):
+        release.agree_with_signoff(path, 8.0)
+    with pytest.raises(ReleaseError, match="no extracted kit median"):
+        release.agree_with_signoff(path, None)

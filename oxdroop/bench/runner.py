@@ -59,6 +59,16 @@ def max_step_for(ramp, transition):
     return max(1e-13, max(ramp, transition) / 25.0)
 
 
+def cache_inputs(block, params, options, version):
+    # The deck is keyed with the project's folder masked, so that a copy of the project
+    # (a planted fault) is served from the copied cache.
+    return result_cache.key_inputs(
+        deck=block["deck"].replace(block["root"], "$ROOT"), params=params,
+        netlist=Path(block["netlist"]), corner=block["family"], ngspice_version=version,
+        lib_path=Path(block["models"]), section=block["process"], init=list(SETUP_COMMANDS),
+        options=options or {}, code_files=CODE_FILES)
+
+
 def _simulate(session, block, point, window, step_scale, options):
     ramp = point["ramp"]
     t_first = 1e-11
@@ -67,11 +77,7 @@ def _simulate(session, block, point, window, step_scale, options):
     params = dict(point["params"])
     params.update(ramp=ramp, t_first=t_first, t_second=t_second)
     max_step = max_step_for(ramp, point["transition_guess"]) * step_scale
-    inputs = result_cache.key_inputs(
-        deck=block["deck"].replace(block["root"], "$ROOT"), params={**params, "stop": stop, "max_step": max_step},
-        netlist=Path(block["netlist"]), corner=block["family"], ngspice_version=session.version,
-        lib_path=Path(block["models"]), section=block["process"], init=list(SETUP_COMMANDS),
-        options=options or {}, code_files=CODE_FILES)
+    inputs = cache_inputs(block, {**params, "stop": stop, "max_step": max_step}, options, session.version)
     store = result_cache.Cache(Path(block["cache"]))
     hit = store.get(inputs)
     if hit is not None:
