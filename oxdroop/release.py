@@ -87,16 +87,19 @@ def write_unreleased(flow, out, corners, headers, models):
 
 
 # KIT MEDIANS
-def kit_medians(scope, out, corners, models):
-    command = ["signoff", "run", "signoff/oxdroop_hd.toml", "-D", f"scope={scope}_unreleased", "--only", "reference"]
+def run_reference(variant, out):
+    command = ["signoff", "run", "signoff/oxdroop_hd.toml", "-D", f"scope={variant}", "--only", "reference"]
     print(" ".join(command), file=sys.stderr, flush=True)
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / "reference").mkdir(parents=True, exist_ok=True)
     (out / "reference" / "signoff.out").write_text(finished.stdout + finished.stderr)
     lines = finished.stdout.strip().splitlines()
-    if not lines or not lines[-1].startswith(("SIGNOFF PARTIAL", "SIGNOFF PASS")):
-        if not any("reference" in line and ("PASS" in line or "FAIL" in line) for line in lines):
-            raise ReleaseError(f"signoff reference run did not finish:\n{finished.stdout}{finished.stderr}")
+    if not any("reference" in line and ("PASS" in line or "FAIL" in line) for line in lines):
+        raise ReleaseError(f"signoff reference run did not finish:\n{finished.stdout}{finished.stderr}")
+
+
+def kit_medians(scope, out, corners, models):
+    run_reference(f"{scope}_unreleased", out)
     medians = {}
     source = ROOT / "build" / "signoff" / f"oxdroop_hd-{scope}_unreleased"
     figures = json.loads((source / "report.json").read_text()).get("figures", {})

@@ -130,15 +130,10 @@ def extract_c(cells, folder):
 
 # REFERENCE CHECK
 def signoff_reference(kind, out):
-    command = ["signoff", "run", "signoff/oxdroop_hd.toml", "-D", f"scope=study_{kind}", "--only", "reference"]
-    print(" ".join(command), file=sys.stderr, flush=True)
-    finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / "reference").mkdir(parents=True, exist_ok=True)
-    (out / "reference" / "signoff.out").write_text(finished.stdout + finished.stderr)
-    lines = finished.stdout.strip().splitlines()
-    if not any("reference" in line and ("PASS" in line or "FAIL" in line) for line in lines):
-        raise StudyError(f"signoff reference run did not finish:\n{finished.stdout}{finished.stderr}")
-    return ROOT / "build" / "signoff" / f"oxdroop_hd-study_{kind}" / "models"
+    try:
+        release.run_reference(f"study_{kind}", out)
+    except release.ReleaseError as error:
+        raise StudyError(str(error)) from None
 
 
 def write_medians(path, medians):

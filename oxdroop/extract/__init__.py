@@ -6,6 +6,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from oxdroop.config import ConfigError, jobs
 from oxdroop.extract.reduce import NetlistError, parse
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -72,12 +73,10 @@ def cdl_ports(cdl_text, cell):
 
 
 def job_count():
-    value = os.environ.get("OXDROOP_JOBS")
-    if value is None:
-        return os.cpu_count() or 1
-    if not value.isdigit() or int(value) < 1:
-        raise ExtractError(f"OXDROOP_JOBS must be a positive integer, not {value!r}")
-    return int(value)
+    try:
+        return jobs()
+    except ConfigError as error:
+        raise ExtractError(str(error)) from None
 
 
 def run_parallel(function, items):
