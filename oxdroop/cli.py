@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import characterise as characterisation
-from . import release
+from . import release, sweep
 from .config import ROOT, Flow, jobs, short_name
 from .kit import Kit
 
@@ -49,6 +49,10 @@ def libs(scope, workers=None, cache=None):
     stages.run("write unreleased", lambda: release.write_unreleased(flow, out, corners, headers, models))
     medians = stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models))
     verdicts = stages.run("release", lambda: release.release(flow, scope, out, corners, headers, models, medians))
+    swept = stages.run("sweep", lambda: sweep.sweep(flow, kit, cells, corners, workers, out), lambda value: value[1])
+    misses = [{"cell": short_name(point.cell), "family": point.family, "arc": point.arc, "edge": point.edge,
+               "point": list(point.point), "reason": point.reason} for point in sweep.misses(swept[0])]
+    (out / "sweep" / "misses.json").write_text(json.dumps(misses, indent=1))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))
     print_stages(stages.rows, workers)
     return 0
@@ -60,7 +64,25 @@ def gate(scope):
     if not path.is_file():
         print(f"gate: {path} is missing; run oxdroop libs --scope {scope} first")
         return 1
-    return release.gate(flow, scope, json.loads(path.read_text()))
+    status = release.gate(flow, scope, json.loads(path.read_text()))
+    misses_path = ROOT / "build" / scope / "sweep" / "misses.json"
+    if not misses_path.is_file():
+        print(f"gate: {misses_path} is missing")
+        return 1
+    return max(status, sweep_gate(json.loads(misses_path.read_text())))
+
+
+def sweep_gate(misses):
+    keys = release.pending_keys()
+    status = 0
+    print(f"\nderate misses: {len(misses)}")
+    for miss in misses:
+        key = f"oxdroop:derate:{miss['cell']}/{miss['family']}"
+        print(f"  {miss['cell']} {miss['arc']} {miss['edge']} {miss['family']} {miss['point']}: {miss['reason']}")
+        if key not in keys:
+            print(f"  gate: {key} is not in signoff/pending")
+            status = 1
+    return status
 
 
 def print_stages(rows, workers):

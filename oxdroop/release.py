@@ -206,7 +206,8 @@ def datasheet(path, model, medians):
     lines += ["", "## Figures", "",
               f"- Held-out worst error: {describe(heldout, 'error')} ({heldout['arc']} {heldout['table']}).",
               f"- Kit median error: {median[1]:.1f}% over {median[0]} entries.",
-              "- Constraints, leakage, the drop derate and the findings are not built yet."]
+              "- Drop derates per arc point are in `sweep/derates.csv` of the same build.",
+              "- Constraints, leakage and the findings are not built yet."]
     path.write_text("\n".join(lines) + "\n")
 
 

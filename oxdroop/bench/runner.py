@@ -85,8 +85,9 @@ def _simulate(session, block, point, window, step_scale, options):
     _load(session, block["deck"])
     session.alter(params)
     vectors = [point["input"].lower(), point["output"].lower(), f"v_{point['input'].lower()}#branch"]
-    run = session.tran(max_step, stop, max_step, vectors, ("vpwr", block["vdd"]), options=options)
-    value = reduce_run(run, point, block["vdd"], run.supply, t_first, t_second, stop)
+    supply = params.get("vdd", block["vdd"])
+    run = session.tran(max_step, stop, max_step, vectors, ("vpwr", supply), options=options)
+    value = reduce_run(run, point, supply, run.supply, t_first, t_second, stop)
     store.put(inputs, value)
     return value
 

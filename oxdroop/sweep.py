@@ -1,0 +1,281 @@
+import csv
+import math
+import sys
+from dataclasses import dataclass, field
+
+import numpy
+
+from .bench.runner import edge_figures, run_blocks
+from .characterise import (EDGES, STATES_PER_BLOCK, block_for, cell_circuit, combinational_arcs, point_request,
+                           thresholds)
+from .config import short_name
+
+RESIDUAL_LIMIT = 0.001  # on the log of the delay ratio
+DIRECT_LIMIT = 0.005  # on the ratio
+CLASS_ORDER = ("INV", "BUF", "NAND", "XOR", "NOR", "MUX", "DFF", "AOI", "FA", "TRI")
+
+
+class SweepError(Exception):
+    pass
+
+
+@dataclass
+class Fit:
+    a: float
+    b: float
+    residual: float
+
+    def ratio(self, steps):
+        return math.exp(self.a * steps + self.b * steps * steps)
+
+    @property
+    def derate(self):
+        return self.ratio(1.0)
+
+
+@dataclass
+class SweepPoint:
+    cell: str
+    cell_class: str
+    arc: str
+    edge: str
+    family: str
+    point: tuple
+    slew: float
+    load: float
+    delays: dict = field(default_factory=dict)
+    transitions: dict = field(default_factory=dict)
+    ramp_tail: float = 0.0
+    fit: Fit | None = None
+    direct: dict = field(default_factory=dict)
+    reason: str = ""
+
+
+# FIT
+def fit_log_ratio(steps, ratios):
+    """Least squares of log(ratio) = a*x + b*x*x through the origin, x in steps of 10 mV."""
+    steps = numpy.asarray(steps, float)
+    ratios = numpy.asarray(ratios, float)
+    if steps.size < 2 or steps.size != ratios.size:
+        raise SweepError("the fit needs at least two steps, one ratio each")
+    if not numpy.all(numpy.isfinite(ratios)) or numpy.any(ratios <= 0):
+        raise SweepError(f"delay ratios {ratios} are not all positive numbers")
+    logs = numpy.log(ratios)
+    matrix = numpy.column_stack([steps, steps * steps])
+    (a, b), *_ = numpy.linalg.lstsq(matrix, logs, rcond=None)
+    residual = float(numpy.max(numpy.abs(matrix @ numpy.array([a, b]) - logs)))
+    return Fit(float(a), float(b), residual)
+
+
+def class_worst(points):
+    """The point of largest derate per class, with cell, arc, edge, family and point as tie-breakers."""
+    worst = {}
+    for point in points:
+        if point.fit is None or point.reason:
+            continue
+        key = (point.fit.derate, point.cell, point.arc, point.edge, point.family, point.point)
+        held = worst.get((point.family, point.cell_class))
+        if held is None or key[0] > held[0] or (key[0] == held[0] and key[1:] < held[1:]):
+            worst[(point.family, point.cell_class)] = key + (point,)
+    return {name: entry[-1] for name, entry in worst.items()}
+
+
+# PLAN
+def sweep_indices(index):
+    return sorted({0, len(index) // 2, len(index) - 1})
+
+
+def supplies(flow, corner):
+    step = float(flow.data["sweep"]["step_mv"]) / 1000.0
+    count = int(flow.data["sweep"]["steps"])
+    steps = {k: round(corner.vdd - k * step, 6) for k in range(count + 1)}
+    direct = {drop: round(corner.vdd - drop / 1000.0, 6) for drop in flow.data["sweep"]["direct_drops_mv"]}
+    return steps, direct
+
+
+def plan_sweep(flow, kit, header, corner, cell):
+    kit_cell, arcs = combinational_arcs(kit, corner, cell, flow.refined)
+    deck = cell_circuit(kit_cell, corner, flow).deck
+    steps, direct = supplies(flow, corner)
+    voltages = sorted(set(steps.values()) | set(direct.values()), reverse=True)
+    blocks, owners = [], []
+    for arc in arcs:
+        for first in range(0, len(arc.states), STATES_PER_BLOCK):
+            points, block_owners = [], []
+            for state_index in range(first, min(first + STATES_PER_BLOCK, len(arc.states))):
+                for i in sweep_indices(arc.index_1):
+                    for j in sweep_indices(arc.index_2):
+                        for vdd in voltages:
+                            table = f"{arc.name}/{state_index}/sweep/{vdd}"
+                            request = point_request(arc, kit_cell, arc.states[state_index], arc.index_1[i],
+                                                    arc.index_2[j], header, corner, table)
+                            request["params"]["vdd"] = vdd
+                            points.append(request)
+                            block_owners.append((arc, (i, j), state_index, vdd))
+            blocks.append(block_for(f"{arc.name} states {first}+ {corner.name} sweep", kit_cell.name, corner,
+                                    header, deck, points, flow))
+            owners.append(block_owners)
+    return kit_cell, arcs, blocks, owners, steps, direct
+
+
+# ASSEMBLY
+def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct):
+    lower, upper, input_threshold, output_threshold = thresholds(header)
+    table = {}
+    for block_owners, block_results in zip(owners, results):
+        for (arc, where, state_index, vdd), value in zip(block_owners, block_results):
+            table.setdefault((id(arc), where, vdd), []).append(value)
+    points = []
+    for arc in arcs:
+        for i in sweep_indices(arc.index_1):
+            for j in sweep_indices(arc.index_2):
+                for edge_name in EDGES:
+                    slew, load = arc.index_1[i], arc.index_2[j]
+                    point = SweepPoint(kit_cell.name, flow.cell_class(kit_cell.name), f"{arc.related}-{arc.output}",
+                                       edge_name, corner.name, (i, j), slew, load)
+                    ramp = slew * header.time_unit * header.slew_derate_from_library / (upper - lower)
+                    point.ramp_tail = ramp * (1.0 - input_threshold)
+                    for vdd in sorted(set(steps.values()) | set(direct.values()), reverse=True):
+                        values = table[(id(arc), (i, j), vdd)]
+                        failed = [value["error"] for value in values if "error" in value]
+                        if failed:
+                            point.reason = failed[0]
+                            break
+                        delay, transition = slowest_edge(values, edge_name == "rise", lower, upper, output_threshold)
+                        point.delays[vdd] = delay
+                        point.transitions[vdd] = transition / header.slew_derate_from_library
+                    points.append(point)
+    for point in points:
+        judge(point, steps, direct)
+    return points
+
+
+def slowest_edge(values, output_rising, lower, upper, output_threshold):
+    best = None
+    for value in values:
+        for edge in value["edges"]:
+            if edge["output_rising"] == output_rising:
+                figures = edge_figures(edge, lower, upper, output_threshold)
+                if best is None or figures[0] > best[0]:
+                    best = figures
+    if best is None:
+        raise SweepError("no edge of that direction in the sweep runs")
+    return best
+
+
+def judge(point, steps, direct):
+    if point.reason:
+        return
+    base = point.delays[steps[0]]
+    if min(point.delays[vdd] for vdd in steps.values()) <= point.ramp_tail:
+        point.reason = (f"ramp-dominated: delay {min(point.delays.values()) * 1e12:.1f} ps against the input's "
+                        f"{point.ramp_tail * 1e12:.1f} ps from its threshold to the end of its ramp")
+        return
+    numbers = sorted(k for k in steps if k > 0)
+    point.fit = fit_log_ratio(numbers, [point.delays[steps[k]] / base for k in numbers])
+    if point.fit.residual >= RESIDUAL_LIMIT:
+        point.reason = f"fit residual {point.fit.residual:.5f} in the log, limit {RESIDUAL_LIMIT}"
+        return
+    for drop, vdd in direct.items():
+        measured = point.delays[vdd] / base
+        fitted = point.fit.ratio(drop / 10.0)
+        point.direct[drop] = (fitted, measured)
+        if abs(fitted - measured) > DIRECT_LIMIT:
+            point.reason = f"at {drop} mV the fit gives {fitted:.4f} and direct runs {measured:.4f}"
+
+
+# DRIFT
+def drift_rows(points, kit_cell, steps, time_unit):
+    """The extracted delay and transition at each dropped step against the shipped table of the family base."""
+    rows = []
+    for point in points:
+        if any(vdd not in point.delays for vdd in steps.values()):
+            continue
+        for timing in kit_cell.timing.get(point.arc.split("-")[1], []):
+            if timing.related_pin != point.arc.split("-")[0]:
+                continue
+            shipped = {f"cell_{point.edge}": timing.tables.get(f"cell_{point.edge}"),
+                       f"{point.edge}_transition": timing.tables.get(f"{point.edge}_transition")}
+            for name, kit_table in shipped.items():
+                if kit_table is None or kit_table.index_2 is None:
+                    continue
+                i, j = point.point
+                if not (numpy.isclose(kit_table.index_1[i], point.slew) and numpy.isclose(kit_table.index_2[j], point.load)):
+                    continue
+                kit_value = float(kit_table.values[i, j]) * time_unit
+                for k, vdd in sorted(steps.items()):
+                    own = point.delays[vdd] if name.startswith("cell_") else point.transitions[vdd]
+                    rows.append({"cell": point.cell, "arc": point.arc, "table": name, "family": point.family,
+                                 "step_mv": 10 * k, "point": point.point, "own_ps": own * 1e12,
+                                 "kit_ps": kit_value * 1e12,
+                                 "error_pct": 100.0 * (own - kit_value) / max(abs(kit_value), 1e-15)})
+    return rows
+
+
+def worst_first(rows):
+    return sorted(rows, key=lambda row: (-abs(row["error_pct"]), row["cell"], row["arc"], row["table"],
+                                         row["family"], row["point"], row["step_mv"]))
+
+
+# PIPELINE
+def sweep(flow, kit, cells, corners, jobs, out, log=sys.stderr):
+    plans = []
+    for corner in corners:
+        header = kit.header(corner.name)
+        for cell in cells:
+            plans.append((corner, header) + plan_sweep(flow, kit, header, corner, cell))
+    blocks = [block for plan in plans for block in plan[4]]
+    print(f"sweep: {sum(len(block['points']) for block in blocks)} transients", file=log, flush=True)
+    results = iter(run_blocks(blocks, jobs, out / "run", "sweep"))
+    points, drift = [], []
+    for corner, header, kit_cell, arcs, plan_blocks, owners, steps, direct in plans:
+        block_results = [next(results) for _ in plan_blocks]
+        found = collect(flow, kit_cell, arcs, owners, block_results, header, corner, steps, direct)
+        points += found
+        drift += drift_rows(found, kit_cell, steps, header.time_unit)
+    write_reports(out / "sweep", points, worst_first(drift), flow)
+    return points, sum(len(block["points"]) for block in blocks)
+
+
+def write_reports(folder, points, drift, flow):
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "derates.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["cell", "class", "arc", "edge", "family", "point", "slew", "load", "a", "b",
+                        "derate_per_10mv", "residual", "fit_25mv", "direct_25mv", "fit_45mv", "direct_45mv", "status"])
+        for point in points:
+            fit = point.fit
+            direct = [f"{value:.5f}" for drop in sorted(point.direct) for value in point.direct[drop]]
+            direct += [""] * (4 - len(direct))
+            table.writerow([short_name(point.cell), point.cell_class, point.arc, point.edge, point.family,
+                            f"{point.point[0]} {point.point[1]}", f"{point.slew:g}", f"{point.load:g}",
+                            f"{fit.a:.6f}" if fit else "", f"{fit.b:.7f}" if fit else "",
+                            f"{fit.derate:.5f}" if fit else "", f"{fit.residual:.6f}" if fit else "",
+                            *direct, point.reason or "used"])
+    worst = class_worst(points)
+    families = sorted({point.family for point in points}, key=lambda name: -float(name[-4:].replace("v", ".")))
+    classes = [name for name in CLASS_ORDER if any(key[1] == name for key in worst)]
+    with open(folder / "classes.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["family"] + list(classes))
+        for family in families:
+            table.writerow([family] + [f"{worst[(family, name)].fit.derate:.5f}" if (family, name) in worst else ""
+                                       for name in classes])
+    with open(folder / "class_worst.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["family", "class", "derate_per_10mv", "cell", "arc", "edge", "point"])
+        for (family, name), point in sorted(worst.items()):
+            table.writerow([family, name, f"{point.fit.derate:.5f}", short_name(point.cell), point.arc, point.edge,
+                            f"{point.point[0]} {point.point[1]}"])
+    with open(folder / "drift.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["cell", "arc", "table", "family", "step_mv", "point", "own_ps", "kit_ps", "error_pct"])
+        for row in drift:
+            table.writerow([short_name(row["cell"]), row["arc"], row["table"], row["family"], row["step_mv"],
+                            f"{row['point'][0]} {row['point'][1]}", f"{row['own_ps']:.3f}", f"{row['kit_ps']:.3f}",
+                            f"{row['error_pct']:.2f}"])
+
+
+def misses(points):
+    """Points whose fit or direct check failed, ramp-dominated points aside."""
+    return [point for point in points if point.reason and not point.reason.startswith("ramp-dominated")]

@@ -1,0 +1,91 @@
+import math
+
+import pytest
+
+from oxdroop.sweep import Fit, SweepError, SweepPoint, class_worst, fit_log_ratio, judge, worst_first
+
+STEPS = {k: round(1.80 - 0.01 * k, 6) for k in range(7)}
+DIRECT = {25: 1.775, 45: 1.755}
+BASE = 100e-12
+
+
+def point(a=0.01, b=0.0005, tail=10e-12, bump=0.0, cell="c", cell_class="BUF", arc="A-X", edge="rise"):
+    item = SweepPoint(cell, cell_class, arc, edge, "tt_025C_1v80", (0, 0), 0.01, 0.001, ramp_tail=tail)
+    for k, vdd in STEPS.items():
+        item.delays[vdd] = BASE * math.exp(a * k + b * k * k + (bump if k == 3 else 0.0))
+    for drop, vdd in DIRECT.items():
+        x = drop / 10.0
+        item.delays[vdd] = BASE * math.exp(a * x + b * x * x)
+    return item
+
+
+# FIT
+def test_fit_recovers_a_hand_computed_quadratic():
+    fit = fit_log_ratio([1, 2, 3, 4, 5, 6], [math.exp(0.01 * x + 0.0005 * x * x) for x in range(1, 7)])
+    assert fit.a == pytest.approx(0.01, abs=1e-12) and fit.b == pytest.approx(0.0005, abs=1e-12)
+    assert fit.derate == pytest.approx(math.exp(0.0105))
+    assert fit.ratio(2.5) == pytest.approx(math.exp(0.025 + 0.0005 * 6.25))
+
+
+def test_fit_rejects_a_garbled_ratio():
+    with pytest.raises(SweepError):
+        fit_log_ratio([1, 2, 3], [1.01, 0.0, 1.03])
+    with pytest.raises(SweepError):
+        fit_log_ratio([1, 2, 3], [1.01, 1.02])
+
+
+def test_residual_just_past_its_limit_fails_and_just_under_passes():
+    # A bump of e at one of six steps leaves a largest residual of about 0.62 e after the fit.
+    passing, failing = point(bump=0.0014), point(bump=0.0018)
+    judge(passing, STEPS, DIRECT)
+    judge(failing, STEPS, DIRECT)
+    assert passing.fit.residual < 0.001 and not passing.reason.startswith("fit residual")
+    assert failing.fit.residual >= 0.001 and failing.reason.startswith("fit residual")
+
+
+def test_ramp_dominated_point_is_excluded_and_says_why():
+    item = point(tail=150e-12)
+    judge(item, STEPS, DIRECT)
+    assert item.fit is None and item.reason.startswith("ramp-dominated")
+
+
+def test_direct_runs_just_past_the_limit_fail():
+    item = point()
+    item.delays[DIRECT[25]] *= 1.0 + 0.0051 / math.exp(0.025 + 0.0005 * 6.25)
+    judge(item, STEPS, DIRECT)
+    assert item.reason.startswith("at 25 mV")
+    item = point()
+    item.delays[DIRECT[45]] *= 1.0 + 0.0049 / math.exp(0.045 + 0.0005 * 20.25)
+    judge(item, STEPS, DIRECT)
+    assert item.reason == ""
+
+
+# CLASS WORST
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_class_worst_in_either_order(order):
+    items = [point(a=0.010, cell="x"), point(a=0.012, cell="y")]
+    for item in items:
+        judge(item, STEPS, DIRECT)
+    worst = class_worst([items[index] for index in order])
+    assert worst[("tt_025C_1v80", "BUF")].cell == "y"
+
+
+def test_class_worst_tie_goes_to_the_first_cell_by_name():
+    items = [point(cell="y"), point(cell="x")]
+    for item in items:
+        judge(item, STEPS, DIRECT)
+    assert class_worst(items)[("tt_025C_1v80", "BUF")].cell == "x"
+
+
+# DRIFT ORDER
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_drift_is_worst_first_in_either_order(order):
+    rows = [{"cell": "a", "arc": "A-X", "table": "cell_rise", "family": "tt", "point": (0, 0), "step_mv": 10,
+             "error_pct": -3.0},
+            {"cell": "b", "arc": "A-X", "table": "cell_rise", "family": "tt", "point": (0, 0), "step_mv": 10,
+             "error_pct": 7.0}]
+    assert worst_first([rows[index] for index in order])[0]["cell"] == "b"
+
+
+def test_fit_ratio_at_zero_is_one():
+    assert Fit(0.02, 0.001, 0.0).ratio(0.0) == 1.0
