@@ -53,13 +53,13 @@ First review
    * - 8
      - Ramp-dominated sweep points push a class derate to 1.35 per 10 mV.
      - high
-     - Not built yet.
-     - ``oxdroop:stage:sweep``
+     - A sweep point is used only where the slowest delay exceeds the input's time from its threshold to the end of its ramp at every step. The others are written to ``sweep/derates.csv`` as ramp-dominated with both figures (60 of 216 points in the ci run).
+     - ``tests/test_sweep.py`` (a ramp-dominated point is excluded and says why); the ci run's ``sweep/derates.csv``.
    * - 9
      - A straight line in the log misses the ratio at 25 mV by 0.006 at ss.
      - medium
-     - Not built yet. The quadratic fit stays the plan.
-     - ``oxdroop:stage:derates``
+     - The log of the delay ratio is fitted as ``a*x + b*x*x`` through the origin over the six steps, the residual must stay under 0.001 at every step, and the fit must match direct runs at 25 and 45 mV within 0.005. Every used point of the ci run passed.
+     - ``tests/test_sweep.py``: a hand-computed quadratic, a residual just past and just under 0.001, a direct run just past 0.005.
    * - 10
      - Playback below about 4 fF needs a negative capacitor.
      - high
@@ -103,8 +103,8 @@ The cases were found by reading the plan and the specification. Where a part is 
    * - 1
      - The drift of the shipped tables under supply sag is never reported, because kit disagreement compares only at a matching corner.
      - high
-     - Not built yet. At every dropped step the extracted delays and slews are to be compared with the shipped table of the family's base corner, per arc, point and step.
-     - ``oxdroop:stage:drift``
+     - The sweep writes ``sweep/drift.csv``: at every step of each family, the extracted delay and transition at the nine sweep points against the shipped table of the family base, per arc, point and step, worst first. Sorting it with the other findings waits for the findings stage.
+     - ``tests/test_sweep.py`` (worst first in either order); ``oxdroop:stage:drift``
    * - 2
      - Cells that miss the kit median are left out of the Liberty that findings read, so the worst cells drop out of the findings.
      - high
