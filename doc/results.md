@@ -1,6 +1,6 @@
 # Results
 
-Every figure below comes from one run of `make bench` (`OXDROOP_JOBS=2`, empty cache, scope `ci`) on a clean clone of main at commit 2ab0b9f, on the 8-core development machine with a second clone running `.ci/run` on two more workers beside it. The kit medians come from signoff's reference check on the unreleased library of that run (`build/ci/reference/reference.CORNER.csv`, per cell as `release.cell_medians` takes them). The held-out and convergence figures come from `build/ci/validate/heldout.csv` and `convergence.csv` of the same run.
+Unless a section names another run, the figures below come from one run of `make bench` (`OXDROOP_JOBS=2`, empty cache, scope `ci`) on a clean clone of main at commit 2ab0b9f, on the 8-core development machine with a second clone running `.ci/run` on two more workers beside it. The kit medians come from signoff's reference check on the unreleased library of that run (`build/ci/reference/reference.CORNER.csv`, per cell as `release.cell_medians` takes them). The held-out and convergence figures come from `build/ci/validate/heldout.csv` and `convergence.csv` of the same run.
 
 ## Released libraries
 
@@ -56,6 +56,33 @@ The first runs used reltol 1e-3 and a step bounded by the shorter of the ramp an
 | release | 0.0 | |
 
 The whole target took 8 min 49 s. That is about 0.39 s of one worker a transient, model loads included.
+
+## Supply sweep and drift
+
+Every arc of the ci scope was run at the first, middle and last index of both axes, in every side state, at the family base, six 10 mV steps below it and direct drops of 25 and 45 mV (3,564 transients). The figures below come from `build/ci/sweep/` of the clean-clone `.ci/run` given in the closing section.
+
+- 156 of 216 arc, edge and point combinations set their own delay and were fitted. The other 60 are ramp-dominated and listed in `derates.csv` with both figures.
+- Every fit stayed under the residual limit (worst 0.00043 in the log, limit 0.001), and every fit met the direct runs at 25 and 45 mV (worst 0.00046 on the ratio, limit 0.005).
+
+Drop derate per 10 mV, the class's worst over its cells, arcs, edges and points (the layout of Table V in Section 5.1 of the near-threshold study):
+
+| Family base | BUF | AOI |
+|---|---|---|
+| tt_025C_1v80 | 1.0115 (clkbuf_8 A to X rise, slew 1.5 ns, load 909 fF) | 1.0122 (a221oi_2 C1 to Y rise, slew 0.01 ns, load 0.5 fF) |
+| ss_n40C_1v28 | 1.0643 (clkbuf_8 A to X fall, slew 0.01 ns, load 0.5 fF) | 1.0715 (a221oi_2 C1 to Y rise, slew 0.01 ns, load 43 fF) |
+
+Across all fitted points the derate runs from 1.0065 to 1.0115 for clkbuf_8 and from 1.0053 to 1.0122 for a221oi_2 at tt. At ss it runs from 1.0142 to 1.0643 and from 1.0121 to 1.0715.
+
+`drift.csv` compares the extracted delay and transition at each step with the shipped table of the family base at the same point. The median of the absolute difference grows with the sag:
+
+| Cell | Family | at the base | 60 mV below |
+|---|---|---|---|
+| clkbuf_8 | tt_025C_1v80 | 3.0% | 8.3% |
+| a221oi_2 | tt_025C_1v80 | 19.0% | 24.4% |
+| clkbuf_8 | ss_n40C_1v28 | 10.5% | 26.7% |
+| a221oi_2 | ss_n40C_1v28 | 10.9% | 21.7% |
+
+These medians run over the 36 (clkbuf_8) and 180 (a221oi_2) delay and transition entries of the nine sweep points, ramp-dominated points included. So a shipped clkbuf_8 table that is 3% from the extracted cell at 1.80 V is 8% from it at 1.74 V.
 
 ## Full scope
 
