@@ -48,11 +48,11 @@ def libs(scope, workers=None, cache=None):
     headers = {corner.name: kit.header(corner.name) for corner in corners}
     stages.run("write unreleased", lambda: release.write_unreleased(flow, out, corners, headers, models))
     medians = stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models))
-    verdicts = stages.run("release", lambda: release.release(flow, scope, out, corners, headers, models, medians))
     swept = stages.run("sweep", lambda: sweep.sweep(flow, kit, cells, corners, workers, out), lambda value: value[1])
-    misses = [{"cell": short_name(point.cell), "family": point.family, "arc": point.arc, "edge": point.edge,
+    misses = [{"cell": point.cell, "family": point.family, "arc": point.arc, "edge": point.edge,
                "point": list(point.point), "reason": point.reason} for point in sweep.misses(swept[0])]
     (out / "sweep" / "misses.json").write_text(json.dumps(misses, indent=1))
+    stages.run("release", lambda: release.release(flow, scope, out, corners, headers, models, medians, misses))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))
     print_stages(stages.rows, workers)
     return 0
@@ -64,25 +64,7 @@ def gate(scope):
     if not path.is_file():
         print(f"gate: {path} is missing; run oxdroop libs --scope {scope} first")
         return 1
-    status = release.gate(flow, scope, json.loads(path.read_text()))
-    misses_path = ROOT / "build" / scope / "sweep" / "misses.json"
-    if not misses_path.is_file():
-        print(f"gate: {misses_path} is missing")
-        return 1
-    return max(status, sweep_gate(json.loads(misses_path.read_text())))
-
-
-def sweep_gate(misses):
-    keys = release.pending_keys()
-    status = 0
-    print(f"\nderate misses: {len(misses)}")
-    for miss in misses:
-        key = f"oxdroop:derate:{miss['cell']}/{miss['family']}"
-        print(f"  {miss['cell']} {miss['arc']} {miss['edge']} {miss['family']} {miss['point']}: {miss['reason']}")
-        if key not in keys:
-            print(f"  gate: {key} is not in signoff/pending")
-            status = 1
-    return status
+    return release.gate(flow, scope, json.loads(path.read_text()))
 
 
 def print_stages(rows, workers):

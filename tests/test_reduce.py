@@ -89,7 +89,7 @@ def test_return_to_start_band_past_disturbance_is_a_glitch():
                                (6 * NS, SUPPLY), (STOP, SUPPLY)])
     with pytest.raises(MeasureError, match="glitch") as error:
         edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
-    assert glitch_amplitude(error) == pytest.approx(0.041 * SUPPLY, rel=1e-3)
+    assert glitch_amplitude(error) == pytest.approx(0.046 * SUPPLY, rel=1e-3)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -231,3 +231,14 @@ def test_fraction_time():
         fraction_time(crossings, 0.0099)
     with pytest.raises(MeasureError, match="outside 0.01 to 0.99"):
         fraction_time(crossings, 0.9901)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_droop_after_the_far_rail_reports_its_whole_amplitude(rising):
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (5 * NS, SUPPLY), (6 * NS, 0.985 * SUPPLY),
+                               (7 * NS, SUPPLY), (STOP, SUPPLY)])
+    if not rising:
+        time, voltage = flipped(time, voltage)
+    with pytest.raises(MeasureError, match="glitch") as error:
+        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+    assert glitch_amplitude(error) == pytest.approx(0.015 * SUPPLY, rel=1e-3)

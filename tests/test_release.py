@@ -5,6 +5,7 @@ from oxdroop.config import Flow
 from oxdroop.release import ReleaseError, cell_medians, gate, pending_keys, worst
 
 CELL = "sky130_fd_sc_hd__a221oi_2"
+ROWS = release.pending_rows
 
 
 # WORST ROW
@@ -64,15 +65,15 @@ def verdict(corner, released):
 def test_gate_fails_for_a_left_out_cell_without_a_row(tmp_path, monkeypatch):
     pending = tmp_path / "pending"
     pending.write_text("# nothing yet\n")
-    monkeypatch.setattr(release, "pending_keys", lambda: pending_keys(pending))
+    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
     assert gate(Flow(), "ci", [verdict("tt_025C_1v80", False)]) == 1
 
 
 def test_gate_passes_with_a_cell_row_or_a_corner_row(tmp_path, monkeypatch):
     pending = tmp_path / "pending"
-    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  kit median 12.5%\n"
-                       "oxdroop_hd:liberty:ss_n40C_1v28/present  no cell passed\n")
-    monkeypatch.setattr(release, "pending_keys", lambda: pending_keys(pending))
+    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  kit median 12.50%\n"
+                       "oxdroop_hd:liberty:ss_n40C_1v28/present  no cell passed: a221oi_2 12.50%\n")
+    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
     verdicts = [verdict("tt_025C_1v80", False), verdict("ss_n40C_1v28", False)]
     assert gate(Flow(), "ci", verdicts) == 0
 
@@ -80,7 +81,7 @@ def test_gate_passes_with_a_cell_row_or_a_corner_row(tmp_path, monkeypatch):
 def test_gate_passes_for_released_cells(tmp_path, monkeypatch):
     pending = tmp_path / "pending"
     pending.write_text("")
-    monkeypatch.setattr(release, "pending_keys", lambda: pending_keys(pending))
+    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
     assert gate(Flow(), "ci", [verdict("tt_025C_1v80", True)]) == 0
 
 
@@ -94,9 +95,9 @@ class Measured:
     errors = []
 
 
-def test_median_just_past_the_limit_is_left_out():
-    assert release.median_failures(Measured(), (196, 10.01), 10.0)
-    assert not release.median_failures(Measured(), (196, 10.0), 10.0)
+def test_median_just_past_the_limit_less_the_agreement_is_left_out():
+    assert release.median_failures(Measured(), (196, 10.0), 10.0)
+    assert release.median_failures(Measured(), (196, 9.991), 10.0)
     assert not release.median_failures(Measured(), (196, 9.99), 10.0)
 
 
@@ -131,8 +132,8 @@ def test_missing_validation_is_left_out():
 
 def test_gate_takes_a_row_narrowed_to_the_scope_and_not_another(tmp_path, monkeypatch):
     pending = tmp_path / "pending"
-    pending.write_text(f"oxdroop_hd-full:liberty:{CELL}/tt_025C_1v80/present  kit median 12.5%\n")
-    monkeypatch.setattr(release, "pending_keys", lambda: pending_keys(pending))
+    pending.write_text(f"oxdroop_hd-full:liberty:{CELL}/tt_025C_1v80/present  kit median 12.50%\n")
+    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
     assert gate(Flow(), "full", [verdict("tt_025C_1v80", False)]) == 0
     assert gate(Flow(), "ci", [verdict("tt_025C_1v80", False)]) == 1
 
@@ -145,3 +146,23 @@ def test_overall_median_agrees_with_signoff_and_a_factor_of_two_does_not(tmp_pat
         release.agree_with_signoff(path, 8.0)
     with pytest.raises(ReleaseError, match="no extracted kit median"):
         release.agree_with_signoff(path, None)
+
+
+def test_gate_wants_the_cell_and_its_figure_in_the_row(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
+    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
+    pending.write_text("oxdroop_hd:liberty:ss_n40C_1v28/present  no cell passed: clkbuf_8 10.62%\n")
+    assert gate(Flow(), "ci", [verdict("ss_n40C_1v28", False)]) == 1
+    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  kit median 31.00%\n")
+    assert gate(Flow(), "ci", [verdict("tt_025C_1v80", False)]) == 1
+
+
+def test_gate_wants_not_measured_for_a_cell_without_a_median(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
+    unmeasured = dict(verdict("tt_025C_1v80", False), median_pct=None)
+    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  its runs glitch\n")
+    assert gate(Flow(), "ci", [unmeasured]) == 1
+    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  not measured: its runs glitch\n")
+    assert gate(Flow(), "ci", [unmeasured]) == 0

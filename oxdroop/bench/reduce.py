@@ -82,11 +82,15 @@ def edge_crossings(time, voltage, supply: float, rising: bool, start: float, sto
     counts = changes.sum(axis=1)
 
     if numpy.any(counts > 1):
+        # The reversal is found among the levels, and its amplitude is measured on the
+        # waveform itself, so that a droop after the far rail is not cut at 99%.
         clipped = numpy.clip(edge, BAND, FAR)
         peak = numpy.maximum.accumulate(clipped)
         bottom = int(numpy.argmax(peak - clipped))
-        top = int(numpy.argmax(clipped[:bottom + 1]))
-        amplitude = (peak[bottom] - clipped[bottom]) * supply
+        top = int(numpy.argmax(edge[:bottom + 1]))
+        recovered = numpy.flatnonzero(edge[bottom:] >= edge[top])
+        end = bottom + (int(recovered[0]) if recovered.size else edge.size - bottom)
+        amplitude = (edge[top] - edge[top:end].min()) * supply
         raise MeasureError(f"glitch of {amplitude:.4g} V at {edge_time[top]:.4g} s, level crossed more than once")
 
     if edge[-1] <= FAR:
@@ -149,3 +153,23 @@ def fraction_time(crossings, fraction: float) -> float:
     lower = int(numpy.floor(position))
     weight = position - lower
     return float(crossings[lower] + weight * (crossings[lower + 1] - crossings[lower]))
+
+
+# ONE RUN
+def reduce_run(run, point, vdd, supply, t_first, t_second, stop):
+    time_axis = run.vectors["time"]
+    input_wave = run.vectors[point["input"].lower()]
+    output_wave = run.vectors[point["output"].lower()]
+    current = run.vectors[f"v_{point['input'].lower()}#branch"]
+    level_in = supply * point["input_threshold"]
+    edges = []
+    for start, stop_edge, input_rising in ((t_first, t_second, True), (t_second, stop, False)):
+        output_rising = bool(numpy.interp(start, time_axis, output_wave) < 0.5 * supply)
+        input_time = threshold_time(time_axis, input_wave, level_in, input_rising, start, stop_edge)
+        crossings = edge_crossings(time_axis, output_wave, supply, output_rising, start, stop_edge)
+        inside = (time_axis >= start) & (time_axis <= stop_edge)
+        charge = float(abs(numpy.trapezoid(current[inside], time_axis[inside])))
+        edges.append({"input_rising": input_rising, "output_rising": output_rising,
+                      "input_time": input_time, "crossings": [float(x) for x in crossings],
+                      "charge": charge})
+    return {"supply": float(supply), "edges": edges}

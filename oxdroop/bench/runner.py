@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy
 
 from . import cache as result_cache
-from .reduce import MeasureError, edge_crossings, threshold_time
+from .reduce import MeasureError, reduce_run
 from .session import SETUP_COMMANDS, Session, SessionError
 
-CODE_FILES = [Path(__file__).resolve().parent / name for name in
-              ("session.py", "reduce.py", "runner.py", "circuit.py")] + \
+# The key holds what shapes a stored run: the session, the reduction and the decks. The
+# derivation of delay and slew from a stored run is not keyed, so a change there is
+# rebuilt from the cache.
+CODE_FILES = [Path(__file__).resolve().parent / name for name in ("session.py", "reduce.py", "circuit.py")] + \
              sorted((Path(__file__).resolve().parent.parent / "decks").glob("*.sp"))
 
 _worker = {}
@@ -25,6 +27,8 @@ def _start_worker(run_root, counter):
         counter.value += 1
     folder = Path(run_root) / f"w{index}"
     folder.mkdir(parents=True, exist_ok=True)
+    if (folder / ".spiceinit").exists():
+        raise RuntimeError(f"{folder} holds a .spiceinit, whose settings the cache key does not hold")
 
     # libngspice prints model checks straight to the process streams, so they go to the run folder.
     log = os.open(folder / "worker.log", os.O_WRONLY | os.O_CREAT | os.O_APPEND, 0o644)
@@ -92,23 +96,6 @@ def _simulate(session, block, point, window, step_scale, options):
     return value
 
 
-def reduce_run(run, point, vdd, supply, t_first, t_second, stop):
-    time_axis = run.vectors["time"]
-    input_wave = run.vectors[point["input"].lower()]
-    output_wave = run.vectors[point["output"].lower()]
-    current = run.vectors[f"v_{point['input'].lower()}#branch"]
-    level_in = supply * point["input_threshold"]
-    edges = []
-    for start, stop_edge, input_rising in ((t_first, t_second, True), (t_second, stop, False)):
-        output_rising = bool(numpy.interp(start, time_axis, output_wave) < 0.5 * supply)
-        input_time = threshold_time(time_axis, input_wave, level_in, input_rising, start, stop_edge)
-        crossings = edge_crossings(time_axis, output_wave, supply, output_rising, start, stop_edge)
-        inside = (time_axis >= start) & (time_axis <= stop_edge)
-        charge = float(abs(numpy.trapezoid(current[inside], time_axis[inside])))
-        edges.append({"input_rising": input_rising, "output_rising": output_rising,
-                      "input_time": input_time, "crossings": [float(x) for x in crossings],
-                      "charge": charge})
-    return {"supply": float(supply), "edges": edges}
 
 
 def _measure(session, block, point, step_scale=1.0, options=None):
