@@ -130,3 +130,73 @@ The cases were found by reading the plan and the specification. Where a part is 
      - high
      - Not built yet. Z is to be held at the rail opposite to its driven value and the fall of the source current to 10% timed.
      - ``oxdroop:arc:three_state``
+
+Review of the method as built
+-----------------------------
+
+The method as built (``doc/method.md``) was reviewed against the requirements and the plan, with small runs of the bench on real cells and synthetic waveforms. Each row is a fault the review showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - clkbuf_8 is released at tt with 98 ECSM groups that were never played back, and no path of it was timed.
+     - high
+     - No fix in this release. Playback and proof are stages of later work, and their pending rows say that the released ECSM groups are checked by the read-back check and by one second simulation only.
+     - ``oxdroop:stage:playback``, ``oxdroop:stage:proof``; ``tests/test_second_simulation.py``
+   * - 2
+     - A derate miss could be waived by a pending row, and the sweep ran after the release, so a released cell kept its place after a miss.
+     - high
+     - The sweep runs before the release, every derate miss of a cell is a release reason, and no row waives it.
+     - ``oxdroop.release.release``; the ci run (no miss)
+   * - 3
+     - A corner row covered any left-out cell at that corner, and no row was checked for its figure.
+     - medium
+     - ``oxdroop gate`` wants a row that names each left-out cell with its median to two decimals, or says "not measured".
+     - ``tests/test_release.py`` (a row without the cell, with another figure, and without "not measured" each fail)
+   * - 4
+     - When no cell passed at a corner, the library of an earlier run stayed in ``build/SCOPE/lib/CORNER``.
+     - medium
+     - Every corner folder of both libraries is removed before it is written.
+     - ``oxdroop.release``
+   * - 5
+     - xor2_1's feed-through bump at the fastest slew (6.5% rise, 9.1% fall) is rejected, while the same effect at 0.023 ns (3.1%) is accepted.
+     - medium
+     - No fix. The 5% limit is the first ECSM fraction. Above it the 5% crossing is not one time, so no ECSM waveform can be written for that point, and xor2_1 stays out with its glitch listed.
+     - ``oxdroop_hd-full:liberty:...xor2_1/...`` rows
+   * - 6
+     - Before 5%, a 0.2% reversal that does not return to the start band is a glitch, while a 4.9% dip that returns to it is accepted.
+     - medium
+     - Still open. The plan's rule counts every reversal that crosses a level. A rule by amplitude needs a stated bound of its own.
+     - ``tests/test_reduce.py`` (listed miss), ``oxdroop:miss:small_reversal_before_edge``
+   * - 7
+     - A droop after the far rail was reported with its amplitude cut at 99% (0.009 V for 0.027 V).
+     - low
+     - The amplitude is measured on the waveform. The droop itself stays a glitch by the plan's rule, because it crosses the 99% level again.
+     - ``tests/test_reduce.py`` (droop of 1.5% reports 0.027 V)
+   * - 8
+     - The step bound ``max(ramp, transition)/25`` gives 333 ps against inv_1's 531 ps edge at ss (5 ns, 0.5 fF), so its fall_transition is 1.34 ps from the converged value.
+     - medium
+     - Still open. The convergence sample catches it, and inv_1 and nor2_1 at ss stand in the pending list with their misses.
+     - ``oxdroop:convergence:inv_1/ss_n40C_1v28``, ``oxdroop:convergence:nor2_1/ss_n40C_1v28``
+   * - 9
+     - A ``.spiceinit`` in a run folder changes options that the cache key does not hold.
+     - low
+     - A worker refuses to start with a ``.spiceinit`` in its folder. The key keeps the version line that ngspice prints, because the machine has one build of ngspice 45.
+     - ``oxdroop.bench.runner``
+   * - 10
+     - ``runner.py`` was keyed, so a change in the derivation of delay and slew missed every cached run.
+     - low
+     - The reduction of a run moved to ``reduce.py``. The key holds the session, the reduction, the circuit and the decks, and not the runner.
+     - ``tests/test_runner.py``
+   * - 11
+     - The per-cell median comes from a file rounded to six digits, so a cell just under 10% could be released and then miss signoff's check. The reference check does not apply at dropped corners, where ``kit_medians`` would fail.
+     - low
+     - A cell is released only below the bound less the 0.01 points within which our median must agree with signoff's. The dropped corners are not built yet.
+     - ``tests/test_release.py``; ``oxdroop:corner:*``

@@ -242,3 +242,11 @@ def test_droop_after_the_far_rail_reports_its_whole_amplitude(rising):
     with pytest.raises(MeasureError, match="glitch") as error:
         edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
     assert glitch_amplitude(error) == pytest.approx(0.015 * SUPPLY, rel=1e-3)
+
+
+# Listed miss, see oxdroop:miss:small_reversal_before_edge in signoff/pending.
+@pytest.mark.xfail(strict=True, reason="a reversal before 5% that stays outside the start band counts as a glitch")
+def test_small_reversal_before_the_disturbance_limit_is_treated_like_a_dip():
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (2.5 * NS, 0.021 * SUPPLY), (3 * NS, 0.019 * SUPPLY),
+                               (7 * NS, SUPPLY), (STOP, SUPPLY)])
+    edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
