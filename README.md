@@ -41,7 +41,7 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Ev
 
 ## Scopes and libraries
 
-`flow.toml` names the scopes. `ci` holds clkbuf_8 and a221oi_2, and `full` the eight combinational cells. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample and its kit median meet their bounds. `doc/results.md` gives the figures of the last runs.
+`flow.toml` names the scopes. `ci` holds clkbuf_8 and a221oi_2, and `full` the eight combinational cells. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median and its drop derates meet their bounds. The supply sweep writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every 10 mV step (`drift.csv`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
 
 ## Open items
 

@@ -9,7 +9,7 @@ Unless a section names another run, the figures below come from one run of `make
 | clkbuf_8 | released | left out: kit median 10.62% |
 | a221oi_2 | left out: kit median 18.30%, held-out 4.04 ps against 2.30 ps | left out: kit median 10.75% |
 
-The tt library holds clkbuf_8 alone. No cell passed at ss_n40C_1v28, so that corner has no library and stands in `signoff/pending` as a corner. The unreleased libraries in `build/ci/unreleased/` hold both cells at both corners.
+The tt library holds clkbuf_8 alone. Its ECSM groups have passed the read-back check against each run's own supply and, at one point, a plain ngspice measure run (`tests/test_second_simulation.py`). They have not been played back, because playback is not built yet. No cell passed at ss_n40C_1v28, so that corner has no library and stands in `signoff/pending` as a corner. The unreleased libraries in `build/ci/unreleased/` hold both cells at both corners.
 
 ## Agreement with the kit
 
