@@ -130,7 +130,7 @@ def agree_with_signoff(path, figure, tolerance=None):
     tolerance = AGREEMENT if tolerance is None else tolerance
     if figure is None:
         raise ReleaseError(f"signoff reported no extracted kit median beside {path.name}")
-    every = [error for (_, _), (_, errors) in rows_by_cell(path).items() for error in errors]
+    every = [error for errors in rows_by_cell(path).values() for error in errors]
     ours = statistics.median(every)
     if abs(ours - figure) > tolerance:
         raise ReleaseError(f"{path.name}: median {ours:.4f}% over {len(every)} entries, signoff gives {figure:.4f}%")
@@ -148,12 +148,11 @@ def rows_by_cell(path):
     for row in rows:
         own, kit = float(row["own_ps"]), float(row["kit_ps"])
         errors.setdefault(row["cell"], []).append(abs(own - kit) / max(abs(kit), 1e-3) * 100.0)
-    return {(cell, None): (len(values), values) for cell, values in errors.items()}
+    return errors
 
 
 def cell_medians(path, corner):
-    return {(cell, corner): (count, statistics.median(values))
-            for (cell, _), (count, values) in rows_by_cell(path).items()}
+    return {(cell, corner): (len(values), statistics.median(values)) for cell, values in rows_by_cell(path).items()}
 
 
 # RELEASE
