@@ -113,7 +113,7 @@ The cases were found by reading the plan and the specification. Where a part is 
    * - 3
      - Ten of the twelve dropped supplies get no Liberty file, so a 30 mV sag at tt cannot be timed.
      - high
-     - Each of the twelve steps stands in the pending list as a full library. At the measured cost of the full run (3,409 transients a corner for the eight combinational cells, 0.39 s of one worker each) the twelve libraries add about 41,000 transients, 4.4 core-hours, before the flops and ebufn_4.
+     - Each of the twelve steps stands in the pending list as a full library. At the measured costs (about 3,400 transients a corner for the eight combinational cells in the full run, and 0.36 s of one worker a transient in the ``make bench`` run of ``doc/results.md``) the twelve libraries add about 41,000 transients, 4.1 core-hours, before the flops and ebufn_4.
      - ``oxdroop:corner:*``
    * - 4
      - Leaving inv_1 out makes Yosys mapping and the timed-path gate impossible.

@@ -1,6 +1,6 @@
 # Results
 
-Unless a section names another run, the figures below come from one run of `make bench` (`OXDROOP_JOBS=2`, empty cache, scope `ci`) on a clean clone of main at commit 2ab0b9f, on the 8-core development machine with a second clone running `.ci/run` on two more workers beside it. The kit medians come from signoff's reference check on the unreleased library of that run (`build/ci/reference/reference.CORNER.csv`, per cell as `release.cell_medians` takes them). The held-out and convergence figures come from `build/ci/validate/heldout.csv` and `convergence.csv` of the same run.
+Unless a section names another run, the figures below come from one run of `make bench` (`OXDROOP_JOBS=2`, empty cache, scope `ci`) on a clean clone of main at commit c455c20, on the 8-core development machine with a second clone running `.ci/run` on two more workers beside it. That `.ci/run` (empty HOME, `OXDROOP_JOBS=2`) gave the same figures, file for file, and ended with SIGNOFF OPEN, all of whose open items stand in `signoff/pending`. The kit medians come from signoff's reference check on the unreleased library of that run (`build/ci/reference/reference.CORNER.csv`, per cell as `release.cell_medians` takes them). The held-out and convergence figures come from `build/ci/validate/heldout.csv` and `convergence.csv` of the same run.
 
 ## Released libraries
 
@@ -49,17 +49,18 @@ The first runs used reltol 1e-3 and a step bounded by the shorter of the ramp an
 
 | Stage | Seconds | Transients |
 |---|---|---|
-| extract (eleven cells) | 2.3 | |
-| characterise (both cells, both corners, held-out and convergence) | 508.9 | 2,612 |
+| extract (eleven cells) | 2.7 | |
+| characterise (both cells, both corners, held-out points and convergence sample) | 482.7 | 2,489 |
 | write unreleased | 0.1 | |
-| kit medians (signoff reference) | 4.4 | |
+| kit medians (signoff reference) | 3.9 | |
+| sweep (six steps and two direct drops, nine points a table) | 595.2 | 3,564 |
 | release | 0.0 | |
 
-The whole target took 8 min 49 s. That is about 0.39 s of one worker a transient, model loads included.
+The whole target took 18 min 26 s, about 0.36 s of one worker a transient, model loads included. The `.ci/run` beside it took 20 min 24 s: 48 s of tests, the same stages, and signoff with its three fault copies (72 s, served from the copied cache).
 
 ## Supply sweep and drift
 
-Every arc of the ci scope was run at the first, middle and last index of both axes, in every side state, at the family base, six 10 mV steps below it and direct drops of 25 and 45 mV (3,564 transients). The figures below come from `build/ci/sweep/` of the clean-clone `.ci/run` given in the closing section.
+Every arc of the ci scope was run at the first, middle and last index of both axes, in every side state, at the family base, six 10 mV steps below it and direct drops of 25 and 45 mV (3,564 transients). The figures below come from `build/ci/sweep/` of the `make bench` run, and the `.ci/run` beside it wrote the same files.
 
 - 156 of 216 arc, edge and point combinations set their own delay and were fitted. The other 60 are ramp-dominated and listed in `derates.csv` with both figures.
 - Every fit stayed under the residual limit (worst 0.00043 in the log, limit 0.001), and every fit met the direct runs at 25 and 45 mV (worst 0.00046 on the ratio, limit 0.005).
