@@ -134,7 +134,7 @@ The cases were found by reading the plan and the specification. Where a part is 
 Review of the method as built
 -----------------------------
 
-The method as built (``doc/method.md``) was reviewed against the requirements and the plan, with small runs of the bench on real cells and synthetic waveforms. Each row is a fault the review showed.
+A reviewer who had only the requirements, the plan and ``doc/method.md`` worked five given cases and others of its own against the method as built, with small runs of the bench on real cells and synthetic waveforms. Each row is a fault it showed. Cases it believed but could not show are not listed.
 
 .. list-table::
    :header-rows: 1
