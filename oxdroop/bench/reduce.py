@@ -156,7 +156,7 @@ def fraction_time(crossings, fraction: float) -> float:
 
 
 # ONE RUN
-def reduce_run(run, point, vdd, supply, t_first, t_second, stop):
+def reduce_run(run, point, supply, t_first, t_second, stop):
     time_axis = run.vectors["time"]
     input_wave = run.vectors[point["input"].lower()]
     output_wave = run.vectors[point["output"].lower()]

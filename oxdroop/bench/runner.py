@@ -5,8 +5,6 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-import numpy
-
 from . import cache as result_cache
 from .reduce import MeasureError, reduce_run
 from .session import SETUP_COMMANDS, Session, SessionError
@@ -91,11 +89,9 @@ def _simulate(session, block, point, window, step_scale, options):
     vectors = [point["input"].lower(), point["output"].lower(), f"v_{point['input'].lower()}#branch"]
     supply = params.get("vdd", block["vdd"])
     run = session.tran(max_step, stop, max_step, vectors, ("vpwr", supply), options=options)
-    value = reduce_run(run, point, supply, run.supply, t_first, t_second, stop)
+    value = reduce_run(run, point, run.supply, t_first, t_second, stop)
     store.put(inputs, value)
     return value
-
-
 
 
 def _measure(session, block, point, step_scale=1.0, options=None):
