@@ -20,7 +20,7 @@ The signoff run is named `oxdroop_hd-$scope`, so that the runs of each scope kee
 
 ## Edge acceptance
 
-An edge is counted from the last sample in the 1% band of its start rail before the output passes 5% of the swing. An overshoot beyond the start rail and a coupling dip that returns to the band before the edge are therefore allowed. clkbuf_8's output dips 1.4% at tt as its input starts to fall, through the coupling capacitance between the A and X wires of the extraction. A dip that passes 5%, the first ECSM fraction, is a glitch. xor2_1 shows such a glitch (0.099 V at tt as B rises with A low) and is not measured.
+An edge is counted from the last sample in the 1% band of its start rail before the output passes 5% of the swing. An overshoot beyond the start rail and a coupling dip that returns to the band before the edge are therefore allowed. clkbuf_8's output dips 1.4% at tt as its input starts to fall. A dip that passes 5%, the first ECSM fraction, is a glitch, because above it the 5% crossing is not one time. xor2_1 shows such a glitch (0.197 V from the top of its feed-through bump to the bottom of the swing beyond the start rail, at tt as B rises with A low) and is not measured. The amplitude of a glitch is measured on the waveform, not on the levels.
 
 Each output edge's direction is measured from the waveform and compared with the sense that the function gives for the side state. A run that moves the other way fails the point.
 

@@ -87,7 +87,7 @@ These medians run over the 36 (clkbuf_8) and 180 (a221oi_2) delay and transition
 
 ## Full scope
 
-`python -m oxdroop libs --scope full` (`OXDROOP_JOBS=7`, commit 6be212a) characterised the eight combinational cells at both kit corners: 6,818 transients in 739 s. The figures of clkbuf_8 and a221oi_2 equal those of the ci run above. clkbuf_8 at tt_025C_1v80 is again the only released cell.
+`make libs` (`OXDROOP_JOBS=5`, commit 3aabd1b, beside a `.ci/run` on two more workers) characterised the eight combinational cells at both kit corners in 588 s (6,305 transients) and swept them in 570 s (8,910 transients). The figures of clkbuf_8 and a221oi_2 equal those of the ci run above. clkbuf_8 at tt_025C_1v80 is again the only released cell.
 
 | Cell | Entries | Median tt_025C_1v80 | Median ss_n40C_1v28 | Worst held-out against bound, tt | ss |
 |---|---|---|---|---|---|
@@ -100,10 +100,18 @@ These medians run over the 36 (clkbuf_8) and 180 (a221oi_2) delay and transition
 | nor2_1 | 392 | 17.88% | 21.70% | **11.80 / 10.97 ps** | 3.72 / 6.45 ps |
 | xor2_1 | | not measured | not measured | | |
 
-- xor2_1 is not measured. With A low, its output moves by 0.099 V at tt (0.064 V at ss) as B rises at 0.01 ns and then falls back before the edge, so the reduction rejects the run as a glitch. No table is written.
+- xor2_1 is not measured. With A low and B rising at 0.01 ns, its output bumps up and then swings beyond the start rail before the edge, 0.197 V from top to bottom at tt (0.143 V at ss), so the reduction rejects the run as a glitch. No table is written.
 - The convergence sample missed on two left-out cells at ss, both at a 5 ns slew into 0.5 fF: inv_1's fall_transition by 1.08 ps against 1.06 ps and nor2_1's by 1.15 ps against 1.09 ps.
 - inv_1's 15.9% at tt agrees with the 16% that was measured while the method was planned.
+- The sweep fitted every used point of the eight cells but one: nor2_1's A to Y rise at ss (slew 0.01 ns, load 0.5 fF) leaves a residual of 0.00311 in the log against 0.001. xor2_1's glitching runs give it no derate at those points.
 - Every cell at ss lies further from the kit than 10%. The signed median of (own - kit) / abs(kit) is positive for every cell at tt (3.6% for clkbuf_8, 13.3% to 20.0% for the others), so the extracted cells are slower than the kit's tables there. At ss the sign differs by cell, from -14.4% (fa_1) to +12.2% (nor2_1). These signed figures were computed from the same reference files.
+
+Class derates per 10 mV of the full run (`build/full/sweep/classes.csv`), each the class's worst over its cells, arcs, edges and points. DFF and TRI have no cell yet.
+
+| Family base | INV | BUF | NAND | XOR | NOR | MUX | AOI | FA |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.0095 | 1.0115 | 1.0095 | 1.0140 | 1.0118 | 1.0143 | 1.0122 | 1.0133 |
+| ss_n40C_1v28 | 1.0676 | 1.0643 | 1.0676 | 1.0711 | 1.0725 | 1.0718 | 1.0715 | 1.0689 |
 
 Every left-out cell stands in `signoff/pending` with these figures.
 
