@@ -11,10 +11,10 @@ from . import function, interp
 from .bench import circuit
 from .bench.reduce import fraction_time, level_voltage
 from .bench.runner import edge_figures, run_blocks
-from .config import ROOT, full_name, short_name
+from .config import ROOT, full_name, kit_file, short_name
 from .kit import Kit
 
-MODELS = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
+MODELS = kit_file("libs.tech", "combined", "sky130.lib.spice")
 EDGES = ("rise", "fall")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 STATES_PER_BLOCK = 3

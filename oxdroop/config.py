@@ -21,6 +21,14 @@ class Corner:
     family: str
 
 
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+def kit_file(*parts):
+    return pdk_root() / "sky130A" / Path(*parts)
+
+
 def full_name(cell):
     return cell if cell.startswith(PREFIX) else PREFIX + cell
 

@@ -7,9 +7,10 @@ from types import MappingProxyType
 
 import numpy as np
 
+from .config import pdk_root
+
 PDK = "sky130A"
 KITS = ("sky130_fd_sc_hd",)
-DEFAULT_PDK_ROOT = "/opt/pdk"
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
           "rise_constraint", "fall_constraint")
@@ -666,7 +667,7 @@ class Kit:
     def __post_init__(self):
         if self.name not in KITS:
             raise KitError(f"kit {self.name!r} is not supported, the only kit is {KITS[0]}")
-        root = self.pdk_root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
+        root = self.pdk_root or pdk_root()
         object.__setattr__(self, "pdk_root", Path(root))
         if not self.library_dir.is_dir():
             raise KitError(f"kit {self.name} has no Liberty folder at {self.library_dir}")

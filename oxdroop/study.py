@@ -10,13 +10,13 @@ from pathlib import Path
 from . import characterise, release
 from .bench.runner import CODE_FILES
 from .characterise import characterise_cell, netlist_path
-from .config import ROOT, Flow, full_name, jobs, short_name
+from .config import ROOT, Flow, full_name, jobs, kit_file, short_name
 from .extract import cdl_ports, kit_paths
 from .kit import Kit
 from .liberty.writer import LibertyError
 
 KINDS = ("c", "schematic")
-SCHEMATIC = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+SCHEMATIC = kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 # The combined model library sets scale=1.0u for both netlists, so the kit's sizes keep
 # their values here and only lose the suffix.
 SCHEMATIC_SCALE = Decimal("1e-6")  # metres per size unit of the kit's schematic netlist

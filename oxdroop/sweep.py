@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 import numpy
 
 from .bench.runner import edge_figures, run_blocks
-from .characterise import (EDGES, STATES_PER_BLOCK, block_for, cell_circuit, combinational_arcs, point_request,
-                           thresholds)
+from .characterise import (EDGES, STATES_PER_BLOCK, block_for, cell_circuit, combinational_arcs, full_ramp,
+                           point_request, slowest, thresholds)
 from .config import short_name
 
 RESIDUAL_LIMIT = 0.001  # on the log of the delay ratio
@@ -121,6 +121,10 @@ def plan_sweep(flow, kit, header, corner, cell):
 # ASSEMBLY
 def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct):
     lower, upper, input_threshold, output_threshold = thresholds(header)
+
+    def figures(edge):
+        return edge_figures(edge, lower, upper, output_threshold)
+
     table = {}
     for block_owners, block_results in zip(owners, results):
         for (arc, where, state_index, vdd), value in zip(block_owners, block_results):
@@ -133,15 +137,14 @@ def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct
                     slew, load = arc.index_1[i], arc.index_2[j]
                     point = SweepPoint(kit_cell.name, flow.cell_class(kit_cell.name), f"{arc.related}-{arc.output}",
                                        edge_name, corner.name, (i, j), slew, load)
-                    ramp = slew * header.time_unit * header.slew_derate_from_library / (upper - lower)
-                    point.ramp_tail = ramp * (1.0 - input_threshold)
+                    point.ramp_tail = full_ramp(slew, header) * (1.0 - input_threshold)
                     for vdd in sorted(set(steps.values()) | set(direct.values()), reverse=True):
                         values = table[(id(arc), (i, j), vdd)]
                         failed = [value["error"] for value in values if "error" in value]
                         if failed:
                             point.reason = failed[0]
                             break
-                        delay, transition = slowest_edge(values, edge_name == "rise", lower, upper, output_threshold)
+                        delay, transition, _, _, _ = slowest(values, edge_name == "rise", figures)
                         point.delays[vdd] = delay
                         point.transitions[vdd] = transition / header.slew_derate_from_library
                     points.append(point)
@@ -150,25 +153,13 @@ def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct
     return points
 
 
-def slowest_edge(values, output_rising, lower, upper, output_threshold):
-    best = None
-    for value in values:
-        for edge in value["edges"]:
-            if edge["output_rising"] == output_rising:
-                figures = edge_figures(edge, lower, upper, output_threshold)
-                if best is None or figures[0] > best[0]:
-                    best = figures
-    if best is None:
-        raise SweepError("no edge of that direction in the sweep runs")
-    return best
-
-
 def judge(point, steps, direct):
     if point.reason:
         return
     base = point.delays[steps[0]]
-    if min(point.delays[vdd] for vdd in steps.values()) <= point.ramp_tail:
-        point.reason = (f"ramp-dominated: delay {min(point.delays.values()) * 1e12:.1f} ps against the input's "
+    least = min(point.delays[vdd] for vdd in steps.values())
+    if least <= point.ramp_tail:
+        point.reason = (f"ramp-dominated: delay {least * 1e12:.1f} ps against the input's "
                         f"{point.ramp_tail * 1e12:.1f} ps from its threshold to the end of its ramp")
         return
     numbers = sorted(k for k in steps if k > 0)

@@ -6,12 +6,11 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from oxdroop.config import ConfigError, jobs
+from oxdroop.config import ConfigError, full_name, jobs, pdk_root, short_name
 from oxdroop.extract.reduce import NetlistError, parse
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-PREFIX = "sky130_fd_sc_hd__"
 TOOL_TIMEOUT = 300  # seconds
 
 
@@ -20,10 +19,6 @@ class ExtractError(RuntimeError):
 
 
 # KIT
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 def kit_paths():
     tech = pdk_root() / "sky130A" / "libs.tech"
     library = pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
@@ -37,14 +32,6 @@ def kit_paths():
         if not path.exists():
             raise ExtractError(f"kit file missing ({name}): {path}; check PDK_ROOT")
     return paths
-
-
-def full_name(cell):
-    return cell if cell.startswith(PREFIX) else PREFIX + cell
-
-
-def short_name(cell):
-    return cell.removeprefix(PREFIX)
 
 
 def flow_cells():
