@@ -3,11 +3,13 @@ import re
 import numpy
 import pytest
 
-from oxdroop.bench.reduce import MeasureError, edge_crossings, fraction_time, level_voltage, threshold_time
+from oxdroop.bench.reduce import (MeasureError, ShortWindow, edge_crossings, edge_precursor, fraction_time, level_voltage,
+                                  threshold_time)
 
 SUPPLY = 1.8
 NS = 1e-9
 STOP = 12 * NS
+LIMIT = 0.2  # the kit's lower slew threshold
 
 
 def piecewise(corners, count=4001):
@@ -33,14 +35,14 @@ def glitch_amplitude(error):
 
 def test_rising_edge_matches_analytic():
     time, voltage = ramp()
-    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
     expected = 2 * NS + numpy.arange(1, 100) / 100 * 4 * NS
     numpy.testing.assert_allclose(crossings, expected, rtol=0, atol=1e-21)
 
 
 def test_falling_edge_matches_analytic():
     time, voltage = flipped(*ramp())
-    crossings = edge_crossings(time, voltage, SUPPLY, False, 0.0, STOP)
+    crossings = edge_crossings(time, voltage, SUPPLY, False, 0.0, STOP, LIMIT)
     expected = 2 * NS + (1 - numpy.arange(1, 100) / 100) * 4 * NS
     numpy.testing.assert_allclose(crossings, expected, rtol=0, atol=1e-21)
     assert crossings[0] > crossings[-1]
@@ -51,7 +53,7 @@ def test_miller_bump_beyond_start_rail_passes(rising):
     time, voltage = piecewise([(0.0, 0.0), (1 * NS, -0.05), (2 * NS, 0.0), (6 * NS, SUPPLY), (STOP, SUPPLY)])
     if not rising:
         time, voltage = flipped(time, voltage)
-    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP, LIMIT)
     assert fraction_time(crossings, 0.5) == pytest.approx(4 * NS, rel=1e-12)
 
 
@@ -59,14 +61,14 @@ def test_exponential_tail_to_995_passes():
     tau = 1 * NS
     time = numpy.linspace(0.0, 2 * NS + tau * numpy.log(200.0), 20001)
     voltage = SUPPLY * (1 - numpy.exp(-numpy.clip(time - 2 * NS, 0.0, None) / tau))
-    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, time[-1])
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, time[-1], LIMIT)
     assert fraction_time(crossings, 0.5) == pytest.approx(2 * NS + tau * numpy.log(2.0), rel=1e-6)
 
 
 def test_small_wiggle_between_levels_passes():
     time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (4 * NS, 0.503 * SUPPLY), (4.1 * NS, 0.501 * SUPPLY),
                                (6 * NS, SUPPLY), (7 * NS, 1.0004 * SUPPLY), (8 * NS, 0.9996 * SUPPLY), (STOP, SUPPLY)])
-    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
     assert numpy.all(numpy.diff(crossings) > 0)
 
 
@@ -79,17 +81,70 @@ def test_glitch_fails_with_amplitude(rising):
     if not rising:
         time, voltage = flipped(time, voltage)
     with pytest.raises(MeasureError, match="glitch") as error:
-        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP, LIMIT)
     assert glitch_amplitude(error) == pytest.approx(0.2 * SUPPLY, rel=1e-3)
     assert "3e-09 s" in error.value.reason
 
 
-def test_return_to_start_band_past_disturbance_is_a_glitch():
+def test_bump_past_five_percent_that_returns_is_a_precursor():
     time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (3 * NS, 0.051 * SUPPLY), (4 * NS, 0.005 * SUPPLY),
                                (6 * NS, SUPPLY), (STOP, SUPPLY)])
-    with pytest.raises(MeasureError, match="glitch") as error:
-        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
-    assert glitch_amplitude(error) == pytest.approx(0.046 * SUPPLY, rel=1e-3)
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
+    assert fraction_time(crossings, 0.5) == pytest.approx(4 * NS + 0.495 / 0.995 * 2 * NS, rel=1e-9)
+    assert edge_precursor(time, voltage, SUPPLY, True, 0.0, STOP) == pytest.approx(0.051 * SUPPLY, rel=1e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_feedthrough_bump_and_dip_before_the_edge_pass_with_the_bump_reported(rising):
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (2.4 * NS, 0.09 * SUPPLY), (2.8 * NS, -0.05 * SUPPLY),
+                               (3.2 * NS, 0.0), (7 * NS, SUPPLY), (STOP, SUPPLY)])
+    if not rising:
+        time, voltage = flipped(time, voltage)
+    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP, LIMIT)
+    assert fraction_time(crossings, 0.5) == pytest.approx(5.1 * NS, rel=1e-9)
+    assert edge_precursor(time, voltage, SUPPLY, rising, 0.0, STOP) == pytest.approx(0.09 * SUPPLY, rel=1e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("height, passes", [(0.199, True), (0.201, False)])
+def test_precursor_just_below_and_just_past_the_limit(rising, height, passes):
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (3 * NS, height * SUPPLY), (4 * NS, 0.0),
+                               (6 * NS, SUPPLY), (STOP, SUPPLY)])
+    if not rising:
+        time, voltage = flipped(time, voltage)
+    if passes:
+        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP, LIMIT)
+        return
+    with pytest.raises(MeasureError, match="precursor") as error:
+        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP, LIMIT)
+    assert glitch_amplitude(error) == pytest.approx(height * SUPPLY, rel=1e-3)
+
+
+def test_full_pulse_back_to_the_band_before_the_edge_is_a_glitch():
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (3 * NS, 0.995 * SUPPLY), (4 * NS, 0.0),
+                               (6 * NS, SUPPLY), (STOP, SUPPLY)])
+    with pytest.raises(MeasureError, match="glitch"):
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
+
+
+def test_clean_edge_has_no_precursor():
+    time, voltage = ramp()
+    assert edge_precursor(time, voltage, SUPPLY, True, 0.0, STOP) == 0.0
+
+
+@pytest.mark.parametrize("limit", [0.0, 1.0, -0.2])
+def test_precursor_limit_outside_the_swing_fails(limit):
+    time, voltage = ramp()
+    with pytest.raises(MeasureError, match="precursor limit"):
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, limit)
+
+
+def test_short_window_is_its_own_error():
+    time, voltage = ramp()
+    with pytest.raises(ShortWindow):
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, 5.9 * NS, LIMIT)
+    with pytest.raises(ShortWindow):
+        edge_crossings(time, numpy.zeros_like(voltage), SUPPLY, True, 0.0, STOP, LIMIT)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -98,7 +153,7 @@ def test_coupling_dip_back_in_band_before_edge_passes(rising):
                                (3.5 * NS, -0.03 * SUPPLY), (4 * NS, 0.0), (8 * NS, SUPPLY), (STOP, SUPPLY)])
     if not rising:
         time, voltage = flipped(time, voltage)
-    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP, LIMIT)
     assert fraction_time(crossings, 0.5) == pytest.approx(6 * NS, rel=1e-12)
 
 
@@ -108,64 +163,64 @@ def test_tail_stuck_at_98_fails(rising):
     if not rising:
         time, voltage = flipped(time, voltage)
     with pytest.raises(MeasureError, match="did not reach 99%"):
-        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP, LIMIT)
 
 
 def test_edge_ending_at_989_fails():
     time, voltage = ramp(final=0.989)
     with pytest.raises(MeasureError, match="did not reach 99%"):
-        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
 
 
 def test_edge_ending_at_991_passes():
     time, voltage = ramp(final=0.991)
-    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
     assert crossings[-1] == pytest.approx(2 * NS + 0.99 / 0.991 * 4 * NS, rel=1e-12)
 
 
 def test_edge_reaching_99_after_stop_fails():
     time, voltage = ramp()
     with pytest.raises(MeasureError, match="did not reach 99%"):
-        edge_crossings(time, voltage, SUPPLY, True, 0.0, 5.9 * NS)
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, 5.9 * NS, LIMIT)
 
 
 def test_output_never_leaving_start_band_fails():
     time = numpy.linspace(0.0, STOP, 101)
     voltage = numpy.full_like(time, 0.009 * SUPPLY)
     with pytest.raises(MeasureError, match="never left"):
-        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
 
 
 def test_output_starting_outside_band_fails():
     time, voltage = ramp()
     with pytest.raises(MeasureError, match="outside the 1% band"):
-        edge_crossings(time, voltage + 0.011 * SUPPLY, SUPPLY, True, 0.0, STOP)
+        edge_crossings(time, voltage + 0.011 * SUPPLY, SUPPLY, True, 0.0, STOP, LIMIT)
 
 
 def test_unequal_lengths_fail():
     time, voltage = ramp()
     with pytest.raises(MeasureError, match="samples"):
-        edge_crossings(time, voltage[:-1], SUPPLY, True, 0.0, STOP)
+        edge_crossings(time, voltage[:-1], SUPPLY, True, 0.0, STOP, LIMIT)
 
 
 def test_nan_fails():
     time, voltage = ramp()
     voltage[len(voltage) // 2] = numpy.nan
     with pytest.raises(MeasureError, match="NaN"):
-        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
 
 
 def test_empty_window_fails():
     time, voltage = ramp()
     with pytest.raises(MeasureError, match="fewer than two samples"):
-        edge_crossings(time, voltage, SUPPLY, True, 20 * NS, 30 * NS)
+        edge_crossings(time, voltage, SUPPLY, True, 20 * NS, 30 * NS, LIMIT)
 
 
 def test_unordered_time_fails():
     time, voltage = ramp()
     time[10], time[11] = time[11], time[10]
     with pytest.raises(MeasureError, match="strictly increasing"):
-        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
 
 
 # INPUT THRESHOLD
@@ -198,14 +253,14 @@ def test_level_voltage_reads_back(rising):
     time, voltage = ramp()
     if not rising:
         time, voltage = flipped(time, voltage)
-    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+    crossings = edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP, LIMIT)
     probe = 3.3 * NS
     assert level_voltage(crossings, SUPPLY, probe) == pytest.approx(numpy.interp(probe, time, voltage), rel=1e-9)
 
 
 def test_level_voltage_just_outside_span_fails():
     time, voltage = ramp()
-    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
     assert level_voltage(crossings, SUPPLY, crossings[0]) == pytest.approx(0.01 * SUPPLY)
     with pytest.raises(MeasureError, match="outside the 1% to 99% span"):
         level_voltage(crossings, SUPPLY, crossings[0] - 1e-15)
@@ -222,7 +277,7 @@ def test_level_voltage_rejects_garbled_table():
 
 def test_fraction_time():
     time, voltage = ramp()
-    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    crossings = edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
     assert fraction_time(crossings, 0.29) == crossings[28]
     assert fraction_time(crossings, 0.295) == pytest.approx(2 * NS + 0.295 * 4 * NS, rel=1e-12)
     assert fraction_time(crossings, 0.01) == crossings[0]
@@ -240,13 +295,13 @@ def test_droop_after_the_far_rail_reports_its_whole_amplitude(rising):
     if not rising:
         time, voltage = flipped(time, voltage)
     with pytest.raises(MeasureError, match="glitch") as error:
-        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP)
+        edge_crossings(time, voltage, SUPPLY, rising, 0.0, STOP, LIMIT)
     assert glitch_amplitude(error) == pytest.approx(0.015 * SUPPLY, rel=1e-3)
 
 
 # Listed miss, see oxdroop:miss:small_reversal_before_edge in signoff/pending.
-@pytest.mark.xfail(strict=True, reason="a reversal before 5% that stays outside the start band counts as a glitch")
+@pytest.mark.xfail(strict=True, reason="a reversal that stays outside the start band is inside the edge, so it is a glitch")
 def test_small_reversal_before_the_disturbance_limit_is_treated_like_a_dip():
     time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (2.5 * NS, 0.021 * SUPPLY), (3 * NS, 0.019 * SUPPLY),
                                (7 * NS, SUPPLY), (STOP, SUPPLY)])
-    edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP)
+    edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)

@@ -3,13 +3,16 @@ import numpy
 LEVELS = numpy.arange(1, 100) / 100.0
 BAND = LEVELS[0]
 FAR = LEVELS[-1]
-DISTURBANCE = 0.05  # below the first ECSM fraction
 
 
 class MeasureError(Exception):
     def __init__(self, reason: str):
         super().__init__(reason)
         self.reason = reason
+
+
+class ShortWindow(MeasureError):
+    """The edge did not fit in the window, so a longer window may measure it."""
 
 
 # INPUT CHECKS
@@ -53,7 +56,7 @@ def _check_table(crossings):
 
 # OUTPUT EDGE
 
-def edge_crossings(time, voltage, supply: float, rising: bool, start: float, stop: float):
+def _edge_begin(time, voltage, supply: float, rising: bool, start: float, stop: float):
     _check_supply(supply)
     time, voltage = _window(time, voltage, start, stop)
 
@@ -62,19 +65,39 @@ def edge_crossings(time, voltage, supply: float, rising: bool, start: float, sto
 
     if abs(progress[0]) > BAND:
         raise MeasureError(f"output starts at {100 * progress[0]:.2f}% of the swing, outside the 1% band of its start rail")
+    if not numpy.any(progress > BAND):
+        raise ShortWindow("output never left the 1% band of its start rail")
+    far = numpy.flatnonzero(progress > FAR)
+    if far.size == 0:
+        raise ShortWindow(f"output did not reach 99% of the swing by {stop:.4g} s, "
+                          f"it peaks at {100 * progress.max():.2f}%")
 
-    outside = numpy.flatnonzero(progress > BAND)
-    if outside.size == 0:
-        raise MeasureError("output never left the 1% band of its start rail")
+    # The edge begins at the output's last departure from its start band before it passes
+    # 99%. A feed-through bump that comes back to the band before that (xor2_1's X as B
+    # rises with A low) is a precursor, and an overshoot beyond the start rail is allowed.
+    begin = int(numpy.flatnonzero(progress[:far[0]] <= BAND)[-1])
+    return time, progress, begin
 
-    # Levels are counted from the last sample in the band before the output passes 5%,
-    # so an overshoot beyond the start rail (Miller feedthrough) and a coupling dip that
-    # returns to the band before the edge (clkbuf_8's X as A starts to move) are not judged.
-    beyond = numpy.flatnonzero(progress > DISTURBANCE)
-    if beyond.size == 0:
-        raise MeasureError(f"output did not reach 99% of the swing by {stop:.4g} s, "
-                           f"it peaks at {100 * progress.max():.2f}%")
-    begin = numpy.flatnonzero(progress[:beyond[0]] <= BAND)[-1]
+
+def edge_precursor(time, voltage, supply: float, rising: bool, start: float, stop: float) -> float:
+    """Peak of the bump toward the far rail before the edge, in volts, or 0 where it stayed in the band."""
+    _, progress, begin = _edge_begin(time, voltage, supply, rising, start, stop)
+    peak = float(progress[:begin + 1].max())
+    return peak * supply if peak > BAND else 0.0
+
+
+def edge_crossings(time, voltage, supply: float, rising: bool, start: float, stop: float, precursor_limit: float):
+    time, progress, begin = _edge_begin(time, voltage, supply, rising, start, stop)
+    if not 0.0 < precursor_limit < 1.0:
+        raise MeasureError(f"precursor limit {precursor_limit} is not a fraction of the swing")
+
+    # A precursor that reaches the lower slew threshold would be seen as the edge by a
+    # receiver, or by a tool that times the first crossing of a threshold.
+    peak = int(numpy.argmax(progress[:begin + 1]))
+    if progress[peak] >= precursor_limit:
+        raise MeasureError(f"glitch of {progress[peak] * supply:.4g} V at {time[peak]:.4g} s, a precursor that reaches "
+                           f"{100 * precursor_limit:g}% of the swing before the edge")
+
     edge = progress[begin:]
     edge_time = time[begin:]
     above = edge[None, :] > LEVELS[:, None]
@@ -94,7 +117,7 @@ def edge_crossings(time, voltage, supply: float, rising: bool, start: float, sto
         raise MeasureError(f"glitch of {amplitude:.4g} V at {edge_time[top]:.4g} s, level crossed more than once")
 
     if edge[-1] <= FAR:
-        raise MeasureError(f"output did not reach 99% of the swing by {stop:.4g} s, it ends at {100 * edge[-1]:.2f}%")
+        raise ShortWindow(f"output did not reach 99% of the swing by {stop:.4g} s, it ends at {100 * edge[-1]:.2f}%")
 
     # CROSSING TIMES
     after = numpy.argmax(changes, axis=1) + 1
@@ -166,10 +189,12 @@ def reduce_run(run, point, supply, t_first, t_second, stop):
     for start, stop_edge, input_rising in ((t_first, t_second, True), (t_second, stop, False)):
         output_rising = bool(numpy.interp(start, time_axis, output_wave) < 0.5 * supply)
         input_time = threshold_time(time_axis, input_wave, level_in, input_rising, start, stop_edge)
-        crossings = edge_crossings(time_axis, output_wave, supply, output_rising, start, stop_edge)
+        crossings = edge_crossings(time_axis, output_wave, supply, output_rising, start, stop_edge,
+                                   point["precursor_limit"])
+        precursor = edge_precursor(time_axis, output_wave, supply, output_rising, start, stop_edge)
         inside = (time_axis >= start) & (time_axis <= stop_edge)
         charge = float(abs(numpy.trapezoid(current[inside], time_axis[inside])))
         edges.append({"input_rising": input_rising, "output_rising": output_rising,
                       "input_time": input_time, "crossings": [float(x) for x in crossings],
-                      "charge": charge})
+                      "charge": charge, "precursor": precursor})
     return {"supply": float(supply), "edges": edges}
