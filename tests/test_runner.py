@@ -1,9 +1,25 @@
+import copy
+import math
+import os
 import shutil
+import signal
+import subprocess
+import sys
+import time
+import types
+from pathlib import Path
 
-from oxdroop.bench import cache, runner
+import numpy
+import pytest
+
+from oxdroop.bench import cache, circuit, runner
+from oxdroop.bench.reduce import MeasureError, ShortWindow
+from oxdroop.bench.session import Session, SessionError
 from oxdroop.characterise import MODELS
+from oxdroop.config import ROOT
 
 NETLIST = "tests/cases/cells/sky130_fd_sc_hd__inv_1.spice"
+PS = 1e-12
 
 
 def block(root):
@@ -41,3 +57,230 @@ def test_window_and_step():
     assert runner.window_for(10e-12, -5e-12, 20e-12) == 10e-12 + 80e-12
     assert runner.max_step_for(100e-12, 50e-12) == 4e-12
     assert runner.max_step_for(50e-12, 100e-12) == 4e-12
+
+
+# RETRY OF A SHORT WINDOW
+def short_until(monkeypatch, needed):
+    windows = []
+
+    def simulate(session, block, point, window, step_scale, options):
+        windows.append(window)
+        if len(windows) <= needed:
+            raise ShortWindow("edge not finished by the stop time")
+        return {"edges": []}
+
+    monkeypatch.setattr(runner, "_simulate", simulate)
+    return windows
+
+
+RETRIED = {"name": "p", "ramp": 10 * PS, "window_delay": 20 * PS, "window_transition": 5 * PS}
+
+
+def test_short_window_is_doubled_up_to_the_limit(monkeypatch):
+    windows = short_until(monkeypatch, 2)
+    value = runner._measure(None, {"doublings": 2}, RETRIED)
+    assert windows == pytest.approx([50 * PS, 100 * PS, 200 * PS])
+    assert value["window"] == pytest.approx(200 * PS)
+
+    windows = short_until(monkeypatch, 3)
+    value = runner._measure(None, {"doublings": 2}, RETRIED)
+    assert len(windows) == 3
+    assert value["error"] == "p: edge not finished by the stop time after 2 doublings of the window"
+
+
+def test_glitch_is_not_retried(monkeypatch):
+    calls = []
+
+    def simulate(*arguments):
+        calls.append(arguments)
+        raise MeasureError("glitch of 0.2 V at 1e-10 s, level crossed more than once")
+
+    monkeypatch.setattr(runner, "_simulate", simulate)
+    value = runner._measure(None, {"doublings": 2}, RETRIED)
+    assert len(calls) == 1
+    assert value["error"].startswith("p: glitch of 0.2 V")
+
+
+@pytest.mark.parametrize("doublings", [-1, 1.5, "2", None])
+def test_doublings_that_are_no_count_fail(monkeypatch, doublings):
+    short_until(monkeypatch, 0)
+    with pytest.raises(ValueError, match="is not a count"):
+        runner._measure(None, {"doublings": doublings}, RETRIED)
+
+
+# BLOCKS WITHOUT A SIMULATOR
+def crossings(start, length=100 * PS):
+    return list(start + numpy.arange(1, 100) / 100.0 * length)
+
+
+STORED = {"supply": 1.8, "edges": [{"input_time": 0.0, "crossings": crossings(50 * PS)}]}
+
+
+def point(name, table="a", transition=50 * PS):
+    return {"name": name, "table": table, "params": {"cload_y": 1e-15}, "ramp": 10 * PS, "input": "A",
+            "output": "Y", "delay_guess": 100 * PS, "transition_guess": transition}
+
+
+def fake_block(tmp_path, points):
+    return {"name": "inv_1", "points": points, "doublings": 0, "cache": str(tmp_path / "cache"),
+            "slew_lower": 0.2, "slew_upper": 0.8, "output_threshold": 0.5}
+
+
+@pytest.fixture
+def bench(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    monkeypatch.setattr(runner, "_session", lambda: None)
+    measured = []
+
+    def simulate(session, block, point, window, step_scale, options):
+        measured.append(point["name"])
+        if point["name"] == "broken":
+            raise SessionError("tran 1e-13 2e-9: timestep too small")
+        return copy.deepcopy(STORED)
+
+    monkeypatch.setattr(runner, "_simulate", simulate)
+    return measured
+
+
+def test_failed_tran_fails_only_its_point(bench, tmp_path):
+    results = runner.measure_block(fake_block(tmp_path, [point("broken"), point("next")]))
+    assert bench == ["broken", "next"]
+    assert results[0] == {"error": "broken: tran 1e-13 2e-9: timestep too small"}
+    assert "edges" in results[1]
+
+
+@pytest.mark.parametrize("kit_transition", [0.0, -50 * PS, math.nan])
+def test_zero_kit_transition_fails_the_next_point_only(bench, tmp_path, kit_transition):
+    points = [point("first", transition=kit_transition), point("second"), point("other", table="b")]
+    results = runner.measure_block(fake_block(tmp_path, points))
+    assert bench == ["first", "other"]
+    assert results[1]["error"] == \
+        f"second: the window cannot be scaled from first, whose kit transition is {kit_transition:g}"
+    assert "edges" in results[0] and "edges" in results[2]
+
+
+def test_small_kit_transition_scales_the_window(bench, tmp_path):
+    points = [point("first", transition=1e-18), point("second", transition=2e-18)]
+    results = runner.measure_block(fake_block(tmp_path, points))
+    assert results[1]["window"] == pytest.approx(10 * PS + 100 * PS + 4 * 120 * PS)
+
+
+def test_cache_refusal_fails_only_its_point(monkeypatch, tmp_path):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    monkeypatch.setattr(runner, "cache_inputs", lambda block, params, options, version: params)
+
+    def get(store, inputs):
+        if inputs["cload_y"] > 1e-15:
+            raise cache.CacheError("entry was edited, moved aside")
+        return copy.deepcopy(STORED)
+
+    monkeypatch.setattr(cache.Cache, "get", get)
+    edited = dict(point("edited"), params={"cload_y": 2e-15})
+    session = types.SimpleNamespace(version="ngspice-45")
+    monkeypatch.setattr(runner, "_session", lambda: session)
+    results = runner.measure_block(fake_block(tmp_path, [edited, point("kept")]))
+    assert results[0] == {"error": "edited: entry was edited, moved aside"}
+    assert "edges" in results[1]
+
+
+# THRESHOLDS
+def test_threshold_between_whole_percents_is_interpolated():
+    # The k% level is crossed at k squared picoseconds.
+    edge = {"input_time": 500 * PS, "crossings": list(numpy.arange(1, 100) ** 2 * PS)}
+    delay, slew = runner.edge_figures(edge, 0.305, 0.8, 0.505)
+    assert delay == pytest.approx((2550.5 - 500) * PS)
+    assert slew == pytest.approx((6400 - 930.5) * PS)
+    assert runner.edge_figures(edge, 0.01, 0.99, 0.5)[1] == pytest.approx((9801 - 1) * PS)
+
+
+@pytest.mark.parametrize("lower, upper, threshold", [(0.009, 0.8, 0.5), (0.2, 0.991, 0.5), (0.2, 0.8, 1.5)])
+def test_threshold_outside_the_table_fails(lower, upper, threshold):
+    edge = {"input_time": 0.0, "crossings": crossings(0.0)}
+    with pytest.raises(MeasureError, match="outside 0.01 to 0.99"):
+        runner.edge_figures(edge, lower, upper, threshold)
+
+
+def test_short_crossing_table_fails():
+    with pytest.raises(MeasureError, match="shape"):
+        runner.edge_figures({"input_time": 0.0, "crossings": crossings(0.0)[:-1]}, 0.2, 0.8, 0.5)
+
+
+# DECK THAT DOES NOT LOAD
+@pytest.fixture
+def worker(tmp_path, monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    state = {"folder": tmp_path / "worker", "session": None, "deck": None}
+    monkeypatch.setattr(runner, "_worker", state)
+    yield state
+    if state["session"] is not None:
+        state["session"].close()
+
+
+def test_failed_load_stops_the_block(worker, tmp_path, monkeypatch):
+    netlist = tmp_path / "inv_1.spice"
+    netlist.write_text((ROOT / NETLIST).read_text().replace("nfet_01v8 ", "nfet_01v8_gone "))
+    deck = circuit.comb_circuit("sky130_fd_sc_hd__inv_1", "tt_025C_1v80", str(netlist), str(MODELS), "tt", 25, 1.8,
+                                ["A"], ["Y"], {}).deck
+    loads = []
+    load = Session.load
+    monkeypatch.setattr(Session, "load", lambda session, text: loads.append(text) or load(session, text))
+    block = dict(fake_block(tmp_path, [point("first"), point("second"), point("third")]), deck=deck,
+                 root=str(tmp_path), netlist=str(netlist), family="tt_025C_1v80", models=str(MODELS), process="tt",
+                 vdd=1.8)
+    results = runner.measure_block(block)
+    assert len(loads) == 1
+    assert results[0]["error"].startswith("first: load: Error: unknown subckt")
+    assert results[2]["error"].startswith("third: not run after the failed deck load: Error: unknown subckt")
+    assert all("sky130_fd_pr__nfet_01v8_gone" in result["error"] for result in results)
+
+
+# ENDING THE WORKERS
+POOL = """
+import sys
+sys.path.insert(0, sys.argv[1])
+from oxdroop.bench import runner
+import sleeping_block
+
+folder = sys.argv[2]
+blocks = [{"name": name, "points": [{}], "folder": folder} for name in sys.argv[3:]]
+runner.run_blocks(blocks, 2, folder, block_function=sleeping_block.write_pid_and_sleep)
+"""
+
+
+def poll(condition, tries=600):
+    for _ in range(tries):
+        if condition():
+            return True
+        time.sleep(0.1)
+    return False
+
+
+def running(pid):
+    try:
+        state = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state not in ("Z", "X")
+
+
+@pytest.mark.parametrize("second, signal_number, status", [("second", signal.SIGTERM, 128 + signal.SIGTERM),
+                                                           ("second", signal.SIGKILL, -signal.SIGKILL),
+                                                           ("failing", None, 1)])
+def test_ended_run_leaves_no_worker(tmp_path, second, signal_number, status):
+    with open(tmp_path / "parent.log", "w") as log:
+        parent = subprocess.Popen([sys.executable, "-c", POOL, str(ROOT / "tests"), str(tmp_path), "first", second],
+                                  stdout=log, stderr=log, cwd=ROOT)
+    workers = []
+    try:
+        assert poll(lambda: len(list(tmp_path.glob("[0-9]*"))) == 2), (tmp_path / "parent.log").read_text()
+        workers = [int(path.name) for path in tmp_path.glob("[0-9]*")]
+        if signal_number is not None:
+            parent.send_signal(signal_number)
+        assert poll(lambda: parent.poll() is not None)
+        assert parent.returncode == status
+        assert poll(lambda: not any(running(pid) for pid in workers))
+    finally:
+        for pid in [parent.pid, *workers]:
+            if running(pid):
+                os.kill(pid, signal.SIGKILL)
+        parent.wait(10)

@@ -1,12 +1,16 @@
+import ctypes
+import math
 import multiprocessing
 import os
+import signal
 import sys
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import cache as result_cache
-from .reduce import MeasureError, reduce_run
+from .reduce import MeasureError, ShortWindow, fraction_time, reduce_run
 from .session import SETUP_COMMANDS, Session, SessionError
 
 # The key holds what shapes a stored run: the session, the reduction and the decks. The
@@ -15,10 +19,27 @@ from .session import SETUP_COMMANDS, Session, SessionError
 CODE_FILES = [Path(__file__).resolve().parent / name for name in ("session.py", "reduce.py", "circuit.py")] + \
              sorted((Path(__file__).resolve().parent.parent / "decks").glob("*.sp"))
 
+PR_SET_PDEATHSIG = 1
+
 _worker = {}
 
 
-def _start_worker(run_root, counter):
+class LoadError(SessionError):
+    pass
+
+
+def _follow_parent(parent):
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl PR_SET_PDEATHSIG failed")
+
+    # A parent that died before the request sends no signal, so the worker checks for it once.
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def _start_worker(run_root, counter, parent):
+    _follow_parent(parent)
     os.environ["OMP_NUM_THREADS"] = "1"
     with counter.get_lock():
         index = counter.value
@@ -45,7 +66,10 @@ def _load(session, deck):
     # Loading takes seconds, so a block served from the cache never loads its deck.
     if _worker["deck"] != deck:
         _worker["deck"] = None
-        session.load(deck)
+        try:
+            session.load(deck)
+        except SessionError as error:
+            raise LoadError(str(error)) from error
         _worker["deck"] = deck
 
 
@@ -79,7 +103,10 @@ def _simulate(session, block, point, window, step_scale, options):
     params = dict(point["params"])
     params.update(ramp=ramp, t_first=t_first, t_second=t_second)
     max_step = max_step_for(ramp, point["transition_guess"]) * step_scale
-    inputs = cache_inputs(block, {**params, "stop": stop, "max_step": max_step}, options, session.version)
+    # The precursor limit and the supply tolerance judge a run before it is stored, so they are keyed.
+    inputs = cache_inputs(block, {**params, "stop": stop, "max_step": max_step,
+                                  "precursor_limit": point["precursor_limit"],
+                                  "supply_tolerance": block["supply_tolerance"]}, options, session.version)
     store = result_cache.Cache(Path(block["cache"]))
     hit = store.get(inputs)
     if hit is not None:
@@ -88,34 +115,50 @@ def _simulate(session, block, point, window, step_scale, options):
     session.alter(params)
     vectors = [point["input"].lower(), point["output"].lower(), f"v_{point['input'].lower()}#branch"]
     supply = params.get("vdd", block["vdd"])
-    run = session.tran(max_step, stop, max_step, vectors, ("vpwr", supply), options=options)
+    run = session.tran(max_step, stop, max_step, vectors, ("vpwr", supply),
+                       supply_tolerance=block["supply_tolerance"], options=options)
     value = reduce_run(run, point, run.supply, t_first, t_second, stop)
     store.put(inputs, value)
     return value
 
 
 def _measure(session, block, point, step_scale=1.0, options=None):
+    doublings = block["doublings"]
+    if isinstance(doublings, bool) or not isinstance(doublings, int) or doublings < 0:
+        raise ValueError(f"window doublings {doublings!r} is not a count")
+
     window = window_for(point["ramp"], point["window_delay"], point["window_transition"])
-    last_error = None
-    for attempt in range(1 + block["doublings"]):
+    for attempt in range(1 + doublings):
         try:
             value = _simulate(session, block, point, window, step_scale, options)
             value["window"] = window
             return value
-        except MeasureError as error:
-            last_error = error
-            if "99%" not in str(error) and "never left" not in str(error):
-                break
+        except ShortWindow as error:
+            short = error
             window *= 2.0
-    return {"error": f"{point['name']}: {last_error}"}
+        except MeasureError as error:
+            return {"error": f"{point['name']}: {error}"}
+    return {"error": f"{point['name']}: {short} after {doublings} doublings of the window"}
+
+
+def window_guess(point, near):
+    if near is None:
+        return point["delay_guess"], point["transition_guess"]
+
+    # The neighbour's measured figures, scaled by the kit's trend between the two points
+    kit_transition = near["kit_transition"]
+    if not (math.isfinite(kit_transition) and kit_transition > 0):
+        raise MeasureError(f"the window cannot be scaled from {near['name']}, "
+                           f"whose kit transition is {kit_transition:g}")
+    kit_delay = near["kit_delay"]
+    delay_scale = point["delay_guess"] / kit_delay if min(point["delay_guess"], kit_delay) > 0 else 1.0
+    return max(near["delay"], 0.0) * delay_scale, near["transition"] * point["transition_guess"] / kit_transition
 
 
 def edge_figures(edge, lower, upper, threshold):
     crossings = edge["crossings"]
-    index = round(threshold * 100) - 1
-    delay = crossings[index] - edge["input_time"]
-    low, high = crossings[round(lower * 100) - 1], crossings[round(upper * 100) - 1]
-    return delay, abs(high - low)
+    delay = fraction_time(crossings, threshold) - edge["input_time"]
+    return delay, abs(fraction_time(crossings, upper) - fraction_time(crossings, lower))
 
 
 def measure_block(block):
@@ -126,43 +169,80 @@ def measure_block(block):
         session = _session()
     except SessionError as error:
         return [{"error": f"{block['name']}: {error}"} for _ in block["points"]]
-    for point in block["points"]:
-        point = dict(point, window_delay=point["delay_guess"], window_transition=point["transition_guess"])
-        near = neighbours.get(point["table"])
-        if near is not None:
-            # The neighbour's measured figures, scaled by the kit's trend between the two points
-            delay_scale = point["delay_guess"] / near[2] if min(point["delay_guess"], near[2]) > 0 else 1.0
-            point.update(window_delay=max(near[0], 0.0) * delay_scale,
-                         window_transition=near[1] * point["transition_guess"] / near[3])
+
+    for number, point in enumerate(block["points"]):
         try:
+            window_delay, window_transition = window_guess(point, neighbours.get(point["table"]))
+            point = dict(point, window_delay=window_delay, window_transition=window_transition)
             value = _measure(session, block, point, point.get("step_scale", 1.0), point.get("options"))
-        except SessionError as error:
+            if "error" not in value:
+                figures = [edge_figures(edge, block["slew_lower"], block["slew_upper"], block["output_threshold"])
+                           for edge in value["edges"]]
+                neighbours[point["table"]] = {"name": point["name"], "delay": max(f[0] for f in figures),
+                                              "transition": max(f[1] for f in figures),
+                                              "kit_delay": point["delay_guess"],
+                                              "kit_transition": point["transition_guess"]}
+        except LoadError as error:
+            # A deck that did not load will not load for the next point either, and a load takes seconds.
+            results.append({"error": f"{point['name']}: {error}"})
+            results += [{"error": f"{later['name']}: not run after the failed deck {error}"}
+                        for later in block["points"][number + 1:]]
+            break
+        except (MeasureError, SessionError, result_cache.CacheError) as error:
             value = {"error": f"{point['name']}: {error}"}
-        if "error" not in value:
-            figures = [edge_figures(edge, block["slew_lower"], block["slew_upper"], block["output_threshold"])
-                       for edge in value["edges"]]
-            neighbours[point["table"]] = (max(f[0] for f in figures), max(f[1] for f in figures),
-                                          point["delay_guess"], point["transition_guess"])
         results.append(value)
     return results
 
 
-def run_blocks(blocks, jobs, run_root, label="points"):
+# POOL
+def _raise_on_sigterm(number, frame):
+    # SystemExit passes the handlers for Exception on its way out, and 143 is the status a
+    # shell reports for a SIGTERM.
+    raise SystemExit(128 + number)
+
+
+def _end_workers(pool):
+    # The executor has no public handle on its processes before Python 3.14, and its own
+    # shutdown waits for the running blocks, which can take minutes.
+    processes = list((pool._processes or {}).values())
+    for process in processes:
+        process.terminate()
+    pool.shutdown(wait=False, cancel_futures=True)
+    for process in processes:
+        process.join(5)
+        if process.is_alive():
+            process.kill()
+
+
+def run_blocks(blocks, jobs, run_root, label="points", block_function=measure_block):
     total = sum(len(block["points"]) for block in blocks)
-    counter = multiprocessing.get_context("spawn").Value("i", 0)
+    context = multiprocessing.get_context("spawn")
+    counter = context.Value("i", 0)
     done = 0
     started = time.monotonic()
     results = [None] * len(blocks)
     order = sorted(range(len(blocks)), key=lambda index: -len(blocks[index]["points"]))
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("spawn"),
-                             initializer=_start_worker, initargs=(str(run_root), counter)) as pool:
-        futures = {pool.submit(measure_block, blocks[index]): index for index in order}
+
+    handled = threading.current_thread() is threading.main_thread()
+    if handled:
+        previous = signal.signal(signal.SIGTERM, _raise_on_sigterm)
+    pool = None
+    try:
+        pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start_worker,
+                                   initargs=(str(run_root), counter, os.getpid()))
+        futures = {pool.submit(block_function, blocks[index]): index for index in order}
         for future in as_completed(futures):
             index = futures[future]
             results[index] = future.result()
             done += len(blocks[index]["points"])
             print(f"  {label}: {done}/{total} after {time.monotonic() - started:.0f} s ({blocks[index]['name']})",
                   file=sys.stderr, flush=True)
+        pool.shutdown()
+    except BaseException:
+        if pool is not None:
+            _end_workers(pool)
+        raise
+    finally:
+        if handled:
+            signal.signal(signal.SIGTERM, signal.SIG_DFL if previous is None else previous)
     return results
-
-
