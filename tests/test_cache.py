@@ -1,3 +1,4 @@
+import hashlib
 import json
 import shutil
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from oxdroop.bench import reduce
-from oxdroop.bench.cache import Cache, CacheError, cache_key, key_inputs, model_files
+from oxdroop.bench.cache import Cache, CacheError, _canonical, cache_key, key_inputs, model_files
 
 LIBRARY = """* fake model library
 .lib tt
@@ -53,6 +54,16 @@ def inputs_for(root: Path, code_files: list[Path]) -> dict:
 
 
 VALUE = {"supply": 1.8, "crossings": [1e-10, 2e-10]}
+
+
+def stored(cache: Cache, inputs: dict) -> Path:
+    cache.put(inputs, VALUE)
+    return cache.root / f"{cache_key(inputs)}.json"
+
+
+def entry(inputs: dict, value: dict) -> str:
+    digest = hashlib.sha256(_canonical(value).encode("utf-8")).hexdigest()
+    return json.dumps({"inputs": inputs, "value": value, "digest": digest})
 
 
 # MODEL FILES
@@ -162,11 +173,102 @@ def test_stale_inputs_miss_and_are_replaced(kit, tmp_path):
     inputs = inputs_for(kit, [])
     path = cache.root / f"{cache_key(inputs)}.json"
     cache.root.mkdir()
-    path.write_text(json.dumps({"inputs": dict(inputs, corner="ss_n40C_1v28"), "value": {"supply": 1.28}}))
+    path.write_text(entry(dict(inputs, corner="ss_n40C_1v28"), {"supply": 1.28}))
     assert cache.get(inputs) is None
 
     cache.put(inputs, VALUE)
     assert cache.get(inputs) == VALUE
+
+
+def test_edited_crossing_is_refused_and_moved_aside(kit, tmp_path):
+    cache = Cache(tmp_path / "cache")
+    inputs = inputs_for(kit, [])
+    path = stored(cache, inputs)
+    document = json.loads(path.read_text())
+    document["value"]["crossings"][1] += 20e-12
+    path.write_text(json.dumps(document))
+
+    with pytest.raises(CacheError, match="does not match its digest") as refusal:
+        cache.get(inputs)
+    refused = path.with_name(path.name + ".refused")
+    assert str(path) in str(refusal.value) and str(refused) in str(refusal.value)
+    assert "simulates the point again" in str(refusal.value)
+    assert not path.exists() and json.loads(refused.read_text()) == document
+
+
+def test_refused_entry_is_a_miss_next_time(kit, tmp_path):
+    cache = Cache(tmp_path / "cache")
+    inputs = inputs_for(kit, [])
+    path = stored(cache, inputs)
+    path.write_text(path.read_text().replace("1.8", "1.9"))
+    with pytest.raises(CacheError):
+        cache.get(inputs)
+    assert cache.get(inputs) is None
+
+    cache.put(inputs, dict(VALUE, supply=1.9))
+    assert cache.get(inputs) == dict(VALUE, supply=1.9)
+
+    path.write_text("{")
+    with pytest.raises(CacheError):
+        cache.get(inputs)
+    assert path.with_name(path.name + ".refused").read_text() == "{"
+
+
+def test_truncated_entry_is_refused(kit, tmp_path):
+    cache = Cache(tmp_path / "cache")
+    inputs = inputs_for(kit, [])
+    path = stored(cache, inputs)
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(CacheError, match="not valid JSON") as refusal:
+        cache.get(inputs)
+    assert str(path) in str(refusal.value)
+    assert cache.get(inputs) is None
+
+
+@pytest.mark.parametrize("text", ["{}", "[]", "null", '"value"'])
+def test_entry_without_the_layout_is_refused(kit, tmp_path, text):
+    cache = Cache(tmp_path / "cache")
+    inputs = inputs_for(kit, [])
+    path = stored(cache, inputs)
+    path.write_text(text)
+    with pytest.raises(CacheError, match="does not hold exactly inputs, value and digest") as refusal:
+        cache.get(inputs)
+    assert str(path) in str(refusal.value)
+    assert cache.get(inputs) is None
+
+
+def test_entry_of_the_old_layout_is_refused(kit, tmp_path):
+    cache = Cache(tmp_path / "cache")
+    inputs = inputs_for(kit, [])
+    path = stored(cache, inputs)
+    path.write_text(json.dumps({"inputs": inputs, "value": VALUE}))
+    with pytest.raises(CacheError, match="does not hold exactly inputs, value and digest"):
+        cache.get(inputs)
+
+
+def test_stored_nan_is_refused(kit, tmp_path):
+    cache = Cache(tmp_path / "cache")
+    inputs = inputs_for(kit, [])
+    path = stored(cache, inputs)
+    path.write_text(path.read_text().replace('"supply":1.8', '"supply":NaN'))
+    with pytest.raises(CacheError, match="not plain JSON"):
+        cache.get(inputs)
+    assert cache.get(inputs) is None
+
+
+def test_digest_one_digit_off_is_refused(kit, tmp_path):
+    cache = Cache(tmp_path / "cache")
+    inputs = inputs_for(kit, [])
+    path = stored(cache, inputs)
+    assert cache.get(inputs) == VALUE
+
+    document = json.loads(path.read_text())
+    digest = document["digest"]
+    document["digest"] = digest[:-1] + ("0" if digest[-1] != "0" else "1")
+    path.write_text(json.dumps(document))
+    with pytest.raises(CacheError, match="does not match its digest"):
+        cache.get(inputs)
 
 
 def test_value_that_is_not_json_fails(kit, tmp_path):

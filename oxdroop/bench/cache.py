@@ -3,6 +3,7 @@ import json
 import os
 import tempfile
 from pathlib import Path
+from typing import NoReturn
 
 
 class CacheError(Exception):
@@ -143,8 +144,12 @@ def _canonical(document) -> str:
         raise CacheError(f"not plain JSON: {error}") from error
 
 
+def _text_digest(text: str) -> str:
+    return hashlib.sha256(text.encode("utf-8")).hexdigest()
+
+
 def cache_key(inputs: dict) -> str:
-    return hashlib.sha256(_canonical(inputs).encode("utf-8")).hexdigest()
+    return _text_digest(_canonical(inputs))
 
 
 # STORE
@@ -156,28 +161,50 @@ class Cache:
     def _path(self, key: str) -> Path:
         return self.root / f"{key}.json"
 
+    # A damaged entry is renamed before the error is raised, so the run that meets it
+    # fails on that point and the next run simulates the point again.
+    def _refuse(self, path: Path, problem: str, cause: Exception | None = None) -> NoReturn:
+        refused = path.with_name(path.name + ".refused")
+        try:
+            os.replace(path, refused)
+        except FileNotFoundError:
+            pass  # another worker moved it first
+        except OSError as error:
+            raise CacheError(f"cache entry {path} {problem}. It could not be moved aside to {refused} "
+                             f"({error}), so it must be deleted before the point is simulated again") from cause
+        raise CacheError(f"cache entry {path} {problem}. It was moved aside to {refused}, "
+                         f"and the next run simulates the point again") from cause
+
     def get(self, inputs: dict) -> dict | None:
         text = _canonical(inputs)
         path = self._path(cache_key(inputs))
         try:
-            stored = path.read_text(encoding="utf-8")
+            stored = path.read_bytes()
         except FileNotFoundError:
             return None
 
         try:
-            document = json.loads(stored)
-        except json.JSONDecodeError as error:
-            raise CacheError(f"{path} is not valid JSON: {error}") from error
-        if not isinstance(document, dict) or set(document) != {"inputs", "value"}:
-            raise CacheError(f"{path} does not hold exactly inputs and value")
+            document = json.loads(stored.decode("utf-8"))
+        except (UnicodeDecodeError, json.JSONDecodeError) as error:
+            self._refuse(path, f"is not valid JSON ({error})", error)
+        if not isinstance(document, dict) or set(document) != {"inputs", "value", "digest"}:
+            self._refuse(path, "does not hold exactly inputs, value and digest")
 
         if document["inputs"] != json.loads(text):
             return None
+
+        # A stored NaN is read back by json.loads but has no canonical form.
+        try:
+            digest = _text_digest(_canonical(document["value"]))
+        except CacheError as error:
+            self._refuse(path, f"holds a value that is {error}", error)
+        if document["digest"] != digest:
+            self._refuse(path, "holds a value that does not match its digest")
         return document["value"]
 
     def put(self, inputs: dict, value: dict):
         key = cache_key(inputs)
-        text = _canonical({"inputs": inputs, "value": value})
+        text = _canonical({"inputs": inputs, "value": value, "digest": _text_digest(_canonical(value))})
         self.root.mkdir(parents=True, exist_ok=True)
 
         # Write beside the target and rename, so a reader sees the old file or the whole new one.
