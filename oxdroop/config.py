@@ -1,3 +1,4 @@
+import math
 import os
 import tomllib
 from dataclasses import dataclass
@@ -50,6 +51,7 @@ class Flow:
         self.fractions = list(self.data["ecsm"]["fractions"])
         self.seeds = dict(self.data["seeds"])
         self.bench = dict(self.data["bench"])
+        self.supply_tolerance = self._positive("bench", "supply_tolerance_mv") / 1000.0  # volts
         self.accuracy = dict(self.data["accuracy"])
         self.refined = self.data.get("refined", {})
         self._corners = {}
@@ -57,6 +59,27 @@ class Flow:
             corner = Corner(entry["name"], entry["process"], float(entry["temp"]),
                             float(entry["vdd"]), entry["role"], entry["name"])
             self._corners[corner.name] = corner
+
+        # SWEPT FAMILIES
+        self.families = list(self.data["sweep"]["families"])
+        for name in self.families:
+            if name not in self._corners:
+                raise ConfigError(f"sweep family {name} is not a corner of {self.path.name}")
+            if self._corners[name].role != "kit":
+                raise ConfigError(f"sweep family {name} has role {self._corners[name].role}, not kit")
+
+        # DIRECT DROPS
+        sweep = self.data["sweep"]
+        swept = {round(sweep["step_mv"] * k, 6) for k in range(1, int(sweep["steps"]) + 1)}
+        shared = sorted(drop for drop in sweep["direct_drops_mv"] if round(drop, 6) in swept)
+        if shared:
+            raise ConfigError(f"direct drops {shared} mV are steps of the fit, so they would not check it")
+
+    def _positive(self, section, key):
+        value = self.data[section].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise ConfigError(f"{key} in [{section}] of {self.path.name} must be a positive number, not {value!r}")
+        return float(value)
 
     def corner(self, name):
         if name not in self._corners:

@@ -25,8 +25,8 @@ class Fit:
     b: float
     residual: float
 
-    def ratio(self, steps):
-        return math.exp(self.a * steps + self.b * steps * steps)
+    def ratio(self, x):
+        return math.exp(self.a * x + self.b * x * x)
 
     @property
     def derate(self):
@@ -52,16 +52,16 @@ class SweepPoint:
 
 
 # FIT
-def fit_log_ratio(steps, ratios):
-    """Least squares of log(ratio) = a*x + b*x*x through the origin, x in steps of 10 mV."""
-    steps = numpy.asarray(steps, float)
+def fit_log_ratio(x, ratios):
+    """Least squares of log(ratio) = a*x + b*x*x through the origin, x the drop in units of 10 mV."""
+    x = numpy.asarray(x, float)
     ratios = numpy.asarray(ratios, float)
-    if steps.size < 2 or steps.size != ratios.size:
+    if x.size < 2 or x.size != ratios.size:
         raise SweepError("the fit needs at least two steps, one ratio each")
     if not numpy.all(numpy.isfinite(ratios)) or numpy.any(ratios <= 0):
         raise SweepError(f"delay ratios {ratios} are not all positive numbers")
     logs = numpy.log(ratios)
-    matrix = numpy.column_stack([steps, steps * steps])
+    matrix = numpy.column_stack([x, x * x])
     (a, b), *_ = numpy.linalg.lstsq(matrix, logs, rcond=None)
     residual = float(numpy.max(numpy.abs(matrix @ numpy.array([a, b]) - logs)))
     return Fit(float(a), float(b), residual)
@@ -85,10 +85,15 @@ def sweep_indices(index):
     return sorted({0, len(index) // 2, len(index) - 1})
 
 
+def swept_corners(flow, corners):
+    return [corner for corner in corners if corner.name in flow.families]
+
+
 def supplies(flow, corner):
-    step = float(flow.data["sweep"]["step_mv"]) / 1000.0
+    """The supply at each step and at each direct check, both keyed by the drop in mV."""
+    step = flow.data["sweep"]["step_mv"]
     count = int(flow.data["sweep"]["steps"])
-    steps = {k: round(corner.vdd - k * step, 6) for k in range(count + 1)}
+    steps = {k * step: round(corner.vdd - k * step / 1000.0, 6) for k in range(count + 1)}
     direct = {drop: round(corner.vdd - drop / 1000.0, 6) for drop in flow.data["sweep"]["direct_drops_mv"]}
     return steps, direct
 
@@ -162,8 +167,8 @@ def judge(point, steps, direct):
         point.reason = (f"ramp-dominated: delay {least * 1e12:.1f} ps against the input's "
                         f"{point.ramp_tail * 1e12:.1f} ps from its threshold to the end of its ramp")
         return
-    numbers = sorted(k for k in steps if k > 0)
-    point.fit = fit_log_ratio(numbers, [point.delays[steps[k]] / base for k in numbers])
+    drops = sorted(drop for drop in steps if drop > 0)
+    point.fit = fit_log_ratio([drop / 10.0 for drop in drops], [point.delays[steps[drop]] / base for drop in drops])
     if point.fit.residual >= RESIDUAL_LIMIT:
         point.reason = f"fit residual {point.fit.residual:.5f} in the log, limit {RESIDUAL_LIMIT}"
         return
@@ -194,10 +199,10 @@ def drift_rows(points, kit_cell, steps, time_unit):
                 if not (numpy.isclose(kit_table.index_1[i], point.slew) and numpy.isclose(kit_table.index_2[j], point.load)):
                     continue
                 kit_value = float(kit_table.values[i, j]) * time_unit
-                for k, vdd in sorted(steps.items()):
+                for drop, vdd in sorted(steps.items()):
                     own = point.delays[vdd] if name.startswith("cell_") else point.transitions[vdd]
                     rows.append({"cell": point.cell, "arc": point.arc, "table": name, "family": point.family,
-                                 "step_mv": 10 * k, "point": point.point, "own_ps": own * 1e12,
+                                 "step_mv": drop, "point": point.point, "own_ps": own * 1e12,
                                  "kit_ps": kit_value * 1e12,
                                  "error_pct": 100.0 * (own - kit_value) / max(abs(kit_value), 1e-15)})
     return rows
@@ -211,7 +216,7 @@ def worst_first(rows):
 # PIPELINE
 def sweep(flow, kit, cells, corners, jobs, out, log=sys.stderr):
     plans = []
-    for corner in corners:
+    for corner in swept_corners(flow, corners):
         header = kit.header(corner.name)
         for cell in cells:
             plans.append((corner, header) + plan_sweep(flow, kit, header, corner, cell))
@@ -228,21 +233,36 @@ def sweep(flow, kit, cells, corners, jobs, out, log=sys.stderr):
     return points, sum(len(block["points"]) for block in blocks)
 
 
+def every_supply(flow, corner):
+    steps, direct = supplies(flow, corner)
+    return sorted({**steps, **direct}.items())
+
+
+def delay_columns(flow, corner):
+    """The delay at every swept supply, by its drop, kept at full precision so that the gate can fit again."""
+    return [f"delay_{drop:g}mv_s" for drop, _ in every_supply(flow, corner)]
+
+
 def write_reports(folder, points, drift, flow):
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "derates.csv", "w", newline="") as handle:
         table = csv.writer(handle)
         table.writerow(["cell", "class", "arc", "edge", "family", "point", "slew", "load", "a", "b",
-                        "derate_per_10mv", "residual", "fit_25mv", "direct_25mv", "fit_45mv", "direct_45mv", "status"])
+                        "derate_per_10mv", "residual",
+                        *[f"{kind}_{drop:g}mv" for drop in sorted(flow.data["sweep"]["direct_drops_mv"])
+                          for kind in ("fit", "direct")], "status", "ramp_tail_s",
+                        *delay_columns(flow, flow.corner(flow.families[0]))])
         for point in points:
+            delays = [repr(point.delays[vdd]) if vdd in point.delays else ""
+                      for _, vdd in every_supply(flow, flow.corner(point.family))]
             fit = point.fit
             direct = [f"{value:.5f}" for drop in sorted(point.direct) for value in point.direct[drop]]
-            direct += [""] * (4 - len(direct))
+            direct += [""] * (2 * len(flow.data["sweep"]["direct_drops_mv"]) - len(direct))
             table.writerow([short_name(point.cell), point.cell_class, point.arc, point.edge, point.family,
                             f"{point.point[0]} {point.point[1]}", f"{point.slew:g}", f"{point.load:g}",
                             f"{fit.a:.6f}" if fit else "", f"{fit.b:.7f}" if fit else "",
                             f"{fit.derate:.5f}" if fit else "", f"{fit.residual:.6f}" if fit else "",
-                            *direct, point.reason or "used"])
+                            *direct, point.reason or "used", repr(point.ramp_tail), *delays])
     worst = class_worst(points)
     families = sorted({point.family for point in points}, key=lambda name: -float(name[-4:].replace("v", ".")))
     classes = [name for name in CLASS_ORDER if any(key[1] == name for key in worst)]

@@ -38,7 +38,7 @@ if mode == "blocked":
 with Session(run_dir, backend="ctypes" if mode == "argument" else None) as session:
     session.load(open(deck_path).read())
     session.alter({"rval": 2000.0})
-    run = session.tran(1e-11, 3e-9, None, ["a", "y", "v_vpwr#branch"], ("vpwr", 1.8))
+    run = session.tran(1e-11, 3e-9, None, ["a", "y", "v_vpwr#branch"], ("vpwr", 1.8), supply_tolerance=1e-4)
     try:
         session.alter({"rvall": 1.0})
     except SessionError as error:
@@ -74,8 +74,8 @@ def session(tmp_path, monkeypatch):
         yield opened
 
 
-def run(session, supply=1.8, options=None):
-    return session.tran(1e-11, 3e-9, None, VECTORS, ("vpwr", supply), options=options)
+def run(session, supply=1.8, options=None, tolerance=1e-4):
+    return session.tran(1e-11, 3e-9, None, VECTORS, ("vpwr", supply), supply_tolerance=tolerance, options=options)
 
 
 # NORMAL RUNS
@@ -155,6 +155,24 @@ def test_supply_within_a_tenth_of_a_millivolt(session):
     assert result.supply == pytest.approx(1.75, abs=1e-12)
 
 
+def test_supply_tolerance_comes_from_the_caller(session):
+    session.alter({"supply": 1.75})
+    assert run(session, supply=1.7502, tolerance=3e-4).supply == pytest.approx(1.75, abs=1e-12)
+    with pytest.raises(SessionError, match="supply vpwr reads 1.750000 V"):
+        run(session, supply=1.75005, tolerance=2e-5)
+
+
+@pytest.mark.parametrize("tolerance", [None, "1e-4", True, 0.0, -1e-4, float("nan")])
+def test_supply_tolerance_that_is_no_positive_number_fails(session, tolerance):
+    with pytest.raises(SessionError, match="supply tolerance"):
+        run(session, tolerance=tolerance)
+
+
+def test_missing_supply_tolerance_fails(session):
+    with pytest.raises(TypeError, match="supply_tolerance"):
+        session.tran(1e-11, 3e-9, None, VECTORS, ("vpwr", 1.8))
+
+
 def test_unknown_option_fails(session):
     with pytest.raises(SessionError, match="'reltoll' is not one that ngspice lists"):
         run(session, options={"reltoll": 1e-6})
@@ -163,7 +181,7 @@ def test_unknown_option_fails(session):
 
 def test_missing_vector_fails(session):
     with pytest.raises(SessionError, match="has no vector v_vdd#branch"):
-        session.tran(1e-11, 3e-9, None, ["v_vdd#branch"], ("vpwr", 1.8))
+        session.tran(1e-11, 3e-9, None, ["v_vdd#branch"], ("vpwr", 1.8), supply_tolerance=1e-4)
 
 
 # BACKENDS

@@ -1,18 +1,29 @@
 import math
+from types import SimpleNamespace
 
+import numpy
 import pytest
 
-from oxdroop.sweep import Fit, SweepError, SweepPoint, class_worst, fit_log_ratio, judge, worst_first
+from oxdroop.config import Flow
+from oxdroop.sweep import (Fit, SweepError, SweepPoint, class_worst, drift_rows, fit_log_ratio, judge, supplies,
+                           swept_corners, worst_first)
 
-STEPS = {k: round(1.80 - 0.01 * k, 6) for k in range(7)}
 DIRECT = {25: 1.775, 45: 1.755}
 BASE = 100e-12
 
 
-def point(a=0.01, b=0.0005, tail=10e-12, bump=0.0, cell="c", cell_class="BUF", arc="A-X", edge="rise"):
+def steps(step_mv=10):
+    return {step_mv * k: round(1.80 - step_mv * k / 1000.0, 6) for k in range(7)}
+
+
+STEPS = steps()
+
+
+def point(a=0.01, b=0.0005, tail=10e-12, bump=0.0, cell="c", cell_class="BUF", arc="A-X", edge="rise", step_mv=10):
     item = SweepPoint(cell, cell_class, arc, edge, "tt_025C_1v80", (0, 0), 0.01, 0.001, ramp_tail=tail)
-    for k, vdd in STEPS.items():
-        item.delays[vdd] = BASE * math.exp(a * k + b * k * k + (bump if k == 3 else 0.0))
+    for drop, vdd in steps(step_mv).items():
+        x = drop / 10.0
+        item.delays[vdd] = BASE * math.exp(a * x + b * x * x + (bump if drop == 3 * step_mv else 0.0))
     for drop, vdd in DIRECT.items():
         x = drop / 10.0
         item.delays[vdd] = BASE * math.exp(a * x + b * x * x)
@@ -58,6 +69,41 @@ def test_direct_runs_just_past_the_limit_fail():
     item.delays[DIRECT[45]] *= 1.0 + 0.0049 / math.exp(0.045 + 0.0005 * 20.25)
     judge(item, STEPS, DIRECT)
     assert item.reason == ""
+
+
+# STEP SIZE
+def test_supplies_are_keyed_by_the_drop_in_millivolts():
+    flow = SimpleNamespace(data={"sweep": {"step_mv": 5, "steps": 6, "direct_drops_mv": [25, 45]}})
+    found, direct = supplies(flow, SimpleNamespace(vdd=1.80))
+    assert found == steps(5) and direct == DIRECT
+
+
+@pytest.mark.parametrize("step_mv", [5, 10])
+def test_fit_is_per_10_mv_at_any_step(step_mv):
+    item = point(a=0.012, b=0.0004, step_mv=step_mv)
+    judge(item, steps(step_mv), DIRECT)
+    assert item.fit.a == pytest.approx(0.012, abs=1e-9) and item.fit.b == pytest.approx(0.0004, abs=1e-9)
+    assert item.fit.derate == pytest.approx(math.exp(0.0124))
+    expected = math.exp(0.012 * 2.5 + 0.0004 * 6.25)
+    assert item.direct[25] == pytest.approx((expected, expected)) and item.reason == ""
+
+
+def test_drift_rows_carry_the_drop_at_a_5_mv_step():
+    item = point(step_mv=5)
+    item.transitions = {vdd: 50e-12 for vdd in item.delays}
+    table = SimpleNamespace(index_1=numpy.array([0.01]), index_2=numpy.array([0.001]), values=numpy.array([[0.1]]))
+    timing = SimpleNamespace(related_pin="A", tables={"cell_rise": table})
+    rows = drift_rows([item], SimpleNamespace(timing={"X": [timing]}), steps(5), 1e-9)
+    assert [row["step_mv"] for row in rows] == [0, 5, 10, 15, 20, 25, 30]
+
+
+def test_only_the_listed_families_are_swept(tmp_path):
+    path = tmp_path / "flow.toml"
+    path.write_text(Flow().path.read_text().replace('families = ["tt_025C_1v80", "ss_n40C_1v28"]',
+                                                    'families = ["ss_n40C_1v28"]'))
+    flow = Flow(path)
+    _, corners = flow.scope("ci")
+    assert [corner.name for corner in swept_corners(flow, corners)] == ["ss_n40C_1v28"]
 
 
 # CLASS WORST

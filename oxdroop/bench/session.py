@@ -12,7 +12,6 @@ import numpy
 
 BACKENDS = ("inspice", "ctypes")
 LIBRARY_FALLBACK = Path("/usr/local/lib/libngspice.so")
-SUPPLY_TOLERANCE = 1e-4  # volts
 
 # libngspice is built with OpenMP for BSIM3 and BSIM4. Before each device load it calls
 # omp_set_num_threads from its own num_threads variable (default 2), so the set below is
@@ -49,6 +48,14 @@ class Run:
 
 def known_notice(line: str) -> bool:
     return any(pattern.match(line.strip()) for pattern in KNOWN_NOTICES)
+
+
+def checked_tolerance(value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SessionError(f"supply tolerance {value!r} is not a number of volts")
+    if not 0 < value < math.inf:
+        raise SessionError(f"supply tolerance {value!r} V is not a positive finite number")
+    return float(value)
 
 
 # INSPICE
@@ -407,7 +414,7 @@ class Session:
                 raise SessionError(f"option {name}={value} was not taken, ngspice shows {shown}")
 
     def _simulate(self, command: str, stop: float, names: list[str], supply: tuple[str, float],
-                  options: dict) -> Run:
+                  tolerance: float, options: dict) -> Run:
         self._run(command)
 
         # NEW PLOT
@@ -439,13 +446,14 @@ class Session:
         deviation = vectors[node] - requested
         worst = int(numpy.argmax(numpy.abs(deviation)))
         read_back = float(vectors[node][worst])
-        if abs(deviation[worst]) > SUPPLY_TOLERANCE:
+        if abs(deviation[worst]) > tolerance:
             raise SessionError(f"supply {node} reads {read_back:.6f} V against {requested:.6f} V requested")
         return Run(plot=plot, vectors={name: vectors[name] for name in names}, supply=read_back)
 
     def tran(self, step: float, stop: float, max_step: float | None, vectors: list[str],
-             supply: tuple[str, float], options: dict | None = None) -> Run:
+             supply: tuple[str, float], *, supply_tolerance: float, options: dict | None = None) -> Run:
         self._require_loaded()
+        tolerance = checked_tolerance(supply_tolerance)
         options = dict(options or {})
         names = list(dict.fromkeys(["time", *vectors]))
         command = f"tran {float(step)!r} {float(stop)!r}"
@@ -465,7 +473,7 @@ class Session:
             for name, value in options.items():
                 before[name] = self._variable(name)
                 self._run(f"option {name}={value}")
-            return self._simulate(command, stop, names, supply, options)
+            return self._simulate(command, stop, names, supply, tolerance, options)
         finally:
             if before:
                 self._run("reset")

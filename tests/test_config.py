@@ -1,0 +1,90 @@
+import tomllib
+
+import pytest
+
+from oxdroop.config import ROOT, ConfigError, Flow
+
+FLOW = ROOT / "flow.toml"
+SOURCE = "\n".join(path.read_text() for path in sorted((ROOT / "oxdroop").rglob("*.py")))
+DATA = ("cells", "refined")  # keyed by cell name
+FAMILIES = 'families = ["tt_025C_1v80", "ss_n40C_1v28"]'
+TOLERANCE = "supply_tolerance_mv = 0.1\n"
+
+
+def settings(data):
+    for name, value in data.items():
+        yield name
+        if name in DATA:
+            continue
+        if name == "scope":
+            entries = list(value.values())
+        elif isinstance(value, list):
+            entries = [entry for entry in value if isinstance(entry, dict)]
+        else:
+            entries = [value] if isinstance(value, dict) else []
+        for entry in entries:
+            yield from entry
+
+
+def unread(data):
+    return sorted({key for key in settings(data) if f'"{key}"' not in SOURCE and f"'{key}'" not in SOURCE})
+
+
+def edited(tmp_path, old, new):
+    text = FLOW.read_text()
+    assert old in text
+    path = tmp_path / "flow.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# EVERY SETTING IS READ
+def test_every_setting_of_the_flow_file_is_read():
+    assert unread(tomllib.loads(FLOW.read_text())) == []
+
+
+def test_a_setting_that_nothing_reads_is_found():
+    data = tomllib.loads(FLOW.read_text())
+    data["seeds"]["playback"] = 1809
+    data["corner"][0]["corner_note"] = "x"
+    assert unread(data) == ["corner_note", "playback"]
+
+
+# VALUES
+def test_tolerance_in_volts_and_families():
+    flow = Flow()
+    assert flow.supply_tolerance == pytest.approx(1e-4)
+    assert flow.families == ["tt_025C_1v80", "ss_n40C_1v28"]
+
+
+def test_smallest_tolerance_passes(tmp_path):
+    assert Flow(edited(tmp_path, TOLERANCE, "supply_tolerance_mv = 0.001\n")).supply_tolerance == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (FAMILIES, 'families = ["tt_025C_1v80", "ff_n40C_1v95"]', "family ff_n40C_1v95 is not a corner"),
+    ('role = "kit"\n\n[sweep]', 'role = "step"\n\n[sweep]', "family ss_n40C_1v28 has role step, not kit"),
+    (TOLERANCE, "supply_tolerance_mv = 0\n", "supply_tolerance_mv .* not 0"),
+    (TOLERANCE, "supply_tolerance_mv = -0.1\n", "supply_tolerance_mv .* not -0.1"),
+    (TOLERANCE, 'supply_tolerance_mv = "0.1"\n', "supply_tolerance_mv .* not '0.1'"),
+    (TOLERANCE, "", "supply_tolerance_mv .* not None"),
+], ids=["unknown family", "family of role step", "zero tolerance", "negative tolerance", "tolerance as text",
+        "missing tolerance"])
+def test_garbled_flow_file_fails(tmp_path, old, new, message):
+    with pytest.raises(ConfigError, match=message):
+        Flow(edited(tmp_path, old, new))
+
+
+def test_missing_flow_file_fails(tmp_path):
+    with pytest.raises(ConfigError, match="no flow file"):
+        Flow(tmp_path / "flow.toml")
+
+
+def test_direct_drop_on_a_step_of_the_fit_fails(tmp_path):
+    text = (ROOT / "flow.toml").read_text()
+    path = tmp_path / "flow.toml"
+    path.write_text(text.replace("step_mv = 10", "step_mv = 5"))
+    with pytest.raises(ConfigError, match=r"direct drops \[25\] mV"):
+        Flow(path)
+    path.write_text(text.replace("steps = 6", "steps = 2"))
+    assert Flow(path).families
