@@ -36,6 +36,7 @@ class Arc:
     tables: dict = field(default_factory=dict)
     ecsm: dict = field(default_factory=dict)
     slowest: dict = field(default_factory=dict)
+    precursor: dict = field(default_factory=dict)
     heldout: list = field(default_factory=list)
     errors: list = field(default_factory=list)
 
@@ -127,7 +128,7 @@ def kit_guess(kit_cell, arc, slew, load):
 
 
 def point_request(arc, kit_cell, state, slew, load, header, corner, table, extra=None):
-    _, _, input_threshold, _ = thresholds(header)
+    lower, upper, input_threshold, _ = thresholds(header)
     params = {}
     for pin, level in state.assignment.items():
         params[f"from_{pin.lower()}"] = float(level)
@@ -143,7 +144,7 @@ def point_request(arc, kit_cell, state, slew, load, header, corner, table, extra
         "name": f"{arc.name} [{state_name}] slew {slew:g} load {load:g}",
         "table": table, "params": params, "ramp": full_ramp(slew, header),
         "input": arc.related, "output": arc.output,
-        "input_threshold": input_threshold,
+        "input_threshold": input_threshold, "precursor_limit": min(lower, 1.0 - upper),
         "delay_guess": delay * header.time_unit, "transition_guess": transition * header.time_unit,
     }
     if extra:
@@ -156,7 +157,7 @@ def block_for(name, cell, corner, header, deck, points, flow, netlists=None):
     return {"name": name, "deck": deck, "root": str(ROOT), "points": points, "family": corner.family,
             "process": corner.process, "vdd": corner.vdd, "models": str(MODELS),
             "netlist": str(netlist_path(cell, netlists)), "cache": os.environ.get("OXDROOP_CACHE", str(ROOT / "build" / "cache")),
-            "doublings": int(flow.bench["window_doublings"]),
+            "doublings": int(flow.bench["window_doublings"]), "supply_tolerance": flow.supply_tolerance,
             "slew_lower": lower, "slew_upper": upper, "output_threshold": output_threshold}
 
 
@@ -227,6 +228,13 @@ def fill_arc(arc, grid_results, header, fractions):
         if failed:
             arc.errors.extend(failed)
             continue
+        for state_index, result in enumerate(results):
+            for edge in result["edges"]:
+                edge_name = "rise" if edge["output_rising"] else "fall"
+                held = arc.precursor.get(edge_name)
+                if held is None or edge["precursor"] > held["volts"]:
+                    arc.precursor[edge_name] = {"volts": edge["precursor"], "state": state_index,
+                                                "slew": float(arc.index_1[i]), "load": float(arc.index_2[j])}
         for edge_name in EDGES:
             delay, transition, state_index, edge, supply = slowest(results, edge_name == "rise", figures)
             arc.tables[f"cell_{edge_name}"][i, j] = delay / header.time_unit

@@ -12,6 +12,9 @@ from . import release, sweep
 from .config import ROOT, Flow, jobs, short_name
 from .kit import Kit
 
+FAILURES_SHOWN = 3  # per arc
+BUILD = ROOT / "build"
+
 
 class Stages:
     def __init__(self):
@@ -37,7 +40,15 @@ def libs(scope, workers=None, cache=None):
     flow = Flow()
     cells, corners = flow.scope(scope)
     workers = workers or jobs()
-    out = ROOT / "build" / scope
+    out = BUILD / scope
+
+    # A run starts from nothing, so that a run that fails halfway leaves no output of an earlier one.
+    shutil.rmtree(out, ignore_errors=True)
+    shutil.rmtree(BUILD / "signoff" / f"{flow.library}-{scope}_unreleased", ignore_errors=True)
+    if out.exists():
+        raise SystemExit(f"libs: {out} could not be removed")
+    out.mkdir(parents=True)
+
     if cache:
         os.environ["OXDROOP_CACHE"] = str(cache)
     stages = Stages()
@@ -47,24 +58,36 @@ def libs(scope, workers=None, cache=None):
     kit = Kit(flow.kit)
     headers = {corner.name: kit.header(corner.name) for corner in corners}
     stages.run("write unreleased", lambda: release.write_unreleased(flow, out, corners, headers, models))
-    medians = stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models))
-    swept = stages.run("sweep", lambda: sweep.sweep(flow, kit, cells, corners, workers, out), lambda value: value[1])
-    misses = [{"cell": point.cell, "family": point.family, "arc": point.arc, "edge": point.edge,
-               "point": list(point.point), "reason": point.reason} for point in sweep.misses(swept[0])]
-    (out / "sweep" / "misses.json").write_text(json.dumps(misses, indent=1))
-    stages.run("release", lambda: release.release(flow, scope, out, corners, headers, models, medians, misses))
+    stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models))
+    stages.run("sweep", lambda: sweep.sweep(flow, kit, cells, corners, workers, out), lambda value: value[1])
+    stages.run("release", lambda: release.release(flow, scope, out, corners, headers, models, kit))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))
     print_stages(stages.rows, workers)
-    return 0
+    return print_failures(models)
+
+
+def print_failures(models):
+    failed = [model for model in models if model.errors]
+    if not failed:
+        return 0
+    print("\nfailed runs (all of them in validate/errors.csv)")
+    for model in failed:
+        print(f"  {short_name(model.cell)} {model.corner}: no table, {len(model.errors)} failed runs")
+        for arc in model.arcs:
+            for error in arc.errors[:FAILURES_SHOWN]:
+                print(f"    {error}")
+            if len(arc.errors) > FAILURES_SHOWN:
+                print(f"    and {len(arc.errors) - FAILURES_SHOWN} more of {arc.name}")
+    return 1
 
 
 def gate(scope):
     flow = Flow()
-    path = ROOT / "build" / scope / "release.json"
-    if not path.is_file():
-        print(f"gate: {path} is missing; run oxdroop libs --scope {scope} first")
+    try:
+        return release.gate(flow, scope, BUILD / scope)
+    except release.ReleaseError as error:
+        print(f"gate: {error}")
         return 1
-    return release.gate(flow, scope, json.loads(path.read_text()))
 
 
 def print_stages(rows, workers):
@@ -75,7 +98,7 @@ def print_stages(rows, workers):
 
 
 def bench(scope):
-    cache = ROOT / "build" / "bench" / "cache"
+    cache = BUILD / "bench" / "cache"
     shutil.rmtree(cache, ignore_errors=True)
     return libs(scope, cache=cache)
 

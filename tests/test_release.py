@@ -1,8 +1,14 @@
+import json
+import math
+
 import pytest
 
 from oxdroop import release
+from oxdroop.characterise import TABLES, combinational_arcs
 from oxdroop.config import Flow
+from oxdroop.kit import Kit
 from oxdroop.release import ReleaseError, cell_medians, gate, pending_keys, worst
+from oxdroop.sweep import delay_columns, every_supply, sweep_indices
 
 CELL = "sky130_fd_sc_hd__a221oi_2"
 ROWS = release.pending_rows
@@ -56,40 +62,6 @@ def test_cell_medians_fail_on_a_garbled_number(tmp_path):
         cell_medians(path, "tt")
 
 
-# GATE AGAINST THE PENDING LIST
-def verdict(corner, released):
-    return {"cell": CELL, "corner": corner, "released": released, "median_pct": 12.5,
-            "reasons": [] if released else ["kit median 12.5% over 10%"]}
-
-
-def test_gate_fails_for_a_left_out_cell_without_a_row(tmp_path, monkeypatch):
-    pending = tmp_path / "pending"
-    pending.write_text("# nothing yet\n")
-    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
-    assert gate(Flow(), "ci", [verdict("tt_025C_1v80", False)]) == 1
-
-
-def test_gate_passes_with_a_cell_row_or_a_corner_row(tmp_path, monkeypatch):
-    pending = tmp_path / "pending"
-    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  kit median 12.50%\n"
-                       "oxdroop_hd:liberty:ss_n40C_1v28/present  no cell passed: a221oi_2 12.50%\n")
-    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
-    verdicts = [verdict("tt_025C_1v80", False), verdict("ss_n40C_1v28", False)]
-    assert gate(Flow(), "ci", verdicts) == 0
-
-
-def test_gate_passes_for_released_cells(tmp_path, monkeypatch):
-    pending = tmp_path / "pending"
-    pending.write_text("")
-    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
-    assert gate(Flow(), "ci", [verdict("tt_025C_1v80", True)]) == 0
-
-
-def test_missing_pending_list_fails(tmp_path):
-    with pytest.raises(ReleaseError, match="missing"):
-        pending_keys(tmp_path / "pending")
-
-
 # KIT MEDIAN LIMIT
 class Measured:
     errors = []
@@ -130,14 +102,6 @@ def test_missing_validation_is_left_out():
     assert release.gate_failures(model) == ["held-out or convergence sample missing"]
 
 
-def test_gate_takes_a_row_narrowed_to_the_scope_and_not_another(tmp_path, monkeypatch):
-    pending = tmp_path / "pending"
-    pending.write_text(f"oxdroop_hd-full:liberty:{CELL}/tt_025C_1v80/present  kit median 12.50%\n")
-    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
-    assert gate(Flow(), "full", [verdict("tt_025C_1v80", False)]) == 0
-    assert gate(Flow(), "ci", [verdict("tt_025C_1v80", False)]) == 1
-
-
 # SIGNOFF'S OWN FIGURE
 def test_overall_median_agrees_with_signoff_and_a_factor_of_two_does_not(tmp_path):
     path = write_reference(tmp_path / "reference.tt.csv", [("a", 110, 100), ("b", 96, 100), ("b", 103, 100)])
@@ -148,21 +112,319 @@ def test_overall_median_agrees_with_signoff_and_a_factor_of_two_does_not(tmp_pat
         release.agree_with_signoff(path, None)
 
 
-def test_gate_wants_the_cell_and_its_figure_in_the_row(tmp_path, monkeypatch):
-    pending = tmp_path / "pending"
-    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
-    monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
-    pending.write_text("oxdroop_hd:liberty:ss_n40C_1v28/present  no cell passed: clkbuf_8 10.62%\n")
-    assert gate(Flow(), "ci", [verdict("ss_n40C_1v28", False)]) == 1
-    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  kit median 31.00%\n")
-    assert gate(Flow(), "ci", [verdict("tt_025C_1v80", False)]) == 1
 
 
-def test_gate_wants_not_measured_for_a_cell_without_a_median(tmp_path, monkeypatch):
+# RELEASE GATE ON STORED FIGURES
+CLKBUF = "sky130_fd_sc_hd__clkbuf_8"
+TT, SS = "tt_025C_1v80", "ss_n40C_1v28"
+MEDIANS = {(CLKBUF, TT): 103, (CELL, TT): 118, (CLKBUF, SS): 111, (CELL, SS): 112}
+PENDING = (f"oxdroop_hd-ci:liberty:{CELL}/{TT}/present   kit median 18.00%\n"
+           f"oxdroop_hd-ci:liberty:{SS}/present   no cell passed; clkbuf_8 kit median 11.00%; "
+           f"a221oi_2 kit median 12.00%\n")
+KIT = Kit("sky130_fd_sc_hd")
+
+
+def write_library(path, cells):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text('library ("x") {\n' + "".join(f'    cell ("{cell}") {{\n    }}\n' for cell in cells) + "}\n")
+
+
+def write_rows(path, header, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([",".join(header)] + [",".join(map(str, row)) for row in rows]) + "\n")
+
+
+def sweep_delays(flow, corner, bump=0.0):
+    delays = []
+    for drop, _ in every_supply(flow, corner):
+        x = drop / 10.0
+        delays.append(repr(100e-12 * math.exp(0.01 * x + 0.0005 * x * x + (bump if drop == 30 else 0.0))))
+    return delays
+
+
+@pytest.fixture
+def built(tmp_path, monkeypatch):
+    """A ci build whose figures release clkbuf_8 at tt and leave the rest out for their kit medians."""
+    flow = Flow()
+    out = tmp_path / "ci"
+    heldout, convergence, reference, derates = [], [], {TT: [], SS: []}, []
+    for corner in (TT, SS):
+        for cell in (CLKBUF, CELL):
+            _, arcs = combinational_arcs(KIT, flow.corner(corner), cell, {})
+            for arc in arcs:
+                for position in range(6):
+                    heldout += [[corner, cell, arc.name, table, 0.1 + position / 100, 0.01, 0.010, 0.0105, 0.0005,
+                                 0.002] for table in TABLES]
+                last_1, last_2 = len(arc.index_1) - 1, len(arc.index_2) - 1
+                for i, j in ((0, 0), (0, last_2), (last_1, 0), (last_1, last_2)):
+                    convergence += [[corner, cell, arc.name, table, f"{i} {j}", 0.010, 0.01001, 0.00001, 0.0001]
+                                    for table in TABLES]
+                reference[corner] += [(cell, MEDIANS[(cell, corner)], 100)] * (4 * len(arc.index_1) * len(arc.index_2))
+                for i in sweep_indices(arc.index_1):
+                    for j in sweep_indices(arc.index_2):
+                        derates += [[cell[17:], "X", f"{arc.related}-{arc.output}", edge, corner, f"{i} {j}", "used",
+                                     repr(1e-12), *sweep_delays(flow, flow.corner(corner))] for edge in ("rise", "fall")]
+    write_rows(out / "validate" / "heldout.csv", release.HELDOUT_COLUMNS, heldout)
+    write_rows(out / "validate" / "convergence.csv", release.CONVERGENCE_COLUMNS, convergence)
+    write_rows(out / "validate" / "errors.csv", release.ERROR_COLUMNS, [])
+    (out / "reference").mkdir()
+    for corner in (TT, SS):
+        write_reference(out / "reference" / f"reference.{corner}.csv", reference[corner])
+    write_rows(out / "sweep" / "derates.csv", ["cell", "class", "arc", "edge", "family", "point", "status",
+                                               "ramp_tail_s", *delay_columns(flow, flow.corner(TT))], derates)
+    write_library(out / "lib" / TT / f"oxdroop_hd__{TT}.lib", [CLKBUF])
+    for corner in (TT, SS):
+        write_library(out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib", [CLKBUF, CELL])
+    claim(out)
     pending = tmp_path / "pending"
+    pending.write_text(PENDING)
     monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
-    unmeasured = dict(verdict("tt_025C_1v80", False), median_pct=None)
-    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  its runs glitch\n")
-    assert gate(Flow(), "ci", [unmeasured]) == 1
-    pending.write_text(f"oxdroop_hd:liberty:{CELL}/tt_025C_1v80/present  not measured: its runs glitch\n")
-    assert gate(Flow(), "ci", [unmeasured]) == 0
+    return out
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def claim(out, change=None):
+    claims = list(release.verdicts(Flow(), "ci", out, KIT).values())
+    if change:
+        claims = change(claims)
+    (out / "release.json").write_text(json.dumps(claims))
+
+
+def test_gate_passes_a_release_that_its_figures_bear_out(built):
+    assert gate(Flow(), "ci", built) == 0
+
+
+def test_gate_fails_a_verdict_outside_the_scope(built):
+    claim(built, lambda claims: claims + [{"cell": "sky130_fd_sc_hd__inv_1", "corner": "ff_100C_1v95",
+                                           "released": True}])
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_gate_fails_a_missing_and_a_second_verdict(built):
+    claim(built, lambda claims: claims[1:])
+    assert gate(Flow(), "ci", built) == 1
+    claim(built, lambda claims: claims + claims[:1])
+    assert gate(Flow(), "ci", built) == 1
+
+
+@pytest.mark.parametrize("text", ["[]", "{}", "[{}]", "[{\"cell\": 3}]", "[", ""])
+def test_gate_fails_an_empty_or_garbled_release(built, text):
+    (built / "release.json").write_text(text)
+    try:
+        assert gate(Flow(), "ci", built) == 1
+    except ReleaseError:
+        pass
+
+
+def test_gate_fails_a_missing_release(built):
+    (built / "release.json").unlink()
+    with pytest.raises(ReleaseError, match="missing"):
+        gate(Flow(), "ci", built)
+
+
+@pytest.mark.parametrize("cell, corner", [(CELL, TT), (CLKBUF, TT)])
+def test_gate_recomputes_each_verdict_instead_of_reading_it(built, cell, corner):
+    def flip(claims):
+        for item in claims:
+            if (item["cell"], item["corner"]) == (cell, corner):
+                item["released"] = not item["released"]
+        return claims
+    claim(built, flip)
+    assert gate(Flow(), "ci", built) == 1
+
+
+@pytest.mark.parametrize("simulated, status", [("0.01199", 0), ("0.01201", 1)])
+def test_heldout_error_just_past_2_ps_fails_a_claimed_release(built, simulated, status):
+    edit(built / "validate" / "heldout.csv", f"{TT},{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0.1,0.01,0.01,0.0105",
+         f"{TT},{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0.1,0.01,0.01,{simulated}")
+    assert gate(Flow(), "ci", built) == status
+
+
+def test_heldout_error_and_bound_are_computed_again_and_not_read(built):
+    edit(built / "validate" / "heldout.csv",
+         f"{TT},{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0.1,0.01,0.01,0.0105,0.0005,0.002",
+         f"{TT},{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0.1,0.01,0.01,0.01404,0.00101,0.005")
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_missing_heldout_row_fails_a_claimed_release(built):
+    edit(built / "validate" / "heldout.csv",
+         f"{TT},{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0.1,0.01,0.01,0.0105,0.0005,0.002\n", "")
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_missing_convergence_point_fails_a_claimed_release(built):
+    path = built / "validate" / "convergence.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith(f"{TT},{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0 0,")) + "\n")
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_missing_reference_entry_fails_a_claimed_release(built):
+    path = built / "reference" / f"reference.{TT}.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.endswith(",0 3,103,100")) + "\n")
+    assert gate(Flow(), "ci", built) == 1
+
+
+@pytest.mark.parametrize("tight, status", [("0.010099", 0), ("0.010101", 1)])
+def test_convergence_just_past_0_1_ps_fails_a_claimed_release(built, tight, status):
+    edit(built / "validate" / "convergence.csv", f"{TT},{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0 0,0.01,0.01001",
+         f"{TT},{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0 0,0.01,{tight}")
+    assert gate(Flow(), "ci", built) == status
+
+
+@pytest.mark.parametrize("bump, status", [(0.0014, 0), (0.0018, 1)])
+def test_derate_residual_is_fitted_again_and_not_read_from_the_status(built, bump, status):
+    flow = Flow()
+    row = f"clkbuf_8,X,A-X,rise,{TT},0 0,used,{1e-12!r},"
+    edit(built / "sweep" / "derates.csv", row + ",".join(sweep_delays(flow, flow.corner(TT))),
+         row + ",".join(sweep_delays(flow, flow.corner(TT), bump)))
+    assert gate(Flow(), "ci", built) == status
+
+
+def test_failed_sweep_run_fails_a_claimed_release(built):
+    flow = Flow()
+    row = f"clkbuf_8,X,A-X,rise,{TT},0 0,used,{1e-12!r},"
+    delays = sweep_delays(flow, flow.corner(TT))
+    edit(built / "sweep" / "derates.csv", row + ",".join(delays), row + ",".join(delays[:-1] + [""]))
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_ramp_dominated_point_is_not_a_miss(built):
+    flow = Flow()
+    row = f"clkbuf_8,X,A-X,rise,{TT},0 0,used,"
+    delays = ",".join(sweep_delays(flow, flow.corner(TT), 0.01))
+    edit(built / "sweep" / "derates.csv", row + f"{1e-12!r}," + ",".join(sweep_delays(flow, flow.corner(TT))),
+         row + f"{1e-9!r}," + delays)
+    assert gate(Flow(), "ci", built) == 0
+
+
+def test_missing_sweep_row_fails_a_claimed_release(built):
+    flow = Flow()
+    edit(built / "sweep" / "derates.csv",
+         f"clkbuf_8,X,A-X,rise,{TT},0 0,used,{1e-12!r}," + ",".join(sweep_delays(flow, flow.corner(TT))) + "\n", "")
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_failed_runs_make_a_cell_not_measured(built):
+    write_rows(built / "validate" / "errors.csv", release.ERROR_COLUMNS,
+               [[TT, CELL, "a221oi_2/A1-Y/negative_unate", "no crossing"]])
+    write_library(built / "unreleased" / TT / f"oxdroop_hd__{TT}.lib", [CLKBUF])
+    claim(built)
+    assert gate(Flow(), "ci", built) == 1
+    pending = built.parent / "pending"
+    pending.write_text(PENDING.replace("kit median 18.00%", "not measured: its runs fail"))
+    assert gate(Flow(), "ci", built) == 0
+
+
+def test_left_out_cell_in_the_library_fails(built):
+    write_library(built / "lib" / TT / f"oxdroop_hd__{TT}.lib", [CLKBUF, CELL])
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_released_cell_missing_from_the_library_fails(built):
+    write_library(built / "lib" / TT / f"oxdroop_hd__{TT}.lib", [])
+    assert gate(Flow(), "ci", built) == 1
+    (built / "lib" / TT / f"oxdroop_hd__{TT}.lib").unlink()
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_library_of_a_corner_with_no_released_cell_fails(built):
+    write_library(built / "lib" / SS / f"oxdroop_hd__{SS}.lib", [])
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_corner_folder_outside_the_scope_fails(built):
+    (built / "lib" / "ff_100C_1v95").mkdir()
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_measured_cell_missing_from_the_unreleased_library_fails(built):
+    write_library(built / "unreleased" / SS / f"oxdroop_hd__{SS}.lib", [CELL])
+    assert gate(Flow(), "ci", built) == 1
+
+
+@pytest.mark.parametrize("name", ["heldout.csv", "convergence.csv", "errors.csv"])
+def test_missing_figure_file_fails(built, name):
+    (built / "validate" / name).unlink()
+    with pytest.raises(ReleaseError, match="missing"):
+        gate(Flow(), "ci", built)
+
+
+def test_missing_derates_fail(built):
+    (built / "sweep" / "derates.csv").unlink()
+    with pytest.raises(ReleaseError, match="missing"):
+        gate(Flow(), "ci", built)
+
+
+@pytest.mark.parametrize("line", [f"{TT},{CLKBUF},x,cell_rise,0.1,0.01,1,1,0.001",
+                                  f"{TT},{CLKBUF},x,cell_rise,0.1,0.01,1,1,0.001,0.002,9",
+                                  f"{TT},{CLKBUF},x,cell_rise,0.1,0.01,1,two,0.001,0.002",
+                                  f"{TT},{CLKBUF},x,cell_rise,0.1,0.01,1,nan,0.001,0.002",
+                                  f"{TT},sky130_fd_sc_hd__inv_1,x,cell_rise,0.1,0.01,1,1,0.001,0.002"])
+def test_garbled_figure_line_fails(built, line):
+    path = built / "validate" / "heldout.csv"
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(ReleaseError):
+        gate(Flow(), "ci", built)
+
+
+# PENDING ROWS
+def gate_with(built, text):
+    (built.parent / "pending").write_text(text)
+    return gate(Flow(), "ci", built)
+
+
+def test_left_out_cell_without_a_row_fails(built):
+    assert gate_with(built, PENDING.splitlines()[1] + "\n") == 1
+
+
+def test_corner_row_naming_another_cell_as_not_measured_does_not_list_clkbuf_8(built):
+    row = (f"oxdroop_hd-ci:liberty:{SS}/present   no cell passed; a221oi_2 kit median 12.00%; "
+           f"xor2_1 not measured\n")
+    assert gate_with(built, PENDING.splitlines()[0] + "\n" + row) == 1
+
+
+def test_corner_row_holding_another_cells_figure_fails(built):
+    row = (f"oxdroop_hd-ci:liberty:{SS}/present   no cell passed; clkbuf_8 kit median 12.00%; "
+           f"a221oi_2 kit median 11.00%\n")
+    assert gate_with(built, PENDING.splitlines()[0] + "\n" + row) == 1
+
+
+def test_cell_row_with_another_figure_fails(built):
+    assert gate_with(built, PENDING.replace("kit median 18.00%", "kit median 31.00%")) == 1
+    assert gate_with(built, PENDING.replace("kit median 18.00%", "kit median 8.00%")) == 1
+
+
+def test_corner_row_does_not_list_a_cell_of_a_corner_that_has_a_library(built):
+    row = f"oxdroop_hd-ci:liberty:{TT}/present   a221oi_2 kit median 18.00%\n"
+    assert gate_with(built, row + PENDING.splitlines()[1] + "\n") == 1
+
+
+def test_row_of_another_scope_is_not_taken(built):
+    assert gate_with(built, PENDING.replace("oxdroop_hd-ci:", "oxdroop_hd-full:")) == 1
+    assert gate_with(built, PENDING.replace("oxdroop_hd-ci:", "oxdroop_hd:")) == 0
+
+
+def test_full_cell_name_in_a_corner_row_is_taken(built):
+    assert gate_with(built, PENDING.replace("; clkbuf_8 kit", f"; {CLKBUF} kit")) == 0
+    assert gate_with(built, PENDING.replace("; clkbuf_8 kit", "; xclkbuf_8 kit")) == 1
+
+
+def test_clause_naming_two_cells_lists_neither(built):
+    row = (f"oxdroop_hd-ci:liberty:{SS}/present   no cell passed, kit median 11.00% for a221oi_2 and "
+           f"kit median 12.00% for clkbuf_8\n")
+    assert gate_with(built, PENDING.splitlines()[0] + "\n" + row) == 1
+    row = f"oxdroop_hd-ci:liberty:{SS}/present   no cell passed, clkbuf_8 kit median 11.00% and a221oi_2 kit median 12.00%\n"
+    assert gate_with(built, PENDING.splitlines()[0] + "\n" + row) == 1
+
+
+def test_cell_row_may_quote_its_figures_in_any_clause_that_names_no_other_cell(built):
+    assert gate_with(built, PENDING.replace("kit median 18.00%", "slower than the kit; kit median 18.00%")) == 0
+    assert gate_with(built, PENDING.replace("kit median 18.00%", "clkbuf_8 kit median 18.00%")) == 1
