@@ -2,6 +2,7 @@ import argparse
 import csv
 import hashlib
 import re
+import shutil
 import subprocess
 import sys
 from decimal import Decimal, InvalidOperation
@@ -131,7 +132,7 @@ def extract_c(cells, folder):
 # REFERENCE CHECK
 def signoff_reference(kind, out):
     try:
-        release.run_reference(f"study_{kind}", out)
+        return release.run_reference(f"study_{kind}", out) / "models"
     except release.ReleaseError as error:
         raise StudyError(str(error)) from None
 
@@ -152,10 +153,11 @@ def bench_code():
     return digest.hexdigest()
 
 
-def study(kind, scope):
-    flow = Flow()
+def study(kind, scope, flow=None):
+    flow = flow or Flow()
     cells, corners = flow.scope(scope)
     out = ROOT / "build" / "study" / kind
+    shutil.rmtree(out, ignore_errors=True)
     folder = out / "cells"
     if kind == "c":
         extract_c(cells, folder)

@@ -110,3 +110,17 @@ def test_kit_schematic_matches_extracted_sizes(cell, tmp_path):
     assert path.read_text().splitlines()[1] == next(line for line in extracted.splitlines()
                                                    if line.startswith(".subckt"))
     assert devices(path.read_text()) == devices(extracted)
+
+
+# WHOLE STUDY
+def test_the_study_runs_end_to_end_on_one_cell_and_corner(tmp_path):
+    from oxdroop.config import ROOT, Flow
+    from oxdroop.study import study
+
+    text = (ROOT / "flow.toml").read_text()
+    path = tmp_path / "flow.toml"
+    path.write_text(text + '\n[scope.smallest]\ncells = ["clkbuf_8"]\ncorners = ["tt_025C_1v80"]\n')
+    assert study("schematic", "smallest", Flow(path)) == 0
+    rows = (ROOT / "build" / "study" / "schematic" / "kit_medians.csv").read_text().splitlines()
+    assert rows[0] == "cell,corner,entries,median_pct"
+    assert [row.split(",")[:3] for row in rows[1:]] == [["sky130_fd_sc_hd__clkbuf_8", "tt_025C_1v80", "196"]]
