@@ -25,7 +25,7 @@ On a fresh machine, from a clone of this repository:
 | signoff | the project's sign-off; only `SIGNOFF PASS`, its last line, is signed off |
 | sky130A PDK in `$PDK_ROOT` (`/opt/pdk`) | layouts, CDL, device models, Liberty headers, grids and function strings |
 
-Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Every package named in the plan was served. When InSpice cannot be imported, the bench falls back to its own ctypes binding of libngspice, and the tests run one deck through both.
+Python packages come from PyPI: numpy and InSpice, with pytest for the tests. When InSpice cannot be imported, the bench falls back to its own ctypes binding of libngspice, and the tests run one deck through both.
 
 ## Layout
 
@@ -41,7 +41,7 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Ev
 
 ## Scopes and libraries
 
-`flow.toml` names the scopes. `ci` holds clkbuf_8 and a221oi_2, and `full` the eight combinational cells. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median and its drop derates meet their bounds. The supply sweep writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every 10 mV step (`drift.csv`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
+`flow.toml` names the scopes. `ci` holds clkbuf_8 and a221oi_2, and `full` the eight combinational cells. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median and its drop derates meet their bounds. `libs` removes `build/SCOPE/` when it starts and exits with status 1 when a cell of the scope has no table. `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
 
 ## Open items
 

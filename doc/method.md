@@ -4,7 +4,20 @@ These notes give the method as the code runs it, where it differs from or adds t
 
 ## Stages and libraries
 
-`oxdroop libs --scope SCOPE` runs extraction, characterisation, the unreleased write, the kit medians and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference`), and the per-cell medians are taken from its `reference.CORNER.csv`. Our median over every row of that file must equal signoff's own figure within 0.01 percentage points, or the stage fails. A cell enters `build/SCOPE/lib/CORNER/` only when its held-out points, its convergence sample and its kit median meet their bounds. `oxdroop gate` then fails when a left-out cell or corner has no row in `signoff/pending`.
+`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, characterisation, the unreleased write, the kit medians, the sweep and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over every row of that file must equal signoff's own figure within 0.01 percentage points, or the stage fails. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
+
+Every figure that a verdict depends on is written before the release:
+
+| File | Holds |
+|---|---|
+| `validate/heldout.csv` | each held-out point and table, with the interpolated and simulated value, the error and its bound |
+| `validate/convergence.csv` | each convergence point and table, with both runs, the difference and its bound |
+| `validate/errors.csv` | each failed run, by cell, corner and arc |
+| `validate/precursors.csv` | the largest precursor of each arc and output edge |
+| `reference/reference.CORNER.csv` | signoff's rows of our values against the kit's, from which the per-cell medians are taken |
+| `sweep/derates.csv` | each sweep point with its fit, its direct check and its status |
+
+The release reads these files back and judges each cell and corner of the scope from them. A cell enters `build/SCOPE/lib/CORNER/` only when it was measured, its held-out points and its convergence sample meet their bounds, its kit median is under the bound less 0.01 points, and no derate of it missed. `oxdroop gate` judges every cell and corner again from the same files, and fails when `release.json` does not hold exactly one verdict for each of them or disagrees with the figures, when a library holds a cell that does not belong in it or lacks one that does, when a corner folder is not of the scope, or when a left-out cell has no row in `signoff/pending` that names it with its own figures. A row keyed by the cell and corner lists it, and so does the corner's row where no cell passed at that corner. The reason is read in clauses split at semicolons, and one clause must name the cell and quote each of its failing figures as the gate prints them (for example `kit median 18.30%` or `held-out 4.04 ps against 2.30 ps`). The gate prints the row that it expects.
 
 The signoff run is named `oxdroop_hd-$scope`, so that the runs of each scope keep their own folder under `build/signoff/`, and pending rows can be narrowed to one scope (`oxdroop_hd-ci:...`, `oxdroop_hd-full:...`).
 
@@ -20,7 +33,9 @@ The signoff run is named `oxdroop_hd-$scope`, so that the runs of each scope kee
 
 ## Edge acceptance
 
-An edge is counted from the last sample in the 1% band of its start rail before the output passes 5% of the swing. An overshoot beyond the start rail and a coupling dip that returns to the band before the edge are therefore allowed. clkbuf_8's output dips 1.4% at tt as its input starts to fall. A dip that passes 5%, the first ECSM fraction, is a glitch, because above it the 5% crossing is not one time. xor2_1 shows such a glitch (0.197 V from the top of its feed-through bump to the bottom of the swing beyond the start rail, at tt as B rises with A low) and is not measured. The amplitude of a glitch is measured on the waveform, not on the levels.
+An edge begins at the output's last departure from the 1% band of its start rail before the output passes 99% of the swing. What comes before that is a precursor. From the edge's beginning on, every level from 1% to 99% must be crossed exactly once, so a reversal inside the edge is a glitch and fails the point, with its amplitude measured on the waveform.
+
+A precursor is allowed as long as it stays below the library's lower slew threshold (20% in every hd header), because a bump that reaches that level would be timed as the edge by a receiver or by any tool that takes the first crossing of a threshold. An overshoot beyond the start rail (Miller feed-through) is allowed at any size. The peak of a precursor toward the far rail is kept with each run, and the datasheet gives each arc's largest one with its side state and table point. xor2_1 has such bumps as B rises with A low, at the fastest slews into the lightest loads, and clkbuf_8's output dips about 1.4% at tt as its input starts to fall.
 
 Each output edge's direction is measured from the waveform and compared with the sense that the function gives for the side state. A run that moves the other way fails the point.
 
