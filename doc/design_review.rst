@@ -200,3 +200,128 @@ A reviewer who had only the requirements, the plan and ``doc/method.md`` worked 
      - low
      - A cell is released only below the bound less the 0.01 points within which our median must agree with signoff's. The dropped corners are not built yet.
      - ``tests/test_release.py``; ``oxdroop:corner:*``
+
+Review of the first library in use
+----------------------------------
+
+The first library was probed as a user would run it, and the tool was read whole. Each numbered fault below got a test that fails on the code before its repair. The changes to the edge rule and to the gate were then given to a reviewer who had only the requirements, the plan and the proposed change. It ran xor2_1's whole grid at both corners (392 runs a corner) and the gate on planted files. Its findings follow the numbered faults as R1 to R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - ``oxdroop gate`` passed a hand-written ``release.json`` that claimed inv_1 released at ff_100C_1v95, and also ``[]`` and ``{}``.
+     - high
+     - The gate wants exactly one verdict for every cell and corner of the scope and no other, judges each again from the stored figures, and checks that the released library holds exactly the released cells and the unreleased library exactly the measured ones.
+     - ``tests/test_release.py`` (a verdict outside the scope, a missing and a doubled verdict, a flipped verdict in both senses, garbled and empty files, a library with a cell too many or too few)
+   * - 2
+     - A failed ``libs`` run left the earlier ``release.json`` and libraries, and ``gate`` passed on them. A planted ``lib/ss_n40C_1v28`` survived a one-corner run.
+     - high
+     - ``libs`` removes ``build/SCOPE/`` and signoff's unreleased run folder before its first stage, and writes ``release.json`` last. The gate fails on a corner folder outside the scope.
+     - ``tests/test_cli.py`` (a run that fails at extraction leaves an empty folder, and the gate then fails); ``tests/test_release.py`` (a corner folder outside the scope)
+   * - 3
+     - Pending rows were matched by substring, so a left-out clkbuf_8 at ss was taken as listed by the ss row's "not measured" for xor2_1, or by another cell's figure.
+     - high
+     - A row is read in clauses split at semicolons. The clause must name the cell as a whole word and no other cell, and quote each of its failing figures as the gate prints them. A corner row lists a cell only where no cell passed at that corner.
+     - ``tests/test_release.py`` (another cell's "not measured", swapped figures, a corner row at a corner with a library, a row of another scope)
+   * - 4
+     - ``libs`` exited 0 when every point of a cell failed (a model renamed in its netlist), and the deck was loaded again for every point, about 14 s each.
+     - high
+     - The first failed load stops its block, and every later point carries the ngspice line. ``libs`` prints the failures by cell, corner, arc and point, writes them to ``validate/errors.csv``, and exits with status 1 when a cell has no table.
+     - ``tests/test_runner.py`` (one load for a block with a renamed model); ``tests/test_cli.py`` (failures printed, status 1)
+   * - 5
+     - SIGTERM to ``libs`` left a worker simulating for minutes.
+     - medium
+     - While the pool runs, SIGTERM ends the run, the workers are terminated, and each worker asks Linux for SIGTERM when its parent dies.
+     - ``tests/test_runner.py`` (SIGTERM, SIGKILL of the parent and a failing block each leave no worker)
+   * - 6
+     - A cached value with 20 ps added to one crossing was used and released. ``{}`` gave a bare error, and a refused entry blocked every later run.
+     - high
+     - Each entry stores the SHA-256 of its value. An entry that is cut, malformed or whose digest differs is moved aside with one error that names the file, that point fails, and the next run simulates it again.
+     - ``tests/test_cache.py`` (edited crossing, truncated file, ``{}``, ``[]``, the old layout, one digit of the digest changed)
+   * - 7
+     - ``oxdroop.study`` crashed after its runs, because the reference runner returned nothing.
+     - medium
+     - The reference runner returns signoff's run folder, and the study removes its own folder before it starts.
+     - ``tests/test_study.py`` (the study end to end on clkbuf_8 at tt_025C_1v80 with the kit's schematic netlist)
+   * - 8
+     - Thresholds were rounded to whole percents, so 50.5% was measured at 50%.
+     - low
+     - The crossing is interpolated at the exact fraction of the run's own supply.
+     - ``tests/test_runner.py`` (50.5% against a hand value, thresholds outside 1% to 99% fail)
+   * - 9
+     - The fit and the drift rows took a step of 10 mV whatever ``step_mv`` said.
+     - medium
+     - Steps are keyed by their drop in mV and fitted at x = drop / 10 mV, so the derate stays per 10 mV at any step. A direct drop that is also a step of the fit is refused.
+     - ``tests/test_sweep.py`` (5 mV and 10 mV steps); ``tests/test_config.py``
+   * - 10
+     - ``supply_tolerance_mv`` and ``[sweep] families`` were read by nothing.
+     - low
+     - The session takes the supply tolerance from the block and has no default. The sweep runs the scope's corners listed as families. The unread ``[seeds] playback`` is removed until playback is built.
+     - ``tests/test_config.py`` (every key of ``flow.toml`` is named in the package); ``tests/test_session.py``
+   * - 11
+     - The window retry was chosen by the error's text, and a zero kit transition at the neighbouring point ended the whole pool.
+     - medium
+     - The reduction raises ``ShortWindow`` for a window that proves short, and only that is retried. A neighbour whose kit transition is not positive fails that point with its name.
+     - ``tests/test_runner.py``
+   * - 12
+     - xor2_1 was not measured, because its feed-through bump at the fastest slews passed 5% before the output returned to its start band.
+     - high
+     - The edge begins at the output's last departure from its start band before it passes 99%. A precursor that stays below the lower slew threshold is allowed, and its peak is kept with the run and given in the datasheet. A reversal inside the edge stays a glitch.
+     - ``tests/test_reduce.py`` (xor2_1-like bump and dip, a precursor just under and just past 20%, a pulse to the far rail); the full run (xor2_1 at both corners)
+   * - R1
+     - Derate misses were read from the status word of ``derates.csv``, so a row marked "used" with a residual of 0.00311 released the cell.
+     - high
+     - ``derates.csv`` keeps each supply's delay at full precision and the ramp tail. The gate fits every point again with the sweep's own judge, and a point whose runs failed is a miss.
+     - ``tests/test_release.py`` (a residual just under and just over the limit behind the word "used", a failed run, a ramp-dominated point)
+   * - R2
+     - One clause naming two cells listed either of them, so swapped figures passed.
+     - high
+     - A clause counts only when it names exactly the cell (a cell row may also quote its figures in clauses that name no cell).
+     - ``tests/test_release.py`` (two cells in one clause, a cell row that names another cell)
+   * - R3
+     - The gate read the stored error and bound, so a widened bound of 5 ps released a 4.04 ps miss.
+     - medium
+     - The gate computes the error from the table value and the simulated value, and the bound from ``flow.toml``, for held-out and convergence rows alike.
+     - ``tests/test_release.py`` (a row with a widened bound)
+   * - R4
+     - A file with one held-out row per cell released every cell, and the reference entries were not counted.
+     - medium
+     - Each measured cell must have six held-out points with four tables per arc, four convergence points per arc, four reference entries per arc and grid point, and two derate rows per sweep point.
+     - ``tests/test_release.py`` (a held-out row, a convergence point, a reference entry and a sweep row removed)
+   * - R5
+     - Datasheets were written for released cells only, so xor2_1's precursor would appear nowhere.
+     - medium
+     - A datasheet is written beside the unreleased library for every measured cell, with its verdict.
+     - ``tests/test_release.py`` (datasheet with a precursor and a left-out verdict)
+   * - R6
+     - The precursor limit judged a run before it was cached, but was not keyed.
+     - low
+     - The precursor limit and the supply tolerance are keyed.
+     - ``tests/test_runner.py`` (both reach the key)
+   * - R7
+     - The rule jumps at the band edge: a bump back to 0.99% is a precursor, back to 1.01% a glitch. xor2_1's bumps come back at least 0.12% of the swing inside the band, with at least 35 samples there.
+     - low
+     - No fix. The issue sets the rule at the start band, and the datasheet gives the precursors that are taken.
+     - ``tests/test_reduce.py`` (0.99% and 1.01%)
+   * - R8
+     - For a falling edge the precursor limit should come from the upper slew threshold.
+     - low
+     - The limit is the smaller of the lower threshold and one less the upper, the same 20% in every hd header.
+     - ``oxdroop.characterise.point_request``
+   * - R9
+     - The plan's section on measurements still says that the output leaves its start band once.
+     - low
+     - No fix in the plan, which the project does not edit. ``doc/method.md`` gives the rule as built.
+     - ``doc/method.md``
+   * - R10
+     - A correct cell row failed when its figures stood in different clauses.
+     - low
+     - Fixed with R2.
+     - ``tests/test_release.py``

@@ -305,3 +305,15 @@ def test_small_reversal_before_the_disturbance_limit_is_treated_like_a_dip():
     time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (2.5 * NS, 0.021 * SUPPLY), (3 * NS, 0.019 * SUPPLY),
                                (7 * NS, SUPPLY), (STOP, SUPPLY)])
     edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
+
+
+@pytest.mark.parametrize("back, passes", [(0.0099, True), (0.0101, False)])
+def test_bump_that_comes_back_just_inside_the_band_is_a_precursor_and_just_outside_a_glitch(back, passes):
+    time, voltage = piecewise([(0.0, 0.0), (2 * NS, 0.0), (2.5 * NS, 0.08 * SUPPLY), (3 * NS, back * SUPPLY),
+                               (3.5 * NS, back * SUPPLY), (7 * NS, SUPPLY), (STOP, SUPPLY)])
+    if passes:
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
+        assert edge_precursor(time, voltage, SUPPLY, True, 0.0, STOP) == pytest.approx(0.08 * SUPPLY, rel=1e-9)
+        return
+    with pytest.raises(MeasureError, match="level crossed more than once"):
+        edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)

@@ -428,3 +428,31 @@ def test_clause_naming_two_cells_lists_neither(built):
 def test_cell_row_may_quote_its_figures_in_any_clause_that_names_no_other_cell(built):
     assert gate_with(built, PENDING.replace("kit median 18.00%", "slower than the kit; kit median 18.00%")) == 0
     assert gate_with(built, PENDING.replace("kit median 18.00%", "clkbuf_8 kit median 18.00%")) == 1
+
+
+# DATASHEET
+def datasheet_model(volts):
+    import numpy
+    from types import SimpleNamespace
+    tables = {name: numpy.arange(4.0).reshape(2, 2) for name in TABLES}
+    arc = SimpleNamespace(related="B", output="X", sense="positive_unate", index_1=[0.01, 1.5], index_2=[0.0005, 0.1],
+                          tables=tables, states=[SimpleNamespace(assignment={"A": 0})],
+                          precursor={"fall": {"volts": volts, "state": 0, "slew": 0.01, "load": 0.0005},
+                                     "rise": {"volts": 0.0, "state": 0, "slew": 0.01, "load": 0.0005}})
+    pins = {"A": SimpleNamespace(direction="input", function=None), "X": SimpleNamespace(direction="output",
+                                                                                          function="(A&!B) | (!A&B)")}
+    return SimpleNamespace(cell="sky130_fd_sc_hd__xor2_1", corner=TT, kit_cell=SimpleNamespace(pins=pins),
+                           capacitance={"A": {"rise": 2e-15, "fall": 2.1e-15}}, arcs=[arc],
+                           heldout=[{"arc": "xor2_1/B-X/positive_unate", "table": "cell_fall", "error": 0.001,
+                                     "bound": 0.002}])
+
+
+def test_datasheet_gives_the_precursor_and_the_verdict(tmp_path):
+    judged = {("sky130_fd_sc_hd__xor2_1", TT): {"released": False, "median_pct": 18.9, "figures": ["kit median 18.90%"]}}
+    release.datasheet(tmp_path / "xor2_1.md", datasheet_model(0.161), judged)
+    text = (tmp_path / "xor2_1.md").read_text()
+    assert "Left out of the released library: kit median 18.90%." in text
+    assert "| B to X (positive_unate) | fall | 0.161 | A=0 | 0.01 | 0.0005 |" in text
+    assert "| rise |" not in text
+    release.datasheet(tmp_path / "clean.md", datasheet_model(0.0), judged)
+    assert "left its start band only for its edge" in (tmp_path / "clean.md").read_text()

@@ -118,12 +118,12 @@ STORED = {"supply": 1.8, "edges": [{"input_time": 0.0, "crossings": crossings(50
 
 def point(name, table="a", transition=50 * PS):
     return {"name": name, "table": table, "params": {"cload_y": 1e-15}, "ramp": 10 * PS, "input": "A",
-            "output": "Y", "delay_guess": 100 * PS, "transition_guess": transition}
+            "output": "Y", "delay_guess": 100 * PS, "transition_guess": transition, "precursor_limit": 0.2}
 
 
 def fake_block(tmp_path, points):
     return {"name": "inv_1", "points": points, "doublings": 0, "cache": str(tmp_path / "cache"),
-            "slew_lower": 0.2, "slew_upper": 0.8, "output_threshold": 0.5}
+            "supply_tolerance": 1e-4, "slew_lower": 0.2, "slew_upper": 0.8, "output_threshold": 0.5}
 
 
 @pytest.fixture
@@ -284,3 +284,16 @@ def test_ended_run_leaves_no_worker(tmp_path, second, signal_number, status):
             if running(pid):
                 os.kill(pid, signal.SIGKILL)
         parent.wait(10)
+
+
+def test_precursor_limit_and_supply_tolerance_are_keyed(monkeypatch, tmp_path):
+    keyed = []
+    monkeypatch.setattr(runner, "cache_inputs", lambda block, params, options, version: keyed.append(params) or params)
+    monkeypatch.setattr(cache.Cache, "get", lambda store, inputs: copy.deepcopy(STORED))
+    session = types.SimpleNamespace(version="ngspice-45")
+    block = fake_block(tmp_path, [])
+    runner._simulate(session, block, point("p"), 100 * PS, 1.0, None)
+    runner._simulate(session, dict(block, supply_tolerance=2e-4), dict(point("p"), precursor_limit=0.1), 100 * PS,
+                     1.0, None)
+    assert (keyed[0]["precursor_limit"], keyed[0]["supply_tolerance"]) == (0.2, 1e-4)
+    assert (keyed[1]["precursor_limit"], keyed[1]["supply_tolerance"]) == (0.1, 2e-4)
