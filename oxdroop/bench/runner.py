@@ -204,14 +204,13 @@ def _raise_on_sigterm(number, frame):
 def _end_workers(pool):
     # The executor has no public handle on its processes before Python 3.14, and its own
     # shutdown waits for the running blocks, which can take minutes.
+    # A worker holds nothing that must be written out, so it is killed outright.
     processes = list((pool._processes or {}).values())
     for process in processes:
-        process.terminate()
+        process.kill()
     pool.shutdown(wait=False, cancel_futures=True)
     for process in processes:
-        process.join(5)
-        if process.is_alive():
-            process.kill()
+        process.join()
 
 
 def run_blocks(blocks, jobs, run_root, label="points", block_function=measure_block):
