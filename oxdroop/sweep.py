@@ -253,7 +253,7 @@ def write_reports(folder, points, drift, flow):
                           for kind in ("fit", "direct")], "status", "ramp_tail_s",
                         *delay_columns(flow, flow.corner(flow.families[0]))])
         for point in points:
-            delays = [repr(point.delays[vdd]) if vdd in point.delays else ""
+            delays = [repr(float(point.delays[vdd])) if vdd in point.delays else ""
                       for _, vdd in every_supply(flow, flow.corner(point.family))]
             fit = point.fit
             direct = [f"{value:.5f}" for drop in sorted(point.direct) for value in point.direct[drop]]
@@ -262,7 +262,7 @@ def write_reports(folder, points, drift, flow):
                             f"{point.point[0]} {point.point[1]}", f"{point.slew:g}", f"{point.load:g}",
                             f"{fit.a:.6f}" if fit else "", f"{fit.b:.7f}" if fit else "",
                             f"{fit.derate:.5f}" if fit else "", f"{fit.residual:.6f}" if fit else "",
-                            *direct, point.reason or "used", repr(point.ramp_tail), *delays])
+                            *direct, point.reason or "used", repr(float(point.ramp_tail)), *delays])
     worst = class_worst(points)
     families = sorted({point.family for point in points}, key=lambda name: -float(name[-4:].replace("v", ".")))
     classes = [name for name in CLASS_ORDER if any(key[1] == name for key in worst)]

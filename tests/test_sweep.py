@@ -135,3 +135,20 @@ def test_drift_is_worst_first_in_either_order(order):
 
 def test_fit_ratio_at_zero_is_one():
     assert Fit(0.02, 0.001, 0.0).ratio(0.0) == 1.0
+
+
+def test_derates_file_keeps_numpy_delays_as_plain_numbers(tmp_path):
+    import csv
+
+    from oxdroop.sweep import write_reports
+    flow = Flow()
+    item = point()
+    item.delays = {vdd: numpy.float64(delay) for vdd, delay in item.delays.items()}
+    item.ramp_tail = numpy.float64(item.ramp_tail)
+    judge(item, STEPS, DIRECT)
+    write_reports(tmp_path, [item], [], flow)
+    with open(tmp_path / "derates.csv", newline="") as handle:
+        row = next(csv.DictReader(handle))
+    assert float(row["ramp_tail_s"]) == 10e-12
+    assert float(row["delay_0mv_s"]) == BASE
+    assert float(row["delay_25mv_s"]) == pytest.approx(BASE * math.exp(0.025 + 0.0005 * 6.25), rel=1e-15)
