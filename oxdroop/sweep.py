@@ -49,6 +49,7 @@ class SweepPoint:
     fit: Fit | None = None
     direct: dict = field(default_factory=dict)
     reason: str = ""
+    sense: str = ""
 
 
 # FIT
@@ -141,7 +142,7 @@ def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct
                 for edge_name in EDGES:
                     slew, load = arc.index_1[i], arc.index_2[j]
                     point = SweepPoint(kit_cell.name, flow.cell_class(kit_cell.name), f"{arc.related}-{arc.output}",
-                                       edge_name, corner.name, (i, j), slew, load)
+                                       edge_name, corner.name, (i, j), slew, load, sense=arc.sense)
                     point.ramp_tail = full_ramp(slew, header) * (1.0 - input_threshold)
                     for vdd in sorted(set(steps.values()) | set(direct.values()), reverse=True):
                         values = table[(id(arc), (i, j), vdd)]
@@ -188,7 +189,8 @@ def drift_rows(points, kit_cell, steps, time_unit):
         if any(vdd not in point.delays for vdd in steps.values()):
             continue
         for timing in kit_cell.timing.get(point.arc.split("-")[1], []):
-            if timing.related_pin != point.arc.split("-")[0]:
+            # A split arc has a timing group of each sense on the same pin, and each is compared with its own.
+            if timing.related_pin != point.arc.split("-")[0] or timing.timing_sense != point.sense:
                 continue
             shipped = {f"cell_{point.edge}": timing.tables.get(f"cell_{point.edge}"),
                        f"{point.edge}_transition": timing.tables.get(f"{point.edge}_transition")}
@@ -201,7 +203,8 @@ def drift_rows(points, kit_cell, steps, time_unit):
                 kit_value = float(kit_table.values[i, j]) * time_unit
                 for drop, vdd in sorted(steps.items()):
                     own = point.delays[vdd] if name.startswith("cell_") else point.transitions[vdd]
-                    rows.append({"cell": point.cell, "arc": point.arc, "table": name, "family": point.family,
+                    rows.append({"cell": point.cell, "arc": point.arc, "sense": point.sense, "table": name,
+                                 "family": point.family,
                                  "step_mv": drop, "point": point.point, "own_ps": own * 1e12,
                                  "kit_ps": kit_value * 1e12,
                                  "error_pct": 100.0 * (own - kit_value) / max(abs(kit_value), 1e-15)})
@@ -209,7 +212,7 @@ def drift_rows(points, kit_cell, steps, time_unit):
 
 
 def worst_first(rows):
-    return sorted(rows, key=lambda row: (-abs(row["error_pct"]), row["cell"], row["arc"], row["table"],
+    return sorted(rows, key=lambda row: (-abs(row["error_pct"]), row["cell"], row["arc"], row["sense"], row["table"],
                                          row["family"], row["point"], row["step_mv"]))
 
 
@@ -247,7 +250,7 @@ def write_reports(folder, points, drift, flow):
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "derates.csv", "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["cell", "class", "arc", "edge", "family", "point", "slew", "load", "a", "b",
+        table.writerow(["cell", "class", "arc", "sense", "edge", "family", "point", "slew", "load", "a", "b",
                         "derate_per_10mv", "residual",
                         *[f"{kind}_{drop:g}mv" for drop in sorted(flow.data["sweep"]["direct_drops_mv"])
                           for kind in ("fit", "direct")], "status", "ramp_tail_s",
@@ -258,7 +261,7 @@ def write_reports(folder, points, drift, flow):
             fit = point.fit
             direct = [f"{value:.5f}" for drop in sorted(point.direct) for value in point.direct[drop]]
             direct += [""] * (2 * len(flow.data["sweep"]["direct_drops_mv"]) - len(direct))
-            table.writerow([short_name(point.cell), point.cell_class, point.arc, point.edge, point.family,
+            table.writerow([short_name(point.cell), point.cell_class, point.arc, point.sense, point.edge, point.family,
                             f"{point.point[0]} {point.point[1]}", f"{point.slew:g}", f"{point.load:g}",
                             f"{fit.a:.6f}" if fit else "", f"{fit.b:.7f}" if fit else "",
                             f"{fit.derate:.5f}" if fit else "", f"{fit.residual:.6f}" if fit else "",
@@ -274,15 +277,15 @@ def write_reports(folder, points, drift, flow):
                                        for name in classes])
     with open(folder / "class_worst.csv", "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["family", "class", "derate_per_10mv", "cell", "arc", "edge", "point"])
+        table.writerow(["family", "class", "derate_per_10mv", "cell", "arc", "sense", "edge", "point"])
         for (family, name), point in sorted(worst.items()):
-            table.writerow([family, name, f"{point.fit.derate:.5f}", short_name(point.cell), point.arc, point.edge,
-                            f"{point.point[0]} {point.point[1]}"])
+            table.writerow([family, name, f"{point.fit.derate:.5f}", short_name(point.cell), point.arc, point.sense,
+                            point.edge, f"{point.point[0]} {point.point[1]}"])
     with open(folder / "drift.csv", "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["cell", "arc", "table", "family", "step_mv", "point", "own_ps", "kit_ps", "error_pct"])
+        table.writerow(["cell", "arc", "sense", "table", "family", "step_mv", "point", "own_ps", "kit_ps", "error_pct"])
         for row in drift:
-            table.writerow([short_name(row["cell"]), row["arc"], row["table"], row["family"], row["step_mv"],
+            table.writerow([short_name(row["cell"]), row["arc"], row["sense"], row["table"], row["family"], row["step_mv"],
                             f"{row['point'][0]} {row['point'][1]}", f"{row['own_ps']:.3f}", f"{row['kit_ps']:.3f}",
                             f"{row['error_pct']:.2f}"])
 

@@ -20,7 +20,8 @@ STEPS = steps()
 
 
 def point(a=0.01, b=0.0005, tail=10e-12, bump=0.0, cell="c", cell_class="BUF", arc="A-X", edge="rise", step_mv=10):
-    item = SweepPoint(cell, cell_class, arc, edge, "tt_025C_1v80", (0, 0), 0.01, 0.001, ramp_tail=tail)
+    item = SweepPoint(cell, cell_class, arc, edge, "tt_025C_1v80", (0, 0), 0.01, 0.001, ramp_tail=tail,
+                      sense="positive_unate")
     for drop, vdd in steps(step_mv).items():
         x = drop / 10.0
         item.delays[vdd] = BASE * math.exp(a * x + b * x * x + (bump if drop == 3 * step_mv else 0.0))
@@ -92,9 +93,24 @@ def test_drift_rows_carry_the_drop_at_a_5_mv_step():
     item = point(step_mv=5)
     item.transitions = {vdd: 50e-12 for vdd in item.delays}
     table = SimpleNamespace(index_1=numpy.array([0.01]), index_2=numpy.array([0.001]), values=numpy.array([[0.1]]))
-    timing = SimpleNamespace(related_pin="A", tables={"cell_rise": table})
+    timing = SimpleNamespace(related_pin="A", timing_sense="positive_unate", tables={"cell_rise": table})
     rows = drift_rows([item], SimpleNamespace(timing={"X": [timing]}), steps(5), 1e-9)
     assert [row["step_mv"] for row in rows] == [0, 5, 10, 15, 20, 25, 30]
+
+
+def test_drift_of_a_split_arc_compares_each_sense_with_its_own_table():
+    item = point()
+    item.transitions = {vdd: 50e-12 for vdd in item.delays}
+
+    def timing(sense, value):
+        table = SimpleNamespace(index_1=numpy.array([0.01]), index_2=numpy.array([0.001]),
+                                values=numpy.array([[value]]))
+        return SimpleNamespace(related_pin="A", timing_sense=sense, tables={"cell_rise": table})
+    for order in ((0, 1), (1, 0)):
+        timings = [timing("negative_unate", 0.5), timing("positive_unate", 0.1)]
+        rows = drift_rows([item], SimpleNamespace(timing={"X": [timings[index] for index in order]}), STEPS, 1e-9)
+        assert [row["kit_ps"] for row in rows] == [pytest.approx(100.0)] * len(STEPS)
+        assert rows[0]["error_pct"] == pytest.approx(0.0)
 
 
 def test_only_the_listed_families_are_swept(tmp_path):
@@ -126,10 +142,10 @@ def test_class_worst_tie_goes_to_the_first_cell_by_name():
 # DRIFT ORDER
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_drift_is_worst_first_in_either_order(order):
-    rows = [{"cell": "a", "arc": "A-X", "table": "cell_rise", "family": "tt", "point": (0, 0), "step_mv": 10,
-             "error_pct": -3.0},
-            {"cell": "b", "arc": "A-X", "table": "cell_rise", "family": "tt", "point": (0, 0), "step_mv": 10,
-             "error_pct": 7.0}]
+    rows = [{"cell": "a", "arc": "A-X", "sense": "positive_unate", "table": "cell_rise", "family": "tt",
+             "point": (0, 0), "step_mv": 10, "error_pct": -3.0},
+            {"cell": "b", "arc": "A-X", "sense": "positive_unate", "table": "cell_rise", "family": "tt",
+             "point": (0, 0), "step_mv": 10, "error_pct": 7.0}]
     assert worst_first([rows[index] for index in order])[0]["cell"] == "b"
 
 
