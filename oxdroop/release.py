@@ -439,7 +439,8 @@ def datasheet(path, model, judged):
         capacitance = model.capacitance.get(name, {})
         rise = f"{capacitance['rise'] / 1e-15:.3f}" if "rise" in capacitance else ""
         fall = f"{capacitance['fall'] / 1e-15:.3f}" if "fall" in capacitance else ""
-        lines.append(f"| {name} | {pin.direction} | {rise} | {fall} | {pin.function or ''} |")
+        function = (pin.function or "").replace("|", "\\|")
+        lines.append(f"| {name} | {pin.direction} | {rise} | {fall} | {function} |")
     lines += ["", "## Arcs", "", "Delay and transition in ns at the first, middle and last table point.", "",
               "| arc | slew (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |",
               "|---|---|---|---|---|---|---|"]

@@ -454,5 +454,6 @@ def test_datasheet_gives_the_precursor_and_the_verdict(tmp_path):
     assert "Left out of the released library: kit median 18.90%." in text
     assert "| B to X (positive_unate) | fall | 0.161 | A=0 | 0.01 | 0.0005 |" in text
     assert "| rise |" not in text
+    assert "| X | output |  |  | (A&!B) \\| (!A&B) |" in text
     release.datasheet(tmp_path / "clean.md", datasheet_model(0.0), judged)
     assert "left its start band only for its edge" in (tmp_path / "clean.md").read_text()
