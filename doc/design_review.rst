@@ -275,6 +275,11 @@ The first library was probed as a user would run it, and the tool was read whole
      - high
      - The edge begins at the output's last departure from its start band before it passes 99%. A precursor that stays below the lower slew threshold is allowed, and its peak is kept with the run and given in the datasheet. A reversal inside the edge stays a glitch.
      - ``tests/test_reduce.py`` (xor2_1-like bump and dip, a precursor just under and just past 20%, a pulse to the far rail); the full run (xor2_1 at both corners)
+   * - 13
+     - Found while reading the full run's ``drift.csv``: a sweep point did not carry its sense, so each sense of a split arc was compared with both kit timing groups of its pin (xor2_1's B to X cell_fall with A low at ss, 861 ps against the other sense's 83 ps, 937%), and ``derates.csv`` held two rows that differed only by a sense it did not print.
+     - medium
+     - Sweep points carry their sense, the drift compares each with the kit's group of the same sense, and the sweep files have a sense column.
+     - ``tests/test_sweep.py`` (a split arc against two kit groups, in both orders)
    * - R1
      - Derate misses were read from the status word of ``derates.csv``, so a row marked "used" with a residual of 0.00311 released the cell.
      - high
