@@ -15,7 +15,7 @@ Every cell of the full scope is measured at both kit corners, and clkbuf_8 at tt
 | nor2_1 | kit median 17.88%, held-out 11.80 ps against 10.97 ps | kit median 21.70%, convergence 1.151 ps against 1.094 ps, derate fit residual 0.00311 |
 | xor2_1 | kit median 18.98% | kit median 15.92% |
 
-The ci scope (clkbuf_8 and a221oi_2) gave the same verdicts and figures in run C. No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
+The ci scope (clkbuf_8 and a221oi_2) gave the same verdicts and figures in run C, and signoff ended there with SIGNOFF OPEN, every open item standing in `signoff/pending`. No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
 
 xor2_1 is measured for the first time. Its output bumps toward the far rail before some edges, and the edge is now timed from the output's last departure from its start band (`doc/method.md`). Its held-out points and convergence sample pass at both corners, so it is left out for its kit median alone.
 
@@ -118,10 +118,12 @@ At tt every cell moves further from the shipped table as the supply sags. At ss 
 
 | Stage | Run C, ci scope, 2 workers | Run F1, full scope, 6 workers |
 |---|---|---|
-| characterise, with held-out points and convergence sample | see the note below | 1,164 s (6,337 transients) |
-| sweep | see the note below | 1,338 s (8,910 transients) |
+| extract (eleven cells) | 4.7 s | 2.0 s |
+| characterise, with held-out points and convergence sample | 817 s (2,489 transients) | 1,164 s (6,337 transients) |
+| kit medians (signoff reference) | 6.8 s | 8.6 s |
+| sweep | 1,014 s (3,564 transients) | 1,338 s (8,910 transients) |
 
-Run F1 shared the machine with a test run and a `.ci/run` of two more workers, so its times are an upper bound. Run F was served from the cache that run F1 filled, with the same bench code in every key, and took 36 s to characterise and 39 s to sweep.
+Run C took 36 min in all (tests 131 s, and signoff about 3 min, 148 s of it for its three fault entries). Its two stages took about 1.7 times as long as in the `make bench` run of the earlier release (483 s and 595 s on two workers). Run T put the earlier code (a63bf9a) and this one side by side on one worker each, a221oi_2 at tt_025C_1v80 from empty caches: the first 165 points took 120 s and 122 s. So the longer times come from this machine and not from the change. Run F1 shared the machine with a test run and a `.ci/run` of two more workers, so its times are an upper bound. Run F was served from the cache that run F1 filled, with the same bench code in every key, and took 36 s to characterise and 39 s to sweep.
 
 ## Runs
 
@@ -130,4 +132,5 @@ Run F1 shared the machine with a test run and a `.ci/run` of two more workers, s
 | F1 | working tree of 3ffb260 | `make libs`, from a cache with a few test entries | 6 | 2026-12-20 |
 | F | 105bfd3 | `make libs`, served from the cache of F1 | 4 | 2026-12-20 |
 | S | a3fdac3 | `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`, on the unreleased libraries that `make libs` wrote at e52b56b from the cache of F1, whose tables equal those of F | | 2026-12-20 |
-| C | see the note below | `.ci/run` on a clean clone, empty HOME | 2 | 2026-12-20 |
+| C | 7d87d4e | `.ci/run` on a clean clone, empty HOME | 2 | 2026-12-20 |
+| T | a63bf9a and 105bfd3 | `characterise_cell` of a221oi_2 at tt_025C_1v80, `validate=False`, stopped after 330 points | 1 each | 2026-12-20 |
