@@ -119,11 +119,11 @@ At tt every cell moves further from the shipped table as the supply sags. At ss 
 | Stage | Run C, ci scope, 2 workers | Run F1, full scope, 6 workers |
 |---|---|---|
 | extract (eleven cells) | 4.7 s | 2.0 s |
-| characterise, with held-out points and convergence sample | 817 s (2,489 transients) | 1,164 s (6,337 transients) |
-| kit medians (signoff reference) | 6.8 s | 8.6 s |
-| sweep | 1,014 s (3,564 transients) | 1,338 s (8,910 transients) |
+| characterise, with held-out points and convergence sample | 904 s (2,489 transients) | 1,164 s (6,337 transients) |
+| kit medians (signoff reference) | 7.4 s | 8.6 s |
+| sweep | 971 s (3,564 transients) | 1,338 s (8,910 transients) |
 
-Run C took 36 min in all (tests 131 s, and signoff about 3 min, 148 s of it for its three fault entries). Its two stages took about 1.7 times as long as in the `make bench` run of the earlier release (483 s and 595 s on two workers). Run T put the earlier code (a63bf9a) and this one side by side on one worker each, a221oi_2 at tt_025C_1v80 from empty caches: the first 165 points took 120 s and 122 s. So the longer times come from this machine and not from the change. Run F1 shared the machine with a test run and a `.ci/run` of two more workers, so its times are an upper bound. Run F was served from the cache that run F1 filled, with the same bench code in every key, and took 36 s to characterise and 39 s to sweep.
+Run C took 38 min in all (tests 153 s, and signoff about 4 min, 198 s of it for its four fault entries). Its two long stages took 1.6 to 1.9 times as long as in the `make bench` run of the earlier release (483 s and 595 s on two workers). Run T put the earlier code (a63bf9a) and this one side by side on one worker each, a221oi_2 at tt_025C_1v80 from empty caches: the first 165 points took 120 s and 122 s. So the longer times come from this machine and not from the change. Run F1 shared the machine with a test run and a `.ci/run` of two more workers, so its times are an upper bound. Run F was served from the cache that run F1 filled, with the same bench code in every key, and took 36 s to characterise and 39 s to sweep.
 
 ## Runs
 
@@ -132,5 +132,5 @@ Run C took 36 min in all (tests 131 s, and signoff about 3 min, 148 s of it for 
 | F1 | working tree of 3ffb260 | `make libs`, from a cache with a few test entries | 6 | 2026-12-20 |
 | F | 105bfd3 | `make libs`, served from the cache of F1 | 4 | 2026-12-20 |
 | S | a3fdac3 | `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`, on the unreleased libraries that `make libs` wrote at e52b56b from the cache of F1, whose tables equal those of F | | 2026-12-20 |
-| C | 7d87d4e | `.ci/run` on a clean clone, empty HOME | 2 | 2026-12-20 |
+| C | d530b65 | `.ci/run` on a clean clone, empty HOME | 2 | 2026-12-20 |
 | T | a63bf9a and 105bfd3 | `characterise_cell` of a221oi_2 at tt_025C_1v80, `validate=False`, stopped after 330 points | 1 each | 2026-12-20 |
