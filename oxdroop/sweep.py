@@ -241,9 +241,13 @@ def every_supply(flow, corner):
     return sorted({**steps, **direct}.items())
 
 
+def delay_column(drop):
+    return f"delay_{drop:g}mv_s"
+
+
 def delay_columns(flow, corner):
     """The delay at every swept supply, by its drop, kept at full precision so that the gate can fit again."""
-    return [f"delay_{drop:g}mv_s" for drop, _ in every_supply(flow, corner)]
+    return [delay_column(drop) for drop, _ in every_supply(flow, corner)]
 
 
 def write_reports(folder, points, drift, flow):
@@ -288,8 +292,3 @@ def write_reports(folder, points, drift, flow):
             table.writerow([short_name(row["cell"]), row["arc"], row["sense"], row["table"], row["family"], row["step_mv"],
                             f"{row['point'][0]} {row['point'][1]}", f"{row['own_ps']:.3f}", f"{row['kit_ps']:.3f}",
                             f"{row['error_pct']:.2f}"])
-
-
-def misses(points):
-    """Points whose fit or direct check failed, ramp-dominated points aside."""
-    return [point for point in points if point.reason and not point.reason.startswith("ramp-dominated")]
