@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from oxdroop.extract import ExtractError, cdl_ports, flow_cells, full_name, job_count, kit_paths
+from oxdroop import characterise
+from oxdroop.extract import ExtractError, canonical_netlist, cdl_ports, flow_cells, full_name, job_count, kit_paths
 from oxdroop.extract.lvs import lvs_cell, verdict
-from oxdroop.extract.reduce import NetlistError, parse, reduce_text
+from oxdroop.extract.reduce import NetlistError, parse, reduce_text, terminal_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "tests" / "cases" / "cells"
@@ -93,6 +94,142 @@ def test_reducer_rejects_resistors_that_join_two_ports():
     shorted = SPLIT.replace("R4 A.t1 A 7.0", "R4 A.t1 A 7.0\nR5 A Y 1.0")
     with pytest.raises(NetlistError, match="join the ports A, Y"):
         reduce_text(shorted)
+
+
+# TERMINAL RESISTANCE
+# X0's drain reaches its licons through Y.t0 and R0, and Y.n0 to Y is li1 one node further on.
+# X0 and X1 share an uncontacted diffusion (R2). X1's source sits on VGND, a net that extresist
+# left whole, so it keeps the model's resistance.
+STACK = """\
+* hand-written RC netlist
+.subckt sky130_fd_sc_hd__stack A B Y VGND VNB
+X0 Y.t0 A.t0 mid.t0 VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15
+X1 mid.t1 B.t0 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+R0 Y.t0 Y.n0 131.75
+R1 Y.n0 Y 3.24
+R2 mid.t0 mid.t1 49.85
+R3 A A.t0 158.7
+R4 B B.t0 157.1
+C0 Y VGND 0.1f
+.ends
+"""
+
+STACK_TREATED = """\
+* header
+.subckt sky130_fd_sc_hd__stack A B Y VGND VNB
+X0 Y.t0 A.t0 mid.t0 VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15 nrd=0 nrs=0
+X1 mid.t1 B.t0 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15 nrd=0
+R0 Y.t0 Y.n0 131.75
+R1 Y.n0 Y 3.24
+R2 mid.t0 mid.t1 49.85
+R3 A A.t0 158.7
+R4 B B.t0 157.1
+C0 VGND Y 0.1f
+.ends
+"""
+
+NFET_TERMINAL_OHMS = 0.14 / 0.65 * (89.1 / 0.65 + 443.5)  # nrd times rsh of a 0.65 um nfet_01v8
+
+
+def treated(text):
+    circuit = parse(text)
+    return canonical_netlist(text, "stack", circuit.ports, "* header", terminal_squares(circuit))
+
+
+def test_terminal_step_turns_off_the_model_resistance_inside_the_network():
+    assert treated(STACK) == STACK_TREATED
+
+
+def test_terminal_step_keeps_the_model_resistance_just_outside_the_network():
+    # A .t node that no resistor touches, and a plain node that one does.
+    text = STACK.replace("R0 Y.t0 Y.n0 131.75", "R0 Y.t1 Y.n0 131.75").replace("R3 A A.t0 158.7", "R3 VGND A.t0 158.7")
+    circuit = parse(text)
+    assert terminal_squares(circuit) == {"X0": ["nrs=0"], "X1": ["nrd=0"]}
+
+
+def test_terminal_step_continues_a_split_device_line():
+    text = STACK.replace(" ad=0.169 pd=1.82 as=0.08775", "\n+ ad=0.169 pd=1.82 as=0.08775", 1)
+    assert treated(text) == STACK_TREATED
+
+
+def test_terminal_step_leaves_a_capacitance_only_netlist_alone():
+    text = "\n".join(line for line in STACK.splitlines() if not line.startswith("R")) + "\n"
+    assert terminal_squares(parse(text)) == {}
+
+
+@pytest.mark.parametrize("parameter", ["nrd=0.2", "NRS=0"])
+def test_terminal_step_refuses_a_device_that_already_sets_its_squares(parameter):
+    text = STACK.replace("w=0.65 l=0.15\nX1", f"w=0.65 l=0.15 {parameter}\nX1")
+    with pytest.raises(NetlistError, match=f"X0 already sets {parameter.split('=')[0].lower()}"):
+        terminal_squares(parse(text), "stack.spice")
+
+
+def test_terminal_step_refuses_a_garbled_netlist():
+    with pytest.raises(NetlistError, match="never closed"):
+        terminal_squares(parse(STACK.replace(".ends\n", "")))
+
+
+def test_shared_diffusion_of_nand2_1_matches_the_hand_calculation():
+    # 0.27 um of n-diffusion between the gates, 0.65 um wide, at 120 ohm per square.
+    circuit = parse((CELLS / "sky130_fd_sc_hd__nand2_1.spice").read_text())
+    hand = 0.27 / 0.65 * 120
+    shared = [float(value) for name, first, second in circuit.resistors
+              for line in [(CELLS / "sky130_fd_sc_hd__nand2_1.spice").read_text().splitlines()]
+              for value in [next(row.split()[3] for row in line if row.split()[:1] == [name])]
+              if {first, second} == {"a_113_47.t0", "a_113_47.t1"}]
+    assert shared == [pytest.approx(hand, rel=0.005)]
+    devices = {device.name: device for device in circuit.devices}
+    assert "nrs=0" in devices["X1"].parameters and "nrd=0" in devices["X2"].parameters
+    assert 2 * NFET_TERMINAL_OHMS > 5 * hand
+
+
+@pytest.mark.parametrize("cell", flow_cells())
+def test_committed_netlist_sets_the_squares_of_every_network_terminal(cell):
+    text = (CELLS / f"{full_name(cell)}.spice").read_text()
+    bare = text.replace(" nrd=0", "").replace(" nrs=0", "")
+    circuit = parse(bare)
+    expected = terminal_squares(circuit)
+    found = {device.name: [parameter for parameter in device.parameters if parameter.startswith("nr")]
+             for device in parse(text).devices}
+    assert {name: value for name, value in found.items() if value} == expected
+    assert len(expected) == len(circuit.devices)
+
+
+NMOS_DECK = """model terminal resistance of {model}
+.lib "{models}" tt
+.temp 25
+Vd d 0 {vds}
+Vg g 0 {vgs}
+X0 d g 0 0 {model} w={w} l=0.15 {squares}
+.control
+op
+print i(Vd)
+.endc
+.end
+"""
+
+
+def channel_ohms(tmp_path, model, w, squares, vgs, vds):
+    deck = tmp_path / "terminal.sp"
+    deck.write_text(NMOS_DECK.format(models=characterise.MODELS, model=model, w=w, squares=squares, vgs=vgs, vds=vds))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    currents = [line.split("=")[1] for line in result.stdout.splitlines() if line.strip().lower().startswith("i(vd)")]
+    assert len(currents) == 1, result.stdout[-2000:]
+    return vds / -float(currents[0])
+
+
+@pytest.mark.parametrize("model, w, vgs, vds, per_terminal", [
+    ("sky130_fd_pr__nfet_01v8", 0.65, 1.8, 0.01, NFET_TERMINAL_OHMS),
+    ("sky130_fd_pr__pfet_01v8_hvt", 1, -1.8, -0.01, 0.14 * (361 + 1489)),
+])
+def test_model_adds_its_terminal_resistance_at_both_ends(tmp_path, model, w, vgs, vds, per_terminal):
+    # In deep triode at 10 mV the channel barely moves, so the two terminal resistances show as a
+    # plain difference in the total.
+    default = channel_ohms(tmp_path, model, w, "", vgs, vds)
+    zero = channel_ohms(tmp_path, model, w, "nrd=0 nrs=0", vgs, vds)
+    assert default - zero == pytest.approx(2 * per_terminal, rel=0.01)
 
 
 # COMMITTED NETLISTS

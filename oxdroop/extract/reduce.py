@@ -24,6 +24,7 @@ class Circuit:
 
 
 SUFFIX = re.compile(r"\.[tn]\d+$")
+TERMINAL = re.compile(r"\.t\d+$")  # Magic's name for a device terminal inside a resistor network
 
 
 def logical_lines(text, source):
@@ -149,6 +150,26 @@ def reduce(circuit):
 
 def is_mosfet(device):
     return len(device.nodes) == 4 and "fet_" in device.model
+
+
+def terminal_squares(circuit, source="netlist"):
+    touched = {node for _, first, second in circuit.resistors for node in (first, second)}
+    squares = {}
+    for device in circuit.devices:
+        if not is_mosfet(device):
+            continue
+        given = sorted({parameter.split("=", 1)[0].lower() for parameter in device.parameters} & {"nrd", "nrs"})
+        if given:
+            raise NetlistError(f"{source}: {device.name} already sets {' and '.join(given)}")
+
+        # A terminal inside Magic's network already holds its diffusion and licon resistance, so the
+        # model's own terminal resistance is turned off there. A terminal on a net that extresist left
+        # whole has no access resistance in the netlist and keeps the model's.
+        zeroed = [key for key, node in (("nrd", device.nodes[0]), ("nrs", device.nodes[2]))
+                  if TERMINAL.search(node) and node in touched]
+        if zeroed:
+            squares[device.name] = [f"{key}=0" for key in zeroed]
+    return squares
 
 
 def format_circuit(circuit, mosfet_elements=False):
