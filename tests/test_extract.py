@@ -97,19 +97,19 @@ def test_reducer_rejects_resistors_that_join_two_ports():
 
 
 # TERMINAL RESISTANCE
-# X0's drain reaches its licons through Y.t0 and R0, and Y.n0 to Y is li1 one node further on.
-# X0 and X1 share an uncontacted diffusion (R2). X1's source sits on VGND, a net that extresist
-# left whole, so it keeps the model's resistance.
+# X0's drain reaches its licons through R0, and Y.n0 to Y is li1 one node further on. X0 and X1
+# share an uncontacted diffusion (R2).
 STACK = """\
 * hand-written RC netlist
 .subckt sky130_fd_sc_hd__stack A B Y VGND VNB
 X0 Y.t0 A.t0 mid.t0 VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15
-X1 mid.t1 B.t0 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+X1 mid.t1 B.t0 VGND.t0 VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 R0 Y.t0 Y.n0 131.75
 R1 Y.n0 Y 3.24
 R2 mid.t0 mid.t1 49.85
 R3 A A.t0 158.7
 R4 B B.t0 157.1
+R5 VGND VGND.t0 158.0
 C0 Y VGND 0.1f
 .ends
 """
@@ -118,17 +118,19 @@ STACK_TREATED = """\
 * header
 .subckt sky130_fd_sc_hd__stack A B Y VGND VNB
 X0 Y.t0 A.t0 mid.t0 VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15 nrd=0 nrs=0
-X1 mid.t1 B.t0 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15 nrd=0
+X1 mid.t1 B.t0 VGND.t0 VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15 nrd=0 nrs=0
 R0 Y.t0 Y.n0 131.75
 R1 Y.n0 Y 3.24
 R2 mid.t0 mid.t1 49.85
 R3 A A.t0 158.7
 R4 B B.t0 157.1
+R5 VGND VGND.t0 158.0
 C0 VGND Y 0.1f
 .ends
 """
 
 NFET_TERMINAL_OHMS = 0.14 / 0.65 * (89.1 / 0.65 + 443.5)  # nrd times rsh of a 0.65 um nfet_01v8
+PFET_TERMINAL_OHMS = 0.14 / 1 * (361 / 1 + 1489)  # the same for a 1 um pfet_01v8_hvt
 
 
 def treated(text):
@@ -140,11 +142,15 @@ def test_terminal_step_turns_off_the_model_resistance_inside_the_network():
     assert treated(STACK) == STACK_TREATED
 
 
-def test_terminal_step_keeps_the_model_resistance_just_outside_the_network():
+@pytest.mark.parametrize("old, new, message", [
+    ("R2 mid.t0 mid.t1 49.85", "R2 mid.t0 mid.n1 49.85", "X1 drain mid.t1 lies outside"),
+    ("R5 VGND VGND.t0 158.0", "R5 VGND VGND.n0 158.0", "X1 source VGND.t0 lies outside"),
+    ("VGND.t0 VNB sky130", "VGND VNB sky130", "X1 source VGND lies outside"),
+])
+def test_terminal_step_stops_at_a_terminal_just_outside_the_network(old, new, message):
     # A .t node that no resistor touches, and a plain node that one does.
-    text = STACK.replace("R0 Y.t0 Y.n0 131.75", "R0 Y.t1 Y.n0 131.75").replace("R3 A A.t0 158.7", "R3 VGND A.t0 158.7")
-    circuit = parse(text)
-    assert terminal_squares(circuit) == {"X0": ["nrs=0"], "X1": ["nrd=0"]}
+    with pytest.raises(NetlistError, match=message):
+        terminal_squares(parse(STACK.replace(old, new)))
 
 
 def test_terminal_step_continues_a_split_device_line():
@@ -192,15 +198,16 @@ def test_committed_netlist_sets_the_squares_of_every_network_terminal(cell):
     found = {device.name: [parameter for parameter in device.parameters if parameter.startswith("nr")]
              for device in parse(text).devices}
     assert {name: value for name, value in found.items() if value} == expected
-    assert len(expected) == len(circuit.devices)
+    assert all(found[device.name] == ["nrd=0", "nrs=0"] for device in circuit.devices if "fet_" in device.model)
 
 
-NMOS_DECK = """model terminal resistance of {model}
+TERMINAL_DECK = """model terminal resistance of {model}
 .lib "{models}" tt
 .temp 25
 Vd d 0 {vds}
 Vg g 0 {vgs}
-X0 d g 0 0 {model} w={w} l=0.15 {squares}
+X0 {drain} g {source} 0 {model} w={w} l=0.15 {squares}
+{resistors}
 .control
 op
 print i(Vd)
@@ -209,28 +216,32 @@ print i(Vd)
 """
 
 
-def channel_ohms(tmp_path, model, w, squares, vgs, vds):
+def terminal_current(tmp_path, squares="", resistors="", drain="d", source="0", **values):
     deck = tmp_path / "terminal.sp"
-    deck.write_text(NMOS_DECK.format(models=characterise.MODELS, model=model, w=w, squares=squares, vgs=vgs, vds=vds))
+    deck.write_text(TERMINAL_DECK.format(models=characterise.MODELS, squares=squares, resistors=resistors,
+                                         drain=drain, source=source, **values))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"),
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     currents = [line.split("=")[1] for line in result.stdout.splitlines() if line.strip().lower().startswith("i(vd)")]
     assert len(currents) == 1, result.stdout[-2000:]
-    return vds / -float(currents[0])
+    return float(currents[0])
 
 
 @pytest.mark.parametrize("model, w, vgs, vds, per_terminal", [
     ("sky130_fd_pr__nfet_01v8", 0.65, 1.8, 0.01, NFET_TERMINAL_OHMS),
-    ("sky130_fd_pr__pfet_01v8_hvt", 1, -1.8, -0.01, 0.14 * (361 + 1489)),
+    ("sky130_fd_pr__pfet_01v8_hvt", 1, -1.8, -0.01, PFET_TERMINAL_OHMS),
 ])
-def test_model_adds_its_terminal_resistance_at_both_ends(tmp_path, model, w, vgs, vds, per_terminal):
-    # In deep triode at 10 mV the channel barely moves, so the two terminal resistances show as a
-    # plain difference in the total.
-    default = channel_ohms(tmp_path, model, w, "", vgs, vds)
-    zero = channel_ohms(tmp_path, model, w, "nrd=0 nrs=0", vgs, vds)
-    assert default - zero == pytest.approx(2 * per_terminal, rel=0.01)
-
+def test_model_terminal_resistance_equals_two_plain_resistors(tmp_path, model, w, vgs, vds, per_terminal):
+    # The device with its default squares must match the same device with nrd=0 nrs=0 between two
+    # outside resistors of nrd times rsh, and must not match it without them.
+    device = dict(model=model, w=w, vgs=vgs, vds=vds)
+    default = terminal_current(tmp_path, **device)
+    outside = terminal_current(tmp_path, "nrd=0 nrs=0", f"Rd d d1 {per_terminal}\nRs s1 0 {per_terminal}",
+                               drain="d1", source="s1", **device)
+    bare = terminal_current(tmp_path, "nrd=0 nrs=0", **device)
+    assert outside == pytest.approx(default, rel=1e-5)
+    assert abs(bare - default) > 0.1 * abs(default)
 
 # COMMITTED NETLISTS
 @pytest.mark.parametrize("cell", flow_cells())

@@ -161,14 +161,17 @@ def terminal_squares(circuit, source="netlist"):
         given = sorted({parameter.split("=", 1)[0].lower() for parameter in device.parameters} & {"nrd", "nrs"})
         if given:
             raise NetlistError(f"{source}: {device.name} already sets {' and '.join(given)}")
+        if not circuit.resistors:
+            continue
 
-        # A terminal inside Magic's network already holds its diffusion and licon resistance, so the
-        # model's own terminal resistance is turned off there. A terminal on a net that extresist left
-        # whole has no access resistance in the netlist and keeps the model's.
-        zeroed = [key for key, node in (("nrd", device.nodes[0]), ("nrs", device.nodes[2]))
-                  if TERMINAL.search(node) and node in touched]
-        if zeroed:
-            squares[device.name] = [f"{key}=0" for key in zeroed]
+        # Magic's network starts each terminal at the channel edge and already holds its diffusion
+        # and licons, so the model's own terminal resistance is turned off. A terminal outside the
+        # network would lose its access resistance, so it stops the extraction.
+        outside = [f"{role} {node}" for role, node in (("drain", device.nodes[0]), ("source", device.nodes[2]))
+                   if not (TERMINAL.search(node) and node in touched)]
+        if outside:
+            raise NetlistError(f"{source}: {device.name} {' and '.join(outside)} lies outside the resistor network")
+        squares[device.name] = ["nrd=0", "nrs=0"]
     return squares
 
 
