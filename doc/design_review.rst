@@ -113,7 +113,7 @@ The cases were found by reading the plan and the specification. Where a part is 
    * - 3
      - Ten of the twelve dropped supplies get no Liberty file, so a 30 mV sag at tt cannot be timed.
      - high
-     - Each of the twelve steps stands in the pending list as a full library. At the measured costs (about 3,400 transients a corner for the eight combinational cells in the full run, and 0.36 s of one worker a transient in the ``make bench`` run of ``doc/results.md``) the twelve libraries add about 41,000 transients, 4.1 core-hours, before the flops and ebufn_4.
+     - Each of the twelve steps stands in the pending list as a full library. At the measured costs (about 3,400 transients a corner for the eight combinational cells in the full run, and 0.36 s of one worker a transient in an earlier ``make bench`` run) the twelve libraries add about 41,000 transients, 4.1 core-hours, before the flops and ebufn_4.
      - ``oxdroop:corner:*``
    * - 4
      - Leaving inv_1 out makes Yosys mapping and the timed-path gate impossible.
@@ -330,3 +330,43 @@ The first library was probed as a user would run it, and the tool was read whole
      - low
      - Fixed with R2.
      - ``tests/test_release.py``
+
+Review of the terminal resistance
+---------------------------------
+
+At the start of the change that counts each source and drain resistance once, the proposed treatment was given to a reviewer who had only the requirements, the plan and the change, and its findings were applied before the change was merged. It read the model subcircuits and cards and the technology file's extract section, recomputed both hand calculations from the layouts, ran ngspice operating points on single devices at tt 25 C, ss -40 C and ff 125 C, and extracted copies of inv_1 and nand2_1 with one licon removed, a probe label moved and the ``extresist`` tolerance raised. It did not run ``make lvs``, ``make libs`` or CI. It found the treatment right and every one of the 364 source and drain terminals of the eleven cells inside Magic's network. Its findings are T1 to T5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The change did not list two committed files that hold the old netlist text: the mux2i_1 pull-down fault patch, whose lines would no longer apply, and the sample Liberty, whose clkbuf_8 tables come from the netlists.
+     - medium
+     - Both are regenerated in the change. The patch lines carry ``nrd=0 nrs=0`` and the sample is the ci scope's released library of the new ``make bench`` run.
+     - signoff ``rebuilt`` and the ``mux2i_1_pulldown_length`` fault in ``.ci/run``
+   * - T2
+     - The inv_1 probe figure was read as 131.75 + 2.81 ohm, taking two resistors that both end in a node named Y as parallel, and it did not tie to the committed netlist.
+     - low
+     - No change to the figure. The two Y nodes are different points: 3.24 ohm goes to the probe label, and 21.14 ohm goes to the port label, and 131.75 + 21.14 is exactly the committed 152.89 ohm resistor. ``doc/method.md`` now gives both and says that li1 is where the hand figure ends.
+     - ``doc/method.md``, run P
+   * - T3
+     - The eight ``special_nfet_01v8`` devices of dfrtp_1 and sdfrtp_1 default to ``nrd = nrs = 0`` in their own model, so "counted twice" was wrong for them.
+     - low
+     - The step still gives them zeros, which change nothing, and ``doc/method.md`` says so. Neither flop is characterised yet.
+     - ``doc/method.md``
+   * - T4
+     - A terminal outside the resistor network kept the model's default, which would give 250 ohm where an uncontacted shared diffusion has 50 ohm. The committed-netlist test passed with only one terminal of a device zeroed.
+     - low
+     - A netlist with a resistor network now stops the extraction when a drain or source is not a ``.tN`` node touched by a resistor. A netlist without resistors (C-only) keeps the models' defaults. The test wants both zeros on every FET.
+     - ``tests/test_extract.py`` (a .t node without resistor, a plain node with one, on drain and source; every committed netlist)
+   * - T5
+     - The model test compared the two currents with twice the terminal resistance at 1%, a gap that comes from the channel and not from the term.
+     - low
+     - The test now asserts that the default squares equal ``nrd=0 nrs=0`` between two outside resistors of ``nrd`` times ``rsh`` (within 1e-5), and differ from the bare device.
+     - ``tests/test_extract.py`` (nfet_01v8 0.65 um, pfet_01v8_hvt 1 um)

@@ -32,7 +32,7 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Wh
 | Path | Holds |
 |---|---|
 | `oxdroop/` | the package: kit reader, function strings, bench (session, cache, reduction), deck templates, characterisation, Liberty writer, release |
-| `oxdroop/extract/` | Magic extraction script, reducer and netgen LVS |
+| `oxdroop/extract/` | Magic extraction script, the terminal step that turns off the models' terminal resistance where Magic's network holds it, reducer and netgen LVS |
 | `flow.toml` | cells and classes, corners, ECSM fractions, seeds, bench options, scopes |
 | `signoff/` | signoff configuration, locked limits, scope files and the pending list |
 | `tests/cases/cells/` | the committed extracted netlists |

@@ -23,7 +23,7 @@ The signoff run is named `oxdroop_hd-$scope`, so that the runs of each scope kee
 
 ## Terminal resistance
 
-Magic's `extresist` network starts each source and drain at the channel edge (the `.tN` node of the device) and holds the diffusion to the licons, the licons and the li1 beyond them. The combined sky130 device models add a terminal resistance of their own, `nrd` and `nrs` squares of the model card's `rsh`. The sky130A combined models (continuous set, subcircuits `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`) default both to `0.14/w` squares, with `rsh = 89.1*nf/w + 443.5` ohm for the nfet and `rsh = 361*nf/w + 1489` ohm for the pfet. The cards set `rdsmod = 0` and `rgatemod = 0`, so the bias-dependent part (`rdsw`) stays inside the channel equations and the gate has no resistance of the model's. That gives 125.05 ohm at each terminal of a 0.65 um nfet and 259.0 ohm at each terminal of a 1 um pfet. ngspice applies the term as a plain series resistor: an operating point at 10 mV across one device in deep triode gives the same current with the default squares as with `nrd=0 nrs=0` between two outside resistors of that value, and 14% (pfet) to 21% (nfet) more current with `nrd=0 nrs=0` alone, as `tests/test_extract.py` checks for both devices. The eight `sky130_fd_pr__special_nfet_01v8` devices of dfrtp_1 and sdfrtp_1 take their model from the kit's primitive library (`sky130_fd_pr__special_nfet_01v8__tt.pm3.spice` and its corners), which defaults `nrd` and `nrs` to zero, so they were counted once before, and the zeros the step gives them change nothing.
+Magic's `extresist` network starts each source and drain at the channel edge (the `.tN` node of the device) and holds the diffusion to the licons, the licons and the li1 beyond them. The combined sky130 device models add a terminal resistance of their own, `nrd` and `nrs` squares of the model card's `rsh`. The sky130A combined models (continuous set, subcircuits `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`) default both to `0.14/w` squares, with `rsh = 89.1*nf/w + 443.5` ohm for the nfet and `rsh = 361*nf/w + 1489` ohm for the pfet. The cards set `rdsmod = 0` and `rgatemod = 0`, so the bias-dependent part (`rdsw`) stays inside the channel equations and the gate has no resistance of the model's. That gives 125.05 ohm at each terminal of a 0.65 um nfet and 259.0 ohm at each terminal of a 1 um pfet. ngspice applies the term as a plain series resistor: an operating point at 10 mV across one device in deep triode gives the same current with the default squares as with `nrd=0 nrs=0` between two outside resistors of that value, and 14% (pfet) to 21% (nfet) more current with `nrd=0 nrs=0` alone, as `tests/test_extract.py` checks for both devices. The eight `sky130_fd_pr__special_nfet_01v8` devices of dfrtp_1 and sdfrtp_1 take their model from the sky130_fd_pr primitive models of that device, one per corner, which default `nrd` and `nrs` to zero, so they were counted once before, and the zeros the step gives them change nothing.
 
 Taken as resistance times width, the model's constant part is 62.1 ohm um for the nfet and 208 ohm um for the pfet. Magic's sky130A technology (extract section, style ngspice) gives 185 ohm per licon on n-diffusion and 585 ohm on p-diffusion. One licon every 0.34 um of width (0.17 um cut, 0.17 um space) makes 62.9 and 199 ohm um. So the model's term is the licon and diffusion path of a fully contacted terminal, which is the path that Magic extracts, and the two were added together before this change.
 
@@ -38,7 +38,7 @@ Two terminals, worked by hand from the layouts (one unit of the `.mag` file is 0
 
 For inv_1 the two licons in parallel give 92.5 ohm. The diffusion between the gate edge and the licons is 0.05 um long. Spread over the full 0.65 um width it adds 9.2 ohm, and taken to each licon's centre over the licon's own 0.17 um width it adds 47.7 ohm (95.3 ohm per licon, two in parallel), which bounds the hand figure to 102 to 140 ohm. li1 is the first conductor above the licons, so the hand figure ends there. The netlist figure comes from a copy of the layout with one more label on li1 over the licons (x 177, y 114), extracted by our Magic script (run P in `results.md`): 131.75 ohm from `Y.t0` to a node at the channel edge that joins the licons, and 3.24 ohm on to the label. The committed netlist has no node there. Its `Y.t0` to `Y` resistor of 152.89 ohm is the same 131.75 ohm plus 21.14 ohm of li1 up to the port label at y 221. With the model's term added, both terminals land far outside the hand figure, so a terminal counted twice cannot pass as once.
 
-Neither term changes with temperature or process corner. Magic's style ngspice has one resistance per layer, and the model's `rsh` takes no corner parameter, so the change moves every corner by the same resistance.
+Neither term changes with temperature or process corner. Magic extracts with the nominal variant of its style ngspice, one resistance per layer, and the model's `rsh` takes no corner parameter and no temperature coefficient, so the change moves every corner by the same resistance.
 
 ## Bench
 
