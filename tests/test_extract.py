@@ -176,17 +176,16 @@ def test_terminal_step_refuses_a_garbled_netlist():
 
 
 def test_shared_diffusion_of_nand2_1_matches_the_hand_calculation():
-    # 0.27 um of n-diffusion between the gates, 0.65 um wide, at 120 ohm per square.
-    circuit = parse((CELLS / "sky130_fd_sc_hd__nand2_1.spice").read_text())
+    # 0.27 um of n-diffusion between the gates, 0.65 um wide, at 120 ohm per square. Counted twice,
+    # the models would add 125 ohm at each of the two terminals.
+    text = (CELLS / "sky130_fd_sc_hd__nand2_1.spice").read_text()
     hand = 0.27 / 0.65 * 120
-    shared = [float(value) for name, first, second in circuit.resistors
-              for line in [(CELLS / "sky130_fd_sc_hd__nand2_1.spice").read_text().splitlines()]
-              for value in [next(row.split()[3] for row in line if row.split()[:1] == [name])]
-              if {first, second} == {"a_113_47.t0", "a_113_47.t1"}]
+    shared = [float(fields[3]) for fields in map(str.split, text.splitlines())
+              if fields[:1] and fields[0].startswith("R") and set(fields[1:3]) == {"a_113_47.t0", "a_113_47.t1"}]
     assert shared == [pytest.approx(hand, rel=0.005)]
-    devices = {device.name: device for device in circuit.devices}
+    devices = {device.name: device for device in parse(text).devices}
     assert "nrs=0" in devices["X1"].parameters and "nrd=0" in devices["X2"].parameters
-    assert 2 * NFET_TERMINAL_OHMS > 5 * hand
+    assert shared[0] + 2 * NFET_TERMINAL_OHMS > 5 * hand
 
 
 @pytest.mark.parametrize("cell", flow_cells())
