@@ -156,6 +156,7 @@ Runs B, N and M and the two study runs of `side_study.md` shared one machine of 
 |---|---|---|---|---|
 | B | 651c8e2, before the terminal change | `make libs` on a clean clone, empty cache | 3 | 2026-12-20 |
 | N | ce1af00, the terminal change | `make libs` on a clean clone, empty cache; its first gate failed on the old pending rows, and `oxdroop gate --scope full` passed with the rows renewed from its figures | 3 | 2026-12-20 |
+| N2 | d167dff | `make libs` in the clone of run N, served from its cache (45.6 s to characterise, 42.4 s to sweep); the same verdicts, and the gate passed | 3 | 2026-12-20 |
 | M | ce1af00 | `make bench` on a clean clone | 2 | 2026-12-20 |
 | S2 | ce1af00 | `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`, on the unreleased libraries of run N | | 2026-12-20 |
 | P | ce1af00 | Magic with `oxdroop/extract/extract.tcl` on a copy of the inv_1 layout with one more label, `rlabel locali s 177 114 177 114 0 Y`; the figures read from its `.res.ext` | | 2026-12-20 |
