@@ -13,6 +13,7 @@ from .bench.runner import CODE_FILES
 from .characterise import characterise_cell, netlist_path
 from .config import ROOT, Flow, full_name, jobs, kit_file, short_name
 from .extract import cdl_ports, kit_paths
+from .extract.reduce import joined_lines
 from .kit import Kit
 from .liberty.writer import LibertyError
 
@@ -65,23 +66,11 @@ def rescale_size(name, text, scale=SCHEMATIC_SCALE):
     return plain(spice_number(text) * (scale / TARGET_UNIT) ** power)
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuit(text, cell, scale=SCHEMATIC_SCALE):
     name = full_name(cell)
     body, inside = [], False
-    for line in logical_lines(text):
+    for line in joined_lines(text):
         fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
         keyword = fields[0].lower()
         if not inside:
             if keyword == ".subckt" and len(fields) > 1 and fields[1] == name:

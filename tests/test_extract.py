@@ -160,7 +160,7 @@ def test_terminal_step_continues_a_split_device_line():
 
 def test_terminal_step_leaves_a_capacitance_only_netlist_alone():
     text = "\n".join(line for line in STACK.splitlines() if not line.startswith("R")) + "\n"
-    assert terminal_squares(parse(text)) == {}
+    assert terminal_squares(parse(text)) == set()
 
 
 @pytest.mark.parametrize("parameter", ["nrd=0.2", "NRS=0"])
@@ -196,7 +196,7 @@ def test_committed_netlist_sets_the_squares_of_every_network_terminal(cell):
     expected = terminal_squares(circuit)
     found = {device.name: [parameter for parameter in device.parameters if parameter.startswith("nr")]
              for device in parse(text).devices}
-    assert {name: value for name, value in found.items() if value} == expected
+    assert {name for name, value in found.items() if value} == expected
     assert all(found[device.name] == ["nrd=0", "nrs=0"] for device in circuit.devices if "fet_" in device.model)
 
 

@@ -27,6 +27,19 @@ SUFFIX = re.compile(r"\.[tn]\d+$")
 TERMINAL = re.compile(r"\.t\d+$")  # Magic's name for a device terminal inside a resistor network
 
 
+def joined_lines(text):
+    """Element lines with each + continuation appended, comment and blank lines left out."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def logical_lines(text, source):
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -154,7 +167,7 @@ def is_mosfet(device):
 
 def terminal_squares(circuit, source="netlist"):
     touched = {node for _, first, second in circuit.resistors for node in (first, second)}
-    squares = {}
+    zeroed = set()
     for device in circuit.devices:
         if not is_mosfet(device):
             continue
@@ -171,8 +184,8 @@ def terminal_squares(circuit, source="netlist"):
                    if not (TERMINAL.search(node) and node in touched)]
         if outside:
             raise NetlistError(f"{source}: {device.name} {' and '.join(outside)} lies outside the resistor network")
-        squares[device.name] = ["nrd=0", "nrs=0"]
-    return squares
+        zeroed.add(device.name)
+    return zeroed
 
 
 def format_circuit(circuit, mosfet_elements=False):
