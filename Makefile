@@ -7,7 +7,7 @@ export OMP_NUM_THREADS := 1
 export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 
-.PHONY: libs libs-ci gate-ci lvs test test-function check bench venv
+.PHONY: libs libs-ci gate-ci lvs test test-function test-three-state check bench venv
 
 $(PYTHON): pyproject.toml
 	@test -n "$(PYTHON_BASE)" || { echo "no Python 3.12 or newer on this machine"; exit 1; }
@@ -38,6 +38,9 @@ test: $(PYTHON)
 
 test-function: $(PYTHON)
 	$(PYTHON) -m pytest -q tests/test_function.py
+
+test-three-state: $(PYTHON)
+	$(PYTHON) -m pytest -q tests/test_three_state.py
 
 check: test libs-ci gate-ci
 	@echo "== signoff/pending"

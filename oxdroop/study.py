@@ -8,9 +8,10 @@ import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import characterise, release
+from . import characterise, planning, release, tables
 from .bench.runner import CODE_FILES
-from .characterise import characterise_cell, netlist_path
+from .characterise import characterise_cell
+from .planning import netlist_path
 from .config import ROOT, Flow, full_name, jobs, kit_file, short_name
 from .extract import cdl_ports, kit_paths
 from .extract.reduce import joined_lines
@@ -137,7 +138,7 @@ def write_medians(path, medians):
 # STUDY
 def bench_code():
     digest = hashlib.sha256()
-    for path in [*CODE_FILES, Path(characterise.__file__)]:
+    for path in [*CODE_FILES, *(Path(module.__file__) for module in (characterise, planning, tables))]:
         digest.update(path.read_bytes())
     return digest.hexdigest()
 

@@ -5,10 +5,11 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from .bench.runner import edge_figures, run_blocks
-from .characterise import (EDGES, STATES_PER_BLOCK, block_for, cell_circuit, combinational_arcs, full_ramp,
-                           point_request, slowest, thresholds)
+from .arcs import COMBINATIONAL, DISABLE, EDGES, cell_arcs
+from .bench.runner import run_blocks
 from .config import short_name
+from .planning import block_for, cell_circuit, full_ramp, point_request, state_groups, thresholds
+from .tables import figures_of, slowest
 
 RESIDUAL_LIMIT = 0.001  # on the log of the delay ratio
 DIRECT_LIMIT = 0.005  # on the ratio
@@ -50,6 +51,7 @@ class SweepPoint:
     direct: dict = field(default_factory=dict)
     reason: str = ""
     sense: str = ""
+    timing_type: str = COMBINATIONAL
 
 
 # FIT
@@ -99,26 +101,30 @@ def supplies(flow, corner):
     return steps, direct
 
 
+def swept_arcs(flow, kit, corner, cell):
+    """Every arc but the disable arcs, whose delay is the driver turning off and has no output edge to derate."""
+    kit_cell, arcs = cell_arcs(kit, corner, cell, flow.refined)
+    return kit_cell, [arc for arc in arcs if arc.timing_type != DISABLE]
+
+
 def plan_sweep(flow, kit, header, corner, cell):
-    kit_cell, arcs = combinational_arcs(kit, corner, cell, flow.refined)
+    kit_cell, arcs = swept_arcs(flow, kit, corner, cell)
     deck = cell_circuit(kit_cell, corner, flow).deck
     steps, direct = supplies(flow, corner)
     voltages = sorted(set(steps.values()) | set(direct.values()), reverse=True)
     blocks, owners = [], []
     for arc in arcs:
-        for first in range(0, len(arc.states), STATES_PER_BLOCK):
+        for group in state_groups(arc):
             points, block_owners = [], []
-            for state_index in range(first, min(first + STATES_PER_BLOCK, len(arc.states))):
+            for state_index in group:
                 for i in sweep_indices(arc.index_1):
                     for j in sweep_indices(arc.index_2):
                         for vdd in voltages:
                             table = f"{arc.name}/{state_index}/sweep/{vdd}"
-                            request = point_request(arc, kit_cell, arc.states[state_index], arc.index_1[i],
-                                                    arc.index_2[j], header, corner, table)
-                            request["params"]["vdd"] = vdd
-                            points.append(request)
+                            points.append(point_request(arc, kit_cell, arc.states[state_index], arc.index_1[i],
+                                                        arc.index_2[j], header, table, supply=vdd))
                             block_owners.append((arc, (i, j), state_index, vdd))
-            blocks.append(block_for(f"{arc.name} states {first}+ {corner.name} sweep", kit_cell.name, corner,
+            blocks.append(block_for(f"{arc.name} states {group[0]}+ {corner.name} sweep", kit_cell.name, corner,
                                     header, deck, points, flow))
             owners.append(block_owners)
     return kit_cell, arcs, blocks, owners, steps, direct
@@ -126,10 +132,8 @@ def plan_sweep(flow, kit, header, corner, cell):
 
 # ASSEMBLY
 def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct):
-    lower, upper, input_threshold, output_threshold = thresholds(header)
-
-    def figures(edge):
-        return edge_figures(edge, lower, upper, output_threshold)
+    _, _, input_threshold, _ = thresholds(header)
+    figures = figures_of(header)
 
     table = {}
     for block_owners, block_results in zip(owners, results):
@@ -142,11 +146,12 @@ def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct
                 for edge_name in EDGES:
                     slew, load = arc.index_1[i], arc.index_2[j]
                     point = SweepPoint(kit_cell.name, flow.cell_class(kit_cell.name), f"{arc.related}-{arc.output}",
-                                       edge_name, corner.name, (i, j), slew, load, sense=arc.sense)
+                                       edge_name, corner.name, (i, j), slew, load, sense=arc.sense,
+                                       timing_type=arc.timing_type)
                     point.ramp_tail = full_ramp(slew, header) * (1.0 - input_threshold)
                     for vdd in sorted(set(steps.values()) | set(direct.values()), reverse=True):
                         values = table[(id(arc), (i, j), vdd)]
-                        failed = [value["error"] for value in values if "error" in value]
+                        failed = [value.error for value in values if value.failed]
                         if failed:
                             point.reason = failed[0]
                             break
@@ -190,7 +195,8 @@ def drift_rows(points, kit_cell, steps, time_unit):
             continue
         for timing in kit_cell.timing.get(point.arc.split("-")[1], []):
             # A split arc has a timing group of each sense on the same pin, and each is compared with its own.
-            if timing.related_pin != point.arc.split("-")[0] or timing.timing_sense != point.sense:
+            if timing.related_pin != point.arc.split("-")[0] or timing.timing_sense != point.sense or \
+                    (timing.timing_type or COMBINATIONAL) != point.timing_type:
                 continue
             shipped = {f"cell_{point.edge}": timing.tables.get(f"cell_{point.edge}"),
                        f"{point.edge}_transition": timing.tables.get(f"{point.edge}_transition")}
@@ -224,7 +230,7 @@ def sweep(flow, kit, cells, corners, jobs, out, log=sys.stderr):
         for cell in cells:
             plans.append((corner, header) + plan_sweep(flow, kit, header, corner, cell))
     blocks = [block for plan in plans for block in plan[4]]
-    print(f"sweep: {sum(len(block['points']) for block in blocks)} transients", file=log, flush=True)
+    print(f"sweep: {sum(len(block.points) for block in blocks)} transients", file=log, flush=True)
     results = iter(run_blocks(blocks, jobs, out / "run", "sweep"))
     points, drift = [], []
     for corner, header, kit_cell, arcs, plan_blocks, owners, steps, direct in plans:
@@ -233,7 +239,7 @@ def sweep(flow, kit, cells, corners, jobs, out, log=sys.stderr):
         points += found
         drift += drift_rows(found, kit_cell, steps, header.time_unit)
     write_reports(out / "sweep", points, worst_first(drift), flow)
-    return points, sum(len(block["points"]) for block in blocks)
+    return points, sum(len(block.points) for block in blocks)
 
 
 def every_supply(flow, corner):
@@ -254,7 +260,7 @@ def write_reports(folder, points, drift, flow):
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "derates.csv", "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["cell", "class", "arc", "sense", "edge", "family", "point", "slew", "load", "a", "b",
+        table.writerow(["cell", "class", "arc", "sense", "timing_type", "edge", "family", "point", "slew", "load", "a", "b",
                         "derate_per_10mv", "residual",
                         *[f"{kind}_{drop:g}mv" for drop in sorted(flow.data["sweep"]["direct_drops_mv"])
                           for kind in ("fit", "direct")], "status", "ramp_tail_s",
@@ -265,7 +271,8 @@ def write_reports(folder, points, drift, flow):
             fit = point.fit
             direct = [f"{value:.5f}" for drop in sorted(point.direct) for value in point.direct[drop]]
             direct += [""] * (2 * len(flow.data["sweep"]["direct_drops_mv"]) - len(direct))
-            table.writerow([short_name(point.cell), point.cell_class, point.arc, point.sense, point.edge, point.family,
+            table.writerow([short_name(point.cell), point.cell_class, point.arc, point.sense, point.timing_type,
+                            point.edge, point.family,
                             f"{point.point[0]} {point.point[1]}", f"{point.slew:g}", f"{point.load:g}",
                             f"{fit.a:.6f}" if fit else "", f"{fit.b:.7f}" if fit else "",
                             f"{fit.derate:.5f}" if fit else "", f"{fit.residual:.6f}" if fit else "",

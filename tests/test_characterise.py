@@ -1,11 +1,13 @@
 import numpy
 import pytest
 
-from oxdroop import characterise
+from oxdroop import tables
+from oxdroop.arcs import Arc, State
 from oxdroop.bench import reduce
-from oxdroop.characterise import (Arc, CharacteriseError, ecsm_times, heldout_points, slowest, table_error,
-                                  wrong_direction)
-from oxdroop.function import SideState
+from oxdroop.bench.work import Edge, Result
+from oxdroop.planning import heldout_points
+from oxdroop.tables import TableError, ecsm_times, slowest, wrong_direction
+from oxdroop.validation import table_error
 
 SUPPLY = 1.8
 PS = 1e-12
@@ -15,17 +17,16 @@ def edge(input_time, start, rising_output, input_rising=True, length=100 * PS):
     crossings = start + numpy.arange(1, 100) / 100.0 * length
     if not rising_output:
         crossings = crossings[::-1].copy()
-    return {"input_rising": input_rising, "output_rising": rising_output, "input_time": input_time,
-            "crossings": list(crossings), "charge": 0.0}
+    return Edge(input_rising, rising_output, input_time, tuple(crossings))
 
 
 def run(delay_rise, delay_fall):
-    return {"supply": SUPPLY, "edges": [edge(0.0, delay_rise - 50 * PS, True),
-                                        edge(0.0, delay_fall - 50 * PS, False, input_rising=False)]}
+    return Result(SUPPLY, (edge(0.0, delay_rise - 50 * PS, True),
+                           edge(0.0, delay_fall - 50 * PS, False, input_rising=False)))
 
 
 def figures(item):
-    return item["crossings"][49] - item["input_time"], 0.0
+    return item.crossings[49] - item.input_time, 0.0
 
 
 # SLOWEST SIDE STATE
@@ -35,20 +36,20 @@ def test_slowest_state_is_picked_in_either_order(order):
     runs = [runs[index] for index in order]
     delay, _, state, _, _ = slowest(runs, True, figures)
     assert delay == pytest.approx(200 * PS)
-    assert runs[state]["edges"][0]["crossings"][49] == pytest.approx(200 * PS)
+    assert runs[state].edges[0].crossings[49] == pytest.approx(200 * PS)
     delay, _, state, _, _ = slowest(runs, False, figures)
     assert delay == pytest.approx(300 * PS)
 
 
 def test_slowest_without_that_edge_fails():
-    only_rising = [{"supply": SUPPLY, "edges": [edge(0.0, 0.0, True)]}]
-    with pytest.raises(CharacteriseError):
+    only_rising = [Result(SUPPLY, (edge(0.0, 0.0, True),))]
+    with pytest.raises(TableError):
         slowest(only_rising, False, figures)
 
 
 # EDGE DIRECTION AGAINST THE SENSE
 def test_output_against_sense_fails():
-    arc = Arc("cell", "Y", "A", "negative_unate", [SideState({"B": 0}, "negative_unate")],
+    arc = Arc("cell", "Y", "A", "negative_unate", [State({"B": 0}, "negative_unate")],
               numpy.array([1.0, 2.0]), numpy.array([1.0, 2.0]))
     assert wrong_direction(arc, [run(100 * PS, 100 * PS)])
     arc.sense = "positive_unate"
@@ -94,8 +95,8 @@ def test_ecsm_read_back_catches_fractions_of_another_supply(monkeypatch):
     def normalised_to_nominal(crossings, fraction):
         return original(crossings, fraction * nominal / dropped)
 
-    monkeypatch.setattr(characterise, "fraction_time", normalised_to_nominal)
-    with pytest.raises(CharacteriseError, match="reads back"):
+    monkeypatch.setattr(tables, "fraction_time", normalised_to_nominal)
+    with pytest.raises(TableError, match="reads back"):
         ecsm_times(item, [0.5], dropped, 1e-9)
 
 

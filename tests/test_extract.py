@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from oxdroop import characterise
+from oxdroop import planning
 from oxdroop.extract import ExtractError, canonical_netlist, cdl_ports, flow_cells, full_name, job_count, kit_paths
 from oxdroop.extract.lvs import lvs_cell, verdict
 from oxdroop.extract.reduce import NetlistError, parse, reduce_text, terminal_squares
@@ -217,7 +217,7 @@ print i(Vd)
 
 def terminal_current(tmp_path, squares="", resistors="", drain="d", source="0", **values):
     deck = tmp_path / "terminal.sp"
-    deck.write_text(TERMINAL_DECK.format(models=characterise.MODELS, squares=squares, resistors=resistors,
+    deck.write_text(TERMINAL_DECK.format(models=planning.MODELS, squares=squares, resistors=resistors,
                                          drain=drain, source=source, **values))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"),
                             capture_output=True, text=True, timeout=120)

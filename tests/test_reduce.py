@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from oxdroop.bench.reduce import (MeasureError, ShortWindow, edge_crossings, edge_precursor, fraction_time, level_voltage,
-                                  threshold_time)
+                                  off_time, threshold_time)
 
 SUPPLY = 1.8
 NS = 1e-9
@@ -317,3 +317,118 @@ def test_bump_that_comes_back_just_inside_the_band_is_a_precursor_and_just_outsi
         return
     with pytest.raises(MeasureError, match="level crossed more than once"):
         edge_crossings(time, voltage, SUPPLY, True, 0.0, STOP, LIMIT)
+
+
+# DRIVER TURN-OFF
+PS = 1e-12
+DRIVEN = -588e-6  # amperes, a pull-down drawing current out of a source at VDD
+
+
+def current(corners, count=2001, stop=1000 * PS):
+    """A holding source's current from (time, share of the driven value) corners."""
+    times = [corner[0] for corner in corners]
+    shares = [corner[1] for corner in corners]
+    time = numpy.union1d(numpy.linspace(0.0, stop, count), times)
+    return time, DRIVEN * numpy.interp(time, times, shares)
+
+
+@pytest.mark.parametrize("fall, passes", [(899 * PS, True), (901 * PS, False)])
+def test_fall_to_a_tenth_just_inside_and_just_past_the_window(fall, passes):
+    time, values = current([(0.0, 1.0), (100 * PS, 1.0), (fall - 10 * PS, 0.2), (fall + 10 * PS, 0.0), (1000 * PS, 0.0)])
+    if passes:
+        moment, driven = off_time(time, values, 100 * PS, 900 * PS, 0.1)
+        assert moment == pytest.approx(fall, abs=1e-3 * PS) and driven == pytest.approx(DRIVEN)
+    else:
+        with pytest.raises(ShortWindow, match="still"):
+            off_time(time, values, 100 * PS, 900 * PS, 0.1)
+
+
+def test_current_that_never_falls_to_a_tenth_fails():
+    time, values = current([(0.0, 1.0), (100 * PS, 1.0), (300 * PS, 0.11), (1000 * PS, 0.11)])
+    with pytest.raises(ShortWindow, match="still 11.0%"):
+        off_time(time, values, 100 * PS, 1000 * PS, 0.1)
+
+
+def test_either_sign_of_driven_current_reads_alike():
+    time, values = current([(0.0, 1.0), (100 * PS, 1.0), (300 * PS, 0.0), (1000 * PS, 0.0)])
+    falling = off_time(time, values, 100 * PS, 1000 * PS, 0.1)[0]
+    rising = off_time(time, -values, 100 * PS, 1000 * PS, 0.1)[0]
+    assert falling == pytest.approx(rising) == pytest.approx(280 * PS)
+
+
+def test_bump_back_above_a_tenth_takes_the_last_fall():
+    time, values = current([(0.0, 1.0), (100 * PS, 1.0), (200 * PS, 0.05), (300 * PS, 0.3), (400 * PS, 0.0),
+                            (1000 * PS, 0.0)])
+    moment, _ = off_time(time, values, 100 * PS, 1000 * PS, 0.1)
+    assert moment == pytest.approx(400 * PS - 100 * PS / 3)
+
+
+def test_feedthrough_above_the_driven_value_does_not_move_the_fall():
+    time, values = current([(0.0, 1.0), (100 * PS, 1.0), (110 * PS, 2.5), (200 * PS, 0.5), (250 * PS, 0.0),
+                            (1000 * PS, 0.0)])
+    assert off_time(time, values, 100 * PS, 1000 * PS, 0.1)[0] == pytest.approx(240 * PS)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "zero", "fraction", "backwards"])
+def test_garbled_disable_current_fails(garble):
+    time, values = current([(0.0, 1.0), (100 * PS, 1.0), (300 * PS, 0.0), (1000 * PS, 0.0)])
+    fraction = 0.1
+    if garble == "nan":
+        values[500] = numpy.nan
+    elif garble == "short":
+        values = values[:-1]
+    elif garble == "zero":
+        values = numpy.zeros_like(values)
+    elif garble == "fraction":
+        fraction = 1.0
+    else:
+        time = time[::-1].copy()
+    with pytest.raises(MeasureError):
+        off_time(time, values, 100 * PS, 1000 * PS, fraction)
+
+
+def disable_run(vectors):
+    from oxdroop.bench.session import Run
+    return Run(plot="tran1", vectors=vectors, supply=SUPPLY)
+
+
+def disable_vectors(fall):
+    time, values = current([(0.0, 1.0), (100 * PS, 1.0), (fall - 10 * PS, 0.2), (fall + 10 * PS, 0.0),
+                            (1000 * PS, 0.0)])
+    enable = numpy.interp(time, [0.0, 100 * PS, 600 * PS, 1000 * PS], [0.0, 0.0, SUPPLY, SUPPLY])
+    return {"time": time, "te_b": enable, "z": numpy.full_like(time, SUPPLY), "v_hold#branch": values,
+            "v_te_b#branch": numpy.zeros_like(time)}
+
+
+def disable_request():
+    from oxdroop.bench.work import DISABLE, Request
+    return Request(name="p", table="t", params={}, ramp=500 * PS, input="TE_B", output="Z", input_threshold=0.5,
+                   precursor_limit=0.2, delay_guess=0.0, transition_guess=0.0, kind=DISABLE)
+
+
+def test_disable_before_the_input_threshold_keeps_its_negative_delay():
+    from oxdroop.bench.reduce import reduce_disable
+    from oxdroop.bench.runner import edge_figures
+    from oxdroop.bench.work import from_stored
+    value = reduce_disable(disable_run(disable_vectors(250 * PS)), disable_request(), SUPPLY, 100 * PS, 1000 * PS)
+    edge = from_stored(value).edges[0]
+    assert edge.input_time == pytest.approx(350 * PS)
+    assert edge.output_rising and edge.driven_current == pytest.approx(DRIVEN)
+    delay, transition = edge_figures(edge, 0.2, 0.8, 0.5)
+    assert delay == pytest.approx(-100 * PS) and transition == 0.0
+
+
+def test_disable_run_without_its_current_fails():
+    from oxdroop.bench.reduce import reduce_disable
+    vectors = disable_vectors(250 * PS)
+    del vectors["v_hold#branch"]
+    with pytest.raises(MeasureError, match="no vector v_hold#branch"):
+        reduce_disable(disable_run(vectors), disable_request(), SUPPLY, 100 * PS, 1000 * PS)
+
+
+@pytest.mark.parametrize("stored", [{"edges": []}, {"supply": 1.8, "edges": [{"input_time": 0.0}]},
+                                    {"supply": "high", "edges": []}])
+def test_garbled_stored_run_fails(stored):
+    from oxdroop.bench.work import WorkError, from_stored
+    with pytest.raises(WorkError):
+        from_stored(stored)

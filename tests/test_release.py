@@ -4,8 +4,8 @@ import math
 import pytest
 
 from oxdroop import release
-from oxdroop.characterise import TABLES, combinational_arcs
-from oxdroop.config import Flow
+from oxdroop.arcs import DISABLE, TABLES, cell_arcs
+from oxdroop.config import Flow, full_name
 from oxdroop.kit import Kit
 from oxdroop.release import ReleaseError, cell_medians, gate, pending_keys, worst
 from oxdroop.sweep import delay_columns, every_supply, sweep_indices
@@ -84,6 +84,7 @@ class Model:
                          "error": heldout_error, "bound": 0.002}]
         self.convergence = [{"arc": "clkbuf_8/A-X", "table": "cell_rise", "point": [0, 0],
                              "difference": convergence_difference, "bound": 0.0001}]
+        self.disable = []
 
 
 def test_heldout_error_just_past_its_bound_is_left_out():
@@ -117,7 +118,8 @@ def test_overall_median_agrees_with_signoff_and_a_factor_of_two_does_not(tmp_pat
 # RELEASE GATE ON STORED FIGURES
 CLKBUF = "sky130_fd_sc_hd__clkbuf_8"
 TT, SS = "tt_025C_1v80", "ss_n40C_1v28"
-MEDIANS = {(CLKBUF, TT): 103, (CELL, TT): 118, (CLKBUF, SS): 111, (CELL, SS): 112}
+EBUFN = "sky130_fd_sc_hd__ebufn_4"
+MEDIANS = {(CLKBUF, TT): 103, (CELL, TT): 118, (CLKBUF, SS): 111, (CELL, SS): 112, (EBUFN, TT): 104, (EBUFN, SS): 113}
 PENDING = (f"oxdroop_hd-ci:liberty:{CELL}/{TT}/present   kit median 18.00%\n"
            f"oxdroop_hd-ci:liberty:{SS}/present   no cell passed; clkbuf_8 kit median 11.00%; "
            f"a221oi_2 kit median 12.00%\n")
@@ -142,23 +144,32 @@ def sweep_delays(flow, corner, bump=0.0):
     return delays
 
 
-@pytest.fixture
-def built(tmp_path, monkeypatch):
-    """A ci build whose figures release clkbuf_8 at tt and leave the rest out for their kit medians."""
+def build(tmp_path, monkeypatch, cells, released, pending_text):
+    scope = Flow.scope
+
+    def some_cells(flow, name):
+        found, corners = scope(flow, name)
+        return [cell for cell in found if full_name(cell) in cells], corners
+
+    monkeypatch.setattr(Flow, "scope", some_cells)
     flow = Flow()
     out = tmp_path / "ci"
-    heldout, convergence, reference, derates = [], [], {TT: [], SS: []}, []
+    heldout, convergence, reference, derates, disable = [], [], {TT: [], SS: []}, [], []
     for corner in (TT, SS):
-        for cell in (CLKBUF, CELL):
-            _, arcs = combinational_arcs(KIT, flow.corner(corner), cell, {})
+        for cell in cells:
+            _, arcs = cell_arcs(KIT, flow.corner(corner), cell, {})
             for arc in arcs:
                 for position in range(6):
                     heldout += [[corner, cell, arc.name, table, 0.1 + position / 100, 0.01, 0.010, 0.0105, 0.0005,
-                                 0.002] for table in TABLES]
+                                 0.002] for table in arc.table_names]
                 last_1, last_2 = len(arc.index_1) - 1, len(arc.index_2) - 1
                 for i, j in ((0, 0), (0, last_2), (last_1, 0), (last_1, last_2)):
                     convergence += [[corner, cell, arc.name, table, f"{i} {j}", 0.010, 0.01001, 0.00001, 0.0001]
-                                    for table in TABLES]
+                                    for table in arc.table_names]
+                if arc.timing_type == DISABLE:
+                    disable += [[corner, cell, arc.name, "cell_rise", 1.5, 0.0057, 0.1219, 0.1220, -0.0929],
+                                [corner, cell, arc.name, "cell_fall", 1.5, 0.0057, -0.0929, -0.0930, 0.1219]]
+                    continue
                 reference[corner] += [(cell, MEDIANS[(cell, corner)], 100)] * (4 * len(arc.index_1) * len(arc.index_2))
                 for i in sweep_indices(arc.index_1):
                     for j in sweep_indices(arc.index_2):
@@ -167,19 +178,33 @@ def built(tmp_path, monkeypatch):
     write_rows(out / "validate" / "heldout.csv", release.HELDOUT_COLUMNS, heldout)
     write_rows(out / "validate" / "convergence.csv", release.CONVERGENCE_COLUMNS, convergence)
     write_rows(out / "validate" / "errors.csv", release.ERROR_COLUMNS, [])
+    write_rows(out / "validate" / "disable.csv", release.DISABLE_COLUMNS, disable)
     (out / "reference").mkdir()
     for corner in (TT, SS):
         write_reference(out / "reference" / f"reference.{corner}.csv", reference[corner])
     write_rows(out / "sweep" / "derates.csv", ["cell", "class", "arc", "edge", "family", "point", "status",
                                                "ramp_tail_s", *delay_columns(flow, flow.corner(TT))], derates)
-    write_library(out / "lib" / TT / f"oxdroop_hd__{TT}.lib", [CLKBUF])
+    write_library(out / "lib" / TT / f"oxdroop_hd__{TT}.lib", released)
     for corner in (TT, SS):
-        write_library(out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib", [CLKBUF, CELL])
+        write_library(out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib", cells)
     claim(out)
     pending = tmp_path / "pending"
-    pending.write_text(PENDING)
+    pending.write_text(pending_text)
     monkeypatch.setattr(release, "pending_rows", lambda: ROWS(pending))
     return out
+
+
+@pytest.fixture
+def built(tmp_path, monkeypatch):
+    """A ci build whose figures release clkbuf_8 at tt and leave the rest out for their kit medians."""
+    return build(tmp_path, monkeypatch, (CLKBUF, CELL), [CLKBUF], PENDING)
+
+
+@pytest.fixture
+def built_three_state(tmp_path, monkeypatch):
+    """As above with ebufn_4, released at tt, and its second-method rows."""
+    pending = PENDING.replace("a221oi_2 kit median 12.00%", "a221oi_2 kit median 12.00%; ebufn_4 kit median 13.00%")
+    return build(tmp_path, monkeypatch, (CLKBUF, CELL, EBUFN), [CLKBUF, EBUFN], pending)
 
 
 def edit(path, old, new):
@@ -435,7 +460,8 @@ def datasheet_model(volts):
     import numpy
     from types import SimpleNamespace
     tables = {name: numpy.arange(4.0).reshape(2, 2) for name in TABLES}
-    arc = SimpleNamespace(related="B", output="X", sense="positive_unate", index_1=[0.01, 1.5], index_2=[0.0005, 0.1],
+    arc = SimpleNamespace(related="B", output="X", sense="positive_unate", timing_type="combinational",
+                          index_1=[0.01, 1.5], index_2=[0.0005, 0.1],
                           tables=tables, states=[SimpleNamespace(assignment={"A": 0})],
                           precursor={"fall": {"volts": volts, "state": 0, "slew": 0.01, "load": 0.0005},
                                      "rise": {"volts": 0.0, "state": 0, "slew": 0.01, "load": 0.0005}})
@@ -457,3 +483,69 @@ def test_datasheet_gives_the_precursor_and_the_verdict(tmp_path):
     assert "| X | output |  |  | (A&!B) \\| (!A&B) |" in text
     release.datasheet(tmp_path / "clean.md", datasheet_model(0.0), judged)
     assert "left its start band only for its edge" in (tmp_path / "clean.md").read_text()
+
+
+# THREE-STATE FIGURES
+def test_gate_passes_a_three_state_release_that_its_figures_bear_out(built_three_state):
+    assert gate(Flow(), "ci", built_three_state) == 0
+
+
+# The bound is 5% of the second method's value, so the table lies just inside at 1.0499 or 0.9501 times it.
+@pytest.mark.parametrize("second, passes", [(0.1219 / 0.9501, True), (0.1219 / 0.9499, False),
+                                            (0.1219 / 1.0499, True), (0.1219 / 1.0501, False)])
+def test_second_method_row_just_past_its_bound_leaves_the_cell_out(built_three_state, second, passes):
+    path = built_three_state / "validate" / "disable.csv"
+    edit(path, f"{TT},{EBUFN},ebufn_4/TE_B-Z/positive_unate/three_state_disable,cell_rise,1.5,0.0057,0.1219,0.122,",
+         f"{TT},{EBUFN},ebufn_4/TE_B-Z/positive_unate/three_state_disable,cell_rise,1.5,0.0057,0.1219,{second!r},")
+    judged = release.verdicts(Flow(), "ci", built_three_state, KIT)
+    assert judged[(EBUFN, TT)]["released"] is passes
+    assert gate(Flow(), "ci", built_three_state) == (0 if passes else 1)
+
+
+def test_swapped_disable_tables_leave_the_cell_out(built_three_state):
+    path = built_three_state / "validate" / "disable.csv"
+    text = path.read_text().replace(f"{TT},{EBUFN},ebufn_4/TE_B-Z/positive_unate/three_state_disable,cell_rise,1.5,0.0057,0.1219,0.122,-0.0929",
+                                    f"{TT},{EBUFN},ebufn_4/TE_B-Z/positive_unate/three_state_disable,cell_rise,1.5,0.0057,-0.0929,0.122,0.1219")
+    path.write_text(text)
+    judged = release.verdicts(Flow(), "ci", built_three_state, KIT)
+    assert not judged[(EBUFN, TT)]["released"]
+
+
+def test_missing_second_method_row_fails_the_release(built_three_state):
+    path = built_three_state / "validate" / "disable.csv"
+    lines = [line for line in path.read_text().splitlines() if not (line.startswith(TT) and "cell_fall" in line)]
+    path.write_text("\n".join(lines) + "\n")
+    assert gate(Flow(), "ci", built_three_state) == 1
+
+
+def test_garbled_second_method_row_fails_the_gate(built_three_state):
+    path = built_three_state / "validate" / "disable.csv"
+    path.write_text(path.read_text().replace("0.122,-0.0929", "0.122,nan", 1))
+    with pytest.raises(ReleaseError, match="holds the figure nan"):
+        gate(Flow(), "ci", built_three_state)
+
+
+def test_missing_second_method_file_fails_the_gate(built_three_state):
+    (built_three_state / "validate" / "disable.csv").unlink()
+    with pytest.raises(ReleaseError, match="disable.csv is missing"):
+        gate(Flow(), "ci", built_three_state)
+
+
+# DISABLE TABLES AGAINST THE KIT
+def test_disable_tables_are_compared_with_the_kit_as_written_and_swapped():
+    import numpy
+    from types import SimpleNamespace
+    kit_cell = KIT.cell(TT, "ebufn_4")
+    shipped = next(timing for timing in kit_cell.timing["Z"] if timing.timing_type == DISABLE)
+    rise, fall = shipped.tables["cell_rise"].values, shipped.tables["cell_fall"].values
+    arc = SimpleNamespace(timing_type=DISABLE, output="Z", related="TE_B", name="ebufn_4/TE_B-Z/disable",
+                          tables={"cell_rise": rise * 1.1, "cell_fall": fall.copy()})
+    model = SimpleNamespace(errors=[], arcs=[arc], kit_cell=kit_cell, cell=EBUFN, corner=TT)
+    rows = {(row[3], row[4]): row for row in release.disable_kit_rows([model])}
+    assert rows[("cell_rise", "as written")][6:] == [49, "10.00"]
+    assert rows[("cell_fall", "as written")][6:] == [49, "0.00"]
+    # By hand at one point: our 0-to-Z value against the kit's 1-to-Z value.
+    by_hand = abs(rise[0, 0] * 1.1 - fall[0, 0]) / abs(fall[0, 0]) * 100
+    errors = sorted(abs(a * 1.1 - b) / max(abs(b), 1e-6) * 100 for a, b in zip(rise.ravel(), fall.ravel()))
+    assert rows[("cell_rise", "swapped")][7] == f"{errors[24]:.2f}" and by_hand > 10
+    assert rows[("cell_rise", "swapped")][5] == "cell_fall"

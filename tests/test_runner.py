@@ -12,20 +12,29 @@ from pathlib import Path
 import numpy
 import pytest
 
-from oxdroop.bench import cache, circuit, runner
+from oxdroop.bench import cache, circuit, runner, work
 from oxdroop.bench.reduce import MeasureError, ShortWindow
 from oxdroop.bench.session import Session, SessionError
-from oxdroop.characterise import MODELS
+from oxdroop.planning import MODELS
 from oxdroop.config import ROOT
 
 NETLIST = "tests/cases/cells/sky130_fd_sc_hd__inv_1.spice"
 PS = 1e-12
 
 
-def block(root):
+def fake_block(tmp_path, points, root=None, **changes):
+    root = root or tmp_path
     netlist = f"{root}/{NETLIST}"
-    return {"deck": f"title\n.include \"{netlist}\"\n.end\n", "root": str(root), "netlist": netlist,
-            "family": "tt_025C_1v80", "models": str(MODELS), "process": "tt"}
+    fields = dict(name="inv_1", deck=f"title\n.include \"{netlist}\"\n.end\n", root=str(root), points=tuple(points),
+                  family="tt_025C_1v80", process="tt", vdd=1.8, models=str(MODELS), netlist=netlist,
+                  cache=str(tmp_path / "cache"), doublings=0, supply_tolerance=1e-4, slew_lower=0.2, slew_upper=0.8,
+                  output_threshold=0.5)
+    fields.update(changes)
+    return work.Block(**fields)
+
+
+def block(root):
+    return fake_block(root, [], root)
 
 
 def copy_project(source, target):
@@ -67,25 +76,30 @@ def short_until(monkeypatch, needed):
         windows.append(window)
         if len(windows) <= needed:
             raise ShortWindow("edge not finished by the stop time")
-        return {"edges": []}
+        return {"supply": 1.8, "edges": []}
 
     monkeypatch.setattr(runner, "_simulate", simulate)
     return windows
 
 
-RETRIED = {"name": "p", "ramp": 10 * PS, "window_delay": 20 * PS, "window_transition": 5 * PS}
+def sized(name="p"):
+    return runner.Sized(point(name), 20 * PS, 5 * PS)
+
+
+def counted(doublings):
+    return types.SimpleNamespace(doublings=doublings)
 
 
 def test_short_window_is_doubled_up_to_the_limit(monkeypatch):
     windows = short_until(monkeypatch, 2)
-    value = runner._measure(None, {"doublings": 2}, RETRIED)
+    value = runner._measure(None, counted(2), sized())
     assert windows == pytest.approx([50 * PS, 100 * PS, 200 * PS])
-    assert value["window"] == pytest.approx(200 * PS)
+    assert value.window == pytest.approx(200 * PS)
 
     windows = short_until(monkeypatch, 3)
-    value = runner._measure(None, {"doublings": 2}, RETRIED)
+    value = runner._measure(None, counted(2), sized())
     assert len(windows) == 3
-    assert value["error"] == "p: edge not finished by the stop time after 2 doublings of the window"
+    assert value.error == "p: edge not finished by the stop time after 2 doublings of the window"
 
 
 def test_glitch_is_not_retried(monkeypatch):
@@ -96,16 +110,16 @@ def test_glitch_is_not_retried(monkeypatch):
         raise MeasureError("glitch of 0.2 V at 1e-10 s, level crossed more than once")
 
     monkeypatch.setattr(runner, "_simulate", simulate)
-    value = runner._measure(None, {"doublings": 2}, RETRIED)
+    value = runner._measure(None, counted(2), sized())
     assert len(calls) == 1
-    assert value["error"].startswith("p: glitch of 0.2 V")
+    assert value.error.startswith("p: glitch of 0.2 V")
 
 
 @pytest.mark.parametrize("doublings", [-1, 1.5, "2", None])
 def test_doublings_that_are_no_count_fail(monkeypatch, doublings):
     short_until(monkeypatch, 0)
     with pytest.raises(ValueError, match="is not a count"):
-        runner._measure(None, {"doublings": doublings}, RETRIED)
+        runner._measure(None, counted(doublings), sized())
 
 
 # BLOCKS WITHOUT A SIMULATOR
@@ -113,17 +127,15 @@ def crossings(start, length=100 * PS):
     return list(start + numpy.arange(1, 100) / 100.0 * length)
 
 
-STORED = {"supply": 1.8, "edges": [{"input_time": 0.0, "crossings": crossings(50 * PS)}]}
+STORED = {"supply": 1.8, "edges": [{"input_rising": True, "output_rising": False, "input_time": 0.0,
+                                     "crossings": crossings(50 * PS)}]}
 
 
-def point(name, table="a", transition=50 * PS):
-    return {"name": name, "table": table, "params": {"cload_y": 1e-15}, "ramp": 10 * PS, "input": "A",
-            "output": "Y", "delay_guess": 100 * PS, "transition_guess": transition, "precursor_limit": 0.2}
-
-
-def fake_block(tmp_path, points):
-    return {"name": "inv_1", "points": points, "doublings": 0, "cache": str(tmp_path / "cache"),
-            "supply_tolerance": 1e-4, "slew_lower": 0.2, "slew_upper": 0.8, "output_threshold": 0.5}
+def point(name, table="a", transition=50 * PS, **changes):
+    fields = dict(name=name, table=table, params={"cload_y": 1e-15}, ramp=10 * PS, input="A", output="Y",
+                  input_threshold=0.5, precursor_limit=0.2, delay_guess=100 * PS, transition_guess=transition)
+    fields.update(changes)
+    return work.Request(**fields)
 
 
 @pytest.fixture
@@ -133,8 +145,8 @@ def bench(monkeypatch):
     measured = []
 
     def simulate(session, block, point, window, step_scale, options):
-        measured.append(point["name"])
-        if point["name"] == "broken":
+        measured.append(point.name)
+        if point.name == "broken":
             raise SessionError("tran 1e-13 2e-9: timestep too small")
         return copy.deepcopy(STORED)
 
@@ -145,8 +157,8 @@ def bench(monkeypatch):
 def test_failed_tran_fails_only_its_point(bench, tmp_path):
     results = runner.measure_block(fake_block(tmp_path, [point("broken"), point("next")]))
     assert bench == ["broken", "next"]
-    assert results[0] == {"error": "broken: tran 1e-13 2e-9: timestep too small"}
-    assert "edges" in results[1]
+    assert results[0].error == "broken: tran 1e-13 2e-9: timestep too small"
+    assert not results[1].failed and results[1].edges
 
 
 @pytest.mark.parametrize("kit_transition", [0.0, -50 * PS, math.nan])
@@ -154,15 +166,15 @@ def test_zero_kit_transition_fails_the_next_point_only(bench, tmp_path, kit_tran
     points = [point("first", transition=kit_transition), point("second"), point("other", table="b")]
     results = runner.measure_block(fake_block(tmp_path, points))
     assert bench == ["first", "other"]
-    assert results[1]["error"] == \
+    assert results[1].error == \
         f"second: the window cannot be scaled from first, whose kit transition is {kit_transition:g}"
-    assert "edges" in results[0] and "edges" in results[2]
+    assert results[0].edges and results[2].edges
 
 
 def test_small_kit_transition_scales_the_window(bench, tmp_path):
     points = [point("first", transition=1e-18), point("second", transition=2e-18)]
     results = runner.measure_block(fake_block(tmp_path, points))
-    assert results[1]["window"] == pytest.approx(10 * PS + 100 * PS + 4 * 120 * PS)
+    assert results[1].window == pytest.approx(10 * PS + 100 * PS + 4 * 120 * PS)
 
 
 def test_cache_refusal_fails_only_its_point(monkeypatch, tmp_path):
@@ -175,18 +187,18 @@ def test_cache_refusal_fails_only_its_point(monkeypatch, tmp_path):
         return copy.deepcopy(STORED)
 
     monkeypatch.setattr(cache.Cache, "get", get)
-    edited = dict(point("edited"), params={"cload_y": 2e-15})
+    edited = point("edited", params={"cload_y": 2e-15})
     session = types.SimpleNamespace(version="ngspice-45")
     monkeypatch.setattr(runner, "_session", lambda: session)
     results = runner.measure_block(fake_block(tmp_path, [edited, point("kept")]))
-    assert results[0] == {"error": "edited: entry was edited, moved aside"}
-    assert "edges" in results[1]
+    assert results[0].error == "edited: entry was edited, moved aside"
+    assert results[1].edges
 
 
 # THRESHOLDS
 def test_threshold_between_whole_percents_is_interpolated():
     # The k% level is crossed at k squared picoseconds.
-    edge = {"input_time": 500 * PS, "crossings": list(numpy.arange(1, 100) ** 2 * PS)}
+    edge = work.Edge(True, True, 500 * PS, tuple(numpy.arange(1, 100) ** 2 * PS))
     delay, slew = runner.edge_figures(edge, 0.305, 0.8, 0.505)
     assert delay == pytest.approx((2550.5 - 500) * PS)
     assert slew == pytest.approx((6400 - 930.5) * PS)
@@ -195,14 +207,14 @@ def test_threshold_between_whole_percents_is_interpolated():
 
 @pytest.mark.parametrize("lower, upper, threshold", [(0.009, 0.8, 0.5), (0.2, 0.991, 0.5), (0.2, 0.8, 1.5)])
 def test_threshold_outside_the_table_fails(lower, upper, threshold):
-    edge = {"input_time": 0.0, "crossings": crossings(0.0)}
+    edge = work.Edge(True, True, 0.0, tuple(crossings(0.0)))
     with pytest.raises(MeasureError, match="outside 0.01 to 0.99"):
         runner.edge_figures(edge, lower, upper, threshold)
 
 
 def test_short_crossing_table_fails():
     with pytest.raises(MeasureError, match="shape"):
-        runner.edge_figures({"input_time": 0.0, "crossings": crossings(0.0)[:-1]}, 0.2, 0.8, 0.5)
+        runner.edge_figures(work.Edge(True, True, 0.0, tuple(crossings(0.0)[:-1])), 0.2, 0.8, 0.5)
 
 
 # DECK THAT DOES NOT LOAD
@@ -224,14 +236,12 @@ def test_failed_load_stops_the_block(worker, tmp_path, monkeypatch):
     loads = []
     load = Session.load
     monkeypatch.setattr(Session, "load", lambda session, text: loads.append(text) or load(session, text))
-    block = dict(fake_block(tmp_path, [point("first"), point("second"), point("third")]), deck=deck,
-                 root=str(tmp_path), netlist=str(netlist), family="tt_025C_1v80", models=str(MODELS), process="tt",
-                 vdd=1.8)
+    block = fake_block(tmp_path, [point("first"), point("second"), point("third")], deck=deck, netlist=str(netlist))
     results = runner.measure_block(block)
     assert len(loads) == 1
-    assert results[0]["error"].startswith("first: load: Error: unknown subckt")
-    assert results[2]["error"].startswith("third: not run after the failed deck load: Error: unknown subckt")
-    assert all("sky130_fd_pr__nfet_01v8_gone" in result["error"] for result in results)
+    assert results[0].error.startswith("first: load: Error: unknown subckt")
+    assert results[2].error.startswith("third: not run after the failed deck load: Error: unknown subckt")
+    assert all("sky130_fd_pr__nfet_01v8_gone" in result.error for result in results)
 
 
 # ENDING THE WORKERS
@@ -239,10 +249,11 @@ POOL = """
 import sys
 sys.path.insert(0, sys.argv[1])
 from oxdroop.bench import runner
+import types
 import sleeping_block
 
 folder = sys.argv[2]
-blocks = [{"name": name, "points": [{}], "folder": folder} for name in sys.argv[3:]]
+blocks = [types.SimpleNamespace(name=name, points=[{}], folder=folder) for name in sys.argv[3:]]
 runner.run_blocks(blocks, 2, folder, block_function=sleeping_block.write_pid_and_sleep)
 """
 
@@ -293,7 +304,7 @@ def test_precursor_limit_and_supply_tolerance_are_keyed(monkeypatch, tmp_path):
     session = types.SimpleNamespace(version="ngspice-45")
     block = fake_block(tmp_path, [])
     runner._simulate(session, block, point("p"), 100 * PS, 1.0, None)
-    runner._simulate(session, dict(block, supply_tolerance=2e-4), dict(point("p"), precursor_limit=0.1), 100 * PS,
+    runner._simulate(session, block.but(supply_tolerance=2e-4), point("p", precursor_limit=0.1), 100 * PS,
                      1.0, None)
     assert (keyed[0]["precursor_limit"], keyed[0]["supply_tolerance"]) == (0.2, 1e-4)
     assert (keyed[1]["precursor_limit"], keyed[1]["supply_tolerance"]) == (0.1, 2e-4)

@@ -5,7 +5,7 @@ import sys
 import numpy
 import pytest
 
-from oxdroop import characterise
+from oxdroop import characterise, planning
 from oxdroop.config import Flow
 from oxdroop.kit import Kit
 
@@ -37,7 +37,7 @@ C_LOAD x 0 {load}
 def measure(tmp_path, slew_ns, load_pf):
     ramp = slew_ns * 1e-9 / 0.6
     start = 50e-12
-    deck = MEAS_DECK.format(cell=CELL, models=characterise.MODELS, netlist=characterise.netlist_path(CELL),
+    deck = MEAS_DECK.format(cell=CELL, models=planning.MODELS, netlist=planning.netlist_path(CELL),
                             start=start, end=start + ramp, load=load_pf * 1e-12, stop=start + ramp + 3e-9)
     path = tmp_path / "meas.sp"
     path.write_text(deck)

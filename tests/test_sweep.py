@@ -93,7 +93,7 @@ def test_drift_rows_carry_the_drop_at_a_5_mv_step():
     item = point(step_mv=5)
     item.transitions = {vdd: 50e-12 for vdd in item.delays}
     table = SimpleNamespace(index_1=numpy.array([0.01]), index_2=numpy.array([0.001]), values=numpy.array([[0.1]]))
-    timing = SimpleNamespace(related_pin="A", timing_sense="positive_unate", tables={"cell_rise": table})
+    timing = SimpleNamespace(related_pin="A", timing_sense="positive_unate", timing_type="combinational", tables={"cell_rise": table})
     rows = drift_rows([item], SimpleNamespace(timing={"X": [timing]}), steps(5), 1e-9)
     assert [row["step_mv"] for row in rows] == [0, 5, 10, 15, 20, 25, 30]
 
@@ -105,7 +105,7 @@ def test_drift_of_a_split_arc_compares_each_sense_with_its_own_table():
     def timing(sense, value):
         table = SimpleNamespace(index_1=numpy.array([0.01]), index_2=numpy.array([0.001]),
                                 values=numpy.array([[value]]))
-        return SimpleNamespace(related_pin="A", timing_sense=sense, tables={"cell_rise": table})
+        return SimpleNamespace(related_pin="A", timing_sense=sense, timing_type="combinational", tables={"cell_rise": table})
     for order in ((0, 1), (1, 0)):
         timings = [timing("negative_unate", 0.5), timing("positive_unate", 0.1)]
         rows = drift_rows([item], SimpleNamespace(timing={"X": [timings[index] for index in order]}), STEPS, 1e-9)

@@ -40,11 +40,14 @@ class Circuit:
     outputs: list
 
 
-def comb_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options):
+def cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options, held=None):
+    """The combinational deck, or the three-state deck when an output is held through a switch."""
     ports = subckt_ports(netlist, cell)
     missing = [pin for pin in inputs + outputs if pin not in ports]
     if missing or not SUPPLY_PORTS <= set(ports):
         raise CircuitError(f"{cell}: ports {ports} lack {missing or sorted(SUPPLY_PORTS - set(ports))}")
+    if held is not None and held not in outputs:
+        raise CircuitError(f"{cell}: the held pin {held} is not an output")
     params = {"vdd": vdd, "ramp": 1e-11, "t_first": 1e-11, "t_second": 1e-9}
     level_params, sources = [], []
     ramp_line = template("input_ramp.sp").strip()
@@ -59,10 +62,19 @@ def comb_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outp
         params[f"cload_{node(pin)}"] = 1e-15
         load_params.append(f".param cload_{node(pin)}=1e-15")
         loads.append(load_line.format(pin=pin, node=node(pin)))
-    deck = template("comb.sp").format(
+    fields = dict(
         cell=cell, family=family, models=models, process=process, netlist=netlist,
         temp=temp, options=" ".join(f"{key}={value}" for key, value in sorted(options.items())),
         vdd=vdd, level_params="\n".join(level_params), load_params="\n".join(load_params),
         input_sources="\n".join(sources), ports=" ".join(node(pin) for pin in ports),
         loads="\n".join(loads))
+    if held is None:
+        return Circuit(template("comb.sp").format(**fields), params, list(inputs), list(outputs))
+    params.update(from_hold=0.0, to_hold=0.0, hold_on=0.0, r_hold=1e-3, t_release=1e-9)
+    deck = template("tristate.sp").format(**fields, held=node(held),
+                                          hold_source=ramp_line.format(pin="HOLD", node="hold"))
     return Circuit(deck, params, list(inputs), list(outputs))
+
+
+def comb_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options):
+    return cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options)

@@ -3,6 +3,7 @@ import numpy
 LEVELS = numpy.arange(1, 100) / 100.0
 BAND = LEVELS[0]
 FAR = LEVELS[-1]
+OFF_FRACTION = 0.1  # of the driven current, where a disable run ends
 
 
 class MeasureError(Exception):
@@ -178,23 +179,92 @@ def fraction_time(crossings, fraction: float) -> float:
     return float(crossings[lower] + weight * (crossings[lower + 1] - crossings[lower]))
 
 
+# DRIVER TURN-OFF
+def off_time(time, current, start: float, stop: float, fraction: float) -> tuple[float, float]:
+    """When the current, taken at start as its driven value, falls for the last time below that fraction of it."""
+    time, current = _window(time, current, start, stop)
+    if not 0.0 < fraction < 1.0:
+        raise MeasureError(f"fraction {fraction} of the driven current is not between 0 and 1")
+    driven = float(current[0])
+    if driven == 0.0:
+        raise MeasureError(f"the holding source carries no current at {start:.4g} s")
+
+    # Taken as a share of the driven value, so that either sign reads alike. A bump back above
+    # the fraction after a first fall moves the time to the last fall.
+    share = current / driven
+    if share[-1] >= fraction:
+        raise ShortWindow(f"the driver's current is still {100 * share[-1]:.1f}% of its driven "
+                          f"{driven * 1e3:.4g} mA at {stop:.4g} s")
+    last = int(numpy.flatnonzero(share >= fraction)[-1])
+    weight = (share[last] - fraction) / (share[last] - share[last + 1])
+    return float(time[last] + weight * (time[last + 1] - time[last])), driven
+
+
 # ONE RUN
-def reduce_run(run, point, supply, t_first, t_second, stop):
-    time_axis = run.vectors["time"]
-    input_wave = run.vectors[point["input"].lower()]
-    output_wave = run.vectors[point["output"].lower()]
-    current = run.vectors[f"v_{point['input'].lower()}#branch"]
-    level_in = supply * point["input_threshold"]
+def _vector(run, name):
+    if name not in run.vectors:
+        raise MeasureError(f"the run has no vector {name}")
+    return run.vectors[name]
+
+
+def _edge(run, request, supply, start, stop, input_rising):
+    time_axis = _vector(run, "time")
+    input_wave = _vector(run, request.input.lower())
+    output_wave = _vector(run, request.output.lower())
+    level_in = supply * request.input_threshold
+    output_rising = bool(numpy.interp(start, time_axis, output_wave) < 0.5 * supply)
+    input_time = threshold_time(time_axis, input_wave, level_in, input_rising, start, stop)
+    crossings = edge_crossings(time_axis, output_wave, supply, output_rising, start, stop, request.precursor_limit)
+    precursor = edge_precursor(time_axis, output_wave, supply, output_rising, start, stop)
+    return {"input_rising": input_rising, "output_rising": output_rising, "input_time": input_time,
+            "crossings": [float(x) for x in crossings], "precursor": precursor}
+
+
+def _charge(run, source, start, stop):
+    time_axis = _vector(run, "time")
+    current = _vector(run, f"v_{source.lower()}#branch")
+    inside = (time_axis >= start) & (time_axis <= stop)
+    return float(abs(numpy.trapezoid(current[inside], time_axis[inside])))
+
+
+def reduce_run(run, request, supply, t_first, t_second, stop):
     edges = []
     for start, stop_edge, input_rising in ((t_first, t_second, True), (t_second, stop, False)):
-        output_rising = bool(numpy.interp(start, time_axis, output_wave) < 0.5 * supply)
-        input_time = threshold_time(time_axis, input_wave, level_in, input_rising, start, stop_edge)
-        crossings = edge_crossings(time_axis, output_wave, supply, output_rising, start, stop_edge,
-                                   point["precursor_limit"])
-        precursor = edge_precursor(time_axis, output_wave, supply, output_rising, start, stop_edge)
-        inside = (time_axis >= start) & (time_axis <= stop_edge)
-        charge = float(abs(numpy.trapezoid(current[inside], time_axis[inside])))
-        edges.append({"input_rising": input_rising, "output_rising": output_rising,
-                      "input_time": input_time, "crossings": [float(x) for x in crossings],
-                      "charge": charge, "precursor": precursor})
+        edge = _edge(run, request, supply, start, stop_edge, input_rising)
+        edge["charge"] = _charge(run, request.input, start, stop_edge)
+        edges.append(edge)
+    return {"supply": float(supply), "edges": edges}
+
+
+def _input_rising(run, request, t_first, stop):
+    time_axis = _vector(run, "time")
+    wave = _vector(run, request.input.lower())
+    return bool(numpy.interp(stop, time_axis, wave) > numpy.interp(t_first, time_axis, wave))
+
+
+def reduce_enable(run, request, supply, t_first, stop):
+    edge = _edge(run, request, supply, t_first, stop, _input_rising(run, request, t_first, stop))
+    edge["charge"] = _charge(run, request.input, t_first, stop)
+    return {"supply": float(supply), "edges": [edge]}
+
+
+def reduce_disable(run, request, supply, t_first, stop, fraction=OFF_FRACTION):
+    time_axis = _vector(run, "time")
+    input_rising = _input_rising(run, request, t_first, stop)
+    input_time = threshold_time(time_axis, _vector(run, request.input.lower()), supply * request.input_threshold,
+                                input_rising, t_first, stop)
+    moment, driven = off_time(time_axis, _vector(run, "v_hold#branch"), t_first, stop, fraction)
+
+    # The holding source sits at the far rail, so a pull-down drives current into Z from it: 0 to Z.
+    held = float(numpy.interp(t_first, time_axis, _vector(run, request.output.lower())))
+    edge = {"input_rising": input_rising, "output_rising": held > 0.5 * supply, "input_time": input_time,
+            "off_time": moment, "driven_current": driven, "charge": _charge(run, request.input, t_first, stop)}
+    return {"supply": float(supply), "edges": [edge]}
+
+
+def reduce_capacitance(run, request, supply, t_first, t_second, stop):
+    edges = []
+    for start, stop_edge, rising in ((t_first, t_second, True), (t_second, stop, False)):
+        edges.append({"input_rising": rising, "output_rising": rising, "input_time": start,
+                      "charge": _charge(run, "hold", start, stop_edge)})
     return {"supply": float(supply), "edges": edges}

@@ -7,10 +7,13 @@ import sys
 import threading
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import cache as result_cache
-from .reduce import MeasureError, ShortWindow, fraction_time, reduce_run
+from . import work
+from .reduce import (MeasureError, ShortWindow, fraction_time, reduce_capacitance, reduce_disable,
+                     reduce_enable, reduce_run)
 from .session import SETUP_COMMANDS, Session, SessionError
 
 # The key holds what shapes a stored run: the session, the reduction and the decks. The
@@ -89,61 +92,108 @@ def cache_inputs(block, params, options, version):
     # The deck is keyed with the project's folder masked, so that a copy of the project
     # (a planted fault) is served from the copied cache.
     return result_cache.key_inputs(
-        deck=block["deck"].replace(block["root"], "$ROOT"), params=params,
-        netlist=Path(block["netlist"]), corner=block["family"], ngspice_version=version,
-        lib_path=Path(block["models"]), section=block["process"], init=list(SETUP_COMMANDS),
+        deck=block.deck.replace(block.root, "$ROOT"), params=params,
+        netlist=Path(block.netlist), corner=block.family, ngspice_version=version,
+        lib_path=Path(block.models), section=block.process, init=list(SETUP_COMMANDS),
         options=options or {}, code_files=CODE_FILES)
 
 
+T_FIRST = 1e-11
+T_RELEASE = 5e-12  # the hold on Z opens before the enable edge starts
+
+
+def timing(point, window):
+    """Edge start times, stop time and the release of the hold on Z, by the kind of run."""
+    ramp = point.ramp
+    if point.kind in (work.PULSE, work.CAPACITANCE):
+        t_second = T_FIRST + ramp + window
+        stop = t_second + ramp + window
+    else:
+        stop = T_FIRST + ramp + window
+        t_second = 2.0 * stop
+    t_release = T_RELEASE if point.kind == work.ENABLE else 2.0 * stop
+    return t_second, stop, t_release
+
+
+def vectors_for(point):
+    if point.kind == work.PULSE:
+        return [point.input.lower(), point.output.lower(), f"v_{point.input.lower()}#branch"]
+    if point.kind == work.ENABLE:
+        return [point.input.lower(), point.output.lower(), f"v_{point.input.lower()}#branch"]
+    if point.kind == work.DISABLE:
+        return [point.input.lower(), point.output.lower(), "v_hold#branch", f"v_{point.input.lower()}#branch"]
+    return [point.output.lower(), "v_hold#branch"]
+
+
+def reduce_for(run, point, t_second, stop):
+    if point.kind == work.PULSE:
+        return reduce_run(run, point, run.supply, T_FIRST, t_second, stop)
+    if point.kind == work.ENABLE:
+        return reduce_enable(run, point, run.supply, T_FIRST, stop)
+    if point.kind == work.DISABLE:
+        return reduce_disable(run, point, run.supply, T_FIRST, stop)
+    return reduce_capacitance(run, point, run.supply, T_FIRST, t_second, stop)
+
+
 def _simulate(session, block, point, window, step_scale, options):
-    ramp = point["ramp"]
-    t_first = 1e-11
-    t_second = t_first + ramp + window
-    stop = t_second + ramp + window
-    params = dict(point["params"])
-    params.update(ramp=ramp, t_first=t_first, t_second=t_second)
-    max_step = max_step_for(ramp, point["transition_guess"]) * step_scale
+    t_second, stop, t_release = timing(point, window)
+    # A parameter keeps its last value in the session, so the supply is set on every run.
+    params = {"vdd": block.vdd, **point.params}
+    params.update(ramp=point.ramp, t_first=T_FIRST, t_second=t_second)
+    if point.kind != work.PULSE:
+        params["t_release"] = t_release
+    max_step = max_step_for(point.ramp, point.transition_guess) * step_scale
     # The precursor limit and the supply tolerance judge a run before it is stored, so they are keyed.
     inputs = cache_inputs(block, {**params, "stop": stop, "max_step": max_step,
-                                  "precursor_limit": point["precursor_limit"],
-                                  "supply_tolerance": block["supply_tolerance"]}, options, session.version)
-    store = result_cache.Cache(Path(block["cache"]))
+                                  "precursor_limit": point.precursor_limit,
+                                  "supply_tolerance": block.supply_tolerance}, options, session.version)
+    store = result_cache.Cache(Path(block.cache))
     hit = store.get(inputs)
     if hit is not None:
         return hit
-    _load(session, block["deck"])
+    _load(session, block.deck)
     session.alter(params)
-    vectors = [point["input"].lower(), point["output"].lower(), f"v_{point['input'].lower()}#branch"]
-    supply = params.get("vdd", block["vdd"])
-    run = session.tran(max_step, stop, max_step, vectors, ("vpwr", supply),
-                       supply_tolerance=block["supply_tolerance"], options=options)
-    value = reduce_run(run, point, run.supply, t_first, t_second, stop)
+    supply = params["vdd"]
+    run = session.tran(max_step, stop, max_step, vectors_for(point), ("vpwr", supply),
+                       supply_tolerance=block.supply_tolerance, options=options)
+    value = reduce_for(run, point, t_second, stop)
     store.put(inputs, value)
     return value
 
 
 def _measure(session, block, point, step_scale=1.0, options=None):
-    doublings = block["doublings"]
+    doublings = block.doublings
     if isinstance(doublings, bool) or not isinstance(doublings, int) or doublings < 0:
         raise ValueError(f"window doublings {doublings!r} is not a count")
 
-    window = window_for(point["ramp"], point["window_delay"], point["window_transition"])
+    window = window_for(point.ramp, point.window_delay, point.window_transition)
     for attempt in range(1 + doublings):
         try:
-            value = _simulate(session, block, point, window, step_scale, options)
-            value["window"] = window
-            return value
+            value = _simulate(session, block, point.request, window, step_scale, options)
+            return work.from_stored(value, window)
         except ShortWindow as error:
             short = error
             window *= 2.0
-        except MeasureError as error:
-            return {"error": f"{point['name']}: {error}"}
-    return {"error": f"{point['name']}: {short} after {doublings} doublings of the window"}
+        except (MeasureError, work.WorkError) as error:
+            return work.failure(f"{point.request.name}: {error}")
+    return work.failure(f"{point.request.name}: {short} after {doublings} doublings of the window")
+
+
+@dataclass(frozen=True)
+class Sized:
+    request: work.Request
+    window_delay: float
+    window_transition: float
+
+    @property
+    def ramp(self):
+        return self.request.ramp
 
 
 def window_guess(point, near):
-    if near is None:
-        return point["delay_guess"], point["transition_guess"]
+    # A disable run is sized from its own guess, because its transition is zero by definition.
+    if near is None or point.kind in (work.DISABLE, work.CAPACITANCE):
+        return point.delay_guess, point.transition_guess
 
     # The neighbour's measured figures, scaled by the kit's trend between the two points
     kit_transition = near["kit_transition"]
@@ -151,13 +201,16 @@ def window_guess(point, near):
         raise MeasureError(f"the window cannot be scaled from {near['name']}, "
                            f"whose kit transition is {kit_transition:g}")
     kit_delay = near["kit_delay"]
-    delay_scale = point["delay_guess"] / kit_delay if min(point["delay_guess"], kit_delay) > 0 else 1.0
-    return max(near["delay"], 0.0) * delay_scale, near["transition"] * point["transition_guess"] / kit_transition
+    delay_scale = point.delay_guess / kit_delay if min(point.delay_guess, kit_delay) > 0 else 1.0
+    return max(near["delay"], 0.0) * delay_scale, near["transition"] * point.transition_guess / kit_transition
 
 
 def edge_figures(edge, lower, upper, threshold):
-    crossings = edge["crossings"]
-    delay = fraction_time(crossings, threshold) - edge["input_time"]
+    """Delay and slew of a measured edge; a disable run has a delay only."""
+    if edge.off_time is not None:
+        return edge.off_time - edge.input_time, 0.0
+    crossings = edge.crossings
+    delay = fraction_time(crossings, threshold) - edge.input_time
     return delay, abs(fraction_time(crossings, upper) - fraction_time(crossings, lower))
 
 
@@ -168,28 +221,28 @@ def measure_block(block):
     try:
         session = _session()
     except SessionError as error:
-        return [{"error": f"{block['name']}: {error}"} for _ in block["points"]]
+        return [work.failure(f"{block.name}: {error}") for _ in block.points]
 
-    for number, point in enumerate(block["points"]):
+    for number, point in enumerate(block.points):
         try:
-            window_delay, window_transition = window_guess(point, neighbours.get(point["table"]))
-            point = dict(point, window_delay=window_delay, window_transition=window_transition)
-            value = _measure(session, block, point, point.get("step_scale", 1.0), point.get("options"))
-            if "error" not in value:
-                figures = [edge_figures(edge, block["slew_lower"], block["slew_upper"], block["output_threshold"])
-                           for edge in value["edges"]]
-                neighbours[point["table"]] = {"name": point["name"], "delay": max(f[0] for f in figures),
-                                              "transition": max(f[1] for f in figures),
-                                              "kit_delay": point["delay_guess"],
-                                              "kit_transition": point["transition_guess"]}
+            window_delay, window_transition = window_guess(point, neighbours.get(point.table))
+            value = _measure(session, block, Sized(point, window_delay, window_transition), point.step_scale,
+                             point.options)
+            if not value.failed and point.kind != work.CAPACITANCE:
+                figures = [edge_figures(edge, block.slew_lower, block.slew_upper, block.output_threshold)
+                           for edge in value.edges]
+                neighbours[point.table] = {"name": point.name, "delay": max(f[0] for f in figures),
+                                           "transition": max(f[1] for f in figures),
+                                           "kit_delay": point.delay_guess,
+                                           "kit_transition": point.transition_guess}
         except LoadError as error:
             # A deck that did not load will not load for the next point either, and a load takes seconds.
-            results.append({"error": f"{point['name']}: {error}"})
-            results += [{"error": f"{later['name']}: not run after the failed deck {error}"}
-                        for later in block["points"][number + 1:]]
+            results.append(work.failure(f"{point.name}: {error}"))
+            results += [work.failure(f"{later.name}: not run after the failed deck {error}")
+                        for later in block.points[number + 1:]]
             break
-        except (MeasureError, SessionError, result_cache.CacheError) as error:
-            value = {"error": f"{point['name']}: {error}"}
+        except (MeasureError, SessionError, result_cache.CacheError, work.WorkError) as error:
+            value = work.failure(f"{point.name}: {error}")
         results.append(value)
     return results
 
@@ -214,13 +267,13 @@ def _end_workers(pool):
 
 
 def run_blocks(blocks, jobs, run_root, label="points", block_function=measure_block):
-    total = sum(len(block["points"]) for block in blocks)
+    total = sum(len(block.points) for block in blocks)
     context = multiprocessing.get_context("spawn")
     counter = context.Value("i", 0)
     done = 0
     started = time.monotonic()
     results = [None] * len(blocks)
-    order = sorted(range(len(blocks)), key=lambda index: -len(blocks[index]["points"]))
+    order = sorted(range(len(blocks)), key=lambda index: -len(blocks[index].points))
 
     handled = threading.current_thread() is threading.main_thread()
     if handled:
@@ -233,8 +286,8 @@ def run_blocks(blocks, jobs, run_root, label="points", block_function=measure_bl
         for future in as_completed(futures):
             index = futures[future]
             results[index] = future.result()
-            done += len(blocks[index]["points"])
-            print(f"  {label}: {done}/{total} after {time.monotonic() - started:.0f} s ({blocks[index]['name']})",
+            done += len(blocks[index].points)
+            print(f"  {label}: {done}/{total} after {time.monotonic() - started:.0f} s ({blocks[index].name})",
                   file=sys.stderr, flush=True)
         pool.shutdown()
     except BaseException:

@@ -120,38 +120,49 @@ def cell_lines(model, fractions):
     for pin_name, pin in sorted(kit_cell.pins.items()):
         lines += [f'        pin ("{pin_name}") {{', f'            direction : "{pin.direction}";',
                   '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
-        if pin.direction == "input":
-            capacitance = model.capacitance.get(pin_name)
-            if not capacitance or set(capacitance) != {"rise", "fall"}:
-                raise LibertyError(f"{kit_cell.name} pin {pin_name} has no measured capacitance")
-            rise, fall = capacitance["rise"] / 1e-12, capacitance["fall"] / 1e-12
-            lines += [f"            capacitance : {number((rise + fall) / 2)};",
-                      f"            rise_capacitance : {number(rise)};",
-                      f"            fall_capacitance : {number(fall)};"]
-        else:
-            arcs = [arc for arc in model.arcs if arc.output == pin_name]
-            lines.append(f'            function : "{pin.function}";')
-            if pin.three_state:
-                lines.append(f'            three_state : "{pin.three_state}";')
-            if arcs:
-                lines.append(f"            max_capacitance : {number(min(arc.index_2[-1] for arc in arcs))};")
-                lines.append(f"            max_transition : {number(min(arc.index_1[-1] for arc in arcs))};")
-            for arc in arcs:
-                template = template_name(arc.index_1, arc.index_2)
-                lines += ["            timing () {",
-                          f'                related_pin : "{arc.related}";',
-                          f'                timing_sense : "{arc.sense}";',
-                          '                timing_type : "combinational";']
-                for table in ("cell_rise", "cell_fall"):
-                    lines += table_lines(table, template, arc.index_1, arc.index_2, arc.tables[table], 16)
-                for edge in ("rise", "fall"):
-                    name = f"{edge}_transition"
-                    waveforms = [times for row_times in arc.ecsm[edge] for times in row_times]
-                    lines += table_lines(name, template, arc.index_1, arc.index_2, arc.tables[name], 16,
-                                         ecsm_lines(fractions, waveforms, 20, edge == "rise"))
-                lines.append("            }")
+        if pin.direction == "input" or pin.three_state:
+            lines += capacitance_lines(kit_cell.name, pin_name, model.capacitance.get(pin_name))
+        if pin.direction != "input":
+            lines += output_lines(pin_name, pin, [arc for arc in model.arcs if arc.output == pin_name], fractions)
         lines.append("        }")
     lines.append("    }")
+    return lines
+
+
+def capacitance_lines(cell, pin_name, capacitance):
+    if not capacitance or set(capacitance) != {"rise", "fall"}:
+        raise LibertyError(f"{cell} pin {pin_name} has no measured capacitance")
+    rise, fall = capacitance["rise"] / 1e-12, capacitance["fall"] / 1e-12
+    return [f"            capacitance : {number((rise + fall) / 2)};",
+            f"            rise_capacitance : {number(rise)};",
+            f"            fall_capacitance : {number(fall)};"]
+
+
+def output_lines(pin_name, pin, arcs, fractions):
+    lines = [f'            function : "{pin.function}";']
+    if pin.three_state:
+        lines.append(f'            three_state : "{pin.three_state}";')
+    if arcs:
+        lines.append(f"            max_capacitance : {number(min(arc.index_2[-1] for arc in arcs))};")
+        lines.append(f"            max_transition : {number(min(arc.index_1[-1] for arc in arcs))};")
+    for arc in arcs:
+        template = template_name(arc.index_1, arc.index_2)
+        lines += ["            timing () {",
+                  f'                related_pin : "{arc.related}";',
+                  f'                timing_sense : "{arc.sense}";',
+                  f'                timing_type : "{arc.timing_type}";']
+        for table in ("cell_rise", "cell_fall"):
+            lines += table_lines(table, template, arc.index_1, arc.index_2, arc.tables[table], 16)
+        for edge in ("rise", "fall"):
+            name = f"{edge}_transition"
+            if not arc.has_ecsm:
+                # A disable arc ends in Z, which has no slew, and the kit writes a scalar zero there.
+                lines += [f'                {name} ("scalar") {{', '                    values ("0");', "                }"]
+                continue
+            waveforms = [times for row_times in arc.ecsm[edge] for times in row_times]
+            lines += table_lines(name, template, arc.index_1, arc.index_2, arc.tables[name], 16,
+                                 ecsm_lines(fractions, waveforms, 20, edge == "rise"))
+        lines.append("            }")
     return lines
 
 

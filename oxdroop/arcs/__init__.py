@@ -1,0 +1,87 @@
+from dataclasses import dataclass, field
+
+import numpy
+
+from .. import function
+from ..config import short_name
+
+EDGES = ("rise", "fall")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAYS = ("cell_rise", "cell_fall")
+
+# TIMING TYPES
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+
+
+class ArcError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class State:
+    assignment: dict
+    sense: str
+    edge: str | None = None  # three-state arcs: the one output edge this state gives
+
+
+@dataclass
+class Arc:
+    cell: str
+    output: str
+    related: str
+    sense: str
+    states: list
+    index_1: numpy.ndarray
+    index_2: numpy.ndarray
+    timing_type: str = COMBINATIONAL
+    tables: dict = field(default_factory=dict)
+    ecsm: dict = field(default_factory=dict)
+    slowest: dict = field(default_factory=dict)
+    precursor: dict = field(default_factory=dict)
+    heldout: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        kind = "" if self.timing_type == COMBINATIONAL else f"/{self.timing_type}"
+        return f"{short_name(self.cell)}/{self.related}-{self.output}/{self.sense}{kind}"
+
+    @property
+    def table_names(self):
+        """The tables simulated for this arc; a disable arc's transitions are written as scalar zeros."""
+        return DELAYS if self.timing_type == DISABLE else TABLES
+
+    @property
+    def has_ecsm(self):
+        return self.timing_type != DISABLE
+
+
+def input_pins(kit_cell):
+    return sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "input")
+
+
+def grid_of(kit, corner, cell, output, related, refined):
+    grid = refined.get(short_name(cell), {}).get(corner.name, {}).get(f"{output}.{related}")
+    if grid:
+        return numpy.array(grid["index_1"], float), numpy.array(grid["index_2"], float)
+    index_1, index_2 = kit.grid(corner.name, cell, output, related)
+    return numpy.array(index_1, float), numpy.array(index_2, float)
+
+
+def cell_arcs(kit, corner, cell, refined):
+    """Every arc of the cell that the bench measures, from the kit's function and three_state strings."""
+    from .combinational import combinational_arcs
+    from .three_state import three_state_arcs
+
+    kit_cell = kit.cell(corner.name, cell)
+    arcs = combinational_arcs(kit, corner, kit_cell, refined) + three_state_arcs(kit, corner, kit_cell, refined)
+    return kit_cell, arcs
+
+
+def parsed(text, where):
+    try:
+        return function.parse(text)
+    except function.FunctionError as error:
+        raise ArcError(f"{where}: {error}") from error

@@ -1,0 +1,104 @@
+from dataclasses import asdict, dataclass, field, replace
+
+# RUN KINDS
+PULSE = "pulse"  # one input pulse, both output edges
+ENABLE = "enable"  # Z released from the far rail, then the enable edge
+DISABLE = "disable"  # Z held at the far rail, the driver's current is timed as it turns off
+CAPACITANCE = "capacitance"  # the holding source ramps Z with the driver off
+KINDS = (PULSE, ENABLE, DISABLE, CAPACITANCE)
+
+
+class WorkError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Request:
+    name: str
+    table: str  # points of one table size each other's windows
+    params: dict
+    ramp: float
+    input: str
+    output: str
+    input_threshold: float
+    precursor_limit: float
+    delay_guess: float
+    transition_guess: float
+    kind: str = PULSE
+    step_scale: float = 1.0
+    options: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise WorkError(f"{self.name}: run kind {self.kind!r} is not one of {', '.join(KINDS)}")
+
+    def but(self, **changes):
+        return replace(self, **changes)
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    deck: str
+    root: str
+    points: tuple
+    family: str
+    process: str
+    vdd: float
+    models: str
+    netlist: str
+    cache: str
+    doublings: int
+    supply_tolerance: float
+    slew_lower: float
+    slew_upper: float
+    output_threshold: float
+
+    def but(self, **changes):
+        return replace(self, **changes)
+
+
+@dataclass(frozen=True)
+class Edge:
+    input_rising: bool
+    output_rising: bool  # for a disable run, True is Liberty's 0 to Z (the pull-down turning off)
+    input_time: float
+    crossings: tuple = ()
+    charge: float = 0.0
+    precursor: float = 0.0
+    off_time: float | None = None  # disable runs: the driver's current down to 10%
+    driven_current: float | None = None
+
+    @property
+    def name(self):
+        return "rise" if self.output_rising else "fall"
+
+
+@dataclass(frozen=True)
+class Result:
+    supply: float = 0.0
+    edges: tuple = ()
+    window: float | None = None
+    error: str | None = None
+
+    @property
+    def failed(self):
+        return self.error is not None
+
+
+def stored(result):
+    """The cache's JSON form of a measured result."""
+    return {"supply": result.supply, "edges": [dict(asdict(edge), crossings=list(edge.crossings))
+                                               for edge in result.edges]}
+
+
+def from_stored(value, window=None):
+    try:
+        edges = tuple(Edge(**dict(edge, crossings=tuple(edge.get("crossings", ())))) for edge in value["edges"])
+        return Result(float(value["supply"]), edges, window)
+    except (KeyError, TypeError, ValueError) as error:
+        raise WorkError(f"a stored result does not read back: {error}") from error
+
+
+def failure(text):
+    return Result(error=text)

@@ -1,0 +1,192 @@
+import hashlib
+import os
+from pathlib import Path
+
+from numpy.random import PCG64, Generator
+
+from . import interp
+from .arcs import COMBINATIONAL, DISABLE, ENABLE, parsed
+from .arcs.three_state import enabling_level, hold_level
+from .bench import circuit, work
+from .config import ROOT, full_name, kit_file
+
+MODELS = kit_file("libs.tech", "combined", "sky130.lib.spice")
+NETLISTS = ROOT / "tests" / "cases" / "cells"
+STATES_PER_BLOCK = 3
+HOLD_RESISTANCE = 1e-3  # ohms between the holding source and Z, but for the second disable method
+CAPACITANCE_SETTLING = 100e-12  # seconds, the least window step of a capacitance run
+RUN_KINDS = {COMBINATIONAL: work.PULSE, ENABLE: work.ENABLE, DISABLE: work.DISABLE}
+
+
+class PlanError(Exception):
+    pass
+
+
+# SETTINGS
+def thresholds(header):
+    lower = header.slew_lower_threshold_pct_rise / 100.0
+    upper = header.slew_upper_threshold_pct_rise / 100.0
+    if (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall) != \
+            (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise):
+        raise PlanError("rise and fall slew thresholds differ, which the bench does not handle")
+    if header.input_threshold_pct_rise != header.input_threshold_pct_fall or \
+            header.output_threshold_pct_rise != header.output_threshold_pct_fall:
+        raise PlanError("rise and fall delay thresholds differ, which the bench does not handle")
+    return lower, upper, header.input_threshold_pct_rise / 100.0, header.output_threshold_pct_rise / 100.0
+
+
+def full_ramp(slew, header):
+    lower, upper, _, _ = thresholds(header)
+    return slew * header.time_unit * header.slew_derate_from_library / (upper - lower)
+
+
+def netlist_path(cell, folder=None):
+    return (Path(folder or NETLISTS) / f"{full_name(cell)}.spice").resolve()
+
+
+def bench_options(flow):
+    return dict(flow.data.get("spice", {}).get("options", {}))
+
+
+def three_state_outputs(kit_cell):
+    return sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "output" and pin.three_state)
+
+
+def cell_circuit(kit_cell, corner, flow, netlists=None):
+    inputs = sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "input")
+    outputs = sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "output")
+    held = three_state_outputs(kit_cell)
+    if len(held) > 1:
+        raise PlanError(f"{kit_cell.name} has {len(held)} three-state outputs, and the bench holds one")
+    return circuit.cell_circuit(kit_cell.name, corner.name, str(netlist_path(kit_cell.name, netlists)), str(MODELS),
+                                corner.process, corner.temp, corner.vdd, inputs, outputs, bench_options(flow),
+                                held[0] if held else None)
+
+
+# WINDOW GUESSES
+def kit_guess(kit_cell, arc, slew, load):
+    delays, transitions = [], []
+    for timing in kit_cell.timing.get(arc.output, []):
+        if timing.related_pin != arc.related or (timing.timing_type or COMBINATIONAL) != arc.timing_type:
+            continue
+        for name, table in timing.tables.items():
+            if table.index_1 is None or table.index_2 is None:
+                continue
+            value = interp.bilinear(table.index_1, table.index_2, table.values, slew, load)
+            (delays if name.startswith("cell_") else transitions).append(value)
+    if not delays or (not transitions and arc.timing_type != DISABLE):
+        raise PlanError(f"{arc.name}: the kit has no table to size the window from")
+    # A disable run has no output edge, and its window covers the ramp and the turn-off after it.
+    return max(delays), max(transitions) if transitions else None
+
+
+# REQUESTS
+def point_request(arc, kit_cell, state, slew, load, header, table, supply=None, step_scale=1.0, options=None):
+    lower, upper, input_threshold, _ = thresholds(header)
+    kind = RUN_KINDS[arc.timing_type]
+    params = {}
+    for pin, level in state.assignment.items():
+        params[f"from_{pin.lower()}"] = float(level)
+        params[f"to_{pin.lower()}"] = float(level)
+    if kind == work.PULSE:
+        start, end = 0.0, 1.0
+    else:
+        end = float(enabling_level(arc)) if kind == work.ENABLE else 1.0 - enabling_level(arc)
+        start = 1.0 - end
+    params[f"from_{arc.related.lower()}"] = start
+    params[f"to_{arc.related.lower()}"] = end
+    for pin, other in kit_cell.pins.items():
+        if other.direction == "output":
+            params[f"cload_{pin.lower()}"] = (load if pin == arc.output else 0.0) * header.capacitive_load_unit
+    if three_state_outputs(kit_cell):
+        level = 0.0 if kind == work.PULSE else float(hold_level(arc, state))
+        params.update(from_hold=level, to_hold=level, hold_on=0.0 if kind == work.PULSE else 1.0,
+                      r_hold=HOLD_RESISTANCE)
+    if supply is not None:
+        params["vdd"] = float(supply)
+
+    ramp = full_ramp(slew, header)
+    delay, transition = kit_guess(kit_cell, arc, slew, load)
+    if transition is None:
+        transition = max(abs(delay) * header.time_unit, ramp) / 4.0 / header.time_unit
+    state_name = ",".join(f"{pin}={level}" for pin, level in sorted(state.assignment.items())) or "none"
+    return work.Request(
+        name=f"{arc.name} [{state_name}] slew {slew:g} load {load:g}", table=table, params=params, ramp=ramp,
+        input=arc.related, output=arc.output, input_threshold=input_threshold,
+        precursor_limit=min(lower, 1.0 - upper), delay_guess=delay * header.time_unit,
+        transition_guess=transition * header.time_unit, kind=kind, step_scale=step_scale,
+        options=dict(options or {}))
+
+
+def capacitance_requests(kit_cell, output, slew, header):
+    """Z ramped by its holding source with the driver off, once for each level of the other inputs, because
+    the input that is on links Z to one of the inner nodes of the output stack."""
+    lower, upper, input_threshold, _ = thresholds(header)
+    off = parsed(kit_cell.pins[output].three_state, f"three_state of {kit_cell.name} pin {output}")
+    inputs = sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "input")
+    ramp = full_ramp(slew, header)
+    requests = []
+    for levels in _assignments(inputs):
+        if not off.evaluate(levels):
+            continue
+        params = {f"cload_{pin.lower()}": 0.0 for pin, other in kit_cell.pins.items() if other.direction == "output"}
+        for pin, level in levels.items():
+            params[f"from_{pin.lower()}"] = params[f"to_{pin.lower()}"] = float(level)
+        params.update(from_hold=0.0, to_hold=1.0, hold_on=1.0, r_hold=HOLD_RESISTANCE)
+        state = ",".join(f"{pin}={level}" for pin, level in sorted(levels.items()))
+        # The window lets the inner node settle after a fast ramp, so the charge is the whole of it.
+        requests.append(work.Request(
+            name=f"{kit_cell.name} {output} capacitance [{state}] slew {slew:g}",
+            table=f"{kit_cell.name}/{output}/capacitance", params=params, ramp=ramp, input="hold", output=output,
+            input_threshold=input_threshold, precursor_limit=min(lower, 1.0 - upper), delay_guess=0.0,
+            transition_guess=max(ramp, CAPACITANCE_SETTLING), kind=work.CAPACITANCE))
+    if not requests:
+        raise PlanError(f"{kit_cell.name} pin {output}: three_state {kit_cell.pins[output].three_state} is never true")
+    return requests
+
+
+def _assignments(names):
+    for number in range(2 ** len(names)):
+        yield {name: (number >> position) & 1 for position, name in enumerate(names)}
+
+
+def block_for(name, cell, corner, header, deck, points, flow, netlists=None):
+    lower, upper, _, output_threshold = thresholds(header)
+    return work.Block(name=name, deck=deck, root=str(ROOT), points=tuple(points), family=corner.family,
+                      process=corner.process, vdd=corner.vdd, models=str(MODELS),
+                      netlist=str(netlist_path(cell, netlists)),
+                      cache=os.environ.get("OXDROOP_CACHE", str(ROOT / "build" / "cache")),
+                      doublings=int(flow.bench["window_doublings"]), supply_tolerance=flow.supply_tolerance,
+                      slew_lower=lower, slew_upper=upper, output_threshold=output_threshold)
+
+
+def state_groups(arc):
+    """Side states in groups of at most three, so that one arc with many states (C1 of a221oi_2)
+    does not hold the last worker long after the others have finished."""
+    return [range(first, min(first + STATES_PER_BLOCK, len(arc.states)))
+            for first in range(0, len(arc.states), STATES_PER_BLOCK)]
+
+
+# HELD-OUT POINTS
+def heldout_points(index_1, index_2, count, seed, label):
+    digest = hashlib.sha256(label.encode()).digest()
+    generator = Generator(PCG64([seed, int.from_bytes(digest[:8], "little")]))
+    points = []
+
+    def inside(index, interval):
+        low, high = index[interval], index[interval + 1]
+        return low + (high - low) * generator.uniform(0.1, 0.9)
+
+    last_1, last_2 = len(index_1) - 2, len(index_2) - 2
+    points.append((inside(index_1, last_1), inside(index_2, last_2)))
+    points.append((inside(index_1, 0), inside(index_2, 0)))
+    while len(points) < count:
+        points.append((inside(index_1, int(generator.integers(0, last_1 + 1))),
+                       inside(index_2, int(generator.integers(0, last_2 + 1)))))
+    return points
+
+
+def corner_points(arc):
+    last_1, last_2 = len(arc.index_1) - 1, len(arc.index_2) - 1
+    return ((0, 0), (0, last_2), (last_1, 0), (last_1, last_2))
+

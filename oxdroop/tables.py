@@ -1,0 +1,121 @@
+import numpy
+
+from .arcs import COMBINATIONAL, EDGES, combinational, three_state
+from .bench.reduce import fraction_time, level_voltage
+from .bench.runner import edge_figures
+from .planning import thresholds
+
+
+class TableError(Exception):
+    pass
+
+
+def slowest(results, output_rising, figures):
+    """Pick the state whose edge of the given direction has the largest delay."""
+    best = None
+    for state_index, result in enumerate(results):
+        for edge in result.edges:
+            if edge.output_rising != output_rising:
+                continue
+            delay, transition = figures(edge)
+            if best is None or delay > best[0]:
+                best = (delay, transition, state_index, edge, result.supply)
+    if best is None:
+        raise TableError("no edge of that direction in the runs")
+    return best
+
+
+def wrong_direction(arc, results):
+    if arc.timing_type == COMBINATIONAL:
+        return combinational.wrong_direction(arc, results)
+    return three_state.wrong_direction(arc, results)
+
+
+def ecsm_times(edge, fractions, supply, time_unit):
+    times = []
+    for fraction in fractions:
+        moment = fraction_time(edge.crossings, fraction)
+        readback = level_voltage(edge.crossings, supply, moment)
+        if abs(readback - fraction * supply) > 1e-3 * fraction * supply:
+            raise TableError(f"ECSM crossing at {fraction} reads back {readback:.6f} V, "
+                             f"not {fraction * supply:.6f} V")
+        times.append((moment - edge.input_time) / time_unit)
+    return times
+
+
+def figures_of(header):
+    lower, upper, _, output_threshold = thresholds(header)
+    return lambda edge: edge_figures(edge, lower, upper, output_threshold)
+
+
+def slowest_figures(results, header, arc):
+    """The tables' values at one point, from the runs of every side state there."""
+    failed = [result.error for result in results if result.failed]
+    if failed:
+        raise TableError("; ".join(failed))
+    figures = {}
+    for edge_name in EDGES:
+        delay, transition, _, _, _ = slowest(results, edge_name == "rise", figures_of(header))
+        figures[f"cell_{edge_name}"] = delay / header.time_unit
+        figures[f"{edge_name}_transition"] = transition / header.slew_derate_from_library / header.time_unit
+    return {name: value for name, value in figures.items() if name in arc.table_names}
+
+
+def fill_arc(arc, grid_results, header, fractions):
+    shape = (len(arc.index_1), len(arc.index_2))
+    for name in arc.table_names:
+        arc.tables[name] = numpy.zeros(shape)
+    for edge_name in EDGES:
+        if arc.has_ecsm:
+            arc.ecsm[edge_name] = [[None] * shape[1] for _ in range(shape[0])]
+        arc.slowest[edge_name] = numpy.zeros(shape, dtype=int)
+    for (i, j), results in grid_results.items():
+        failed = [result.error for result in results if result.failed]
+        failed += wrong_direction(arc, results)
+        if failed:
+            arc.errors.extend(failed)
+            continue
+        for state_index, result in enumerate(results):
+            for edge in result.edges:
+                if edge.off_time is not None:
+                    continue
+                held = arc.precursor.get(edge.name)
+                if held is None or edge.precursor > held["volts"]:
+                    arc.precursor[edge.name] = {"volts": edge.precursor, "state": state_index,
+                                                "slew": float(arc.index_1[i]), "load": float(arc.index_2[j])}
+        for edge_name in EDGES:
+            try:
+                delay, transition, state_index, edge, supply = slowest(results, edge_name == "rise",
+                                                                       figures_of(header))
+            except TableError as error:
+                arc.errors.append(f"{arc.name} slew {arc.index_1[i]:g} load {arc.index_2[j]:g}: {error}")
+                continue
+            arc.tables[f"cell_{edge_name}"][i, j] = delay / header.time_unit
+            if arc.has_ecsm:
+                arc.tables[f"{edge_name}_transition"][i, j] = \
+                    transition / header.slew_derate_from_library / header.time_unit
+                arc.ecsm[edge_name][i][j] = ecsm_times(edge, fractions, supply, header.time_unit)
+            arc.slowest[edge_name][i, j] = state_index
+
+
+def pin_capacitance(arcs, grids, held=()):
+    """Charge over swing: inputs from the first grid point of their arcs, a three-state output from its own runs.
+
+    An enable pin moves one way in each of its arcs, so its rise comes from the disable runs and its fall
+    from the enable runs (or the other way round for an active-high enable)."""
+    charges = {}
+    for arc in arcs:
+        for result in grids[id(arc)].get((0, 0), []):
+            if result is None or result.failed:
+                continue
+            for edge in result.edges:
+                key = "rise" if edge.input_rising else "fall"
+                charges.setdefault(arc.related, {}).setdefault(key, []).append(edge.charge / result.supply)
+    for pin, result in held:
+        if result.failed:
+            raise TableError(result.error)
+        for edge in result.edges:
+            key = "rise" if edge.input_rising else "fall"
+            charges.setdefault(pin, {}).setdefault(key, []).append(edge.charge / result.supply)
+    return {pin: {key: float(numpy.mean(values)) for key, values in edges.items()}
+            for pin, edges in charges.items()}

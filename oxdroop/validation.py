@@ -1,0 +1,162 @@
+import numpy
+
+from . import interp
+from .arcs import DISABLE, EDGES
+from .bench.runner import edge_figures
+from .planning import block_for, corner_points, point_request, thresholds
+from .tables import TableError, slowest_figures
+
+
+def table_error(table_value, simulated, bound_pct, bound_time):
+    error = abs(table_value - simulated)
+    return error, max(bound_pct / 100.0 * abs(simulated), bound_time)
+
+
+# HELD-OUT POINTS
+def compare_heldout(arcs, collected, header, flow):
+    rows = []
+    bound_pct = float(flow.accuracy["table_pct"])
+    bound_time = float(flow.accuracy["table_ps"]) * 1e-12 / header.time_unit
+    for arc in arcs:
+        for position, (slew, load) in enumerate(arc.heldout):
+            results = collected[(id(arc), "heldout")][position]
+            try:
+                simulated = slowest_figures(results, header, arc)
+            except TableError as error:
+                rows.append({"arc": arc.name, "table": "all", "slew": slew, "load": load, "error": str(error)})
+                continue
+            for table in arc.table_names:
+                predicted = interp.bilinear(arc.index_1, arc.index_2, arc.tables[table], slew, load)
+                error, bound = table_error(predicted, simulated[table], bound_pct, bound_time)
+                rows.append({"arc": arc.name, "table": table, "slew": slew, "load": load,
+                             "table_value": predicted, "simulated": simulated[table],
+                             "error": error, "bound": bound})
+    return rows
+
+
+# STEP CONVERGENCE
+def convergence_blocks(plan, options):
+    tight = {"reltol": float(options.get("reltol", 1e-3)) / 10.0}
+    blocks, owners = [], []
+    for arc in plan.arcs:
+        points = []
+        for i, j in corner_points(arc):
+            states = sorted({int(arc.slowest[edge][i, j]) for edge in EDGES})
+            for state_index in states:
+                table = f"{arc.name}/{state_index}/convergence"
+                points.append(point_request(arc, plan.kit_cell, arc.states[state_index], arc.index_1[i],
+                                            arc.index_2[j], plan.header, table, step_scale=0.5, options=tight))
+                owners.append((arc, i, j, state_index))
+        blocks.append(block_for(f"{arc.name} {plan.corner.name} convergence", plan.kit_cell.name, plan.corner,
+                                plan.header, plan.deck, points, plan.flow, plan.netlists))
+    return blocks, owners
+
+
+def convergence_rows(plan, owners, results):
+    header, flow = plan.header, plan.flow
+    tolerance_pct = float(flow.bench["convergence_tolerance_pct"])
+    tolerance_time = float(flow.bench["convergence_tolerance_ps"]) * 1e-12 / header.time_unit
+    lower, upper, _, output_threshold = thresholds(header)
+    rows = []
+    for (arc, i, j, state_index), value in zip(owners, results):
+        if value.failed:
+            rows.append({"arc": arc.name, "point": [i, j], "error": value.error})
+            continue
+        for edge in value.edges:
+            if int(arc.slowest[edge.name][i, j]) != state_index:
+                continue
+            delay, transition = edge_figures(edge, lower, upper, output_threshold)
+            pairs = ((f"cell_{edge.name}", delay / header.time_unit),
+                     (f"{edge.name}_transition", transition / header.slew_derate_from_library / header.time_unit))
+            for table, tight_value in pairs:
+                if table not in arc.table_names:
+                    continue
+                base = arc.tables[table][i, j]
+                difference, bound = table_error(base, tight_value, tolerance_pct, tolerance_time)
+                rows.append({"arc": arc.name, "table": table, "point": [i, j], "base": base,
+                             "tight": tight_value, "difference": difference, "bound": bound})
+    return rows
+
+
+# SECOND METHOD FOR THE DISABLE ARCS
+PULL_RESISTANCES = (25.0, 50.0, 100.0, 200.0)  # ohms from Z to the far rail
+
+
+def disable_point(arc):
+    """The slowest input at the lightest load, where the kit's two disable tables differ most."""
+    return len(arc.index_1) - 1, 0
+
+
+def extrapolated(resistances, delays):
+    """The delay at zero resistance, from a quadratic in the pull resistance."""
+    resistances = numpy.asarray(resistances, float)
+    delays = numpy.asarray(delays, float)
+    if resistances.size < 3 or resistances.size != delays.size:
+        raise TableError("the extrapolation needs three or more resistances, one delay each")
+    if not numpy.all(numpy.isfinite(delays)):
+        raise TableError(f"delays {delays} are not all numbers")
+    return float(numpy.polyval(numpy.polyfit(resistances, delays, 2), 0.0))
+
+
+def disable_miss(table_value, second, other, bound_pct, bound_time):
+    """Why the table value disagrees with the second method, or why the point could not tell a swap, or None."""
+    difference, bound = table_error(table_value, second, bound_pct, bound_time)
+    if difference > bound:
+        return f"table {table_value:.5g} against {second:.5g} by the pull resistor, {difference:.5g} over {bound:.5g}"
+    _, other_bound = table_error(other, second, bound_pct, bound_time)
+    if abs(other - second) <= other_bound:
+        return f"the other disable table ({other:.5g}) agrees with {second:.5g} as well, so a swap would pass here"
+    return None
+
+
+def disable_blocks(plan):
+    blocks, owners = [], []
+    for arc in plan.arcs:
+        if arc.timing_type != DISABLE:
+            continue
+        i, j = disable_point(arc)
+        points = []
+        for state_index, state in enumerate(arc.states):
+            for resistance in PULL_RESISTANCES:
+                request = point_request(arc, plan.kit_cell, state, arc.index_1[i], arc.index_2[j], plan.header,
+                                        f"{arc.name}/{state_index}/pull/{resistance:g}")
+                points.append(request.but(name=f"{request.name} pull {resistance:g} ohm",
+                                          params={**request.params, "r_hold": resistance}))
+                owners.append((arc, state_index, resistance))
+        blocks.append(block_for(f"{arc.name} {plan.corner.name} pull", plan.kit_cell.name, plan.corner, plan.header,
+                                plan.deck, points, plan.flow, plan.netlists))
+    return blocks, owners
+
+
+def disable_rows(plan, owners, results):
+    header, flow = plan.header, plan.flow
+    bound_pct = float(flow.accuracy["table_pct"])
+    bound_time = float(flow.accuracy["table_ps"]) * 1e-12 / header.time_unit
+    runs = {}
+    for (arc, state_index, resistance), value in zip(owners, results):
+        runs.setdefault(id(arc), (arc, {}))[1].setdefault(state_index, []).append((resistance, value))
+    rows = []
+    for arc, states in runs.values():
+        i, j = disable_point(arc)
+        slew, load = float(arc.index_1[i]), float(arc.index_2[j])
+        for edge_name in ("rise", "fall"):
+            table = f"cell_{edge_name}"
+            row = {"arc": arc.name, "table": table, "slew": slew, "load": load}
+            try:
+                state_index = int(arc.slowest[edge_name][i, j])
+                pairs = states[state_index]
+                failed = [value.error for _, value in pairs if value.failed]
+                if failed:
+                    raise TableError("; ".join(failed))
+                delays = [value.edges[0].off_time - value.edges[0].input_time for _, value in pairs]
+                second = extrapolated([resistance for resistance, _ in pairs], delays) / header.time_unit
+            except (TableError, KeyError, IndexError) as error:
+                rows.append({**row, "error": str(error)})
+                continue
+            other = "cell_fall" if edge_name == "rise" else "cell_rise"
+            table_value, other_value = float(arc.tables[table][i, j]), float(arc.tables[other][i, j])
+            difference, bound = table_error(table_value, second, bound_pct, bound_time)
+            rows.append({**row, "table_value": table_value, "second": second, "other": other_value,
+                         "difference": difference, "bound": bound,
+                         "miss": disable_miss(table_value, second, other_value, bound_pct, bound_time)})
+    return rows
