@@ -14,7 +14,7 @@ MODELS = kit_file("libs.tech", "combined", "sky130.lib.spice")
 NETLISTS = ROOT / "tests" / "cases" / "cells"
 STATES_PER_BLOCK = 3
 HOLD_RESISTANCE = 1e-3  # ohms between the holding source and Z, but for the second disable method
-CAPACITANCE_SETTLING = 100e-12  # seconds, the least window step of a capacitance run
+CAPACITANCE_SETTLING = 5e-9  # seconds, a quarter of the least settling time after a capacitance ramp
 RUN_KINDS = {COMBINATIONAL: work.PULSE, ENABLE: work.ENABLE, DISABLE: work.DISABLE}
 
 
@@ -134,7 +134,8 @@ def capacitance_requests(kit_cell, output, slew, header):
             params[f"from_{pin.lower()}"] = params[f"to_{pin.lower()}"] = float(level)
         params.update(from_hold=0.0, to_hold=1.0, hold_on=1.0, r_hold=HOLD_RESISTANCE)
         state = ",".join(f"{pin}={level}" for pin, level in sorted(levels.items()))
-        # The window lets the inner node settle after a fast ramp, so the charge is the whole of it.
+        # The inner node charges through the input that is on with a slow tail, so the window runs 20 ns past
+        # the ramp, where the charge has settled within 1% (the three-state design review).
         requests.append(work.Request(
             name=f"{kit_cell.name} {output} capacitance [{state}] slew {slew:g}",
             table=f"{kit_cell.name}/{output}/capacitance", params=params, ramp=ramp, input="hold", output=output,

@@ -139,20 +139,31 @@ def disable_rows(plan, owners, results):
     for arc, states in runs.values():
         i, j = disable_point(arc)
         slew, load = float(arc.index_1[i]), float(arc.index_2[j])
+        # The edge of each state is read from the sign of its driven current, not from the arc's
+        # derivation, so that a swap there is caught too.
+        seconds, failures = {}, {}
+        for state_index, pairs in sorted(states.items()):
+            failed = [value.error for _, value in pairs if value.failed]
+            if failed:
+                failures[state_index] = "; ".join(failed)
+                continue
+            edges = {"rise" if value.edges[0].driven_current < 0 else "fall" for _, value in pairs}
+            try:
+                if len(edges) != 1:
+                    raise TableError(f"the pull runs of state {state_index} drive current of both signs")
+                delays = [value.edges[0].off_time - value.edges[0].input_time for _, value in pairs]
+                seconds.setdefault(edges.pop(), []).append(
+                    extrapolated([resistance for resistance, _ in pairs], delays) / header.time_unit)
+            except TableError as error:
+                failures[state_index] = str(error)
         for edge_name in ("rise", "fall"):
             table = f"cell_{edge_name}"
             row = {"arc": arc.name, "table": table, "slew": slew, "load": load}
-            try:
-                state_index = int(arc.slowest[edge_name][i, j])
-                pairs = states[state_index]
-                failed = [value.error for _, value in pairs if value.failed]
-                if failed:
-                    raise TableError("; ".join(failed))
-                delays = [value.edges[0].off_time - value.edges[0].input_time for _, value in pairs]
-                second = extrapolated([resistance for resistance, _ in pairs], delays) / header.time_unit
-            except (TableError, KeyError, IndexError) as error:
-                rows.append({**row, "error": str(error)})
+            if failures or edge_name not in seconds:
+                reason = "; ".join(failures.values()) or f"no pull run drives the {edge_name} table"
+                rows.append({**row, "error": reason})
                 continue
+            second = max(seconds[edge_name])
             other = "cell_fall" if edge_name == "rise" else "cell_rise"
             table_value, other_value = float(arc.tables[table][i, j]), float(arc.tables[other][i, j])
             difference, bound = table_error(table_value, second, bound_pct, bound_time)

@@ -332,15 +332,32 @@ def current(corners, count=2001, stop=1000 * PS):
     return time, DRIVEN * numpy.interp(time, times, shares)
 
 
-@pytest.mark.parametrize("fall, passes", [(899 * PS, True), (901 * PS, False)])
-def test_fall_to_a_tenth_just_inside_and_just_past_the_window(fall, passes):
+@pytest.mark.parametrize("fall, passes", [(499 * PS, True), (501 * PS, False)])
+def test_fall_to_a_tenth_just_inside_and_just_past_the_followed_window(fall, passes):
+    # The window from 100 ps to 900 ps follows a fall at 500 ps for as long again as it took.
     time, values = current([(0.0, 1.0), (100 * PS, 1.0), (fall - 10 * PS, 0.2), (fall + 10 * PS, 0.0), (1000 * PS, 0.0)])
     if passes:
         moment, driven = off_time(time, values, 100 * PS, 900 * PS, 0.1)
         assert moment == pytest.approx(fall, abs=1e-3 * PS) and driven == pytest.approx(DRIVEN)
     else:
-        with pytest.raises(ShortWindow, match="still"):
+        with pytest.raises(ShortWindow, match="followed only"):
             off_time(time, values, 100 * PS, 900 * PS, 0.1)
+
+
+def test_fall_just_past_the_end_of_the_window_fails():
+    time, values = current([(0.0, 1.0), (100 * PS, 1.0), (891 * PS, 0.2), (911 * PS, 0.0), (1000 * PS, 0.0)])
+    with pytest.raises(ShortWindow, match="still"):
+        off_time(time, values, 100 * PS, 900 * PS, 0.1)
+
+
+def test_window_that_ends_in_a_dip_is_too_short():
+    # A first fall at 180 ps, a tail back to 30% and the last fall at 400 ps: a window ending at
+    # 210 ps, inside the dip, would take the first fall, so it is refused.
+    time, values = current([(0.0, 1.0), (100 * PS, 1.0), (180 * PS, 0.1), (200 * PS, 0.05), (300 * PS, 0.3),
+                            (400 * PS, 0.1), (450 * PS, 0.0), (1000 * PS, 0.0)])
+    with pytest.raises(ShortWindow, match="followed only"):
+        off_time(time, values, 100 * PS, 210 * PS, 0.1)
+    assert off_time(time, values, 100 * PS, 1000 * PS, 0.1)[0] == pytest.approx(400 * PS)
 
 
 def test_current_that_never_falls_to_a_tenth_fails():

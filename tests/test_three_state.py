@@ -188,3 +188,57 @@ def test_three_state_output_without_a_capacitance_fails():
     del model.capacitance["Z"]
     with pytest.raises(writer.LibertyError, match="pin Z has no measured capacitance"):
         writer.cell_lines(model, [0.1, 0.5, 0.9])
+
+
+def pull_results(arc, delays_by_state, currents_by_state):
+    from oxdroop.validation import PULL_RESISTANCES
+    owners, results = [], []
+    for state_index, (delay, current) in enumerate(zip(delays_by_state, currents_by_state)):
+        for resistance in PULL_RESISTANCES:
+            owners.append((arc, state_index, resistance))
+            results.append(Result(1.8, (Edge(True, True, 1e-10, off_time=1e-10 + (delay + 1e-6 * resistance) * 1e-9,
+                                             driven_current=current),)))
+    return owners, results
+
+
+def second_method_rows(delays, currents):
+    from oxdroop.validation import disable_rows
+    disable = by_type(ebufn_arcs(), DISABLE)
+    shape = (len(disable.index_1), len(disable.index_2))
+    disable.tables = {"cell_rise": numpy.full(shape, 0.1219), "cell_fall": numpy.full(shape, -0.0929)}
+    flow = Flow()
+    plan = SimpleNamespace(header=KIT.header(TT), flow=flow)
+    owners, results = pull_results(disable, delays, currents)
+    return {row["table"]: row for row in disable_rows(plan, owners, results)}
+
+
+def test_second_method_reads_each_edge_from_the_sign_of_its_current():
+    rows = second_method_rows([0.1219, -0.0929], [-5e-4, 2e-4])
+    assert rows["cell_rise"]["second"] == pytest.approx(0.1219) and rows["cell_rise"]["miss"] is None
+    assert rows["cell_fall"]["second"] == pytest.approx(-0.0929) and rows["cell_fall"]["miss"] is None
+
+
+def test_second_method_catches_states_mapped_to_the_wrong_edge():
+    # The pull-down's current but the pull-up's delay in state 0: the tables no longer agree.
+    rows = second_method_rows([-0.0929, 0.1219], [-5e-4, 2e-4])
+    assert rows["cell_rise"]["miss"] and rows["cell_fall"]["miss"]
+
+
+def test_second_method_with_a_failed_run_fails_both_rows():
+    from oxdroop.validation import disable_rows
+    disable = by_type(ebufn_arcs(), DISABLE)
+    owners, results = pull_results(disable, [0.1219, -0.0929], [-5e-4, 2e-4])
+    results[0] = Result(error="p: no crossing")
+    rows = disable_rows(SimpleNamespace(header=KIT.header(TT), flow=Flow()), owners, results)
+    assert [row["error"] for row in rows] == ["p: no crossing", "p: no crossing"]
+
+
+def test_three_state_with_two_data_inputs():
+    cell = synthetic("EN", function="A & B")
+    cell.pins = MappingProxyType({**cell.pins, "B": pin("input")})
+    enable, disable = three_state_arcs(GridKit(), SimpleNamespace(name=TT), cell, {})
+    assert [(state.assignment, state.edge) for state in enable.states] == [
+        ({"A": 0, "B": 0}, "fall"), ({"A": 0, "B": 1}, "fall"), ({"A": 1, "B": 0}, "fall"), ({"A": 1, "B": 1}, "rise")]
+    data = combinational_arcs(GridKit(), SimpleNamespace(name=TT), cell, {})
+    assert [(arc.related, [state.assignment for state in arc.states]) for arc in data] == [
+        ("A", [{"B": 1, "EN": 0}]), ("B", [{"A": 1, "EN": 0}])]

@@ -197,7 +197,14 @@ def off_time(time, current, start: float, stop: float, fraction: float) -> tuple
                           f"{driven * 1e3:.4g} mA at {stop:.4g} s")
     last = int(numpy.flatnonzero(share >= fraction)[-1])
     weight = (share[last] - fraction) / (share[last] - share[last + 1])
-    return float(time[last] + weight * (time[last + 1] - time[last])), driven
+    moment = float(time[last] + weight * (time[last + 1] - time[last]))
+
+    # A window that ends in a dip would take a first fall for the last one, so the current must
+    # stay below the fraction for as long again as it took to get there.
+    if stop - moment < moment - start:
+        raise ShortWindow(f"the driver's current fell to {100 * fraction:g}% at {moment:.4g} s and was "
+                          f"followed only to {stop:.4g} s")
+    return moment, driven
 
 
 # ONE RUN
