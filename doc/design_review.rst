@@ -319,7 +319,7 @@ The first library was probed as a user would run it, and the tool was read whole
      - For a falling edge the precursor limit should come from the upper slew threshold.
      - low
      - The limit is the smaller of the lower threshold and one less the upper, the same 20% in every hd header.
-     - ``oxdroop.characterise.point_request``
+     - ``oxdroop.planning.point_request``
    * - R9
      - The plan's section on measurements still says that the output leaves its start band once.
      - low
@@ -370,3 +370,68 @@ At the start of the change that counts each source and drain resistance once, th
      - low
      - The test now asserts that the default squares equal ``nrd=0 nrs=0`` between two outside resistors of ``nrd`` times ``rsh`` (within 1e-5), and differ from the bare device.
      - ``tests/test_extract.py`` (nfet_01v8 0.65 um, pfet_01v8_hvt 1 um)
+
+Review of the three-state arcs
+------------------------------
+
+The three-state design (arc derivation, the switched holding source, the enable, disable and capacitance runs, the second method, the sweep and the Liberty groups) was given to a reviewer who had only the requirements, the plan and a description of the design, after the first ci run of the design. It ran 126 transients of ebufn_4 in ngspice with the committed netlist and the kit's models at tt and ss (default options, not the project's), and OpenSTA was run here on the kit's library to settle its case 1. It did not read the code, run ``make libs`` or CI, or check ECSM, the held-out draws or the sweep. It found the Liberty convention for the disable tables and the senses right, and our tt disable tables within a few picoseconds of the kit's at the light load. Its findings are E1 to E10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The kit's load index of a three-state output is the external load plus Z's own capacitance (0.0057039 = 0.0005 + 0.0052040 pF at tt), and OpenSTA adds a three-state driver's pin capacitance to its net (``report_net`` gives 0.0152 pF for ``set_load 0.01`` with the kit's library). Our tables take the index as the external capacitor, so OpenSTA looks them up one Z capacitance above the external load. At the first index and the fastest slew the reviewer measured the enable rise 87.0 ps with 5.70 fF on Z and 61.2 ps with 0.50 fF (kit 61.8 ps).
+     - high
+     - No change to the bench. The plan's review fixed the index as the external load, as signoff's arcs check applies it, and that check passed ebufn_4's enable and data tables (156 of 156 items on the ci unreleased library). Subtracting our Z capacitance (about 9 fF) would also leave the first index negative. The offset stands in ``signoff/pending`` as a method miss with its figure, and it is part of ebufn_4's kit median.
+     - ``oxdroop:miss:three_state_load_offset``
+   * - E2
+     - Charge over swing of Z with the driver off gives about 9.5 fF at tt against the kit's 5.2 fF, because the input that is on links Z to an inner node of the output stack, and after a 400 ps window the charge had not settled (a 20 ns window moves A high, fall, from 9.43 to 10.02 fF).
+     - high
+     - The window now runs 20 ns past each ramp. The definition stays charge over swing, which is what signoff's arcs check compares, and the difference from the kit is reported, not tuned.
+     - ``oxdroop.planning.CAPACITANCE_SETTLING``, ``doc/results.md``
+   * - E3
+     - At ss the 1-to-Z current briefly changes sign (down to -7.4% of its driven value) as the inverter of TE_B kicks the nfet stack, so a sign rule on every sample would fail the arc.
+     - high if checked per sample
+     - No change. The sign is checked on the driven current only, at the start of the TE_B ramp.
+     - ``tests/test_three_state.py`` (current of the wrong sign)
+   * - E4
+     - At ss the 1-to-Z current is only 20 uA, and the inner node draining into the held Z keeps it above 10% at fast inputs: it crosses 10% twice at 0.079 and 0.224 ns, and the delay steps by 362 ps between slews 0.42 and 0.47 ns. The kit's own table steps there too (118 to -92.5 ps). No interpolation follows a step.
+     - medium
+     - No change to the rule. The held-out gate catches the step, and ebufn_4 at ss is left out with that figure.
+     - ``oxdroop:heldout:ebufn_4/ss_n40C_1v28``
+   * - E5
+     - The second method with a series resistor of 25 to 200 ohm changes the driven current by less than 1%, so it repeats the first measurement within 0.02 ps and shares its 10% rule and its state-to-edge mapping. A pull resistor of 100 to 800 kOhm with Z's 10% departure extrapolates to 106 ps against the table's 122 ps, and -140 or -179 ps against -93 ps, at tt and 1.5 ns.
+     - medium
+     - The series-resistor check stays as a check of the tables against the runs, which catches a factor of 2 or a swap in the writer or the table assembly. It now reads each state's edge from the sign of its driven current, so a swap in the derivation is caught too. The large resistor turns the driver off from its linear region and measures a different event, so it is not used.
+     - ``tests/test_three_state.py`` (states mapped to the wrong edge), ``validate/disable.csv``
+   * - E6
+     - The description's "times 1/0.6" could be read as the written transition being (t80 - t20)/0.6.
+     - high if meant literally
+     - No fault in the code: the written transition is t80 - t20 divided by ``slew_derate_from_library`` (1.0), and 1/0.6 only sets the input ramp.
+     - ``tests/test_second_simulation.py``
+   * - E7
+     - A disable window that ends inside the dip takes the first fall for the last one: at ss and 0.079 ns an end between +78 and +117 ps gives 78.6 ps instead of 228.9 ps.
+     - low
+     - The current must now stay below 10% for as long again as it took to fall there, or the window is doubled.
+     - ``tests/test_reduce.py`` (a window that ends in a dip)
+   * - E8
+     - The TRI derate must be the worst over all of the cell's arcs, and the plan's ci sample has three points per table where nine are run.
+     - low
+     - The data arc and the enable arc are both swept, and the class table takes the worst of them. The CI time is measured on two workers and reported in ``doc/results.md``.
+     - ``sweep/class_worst.csv``
+   * - E9
+     - A three_state string that depends on the arc's own input, or is non-unate in its pin, needs its own rule.
+     - low
+     - A side state of a data arc is kept only when the output is driven at both levels of the arc's input, and a non-unate three_state string stops the derivation.
+     - ``tests/test_three_state.py`` (two data inputs, non-unate string)
+   * - E10
+     - The description did not list the fault patch, the waveform tests, the documents, the split of the characterisation and the CI time, and Z has no internal_power.
+     - medium
+     - All but power are part of the change. Power is not built for any cell yet.
+     - ``oxdroop:arc:power``

@@ -61,3 +61,26 @@ Each output edge's direction is measured from the waveform and compared with the
 ## Pin capacitance
 
 The input source's charge over each edge, divided by the run's supply, at the first slew and the first load of each arc's grid, averaged over the side states. This is the charge over swing that signoff's arcs check compares within a factor of 1.35.
+
+## Three-state arcs
+
+The arcs of a three-state output come from the kit's `function` and `three_state` strings through the same function reader as the combinational arcs. For each pin of the `three_state` expression, the disable arc takes the sense of that expression in the pin, and the enable arc takes the opposite one. For ebufn_4 (`three_state : "(TE_B)"`) that gives a negative_unate three_state_enable arc and a positive_unate three_state_disable arc, the senses the kit writes. The states of both arcs are the levels of the other inputs for which the expression follows the pin, and each state gives one output edge. The data arc from A keeps only the side states in which the output is driven (TE_B low).
+
+The cell is simulated on `tristate.sp`, which adds a holding source on Z to the combinational deck. The source reaches Z through `R_HOLD` (1 mOhm) and a voltage-controlled switch (`sw`, ron 1 mOhm, roff 1 TOhm), and every point sets the switch, the source's level and the resistor by parameters only, so one load serves every run of the cell. Each three-state run has a single edge on TE_B.
+
+| Run | Z before the edge | Measured |
+|---|---|---|
+| data arc (A to Z) | switch open all along | both edges of one pulse on A, as for a combinational cell |
+| enable | held at the rail opposite to the level it is driven to, released 5 ps before TE_B starts to fall | delay, transition and ECSM crossings of the Z edge |
+| disable | held all along at the rail opposite to the driven level, so the driver conducts into the source | time from the TE_B threshold crossing to the last fall of the source's current below 10% of its value when TE_B starts to move |
+| Z capacitance | TE_B high, the source ramps Z from 0 to VDD and back with no load | charge over swing of each ramp |
+
+An enabled output thus starts at the other rail, which is how signoff's arcs check starts one. The enable table at each point is the slowest of the A states that give that edge (one state per edge in ebufn_4). A disable delay is set by the driver turning off, not by the load, and it is negative where the driver is off before TE_B reaches its threshold. It is kept as measured. A current that comes back above 10% after a first fall moves the time to its last fall, because Z is still being driven until then. The window must follow the current below 10% for as long again as it took to fall there, so that a window ending inside a dip cannot pass a first fall for the last one. A run that ends above 10%, or too soon after its fall, is retried with a doubled window, at most twice, and then fails the point. The current's sign must match the state (a pull-down draws current out of a source held at VDD), or the point fails.
+
+Liberty puts the 0-to-Z transition of a three_state_disable group in `cell_rise` and the 1-to-Z transition in `cell_fall`, and OpenSTA reads it that way (a rise-related arc to `tr0Z` takes the rise model). So the pull-down turning off (A low) fills `cell_rise` and the pull-up turning off (A high) fills `cell_fall`. The kit's tables follow the same convention, as the signs show at the slowest input, where ebufn_4's pull-up turns off before TE_B reaches 50% (TE_B drives the pull-up stack directly) and the pull-down turns off after it (through the inverter to the nfet stack). `reference/disable_kit.csv` of each build gives the median error of our disable tables against the kit's, as written and with the two swapped. The transitions of a disable group are written as scalar zeros, as the kit writes them, and the group has no ECSM waveform.
+
+The pin capacitance of Z is taken with its driver off, from the holding source's charge over each ramp, averaged over both levels of A. The window runs 20 ns past each ramp, because the output stack's inner node, which the input that is on links to Z, charges with a slow tail. That node is why our figure (about 9 fF at tt) is larger than the kit's 5.2 fF. TE_B's own capacitance comes from its source's charge in the enable runs (TE_B falling) and the disable runs (TE_B rising) at the first grid point.
+
+signoff's arcs check simulates the enable arcs but not three_state_disable, so each build checks the disable arc at one point per corner with a second method: the slowest input at the lightest load, where the kit's two disable tables differ most. The disable run is repeated with `R_HOLD` at 25, 50, 100 and 200 ohm, so that Z moves toward the source's rail through the resistor, and a quadratic in the resistance is extrapolated to zero. Each state's table is read from the sign of its driven current, not from the arc's derivation. The table value must agree with it within the table bound of `flow.toml` (5% or 2 ps, whichever is larger), and the other disable table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The series resistor barely changes the driver's current (under 1% at 200 ohm), so this check shares the 10% rule with the bench and tests the tables against the runs rather than the rule. A large pull resistor (100 to 800 kOhm) with Z's 10% departure turns the driver off from its linear region and gives a different event, 106 ps against 122 ps at tt in the design review, so it is not used. The rows are in `validate/disable.csv`, and the gate judges them again from their values. The held-out points and the convergence sample cover the disable arc on its two delay tables.
+
+signoff's reference check compares the data and enable arcs with the kit and leaves the disable group out, so the kit median of ebufn_4 is taken over 392 entries (eight tables of 7 by 7).
