@@ -164,8 +164,7 @@ def read_figures(flow, kit, out, cells, corners):
     units = {corner.name: kit.header(corner.name).time_unit for corner in corners}
     path = validate / "heldout.csv"
     for row in read_csv(path, HELDOUT_COLUMNS):
-        item = {"arc": row["arc"], "table": row["table"], "slew": number(row["slew"], path),
-                "load": number(row["load"], path)}
+        item = located(row, path)
         if isinstance(figure(row["error"], path), str):
             item["error"] = row["error"]
         else:
@@ -186,8 +185,7 @@ def read_figures(flow, kit, out, cells, corners):
 
     path = validate / "disable.csv"
     for row in read_csv(path, DISABLE_COLUMNS):
-        item = {"arc": row["arc"], "table": row["table"], "slew": number(row["slew"], path),
-                "load": number(row["load"], path)}
+        item = located(row, path)
         if isinstance(figure(row["table_value"], path), str):
             item["error"] = row["table_value"]
         else:
@@ -235,6 +233,11 @@ def read_figures(flow, kit, out, cells, corners):
                 if found != expected:
                     item.missing.append(f"derates.csv has {found} rows, not {expected}")
     return figures
+
+
+def located(row, path):
+    return {"arc": row["arc"], "table": row["table"], "slew": number(row["slew"], path),
+            "load": number(row["load"], path)}
 
 
 def derate_miss(flow, corner, row, path):

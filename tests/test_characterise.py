@@ -35,10 +35,10 @@ def test_slowest_state_is_picked_in_either_order(order):
     runs = [run(100 * PS, 300 * PS), run(200 * PS, 150 * PS)]
     runs = [runs[index] for index in order]
     delay, _, state, _, _ = slowest(runs, True, figures)
-    assert delay == pytest.approx(200 * PS)
-    assert runs[state].edges[0].crossings[49] == pytest.approx(200 * PS)
+    assert delay == pytest.approx(200 * PS, abs=1e-3 * PS)
+    assert runs[state].edges[0].crossings[49] == pytest.approx(200 * PS, abs=1e-3 * PS)
     delay, _, state, _, _ = slowest(runs, False, figures)
-    assert delay == pytest.approx(300 * PS)
+    assert delay == pytest.approx(300 * PS, abs=1e-3 * PS)
 
 
 def test_slowest_without_that_edge_fails():

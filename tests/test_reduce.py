@@ -322,6 +322,7 @@ def test_bump_that_comes_back_just_inside_the_band_is_a_precursor_and_just_outsi
 # DRIVER TURN-OFF
 PS = 1e-12
 DRIVEN = -588e-6  # amperes, a pull-down drawing current out of a source at VDD
+TIGHT = 1e-3 * PS  # pytest.approx would otherwise allow 1e-12, a whole picosecond
 
 
 def current(corners, count=2001, stop=1000 * PS):
@@ -338,7 +339,7 @@ def test_fall_to_a_tenth_just_inside_and_just_past_the_followed_window(fall, pas
     time, values = current([(0.0, 1.0), (100 * PS, 1.0), (fall - 10 * PS, 0.2), (fall + 10 * PS, 0.0), (1000 * PS, 0.0)])
     if passes:
         moment, driven = off_time(time, values, 100 * PS, 900 * PS, 0.1)
-        assert moment == pytest.approx(fall, abs=1e-3 * PS) and driven == pytest.approx(DRIVEN)
+        assert moment == pytest.approx(fall, abs=TIGHT) and driven == pytest.approx(DRIVEN)
     else:
         with pytest.raises(ShortWindow, match="followed only"):
             off_time(time, values, 100 * PS, 900 * PS, 0.1)
@@ -357,7 +358,7 @@ def test_window_that_ends_in_a_dip_is_too_short():
                             (400 * PS, 0.1), (450 * PS, 0.0), (1000 * PS, 0.0)])
     with pytest.raises(ShortWindow, match="followed only"):
         off_time(time, values, 100 * PS, 210 * PS, 0.1)
-    assert off_time(time, values, 100 * PS, 1000 * PS, 0.1)[0] == pytest.approx(400 * PS)
+    assert off_time(time, values, 100 * PS, 1000 * PS, 0.1)[0] == pytest.approx(400 * PS, abs=TIGHT)
 
 
 def test_current_that_never_falls_to_a_tenth_fails():
@@ -370,20 +371,20 @@ def test_either_sign_of_driven_current_reads_alike():
     time, values = current([(0.0, 1.0), (100 * PS, 1.0), (300 * PS, 0.0), (1000 * PS, 0.0)])
     falling = off_time(time, values, 100 * PS, 1000 * PS, 0.1)[0]
     rising = off_time(time, -values, 100 * PS, 1000 * PS, 0.1)[0]
-    assert falling == pytest.approx(rising) == pytest.approx(280 * PS)
+    assert falling == pytest.approx(rising, abs=TIGHT) == pytest.approx(280 * PS, abs=TIGHT)
 
 
 def test_bump_back_above_a_tenth_takes_the_last_fall():
     time, values = current([(0.0, 1.0), (100 * PS, 1.0), (200 * PS, 0.05), (300 * PS, 0.3), (400 * PS, 0.0),
                             (1000 * PS, 0.0)])
     moment, _ = off_time(time, values, 100 * PS, 1000 * PS, 0.1)
-    assert moment == pytest.approx(400 * PS - 100 * PS / 3)
+    assert moment == pytest.approx(400 * PS - 100 * PS / 3, abs=TIGHT)
 
 
 def test_feedthrough_above_the_driven_value_does_not_move_the_fall():
     time, values = current([(0.0, 1.0), (100 * PS, 1.0), (110 * PS, 2.5), (200 * PS, 0.5), (250 * PS, 0.0),
                             (1000 * PS, 0.0)])
-    assert off_time(time, values, 100 * PS, 1000 * PS, 0.1)[0] == pytest.approx(240 * PS)
+    assert off_time(time, values, 100 * PS, 1000 * PS, 0.1)[0] == pytest.approx(240 * PS, abs=TIGHT)
 
 
 @pytest.mark.parametrize("garble", ["nan", "short", "zero", "fraction", "backwards"])
@@ -429,10 +430,10 @@ def test_disable_before_the_input_threshold_keeps_its_negative_delay():
     from oxdroop.bench.work import from_stored
     value = reduce_disable(disable_run(disable_vectors(250 * PS)), disable_request(), SUPPLY, 100 * PS, 1000 * PS)
     edge = from_stored(value).edges[0]
-    assert edge.input_time == pytest.approx(350 * PS)
+    assert edge.input_time == pytest.approx(350 * PS, abs=TIGHT)
     assert edge.output_rising and edge.driven_current == pytest.approx(DRIVEN)
     delay, transition = edge_figures(edge, 0.2, 0.8, 0.5)
-    assert delay == pytest.approx(-100 * PS) and transition == 0.0
+    assert delay == pytest.approx(-100 * PS, abs=TIGHT) and transition == 0.0
 
 
 def test_disable_run_without_its_current_fails():

@@ -93,8 +93,8 @@ def counted(doublings):
 def test_short_window_is_doubled_up_to_the_limit(monkeypatch):
     windows = short_until(monkeypatch, 2)
     value = runner._measure(None, counted(2), sized())
-    assert windows == pytest.approx([50 * PS, 100 * PS, 200 * PS])
-    assert value.window == pytest.approx(200 * PS)
+    assert windows == pytest.approx([50 * PS, 100 * PS, 200 * PS], abs=1e-3 * PS)
+    assert value.window == pytest.approx(200 * PS, abs=1e-3 * PS)
 
     windows = short_until(monkeypatch, 3)
     value = runner._measure(None, counted(2), sized())
@@ -174,7 +174,7 @@ def test_zero_kit_transition_fails_the_next_point_only(bench, tmp_path, kit_tran
 def test_small_kit_transition_scales_the_window(bench, tmp_path):
     points = [point("first", transition=1e-18), point("second", transition=2e-18)]
     results = runner.measure_block(fake_block(tmp_path, points))
-    assert results[1].window == pytest.approx(10 * PS + 100 * PS + 4 * 120 * PS)
+    assert results[1].window == pytest.approx(10 * PS + 100 * PS + 4 * 120 * PS, abs=1e-3 * PS)
 
 
 def test_cache_refusal_fails_only_its_point(monkeypatch, tmp_path):
@@ -200,9 +200,9 @@ def test_threshold_between_whole_percents_is_interpolated():
     # The k% level is crossed at k squared picoseconds.
     edge = work.Edge(True, True, 500 * PS, tuple(numpy.arange(1, 100) ** 2 * PS))
     delay, slew = runner.edge_figures(edge, 0.305, 0.8, 0.505)
-    assert delay == pytest.approx((2550.5 - 500) * PS)
-    assert slew == pytest.approx((6400 - 930.5) * PS)
-    assert runner.edge_figures(edge, 0.01, 0.99, 0.5)[1] == pytest.approx((9801 - 1) * PS)
+    assert delay == pytest.approx((2550.5 - 500) * PS, abs=1e-3 * PS)
+    assert slew == pytest.approx((6400 - 930.5) * PS, abs=1e-3 * PS)
+    assert runner.edge_figures(edge, 0.01, 0.99, 0.5)[1] == pytest.approx((9801 - 1) * PS, abs=1e-3 * PS)
 
 
 @pytest.mark.parametrize("lower, upper, threshold", [(0.009, 0.8, 0.5), (0.2, 0.991, 0.5), (0.2, 0.8, 1.5)])
