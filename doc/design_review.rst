@@ -423,8 +423,8 @@ The three-state design (arc derivation, the switched holding source, the enable,
    * - E8
      - The TRI derate must be the worst over all of the cell's arcs, and the plan's ci sample has three points per table where nine are run.
      - low
-     - The data arc and the enable arc are both swept, and the class table takes the worst of them. The CI time is measured on two workers and reported in ``doc/results.md``.
-     - ``sweep/class_worst.csv``
+     - The data arc and the enable arc are both swept, and the class table takes the worst of them. With nine points a table CI ran past 45 minutes on two workers, so the ci scope now sweeps the three points on the diagonal, as the plan's sample has it, and the full scope keeps nine.
+     - ``sweep/class_worst.csv``, ``tests/test_sweep.py`` (grid and diagonal), run C9 and the CI run in ``doc/results.md``
    * - E9
      - A three_state string that depends on the arc's own input, or is non-unate in its pin, needs its own rule.
      - low

@@ -60,7 +60,8 @@ def libs(scope, workers=None, cache=None):
     stages.run("write unreleased", lambda: release.write_unreleased(flow, out, corners, headers, models))
     stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models))
     release.write_disable_kit(out, models)
-    stages.run("sweep", lambda: sweep.sweep(flow, kit, cells, corners, workers, out), lambda value: value[1])
+    stages.run("sweep", lambda: sweep.sweep(flow, kit, cells, corners, workers, out, flow.sweep_pattern(scope)),
+               lambda value: value[1])
     stages.run("release", lambda: release.release(flow, scope, out, corners, headers, models, kit))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))
     print_stages(stages.rows, workers)

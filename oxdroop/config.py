@@ -96,6 +96,13 @@ class Flow:
                 raise ConfigError(f"scope {name} names {cell}, which has no class")
         return list(entry["cells"]), [self.corner(corner) for corner in entry["corners"]]
 
+    def sweep_pattern(self, name):
+        self.scope(name)
+        pattern = self.data["scope"][name].get("sweep_points", "grid")
+        if pattern not in ("grid", "diagonal"):
+            raise ConfigError(f"sweep_points of scope {name} is {pattern!r}, not grid or diagonal")
+        return pattern
+
     def cell_class(self, cell):
         return self.cells[short_name(cell)]
 

@@ -84,8 +84,21 @@ def class_worst(points):
 
 
 # PLAN
+PATTERNS = ("grid", "diagonal")
+
+
 def sweep_indices(index):
     return sorted({0, len(index) // 2, len(index) - 1})
+
+
+def sweep_points(arc, pattern):
+    """The first, middle and last index of both axes, all nine pairs or the three on the diagonal."""
+    slews, loads = sweep_indices(arc.index_1), sweep_indices(arc.index_2)
+    if pattern == "grid":
+        return [(i, j) for i in slews for j in loads]
+    if pattern == "diagonal":
+        return list(zip(slews, loads))
+    raise SweepError(f"sweep points {pattern!r} are not one of {', '.join(PATTERNS)}")
 
 
 def swept_corners(flow, corners):
@@ -107,7 +120,7 @@ def swept_arcs(flow, kit, corner, cell):
     return kit_cell, [arc for arc in arcs if arc.timing_type != DISABLE]
 
 
-def plan_sweep(flow, kit, header, corner, cell):
+def plan_sweep(flow, kit, header, corner, cell, pattern):
     kit_cell, arcs = swept_arcs(flow, kit, corner, cell)
     deck = cell_circuit(kit_cell, corner, flow).deck
     steps, direct = supplies(flow, corner)
@@ -117,13 +130,12 @@ def plan_sweep(flow, kit, header, corner, cell):
         for group in state_groups(arc):
             points, block_owners = [], []
             for state_index in group:
-                for i in sweep_indices(arc.index_1):
-                    for j in sweep_indices(arc.index_2):
-                        for vdd in voltages:
-                            table = f"{arc.name}/{state_index}/sweep/{vdd}"
-                            points.append(point_request(arc, kit_cell, arc.states[state_index], arc.index_1[i],
-                                                        arc.index_2[j], header, table, supply=vdd))
-                            block_owners.append((arc, (i, j), state_index, vdd))
+                for i, j in sweep_points(arc, pattern):
+                    for vdd in voltages:
+                        table = f"{arc.name}/{state_index}/sweep/{vdd}"
+                        points.append(point_request(arc, kit_cell, arc.states[state_index], arc.index_1[i],
+                                                    arc.index_2[j], header, table, supply=vdd))
+                        block_owners.append((arc, (i, j), state_index, vdd))
             blocks.append(block_for(f"{arc.name} states {group[0]}+ {corner.name} sweep", kit_cell.name, corner,
                                     header, deck, points, flow))
             owners.append(block_owners)
@@ -131,7 +143,7 @@ def plan_sweep(flow, kit, header, corner, cell):
 
 
 # ASSEMBLY
-def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct):
+def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct, pattern):
     _, _, input_threshold, _ = thresholds(header)
     figures = figures_of(header)
 
@@ -141,24 +153,23 @@ def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct
             table.setdefault((id(arc), where, vdd), []).append(value)
     points = []
     for arc in arcs:
-        for i in sweep_indices(arc.index_1):
-            for j in sweep_indices(arc.index_2):
-                for edge_name in EDGES:
-                    slew, load = arc.index_1[i], arc.index_2[j]
-                    point = SweepPoint(kit_cell.name, flow.cell_class(kit_cell.name), f"{arc.related}-{arc.output}",
-                                       edge_name, corner.name, (i, j), slew, load, sense=arc.sense,
-                                       timing_type=arc.timing_type)
-                    point.ramp_tail = full_ramp(slew, header) * (1.0 - input_threshold)
-                    for vdd in sorted(set(steps.values()) | set(direct.values()), reverse=True):
-                        values = table[(id(arc), (i, j), vdd)]
-                        failed = [value.error for value in values if value.failed]
-                        if failed:
-                            point.reason = failed[0]
-                            break
-                        delay, transition, _, _, _ = slowest(values, edge_name == "rise", figures)
-                        point.delays[vdd] = delay
-                        point.transitions[vdd] = transition / header.slew_derate_from_library
-                    points.append(point)
+        for i, j in sweep_points(arc, pattern):
+            for edge_name in EDGES:
+                slew, load = arc.index_1[i], arc.index_2[j]
+                point = SweepPoint(kit_cell.name, flow.cell_class(kit_cell.name), f"{arc.related}-{arc.output}",
+                                   edge_name, corner.name, (i, j), slew, load, sense=arc.sense,
+                                   timing_type=arc.timing_type)
+                point.ramp_tail = full_ramp(slew, header) * (1.0 - input_threshold)
+                for vdd in sorted(set(steps.values()) | set(direct.values()), reverse=True):
+                    values = table[(id(arc), (i, j), vdd)]
+                    failed = [value.error for value in values if value.failed]
+                    if failed:
+                        point.reason = failed[0]
+                        break
+                    delay, transition, _, _, _ = slowest(values, edge_name == "rise", figures)
+                    point.delays[vdd] = delay
+                    point.transitions[vdd] = transition / header.slew_derate_from_library
+                points.append(point)
     for point in points:
         judge(point, steps, direct)
     return points
@@ -223,19 +234,19 @@ def worst_first(rows):
 
 
 # PIPELINE
-def sweep(flow, kit, cells, corners, jobs, out, log=sys.stderr):
+def sweep(flow, kit, cells, corners, jobs, out, pattern, log=sys.stderr):
     plans = []
     for corner in swept_corners(flow, corners):
         header = kit.header(corner.name)
         for cell in cells:
-            plans.append((corner, header) + plan_sweep(flow, kit, header, corner, cell))
+            plans.append((corner, header) + plan_sweep(flow, kit, header, corner, cell, pattern))
     blocks = [block for plan in plans for block in plan[4]]
     print(f"sweep: {sum(len(block.points) for block in blocks)} transients", file=log, flush=True)
     results = iter(run_blocks(blocks, jobs, out / "run", "sweep"))
     points, drift = [], []
     for corner, header, kit_cell, arcs, plan_blocks, owners, steps, direct in plans:
         block_results = [next(results) for _ in plan_blocks]
-        found = collect(flow, kit_cell, arcs, owners, block_results, header, corner, steps, direct)
+        found = collect(flow, kit_cell, arcs, owners, block_results, header, corner, steps, direct, pattern)
         points += found
         drift += drift_rows(found, kit_cell, steps, header.time_unit)
     write_reports(out / "sweep", points, worst_first(drift), flow)

@@ -88,3 +88,9 @@ def test_direct_drop_on_a_step_of_the_fit_fails(tmp_path):
         Flow(path)
     path.write_text(text.replace("steps = 6", "steps = 2"))
     assert Flow(path).families
+
+
+def test_unknown_sweep_points_fail(tmp_path):
+    flow = Flow(edited(tmp_path, 'sweep_points = "diagonal"', 'sweep_points = "corners"'))
+    with pytest.raises(ConfigError, match="sweep_points of scope ci is 'corners'"):
+        flow.sweep_pattern("ci")

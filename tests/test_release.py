@@ -8,7 +8,7 @@ from oxdroop.arcs import DISABLE, TABLES, cell_arcs
 from oxdroop.config import Flow, full_name
 from oxdroop.kit import Kit
 from oxdroop.release import ReleaseError, cell_medians, gate, pending_keys, worst
-from oxdroop.sweep import delay_columns, every_supply, sweep_indices
+from oxdroop.sweep import delay_columns, every_supply, sweep_points
 
 CELL = "sky130_fd_sc_hd__a221oi_2"
 ROWS = release.pending_rows
@@ -171,10 +171,9 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
                                 [corner, cell, arc.name, "cell_fall", 1.5, 0.0057, -0.0929, -0.0930, 0.1219]]
                     continue
                 reference[corner] += [(cell, MEDIANS[(cell, corner)], 100)] * (4 * len(arc.index_1) * len(arc.index_2))
-                for i in sweep_indices(arc.index_1):
-                    for j in sweep_indices(arc.index_2):
-                        derates += [[cell[17:], "X", f"{arc.related}-{arc.output}", edge, corner, f"{i} {j}", "used",
-                                     repr(1e-12), *sweep_delays(flow, flow.corner(corner))] for edge in ("rise", "fall")]
+                for i, j in sweep_points(arc, flow.sweep_pattern("ci")):
+                    derates += [[cell[17:], "X", f"{arc.related}-{arc.output}", edge, corner, f"{i} {j}", "used",
+                                 repr(1e-12), *sweep_delays(flow, flow.corner(corner))] for edge in ("rise", "fall")]
     write_rows(out / "validate" / "heldout.csv", release.HELDOUT_COLUMNS, heldout)
     write_rows(out / "validate" / "convergence.csv", release.CONVERGENCE_COLUMNS, convergence)
     write_rows(out / "validate" / "errors.csv", release.ERROR_COLUMNS, [])

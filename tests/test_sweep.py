@@ -168,3 +168,19 @@ def test_derates_file_keeps_numpy_delays_as_plain_numbers(tmp_path):
     assert float(row["ramp_tail_s"]) == 10e-12
     assert float(row["delay_0mv_s"]) == BASE
     assert float(row["delay_25mv_s"]) == pytest.approx(BASE * math.exp(0.025 + 0.0005 * 6.25), rel=1e-15)
+
+
+# SWEEP POINTS
+def test_sweep_points_of_the_grid_and_the_diagonal():
+    from types import SimpleNamespace
+    from oxdroop.sweep import sweep_points
+    arc = SimpleNamespace(index_1=list(range(7)), index_2=list(range(5)))
+    assert sweep_points(arc, "grid") == [(i, j) for i in (0, 3, 6) for j in (0, 2, 4)]
+    assert sweep_points(arc, "diagonal") == [(0, 0), (3, 2), (6, 4)]
+    with pytest.raises(SweepError, match="not one of"):
+        sweep_points(arc, "corners")
+
+
+def test_scopes_name_their_sweep_points():
+    flow = Flow()
+    assert flow.sweep_pattern("ci") == "diagonal" and flow.sweep_pattern("full") == "grid"
