@@ -13,8 +13,7 @@ CELL = "sky130_fd_sc_hd__clkbuf_8"
 CORNER = "tt_025C_1v80"
 SMALL_GRID = {"index_1": [0.01, 0.2], "index_2": [0.0005, 0.02]}
 
-MEAS_DECK = """second simulation of {cell} by plain ngspice measures
-.lib "{models}" tt
+TT_SETUP = """.lib "{models}" tt
 .include "{netlist}"
 .temp 25
 .options method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15
@@ -22,7 +21,10 @@ V_VPWR vpwr 0 1.8
 V_VPB vpb 0 1.8
 V_VGND vgnd 0 0
 V_VNB vnb 0 0
-V_A a 0 PWL(0 0 {start} 0 {end} 1.8)
+"""
+
+MEAS_DECK = """second simulation of {cell} by plain ngspice measures
+""" + TT_SETUP + """V_A a 0 PWL(0 0 {start} 0 {end} 1.8)
 X_DUT a vgnd vnb vpb vpwr x {cell}
 C_LOAD x 0 {load}
 .tran 0.1p {stop} 0 0.5p
@@ -93,15 +95,7 @@ def test_ecsm_crossing_agrees_with_a_plain_measure_run(small_model, tmp_path):
 
 # Z CAPACITANCE OF A THREE-STATE OUTPUT
 CHARGE_DECK = """second simulation of {cell} Z capacitance by a constant current
-.lib "{models}" tt
-.include "{netlist}"
-.temp 25
-.options method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15
-V_VPWR vpwr 0 1.8
-V_VPB vpb 0 1.8
-V_VGND vgnd 0 0
-V_VNB vnb 0 0
-V_A a 0 {level}
+""" + TT_SETUP + """V_A a 0 {level}
 V_TE_B te_b 0 1.8
 V_CLAMP clamp 0 0
 S_CLAMP z clamp control 0 clamp_switch

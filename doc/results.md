@@ -2,7 +2,7 @@
 
 ## Libraries
 
-Every cell of the full scope is measured at both kit corners (run N). clkbuf_8, fa_1 and mux2i_1 are released at tt_025C_1v80. Every other cell and corner is left out for its kit median, and some for more. Each left-out cell stands in `signoff/pending` with the figures below.
+Every cell of the full scope is measured at both kit corners (run U). clkbuf_8, fa_1 and mux2i_1 are released at tt_025C_1v80. Every other cell and corner is left out for its kit median, and some for more. Each left-out cell stands in `signoff/pending` with the figures below.
 
 | Cell | tt_025C_1v80 | ss_n40C_1v28 |
 |---|---|---|
@@ -10,12 +10,74 @@ Every cell of the full scope is measured at both kit corners (run N). clkbuf_8, 
 | a221oi_2 | kit median 11.15%, held-out 4.69 ps against 2.50 ps | kit median 11.49% |
 | mux2i_1 | released | kit median 16.08%, held-out 37.46 ps against 29.74 ps |
 | fa_1 | released | kit median 25.14% |
+| ebufn_4 | kit median 15.46% | kit median 10.43%, held-out 213.03 ps against 16.36 ps |
 | inv_1 | kit median 12.68% | kit median 30.20% |
 | nand2_1 | kit median 14.87% | kit median 27.82% |
 | nor2_1 | kit median 13.34%, held-out 11.54 ps against 10.67 ps | kit median 23.88%, convergence 1.210 ps against 1.090 ps, derate fit residual 0.00310 |
 | xor2_1 | kit median 11.74% | kit median 18.20% |
 
-The ci scope (clkbuf_8 and a221oi_2) gave the same verdicts and figures in run M. No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
+Run U is the first run with ebufn_4 and with the characterisation split into arc derivation, request planning, table assembly and validation. For the eight other cells it gave the kit medians, the verdicts and the worst held-out, convergence and precursor figures of run N to the last digit. The ci scope (clkbuf_8, a221oi_2 and ebufn_4) gave the same verdicts and figures in the CI run (run C10). No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
+
+## Three-state buffer
+
+ebufn_4 is measured with its data arc (A to Z), its three_state_enable arc and its three_state_disable arc (TE_B to Z) on the kit's 7 by 7 grids, as `method.md` describes. Figures of run U.
+
+Kit median per table, from signoff's reference files (the disable arc is not among them):
+
+| Arc | Table | tt_025C_1v80 | ss_n40C_1v28 |
+|---|---|---|---|
+| A to Z | cell_rise | 4.84% | 8.49% |
+| A to Z | cell_fall | 12.28% | 5.42% |
+| A to Z | rise_transition | 30.69% | 21.09% |
+| A to Z | fall_transition | 22.70% | 17.97% |
+| TE_B to Z, enable | cell_rise | 14.18% | 9.62% |
+| TE_B to Z, enable | cell_fall | 16.52% | 7.07% |
+| TE_B to Z, enable | rise_transition | 25.25% | 21.63% |
+| TE_B to Z, enable | fall_transition | 20.85% | 19.62% |
+| all eight | | 15.46% | 10.43% |
+
+At tt every table of ours is slower than the kit's at the median. Part of that is the load convention (`oxdroop:miss:three_state_load_offset`): the kit's first load index, 5.70 fF, holds Z's own 5.20 fF, while we put the whole index on Z as the external load.
+
+The disable tables against the kit's (`reference/disable_kit.csv`), as written and with cell_rise and cell_fall swapped:
+
+| Corner | Our table | Median against the kit's same table | Against the other table |
+|---|---|---|---|
+| tt | cell_rise (0 to Z) | 2.35% | 120.92% |
+| tt | cell_fall (1 to Z) | 11.35% | 59.78% |
+| ss | cell_rise (0 to Z) | 14.49% | 67.78% |
+| ss | cell_fall (1 to Z) | 130.36% | 126.29% |
+
+As written, three of the four tables lie much closer to the kit's, which confirms the convention. The fourth, 1 to Z at ss, agrees with neither: the pull-up drives only 20 uA there, and the inner node of its stack keeps the current above 10% at fast inputs, so our delay steps by about 360 ps between slews 0.39 and 0.5 ns. That step fails the held-out gate (213.03 ps against 16.36 ps at slew 0.392 ns, load 65.5 fF) and stands in `signoff/pending` as a method miss.
+
+The second method at the slowest slew and lightest load (`validate/disable.csv`): the disable run repeated with 25 to 200 ohm between the holding source and Z, extrapolated to zero.
+
+| Corner | Table | Table value | Second method | Other table |
+|---|---|---|---|---|
+| tt | cell_rise | 121.896 ps | 121.908 ps | -92.947 ps |
+| tt | cell_fall | -92.947 ps | -92.949 ps | 121.896 ps |
+| ss | cell_rise | 1504.663 ps | 1504.665 ps | -2511.198 ps |
+| ss | cell_fall | -2511.198 ps | -2511.161 ps | 1504.663 ps |
+
+Pin capacitances, charge over swing (the kit's in brackets):
+
+| Pin | tt rise | tt fall | ss rise | ss fall |
+|---|---|---|---|---|
+| A | 2.759 fF (2.601) | 2.759 fF (2.373) | 2.420 fF (2.112) | 2.420 fF (1.984) |
+| TE_B | 7.077 fF (7.476) | 7.383 fF (6.259) | 5.995 fF (6.196) | 6.128 fF (5.225) |
+| Z, driver off | 9.700 fF (5.204) | 9.446 fF (5.204) | 8.243 fF (4.661) | 7.822 fF (4.661) |
+
+Z's charge includes the inner node of the output stack, which the input that is on links to Z. A constant current of 1 uA into Z with the driver off gives 9.71 fF at tt from its 10% to 90% slope, averaged over both levels of A (`tests/test_second_simulation.py`).
+
+Held-out and convergence, the point closest to its bound or furthest past it per arc:
+
+| Corner | Arc | Held-out, error against bound | Convergence |
+|---|---|---|---|
+| tt | A to Z | 10.18 / 37.76 ps (cell_fall, slew 0.951 ns, load 147.7 fF) | 0.077 / 0.192 ps |
+| tt | TE_B to Z, enable | 2.30 / 13.96 ps (cell_fall, slew 0.170 ns, load 62.2 fF) | 0.051 / 0.112 ps |
+| tt | TE_B to Z, disable | 5.16 / 6.44 ps (cell_rise, slew 1.00 ns, load 186.0 fF) | 0.014 / 0.186 ps |
+| ss | A to Z | 11.29 / 52.69 ps (cell_rise, slew 0.899 ns, load 6.37 fF) | 0.142 / 0.313 ps |
+| ss | TE_B to Z, enable | 2.40 / 15.16 ps (fall_transition, slew 3.86 ns, load 48.6 fF) | 0.144 / 0.214 ps |
+| ss | TE_B to Z, disable | **213.03 / 16.36 ps** (cell_fall, slew 0.392 ns, load 65.5 fF) | 0.139 / 0.443 ps |
 
 ## Terminal resistance, before and after
 
@@ -44,7 +106,7 @@ Every cell moved toward the kit at tt, by 0.3 to 7.5 points, and away from it at
 
 ## Agreement with the kit
 
-Median of abs(own - kit) / abs(kit) over the delay and transition entries of the kit's grid, per cell and corner, from signoff's reference check on the unreleased library (run N). The bound is 10%.
+Median of abs(own - kit) / abs(kit) over the delay and transition entries of the kit's grid, per cell and corner, from signoff's reference check on the unreleased library (run N, and run U for ebufn_4). The bound is 10%.
 
 | Cell | Entries | tt_025C_1v80 | ss_n40C_1v28 |
 |---|---|---|---|
@@ -52,6 +114,7 @@ Median of abs(own - kit) / abs(kit) over the delay and transition entries of the
 | a221oi_2 | 980 | 11.15% | 11.49% |
 | mux2i_1 | 784 | 6.49% | 16.08% |
 | fa_1 | 1,764 | 5.82% | 25.14% |
+| ebufn_4 | 392 | 15.46% | 10.43% |
 | inv_1 | 196 | 12.68% | 30.20% |
 | nand2_1 | 392 | 14.87% | 27.82% |
 | nor2_1 | 392 | 13.34% | 23.88% |
@@ -90,7 +153,7 @@ The four corner points of every table, rerun in their slowest side state with ha
 
 ## Precursor bumps
 
-The largest bump toward the far rail before an edge, over every side state and table point, per cell and corner (`validate/precursors.csv` of run N). A precursor must stay under the lower slew threshold, 20% of the swing, and every one of them does. Each lies at the fastest slew (0.01 ns) into the lightest load (0.5 fF).
+The largest bump toward the far rail before an edge, over every side state and table point, per cell and corner (`validate/precursors.csv` of runs N and U). A precursor must stay under the lower slew threshold, 20% of the swing, and every one of them does. Each lies at the lightest load of its grid (0.5 fF, and 5.70 fF or 5.16 fF for ebufn_4) and at the fastest slew, except ebufn_4's A to Z fall at tt, at the second slew (0.023 ns).
 
 | Cell | Arc and edge | tt_025C_1v80 | ss_n40C_1v28 |
 |---|---|---|---|
@@ -100,6 +163,8 @@ The largest bump toward the far rail before an edge, over every side state and t
 | fa_1 | CIN to SUM fall (positive_unate) | 0.056 V (3.1%) | 0.052 V (4.1%) |
 | mux2i_1 | S to Y (positive_unate) | 0.025 V (1.4%) | 0.019 V (1.5%) |
 | clkbuf_8 | A to X fall | 0.024 V (1.3%) | 0.023 V (1.8%) |
+| ebufn_4 | TE_B to Z enable, fall | 0.046 V (2.6%) | 0.040 V (3.1%) |
+| ebufn_4 | A to Z fall | 0.024 V (1.3%) | 0.020 V (1.5%) |
 
 a221oi_2, inv_1, nand2_1 and nor2_1 have none. The edge, and its ECSM waveform, start after the bump.
 
