@@ -388,7 +388,7 @@ The three-state design (arc derivation, the switched holding source, the enable,
    * - E1
      - The kit's load index of a three-state output is the external load plus Z's own capacitance (0.0057039 = 0.0005 + 0.0052040 pF at tt), and OpenSTA adds a three-state driver's pin capacitance to its net (``report_net`` gives 0.0152 pF for ``set_load 0.01`` with the kit's library). Our tables take the index as the external capacitor, so OpenSTA looks them up one Z capacitance above the external load. At the first index and the fastest slew the reviewer measured the enable rise 87.0 ps with 5.70 fF on Z and 61.2 ps with 0.50 fF (kit 61.8 ps).
      - high
-     - No change to the bench. The plan's review fixed the index as the external load, as signoff's arcs check applies it, and that check passed ebufn_4's enable and data tables (156 of 156 items on the ci unreleased library). Subtracting our Z capacitance (about 9 fF) would also leave the first index negative. The offset stands in ``signoff/pending`` as a method miss with its figure, and it is part of ebufn_4's kit median.
+     - No change to the bench. The plan's review fixed the index as the external load, as signoff's arcs check applies it, and that check passed ebufn_4's enable and data tables at both corners (run S4, 534 of 534 items on the full unreleased libraries). Subtracting our Z capacitance (about 9 fF) would also leave the first index negative. The offset stands in ``signoff/pending`` as a method miss with its figure, and it is part of ebufn_4's kit median.
      - ``oxdroop:miss:three_state_load_offset``
    * - E2
      - Charge over swing of Z with the driver off gives about 9.5 fF at tt against the kit's 5.2 fF, because the input that is on links Z to an inner node of the output stack, and after a 400 ps window the charge had not settled (a 20 ns window moves A high, fall, from 9.43 to 10.02 fF).

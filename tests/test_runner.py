@@ -308,3 +308,14 @@ def test_precursor_limit_and_supply_tolerance_are_keyed(monkeypatch, tmp_path):
                      1.0, None)
     assert (keyed[0]["precursor_limit"], keyed[0]["supply_tolerance"]) == (0.2, 1e-4)
     assert (keyed[1]["precursor_limit"], keyed[1]["supply_tolerance"]) == (0.1, 2e-4)
+
+
+def test_kind_of_run_is_keyed(monkeypatch, tmp_path):
+    keyed = []
+    monkeypatch.setattr(runner, "cache_inputs", lambda block, params, options, version: keyed.append(params) or params)
+    monkeypatch.setattr(cache.Cache, "get", lambda store, inputs: copy.deepcopy(STORED))
+    session = types.SimpleNamespace(version="ngspice-45")
+    block = fake_block(tmp_path, [])
+    runner._simulate(session, block, point("p", kind=work.ENABLE), 100 * PS, 1.0, None)
+    runner._simulate(session, block, point("p", kind=work.DISABLE), 100 * PS, 1.0, None)
+    assert (keyed[0]["kind"], keyed[1]["kind"]) == ("enable", "disable")

@@ -116,9 +116,7 @@ def timing(point, window):
 
 
 def vectors_for(point):
-    if point.kind == work.PULSE:
-        return [point.input.lower(), point.output.lower(), f"v_{point.input.lower()}#branch"]
-    if point.kind == work.ENABLE:
+    if point.kind in (work.PULSE, work.ENABLE):
         return [point.input.lower(), point.output.lower(), f"v_{point.input.lower()}#branch"]
     if point.kind == work.DISABLE:
         return [point.input.lower(), point.output.lower(), "v_hold#branch", f"v_{point.input.lower()}#branch"]
@@ -143,8 +141,9 @@ def _simulate(session, block, point, window, step_scale, options):
     if point.kind != work.PULSE:
         params["t_release"] = t_release
     max_step = max_step_for(point.ramp, point.transition_guess) * step_scale
-    # The precursor limit and the supply tolerance judge a run before it is stored, so they are keyed.
-    inputs = cache_inputs(block, {**params, "stop": stop, "max_step": max_step,
+    # The precursor limit and the supply tolerance judge a run before it is stored, and the kind of run
+    # chooses its reduction, so they are keyed.
+    inputs = cache_inputs(block, {**params, "kind": point.kind, "stop": stop, "max_step": max_step,
                                   "precursor_limit": point.precursor_limit,
                                   "supply_tolerance": block.supply_tolerance}, options, session.version)
     store = result_cache.Cache(Path(block.cache))

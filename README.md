@@ -44,7 +44,7 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Wh
 
 ## Scopes and libraries
 
-`flow.toml` names the scopes. `ci` holds clkbuf_8, a221oi_2 and ebufn_4, and `full` the eight combinational cells and ebufn_4. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median and its drop derates meet their bounds. `libs` removes `build/SCOPE/` when it starts and exits with status 1 when a cell of the scope has no table. `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
+`flow.toml` names the scopes. `ci` holds clkbuf_8, a221oi_2 and ebufn_4, and `full` the eight combinational cells and ebufn_4. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median and its drop derates meet their bounds. `libs` removes `build/SCOPE/` when it starts and exits with status 1 when a cell of the scope has no table. `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep (nine points a table in `full`, three in `ci`) writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
 
 ## Open items
 

@@ -170,26 +170,26 @@ a221oi_2, inv_1, nand2_1 and nor2_1 have none. The edge, and its ECSM waveform, 
 
 ## signoff on the unreleased libraries
 
-As a measurement and not a sign-off, run S2 (`signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`) judged the unreleased libraries of run N, which hold all eight cells at both corners. Its liberty check passed 56 of 56 items and its arcs check 498 of 498. So signoff's own ngspice runs on the new netlists agree with our tables within 5% or 2 ps at its chosen grid points, between points and at bends, for xor2_1's split arcs too.
+As a measurement and not a sign-off, run S4 (`signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`) judged the unreleased libraries of run U, which hold all nine cells at both corners. Its liberty check passed 62 of 62 items and its arcs check 534 of 534. So signoff's own ngspice runs agree with our tables within 5% or 2 ps at its chosen grid points, between points and at bends, for xor2_1's split arcs and ebufn_4's data and enable arcs too, with an enabled output starting at the other rail. signoff notes that it does not simulate three_state_disable, and that it compares pin capacitance only roughly. The second method of `method.md` and the constant-current test of Z stand in for those two. Run S2 gave 56 of 56 and 498 of 498 on run N's eight cells.
 
 ## Supply sweep and drift
 
-Every arc of the full scope was run at the first, middle and last index of both axes, in every side state, at the family base, six 10 mV steps below it and direct drops of 25 and 45 mV (8,910 transients, run N).
+Every arc of the full scope but the disable arc was run at the first, middle and last index of both axes, in every side state, at the family base, six 10 mV steps below it and direct drops of 25 and 45 mV (9,396 transients, run U). The ci scope runs the three points on the diagonal instead of all nine (`method.md`).
 
-- 749 of 1,008 arc, edge and point combinations set their own delay and were fitted. 258 are ramp-dominated and listed in `derates.csv` with both figures.
+- 805 of 1,080 arc, edge and point combinations set their own delay and were fitted. 274 are ramp-dominated and listed in `derates.csv` with both figures.
 - Every fit but one stayed under the residual limit (worst 0.00054 in the log, limit 0.001) and met the direct runs at 25 and 45 mV (worst 0.00055 on the ratio, limit 0.005). The miss is nor2_1's A to Y rise at ss (slew 0.01 ns, load 0.5 fF) with a residual of 0.00310.
-- xor2_1 is fitted at 108 of its 144 combinations. The other 36 are ramp-dominated.
+- xor2_1 is fitted at 108 of its 144 combinations, and ebufn_4 at 56 of its 72. The others are ramp-dominated.
 
-Drop derate per 10 mV, the class's worst over its cells, arcs, edges and points (the layout of Table V in Section 5.1 of the near-threshold study). DFF and TRI have no cell yet.
+Drop derate per 10 mV, the class's worst over its cells, arcs, edges and points (the layout of Table V in Section 5.1 of the near-threshold study). DFF has no cell yet.
 
-| Family base | INV | BUF | NAND | XOR | NOR | MUX | AOI | FA |
-|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.0096 | 1.0118 | 1.0096 | 1.0145 | 1.0121 | 1.0118 | 1.0126 | 1.0139 |
-| ss_n40C_1v28 | 1.0687 | 1.0653 | 1.0687 | 1.0723 | 1.0738 | 1.0730 | 1.0727 | 1.0703 |
+| Family base | INV | BUF | NAND | XOR | NOR | MUX | AOI | FA | TRI |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.0096 | 1.0118 | 1.0096 | 1.0145 | 1.0121 | 1.0118 | 1.0126 | 1.0139 | 1.0135 |
+| ss_n40C_1v28 | 1.0687 | 1.0653 | 1.0687 | 1.0723 | 1.0738 | 1.0730 | 1.0727 | 1.0703 | 1.0692 |
 
-Every class derate grew by 0.0001 to 0.0014 per 10 mV from run B, except MUX at tt, which fell from 1.0143 to 1.0118.
+The eight earlier classes are those of run N. TRI's worst point is the data arc's rise at the slowest slew and heaviest load at tt, and the enable arc's rise at the fastest slew and heaviest load at ss.
 
-`drift.csv` compares the extracted delay and transition at each step with the shipped table of the family base at the same point, each sense of a split arc with the kit's table of the same sense. Median of the absolute difference over the entries of the nine sweep points, ramp-dominated points included (run N):
+`drift.csv` compares the extracted delay and transition at each step with the shipped table of the family base at the same point, each sense of a split arc with the kit's table of the same sense, and each three-state arc with the kit's group of the same timing type. Median of the absolute difference over the entries of the nine sweep points, ramp-dominated points included (run N, and run U for ebufn_4):
 
 | Cell | tt at the base | tt 60 mV below | ss at the base | ss 60 mV below |
 |---|---|---|---|---|
@@ -197,12 +197,13 @@ Every class derate grew by 0.0001 to 0.0014 per 10 mV from run B, except MUX at 
 | a221oi_2 | 11.6% | 16.8% | 12.2% | 20.1% |
 | mux2i_1 | 6.5% | 12.7% | 14.6% | 20.2% |
 | fa_1 | 6.4% | 12.6% | 25.4% | 17.6% |
+| ebufn_4 | 15.2% | 22.4% | 13.1% | 43.8% |
 | inv_1 | 16.8% | 21.6% | 30.2% | 21.8% |
 | nand2_1 | 17.7% | 22.5% | 27.7% | 19.7% |
 | nor2_1 | 14.9% | 22.7% | 23.9% | 17.3% |
 | xor2_1 | 11.4% | 17.5% | 19.1% | 37.2% |
 
-At tt every cell moves further from the shipped table as the supply sags. At ss the median falls with the sag for fa_1, inv_1, nand2_1 and nor2_1, and rises for the other four.
+At tt every cell moves further from the shipped table as the supply sags. At ss the median falls with the sag for fa_1, inv_1, nand2_1 and nor2_1, and rises for the other five.
 
 ## Stage times
 
