@@ -525,6 +525,8 @@ def datasheet(path, model, judged):
         rise = f"{capacitance['rise'] / 1e-15:.3f}" if "rise" in capacitance else ""
         fall = f"{capacitance['fall'] / 1e-15:.3f}" if "fall" in capacitance else ""
         function = (pin.function or "").replace("|", "\\|")
+        if getattr(pin, "three_state", None):
+            function += f", three_state {pin.three_state}"
         lines.append(f"| {name} | {pin.direction} | {rise} | {fall} | {function} |")
     lines += ["", "## Arcs", "", "Delay and transition in ns at the first, middle and last table point.", "",
               "| arc | slew (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |",

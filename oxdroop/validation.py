@@ -83,7 +83,7 @@ PULL_RESISTANCES = (25.0, 50.0, 100.0, 200.0)  # ohms from Z to the far rail
 
 
 def disable_point(arc):
-    """The slowest input at the lightest load, where the kit's two disable tables differ most."""
+    """The slowest input at the lightest load, where the kit's two disable tables of ebufn_4 differ in sign."""
     return len(arc.index_1) - 1, 0
 
 

@@ -83,6 +83,6 @@ Liberty puts the 0-to-Z transition of a three_state_disable group in `cell_rise`
 
 The pin capacitance of Z is taken with its driver off, from the holding source's charge over each ramp, averaged over both levels of A. The window runs 20 ns past each ramp, because the output stack's inner node, which the input that is on links to Z, charges with a slow tail. That node is why our figure (about 9 fF at tt) is larger than the kit's 5.2 fF. TE_B's own capacitance comes from its source's charge in the enable runs (TE_B falling) and the disable runs (TE_B rising) at the first grid point.
 
-signoff's arcs check simulates the enable arcs but not three_state_disable, so each build checks the disable arc at one point per corner with a second method: the slowest input at the lightest load, where the kit's two disable tables differ most. The disable run is repeated with `R_HOLD` at 25, 50, 100 and 200 ohm, so that Z moves toward the source's rail through the resistor, and a quadratic in the resistance is extrapolated to zero. Each state's table is read from the sign of its driven current, not from the arc's derivation. The table value must agree with it within the table bound of `flow.toml` (5% or 2 ps, whichever is larger), and the other disable table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The series resistor barely changes the driver's current (under 1% at 200 ohm), so this check shares the 10% rule with the bench and tests the tables against the runs rather than the rule. A large pull resistor (100 to 800 kOhm) with Z's 10% departure turns the driver off from its linear region and gives a different event, 106 ps against 122 ps at tt in the design review, so it is not used. The rows are in `validate/disable.csv`, and the gate judges them again from their values. The held-out points and the convergence sample cover the disable arc on its two delay tables.
+signoff's arcs check simulates the enable arcs but not three_state_disable, so each build checks the disable arc at one point per corner with a second method: the slowest input at the lightest load, where the kit's two disable tables of ebufn_4 differ in sign. The disable run is repeated with `R_HOLD` at 25, 50, 100 and 200 ohm, so that Z moves toward the source's rail through the resistor, and a quadratic in the resistance is extrapolated to zero. Each state's table is read from the sign of its driven current, not from the arc's derivation. The table value must agree with it within the table bound of `flow.toml` (5% or 2 ps, whichever is larger), and the other disable table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The series resistor barely changes the driver's current (under 1% at 200 ohm), so this check shares the 10% rule with the bench and tests the tables against the runs rather than the rule. A large pull resistor (100 to 800 kOhm) with Z's 10% departure turns the driver off from its linear region and gives a different event, 106 ps against 122 ps at tt in the design review, so it is not used. The rows are in `validate/disable.csv`, and the gate judges them again from their values. The held-out points and the convergence sample cover the disable arc on its two delay tables.
 
 signoff's reference check compares the data and enable arcs with the kit and leaves the disable group out, so the kit median of ebufn_4 is taken over 392 entries (eight tables of 7 by 7).

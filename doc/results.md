@@ -16,7 +16,7 @@ Every cell of the full scope is measured at both kit corners (run U). clkbuf_8, 
 | nor2_1 | kit median 13.34%, held-out 11.54 ps against 10.67 ps | kit median 23.88%, convergence 1.210 ps against 1.090 ps, derate fit residual 0.00310 |
 | xor2_1 | kit median 11.74% | kit median 18.20% |
 
-Run U is the first run with ebufn_4 and with the characterisation split into arc derivation, request planning, table assembly and validation. For the eight other cells it gave the kit medians, the verdicts and the worst held-out, convergence and precursor figures of run N to the last digit. The ci scope (clkbuf_8, a221oi_2 and ebufn_4) gave the same verdicts and figures in the CI run (run C10). No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
+Run U is the first run with ebufn_4 and with the characterisation split into arc derivation, request planning, table assembly and validation. For the eight other cells it gave the kit medians, the verdicts and the worst held-out, convergence and precursor figures of run N to the last digit. The ci scope (clkbuf_8, a221oi_2 and ebufn_4) gave the same verdicts and figures in the CI runs (runs C9 and C11). No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
 
 ## Three-state buffer
 
@@ -207,14 +207,15 @@ At tt every cell moves further from the shipped table as the supply sags. At ss 
 
 ## Stage times
 
-| Stage | Run M, ci scope, 2 workers | Run N, full scope, 3 workers |
-|---|---|---|
-| extract (eleven cells) | 7.1 s | 3.8 s |
-| characterise, with held-out points and convergence sample | 826 s (2,488 transients) | 1,895 s (6,337 transients) |
-| kit medians (signoff reference) | 7.4 s | 10.0 s |
-| sweep | 1,100 s (3,564 transients) | 2,044 s (8,910 transients) |
+| Stage | Run C9, ci scope, nine sweep points, 2 workers | Run C11, ci scope, three sweep points, 2 workers | Run U, full scope, 5 workers |
+|---|---|---|---|
+| extract (eleven cells) | 6.2 s | 5.6 s | 2.3 s |
+| characterise, with held-out points, convergence sample and second method | 1,141 s (3,098 transients) | 1,037 s (3,098 transients) | 1,379 s (6,947 transients) |
+| kit medians (signoff reference) | 9.1 s | 7.5 s | 7.5 s |
+| sweep | 1,306 s (4,050 transients) | 447 s (1,350 transients) | 1,564 s (9,396 transients) |
+| whole `.ci/run` | 3,134 s, of which signoff's faults check 400 s | 2,082 s, of which signoff's faults check 318 s | |
 
-Runs B, N and M and the two study runs of `side_study.md` shared one machine of eight cores, 3 + 3 + 2 workers and then two single workers, so the times are an upper bound. Run B took 1,971 s to characterise and 2,134 s to sweep, about as long as run N.
+Runs C9 and U shared the machine of eight cores (2 + 5 workers) for most of C9, so their times are an upper bound. C9 took 52 minutes, past the 45 that CI may take on two workers, so the ci scope now sweeps three points a table. Run C11 ran alone on the machine and took 34.7 minutes, with 488 tests passed and the listed miss, and signoff OPEN only on the rows of `signoff/pending`. Runs M and N of the earlier release took 826 s and 1,895 s to characterise and 1,100 s and 2,044 s to sweep.
 
 ## Runs
 
@@ -227,5 +228,9 @@ Runs B, N and M and the two study runs of `side_study.md` shared one machine of 
 | S2 | ce1af00 | `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`, on the unreleased libraries of run N | | 2026-12-20 |
 | P | ce1af00 | Magic with `oxdroop/extract/extract.tcl` on a copy of the inv_1 layout with one more label, `rlabel locali s 177 114 177 114 0 Y`; the figures read from its `.res.ext` | | 2026-12-20 |
 | F | 105bfd3 | `make libs`, the run of the earlier release, whose figures run B repeats | 4 | 2026-12-20 |
+| U | 75fcb61, the three-state arcs | `make libs` in the working tree, whose cache held only runs of the earlier reduction code, so every point was simulated; the gate passed | 5 | 2026-12-20 |
+| C9 | 2a74ab2 | `.ci/run` on a clean clone with an empty HOME, nine sweep points a table in the ci scope, beside run U | 2 | 2026-12-20 |
+| S4 | 75fcb61 | `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`, on the unreleased libraries of run U | | 2026-12-20 |
+| C11 | cb9398a | `.ci/run` on a clean clone with an empty HOME, three sweep points a table in the ci scope, alone on the machine | 2 | 2026-12-20 |
 
-The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte.
+The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value.
