@@ -374,7 +374,7 @@ At the start of the change that counts each source and drain resistance once, th
 Review of the three-state arcs
 ------------------------------
 
-The three-state design (arc derivation, the switched holding source, the enable, disable and capacitance runs, the second method, the sweep and the Liberty groups) was given to a reviewer who had only the requirements, the plan and a description of the design, after the first ci run of the design. It ran 126 transients of ebufn_4 in ngspice with the committed netlist and the kit's models at tt and ss (default options, not the project's), and OpenSTA was run here on the kit's library to settle its case 1. It did not read the code, run ``make libs`` or CI, or check ECSM, the held-out draws or the sweep. It found the Liberty convention for the disable tables and the senses right, and our tt disable tables within a few picoseconds of the kit's at the light load. Its findings are E1 to E10.
+The three-state design (arc derivation, the switched holding source, the enable, disable and capacitance runs, the second method, the sweep and the Liberty groups) was given to a reviewer who had only the requirements, the plan and a description of the design, after the first ci run of the design. It ran 126 transients of ebufn_4 in ngspice with the committed netlist and the kit's models at tt and ss (default options, not the project's), and OpenSTA was run here on the kit's library to settle its case 1. It did not read the code, run ``make libs`` or CI, or check ECSM, the held-out draws or the sweep. It found the Liberty convention for the disable tables and the senses right. Our tt disable tables lie within 2.35% (cell_rise) and 11.35% (cell_fall) of the kit's at the median, and swapped they would not (run U in ``doc/results.md``). Its findings are E1 to E10.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +388,7 @@ The three-state design (arc derivation, the switched holding source, the enable,
    * - E1
      - The kit's load index of a three-state output is the external load plus Z's own capacitance (0.0057039 = 0.0005 + 0.0052040 pF at tt), and OpenSTA adds a three-state driver's pin capacitance to its net (``report_net`` gives 0.0152 pF for ``set_load 0.01`` with the kit's library). Our tables take the index as the external capacitor, so OpenSTA looks them up one Z capacitance above the external load. At the first index and the fastest slew the reviewer measured the enable rise 87.0 ps with 5.70 fF on Z and 61.2 ps with 0.50 fF (kit 61.8 ps).
      - high
-     - No change to the bench. The plan's review fixed the index as the external load, as signoff's arcs check applies it, and that check passed ebufn_4's enable and data tables at both corners (run S4, 534 of 534 items on the full unreleased libraries). Subtracting our Z capacitance (about 9 fF) would also leave the first index negative. The offset stands in ``signoff/pending`` as a method miss with its figure, and it is part of ebufn_4's kit median.
+     - No change to the bench. The plan's review fixed the index as the external load, as signoff's arcs check applies it, and that check passed ebufn_4's enable and data tables at both corners (run S4, 534 of 534 items on the full unreleased libraries). Subtracting our Z capacitance (9.6 fF at tt) would also leave the first index negative. The offset stands in ``signoff/pending`` as a method miss with its figure, and it is part of ebufn_4's kit median.
      - ``oxdroop:miss:three_state_load_offset``
    * - E2
      - Charge over swing of Z with the driver off gives about 9.5 fF at tt against the kit's 5.2 fF, because the input that is on links Z to an inner node of the output stack, and after a 400 ps window the charge had not settled (a 20 ns window moves A high, fall, from 9.43 to 10.02 fF).

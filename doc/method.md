@@ -81,7 +81,7 @@ An enabled output thus starts at the other rail, which is how signoff's arcs che
 
 Liberty puts the 0-to-Z transition of a three_state_disable group in `cell_rise` and the 1-to-Z transition in `cell_fall`, and OpenSTA reads it that way (a rise-related arc to `tr0Z` takes the rise model). So the pull-down turning off (A low) fills `cell_rise` and the pull-up turning off (A high) fills `cell_fall`. The kit's tables follow the same convention, as the signs show at the slowest input, where ebufn_4's pull-up turns off before TE_B reaches 50% (TE_B drives the pull-up stack directly) and the pull-down turns off after it (through the inverter to the nfet stack). `reference/disable_kit.csv` of each build gives the median error of our disable tables against the kit's, as written and with the two swapped. The transitions of a disable group are written as scalar zeros, as the kit writes them, and the group has no ECSM waveform.
 
-The pin capacitance of Z is taken with its driver off, from the holding source's charge over each ramp, averaged over both levels of A. The window runs 20 ns past each ramp, because the output stack's inner node, which the input that is on links to Z, charges with a slow tail. That node is why our figure (about 9 fF at tt) is larger than the kit's 5.2 fF. TE_B's own capacitance comes from its source's charge in the enable runs (TE_B falling) and the disable runs (TE_B rising) at the first grid point.
+The pin capacitance of Z is taken with its driver off, from the holding source's charge over each ramp, averaged over both levels of A. The window runs 20 ns past each ramp, because the output stack's inner node, which the input that is on links to Z, charges with a slow tail. That node is why our figure (9.6 fF at tt, run U) is larger than the kit's 5.2 fF. TE_B's own capacitance comes from its source's charge in the enable runs (TE_B falling) and the disable runs (TE_B rising) at the first grid point.
 
 signoff's arcs check simulates the enable arcs but not three_state_disable, so each build checks the disable arc at one point per corner with a second method: the slowest input at the lightest load, where the kit's two disable tables of ebufn_4 differ in sign. The disable run is repeated with `R_HOLD` at 25, 50, 100 and 200 ohm, so that Z moves toward the source's rail through the resistor, and a quadratic in the resistance is extrapolated to zero. Each state's table is read from the sign of its driven current, not from the arc's derivation. The table value must agree with it within the table bound of `flow.toml` (5% or 2 ps, whichever is larger), and the other disable table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The series resistor barely changes the driver's current (under 1% at 200 ohm), so this check shares the 10% rule with the bench and tests the tables against the runs rather than the rule. A large pull resistor (100 to 800 kOhm) with Z's 10% departure turns the driver off from its linear region and gives a different event, 106 ps against 122 ps at tt in the design review, so it is not used. The rows are in `validate/disable.csv`, and the gate judges them again from their values. The held-out points and the convergence sample cover the disable arc on its two delay tables.
 
