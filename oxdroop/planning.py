@@ -1,11 +1,12 @@
 import hashlib
+import itertools
 import os
 from pathlib import Path
 
 from numpy.random import PCG64, Generator
 
 from . import interp
-from .arcs import COMBINATIONAL, DISABLE, ENABLE, parsed
+from .arcs import COMBINATIONAL, DISABLE, ENABLE, input_pins, parsed
 from .arcs.three_state import enabling_level, hold_level
 from .bench import circuit, work
 from .config import ROOT, full_name, kit_file
@@ -53,7 +54,7 @@ def three_state_outputs(kit_cell):
 
 
 def cell_circuit(kit_cell, corner, flow, netlists=None):
-    inputs = sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "input")
+    inputs = input_pins(kit_cell)
     outputs = sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "output")
     held = three_state_outputs(kit_cell)
     if len(held) > 1:
@@ -123,10 +124,11 @@ def capacitance_requests(kit_cell, output, slew, header):
     the input that is on links Z to one of the inner nodes of the output stack."""
     lower, upper, input_threshold, _ = thresholds(header)
     off = parsed(kit_cell.pins[output].three_state, f"three_state of {kit_cell.name} pin {output}")
-    inputs = sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "input")
+    inputs = input_pins(kit_cell)
     ramp = full_ramp(slew, header)
     requests = []
-    for levels in _assignments(inputs):
+    for values in itertools.product((0, 1), repeat=len(inputs)):
+        levels = dict(zip(inputs, values))
         if not off.evaluate(levels):
             continue
         params = {f"cload_{pin.lower()}": 0.0 for pin, other in kit_cell.pins.items() if other.direction == "output"}
@@ -144,11 +146,6 @@ def capacitance_requests(kit_cell, output, slew, header):
     if not requests:
         raise PlanError(f"{kit_cell.name} pin {output}: three_state {kit_cell.pins[output].three_state} is never true")
     return requests
-
-
-def _assignments(names):
-    for number in range(2 ** len(names)):
-        yield {name: (number >> position) & 1 for position, name in enumerate(names)}
 
 
 def block_for(name, cell, corner, header, deck, points, flow, netlists=None):

@@ -13,6 +13,7 @@ from .arcs import DISABLE, cell_arcs
 from .config import ROOT, full_name, short_name
 from .kit import Kit
 from .liberty import writer
+from .planning import corner_points
 from .sweep import SweepPoint, delay_column, every_supply, judge, supplies, swept_arcs, swept_corners, sweep_points
 from .validation import disable_miss, table_error
 
@@ -274,8 +275,7 @@ def count_problems(arcs, item, heldout_points):
         problems += [f"{arc.name} lacks held-out tables at slew {slew:g} load {load:g}"
                      for (slew, load), tables in points.items()
                      if sorted(tables) != sorted(arc.table_names) and tables != ["all"]]
-        last_1, last_2 = len(arc.index_1) - 1, len(arc.index_2) - 1
-        expected = {f"{i} {j}" for i, j in ((0, 0), (0, last_2), (last_1, 0), (last_1, last_2))}
+        expected = {f"{i} {j}" for i, j in corner_points(arc)}
         points = {}
         for row in item.convergence:
             if row["arc"] == arc.name:

@@ -231,7 +231,7 @@ def worker(tmp_path, monkeypatch):
 def test_failed_load_stops_the_block(worker, tmp_path, monkeypatch):
     netlist = tmp_path / "inv_1.spice"
     netlist.write_text((ROOT / NETLIST).read_text().replace("nfet_01v8 ", "nfet_01v8_gone "))
-    deck = circuit.comb_circuit("sky130_fd_sc_hd__inv_1", "tt_025C_1v80", str(netlist), str(MODELS), "tt", 25, 1.8,
+    deck = circuit.cell_circuit("sky130_fd_sc_hd__inv_1", "tt_025C_1v80", str(netlist), str(MODELS), "tt", 25, 1.8,
                                 ["A"], ["Y"], {}).deck
     loads = []
     load = Session.load
@@ -297,25 +297,25 @@ def test_ended_run_leaves_no_worker(tmp_path, second, signal_number, status):
         parent.wait(10)
 
 
-def test_precursor_limit_and_supply_tolerance_are_keyed(monkeypatch, tmp_path):
+def keyed_params(monkeypatch, tmp_path, runs):
+    """The keyed parameters of each (block change, point) run, served from a fake cache."""
     keyed = []
     monkeypatch.setattr(runner, "cache_inputs", lambda block, params, options, version: keyed.append(params) or params)
     monkeypatch.setattr(cache.Cache, "get", lambda store, inputs: copy.deepcopy(STORED))
     session = types.SimpleNamespace(version="ngspice-45")
-    block = fake_block(tmp_path, [])
-    runner._simulate(session, block, point("p"), 100 * PS, 1.0, None)
-    runner._simulate(session, block.but(supply_tolerance=2e-4), point("p", precursor_limit=0.1), 100 * PS,
-                     1.0, None)
+    for changes, request in runs:
+        runner._simulate(session, fake_block(tmp_path, [], **changes), request, 100 * PS, 1.0, None)
+    return keyed
+
+
+def test_precursor_limit_and_supply_tolerance_are_keyed(monkeypatch, tmp_path):
+    keyed = keyed_params(monkeypatch, tmp_path, [({}, point("p")),
+                                                 ({"supply_tolerance": 2e-4}, point("p", precursor_limit=0.1))])
     assert (keyed[0]["precursor_limit"], keyed[0]["supply_tolerance"]) == (0.2, 1e-4)
     assert (keyed[1]["precursor_limit"], keyed[1]["supply_tolerance"]) == (0.1, 2e-4)
 
 
 def test_kind_of_run_is_keyed(monkeypatch, tmp_path):
-    keyed = []
-    monkeypatch.setattr(runner, "cache_inputs", lambda block, params, options, version: keyed.append(params) or params)
-    monkeypatch.setattr(cache.Cache, "get", lambda store, inputs: copy.deepcopy(STORED))
-    session = types.SimpleNamespace(version="ngspice-45")
-    block = fake_block(tmp_path, [])
-    runner._simulate(session, block, point("p", kind=work.ENABLE), 100 * PS, 1.0, None)
-    runner._simulate(session, block, point("p", kind=work.DISABLE), 100 * PS, 1.0, None)
+    keyed = keyed_params(monkeypatch, tmp_path, [({}, point("p", kind=work.ENABLE)),
+                                                 ({}, point("p", kind=work.DISABLE))])
     assert (keyed[0]["kind"], keyed[1]["kind"]) == ("enable", "disable")

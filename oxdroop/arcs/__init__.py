@@ -58,6 +58,14 @@ class Arc:
         return self.timing_type != DISABLE
 
 
+def measured_edges(arc, results):
+    """Each state with each edge of its run, leaving out the runs that failed."""
+    for state, result in zip(arc.states, results):
+        if not result.failed:
+            for edge in result.edges:
+                yield state, edge
+
+
 def input_pins(kit_cell):
     return sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "input")
 

@@ -1,5 +1,5 @@
 from .. import function
-from . import Arc, State, grid_of, input_pins, parsed
+from . import Arc, State, grid_of, input_pins, measured_edges, parsed
 
 
 def combinational_arcs(kit, corner, kit_cell, refined):
@@ -24,12 +24,6 @@ def combinational_arcs(kit, corner, kit_cell, refined):
 
 
 def wrong_direction(arc, results):
-    wrong = []
-    for state, result in zip(arc.states, results):
-        if result.failed:
-            continue
-        for edge in result.edges:
-            expected = edge.input_rising == (arc.sense == "positive_unate")
-            if edge.output_rising != expected:
-                wrong.append(f"{arc.name} [{state.assignment}]: the output moved against the {arc.sense} sense")
-    return wrong
+    return [f"{arc.name} [{state.assignment}]: the output moved against the {arc.sense} sense"
+            for state, edge in measured_edges(arc, results)
+            if edge.output_rising != (edge.input_rising == (arc.sense == "positive_unate"))]

@@ -1,5 +1,5 @@
 from .. import function
-from . import DISABLE, ENABLE, Arc, ArcError, State, grid_of, input_pins, parsed
+from . import DISABLE, ENABLE, Arc, ArcError, State, grid_of, input_pins, measured_edges, parsed
 
 OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
 
@@ -55,16 +55,13 @@ def hold_level(arc, state):
 def wrong_direction(arc, results):
     """An output edge that is not the one its state gives, or a disable current of the wrong sign."""
     wrong = []
-    for state, result in zip(arc.states, results):
-        if result.failed:
-            continue
-        for edge in result.edges:
-            if edge.name != state.edge:
-                wrong.append(f"{arc.name} [{state.assignment}]: the output gave a {edge.name} edge where the "
-                             f"state gives {state.edge}")
-            # ngspice's branch current is positive into the source's + node, so a pull-down
-            # draws a negative current out of a source held at VDD.
-            if arc.timing_type == DISABLE and (edge.driven_current < 0) != (state.edge == "rise"):
-                wrong.append(f"{arc.name} [{state.assignment}]: the holding source carried "
-                             f"{edge.driven_current * 1e3:.4g} mA, of the wrong sign for {state.edge}")
+    for state, edge in measured_edges(arc, results):
+        if edge.name != state.edge:
+            wrong.append(f"{arc.name} [{state.assignment}]: the output gave a {edge.name} edge where the "
+                         f"state gives {state.edge}")
+        # ngspice's branch current is positive into the source's + node, so a pull-down
+        # draws a negative current out of a source held at VDD.
+        if arc.timing_type == DISABLE and (edge.driven_current < 0) != (state.edge == "rise"):
+            wrong.append(f"{arc.name} [{state.assignment}]: the holding source carried "
+                         f"{edge.driven_current * 1e3:.4g} mA, of the wrong sign for {state.edge}")
     return wrong

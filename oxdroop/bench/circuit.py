@@ -75,6 +75,3 @@ def cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outp
                                           hold_source=ramp_line.format(pin="HOLD", node="hold"))
     return Circuit(deck, params, list(inputs), list(outputs))
 
-
-def comb_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options):
-    return cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options)

@@ -1,4 +1,4 @@
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, field, replace
 
 # RUN KINDS
 PULSE = "pulse"  # one input pulse, both output edges
@@ -84,12 +84,6 @@ class Result:
     @property
     def failed(self):
         return self.error is not None
-
-
-def stored(result):
-    """The cache's JSON form of a measured result."""
-    return {"supply": result.supply, "edges": [dict(asdict(edge), crossings=list(edge.crossings))
-                                               for edge in result.edges]}
 
 
 def from_stored(value, window=None):
