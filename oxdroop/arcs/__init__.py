@@ -13,6 +13,8 @@ DELAYS = ("cell_rise", "cell_fall")
 COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
 DISABLE = "three_state_disable"
+RISING_EDGE = "rising_edge"
+CLEAR = "clear"
 
 
 class ArcError(Exception):
@@ -51,7 +53,14 @@ class Arc:
     @property
     def table_names(self):
         """The tables simulated for this arc; a disable arc's transitions are written as scalar zeros."""
-        return DELAYS if self.timing_type == DISABLE else TABLES
+        if self.timing_type == DISABLE:
+            return DELAYS
+        return tuple(name for name in TABLES if any(edge in name for edge in self.edges))
+
+    @property
+    def edges(self):
+        """The output edges of the arc; a clear only ever moves Q to its cleared level."""
+        return ("fall",) if self.timing_type == CLEAR else EDGES
 
     @property
     def has_ecsm(self):
@@ -81,10 +90,12 @@ def grid_of(kit, corner, cell, output, related, refined):
 def cell_arcs(kit, corner, cell, refined):
     """Every arc of the cell that the bench measures, from the kit's function and three_state strings."""
     from .combinational import combinational_arcs
+    from .sequential import delay_arcs
     from .three_state import three_state_arcs
 
     kit_cell = kit.cell(corner.name, cell)
-    arcs = combinational_arcs(kit, corner, kit_cell, refined) + three_state_arcs(kit, corner, kit_cell, refined)
+    arcs = combinational_arcs(kit, corner, kit_cell, refined) + three_state_arcs(kit, corner, kit_cell, refined) + \
+        delay_arcs(kit, corner, kit_cell, refined)
     return kit_cell, arcs
 
 

@@ -6,8 +6,12 @@ def combinational_arcs(kit, corner, kit_cell, refined):
     """A timing group per related pin and sense, over the side states that keep a three-state output driven."""
     arcs = []
     inputs = input_pins(kit_cell)
+    stored = set(kit_cell.ff.variables) if kit_cell.ff else set()
     for output, pin in sorted(kit_cell.pins.items()):
         if pin.direction != "output" or not pin.function:
+            continue
+        # A flop's output is its stored state, timed by the sequential arcs.
+        if stored & set(parsed(pin.function, f"function of {kit_cell.name} pin {output}").inputs):
             continue
         expression = parsed(pin.function, f"function of {kit_cell.name} pin {output}")
         off = parsed(pin.three_state, f"three_state of {kit_cell.name} pin {output}") if pin.three_state else None
