@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 from types import MappingProxyType
+from typing import NamedTuple
 
 import numpy as np
 
@@ -476,6 +477,22 @@ class FlipFlop:
     clear: str | None
     preset: str | None
     clocked_on: str
+    clear_preset_var1: str | None = None
+    clear_preset_var2: str | None = None
+
+
+class TestPin(NamedTuple):
+    __test__ = False  # keeps pytest from collecting the class
+    direction: str
+    function: str | None
+    signal_type: str | None
+
+
+@dataclass(frozen=True, eq=False)
+class TestCell:
+    __test__ = False
+    ff: FlipFlop
+    pins: dict  # name: TestPin
 
 
 @dataclass(frozen=True)
@@ -508,7 +525,7 @@ class KitCell:
     pins: dict
     pg_pins: dict
     ff: FlipFlop | None
-    test_cell: bool
+    test_cell: TestCell | None
     leakage: tuple
     timing: dict
 
@@ -583,6 +600,50 @@ def read_pin(group, name, where):
     )
 
 
+def read_flop(group, where):
+    flops = group.children("ff")
+    if len(flops) > 1:
+        raise KitError(f"{where} has {len(flops)} ff groups")
+    if not flops:
+        return None
+    flop = flops[0]
+    label = f"ff group of {where}"
+    if len(flop.args) != 2:
+        raise KitError(f"{label} does not name two variables")
+    return FlipFlop(flop.args, required(flop, "next_state", label), flop.value("clear"),
+                    flop.value("preset"), required(flop, "clocked_on", label),
+                    flop.value("clear_preset_var1"), flop.value("clear_preset_var2"))
+
+
+def read_test_cell(group, pins, where):
+    found = group.children("test_cell")
+    if len(found) > 1:
+        raise KitError(f"{where} has {len(found)} test_cell groups")
+    if not found:
+        return None
+    test_cell = found[0]
+    label = f"test_cell of {where}"
+    others = sorted({child.kind for child in test_cell.groups} - {"ff", "pin"})
+    if others:
+        raise KitError(f"{label} holds {', '.join(others)} groups, which this reader does not handle")
+    flop = read_flop(test_cell, label)
+    if flop is None:
+        raise KitError(f"{label} has no ff group")
+
+    # A test pin's input_voltage and output_voltage are not read, because the writer defines no voltage groups.
+    test_pins = {}
+    for pin in test_cell.children("pin"):
+        for name in pin.args:
+            if name in test_pins:
+                raise KitError(f"{label} has pin {name} twice")
+            if name not in pins:
+                raise KitError(f"{label} has pin {name}, which the cell lacks")
+            pin_label = f"pin {name} of {label}"
+            test_pins[name] = TestPin(required(pin, "direction", pin_label), pin.value("function"),
+                                      pin.value("signal_type"))
+    return TestCell(flop, MappingProxyType(test_pins))
+
+
 def read_cell(group, where):
     name = group.args[0] if group.args else ""
     label = f"cell {name} of {where}"
@@ -603,17 +664,6 @@ def read_cell(group, where):
         for pin_name in pin.args:
             pg_pins[pin_name] = PgPin(pin_name, pin.value("pg_type"), pin.value("voltage_name"))
 
-    flops = group.children("ff")
-    if len(flops) > 1:
-        raise KitError(f"{label} has {len(flops)} ff groups")
-    flop = None
-    if flops:
-        if len(flops[0].args) != 2:
-            raise KitError(f"ff group of {label} does not name two variables")
-        flop = FlipFlop(flops[0].args, required(flops[0], "next_state", f"ff of {label}"),
-                        flops[0].value("clear"), flops[0].value("preset"),
-                        required(flops[0], "clocked_on", f"ff of {label}"))
-
     leakage = tuple(Leakage(entry.value("when"),
                             required_number(entry, "value", f"leakage_power of {label}"))
                     for entry in group.children("leakage_power"))
@@ -623,8 +673,8 @@ def read_cell(group, where):
         area=required_number(group, "area", label),
         pins=MappingProxyType(pins),
         pg_pins=MappingProxyType(pg_pins),
-        ff=flop,
-        test_cell=bool(group.children("test_cell")),
+        ff=read_flop(group, label),
+        test_cell=read_test_cell(group, pins, label),
         leakage=leakage,
         timing=MappingProxyType(timing),
     )

@@ -6,7 +6,7 @@ from pathlib import Path
 from numpy.random import PCG64, Generator
 
 from . import interp
-from .arcs import COMBINATIONAL, DISABLE, ENABLE, input_pins, parsed
+from .arcs import CLEAR, COMBINATIONAL, DISABLE, ENABLE, RISING_EDGE, input_pins, parsed
 from .arcs.three_state import enabling_level, hold_level
 from .bench import circuit, work
 from .config import ROOT, full_name, kit_file
@@ -16,7 +16,8 @@ NETLISTS = ROOT / "tests" / "cases" / "cells"
 STATES_PER_BLOCK = 3
 HOLD_RESISTANCE = 1e-3  # ohms between the holding source and Z, but for the second disable method
 CAPACITANCE_SETTLING = 5e-9  # seconds, a quarter of the least settling time after a capacitance ramp
-RUN_KINDS = {COMBINATIONAL: work.PULSE, ENABLE: work.ENABLE, DISABLE: work.DISABLE}
+RUN_KINDS = {COMBINATIONAL: work.PULSE, ENABLE: work.ENABLE, DISABLE: work.DISABLE, RISING_EDGE: work.CLOCKED,
+             CLEAR: work.CLEARED}
 
 
 class PlanError(Exception):
@@ -61,7 +62,7 @@ def cell_circuit(kit_cell, corner, flow, netlists=None):
         raise PlanError(f"{kit_cell.name} has {len(held)} three-state outputs, and the bench holds one")
     return circuit.cell_circuit(kit_cell.name, corner.name, str(netlist_path(kit_cell.name, netlists)), str(MODELS),
                                 corner.process, corner.temp, corner.vdd, inputs, outputs, bench_options(flow),
-                                held[0] if held else None)
+                                held[0] if held else None, sequential=kit_cell.ff is not None)
 
 
 # WINDOW GUESSES
@@ -83,6 +84,11 @@ def kit_guess(kit_cell, arc, slew, load):
 
 # REQUESTS
 def point_request(arc, kit_cell, state, slew, load, header, table, supply=None, step_scale=1.0, options=None):
+    if arc.timing_type in (RISING_EDGE, CLEAR):
+        from .sequences import delay_request
+        request = delay_request(arc, kit_cell, state, slew, load, header, table)
+        params = dict(request.params, **({} if supply is None else {"vdd": float(supply)}))
+        return request.but(params=params, step_scale=step_scale, options=dict(options or {}))
     lower, upper, input_threshold, _ = thresholds(header)
     kind = RUN_KINDS[arc.timing_type]
     params = {}

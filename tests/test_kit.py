@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from oxdroop.kit import Kit, KitError, header_text
+from oxdroop.kit import FlipFlop, Kit, KitError, header_text
 
 TT = "tt_025C_1v80"
 SS = "ss_n40C_1v28"
@@ -31,6 +31,29 @@ TINY = '''
                     values("0.1, 0.2", "0.3, 0.4");
                 }
             }
+        }
+    }
+}
+'''
+
+FLOP = '''
+    cell ("sky130_fd_sc_hd__tinyflop_1") {
+        area : 20.0;
+        ff ("IQ","IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") { direction : "input"; clock : "true"; }
+        pin ("D") { direction : "input"; }
+        pin ("Q") { direction : "output"; function : "IQ"; }
+        test_cell () {
+            ff ("IQ","IQ_N") {
+                clocked_on : "CLK";
+                next_state : "D";
+            }
+            pin ("CLK") { direction : "input"; }
+            pin ("D") { direction : "input"; }
+            pin ("Q") { direction : "output"; function : "IQ"; signal_type : "test_scan_out"; }
         }
     }
 }
@@ -240,7 +263,7 @@ def test_clkbuf_8(kit):
     assert (output.related_power_pin, output.related_ground_pin) == ("VPWR", "VGND")
     assert cell.pg_pins["VPWR"].pg_type == "primary_power"
     assert cell.pg_pins["VNB"].voltage_name == "VNB"
-    assert cell.ff is None and cell.test_cell is False
+    assert cell.ff is None and cell.test_cell is None
     assert cell.timing["A"] == ()
     (arc,) = cell.timing["X"]
     assert (arc.related_pin, arc.timing_sense, arc.timing_type, arc.when) == (
@@ -263,7 +286,6 @@ def test_a221oi_2_leakage(kit):
 def test_sdfrtp_1(kit):
     cell = kit.cell(TT, "sdfrtp_1")
     assert set(cell.pins) == {"CLK", "D", "Q", "RESET_B", "SCD", "SCE"}
-    assert cell.test_cell is True
     assert cell.pins["CLK"].clock is True
     assert cell.pins["Q"].function == "IQ"
     assert cell.ff.variables == ("IQ", "IQ_N")
@@ -287,10 +309,59 @@ def test_sdfrtp_1(kit):
     assert set(recovery[0].tables) == {"rise_constraint"}
 
 
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_sdfrtp_1_test_cell(kit, corner):
+    test_cell = kit.cell(corner, "sdfrtp_1").test_cell
+    assert test_cell.ff == FlipFlop(("IQ", "IQ_N"), "D", "!RESET_B", None, "CLK")
+    assert dict(test_cell.pins) == {
+        "CLK": ("input", None, None),
+        "D": ("input", None, None),
+        "Q": ("output", "IQ", "test_scan_out"),
+        "RESET_B": ("input", None, None),
+        "SCD": ("input", None, "test_scan_in"),
+        "SCE": ("input", None, "test_scan_enable"),
+    }
+    assert test_cell.pins["SCE"].signal_type == "test_scan_enable"
+
+
 def test_dfrtp_1_has_no_test_cell(kit):
     cell = kit.cell(TT, "dfrtp_1")
-    assert cell.test_cell is False
+    assert cell.test_cell is None
     assert cell.ff.next_state == "D"
+
+
+def test_fake_flop_reads_back(tmp_path, real_header):
+    cell = fake_kit(tmp_path, real_header, FLOP).cell(TT, "tinyflop_1")
+    assert cell.ff == cell.test_cell.ff == FlipFlop(("IQ", "IQ_N"), "D", None, None, "CLK")
+    assert cell.test_cell.pins["Q"] == ("output", "IQ", "test_scan_out")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('            ff ("IQ","IQ_N") {\n                clocked_on',
+     '            ff ("IQ") {\n                clocked_on',
+     "ff group of test_cell of .* does not name two variables"),
+    ('            pin ("D") { direction : "input"; }', '            pin ("D") { function : "D"; }',
+     "pin D of test_cell of .* has no direction"),
+    ('                next_state : "D";\n            }\n            pin',
+     '                next_state : "D";\n            }\n'
+     '            ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }\n            pin',
+     "test_cell of .* has 2 ff groups"),
+    ('            pin ("CLK") { direction : "input"; }', '            pin ("CK") { direction : "input"; }',
+     "test_cell of .* has pin CK, which the cell lacks"),
+    ('            pin ("CLK") { direction : "input"; }', '            latch ("IQ","IQ_N") { data_in : "D"; }',
+     "test_cell of .* holds latch groups"),
+])
+def test_garbled_test_cell_fails(tmp_path, real_header, old, new, message):
+    kit = fake_kit(tmp_path, real_header, edited(FLOP, old, new))
+    with pytest.raises(KitError, match=message):
+        kit.cell(TT, "tinyflop_1")
+
+
+def test_test_cell_without_ff_fails(tmp_path, real_header):
+    start = FLOP.index("        test_cell () {\n") + len("        test_cell () {\n")
+    kit = fake_kit(tmp_path, real_header, FLOP[:start] + FLOP[FLOP.index('            pin ("CLK")', start):])
+    with pytest.raises(KitError, match="test_cell of .* has no ff group"):
+        kit.cell(TT, "tinyflop_1")
 
 
 def test_ebufn_4(kit):

@@ -56,7 +56,7 @@ def pin(direction, function=None, three_state=None):
 
 def synthetic(three_state, function="A"):
     pins = {"A": pin("input"), "EN": pin("input"), "Z": pin("output", function, three_state)}
-    return SimpleNamespace(name="sky130_fd_sc_hd__nokit_1", pins=MappingProxyType(pins))
+    return SimpleNamespace(name="sky130_fd_sc_hd__nokit_1", pins=MappingProxyType(pins), ff=None)
 
 
 class GridKit:

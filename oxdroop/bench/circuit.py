@@ -3,6 +3,7 @@ from pathlib import Path
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 SUPPLY_PORTS = {"VPWR", "VGND", "VPB", "VNB"}
+MOVES = 6  # per input of the sequential deck
 
 
 class CircuitError(Exception):
@@ -40,8 +41,19 @@ class Circuit:
     outputs: list
 
 
-def cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options, held=None):
-    """The combinational deck, or the three-state deck when an output is held through a switch."""
+def move_params(pin):
+    """The sequential deck's parameters of one input, at levels and times that make a valid waveform."""
+    params = {f"l{k}_{node(pin)}": 0.0 for k in range(MOVES + 1)}
+    for k in range(1, MOVES + 1):
+        params[f"t{k}_{node(pin)}"] = k * 1e-9
+        params[f"r{k}_{node(pin)}"] = 1e-11
+    return params
+
+
+def cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options, held=None,
+                 sequential=False):
+    """The combinational deck, the three-state deck when an output is held through a switch, or the
+    sequential deck where every input moves by a schedule."""
     ports = subckt_ports(netlist, cell)
     missing = [pin for pin in inputs + outputs if pin not in ports]
     if missing or not SUPPLY_PORTS <= set(ports):
@@ -68,6 +80,21 @@ def cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outp
         vdd=vdd, level_params="\n".join(level_params), load_params="\n".join(load_params),
         input_sources="\n".join(sources), ports=" ".join(node(pin) for pin in ports),
         loads="\n".join(loads))
+    if sequential:
+        if held is not None:
+            raise CircuitError(f"{cell}: the sequential deck holds no output")
+        params = {"vdd": vdd}
+        level_params, sources = [], []
+        source_line = template("sequence_source.sp").strip()
+        for pin in inputs:
+            moves = move_params(pin)
+            params.update(moves)
+            level_params.append(".param " + " ".join(f"{name}={value!r}" for name, value in moves.items()))
+            sources.append(source_line.format(pin=pin, node=node(pin)))
+        for pin in outputs:
+            params[f"cload_{node(pin)}"] = 1e-15
+        fields.update(level_params="\n".join(level_params), input_sources="\n".join(sources))
+        return Circuit(template("seq.sp").format(**fields), params, list(inputs), list(outputs))
     if held is None:
         return Circuit(template("comb.sp").format(**fields), params, list(inputs), list(outputs))
     params.update(from_hold=0.0, to_hold=0.0, hold_on=0.0, r_hold=1e-3, t_release=1e-9)

@@ -273,5 +273,43 @@ def reduce_capacitance(run, request, supply, t_first, t_second, stop):
     edges = []
     for start, stop_edge, rising in ((t_first, t_second, True), (t_second, stop, False)):
         edges.append({"input_rising": rising, "output_rising": rising, "input_time": start,
-                      "charge": _charge(run, "hold", start, stop_edge)})
+                      "charge": _charge(run, request.input, start, stop_edge)})
     return {"supply": float(supply), "edges": edges}
+
+
+# FLOPS
+def reduce_clocked(run, request, supply, first, middle, second, stop):
+    """Both captures of a clocked run, each timed from its own rising clock edge."""
+    edges = []
+    for start, stop_edge in ((first, middle), (second, stop)):
+        edge = _edge(run, request, supply, start, stop_edge, True)
+        edge["charge"] = _charge(run, request.input, start, stop_edge)
+        edges.append(edge)
+    return {"supply": float(supply), "edges": edges}
+
+
+def last_crossing(time, voltage, level):
+    """The time of the last crossing of a level in either direction, or None where there is none."""
+    above = voltage > level
+    changes = numpy.flatnonzero(above[1:] != above[:-1])
+    if changes.size == 0:
+        return None
+    index = int(changes[-1])
+    weight = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return float(time[index] + weight * (time[index + 1] - time[index]))
+
+
+def reduce_probe(run, request, supply, start, stop, output_threshold):
+    """Q's response in one trial of a constraint search, judged later against the reference run."""
+    _check_supply(supply)
+    if request.input_rising is None:
+        raise MeasureError(f"{request.name}: a probe needs the direction of its related edge")
+    time_axis = _vector(run, "time")
+    input_time = threshold_time(time_axis, _vector(run, request.input.lower()), supply * request.input_threshold,
+                                request.input_rising, start, stop)
+    time_axis, output = _window(time_axis, _vector(run, request.output.lower()), start, stop)
+    fraction = output / supply
+    edge = {"input_rising": request.input_rising, "output_rising": bool(fraction[0] < 0.5),
+            "input_time": input_time, "output_time": last_crossing(time_axis, fraction, output_threshold),
+            "final": float(fraction[-1]), "peak": float(numpy.max(numpy.abs(fraction - fraction[0])))}
+    return {"supply": float(supply), "edges": [edge]}

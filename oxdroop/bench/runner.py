@@ -12,8 +12,9 @@ from pathlib import Path
 
 from . import cache as result_cache
 from . import work
-from .reduce import (MeasureError, ShortWindow, fraction_time, reduce_capacitance, reduce_disable,
-                     reduce_enable, reduce_run)
+from .circuit import MOVES
+from .reduce import (MeasureError, ShortWindow, fraction_time, reduce_capacitance, reduce_clocked, reduce_disable,
+                     reduce_enable, reduce_probe, reduce_run)
 from .session import SETUP_COMMANDS, Session, SessionError
 
 # The key holds what shapes a stored run: the session, the reduction and the decks. The
@@ -115,12 +116,67 @@ def timing(point, window):
     return t_second, stop, t_release
 
 
+def layout(point, window):
+    """Base times of a flop run and its stop: a clocked run captures twice, with time to settle between."""
+    span = point.ramp + window
+    first = point.lead
+    if point.kind == work.CLOCKED:
+        middle = first + span
+        second = middle + point.ramp + point.settle
+        stop = second + span
+    elif point.kind == work.CAPACITANCE:
+        middle = second = first + span
+        stop = second + span
+    else:
+        middle = second = stop = first + span
+    return {"zero": 0.0, "first": first, "middle": middle, "second": second, "stop": stop}
+
+
+def schedule_params(point, times):
+    """Every input's start level and its moves, in the order of time, padded past the stop with moves that keep
+    the level."""
+    moves = {}
+    levels = dict(point.initial)
+    for pin, base, offset, ramp, level, shift in point.schedule:
+        if pin not in levels:
+            raise work.WorkError(f"{point.name}: {pin} moves but has no start level")
+        moves.setdefault(pin, []).append((times[base] + offset + shift * point.tau, ramp, level))
+    params = {}
+    for pin, level in levels.items():
+        node = pin.lower()
+        listed = sorted(moves.get(pin, []))
+        if len(listed) > MOVES:
+            raise work.WorkError(f"{point.name}: {pin} moves {len(listed)} times, and the deck holds {MOVES}")
+        params[f"l0_{node}"] = float(level)
+        end = 0.0
+        for number in range(1, MOVES + 1):
+            if number <= len(listed):
+                moment, ramp, level = listed[number - 1]
+            else:
+                moment, ramp = max(end, times["stop"]) + 1e-12, 1e-12
+            if not moment > end or not ramp > 0:
+                raise MeasureError(f"{pin} moves at {moment:.4g} s, before its move before ends at {end:.4g} s")
+            params.update({f"t{number}_{node}": moment, f"r{number}_{node}": ramp, f"l{number}_{node}": float(level)})
+            end = moment + ramp
+    return params
+
+
 def vectors_for(point):
-    if point.kind in (work.PULSE, work.ENABLE):
+    if point.kind in (work.PULSE, work.ENABLE, *work.SEQUENCES):
         return [point.input.lower(), point.output.lower(), f"v_{point.input.lower()}#branch"]
     if point.kind == work.DISABLE:
         return [point.input.lower(), point.output.lower(), "v_hold#branch", f"v_{point.input.lower()}#branch"]
-    return [point.output.lower(), "v_hold#branch"]
+    return [point.output.lower(), f"v_{point.input.lower()}#branch"]
+
+
+def reduce_sequence(run, point, times, output_threshold):
+    if point.kind == work.CLOCKED:
+        return reduce_clocked(run, point, run.supply, times["first"], times["middle"], times["second"], times["stop"])
+    if point.kind == work.CLEARED:
+        return reduce_enable(run, point, run.supply, times["first"], times["stop"])
+    if point.kind == work.PROBE:
+        return reduce_probe(run, point, run.supply, times["first"], times["stop"], output_threshold)
+    return reduce_capacitance(run, point, run.supply, times["first"], times["second"], times["stop"])
 
 
 def reduce_for(run, point, t_second, stop):
@@ -134,12 +190,17 @@ def reduce_for(run, point, t_second, stop):
 
 
 def _simulate(session, block, point, window, step_scale, options):
-    t_second, stop, t_release = timing(point, window)
     # A parameter keeps its last value in the session, so the supply is set on every run.
     params = {"vdd": block.vdd, **point.params}
-    params.update(ramp=point.ramp, t_first=T_FIRST, t_second=t_second)
-    if point.kind != work.PULSE:
-        params["t_release"] = t_release
+    if point.initial:
+        times = layout(point, window)
+        stop = times["stop"]
+        params.update(schedule_params(point, times))
+    else:
+        t_second, stop, t_release = timing(point, window)
+        params.update(ramp=point.ramp, t_first=T_FIRST, t_second=t_second)
+        if point.kind != work.PULSE:
+            params["t_release"] = t_release
     max_step = max_step_for(point.ramp, point.transition_guess) * step_scale
     # The precursor limit and the supply tolerance judge a run before it is stored, and the kind of run
     # chooses its reduction, so they are keyed.
@@ -155,7 +216,10 @@ def _simulate(session, block, point, window, step_scale, options):
     supply = params["vdd"]
     run = session.tran(max_step, stop, max_step, vectors_for(point), ("vpwr", supply),
                        supply_tolerance=block.supply_tolerance, options=options)
-    value = reduce_for(run, point, t_second, stop)
+    if point.initial:
+        value = reduce_sequence(run, point, times, block.output_threshold)
+    else:
+        value = reduce_for(run, point, t_second, stop)
     store.put(inputs, value)
     return value
 

@@ -4,8 +4,13 @@ from dataclasses import dataclass, field, replace
 PULSE = "pulse"  # one input pulse, both output edges
 ENABLE = "enable"  # Z released from the far rail, then the enable edge
 DISABLE = "disable"  # Z held at the far rail, the driver's current is timed as it turns off
-CAPACITANCE = "capacitance"  # the holding source ramps Z with the driver off
-KINDS = (PULSE, ENABLE, DISABLE, CAPACITANCE)
+CAPACITANCE = "capacitance"  # the holding source ramps Z with the driver off, or a flop's input is pulsed
+CLOCKED = "clocked"  # a flop's clock captures a 1 and then a 0, both Q edges
+CLEARED = "cleared"  # a flop set to 1 is cleared
+PROBE = "probe"  # one trial of a constraint search: Q's response to the related edge at an offset
+KINDS = (PULSE, ENABLE, DISABLE, CAPACITANCE, CLOCKED, CLEARED, PROBE)
+SEQUENCES = (CLOCKED, CLEARED, PROBE)
+BASES = ("zero", "first", "middle", "second")
 
 
 class WorkError(Exception):
@@ -27,10 +32,21 @@ class Request:
     kind: str = PULSE
     step_scale: float = 1.0
     options: dict = field(default_factory=dict)
+    # Flop runs: the level of each input at the start, and its moves as (pin, base, offset, ramp, level, shift),
+    # each at the base time of the layout plus the offset plus shift times tau.
+    initial: tuple = ()
+    schedule: tuple = ()
+    lead: float = 0.0  # the start of the measured phase
+    settle: float = 0.0  # between the two captures of a clocked run
+    tau: float = 0.0
+    input_rising: bool | None = None  # the related edge that a probe times Q from
 
     def __post_init__(self):
         if self.kind not in KINDS:
             raise WorkError(f"{self.name}: run kind {self.kind!r} is not one of {', '.join(KINDS)}")
+        for move in self.schedule:
+            if len(move) != 6 or move[1] not in BASES or move[5] not in (-1, 0, 1):
+                raise WorkError(f"{self.name}: {move} is not (pin, base, offset, ramp, level, shift)")
 
     def but(self, **changes):
         return replace(self, **changes)
@@ -68,6 +84,9 @@ class Edge:
     precursor: float = 0.0
     off_time: float | None = None  # disable runs: the driver's current down to 10%
     driven_current: float | None = None
+    output_time: float | None = None  # probes: Q's last crossing of its threshold
+    final: float | None = None  # probes: Q at the end, as a fraction of the supply
+    peak: float | None = None  # probes: Q's largest move from its start, as a fraction of the supply
 
     @property
     def name(self):

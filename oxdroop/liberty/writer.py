@@ -7,6 +7,12 @@ from ..config import kit_file
 LEF = kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 PG_VOLTAGES = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}
+DELAYS = ("cell_rise", "cell_fall")
+FLOP_ATTRIBUTES = ("clear", "preset", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state")
+
+# TEMPLATE VARIABLES
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 
 
 class LibertyError(Exception):
@@ -38,9 +44,10 @@ def row(values):
 
 def table_lines(name, template, index_1, index_2, values, indent, inner=()):
     pad = " " * indent
-    lines = [f'{pad}{name} ("{template}") {{',
-             f'{pad}    index_1 ("{row(index_1)}");',
-             f'{pad}    index_2 ("{row(index_2)}");']
+    lines = [f'{pad}{name} ("{template}") {{', f'{pad}    index_1 ("{row(index_1)}");']
+    if index_2 is not None:
+        lines.append(f'{pad}    index_2 ("{row(index_2)}");')
+    values = numpy.atleast_2d(values)
     rows = [f'"{row(values[i])}"' for i in range(values.shape[0])]
     lines.append(f"{pad}    values ({(', ' + chr(92) + chr(10) + pad + '        ').join(rows)});")
     return lines + list(inner) + [f"{pad}}}"]
@@ -48,6 +55,17 @@ def table_lines(name, template, index_1, index_2, values, indent, inner=()):
 
 def template_name(index_1, index_2):
     return f"oxdroop_del_{len(index_1)}_{len(index_2)}"
+
+
+def delay_template(arc):
+    return template_name(arc.index_1, arc.index_2), tuple(zip(DELAY_VARIABLES, (len(arc.index_1), len(arc.index_2))))
+
+
+def constraint_template(constraint):
+    if constraint.index_2 is None:
+        return f"oxdroop_pulse_{len(constraint.index_1)}", ((CONSTRAINT_VARIABLES[0], len(constraint.index_1)),)
+    sizes = (len(constraint.index_1), len(constraint.index_2))
+    return f"oxdroop_vio_{sizes[0]}_{sizes[1]}", tuple(zip(CONSTRAINT_VARIABLES, sizes))
 
 
 def header_lines(name, corner, header, templates):
@@ -83,13 +101,12 @@ def header_lines(name, corner, header, templates):
     ]
     for rail, value in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
         lines.append(f'    voltage_map ("{rail}", {number(value)});')
-    for template, (size_1, size_2) in sorted(templates.items()):
-        lines += [f'    lu_table_template ("{template}") {{',
-                  '        variable_1 : "input_net_transition";',
-                  '        variable_2 : "total_output_net_capacitance";',
-                  f'        index_1 ("{row(range(1, size_1 + 1))}");',
-                  f'        index_2 ("{row(range(1, size_2 + 1))}");',
-                  '    }']
+    for template, axes in sorted(templates.items()):
+        lines.append(f'    lu_table_template ("{template}") {{')
+        lines += [f'        variable_{position} : "{variable}";' for position, (variable, _) in enumerate(axes, 1)]
+        lines += [f'        index_{position} ("{row(range(1, size + 1))}");'
+                  for position, (_, size) in enumerate(axes, 1)]
+        lines.append("    }")
     return lines
 
 
@@ -109,9 +126,34 @@ def ecsm_lines(fractions, waveforms, indent, rising):
     return lines
 
 
+def flop_lines(flop, indent):
+    pad = " " * indent
+    lines = [f'{pad}ff ("{flop.variables[0]}","{flop.variables[1]}") {{']
+    for attribute in FLOP_ATTRIBUTES:
+        value = getattr(flop, attribute)
+        if value is not None:
+            lines.append(f'{pad}    {attribute} : "{value}";')
+    return lines + [f"{pad}}}"]
+
+
+def test_cell_lines(test_cell):
+    lines = ["        test_cell () {"] + flop_lines(test_cell.ff, 12)
+    for pin_name, pin in test_cell.pins.items():
+        lines += [f'            pin ("{pin_name}") {{', f'                direction : "{pin.direction}";']
+        if pin.function is not None:
+            lines.append(f'                function : "{pin.function}";')
+        if pin.signal_type is not None:
+            lines.append(f'                signal_type : "{pin.signal_type}";')
+        lines.append("            }")
+    return lines + ["        }"]
+
+
 def cell_lines(model, fractions):
     kit_cell = model.kit_cell
+    constraints = getattr(model, "constraints", [])
     lines = [f'    cell ("{kit_cell.name}") {{', f"        area : {number(lef_area(kit_cell.name))};"]
+    if kit_cell.ff:
+        lines += flop_lines(kit_cell.ff, 8)
     for pg_name in ("VGND", "VNB", "VPB", "VPWR"):
         lines += [f'        pg_pin ("{pg_name}") {{',
                   f'            pg_type : "{PG_TYPES[pg_name]}";',
@@ -120,11 +162,18 @@ def cell_lines(model, fractions):
     for pin_name, pin in sorted(kit_cell.pins.items()):
         lines += [f'        pin ("{pin_name}") {{', f'            direction : "{pin.direction}";',
                   '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        if pin.clock:
+            lines.append('            clock : "true";')
         if pin.direction == "input" or pin.three_state:
             lines += capacitance_lines(kit_cell.name, pin_name, model.capacitance.get(pin_name))
         if pin.direction != "input":
             lines += output_lines(pin_name, pin, [arc for arc in model.arcs if arc.output == pin_name], fractions)
+        for constraint in constraints:
+            if constraint.pin == pin_name:
+                lines += constraint_lines(constraint)
         lines.append("        }")
+    if kit_cell.test_cell:
+        lines += test_cell_lines(kit_cell.test_cell)
     lines.append("    }")
     return lines
 
@@ -151,9 +200,10 @@ def output_lines(pin_name, pin, arcs, fractions):
                   f'                related_pin : "{arc.related}";',
                   f'                timing_sense : "{arc.sense}";',
                   f'                timing_type : "{arc.timing_type}";']
-        for table in ("cell_rise", "cell_fall"):
-            lines += table_lines(table, template, arc.index_1, arc.index_2, arc.tables[table], 16)
-        for edge in ("rise", "fall"):
+        for table in DELAYS:
+            if table in arc.table_names:
+                lines += table_lines(table, template, arc.index_1, arc.index_2, arc.tables[table], 16)
+        for edge in arc.edges:
             name = f"{edge}_transition"
             if not arc.has_ecsm:
                 # A disable arc ends in Z, which has no slew, and the kit writes a scalar zero there.
@@ -166,11 +216,25 @@ def output_lines(pin_name, pin, arcs, fractions):
     return lines
 
 
+def constraint_lines(constraint):
+    template = constraint_template(constraint)[0]
+    lines = ["            timing () {",
+             f'                related_pin : "{constraint.related}";',
+             f'                timing_type : "{constraint.timing_type}";']
+    for table in constraint.table_names:
+        values = constraint.tables[table]
+        if values.shape != constraint.shape:
+            raise LibertyError(f"{constraint.name} {table} has shape {values.shape}, "
+                               f"its indices give {constraint.shape}")
+        lines += table_lines(table, template, constraint.index_1, constraint.index_2, values, 16)
+    return lines + ["            }"]
+
+
 def write_library(path, name, corner, header, models, fractions):
     templates = {}
     for model in models:
-        for arc in model.arcs:
-            templates[template_name(arc.index_1, arc.index_2)] = (len(arc.index_1), len(arc.index_2))
+        templates.update(delay_template(arc) for arc in model.arcs)
+        templates.update(constraint_template(constraint) for constraint in getattr(model, "constraints", []))
     lines = header_lines(name, corner, header, templates)
     for model in sorted(models, key=lambda item: item.cell):
         lines += cell_lines(model, fractions)

@@ -1,0 +1,115 @@
+from dataclasses import dataclass
+
+from .. import constraints, sequences
+from . import cache as result_cache
+from . import work
+from .reduce import MeasureError
+from .runner import LoadError, Sized, _measure, _session
+from .session import SessionError
+
+PUSHOUT = 0.10  # clock-to-Q may grow by this share of its value at an ample offset
+SETTLED = 0.10  # of the supply, between Q's end and the rail it must reach
+STAYED = 0.10  # of the supply, the most Q may move where it must hold
+FAILED = 1.0  # the criterion of a probe whose capture went wrong
+
+
+@dataclass(frozen=True)
+class Searched:
+    value: float | None = None
+    evaluations: int = 0
+    failing: float | None = None
+    on_floor: bool = False
+    reference: float | None = None  # Q's delay from the related edge at the ample offset
+    error: str | None = None
+
+    @property
+    def failed(self):
+        return self.error is not None
+
+
+def margin(edge, search, reference):
+    """Below or at zero where the flop passes: Q ends at the right rail no later than 10% past its delay at an
+    ample offset, or Q stays within 10% of its rail where it must hold."""
+    if edge.final is None or edge.peak is None:
+        raise constraints.SearchError("the probe holds no reading of Q")
+    if not search.moves:
+        return edge.peak - STAYED
+    if abs(edge.final - search.expect) >= SETTLED or edge.output_time is None:
+        return FAILED
+    return (edge.output_time - edge.input_time) / reference - (1.0 + PUSHOUT)
+
+
+def probe(session, block, request, tau):
+    request = request.but(tau=float(tau))
+    value = _measure(session, block, Sized(request, request.delay_guess, request.transition_guess))
+    if value.failed:
+        raise constraints.SearchError(value.error)
+    return value.edges[0]
+
+
+def reference_delay(session, block, search, request, ample):
+    """Q's delay at the ample offset, where the flop must pass, or None where Q must hold."""
+    edge = probe(session, block, request, ample)
+    if not search.moves:
+        if edge.peak >= STAYED:
+            raise constraints.SearchError(f"at the ample offset {ample * 1e12:.1f} ps Q moves "
+                                          f"{edge.peak:.3f} of the supply, where it must hold")
+        return None
+    if abs(edge.final - search.expect) >= SETTLED or edge.output_time is None:
+        raise constraints.SearchError(f"at the ample offset {ample * 1e12:.1f} ps Q ends at {edge.final:.3f} "
+                                      f"of the supply, not at {search.expect}")
+    return edge.output_time - edge.input_time
+
+
+def neighbour_of(point):
+    """The point searched before this one in the same table: to the left, or the row above at the first column."""
+    if point is None:
+        return None
+    if len(point) == 2 and point[1] > 0:
+        return (point[0], point[1] - 1)
+    if point[0] > 0:
+        return (point[0] - 1,) + ((0,) if len(point) == 2 else ())
+    return None
+
+
+def run_search(session, block, search, centre=None):
+    if centre is None:
+        low, high, ample, request = sequences.placed(search, search.kit, search.spread)
+    else:
+        low, high, ample, request = sequences.placed(search, centre, search.neighbour_spread)
+    reference = reference_delay(session, block, search, request, ample)
+
+    def criterion(tau):
+        return margin(probe(session, block, request, tau), search, reference)
+
+    method = constraints.brent if search.method == "brent" else constraints.bisection
+    if search.floor is not None:
+        found = constraints.pulse_search(method, criterion, search.floor, high, search.tolerance, search.limit)
+    else:
+        found = method(criterion, low, high, search.tolerance, search.limit)
+    return Searched(found.value, found.evaluations, found.failing, found.on_floor, reference)
+
+
+def search_block(block):
+    results = []
+    found = {}
+    try:
+        session = _session()
+    except SessionError as error:
+        return [Searched(error=f"{block.name}: {error}") for _ in block.points]
+    for number, search in enumerate(block.points):
+        try:
+            near = found.get((search.table, neighbour_of(search.point)))
+            centre = None if near is None else search.kit + near[1] - near[0]
+            result = run_search(session, block, search, centre)
+            found[(search.table, search.point)] = (search.kit, result.value)
+            results.append(result)
+        except LoadError as error:
+            results.append(Searched(error=f"{search.name}: {error}"))
+            results += [Searched(error=f"{later.name}: not run after the failed deck {error}")
+                        for later in block.points[number + 1:]]
+            break
+        except (constraints.SearchError, MeasureError, SessionError, result_cache.CacheError,
+                work.WorkError) as error:
+            results.append(Searched(error=f"{search.name}: {error}"))
+    return results

@@ -1,0 +1,275 @@
+from dataclasses import dataclass
+
+from . import interp
+from .arcs import CLEAR, RISING_EDGE, ArcError
+from .arcs.sequential import HOLD, PULSE_WIDTH, RECOVERY, REMOVAL, SETUP, first_one, flop_of, flop_output
+from .bench import work
+from .planning import full_ramp, kit_guess, thresholds
+
+SPREAD_DELAY = 0.5  # of the kit's clock-to-Q, the half-width of a bracket around the kit's value
+SPREAD_VALUE = 0.25  # of the kit's constraint value, added to it
+SPREAD_NEIGHBOUR = 0.25  # of the kit's clock-to-Q, the half-width around the neighbour's own result
+SEARCH_TOLERANCE_PS = 1.0
+SEARCH_TOLERANCE_PCT = 1.0
+SEARCH_LIMIT = 10  # evaluations a point, the bracket's ends among them
+SECOND_LIMIT = 16  # evaluations of the bisection
+FLOOR_GAP = 1e-15
+
+
+@dataclass(frozen=True)
+class Search:
+    """One constraint point in one state. The worker places the bracket around the kit's value, or around its
+    own result at the neighbouring point shifted by the kit's step between the two, and then times the probe."""
+    name: str
+    table: str
+    point: tuple
+    probe: work.Request  # with the set-up moves and the measured moves, before it is timed
+    ready: float  # where the set-up moves have settled
+    kit: float
+    spread: float
+    neighbour_spread: float
+    moves: bool  # Q must move to `expect`; otherwise it must stay where it is
+    expect: int
+    tolerance: float
+    delay: float  # the kit's clock-to-Q, which sizes the window
+    ramp: float  # of the set-up moves
+    floor: float | None = None  # min_pulse_width: the shortest pulse whose ramps meet
+    method: str = "brent"
+    limit: int = SEARCH_LIMIT
+
+
+# TIMES
+@dataclass(frozen=True)
+class Times:
+    ramp: float  # the fast ramp of every move that sets the flop up
+    settle: float  # for Q and the latches to settle after a move that sets the flop up
+    delay: float  # the kit's clock-to-Q at the fastest input and lightest load
+    transition: float
+
+
+def times_of(kit_cell, header):
+    """Set-up moves at the fastest ramp of the kit's clock-to-Q grid, each followed by twice the kit's clock-to-Q
+    delay and transition at its first point, where Q has settled."""
+    groups = [timing for timing in kit_cell.timing.get(flop_output(kit_cell), []) if timing.timing_type == RISING_EDGE]
+    if len(groups) != 1 or "cell_rise" not in groups[0].tables:
+        raise ArcError(f"{kit_cell.name}: the kit has {len(groups)} clock-to-Q groups to size the runs from")
+    tables = groups[0].tables
+    delay = max(table.values[0][0] for name, table in tables.items() if name.startswith("cell_"))
+    transition = max(table.values[0][0] for name, table in tables.items() if name.endswith("_transition"))
+    delay, transition = delay * header.time_unit, transition * header.time_unit
+    return Times(full_ramp(float(tables["cell_rise"].index_1[0]), header), 2.0 * (delay + transition), delay,
+                 transition)
+
+
+def loaded(times, kit_cell, header, load):
+    """The settling time after a capture into the point's own load, from the kit's clock-to-Q there."""
+    groups = [timing for timing in kit_cell.timing[flop_output(kit_cell)] if timing.timing_type == RISING_EDGE]
+    tables = groups[0].tables
+    slew = float(tables["cell_rise"].index_1[0])
+    delay = max(interp.bilinear(table.index_1, table.index_2, table.values, slew, load)
+                for name, table in tables.items() if name.startswith("cell_"))
+    transition = max(interp.bilinear(table.index_1, table.index_2, table.values, slew, load)
+                     for name, table in tables.items() if name.endswith("_transition"))
+    return Times(times.ramp, max(times.settle, 2.0 * (delay + transition) * header.time_unit), times.delay,
+                 times.transition)
+
+
+def crossing(ramp, rising, threshold):
+    """The time from the start of a ramp to its threshold crossing."""
+    return ramp * (threshold if rising else 1.0 - threshold)
+
+
+def preset(flop, q, clock, data, times, release=True):
+    """Start levels and moves that take the cleared flop to Q at `q`, its clock at `clock` and its data pins at
+    `data`, and the time at which they have settled. A flop with no clear cannot start from a known state."""
+    if flop.clear is None:
+        raise ArcError("a flop with no clear has no known state to start from")
+    initial = {flop.clear: flop.clear_level}
+    moves = []
+    moment = times.ramp
+    if release:
+        # Only the clear's own buffer settles after the release, within the clock-to-Q delay.
+        moves.append((flop.clear, "zero", moment, times.ramp, 1 - flop.clear_level, 0))
+        moment += times.ramp + times.delay
+    if q == 1:
+        if not release:
+            raise ArcError("Q cannot be set while the clear holds it")
+        levels = first_one(flop)
+        initial.update(levels)
+        initial[flop.clock] = 0
+        moves.append((flop.clock, "zero", moment, times.ramp, 1, 0))
+        moment += times.ramp + times.settle
+        if clock == 0:
+            moves.append((flop.clock, "zero", moment, times.ramp, 0, 0))
+            moment += times.ramp
+        moves += [(pin, "zero", moment, times.ramp, data[pin], 0) for pin in flop.data if data[pin] != levels[pin]]
+        moment += times.ramp + times.settle
+    else:
+        initial.update({pin: data[pin] for pin in flop.data})
+        initial[flop.clock] = clock
+    return initial, moves, moment
+
+
+def request(name, table, kind, kit_cell, output, related, ramp, load, header, initial, moves, lead, delay,
+            transition, **extra):
+    lower, upper, input_threshold, _ = thresholds(header)
+    params = {f"cload_{pin.lower()}": (load if pin == output else 0.0) * header.capacitive_load_unit
+              for pin, other in kit_cell.pins.items() if other.direction == "output"}
+    return work.Request(name=name, table=table, params=params, ramp=ramp, input=related, output=output,
+                        input_threshold=input_threshold, precursor_limit=min(lower, 1.0 - upper),
+                        delay_guess=delay, transition_guess=transition, kind=kind,
+                        initial=tuple(sorted(initial.items())), schedule=tuple(moves), lead=lead, **extra)
+
+
+# DELAY ARCS
+def delay_request(arc, kit_cell, state, slew, load, header, table):
+    """A clocked run (Q rises on the first capture and falls on the second) or a clear of a Q set to 1."""
+    flop = flop_of(kit_cell)
+    times = loaded(times_of(kit_cell, header), kit_cell, header, load)
+    ramp = full_ramp(slew, header)
+    delay, transition = kit_guess(kit_cell, arc, slew, load)
+    state_name = ",".join(f"{pin}={level}" for pin, level in sorted(state.assignment.items())) or "none"
+    if arc.timing_type == RISING_EDGE:
+        rise, fall = state.levels(1), state.levels(0)
+        initial, moves, lead = preset(flop, 0, 0, rise, times)
+        moves += [(flop.clock, "first", 0.0, ramp, 1, 0), (flop.clock, "middle", 0.0, ramp, 0, 0),
+                  (state.data, "middle", ramp, times.ramp, fall[state.data], 0),
+                  (flop.clock, "second", 0.0, ramp, 1, 0)]
+        name = f"{arc.name} [{state.data} {state_name}] slew {slew:g} load {load:g}"
+        return request(name, table, work.CLOCKED, kit_cell, arc.output, arc.related, ramp, load, header, initial,
+                       moves, lead, delay * header.time_unit, transition * header.time_unit, settle=times.settle)
+    if arc.timing_type == CLEAR:
+        initial, moves, lead = preset(flop, 1, state.clock, state.assignment, times)
+        moves.append((flop.clear, "first", 0.0, ramp, flop.clear_level, 0))
+        name = f"{arc.name} [{flop.clock}={state.clock} {state_name}] slew {slew:g} load {load:g}"
+        return request(name, table, work.CLEARED, kit_cell, arc.output, arc.related, ramp, load, header, initial,
+                       moves, lead, delay * header.time_unit, transition * header.time_unit)
+    raise ArcError(f"{arc.name}: {arc.timing_type} is not a flop's delay arc")
+
+
+def capacitance_requests(kit_cell, header):
+    """Each input of a flop pulsed at the fastest ramp with the flop cleared and released, clock low."""
+    flop = flop_of(kit_cell)
+    times = times_of(kit_cell, header)
+    output = flop_output(kit_cell)
+    requests = []
+    for pin in sorted([flop.clock, flop.clear, *flop.data]):
+        data = {name: 0 for name in flop.data}
+        initial, moves, lead = preset(flop, 0, 0, data, times, release=pin != flop.clear)
+        start = initial[pin]
+        moves += [(pin, "first", 0.0, times.ramp, 1 - start, 0), (pin, "second", 0.0, times.ramp, start, 0)]
+        # The charge is read over each move, so the first window holds the rise of a pin that starts low.
+        name = f"{kit_cell.name} {pin} capacitance"
+        requests.append(request(name, f"{kit_cell.name}/{pin}/capacitance", work.CAPACITANCE, kit_cell, output, pin,
+                                times.ramp, 0.0, header, initial, moves, lead, times.delay, times.transition))
+    return requests
+
+
+# CONSTRAINTS
+def kit_value(kit_cell, constraint, edge, related_slew, constrained_slew, header):
+    """The kit's constraint at a point, which centres the bracket as the kit's delays size the windows."""
+    for timing in kit_cell.timing.get(constraint.pin, []):
+        if timing.related_pin != constraint.related or timing.timing_type != constraint.timing_type:
+            continue
+        table = timing.tables.get(f"{edge}_constraint")
+        if table is None:
+            continue
+        if table.index_2 is None:
+            return interp.linear(table.index_1, table.values[0], related_slew) * header.time_unit
+        return interp.bilinear(table.index_1, table.index_2, table.values, related_slew,
+                               constrained_slew) * header.time_unit
+    raise ArcError(f"{constraint.name}: the kit has no {edge}_constraint to centre the search on")
+
+
+def probe_moves(constraint, flop, state, edge, related_ramp, constrained_ramp, times, threshold):
+    """Set-up levels and moves, the measured moves with their shift by the offset, Q's expected end, whether
+    Q moves, the related edge Q is timed from, and the floor of a pulse."""
+    clock_at = crossing(related_ramp, True, threshold)
+    rising = edge == "rise"
+    kind = constraint.timing_type
+    pin = constraint.pin
+    if kind in (SETUP, HOLD):
+        old, new = (0, 1) if rising else (1, 0)
+        data = {**state.assignment, pin: old}
+        start = state.start if kind == SETUP else state.end
+        initial, moves, lead = preset(flop, start, 0, data, times)
+        shift = -1 if kind == SETUP else 1
+        measured = [(flop.clock, "first", 0.0, related_ramp, 1, 0),
+                    (pin, "first", clock_at - crossing(constrained_ramp, rising, threshold), constrained_ramp,
+                     new, shift)]
+        expect = state.end if kind == SETUP else state.start
+        return initial, moves, lead, measured, expect, True, (flop.clock, True), None
+    if kind in (RECOVERY, REMOVAL):
+        initial, moves, lead = preset(flop, 0, 0, state.assignment, times, release=False)
+        release = 1 - flop.clear_level
+        shift = -1 if kind == RECOVERY else 1
+        measured = [(flop.clock, "first", 0.0, related_ramp, 1, 0),
+                    (pin, "first", clock_at - crossing(constrained_ramp, release == 1, threshold), constrained_ramp,
+                     release, shift)]
+        if kind == RECOVERY:
+            return initial, moves, lead, measured, 1, True, (flop.clock, True), None
+        return initial, moves, lead, measured, 0, False, (flop.clock, True), None
+    if kind == PULSE_WIDTH:
+        ramp = related_ramp
+        if pin == flop.clock:
+            # A high pulse captures; a low one must let the first latch take the new level before the rise.
+            start = 0 if rising else 1
+            initial, moves, lead = preset(flop, 0, start, state.assignment, times)
+            expect, timed = 1, (flop.clock, True)
+        elif pin == flop.clear:
+            levels = {name: state.assignment[name] for name in flop.data}
+            initial, moves, lead = preset(flop, 1, state.assignment[flop.clock], levels, times)
+            start = 1 - flop.clear_level
+            expect, timed = 0, (flop.clear, flop.clear_level == 1)
+        else:
+            raise ArcError(f"{constraint.name}: a pulse width of {pin} is not one the bench builds")
+        first_at = crossing(ramp, start == 0, threshold)
+        second_at = crossing(ramp, start == 1, threshold)
+        # The two ramps of the shortest pulse meet, 1 fs apart, because a waveform's breakpoints must increase.
+        measured = [(pin, "first", 0.0, ramp, 1 - start, 0), (pin, "first", first_at - second_at, ramp, start, 1)]
+        floor = ramp + second_at - first_at + FLOOR_GAP
+        return initial, moves, lead, measured, expect, True, timed, floor
+    raise ArcError(f"{constraint.name}: {kind} is not a constraint the bench builds")
+
+
+def search_for(constraint, kit_cell, header, edge, state_index, related_slew, constrained_slew, load, table,
+               point=None, method="brent"):
+    """The search of one point in one state, its probe on the given load of Q."""
+    flop = flop_of(kit_cell)
+    state = constraint.states[edge][state_index]
+    times = times_of(kit_cell, header)
+    _, _, threshold, _ = thresholds(header)
+    related_ramp = full_ramp(related_slew, header)
+    constrained_ramp = related_ramp if constrained_slew is None else full_ramp(constrained_slew, header)
+    initial, moves, ready, measured, expect, moves_q, timed, floor = probe_moves(
+        constraint, flop, state, edge, related_ramp, constrained_ramp, times, threshold)
+    kit = kit_value(kit_cell, constraint, edge, related_slew, constrained_slew, header)
+    state_name = ",".join(f"{pin}={level}" for pin, level in sorted(state.assignment.items())) or "none"
+    where = f"slew {related_slew:g}" + ("" if constrained_slew is None else f" {constrained_slew:g}")
+    name = f"{constraint.name} {edge} [{state_name}] {where}"
+    probe = request(name, table, work.PROBE, kit_cell, flop_output(kit_cell), timed[0],
+                    max(related_ramp, constrained_ramp), load, header, initial, moves + measured, 0.0, 0.0,
+                    times.transition, input_rising=timed[1])
+    tolerance = search_tolerance(kit) if method == "brent" else search_tolerance(kit) / 2.0
+    return Search(name, table, point, probe, ready, kit, SPREAD_DELAY * times.delay + SPREAD_VALUE * abs(kit),
+                  SPREAD_NEIGHBOUR * times.delay, moves_q, expect, tolerance, times.delay, times.ramp, floor, method,
+                  SEARCH_LIMIT if method == "brent" else SECOND_LIMIT)
+
+
+def placed(search, centre, spread):
+    """The bracket, the ample offset, and the probe timed so that every offset of them fits after the set-up."""
+    low, high = centre - spread, centre + spread
+    if search.floor is not None:
+        low, high = search.floor, max(high, search.floor + spread)
+    ample = max(high, 0.0) + search.delay
+    measured = [move for move in search.probe.schedule if move[1] != "zero"]
+    offsets = (low, high, ample)
+    earliest = min(offset + shift * tau for _, _, offset, _, _, shift in measured for tau in offsets)
+    latest = max(offset + ramp + shift * tau for _, _, offset, ramp, _, shift in measured for tau in offsets)
+    probe = search.probe.but(lead=search.ready + max(0.0, -earliest) + search.ramp,
+                             delay_guess=latest + 2.0 * search.delay)
+    return low, high, ample, probe
+
+
+def search_tolerance(value):
+    return max(SEARCH_TOLERANCE_PS * 1e-12, SEARCH_TOLERANCE_PCT / 100.0 * abs(value))
