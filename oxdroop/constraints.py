@@ -96,8 +96,13 @@ def interpolated(current, current_value, previous, previous_value, opposite, opp
                              - previous_value * previous_slope) / denominator
 
 
-def brent(criterion, low, high, tolerance, limit=10):
+def brent(criterion, low, high, tolerance, limit=10, close=0.0):
+    """The root of the criterion, ended by the width of the bracket, or by a passing offset whose criterion is
+    within `close` of zero."""
     low, high, tolerance, limit = arguments(low, high, tolerance, limit)
+    close = number(close, "closeness")
+    if close < 0.0:
+        raise SearchError(f"closeness {close:.6g} is negative")
     if limit < 2:
         raise exhausted(limit)
 
@@ -122,7 +127,7 @@ def brent(criterion, low, high, tolerance, limit=10):
             previous_value, current_value, opposite_value = (current_value, opposite_value,
                                                              current_value)
 
-        if abs(opposite - current) <= tolerance:
+        if abs(opposite - current) <= tolerance or -close <= current_value <= 0.0 < opposite_value:
             break
         half = (opposite - current) / 2.0
 
@@ -191,6 +196,52 @@ def pulse_search(search, criterion, floor, high, tolerance, limit=10):
         return criterion(offset)
 
     return search(remembered, floor, high, tolerance, limit)
+
+
+# WIDENING
+
+def widening(search):
+    """The search, run on a bracket that is first moved outward, by its own width and then by twice as much each
+    time, until it holds a fail and a pass. Every move is an evaluation under the same limit."""
+
+    def widened(criterion, low, high, tolerance, limit=10):
+        low, high, tolerance, limit = arguments(low, high, tolerance, limit)
+        readings = {}
+
+        def read(offset):
+            if offset not in readings:
+                readings[offset] = reading(criterion, offset)
+            return readings[offset]
+
+        width = high - low
+        low_value, high_value = read(low), read(high)
+        spent = 2
+        while low_value <= 0.0 or high_value > 0.0:
+            if spent >= limit:
+                raise SearchError(f"unbracketed after {spent} evaluations from {low:.6g} s to {high:.6g} s, the "
+                                  f"criterion is {low_value:.6g} and {high_value:.6g} there")
+            if high_value > 0.0:
+                low, low_value, high = high, high_value, high + width
+                high_value = read(high)
+            else:
+                high, high_value, low = low, low_value, low - width
+                low_value = read(low)
+            width *= 2.0
+            spent += 1
+
+        # The search opens on the two ends again, which it is handed from the readings already taken.
+        def remembered(offset):
+            return readings.pop(offset) if offset in readings and offset in (low, high) else criterion(offset)
+
+        try:
+            found = search(remembered, low, high, tolerance, limit - (spent - 2))
+        except SearchError as error:
+            if spent == 2 or "evaluation with the limit" not in str(error):
+                raise
+            raise SearchError(f"{exhausted(limit)}, {spent - 2} of them spent widening the bracket ({error})") from error
+        return Found(found.value, found.evaluations + spent - 2, found.failing, found.on_floor)
+
+    return widened
 
 
 # SIDE STATES

@@ -6,13 +6,17 @@ from .arcs.sequential import HOLD, PULSE_WIDTH, RECOVERY, REMOVAL, SETUP, first_
 from .bench import work
 from .planning import full_ramp, kit_guess, thresholds
 
-SPREAD_DELAY = 0.5  # of the kit's clock-to-Q, the half-width of a bracket around the kit's value
+SPREAD_DELAY = 0.25  # of the kit's clock-to-Q, the half-width of a bracket around the kit's value
 SPREAD_VALUE = 0.25  # of the kit's constraint value, added to it
-SPREAD_NEIGHBOUR = 0.25  # of the kit's clock-to-Q, the half-width around the neighbour's own result
+SPREAD_NEIGHBOUR = 0.25  # of the kit's clock-to-Q, around the result at the neighbouring point
+SPREAD_STATE = 0.1  # of the kit's clock-to-Q, around another state's result at the same point
 SEARCH_TOLERANCE_PS = 1.0
-SEARCH_TOLERANCE_PCT = 1.0
+SEARCH_TOLERANCE_PCT = 1.0  # of the kit's value
+SEARCH_TOLERANCE_DELAY_PCT = 0.5  # of the kit's clock-to-Q
 SEARCH_LIMIT = 10  # evaluations a point, the bracket's ends among them
 SECOND_LIMIT = 16  # evaluations of the bisection
+CLOSE = 0.005  # of the criterion, where a passing offset ends Brent's search early
+PROBE_STEP_SCALE = 4.0  # times the bench's largest time step, for the probes of a search
 FLOOR_GAP = 1e-15
 
 
@@ -23,11 +27,10 @@ class Search:
     name: str
     table: str
     point: tuple
+    state: int
     probe: work.Request  # with the set-up moves and the measured moves, before it is timed
     ready: float  # where the set-up moves have settled
     kit: float
-    spread: float
-    neighbour_spread: float
     moves: bool  # Q must move to `expect`; otherwise it must stay where it is
     expect: int
     tolerance: float
@@ -233,7 +236,7 @@ def probe_moves(constraint, flop, state, edge, related_ramp, constrained_ramp, t
 
 
 def search_for(constraint, kit_cell, header, edge, state_index, related_slew, constrained_slew, load, table,
-               point=None, method="brent"):
+               point=None, method="brent", step_scale=PROBE_STEP_SCALE):
     """The search of one point in one state, its probe on the given load of Q."""
     flop = flop_of(kit_cell)
     state = constraint.states[edge][state_index]
@@ -249,27 +252,53 @@ def search_for(constraint, kit_cell, header, edge, state_index, related_slew, co
     name = f"{constraint.name} {edge} [{state_name}] {where}"
     probe = request(name, table, work.PROBE, kit_cell, flop_output(kit_cell), timed[0],
                     max(related_ramp, constrained_ramp), load, header, initial, moves + measured, 0.0, 0.0,
-                    times.transition, input_rising=timed[1])
-    tolerance = search_tolerance(kit) if method == "brent" else search_tolerance(kit) / 2.0
-    return Search(name, table, point, probe, ready, kit, SPREAD_DELAY * times.delay + SPREAD_VALUE * abs(kit),
-                  SPREAD_NEIGHBOUR * times.delay, moves_q, expect, tolerance, times.delay, times.ramp, floor, method,
+                    times.transition, input_rising=timed[1], step_scale=step_scale)
+    return Search(name, table, point, state_index, probe, ready, kit, moves_q, expect,
+                  search_tolerance(kit, times.delay), times.delay, times.ramp, floor, method,
                   SEARCH_LIMIT if method == "brent" else SECOND_LIMIT)
 
 
-def placed(search, centre, spread):
-    """The bracket, the ample offset, and the probe timed so that every offset of them fits after the set-up."""
+def bracket(search, centre, spread):
+    """The bracket around a centre, from the floor up for a pulse, and the ample offset beyond it."""
     low, high = centre - spread, centre + spread
     if search.floor is not None:
         low, high = search.floor, max(high, search.floor + spread)
-    ample = max(high, 0.0) + search.delay
+    return low, high, max(high, 0.0) + search.delay
+
+
+def timed(search, tau):
+    """The probe at one offset, its measured phase placed just after the set-up and its window sized to hold the
+    last move and twice the kit's clock-to-Q after it."""
     measured = [move for move in search.probe.schedule if move[1] != "zero"]
-    offsets = (low, high, ample)
-    earliest = min(offset + shift * tau for _, _, offset, _, _, shift in measured for tau in offsets)
-    latest = max(offset + ramp + shift * tau for _, _, offset, ramp, _, shift in measured for tau in offsets)
-    probe = search.probe.but(lead=search.ready + max(0.0, -earliest) + search.ramp,
-                             delay_guess=latest + 2.0 * search.delay)
-    return low, high, ample, probe
+    earliest = min(offset + shift * tau for _, _, offset, _, _, shift in measured)
+    latest = max(offset + ramp + shift * tau for _, _, offset, ramp, _, shift in measured)
+    return search.probe.but(tau=float(tau), lead=search.ready + max(0.0, -earliest) + search.ramp,
+                            delay_guess=latest + 2.0 * search.delay)
 
 
-def search_tolerance(value):
-    return max(SEARCH_TOLERANCE_PS * 1e-12, SEARCH_TOLERANCE_PCT / 100.0 * abs(value))
+def search_tolerance(value, delay):
+    return max(SEARCH_TOLERANCE_PS * 1e-12, SEARCH_TOLERANCE_PCT / 100.0 * abs(value),
+               SEARCH_TOLERANCE_DELAY_PCT / 100.0 * delay)
+
+
+def centred(search, found):
+    """The bracket's centre and half-width: another state's result at the same point, or this state's result at
+    the neighbouring point moved by the kit's step between the two, or else the kit's value."""
+    same = [value for (table, point, _), (_, value) in found.items() if table == search.table and point == search.point]
+    if same:
+        return same[-1], SPREAD_STATE * search.delay
+    near = found.get((search.table, neighbour_of(search.point), search.state))
+    if near is not None:
+        return search.kit + near[1] - near[0], SPREAD_NEIGHBOUR * search.delay
+    return search.kit, SPREAD_DELAY * search.delay + SPREAD_VALUE * abs(search.kit)
+
+
+def neighbour_of(point):
+    """The point searched before this one in the same table: to the left, or the row above at the first column."""
+    if point is None:
+        return None
+    if len(point) == 2 and point[1] > 0:
+        return (point[0], point[1] - 1)
+    if point[0] > 0:
+        return (point[0] - 1,) + ((0,) if len(point) == 2 else ())
+    return None

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from .arcs import COMBINATIONAL, DISABLE, EDGES, cell_arcs
+from .arcs import COMBINATIONAL, DISABLE, cell_arcs
 from .bench.runner import run_blocks
 from .config import short_name
 from .planning import block_for, cell_circuit, full_ramp, point_request, state_groups, thresholds
@@ -154,7 +154,7 @@ def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct
     points = []
     for arc in arcs:
         for i, j in sweep_points(arc, pattern):
-            for edge_name in EDGES:
+            for edge_name in arc.edges:
                 slew, load = arc.index_1[i], arc.index_2[j]
                 point = SweepPoint(kit_cell.name, flow.cell_class(kit_cell.name), f"{arc.related}-{arc.output}",
                                    edge_name, corner.name, (i, j), slew, load, sense=arc.sense,

@@ -1,6 +1,8 @@
 import numpy
 
-from .arcs import COMBINATIONAL, EDGES, combinational, three_state
+from .constraints import most_restrictive
+
+from .arcs import CLEAR, COMBINATIONAL, RISING_EDGE, combinational, sequential, three_state
 from .bench.reduce import fraction_time, level_voltage
 from .bench.runner import edge_figures
 from .planning import thresholds
@@ -28,6 +30,8 @@ def slowest(results, output_rising, figures):
 def wrong_direction(arc, results):
     if arc.timing_type == COMBINATIONAL:
         return combinational.wrong_direction(arc, results)
+    if arc.timing_type in (RISING_EDGE, CLEAR):
+        return sequential.wrong_direction(arc, results)
     return three_state.wrong_direction(arc, results)
 
 
@@ -54,7 +58,7 @@ def slowest_figures(results, header, arc):
     if failed:
         raise TableError("; ".join(failed))
     figures = {}
-    for edge_name in EDGES:
+    for edge_name in arc.edges:
         delay, transition, _, _, _ = slowest(results, edge_name == "rise", figures_of(header))
         figures[f"cell_{edge_name}"] = delay / header.time_unit
         figures[f"{edge_name}_transition"] = transition / header.slew_derate_from_library / header.time_unit
@@ -65,7 +69,7 @@ def fill_arc(arc, grid_results, header, fractions):
     shape = (len(arc.index_1), len(arc.index_2))
     for name in arc.table_names:
         arc.tables[name] = numpy.zeros(shape)
-    for edge_name in EDGES:
+    for edge_name in arc.edges:
         if arc.has_ecsm:
             arc.ecsm[edge_name] = [[None] * shape[1] for _ in range(shape[0])]
         arc.slowest[edge_name] = numpy.zeros(shape, dtype=int)
@@ -83,7 +87,7 @@ def fill_arc(arc, grid_results, header, fractions):
                 if held is None or edge.precursor > held["volts"]:
                     arc.precursor[edge.name] = {"volts": edge.precursor, "state": state_index,
                                                 "slew": float(arc.index_1[i]), "load": float(arc.index_2[j])}
-        for edge_name in EDGES:
+        for edge_name in arc.edges:
             try:
                 delay, transition, state_index, edge, supply = slowest(results, edge_name == "rise",
                                                                        figures_of(header))
@@ -105,6 +109,9 @@ def pin_capacitance(arcs, grids, held=()):
     from the enable runs (or the other way round for an active-high enable)."""
     charges = {}
     for arc in arcs:
+        # A flop's inputs are pulsed on their own with the flop held, so its arcs give no charge.
+        if arc.timing_type in (RISING_EDGE, CLEAR):
+            continue
         for result in grids[id(arc)].get((0, 0), []):
             if result is None or result.failed:
                 continue
@@ -119,3 +126,25 @@ def pin_capacitance(arcs, grids, held=()):
             charges.setdefault(pin, {}).setdefault(key, []).append(edge.charge / result.supply)
     return {pin: {key: float(numpy.mean(values)) for key, values in edges.items()}
             for pin, edges in charges.items()}
+
+
+# CONSTRAINTS
+def fill_constraint(constraint, found, time_unit):
+    """Each point's most restrictive value over the states, in the library's time unit."""
+    for edge in constraint.edges:
+        name = f"{edge}_constraint"
+        constraint.tables[name] = numpy.zeros(constraint.shape)
+        constraint.slowest[edge] = numpy.zeros(constraint.shape, dtype=int)
+        constraint.floor[edge] = numpy.zeros(constraint.shape, dtype=bool)
+        for point in numpy.ndindex(*constraint.shape):
+            searched = found[(edge, point)]
+            failed = ["a search gave no result" if result is None else result.error for result in searched
+                      if result is None or result.failed]
+            if failed:
+                constraint.errors.extend(failed)
+                continue
+            value, index = most_restrictive([result.value for result in searched])
+            constraint.tables[name][point] = value / time_unit
+            constraint.slowest[edge][point] = index
+            constraint.floor[edge][point] = searched[index].on_floor
+    constraint.searched = found

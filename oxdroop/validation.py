@@ -1,9 +1,12 @@
 import numpy
 
 from . import interp
-from .arcs import DISABLE, EDGES
+from .arcs import DISABLE, RISING_EDGE
+from .arcs.sequential import CONSTRAINT_TYPES
+from .config import short_name
 from .bench.runner import edge_figures
-from .planning import block_for, corner_points, point_request, thresholds
+from .planning import block_for, corner_points, heldout_points, point_request, thresholds
+from .sequences import SECOND_LIMIT, search_for
 from .tables import TableError, slowest_figures
 
 
@@ -41,7 +44,7 @@ def convergence_blocks(plan, options):
     for arc in plan.arcs:
         points = []
         for i, j in corner_points(arc):
-            states = sorted({int(arc.slowest[edge][i, j]) for edge in EDGES})
+            states = sorted({int(arc.slowest[edge][i, j]) for edge in arc.edges})
             for state_index in states:
                 table = f"{arc.name}/{state_index}/convergence"
                 points.append(point_request(arc, plan.kit_cell, arc.states[state_index], arc.index_1[i],
@@ -171,3 +174,116 @@ def disable_rows(plan, owners, results):
                          "difference": difference, "bound": bound,
                          "miss": disable_miss(table_value, second, other_value, bound_pct, bound_time)})
     return rows
+
+
+# CONSTRAINTS
+CONSTRAINT_HELDOUT = 2  # points a table, one in the last interval of each axis and one in the first
+SECOND_POINT = 0  # the first point of each kind's first table, where no pulse sits on its floor
+
+
+def constraint_points(constraint, seed, corner):
+    """Two off-grid points of a constraint table: in the last interval of each axis and in the first."""
+    second_axis = constraint.index_2 if constraint.index_2 is not None else numpy.array([0.0, 1.0])
+    points = heldout_points(constraint.index_1, second_axis, CONSTRAINT_HELDOUT, seed, f"{constraint.name}/{corner}")
+    return [(x, None if constraint.index_2 is None else y) for x, y in points]
+
+
+def surrounding(constraint, edge, x, y):
+    """The states that were the most restrictive at the grid points around an off-grid point."""
+    rows = interval_ends(constraint.index_1, x)
+    if constraint.index_2 is None:
+        return sorted({int(constraint.slowest[edge][i]) for i in rows})
+    columns = interval_ends(constraint.index_2, y)
+    return sorted({int(constraint.slowest[edge][i, j]) for i in rows for j in columns})
+
+
+def interval_ends(index, value):
+    lower, upper, _ = interp.interval(interp.axis(index, "index"), value)
+    return (lower, upper)
+
+
+def constraint_value(constraint, table, x, y):
+    if constraint.index_2 is None:
+        return interp.linear(constraint.index_1, constraint.tables[table], x)
+    return interp.bilinear(constraint.index_1, constraint.index_2, constraint.tables[table], x, y)
+
+
+def constraint_blocks(plan):
+    """Bisection at two off-grid points of every constraint table, at the search's time step, and at one point of
+    each kind of constraint at the bench's own step."""
+    if not plan.constraints:
+        return [], []
+    seed = int(plan.flow.seeds["heldout"])
+    load = float(next(arc for arc in plan.arcs if arc.timing_type == RISING_EDGE).index_2[0])
+    blocks, owners = [], []
+    for constraint in plan.constraints:
+        points = []
+        for edge in constraint.edges:
+            for position, (x, y) in enumerate(constraint_points(constraint, seed, plan.corner.name)):
+                for state in surrounding(constraint, edge, x, y):
+                    table = f"{constraint.name}/{edge}/heldout/{position}"
+                    points.append(search_for(constraint, plan.kit_cell, plan.header, edge, state, x, y, load, table,
+                                             method="bisection"))
+                    owners.append(("heldout", constraint, edge, position, state, x, y))
+        blocks.append(block_for(f"{constraint.name} {plan.corner.name} held-out", plan.kit_cell.name, plan.corner,
+                                plan.header, plan.deck, points, plan.flow, plan.netlists).but(
+            runs_per_point=SECOND_LIMIT))
+    points = []
+    for kind in CONSTRAINT_TYPES:
+        constraint = next((item for item in plan.constraints if item.timing_type == kind), None)
+        if constraint is None:
+            continue
+        point = (SECOND_POINT,) * len(constraint.shape)
+        x = float(constraint.index_1[point[0]])
+        y = None if constraint.index_2 is None else float(constraint.index_2[point[1]])
+        for edge in constraint.edges:
+            state = int(constraint.slowest[edge][point])
+            table = f"{constraint.name}/{edge}/second"
+            points.append(search_for(constraint, plan.kit_cell, plan.header, edge, state, x, y, load, table,
+                                     method="bisection", step_scale=1.0))
+            owners.append(("second", constraint, edge, point, state, x, y))
+    blocks.append(block_for(f"{short_name(plan.kit_cell.name)} {plan.corner.name} second method", plan.kit_cell.name,
+                            plan.corner, plan.header, plan.deck, points, plan.flow, plan.netlists).but(
+        runs_per_point=SECOND_LIMIT))
+    return blocks, owners
+
+
+def second_miss(table_value, second, other, bound_pct, bound_time):
+    """Why a constraint disagrees with the bisection, or why its point could not tell a swap, or None."""
+    difference, bound = table_error(table_value, second, bound_pct, bound_time)
+    if difference > bound:
+        return f"table {table_value:.5g} against {second:.5g} by bisection, {difference:.5g} over {bound:.5g}"
+    if other is not None and table_error(other, second, bound_pct, bound_time)[0] <= bound:
+        return f"the other edge's table ({other:.5g}) agrees with {second:.5g} as well, so a swap would pass here"
+    return None
+
+
+def constraint_rows(plan, owners, results):
+    """Held-out rows of every constraint table and second-method rows of each kind, values in the time unit."""
+    header, flow = plan.header, plan.flow
+    bound_pct = float(flow.accuracy["table_pct"])
+    bound_time = float(flow.accuracy["table_ps"]) * 1e-12 / header.time_unit
+    groups = {}
+    for owner, value in zip(owners, results):
+        kind, constraint, edge, where, state, x, y = owner
+        groups.setdefault((kind, id(constraint), edge, where), (constraint, x, y, []))[3].append(value)
+    heldout, second = [], []
+    for (kind, _, edge, where), (constraint, x, y, values) in groups.items():
+        table = f"{edge}_constraint"
+        row = {"arc": constraint.name, "table": table, "related": x, "constrained": y}
+        failed = [value.error for value in values if value.failed]
+        if failed:
+            (heldout if kind == "heldout" else second).append({**row, "error": "; ".join(failed)})
+            continue
+        simulated = max(value.value for value in values) / header.time_unit
+        if kind == "heldout":
+            predicted = constraint_value(constraint, table, x, y)
+            error, bound = table_error(predicted, simulated, bound_pct, bound_time)
+            heldout.append({**row, "table_value": predicted, "simulated": simulated, "error": error, "bound": bound})
+            continue
+        table_value = float(constraint.tables[table][where])
+        others = [name for name in constraint.table_names if name != table]
+        other = float(constraint.tables[others[0]][where]) if others else None
+        second.append({**row, "table_value": table_value, "second": simulated, "other": other,
+                       "miss": second_miss(table_value, simulated, other, bound_pct, bound_time)})
+    return heldout, second

@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from oxdroop import constraints
 from oxdroop.constraints import SearchError, Found, bisection, brent, most_restrictive, pulse_search
 
 PS = 1e-12
@@ -162,3 +163,56 @@ def test_most_restrictive_in_both_orders():
 def test_most_restrictive_refuses_empty_or_not_finite(values):
     with pytest.raises(SearchError):
         most_restrictive(values)
+
+
+# CLOSENESS
+def test_brent_stops_at_a_passing_point_close_to_the_criterion():
+    calls = []
+
+    def straight(offset):
+        calls.append(offset)
+        return (100e-12 - offset) / 100e-12
+
+    found = brent(straight, 0.0, 300e-12, 1e-15, limit=10, close=0.01)
+    assert -0.01 <= straight(found.value) <= 0.0
+    assert found.evaluations < 10
+    tight = brent(straight, 0.0, 300e-12, 1e-15, limit=40)
+    assert tight.value == pytest.approx(100e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("close", [-0.01, float("nan")])
+def test_brent_refuses_a_garbled_closeness(close):
+    with pytest.raises(SearchError):
+        brent(lambda offset: 1.0 - offset * 1e10, 0.0, 3e-10, 1e-12, close=close)
+
+
+# WIDENING
+def test_widening_moves_the_bracket_up_to_a_root_above_it_and_counts_every_evaluation():
+    calls = []
+
+    def step(offset):
+        calls.append(offset)
+        return 1.0 if offset < 250e-12 else -0.1
+
+    found = constraints.widening(bisection)(step, 0.0, 100e-12, 10e-12, limit=10)
+    assert 250e-12 <= found.value <= 260e-12
+    assert found.evaluations == len(calls)
+    assert len(set(calls)) == len(calls)
+
+
+def test_widening_moves_the_bracket_down_to_a_root_below_it():
+    found = constraints.widening(brent)(lambda offset: 1.0 if offset < -120e-12 else -0.1, 0.0, 100e-12, 5e-12)
+    assert -120e-12 <= found.value <= -115e-12
+
+
+def test_widening_fails_on_a_curve_that_never_crosses():
+    with pytest.raises(SearchError, match="unbracketed after 10 evaluations"):
+        constraints.widening(brent)(lambda offset: 0.5, 0.0, 100e-12, 1e-12, limit=10)
+
+
+def test_widening_keeps_the_limit_of_the_whole_search():
+    def step(offset):
+        return 1.0 if offset < 250e-12 else -0.1
+
+    with pytest.raises(SearchError, match="11th evaluation"):
+        constraints.widening(bisection)(step, 0.0, 100e-12, 0.5e-12, limit=10)

@@ -85,6 +85,8 @@ class Model:
         self.convergence = [{"arc": "clkbuf_8/A-X", "table": "cell_rise", "point": [0, 0],
                              "difference": convergence_difference, "bound": 0.0001}]
         self.disable = []
+        self.constraint_heldout = []
+        self.constraint_second = []
 
 
 def test_heldout_error_just_past_its_bound_is_left_out():
@@ -178,6 +180,8 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
     write_rows(out / "validate" / "convergence.csv", release.CONVERGENCE_COLUMNS, convergence)
     write_rows(out / "validate" / "errors.csv", release.ERROR_COLUMNS, [])
     write_rows(out / "validate" / "disable.csv", release.DISABLE_COLUMNS, disable)
+    write_rows(out / "validate" / "constraint_heldout.csv", release.CONSTRAINT_HELDOUT_COLUMNS, [])
+    write_rows(out / "validate" / "constraint_second.csv", release.CONSTRAINT_SECOND_COLUMNS, [])
     (out / "reference").mkdir()
     for corner in (TT, SS):
         write_reference(out / "reference" / f"reference.{corner}.csv", reference[corner])
@@ -469,7 +473,7 @@ def datasheet_model(volts):
     return SimpleNamespace(cell="sky130_fd_sc_hd__xor2_1", corner=TT, kit_cell=SimpleNamespace(pins=pins),
                            capacitance={"A": {"rise": 2e-15, "fall": 2.1e-15}}, arcs=[arc],
                            heldout=[{"arc": "xor2_1/B-X/positive_unate", "table": "cell_fall", "error": 0.001,
-                                     "bound": 0.002}])
+                                     "bound": 0.002}], constraints=[])
 
 
 def test_datasheet_gives_the_precursor_and_the_verdict(tmp_path):

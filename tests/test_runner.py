@@ -253,7 +253,7 @@ import types
 import sleeping_block
 
 folder = sys.argv[2]
-blocks = [types.SimpleNamespace(name=name, points=[{}], folder=folder) for name in sys.argv[3:]]
+blocks = [types.SimpleNamespace(name=name, points=[{}], folder=folder, runs_per_point=1) for name in sys.argv[3:]]
 runner.run_blocks(blocks, 2, folder, block_function=sleeping_block.write_pid_and_sleep)
 """
 

@@ -55,6 +55,7 @@ class Constraint:
     floor: dict = field(default_factory=dict)  # min_pulse_width: the points at the shortest buildable pulse
     heldout: list = field(default_factory=list)
     errors: list = field(default_factory=list)
+    searched: dict = field(default_factory=dict)  # (edge, point): the search of each state
 
     @property
     def name(self):
@@ -104,6 +105,9 @@ def flop_of(kit_cell):
             raise ArcError(f"clear {flop.clear!r} of {where} is always true")
     next_state = parsed(flop.next_state, f"next_state of {where}")
     data = tuple(next_state.inputs)
+    if set(data) & set(flop.variables):
+        raise ArcError(f"next_state {flop.next_state!r} of {where} reads the stored state, which the bench does not "
+                       "handle")
     if flop.variables[0] not in [pin.function for pin in kit_cell.pins.values() if pin.direction == "output"]:
         raise ArcError(f"no output of {kit_cell.name} is the ff variable {flop.variables[0]}")
     if clocked.name in data or clear in data:
@@ -166,6 +170,21 @@ def delay_arcs(kit, corner, kit_cell, refined):
     return arcs
 
 
+def wrong_direction(arc, results):
+    """A clocked run whose first capture does not raise Q and whose second does not lower it, or a clear that
+    does not lower Q."""
+    wrong = []
+    expected = ("rise", "fall") if arc.timing_type == RISING_EDGE else ("fall",)
+    for state, result in zip(arc.states, results):
+        if result.failed:
+            continue
+        found = tuple(edge.name for edge in result.edges)
+        if found != expected:
+            wrong.append(f"{arc.name} [{state.assignment}]: Q gave {', '.join(found) or 'no edge'} where the "
+                         f"run gives {', '.join(expected)}")
+    return wrong
+
+
 # CONSTRAINTS
 def data_states(flop, pin, edge):
     """Side states of next_state in a data pin: Q starts at the value captured before the pin moves."""
@@ -178,9 +197,10 @@ def data_states(flop, pin, edge):
     return states
 
 
-def capture_states(flop):
-    """Every level of the data pins that captures a 1, so Q rises from its cleared 0."""
-    return [ConstraintState(levels, 0, 1) for levels in assignments(list(flop.data)) if flop.captures(levels)]
+def capture_state(flop):
+    """The clear's and the clock pulse's constraints race the clock against the clear or against itself, with the
+    data path settled long before, so one level that captures a 1 sensitises them (Q rises from its cleared 0)."""
+    return [ConstraintState(first_one(flop), 0, 1)]
 
 
 def constraint_plan(flop):
@@ -190,7 +210,7 @@ def constraint_plan(flop):
         for timing_type in (SETUP, HOLD):
             planned.append((pin, flop.clock, timing_type, ("rise", "fall"),
                             {edge: data_states(flop, pin, edge) for edge in ("rise", "fall")}))
-    captures = capture_states(flop)
+    captures = capture_state(flop)
     if flop.clear:
         release = "rise" if flop.clear_level == 0 else "fall"
         for timing_type in (RECOVERY, REMOVAL):

@@ -336,7 +336,7 @@ def run_blocks(blocks, jobs, run_root, label="points", block_function=measure_bl
     done = 0
     started = time.monotonic()
     results = [None] * len(blocks)
-    order = sorted(range(len(blocks)), key=lambda index: -len(blocks[index].points))
+    order = sorted(range(len(blocks)), key=lambda index: -len(blocks[index].points) * blocks[index].runs_per_point)
 
     handled = threading.current_thread() is threading.main_thread()
     if handled:

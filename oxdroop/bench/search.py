@@ -1,10 +1,11 @@
 from dataclasses import dataclass
+from functools import partial
 
 from .. import constraints, sequences
 from . import cache as result_cache
 from . import work
 from .reduce import MeasureError
-from .runner import LoadError, Sized, _measure, _session
+from .runner import LoadError, Sized, _measure, _session, measure_block
 from .session import SessionError
 
 PUSHOUT = 0.10  # clock-to-Q may grow by this share of its value at an ample offset
@@ -39,17 +40,18 @@ def margin(edge, search, reference):
     return (edge.output_time - edge.input_time) / reference - (1.0 + PUSHOUT)
 
 
-def probe(session, block, request, tau):
-    request = request.but(tau=float(tau))
-    value = _measure(session, block, Sized(request, request.delay_guess, request.transition_guess))
+def probe(session, block, search, tau):
+    request = sequences.timed(search, tau)
+    value = _measure(session, block, Sized(request, request.delay_guess, request.transition_guess),
+                     request.step_scale)
     if value.failed:
         raise constraints.SearchError(value.error)
     return value.edges[0]
 
 
-def reference_delay(session, block, search, request, ample):
+def reference_delay(session, block, search, ample):
     """Q's delay at the ample offset, where the flop must pass, or None where Q must hold."""
-    edge = probe(session, block, request, ample)
+    edge = probe(session, block, search, ample)
     if not search.moves:
         if edge.peak >= STAYED:
             raise constraints.SearchError(f"at the ample offset {ample * 1e12:.1f} ps Q moves "
@@ -61,28 +63,17 @@ def reference_delay(session, block, search, request, ample):
     return edge.output_time - edge.input_time
 
 
-def neighbour_of(point):
-    """The point searched before this one in the same table: to the left, or the row above at the first column."""
-    if point is None:
-        return None
-    if len(point) == 2 and point[1] > 0:
-        return (point[0], point[1] - 1)
-    if point[0] > 0:
-        return (point[0] - 1,) + ((0,) if len(point) == 2 else ())
-    return None
-
-
-def run_search(session, block, search, centre=None):
-    if centre is None:
-        low, high, ample, request = sequences.placed(search, search.kit, search.spread)
-    else:
-        low, high, ample, request = sequences.placed(search, centre, search.neighbour_spread)
-    reference = reference_delay(session, block, search, request, ample)
+def run_search(session, block, search, found):
+    low, high, ample = sequences.bracket(search, *sequences.centred(search, found))
+    reference = reference_delay(session, block, search, ample)
 
     def criterion(tau):
-        return margin(probe(session, block, request, tau), search, reference)
+        return margin(probe(session, block, search, tau), search, reference)
 
-    method = constraints.brent if search.method == "brent" else constraints.bisection
+    if search.method == "brent":
+        method = constraints.widening(partial(constraints.brent, close=sequences.CLOSE))
+    else:
+        method = constraints.widening(constraints.bisection)
     if search.floor is not None:
         found = constraints.pulse_search(method, criterion, search.floor, high, search.tolerance, search.limit)
     else:
@@ -99,10 +90,8 @@ def search_block(block):
         return [Searched(error=f"{block.name}: {error}") for _ in block.points]
     for number, search in enumerate(block.points):
         try:
-            near = found.get((search.table, neighbour_of(search.point)))
-            centre = None if near is None else search.kit + near[1] - near[0]
-            result = run_search(session, block, search, centre)
-            found[(search.table, search.point)] = (search.kit, result.value)
+            result = run_search(session, block, search, found)
+            found[(search.table, search.point, search.state)] = (search.kit, result.value)
             results.append(result)
         except LoadError as error:
             results.append(Searched(error=f"{search.name}: {error}"))
@@ -113,3 +102,10 @@ def search_block(block):
                 work.WorkError) as error:
             results.append(Searched(error=f"{search.name}: {error}"))
     return results
+
+
+def measure_or_search(block):
+    """The worker's entry for a pool that serves both kinds of block."""
+    if block.points and isinstance(block.points[0], sequences.Search):
+        return search_block(block)
+    return measure_block(block)

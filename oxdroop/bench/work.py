@@ -69,6 +69,7 @@ class Block:
     slew_lower: float
     slew_upper: float
     output_threshold: float
+    runs_per_point: int = 1  # a search block's points each take several runs, which orders the pool's work
 
     def but(self, **changes):
         return replace(self, **changes)
