@@ -96,9 +96,10 @@ def interpolated(current, current_value, previous, previous_value, opposite, opp
                              - previous_value * previous_slope) / denominator
 
 
-def brent(criterion, low, high, tolerance, limit=10, close=0.0):
+def brent(criterion, low, high, tolerance, limit=10, close=0.0, plateau=math.inf):
     """The root of the criterion, ended by the width of the bracket, or by a passing offset whose criterion is
-    within `close` of zero."""
+    within `close` of zero. A value at or above `plateau` says only that the offset failed, so no step is
+    interpolated through it."""
     low, high, tolerance, limit = arguments(low, high, tolerance, limit)
     close = number(close, "closeness")
     if close < 0.0:
@@ -133,7 +134,8 @@ def brent(criterion, low, high, tolerance, limit=10, close=0.0):
 
         # An interpolated step must point into the bracket and shrink fast enough, else bisect.
         trial = None
-        if abs(earlier) > minimum and abs(current_value) < abs(previous_value):
+        flat = max(current_value, previous_value, opposite_value) >= plateau
+        if abs(earlier) > minimum and abs(current_value) < abs(previous_value) and not flat:
             trial = interpolated(current, current_value, previous, previous_value,
                                  opposite, opposite_value)
         if (trial is not None and trial * half >= 0.0

@@ -49,7 +49,7 @@ CONSTRAINT_HELDOUT_COLUMNS = ["corner", "cell", "arc", "table", "related", "cons
 CONSTRAINT_SECOND_COLUMNS = ["corner", "cell", "arc", "table", "related", "constrained", "table_value", "second",
                              "other"]
 SEARCH_COLUMNS = ["corner", "cell", "arc", "table", "point", "state", "value_s", "evaluations", "on_floor",
-                  "reference_s", "error"]
+                  "bounded", "reference_s", "error"]
 
 
 def write_csv(path, columns, rows):
@@ -121,7 +121,7 @@ def write_constraint_figures(validate, models):
                 for state, result in enumerate(results):
                     searched.append([model.corner, model.cell, constraint.name, f"{edge}_constraint",
                                      " ".join(map(str, point)), state, blank(result.value), result.evaluations,
-                                     result.on_floor, blank(result.reference), result.error or ""])
+                                     result.on_floor, result.bounded, blank(result.reference), result.error or ""])
     write_csv(validate / "constraint_heldout.csv", CONSTRAINT_HELDOUT_COLUMNS, heldout)
     write_csv(validate / "constraint_second.csv", CONSTRAINT_SECOND_COLUMNS, second)
     write_csv(validate / "searches.csv", SEARCH_COLUMNS, searched)

@@ -48,7 +48,10 @@ class Times:
     settle: float  # for Q and the latches to settle after a move that sets the flop up
     delay: float  # the kit's clock-to-Q at the fastest input and lightest load
     transition: float
+    setup: float = 0.0  # after a data pin moves and before the clock that captures it
 
+
+SETUP_MARGIN = 1.5  # times the kit's largest setup at the fastest slews
 
 def times_of(kit_cell, header):
     """Set-up moves at the fastest ramp of the kit's clock-to-Q grid, each followed by twice the kit's clock-to-Q
@@ -60,8 +63,12 @@ def times_of(kit_cell, header):
     delay = max(table.values[0][0] for name, table in tables.items() if name.startswith("cell_"))
     transition = max(table.values[0][0] for name, table in tables.items() if name.endswith("_transition"))
     delay, transition = delay * header.time_unit, transition * header.time_unit
-    return Times(full_ramp(float(tables["cell_rise"].index_1[0]), header), 2.0 * (delay + transition), delay,
-                 transition)
+    # At ss the kit's setup exceeds its clock-to-Q, so a data move waits for the longer of the two.
+    setups = [table.values[0][0] for timings in kit_cell.timing.values() for timing in timings
+              if timing.timing_type == SETUP for table in timing.tables.values()]
+    settle = 2.0 * (delay + transition)
+    setup = max(settle, SETUP_MARGIN * max(setups, default=0.0) * header.time_unit)
+    return Times(full_ramp(float(tables["cell_rise"].index_1[0]), header), settle, delay, transition, setup)
 
 
 def loaded(times, kit_cell, header, load):
@@ -74,7 +81,7 @@ def loaded(times, kit_cell, header, load):
     transition = max(interp.bilinear(table.index_1, table.index_2, table.values, slew, load)
                      for name, table in tables.items() if name.endswith("_transition"))
     return Times(times.ramp, max(times.settle, 2.0 * (delay + transition) * header.time_unit), times.delay,
-                 times.transition)
+                 times.transition, times.setup)
 
 
 def crossing(ramp, rising, threshold):
@@ -106,7 +113,7 @@ def preset(flop, q, clock, data, times, release=True):
             moves.append((flop.clock, "zero", moment, times.ramp, 0, 0))
             moment += times.ramp
         moves += [(pin, "zero", moment, times.ramp, data[pin], 0) for pin in flop.data if data[pin] != levels[pin]]
-        moment += times.ramp + times.settle
+        moment += times.ramp + times.setup
     else:
         initial.update({pin: data[pin] for pin in flop.data})
         initial[flop.clock] = clock
@@ -140,7 +147,8 @@ def delay_request(arc, kit_cell, state, slew, load, header, table):
                   (flop.clock, "second", 0.0, ramp, 1, 0)]
         name = f"{arc.name} [{state.data} {state_name}] slew {slew:g} load {load:g}"
         return request(name, table, work.CLOCKED, kit_cell, arc.output, arc.related, ramp, load, header, initial,
-                       moves, lead, delay * header.time_unit, transition * header.time_unit, settle=times.settle)
+                       moves, lead, delay * header.time_unit, transition * header.time_unit,
+                       settle=max(times.settle, times.setup))
     if arc.timing_type == CLEAR:
         initial, moves, lead = preset(flop, 1, state.clock, state.assignment, times)
         moves.append((flop.clear, "first", 0.0, ramp, flop.clear_level, 0))
@@ -272,8 +280,11 @@ def timed(search, tau):
     measured = [move for move in search.probe.schedule if move[1] != "zero"]
     earliest = min(offset + shift * tau for _, _, offset, _, _, shift in measured)
     latest = max(offset + ramp + shift * tau for _, _, offset, ramp, _, shift in measured)
+    # Q must hold through a removal, and a late capture after a release near the clock comes up to about twice
+    # the clock-to-Q after it, so that window runs longer.
+    after = (2.0 if search.moves else 4.0) * search.delay
     return search.probe.but(tau=float(tau), lead=search.ready + max(0.0, -earliest) + search.ramp,
-                            delay_guess=latest + 2.0 * search.delay)
+                            delay_guess=latest + after)
 
 
 def search_tolerance(value, delay):
@@ -284,13 +295,19 @@ def search_tolerance(value, delay):
 def centred(search, found):
     """The bracket's centre and half-width: another state's result at the same point, or this state's result at
     the neighbouring point moved by the kit's step between the two, or else the kit's value."""
-    same = [value for (table, point, _), (_, value) in found.items() if table == search.table and point == search.point]
-    if same:
-        return same[-1], SPREAD_STATE * search.delay
+    same = most_restrictive_here(search, found)
+    if same is not None:
+        return same, SPREAD_STATE * search.delay
     near = found.get((search.table, neighbour_of(search.point), search.state))
     if near is not None:
         return search.kit + near[1] - near[0], SPREAD_NEIGHBOUR * search.delay
     return search.kit, SPREAD_DELAY * search.delay + SPREAD_VALUE * abs(search.kit)
+
+
+def most_restrictive_here(search, found):
+    """The largest value that another state has set at this point, or None."""
+    values = [value for (table, point, _), (_, value) in found.items() if table == search.table and point == search.point]
+    return max(values) if values else None
 
 
 def neighbour_of(point):

@@ -216,3 +216,19 @@ def test_widening_keeps_the_limit_of_the_whole_search():
 
     with pytest.raises(SearchError, match="11th evaluation"):
         constraints.widening(bisection)(step, 0.0, 100e-12, 0.5e-12, limit=10)
+
+
+# PLATEAU
+def cliff(offset):
+    """A pushout of 0.5 ps over (offset - 185 ps), 10% at 190 ps, and a failed capture scored 1.0 below 186 ps."""
+    if offset < 186e-12:
+        return 1.0
+    return 0.5e-12 / (offset - 185e-12) - 0.1
+
+
+@pytest.mark.parametrize("low", [0.0, 100e-12])
+def test_brent_bisects_through_a_plateau_and_needs_no_more_than_bisection(low):
+    with_plateau = brent(cliff, low, 400e-12, 1e-12, limit=20, plateau=1.0)
+    plain = bisection(cliff, low, 400e-12, 1e-12, limit=20)
+    assert with_plateau.evaluations <= plain.evaluations
+    assert cliff(with_plateau.value) <= 0.0 < cliff(with_plateau.value - 1e-12)

@@ -144,7 +144,7 @@ def test_a_move_of_a_pin_with_no_start_level_fails():
 
 
 # PRESET
-SETTLING = Times(ramp=20 * PS, settle=700 * PS, delay=300 * PS, transition=30 * PS)
+SETTLING = Times(ramp=20 * PS, settle=700 * PS, delay=300 * PS, transition=30 * PS, setup=900 * PS)
 
 
 def levels_after(initial, moves, moment):
@@ -171,7 +171,7 @@ def test_preset_to_one_captures_a_one_then_moves_data_with_the_clock_low():
     assert min(move[2] for move in data_moves) >= fall + SETTLING.ramp
     final = levels_after(initial, moves, ready)
     assert {pin: final[pin] for pin in FLOP.data} == data and final["CLK"] == 0 and final["RESET_B"] == 1
-    assert ready >= max(move[2] + move[3] for move in moves) + SETTLING.settle
+    assert ready >= max(move[2] + move[3] for move in moves) + SETTLING.setup
 
 
 def test_preset_to_one_leaves_data_that_already_captures_one():

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from functools import partial
 
@@ -22,6 +23,7 @@ class Searched:
     on_floor: bool = False
     reference: float | None = None  # Q's delay from the related edge at the ample offset
     error: str | None = None
+    bounded: bool = False  # passed at another state's value at the same point, which this state cannot exceed
 
     @property
     def failed(self):
@@ -34,7 +36,8 @@ def margin(edge, search, reference):
     if edge.final is None or edge.peak is None:
         raise constraints.SearchError("the probe holds no reading of Q")
     if not search.moves:
-        return edge.peak - STAYED
+        # Q that has gone all the way is a capture, which says no more about how near the offset was.
+        return FAILED if edge.peak >= 1.0 - SETTLED else edge.peak - STAYED
     if abs(edge.final - search.expect) >= SETTLED or edge.output_time is None:
         return FAILED
     return (edge.output_time - edge.input_time) / reference - (1.0 + PUSHOUT)
@@ -67,11 +70,17 @@ def run_search(session, block, search, found):
     low, high, ample = sequences.bracket(search, *sequences.centred(search, found))
     reference = reference_delay(session, block, search, ample)
 
+    # A state that passes at the value another state set at this point cannot raise the table there.
+    best = sequences.most_restrictive_here(search, found)
+    if best is not None and search.method == "brent" and best >= (search.floor or -math.inf):
+        if margin(probe(session, block, search, best), search, reference) <= 0.0:
+            return Searched(best, 1, None, False, reference, bounded=True)
+
     def criterion(tau):
         return margin(probe(session, block, search, tau), search, reference)
 
     if search.method == "brent":
-        method = constraints.widening(partial(constraints.brent, close=sequences.CLOSE))
+        method = constraints.widening(partial(constraints.brent, close=sequences.CLOSE, plateau=FAILED))
     else:
         method = constraints.widening(constraints.bisection)
     if search.floor is not None:
