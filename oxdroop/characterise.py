@@ -161,8 +161,10 @@ def transients(block, results):
 # PIPELINE
 def run_plans(plans, jobs, run_root, log, validate=True):
     for plan in plans:
-        total = sum(len(block.points) for block in plan.blocks)
-        print(f"{short_name(plan.kit_cell.name)} {plan.corner.name}: {total} transients", file=log, flush=True)
+        runs = sum(len(block.points) for block in plan.blocks if block.runs_per_point == 1)
+        searches = sum(len(block.points) for block in plan.blocks if block.runs_per_point > 1)
+        print(f"{short_name(plan.kit_cell.name)} {plan.corner.name}: {runs} transients and {searches} constraint "
+              "searches", file=log, flush=True)
     blocks = [block for plan in plans for block in plan.blocks]
     results = iter(run_blocks(blocks, jobs, run_root, block_function=measure_or_search))
     models = [assemble(plan, [next(results) for _ in plan.blocks], validate) for plan in plans]
@@ -186,9 +188,9 @@ def run_plans(plans, jobs, run_root, log, validate=True):
     return models
 
 
-def characterise(flow, cells, corners, jobs, out_root, log=sys.stderr):
+def characterise(flow, pairs, jobs, out_root, log=sys.stderr):
     kit = Kit(flow.kit)
-    plans = [plan_cell(flow, kit, kit.header(corner.name), corner, cell) for corner in corners for cell in cells]
+    plans = [plan_cell(flow, kit, kit.header(corner.name), corner, cell) for cell, corner in pairs]
     return run_plans(plans, jobs, out_root / "run", log)
 
 

@@ -53,14 +53,14 @@ def libs(scope, workers=None, cache=None):
         os.environ["OXDROOP_CACHE"] = str(cache)
     stages = Stages()
     stages.run("extract", lambda: extract(out / "cells"))
-    models = stages.run("characterise", lambda: characterisation.characterise(flow, cells, corners, workers, out),
+    models = stages.run("characterise", lambda: characterisation.characterise(flow, flow.pairs(scope), workers, out),
                         lambda models: sum(model.transients for model in models))
     kit = Kit(flow.kit)
     headers = {corner.name: kit.header(corner.name) for corner in corners}
     stages.run("write unreleased", lambda: release.write_unreleased(flow, out, corners, headers, models))
     stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models))
     release.write_disable_kit(out, models)
-    stages.run("sweep", lambda: sweep.sweep(flow, kit, cells, corners, workers, out, flow.sweep_pattern(scope)),
+    stages.run("sweep", lambda: sweep.sweep(flow, kit, flow.pairs(scope), workers, out, flow.sweep_pattern(scope)),
                lambda value: value[1])
     stages.run("release", lambda: release.release(flow, scope, out, corners, headers, models, kit))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))

@@ -96,6 +96,20 @@ class Flow:
                 raise ConfigError(f"scope {name} names {cell}, which has no class")
         return list(entry["cells"]), [self.corner(corner) for corner in entry["corners"]]
 
+    def cells_at(self, name, corner):
+        """The cells of a scope built at a corner: all of them, but for cells the scope limits to some corners."""
+        cells, corners = self.scope(name)
+        limited = self.data["scope"][name].get("limited", {})
+        for cell, names in limited.items():
+            if cell not in self.data["scope"][name]["cells"] or \
+                    any(other not in self.data["scope"][name]["corners"] for other in names):
+                raise ConfigError(f"scope {name} limits {cell} to {names}, which are not its cells and corners")
+        return [cell for cell in cells if cell not in limited or corner.name in limited[cell]]
+
+    def pairs(self, name):
+        _, corners = self.scope(name)
+        return [(cell, corner) for corner in corners for cell in self.cells_at(name, corner)]
+
     def sweep_pattern(self, name):
         self.scope(name)
         pattern = self.data["scope"][name].get("sweep_points", "grid")

@@ -184,9 +184,10 @@ class Figures:
     missing: list = field(default_factory=list)
 
 
-def read_figures(flow, kit, out, cells, corners, pattern="grid"):
+def read_figures(flow, kit, out, pairs, pattern="grid"):
     """Every stored figure of the scope, per cell and corner, judged again from the values themselves."""
-    figures = {(full_name(cell), corner.name): Figures() for corner in corners for cell in cells}
+    corners = list(dict.fromkeys(corner for _, corner in pairs))
+    figures = {(full_name(cell), corner.name): Figures() for cell, corner in pairs}
 
     def entry(cell, corner, path):
         key = (full_name(cell), corner)
@@ -279,25 +280,24 @@ def read_figures(flow, kit, out, cells, corners, pattern="grid"):
             item.derate_misses.append(f"derate {row['arc']} {row['edge']} at point {row['point']}: {miss}")
 
     # COUNTS
-    for corner in corners:
-        for cell in cells:
-            item = figures[(full_name(cell), corner.name)]
-            if item.errors:
-                continue
-            kit_cell, arcs = cell_arcs(kit, corner, cell, flow.refined)
-            item.missing += count_problems(arcs, item, int(flow.accuracy["heldout_points"]))
-            item.missing += constraint_problems(flop_constraints(kit, corner, kit_cell), item)
-            # signoff's reference check compares no three_state_disable group.
-            expected = sum(len(arc.table_names) * len(arc.index_1) * len(arc.index_2) for arc in arcs
-                           if arc.timing_type != DISABLE)
-            if item.median is not None and item.median[0] != expected:
-                item.missing.append(f"reference has {item.median[0]} entries, not {expected}")
-            if corner.name in swept:
-                _, swept = swept_arcs(flow, kit, corner, cell)
-                expected = sum(2 * len(sweep_points(arc, pattern)) for arc in swept)
-                found = sweep_rows[(full_name(cell), corner.name)]
-                if found != expected:
-                    item.missing.append(f"derates.csv has {found} rows, not {expected}")
+    for cell, corner in pairs:
+        item = figures[(full_name(cell), corner.name)]
+        if item.errors:
+            continue
+        kit_cell, arcs = cell_arcs(kit, corner, cell, flow.refined)
+        item.missing += count_problems(arcs, item, int(flow.accuracy["heldout_points"]))
+        item.missing += constraint_problems(flop_constraints(kit, corner, kit_cell), item)
+        # signoff's reference check compares no three_state_disable group.
+        expected = sum(len(arc.table_names) * len(arc.index_1) * len(arc.index_2) for arc in arcs
+                       if arc.timing_type != DISABLE)
+        if item.median is not None and item.median[0] != expected:
+            item.missing.append(f"reference has {item.median[0]} entries, not {expected}")
+        if corner.name in swept:
+            _, swept_cell = swept_arcs(flow, kit, corner, cell)
+            expected = sum(len(arc.edges) * len(sweep_points(arc, pattern)) for arc in swept_cell)
+            found = sweep_rows[(full_name(cell), corner.name)]
+            if found != expected:
+                item.missing.append(f"derates.csv has {found} rows, not {expected}")
     return figures
 
 
@@ -504,9 +504,8 @@ def verdict(cell, corner, item, bound):
 
 
 def verdicts(flow, scope, out, kit=None):
-    cells, corners = flow.scope(scope)
     bound = float(flow.accuracy["kit_median_pct"])
-    figures = read_figures(flow, kit or Kit(flow.kit), out, cells, corners, flow.sweep_pattern(scope))
+    figures = read_figures(flow, kit or Kit(flow.kit), out, flow.pairs(scope), flow.sweep_pattern(scope))
     return {key: verdict(*key, item, bound) for key, item in figures.items()}
 
 
@@ -825,7 +824,7 @@ def pending_problems(flow, scope, corners, judged, rows):
 
 
 def gate(flow, scope, out):
-    cells, corners = flow.scope(scope)
+    _, corners = flow.scope(scope)
     claims = read_claims(out / "release.json")
     judged = verdicts(flow, scope, out)
     problems = []

@@ -234,11 +234,12 @@ def worst_first(rows):
 
 
 # PIPELINE
-def sweep(flow, kit, cells, corners, jobs, out, pattern, log=sys.stderr):
+def sweep(flow, kit, pairs, jobs, out, pattern, log=sys.stderr):
     plans = []
-    for corner in swept_corners(flow, corners):
-        header = kit.header(corner.name)
-        for cell in cells:
+    swept = {corner.name for corner in swept_corners(flow, [corner for _, corner in pairs])}
+    for cell, corner in pairs:
+        if corner.name in swept:
+            header = kit.header(corner.name)
             plans.append((corner, header) + plan_sweep(flow, kit, header, corner, cell, pattern))
     blocks = [block for plan in plans for block in plan[4]]
     print(f"sweep: {sum(len(block.points) for block in blocks)} transients", file=log, flush=True)

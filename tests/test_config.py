@@ -94,3 +94,20 @@ def test_unknown_sweep_points_fail(tmp_path):
     flow = Flow(edited(tmp_path, 'sweep_points = "diagonal"', 'sweep_points = "corners"'))
     with pytest.raises(ConfigError, match="sweep_points of scope ci is 'corners'"):
         flow.sweep_pattern("ci")
+
+
+# LIMITED CELLS
+def test_a_scope_may_limit_a_cell_to_some_of_its_corners(tmp_path):
+    text = (ROOT / "flow.toml").read_text()
+    path = tmp_path / "flow.toml"
+    path.write_text(text.replace('[scope.ci]\n', '[scope.ci]\nlimited = {sdfrtp_1 = ["tt_025C_1v80"]}\n', 1))
+    flow = Flow(path)
+    pairs = [(cell, corner.name) for cell, corner in flow.pairs("ci")]
+    assert ("sdfrtp_1", "tt_025C_1v80") in pairs and ("sdfrtp_1", "ss_n40C_1v28") not in pairs
+    assert ("clkbuf_8", "ss_n40C_1v28") in pairs
+    path.write_text(text.replace('[scope.ci]\n', '[scope.ci]\nlimited = {sdfrtp_1 = ["tt_100C_1v80"]}\n', 1))
+    with pytest.raises(ConfigError):
+        Flow(path).pairs("ci")
+    path.write_text(text.replace('[scope.ci]\n', '[scope.ci]\nlimited = {dfrtp_1 = ["tt_025C_1v80"]}\n', 1))
+    with pytest.raises(ConfigError):
+        Flow(path).pairs("ci")

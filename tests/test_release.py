@@ -552,3 +552,92 @@ def test_disable_tables_are_compared_with_the_kit_as_written_and_swapped():
     errors = sorted(abs(a * 1.1 - b) / max(abs(b), 1e-6) * 100 for a, b in zip(rise.ravel(), fall.ravel()))
     assert rows[("cell_rise", "swapped")][7] == f"{errors[24]:.2f}" and by_hand > 10
     assert rows[("cell_rise", "swapped")][5] == "cell_fall"
+
+
+# FLOP FIGURES
+def flop_rows(skip_heldout=None, skip_second=None):
+    from oxdroop.arcs.sequential import constraints
+    from oxdroop.release import Figures
+    found = constraints(KIT, Flow().corner(TT), KIT.cell(TT, "sdfrtp_1"))
+    item = Figures()
+    kinds = set()
+    for constraint in found:
+        for table in constraint.table_names:
+            for position in range(2):
+                if (constraint.name, table, position) != skip_heldout:
+                    item.constraint_heldout.append({"arc": constraint.name, "table": table, "related": 0.1,
+                                                    "constrained": None, "table_value": 0.2, "simulated": 0.2,
+                                                    "error": 0.0, "bound": 0.01})
+        if constraint.timing_type not in kinds:
+            kinds.add(constraint.timing_type)
+            for table in constraint.table_names:
+                if (constraint.name, table) != skip_second:
+                    item.constraint_second.append({"arc": constraint.name, "table": table, "related": 0.01,
+                                                   "constrained": None, "table_value": 0.2, "second": 0.2,
+                                                   "other": 0.5, "miss": None})
+    return found, item
+
+
+def test_a_flop_with_every_constraint_row_has_no_missing_figure():
+    found, item = flop_rows()
+    assert release.constraint_problems(found, item) == []
+
+
+def test_a_missing_constraint_heldout_or_second_method_row_is_a_missing_figure():
+    found, item = flop_rows(skip_heldout=("sdfrtp_1/CLK-SCD/hold_rising", "fall_constraint", 1))
+    assert any("CLK-SCD/hold_rising fall_constraint has 1 held-out points" in problem
+               for problem in release.constraint_problems(found, item))
+    found, item = flop_rows(skip_second=("sdfrtp_1/CLK-CLK/min_pulse_width", "rise_constraint"))
+    assert any("min_pulse_width has second-method rows" in problem
+               for problem in release.constraint_problems(found, item))
+    found, item = flop_rows()
+    item.constraint_second.append(dict(item.constraint_second[0], arc="sdfrtp_1/CLK-Q/setup_rising"))
+    assert any("not a constraint of the cell" in problem for problem in release.constraint_problems(found, item))
+
+
+@pytest.mark.parametrize("error, left_out", [(0.0101, True), (0.0099, False)])
+def test_a_constraint_heldout_error_just_past_its_bound_is_left_out(error, left_out):
+    _, item = flop_rows()
+    item.heldout, item.convergence = [{"arc": "a", "table": "t", "slew": 0.1, "load": 0.1, "error": 0.0, "bound": 1}], \
+        [{"arc": "a", "table": "t", "point": "0 0", "difference": 0.0, "bound": 1}]
+    item.constraint_heldout[3]["error"] = error
+    assert bool(release.gate_failures(item)) == left_out
+
+
+def test_a_constraint_second_method_miss_or_failed_search_is_left_out():
+    _, item = flop_rows()
+    item.heldout, item.convergence = [{"arc": "a", "table": "t", "slew": 0.1, "load": 0.1, "error": 0.0, "bound": 1}], \
+        [{"arc": "a", "table": "t", "point": "0 0", "difference": 0.0, "bound": 1}]
+    assert release.gate_failures(item) == []
+    item.constraint_second[0]["miss"] = "table 0.2 against 0.4 by bisection"
+    assert "against 0.4 by bisection" in release.gate_failures(item)[0]
+    _, item = flop_rows()
+    item.constraint_heldout[0] = {"arc": item.constraint_heldout[0]["arc"], "table": "rise_constraint",
+                                  "related": 0.1, "constrained": None, "error": "unbracketed after 10 evaluations"}
+    assert any("unbracketed" in failure for failure in release.gate_failures(item))
+
+
+def test_constraint_figures_are_judged_again_and_a_garbled_one_fails(tmp_path):
+    path = tmp_path / "constraint_second.csv"
+    write_rows(path, release.CONSTRAINT_SECOND_COLUMNS,
+               [[TT, "sky130_fd_sc_hd__sdfrtp_1", "sdfrtp_1/CLK-D/setup_rising", "rise_constraint", "0.01", "0.01",
+                 "0.2", "0.2108", "0.29"]])
+    row = release.read_csv(path, release.CONSTRAINT_SECOND_COLUMNS)[0]
+    from oxdroop.validation import second_miss
+    assert second_miss(float(row["table_value"]), float(row["second"]), float(row["other"]), 5.0, 0.002) is not None
+    assert second_miss(0.2, 0.2096, 0.29, 5.0, 0.002) is None
+    garbled = tmp_path / "garbled.csv"
+    write_rows(garbled, release.CONSTRAINT_HELDOUT_COLUMNS,
+               [[TT, "sky130_fd_sc_hd__sdfrtp_1", "sdfrtp_1/CLK-D/setup_rising", "rise_constraint", "nan", "", "0.2",
+                 "0.2", "0", "0.01"]])
+    with pytest.raises(release.ReleaseError):
+        release.constraint_located(release.read_csv(garbled, release.CONSTRAINT_HELDOUT_COLUMNS)[0], garbled)
+
+
+def test_every_swept_cell_has_its_sweep_rows_counted(built):
+    path = built / "sweep" / "derates.csv"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if "a221oi_2" not in line or TT not in line))
+    judged = release.verdicts(Flow(), "ci", built, KIT)
+    assert any(reason.startswith("derates.csv has 0 rows") for reason in judged[(CELL, TT)]["reasons"])
+    assert not any(reason.startswith("derates.csv") for reason in judged[(CLKBUF, TT)]["reasons"])

@@ -227,5 +227,8 @@ def test_known_model_notices_pass_and_others_fail():
     assert known_notice("Checking parameters for BSIM 4.5 model x_dut.x4:nshort_model.48")
     assert known_notice("Warning: Eta0 = -0.0286127 is negative.")
     assert not known_notice("Warning: Eta0 = 0.0286127 is negative.")
+    assert known_notice("Warning: Nfactor = -0.376688 is negative.")
+    assert not known_notice("Warning: Nfactor = 0.376688 is negative.")
+    assert not known_notice("Warning: Nfactor = -0.376688 is negative. and more")
     assert not known_notice("Warning: Toxe = -1e-09 is not positive.")
     assert not known_notice("Checking parameters for BSIM 4.5 model x_dut.x4:pshort_model.48 and more")

@@ -24,12 +24,13 @@ OPTION_LINE = re.compile(r"^\s*(\w+)\s*(?:\([^)]*\))?\s*=\s*(\S+)\s*$")
 NAME = re.compile(r"[A-Za-z_]\w*")
 VERSION = re.compile(r"\bngspice-\S+")
 
-# Kit model notices that are passed. The ss corner's nfet_01v8 bins carry a negative Eta0,
-# and BSIM 4.5 reports it each time the devices are set up. The value is the kit's own and
-# is used as shipped. Any other line with "warning" still fails the command.
+# Kit model notices that are passed. The ss corner's nfet_01v8 bins carry a negative Eta0, and the bin of
+# the flops' 0.18 um nfets a negative Nfactor as well. BSIM 4.5 reports them each time the devices are set
+# up. The values are the kit's own and are used as shipped. Any other line with "warning" still fails.
 KNOWN_NOTICES = (
     re.compile(r"^Checking parameters for BSIM 4\.5 model [\w.:]+:nshort_model\.\d+$"),
     re.compile(r"^Warning: Eta0 = -[0-9.e+-]+ is negative\.$"),
+    re.compile(r"^Warning: Nfactor = -[0-9.e+-]+ is negative\.$"),
 )
 
 _process = {"engine": None, "session": None}

@@ -86,3 +86,51 @@ The pin capacitance of Z is taken with its driver off, from the holding source's
 signoff's arcs check simulates the enable arcs but not three_state_disable, so each build checks the disable arc at one point per corner with a second method: the slowest input at the lightest load, where the kit's two disable tables of ebufn_4 differ in sign. The disable run is repeated with `R_HOLD` at 25, 50, 100 and 200 ohm, so that Z moves toward the source's rail through the resistor, and a quadratic in the resistance is extrapolated to zero. Each state's table is read from the sign of its driven current, not from the arc's derivation. The table value must agree with it within the table bound of `flow.toml` (5% or 2 ps, whichever is larger), and the other disable table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The series resistor barely changes the driver's current (under 1% at 200 ohm), so this check shares the 10% rule with the bench and tests the tables against the runs rather than the rule. A large pull resistor (100 to 800 kOhm) with Z's 10% departure turns the driver off from its linear region and gives a different event, 106 ps against 122 ps at tt in the design review, so it is not used. The rows are in `validate/disable.csv`, and the gate judges them again from their values. The held-out points and the convergence sample cover the disable arc on its two delay tables.
 
 signoff's reference check compares the data and enable arcs with the kit and leaves the disable group out, so the kit median of ebufn_4 is taken over 392 entries (eight tables of 7 by 7).
+
+## Flip-flops
+
+The arcs of a flop come from the kit's `ff` group through the function reader. `clocked_on` must name an input (a rising clock), `clear` must name one input at one level, and a preset, or a `next_state` that reads the stored state, stops the derivation with an error. The constraint groups that the `ff` group implies are compared with the groups the kit ships, and a difference stops the derivation, so nothing the kit ships is left out and nothing is added.
+
+| Arc | Timing type | Tables | States |
+|---|---|---|---|
+| CLK to Q | rising_edge, non_unate | cell_rise, cell_fall, both transitions, ECSM | a data pin and the levels of the other data pins, chosen so that every level of the data pins is captured once in each direction (four for sdfrtp_1, one for dfrtp_1) |
+| RESET_B to Q | clear, positive_unate | cell_fall, fall_transition, ECSM on the fall | CLK held low or high, data at a level that captures 1 |
+| D, SCD, SCE against CLK | setup_rising, hold_rising | rise_constraint, fall_constraint | the side states of `next_state` in that pin (two each for sdfrtp_1) |
+| RESET_B against CLK | recovery_rising, removal_rising | rise_constraint | one capture of a 1 |
+| CLK | min_pulse_width | rise_constraint (high pulse), fall_constraint (low pulse) | one capture of a 1 |
+| RESET_B | min_pulse_width | fall_constraint | CLK held low or high |
+
+The clear's and the clock pulse's constraints race the clock against the clear or against itself, while the data path has settled long before, so one level that captures a 1 sensitises them. The level is the one with the fewest ones that captures a 1 (D high with SCE and SCD low for sdfrtp_1).
+
+### Bench
+
+`seq.sp` drives every input through a PWL source with six moves, each a time, a ramp and a level, all set by parameters, so one load of the deck serves every run of a cell. A run starts with the clear asserted, so the operating point is the cleared state. The clear is released with the fastest ramp of the clock-to-Q grid. Where Q must start at 1, the clock captures a level that gives 1 and falls again, and the data pins then move to the levels of the measured phase. Each move of the set-up is followed by twice the kit's clock-to-Q delay and transition at the point's own load, and a data move by 1.5 times the kit's largest setup at the fastest slews where that is longer (4.1 ns at ss, against a clock-to-Q of 1.8 ns), so the measured phase never starts inside the set-up's own constraint window.
+
+| Run | Measured |
+|---|---|
+| clocked | the first CLK edge captures 1 and Q rises, CLK falls and the data pin moves, and after the settling time the second CLK edge captures 0 and Q falls. Both edges are reduced as the combinational edges are, each from its own CLK crossing. |
+| cleared | RESET_B falls on a Q set to 1 with CLK held at the state's level. |
+| probe | one trial of a constraint search: the related edge and the constrained pin's move at the trial offset, Q's last crossing of 50%, its level at the end and its largest move from its start |
+| capacitance | each input pulsed at the fastest ramp with the flop released and the clock low, and RESET_B pulsed with the flop held cleared; charge over swing of each edge |
+
+### Constraint criterion
+
+Every offset is defined so that a larger value passes: setup is the CLK crossing less the data crossing, hold the data crossing less the CLK crossing, recovery the CLK crossing less the RESET_B crossing, removal the RESET_B crossing less the CLK crossing, and a pulse width the time between the pulse's two threshold crossings. Crossings are at the library's input thresholds (50%).
+
+A reference run at an ample offset (the bracket's upper end plus the kit's clock-to-Q) gives Q's delay from the related edge. A trial passes when Q ends within 10% of the supply of the rail it must reach and its last crossing of 50% comes no later than 1.1 times the reference delay after the related crossing. Removal has no Q edge: it passes when Q stays within 10% of its cleared rail to the end of the window, which runs four times the kit's clock-to-Q past the release. The criterion handed to the search is the delay over the reference less 1.1, or Q's largest move less 0.1 for removal, and 1.0 where the capture went wrong.
+
+### Search
+
+Brent's method runs on the criterion from a bracket that is first checked to hold a fail and a pass. Where it does not, the bracket is moved outward by its own width, then by twice as much, each move one more evaluation. The search ends when the bracket is no wider than the tolerance, or at a passing offset whose criterion is within 0.005 of zero, and its result is the bracket's passing end, so it is rounded toward the safe side. The tolerance is 1 ps, 1% of the kit's value or 0.5% of the kit's clock-to-Q, whichever is largest. A value of 1.0 marks only that the offset failed, so no step is interpolated through it and the search bisects until it holds two measured pushouts. The search may evaluate the criterion at most 10 times, the bracket's ends and its moves among them, and fails with the count where it would need an 11th. The reference run comes on top of the ten.
+
+A table's points and states are searched in one block, in grid order. The bracket is centred on another state's result at the same point (half-width a tenth of the kit's clock-to-Q), or on the same state's result at the neighbouring point moved by the kit's step between the two points (half-width a quarter of the clock-to-Q), or on the kit's value (a quarter of the clock-to-Q plus a quarter of the value). The kit's tables place the bracket as they size the windows and are not otherwise used. A state that passes at the value another state has set at the same point cannot raise the table there, so it is not searched, and `validate/searches.csv` marks it as bounded. The table holds the most restrictive (largest) value over the states.
+
+Probes run at four times the bench's largest time step. At sdfrtp_1's D setup at the fastest slews this moved the clock-to-Q of one probe by 0.01 ps. The second method below runs at the bench's own step, so its comparison covers the step as well.
+
+### Pulse width floor
+
+The shortest pulse that can be built has its two ramps meeting, 1 fs apart because the breakpoints of a waveform must increase. Its width between threshold crossings is the full ramp (the slew over 0.6). The floor is tried first, and where the cell works there the table holds the floor and the datasheet marks the point as on the floor. The kit's values at slews of 0.5 and 1.5 ns at tt are the same floor.
+
+### Second method
+
+A bisection on the same criterion, written apart from the Brent search, checks the tables in every build. Each table gets two off-grid points, one in the last interval of both axes and one in the first, drawn with the held-out seed, in the states that were most restrictive at the four grid points around them. The interpolated table must agree with the bisection within 5% or 2 ps, whichever is larger. At the first point of the first table of each kind (setup, hold, recovery, removal and pulse width) the bisection runs at the bench's own time step, must agree with the table within the same bound, and the other edge's table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The rows are in `validate/constraint_heldout.csv` and `validate/constraint_second.csv`, and the gate judges them again from their values.
