@@ -30,7 +30,8 @@ class Search:
     state: int
     probe: work.Request  # with the set-up moves and the measured moves, before it is timed
     ready: float  # where the set-up moves have settled
-    kit: float
+    kit: float  # the kit's value here, or the table's where a table is checked
+    spread: float  # the bracket's half-width around it
     moves: bool  # Q must move to `expect`; otherwise it must stay where it is
     expect: int
     tolerance: float
@@ -244,7 +245,7 @@ def probe_moves(constraint, flop, state, edge, related_ramp, constrained_ramp, t
 
 
 def search_for(constraint, kit_cell, header, edge, state_index, related_slew, constrained_slew, load, table,
-               point=None, method="brent", step_scale=PROBE_STEP_SCALE):
+               point=None, method="brent", step_scale=PROBE_STEP_SCALE, checked=None):
     """The search of one point in one state, its probe on the given load of Q."""
     flop = flop_of(kit_cell)
     state = constraint.states[edge][state_index]
@@ -255,13 +256,17 @@ def search_for(constraint, kit_cell, header, edge, state_index, related_slew, co
     initial, moves, ready, measured, expect, moves_q, timed, floor = probe_moves(
         constraint, flop, state, edge, related_ramp, constrained_ramp, times, threshold)
     kit = kit_value(kit_cell, constraint, edge, related_slew, constrained_slew, header)
+    # A check of our own table is bracketed around the table's value, as closely as another state's search is.
+    spread = SPREAD_DELAY * times.delay + SPREAD_VALUE * abs(kit)
+    if checked is not None:
+        kit, spread = checked, SPREAD_STATE * times.delay
     state_name = ",".join(f"{pin}={level}" for pin, level in sorted(state.assignment.items())) or "none"
     where = f"slew {related_slew:g}" + ("" if constrained_slew is None else f" {constrained_slew:g}")
     name = f"{constraint.name} {edge} [{state_name}] {where}"
     probe = request(name, table, work.PROBE, kit_cell, flop_output(kit_cell), timed[0],
                     max(related_ramp, constrained_ramp), load, header, initial, moves + measured, 0.0, 0.0,
                     times.transition, input_rising=timed[1], step_scale=step_scale)
-    return Search(name, table, point, state_index, probe, ready, kit, moves_q, expect,
+    return Search(name, table, point, state_index, probe, ready, kit, spread, moves_q, expect,
                   search_tolerance(kit, times.delay), times.delay, times.ramp, floor, method,
                   SEARCH_LIMIT if method == "brent" else SECOND_LIMIT)
 
@@ -301,7 +306,7 @@ def centred(search, found):
     near = found.get((search.table, neighbour_of(search.point), search.state))
     if near is not None:
         return search.kit + near[1] - near[0], SPREAD_NEIGHBOUR * search.delay
-    return search.kit, SPREAD_DELAY * search.delay + SPREAD_VALUE * abs(search.kit)
+    return search.kit, search.spread
 
 
 def most_restrictive_here(search, found):

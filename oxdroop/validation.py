@@ -220,10 +220,11 @@ def constraint_blocks(plan):
         points = []
         for edge in constraint.edges:
             for position, (x, y) in enumerate(constraint_points(constraint, seed, plan.corner.name)):
+                predicted = constraint_value(constraint, f"{edge}_constraint", x, y) * plan.header.time_unit
                 for state in surrounding(constraint, edge, x, y):
                     table = f"{constraint.name}/{edge}/heldout/{position}"
                     points.append(search_for(constraint, plan.kit_cell, plan.header, edge, state, x, y, load, table,
-                                             method="bisection"))
+                                             method="bisection", checked=predicted))
                     owners.append(("heldout", constraint, edge, position, state, x, y))
         blocks.append(block_for(f"{constraint.name} {plan.corner.name} held-out", plan.kit_cell.name, plan.corner,
                                 plan.header, plan.deck, points, plan.flow, plan.netlists).but(
