@@ -99,15 +99,13 @@ def test_unknown_sweep_points_fail(tmp_path):
 # LIMITED CELLS
 def test_a_scope_may_limit_a_cell_to_some_of_its_corners(tmp_path):
     text = (ROOT / "flow.toml").read_text()
-    path = tmp_path / "flow.toml"
-    path.write_text(text.replace('[scope.ci]\n', '[scope.ci]\nlimited = {sdfrtp_1 = ["tt_025C_1v80"]}\n', 1))
-    flow = Flow(path)
-    pairs = [(cell, corner.name) for cell, corner in flow.pairs("ci")]
+    limited = 'limited = {sdfrtp_1 = ["tt_025C_1v80"]}'
+    assert limited in text
+    pairs = [(cell, corner.name) for cell, corner in Flow().pairs("ci")]
     assert ("sdfrtp_1", "tt_025C_1v80") in pairs and ("sdfrtp_1", "ss_n40C_1v28") not in pairs
     assert ("clkbuf_8", "ss_n40C_1v28") in pairs
-    path.write_text(text.replace('[scope.ci]\n', '[scope.ci]\nlimited = {sdfrtp_1 = ["tt_100C_1v80"]}\n', 1))
-    with pytest.raises(ConfigError):
-        Flow(path).pairs("ci")
-    path.write_text(text.replace('[scope.ci]\n', '[scope.ci]\nlimited = {dfrtp_1 = ["tt_025C_1v80"]}\n', 1))
-    with pytest.raises(ConfigError):
-        Flow(path).pairs("ci")
+    path = tmp_path / "flow.toml"
+    for wrong in ('limited = {sdfrtp_1 = ["tt_100C_1v80"]}', 'limited = {dfrtp_1 = ["tt_025C_1v80"]}'):
+        path.write_text(text.replace(limited, wrong, 1))
+        with pytest.raises(ConfigError):
+            Flow(path).pairs("ci")
