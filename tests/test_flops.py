@@ -477,3 +477,25 @@ def test_cell_double_is_a_flop():
 def test_negative_clock_or_preset_is_refused(clocked_on, preset_pin):
     with pytest.raises(ArcError):
         flop_of(double(clocked_on, preset_pin))
+
+
+# PLACEMENT READ-BACK
+@pytest.mark.parametrize("late, caught", [(0.0, False), (0.09, False), (0.11, True)])
+def test_a_shifted_move_that_crossed_away_from_its_place_is_caught(late, caught):
+    from oxdroop.bench.reduce import placement_error
+    from oxdroop.bench.search import PLACED
+    search = next(search for search in every_search() if "CLK-D/setup" in search.name)
+    point, times, params = probe_at(search, 150 * PS)
+    grid = numpy.linspace(0.0, times["stop"], 200001)
+
+    def driven(node, shift=0.0):
+        moments, levels = [0.0], [params[f"l0_{node}"]]
+        for k in range(1, 7):
+            moments += [params[f"t{k}_{node}"] + shift, params[f"t{k}_{node}"] + params[f"r{k}_{node}"] + shift]
+            levels += [params[f"l{k - 1}_{node}"], params[f"l{k}_{node}"]]
+        return SUPPLY * numpy.interp(grid, moments, levels)
+
+    run = SimpleNamespace(vectors={"time": grid, "clk": driven("clk"), "d": driven("d", late * PS)})
+    error = placement_error(run, point, SUPPLY, times)
+    assert error == pytest.approx(late * PS, abs=0.002 * PS)
+    assert (error > PLACED) == caught

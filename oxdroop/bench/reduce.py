@@ -299,7 +299,22 @@ def last_crossing(time, voltage, level):
     return float(time[index] + weight * (time[index + 1] - time[index]))
 
 
-def reduce_probe(run, request, supply, start, stop, output_threshold):
+def placement_error(run, request, supply, times):
+    """How far each move that the offset shifts crossed its threshold from where the schedule put it, the largest."""
+    worst = 0.0
+    for pin, base, offset, ramp, level, shift in request.schedule:
+        if shift == 0:
+            continue
+        rising = level == 1
+        planned = times[base] + offset + shift * request.tau + ramp * (request.input_threshold if rising else
+                                                                       1.0 - request.input_threshold)
+        crossed = threshold_time(_vector(run, "time"), _vector(run, pin.lower()), supply * request.input_threshold,
+                                 rising, planned - ramp - 1e-12, times["stop"])
+        worst = max(worst, abs(crossed - planned))
+    return worst
+
+
+def reduce_probe(run, request, supply, start, stop, output_threshold, times=None):
     """Q's response in one trial of a constraint search, judged later against the reference run."""
     _check_supply(supply)
     if request.input_rising is None:
@@ -312,4 +327,6 @@ def reduce_probe(run, request, supply, start, stop, output_threshold):
     edge = {"input_rising": request.input_rising, "output_rising": bool(fraction[0] < 0.5),
             "input_time": input_time, "output_time": last_crossing(time_axis, fraction, output_threshold),
             "final": float(fraction[-1]), "peak": float(numpy.max(numpy.abs(fraction - fraction[0])))}
+    if times is not None:
+        edge["placed"] = placement_error(run, request, supply, times)
     return {"supply": float(supply), "edges": [edge]}

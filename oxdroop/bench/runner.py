@@ -162,6 +162,9 @@ def schedule_params(point, times):
 
 
 def vectors_for(point):
+    if point.kind == work.PROBE:
+        moved = sorted({move[0].lower() for move in point.schedule if move[5] != 0} - {point.input.lower()})
+        return [point.input.lower(), point.output.lower(), f"v_{point.input.lower()}#branch", *moved]
     if point.kind in (work.PULSE, work.ENABLE, *work.SEQUENCES):
         return [point.input.lower(), point.output.lower(), f"v_{point.input.lower()}#branch"]
     if point.kind == work.DISABLE:
@@ -175,7 +178,7 @@ def reduce_sequence(run, point, times, output_threshold):
     if point.kind == work.CLEARED:
         return reduce_enable(run, point, run.supply, times["first"], times["stop"])
     if point.kind == work.PROBE:
-        return reduce_probe(run, point, run.supply, times["first"], times["stop"], output_threshold)
+        return reduce_probe(run, point, run.supply, times["first"], times["stop"], output_threshold, times)
     return reduce_capacitance(run, point, run.supply, times["first"], times["second"], times["stop"])
 
 

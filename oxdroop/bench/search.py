@@ -13,6 +13,7 @@ PUSHOUT = 0.10  # clock-to-Q may grow by this share of its value at an ample off
 SETTLED = 0.10  # of the supply, between Q's end and the rail it must reach
 STAYED = 0.10  # of the supply, the most Q may move where it must hold
 FAILED = 1.0  # the criterion of a probe whose capture went wrong
+PLACED = 0.1e-12  # seconds, between a shifted move's crossing in the run and where the schedule put it
 
 
 @dataclass(frozen=True)
@@ -49,7 +50,12 @@ def probe(session, block, search, tau):
                      request.step_scale)
     if value.failed:
         raise constraints.SearchError(value.error)
-    return value.edges[0]
+    edge = value.edges[0]
+    # A parameter that did not take would leave the move where an earlier run put it.
+    if edge.placed is None or edge.placed > PLACED:
+        raise constraints.SearchError(f"{request.name} at {tau * 1e12:.2f} ps: the shifted move crossed "
+                                      f"{(edge.placed or 0.0) * 1e12:.3f} ps from its place")
+    return edge
 
 
 def reference_delay(session, block, search, ample):

@@ -88,6 +88,7 @@ class Edge:
     output_time: float | None = None  # probes: Q's last crossing of its threshold
     final: float | None = None  # probes: Q at the end, as a fraction of the supply
     peak: float | None = None  # probes: Q's largest move from its start, as a fraction of the supply
+    placed: float | None = None  # probes: the largest distance of a shifted move's crossing from its place
 
     @property
     def name(self):
