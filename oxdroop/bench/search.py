@@ -81,6 +81,8 @@ def run_search(session, block, search, found):
     if best is not None and search.method == "brent" and best >= (search.floor or -math.inf):
         if margin(probe(session, block, search, best), search, reference) <= 0.0:
             return Searched(best, 1, None, False, reference, bounded=True)
+        # This state needs more than the other, so its bracket starts from the kit's value or above the other's.
+        low, high, _ = sequences.bracket(search, max(search.kit, best + search.spread), search.spread)
 
     def criterion(tau):
         return margin(probe(session, block, search, tau), search, reference)
