@@ -499,3 +499,26 @@ def test_a_shifted_move_that_crossed_away_from_its_place_is_caught(late, caught)
     error = placement_error(run, point, SUPPLY, times)
     assert error == pytest.approx(late * PS, abs=0.002 * PS)
     assert (error > PLACED) == caught
+
+
+# GARBLED AND MISSING RUNS
+def test_a_probe_run_without_q_or_with_a_short_time_axis_fails():
+    output = wave([0, 400, 450, 1000], [0, 0, 1, 1])
+    run = probe_run(output)
+    del run.vectors["q"]
+    with pytest.raises(MeasureError, match="no vector q"):
+        reduce_probe(run, probe_request(), SUPPLY, 50 * PS, 900 * PS, 0.5)
+    short = SimpleNamespace(vectors={"time": GRID[:1], "clk": probe_run(output).vectors["clk"][:1], "q": output[:1]})
+    with pytest.raises(MeasureError):
+        reduce_probe(short, probe_request(), SUPPLY, 50 * PS, 900 * PS, 0.5)
+
+
+def test_a_failed_probe_fails_its_search(monkeypatch):
+    from oxdroop.bench import search as worker
+    search = next(search for search in every_search() if "CLK-D/setup" in search.name)
+    monkeypatch.setattr(worker, "_measure", lambda *arguments: work.failure("ngspice printed an error"))
+    monkeypatch.setattr(worker, "_session", lambda: None)
+    with pytest.raises(SearchError, match="ngspice printed an error"):
+        worker.probe(None, None, search, 100 * PS)
+    results = worker.search_block(SimpleNamespace(name="block", points=(search,)))
+    assert results[0].failed and "ngspice printed an error" in results[0].error
