@@ -524,7 +524,7 @@ def run_reference(variant, out):
 
 def kit_medians(scope, out, corners, models):
     source = run_reference(f"{scope}_unreleased", out)
-    medians = {}
+    medians, constraint_medians = {}, {}
     figures = json.loads((source / "report.json").read_text()).get("figures", {})
     for corner in corners:
         if not any(model.corner == corner.name and not model.errors for model in models):
@@ -535,11 +535,16 @@ def kit_medians(scope, out, corners, models):
         (out / "reference" / path.name).write_bytes(path.read_bytes())
         medians.update(cell_medians(path, corner.name))
         agree_with_signoff(path, figures.get(f"kit_median_error_{corner.name}_extracted_pct"))
-    with open(out / "kit_medians.csv", "w", newline="") as handle:
-        table = csv.writer(handle)
-        table.writerow(["cell", "corner", "entries", "median_pct"])
-        for (cell, corner), (count, median) in sorted(medians.items()):
-            table.writerow([cell, corner, count, f"{median:.2f}"])
+        found = cell_medians(path, corner.name, constraints=True)
+        if found:
+            constraint_medians.update(found)
+            agree_with_signoff(path, figures.get(f"kit_median_error_{corner.name}_constraints_pct"), constraints=True)
+    for name, rows in (("kit_medians.csv", medians), ("constraint_medians.csv", constraint_medians)):
+        with open(out / name, "w", newline="") as handle:
+            table = csv.writer(handle)
+            table.writerow(["cell", "corner", "entries", "median_pct"])
+            for (cell, corner), (count, median) in sorted(rows.items()):
+                table.writerow([cell, corner, count, f"{median:.2f}"])
     return medians
 
 
@@ -580,34 +585,39 @@ def write_disable_kit(out, models):
               disable_kit_rows(models))
 
 
-def agree_with_signoff(path, figure, tolerance=None):
-    """Our median over every row of the file against signoff's own figure, in percent."""
+def agree_with_signoff(path, figure, tolerance=None, constraints=False):
+    """Our median over the file's delay and slew rows, or its constraint rows, against signoff's own figure."""
     tolerance = AGREEMENT if tolerance is None else tolerance
     if figure is None:
-        raise ReleaseError(f"signoff reported no extracted kit median beside {path.name}")
-    every = [error for errors in rows_by_cell(path).values() for error in errors]
+        raise ReleaseError(f"signoff reported no {'constraint' if constraints else 'extracted'} kit median beside "
+                           f"{path.name}")
+    every = [error for errors in rows_by_cell(path, constraints).values() for error in errors]
     ours = statistics.median(every)
     if abs(ours - figure) > tolerance:
         raise ReleaseError(f"{path.name}: median {ours:.4f}% over {len(every)} entries, signoff gives {figure:.4f}%")
     return ours
 
 
-def rows_by_cell(path):
+def rows_by_cell(path, constraints=False):
+    """Errors against the kit by cell, of the delay and slew tables or of the constraint tables."""
     errors = {}
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    if not rows or not {"cell", "own_ps", "kit_ps"} <= set(rows[0]):
-        raise ReleaseError(f"{path} has no cell, own_ps and kit_ps columns")
+    if not rows or not {"cell", "table", "own_ps", "kit_ps"} <= set(rows[0]):
+        raise ReleaseError(f"{path} has no cell, table, own_ps and kit_ps columns")
     # Scaled by the kit value's magnitude, as signoff scales it, because the kit has
     # negative delays where a slow input ramp meets a light load.
     for row in rows:
+        if row["table"].endswith("_constraint") != constraints:
+            continue
         own, kit = float(row["own_ps"]), float(row["kit_ps"])
         errors.setdefault(row["cell"], []).append(abs(own - kit) / max(abs(kit), 1e-3) * 100.0)
     return errors
 
 
-def cell_medians(path, corner):
-    return {(cell, corner): (len(values), statistics.median(values)) for cell, values in rows_by_cell(path).items()}
+def cell_medians(path, corner, constraints=False):
+    return {(cell, corner): (len(values), statistics.median(values))
+            for cell, values in rows_by_cell(path, constraints).items()}
 
 
 # RELEASE

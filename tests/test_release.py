@@ -641,3 +641,15 @@ def test_every_swept_cell_has_its_sweep_rows_counted(built):
     judged = release.verdicts(Flow(), "ci", built, KIT)
     assert any(reason.startswith("derates.csv has 0 rows") for reason in judged[(CELL, TT)]["reasons"])
     assert not any(reason.startswith("derates.csv") for reason in judged[(CLKBUF, TT)]["reasons"])
+
+
+def test_constraint_rows_are_their_own_median_and_leave_the_delay_median_alone(tmp_path):
+    path = write_reference(tmp_path / "reference.tt.csv", [("f", 110, 100), ("f", 130, 100), ("f", 150, 100)])
+    with open(path, "a") as handle:
+        handle.write("f,CLK-D,setup_rising,rise_constraint,0 0,-80,-100\n")
+        handle.write("f,CLK-D,hold_rising,fall_constraint,0 0,101,100\n")
+    assert cell_medians(path, "tt")[("f", "tt")] == (3, pytest.approx(30.0))
+    assert cell_medians(path, "tt", constraints=True)[("f", "tt")] == (2, pytest.approx(10.5))
+    assert release.agree_with_signoff(path, 10.5, constraints=True) == pytest.approx(10.5)
+    with pytest.raises(ReleaseError):
+        release.agree_with_signoff(path, 10.52, constraints=True)
