@@ -18,12 +18,12 @@ SECOND_LIMIT = 16  # evaluations of the bisection
 CLOSE = 0.005  # of the criterion, where a passing offset ends Brent's search early
 PROBE_STEP_SCALE = 4.0  # times the bench's largest time step, for the probes of a search
 FLOOR_GAP = 1e-15
+SETUP_MARGIN = 1.5  # times the kit's largest setup at the fastest slews
 
 
 @dataclass(frozen=True)
 class Search:
-    """One constraint point in one state. The worker places the bracket around the kit's value, or around its
-    own result at the neighbouring point shifted by the kit's step between the two, and then times the probe."""
+    """One constraint point in one state, whose bracket and probe timing the worker places (see `centred`)."""
     name: str
     table: str
     point: tuple
@@ -52,37 +52,29 @@ class Times:
     setup: float = 0.0  # after a data pin moves and before the clock that captures it
 
 
-SETUP_MARGIN = 1.5  # times the kit's largest setup at the fastest slews
-
-def times_of(kit_cell, header):
+def times_of(kit_cell, header, load=None):
     """Set-up moves at the fastest ramp of the kit's clock-to-Q grid, each followed by twice the kit's clock-to-Q
-    delay and transition at its first point, where Q has settled."""
+    delay and transition at that ramp, into the given load or the lightest one, where Q has settled."""
     groups = [timing for timing in kit_cell.timing.get(flop_output(kit_cell), []) if timing.timing_type == RISING_EDGE]
     if len(groups) != 1 or "cell_rise" not in groups[0].tables:
         raise ArcError(f"{kit_cell.name}: the kit has {len(groups)} clock-to-Q groups to size the runs from")
     tables = groups[0].tables
-    delay = max(table.values[0][0] for name, table in tables.items() if name.startswith("cell_"))
-    transition = max(table.values[0][0] for name, table in tables.items() if name.endswith("_transition"))
-    delay, transition = delay * header.time_unit, transition * header.time_unit
+    slew = float(tables["cell_rise"].index_1[0])
+
+    def kit(kind, at):
+        return max(interp.bilinear(table.index_1, table.index_2, table.values, slew, at)
+                   for name, table in tables.items() if kind in name) * header.time_unit
+
+    lightest = float(tables["cell_rise"].index_2[0])
+    delay, transition = kit("cell_", lightest), kit("_transition", lightest)
+    settle = 2.0 * (delay + transition)
+    if load is not None:
+        settle = max(settle, 2.0 * (kit("cell_", load) + kit("_transition", load)))
     # At ss the kit's setup exceeds its clock-to-Q, so a data move waits for the longer of the two.
     setups = [table.values[0][0] for timings in kit_cell.timing.values() for timing in timings
               if timing.timing_type == SETUP for table in timing.tables.values()]
-    settle = 2.0 * (delay + transition)
     setup = max(settle, SETUP_MARGIN * max(setups, default=0.0) * header.time_unit)
-    return Times(full_ramp(float(tables["cell_rise"].index_1[0]), header), settle, delay, transition, setup)
-
-
-def loaded(times, kit_cell, header, load):
-    """The settling time after a capture into the point's own load, from the kit's clock-to-Q there."""
-    groups = [timing for timing in kit_cell.timing[flop_output(kit_cell)] if timing.timing_type == RISING_EDGE]
-    tables = groups[0].tables
-    slew = float(tables["cell_rise"].index_1[0])
-    delay = max(interp.bilinear(table.index_1, table.index_2, table.values, slew, load)
-                for name, table in tables.items() if name.startswith("cell_"))
-    transition = max(interp.bilinear(table.index_1, table.index_2, table.values, slew, load)
-                     for name, table in tables.items() if name.endswith("_transition"))
-    return Times(times.ramp, max(times.settle, 2.0 * (delay + transition) * header.time_unit), times.delay,
-                 times.transition, times.setup)
+    return Times(full_ramp(slew, header), settle, delay, transition, setup)
 
 
 def crossing(ramp, rising, threshold):
@@ -136,7 +128,7 @@ def request(name, table, kind, kit_cell, output, related, ramp, load, header, in
 def delay_request(arc, kit_cell, state, slew, load, header, table):
     """A clocked run (Q rises on the first capture and falls on the second) or a clear of a Q set to 1."""
     flop = flop_of(kit_cell)
-    times = loaded(times_of(kit_cell, header), kit_cell, header, load)
+    times = times_of(kit_cell, header, load)
     ramp = full_ramp(slew, header)
     delay, transition = kit_guess(kit_cell, arc, slew, load)
     state_name = ",".join(f"{pin}={level}" for pin, level in sorted(state.assignment.items())) or "none"
