@@ -96,26 +96,30 @@ def write_figures(out, models):
     write_constraint_figures(validate, models)
 
 
+def plain(value):
+    return repr(float(value))
+
+
 def blank(value):
-    return "" if value is None else repr(float(value))
+    return "" if value is None else plain(value)
 
 
 def write_constraint_figures(validate, models):
     heldout, second, searched = [], [], []
     for model in models:
         for row in model.constraint_heldout:
-            where = [model.corner, model.cell, row["arc"], row["table"], repr(row["related"]), blank(row["constrained"])]
-            if "error" in row:
+            where = [model.corner, model.cell, row["arc"], row["table"], plain(row["related"]), blank(row["constrained"])]
+            if "bound" not in row:
                 heldout.append(where + [row["error"], "", "", ""])
             else:
-                heldout.append(where + [repr(row["table_value"]), repr(row["simulated"]), repr(row["error"]),
-                                        repr(row["bound"])])
+                heldout.append(where + [plain(row["table_value"]), plain(row["simulated"]), plain(row["error"]),
+                                        plain(row["bound"])])
         for row in model.constraint_second:
-            where = [model.corner, model.cell, row["arc"], row["table"], repr(row["related"]), blank(row["constrained"])]
+            where = [model.corner, model.cell, row["arc"], row["table"], plain(row["related"]), blank(row["constrained"])]
             if "error" in row:
                 second.append(where + [row["error"], "", ""])
             else:
-                second.append(where + [repr(row["table_value"]), repr(row["second"]), blank(row["other"])])
+                second.append(where + [plain(row["table_value"]), plain(row["second"]), blank(row["other"])])
         for constraint in model.constraints:
             for (edge, point), results in sorted(getattr(constraint, "searched", {}).items()):
                 for state, result in enumerate(results):

@@ -653,3 +653,23 @@ def test_constraint_rows_are_their_own_median_and_leave_the_delay_median_alone(t
     assert release.agree_with_signoff(path, 10.5, constraints=True) == pytest.approx(10.5)
     with pytest.raises(ReleaseError):
         release.agree_with_signoff(path, 10.52, constraints=True)
+
+
+def test_constraint_figures_of_numpy_values_read_back(tmp_path):
+    import numpy
+    from types import SimpleNamespace
+    value = numpy.float64(1.3958638411107414)
+    model = SimpleNamespace(corner=TT, cell="sky130_fd_sc_hd__sdfrtp_1", constraints=[],
+                            constraint_heldout=[{"arc": "sdfrtp_1/CLK-D/setup_rising", "table": "rise_constraint",
+                                                 "related": value, "constrained": value, "table_value": value,
+                                                 "simulated": value, "error": numpy.float64(0.0),
+                                                 "bound": numpy.float64(0.07)}],
+                            constraint_second=[{"arc": "sdfrtp_1/CLK-CLK/min_pulse_width", "table": "rise_constraint",
+                                                "related": value, "constrained": None, "table_value": value,
+                                                "second": value, "other": None}])
+    release.write_constraint_figures(tmp_path, [model])
+    for name, columns in (("constraint_heldout.csv", release.CONSTRAINT_HELDOUT_COLUMNS),
+                          ("constraint_second.csv", release.CONSTRAINT_SECOND_COLUMNS)):
+        row = release.read_csv(tmp_path / name, columns)[0]
+        assert release.constraint_located(row, tmp_path / name)["related"] == pytest.approx(1.3958638411107414)
+        assert release.number(row["table_value"], tmp_path / name) == pytest.approx(1.3958638411107414)
