@@ -15,6 +15,7 @@ SEARCH_TOLERANCE_PCT = 1.0  # of the kit's value
 SEARCH_TOLERANCE_DELAY_PCT = 0.5  # of the kit's clock-to-Q
 SEARCH_LIMIT = 10  # evaluations a point, the bracket's ends among them
 SECOND_LIMIT = 16  # evaluations of the bisection
+SECOND_FINER = 4.0  # the bisection's tolerance is this much finer than the search's, so that it checks the table
 CLOSE = 0.005  # of the criterion, where a passing offset ends Brent's search early
 PROBE_STEP_SCALE = 4.0  # times the bench's largest time step, for the probes of a search
 FLOOR_GAP = 1e-15
@@ -259,7 +260,8 @@ def search_for(constraint, kit_cell, header, edge, state_index, related_slew, co
                     max(related_ramp, constrained_ramp), load, header, initial, moves + measured, 0.0, 0.0,
                     times.transition, input_rising=timed[1], step_scale=step_scale)
     return Search(name, table, point, state_index, probe, ready, kit, spread, moves_q, expect,
-                  search_tolerance(kit, times.delay), times.delay, times.ramp, floor, method,
+                  search_tolerance(kit, times.delay) / (1.0 if method == "brent" else SECOND_FINER), times.delay,
+                  times.ramp, floor, method,
                   SEARCH_LIMIT if method == "brent" else SECOND_LIMIT)
 
 

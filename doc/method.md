@@ -133,4 +133,4 @@ The shortest pulse that can be built has its two ramps meeting, 1 fs apart becau
 
 ### Second method
 
-A bisection on the same criterion, written apart from the Brent search, checks the tables in every build. Each table gets two off-grid points, one in the last interval of both axes and one in the first, drawn with the held-out seed, in the states that were most restrictive at the four grid points around them. Their bisection is bracketed around the interpolated table value, a tenth of the kit's clock-to-Q either side, and widened as the search is. The interpolated table must agree with the bisection within 5% or 2 ps, whichever is larger. At the first point of the first table of each kind (setup, hold, recovery, removal and pulse width) the bisection runs at the bench's own time step, must agree with the table within the same bound, and the other edge's table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The rows are in `validate/constraint_heldout.csv` and `validate/constraint_second.csv`, and the gate judges them again from their values.
+A bisection on the same criterion, written apart from the Brent search, checks the tables in every build. Its tolerance is a quarter of the search's, and it may evaluate the criterion 16 times. Each table gets two off-grid points, one in the last interval of both axes and one in the first, drawn with the held-out seed, in the states that were most restrictive at the four grid points around them. Their bisection is bracketed around the interpolated table value, a tenth of the kit's clock-to-Q either side, and widened as the search is. The interpolated table must agree with the bisection within 5% or 2 ps, whichever is larger. At the first point of the first table of each kind (setup, hold, recovery, removal and pulse width) the bisection runs at the bench's own time step, must agree with the table within the same bound, and the other edge's table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The rows are in `validate/constraint_heldout.csv` and `validate/constraint_second.csv`, and the gate judges them again from their values.
