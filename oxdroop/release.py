@@ -515,7 +515,7 @@ def verdicts(flow, scope, out, kit=None):
 
 # KIT MEDIANS
 def run_reference(variant, out):
-    command = ["signoff", "run", "signoff/oxdroop_hd.toml", "-D", f"scope={variant}", "--only", "reference"]
+    command = ["signoff", "run", "signoff/oxdroop_hd.toml", "-D", f"scope={variant}", "--only", "reference,goals"]
     print(" ".join(command), file=sys.stderr, flush=True)
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / "reference").mkdir(parents=True, exist_ok=True)

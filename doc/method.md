@@ -4,7 +4,7 @@ These notes give the method as the code runs it, where it differs from or adds t
 
 ## Stages and libraries
 
-`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, characterisation, the unreleased write, the kit medians, the sweep and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over every row of that file must equal signoff's own figure within 0.01 percentage points, or the stage fails. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
+`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, characterisation, the unreleased write, the kit medians, the sweep and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
 
 Every figure that a verdict depends on is written before the release:
 
