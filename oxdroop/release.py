@@ -670,7 +670,7 @@ def constraint_lines(model):
                 levels = ", ".join(f"{pin}={level}" for pin, level in sorted(state.assignment.items())) or "none"
                 constrained = "" if constraint.index_2 is None else f"{constraint.index_2[point[1]]:.4g}"
                 floor = " (on the floor)" if constraint.floor[edge][point] else ""
-                lines.append(f"| {constraint.related} to {constraint.pin} {constraint.timing_type} | {edge} | "
+                lines.append(f"| {constraint.pin} against {constraint.related} {constraint.timing_type} | {edge} | "
                              f"{constraint.index_1[point[0]]:.4g} | {constrained} | {value:.4f}{floor} | {levels} |")
     return lines
 
