@@ -439,7 +439,7 @@ The three-state design (arc derivation, the switched holding source, the enable,
 Review of the flops
 -------------------
 
-Before the first ci run of the flops, the planned method (arcs from the ``ff`` group, the scheduled deck, the clocked and cleared runs, the 10% pushout criterion, Brent's search from a bracket around the kit's value, the pulse width floor, the second method and the sweep) was given to a reviewer who had only the requirements, the plan and a description of the method. It ran about 25 minutes of ngspice on the committed sdfrtp_1 and dfrtp_1 netlists at tt and ss with the project's options, through an interactive session that alters parameters and resets as the bench does, and its own Brent search with the planned rules. It did not read the code or signoff's source, and did not run dfrtp_1's tables, SCD's constraints, recovery and removal away from the fastest slews, the ss grids or the bisection. Its findings are F1 to F10. The figures of the method as built are those of run C12 in ``doc/results.md``.
+Before the first ci run of the flops, the planned method (arcs from the ``ff`` group, the scheduled deck, the clocked and cleared runs, the 10% pushout criterion, Brent's search from a bracket around the kit's value, the pulse width floor, the second method and the sweep) was given to a reviewer who had only the requirements, the plan and a description of the method. It ran about 25 minutes of ngspice on the committed sdfrtp_1 and dfrtp_1 netlists at tt and ss with the project's options, through an interactive session that alters parameters and resets as the bench does, and its own Brent search with the planned rules. It did not read the code or signoff's source, and did not run dfrtp_1's tables, SCD's constraints, recovery and removal away from the fastest slews, the ss grids or the bisection. Its findings are F1 to F10. The figures of the method as built are those of runs C13 and S6 in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -454,12 +454,12 @@ Before the first ci run of the flops, the planned method (arcs from the ``ff`` g
      - With every side state searched, sdfrtp_1 alone needs 384 searches and about 3,800 transients a corner at 0.6 to 1.5 s each at tt and 0.8 to 2.8 s at ss, about 138 core-minutes at both ci corners, which CI on two cores cannot hold beside its 35 minutes.
      - high
      - The clear's constraints and the clock's pulse width race two edges with the data path settled, so they take one state (246 searches a corner). A state that passes at the value another state set at the same point is not searched. Probes run at four times the bench's largest step. The ci scope builds sdfrtp_1 at tt_025C_1v80 only (``limited`` in ``flow.toml``), and the full scope builds both flops at both corners.
-     - ``validate/searches.csv`` and the stage times of run C12
+     - ``validate/searches.csv`` and the stage times of run C13
    * - F2
      - A failed capture scores far above a pass, so Brent's interpolation through it wastes steps: from the kit's value and 100 ps either side, 7 of 72 D setup and hold searches needed 11 or 12 evaluations, and 2 were not bracketed.
      - high
      - No step is interpolated through a failed capture, so the search bisects until it holds two measured pushouts. It ends early at a passing offset within 0.005 of the criterion. Brackets are centred on another state's result at the same point or on the neighbouring point's, and an unbracketed start is widened within the same ten evaluations.
-     - ``tests/test_constraints.py`` (plateau, closeness, widening, the 11th evaluation), run C12 with no search past its limit
+     - ``tests/test_constraints.py`` (plateau, closeness, widening, the 11th evaluation), run C13 with no search past its limit
    * - F3
      - At ss both flops print ``Nfactor = -0.376688 is negative`` for the bin of their 0.18 um nfets at every load and reset, which the session's rule rejects.
      - high
@@ -473,18 +473,18 @@ Before the first ci run of the flops, the planned method (arcs from the ``ff`` g
    * - F5
      - A pulse at the floor has two breakpoints at one time, which ngspice warns about, and the cell still works at 70% and 50% of the floor, so a value on the floor cannot be disturbed 30% short of it.
      - high
-     - The floor's two ramps meet 1 fs apart. The floor stays the value where the cell works there, because no shorter pulse of that slew can be built. How signoff's check reads a floor value is in ``doc/results.md`` with run C12.
-     - ``tests/test_flops.py`` (the floor is built and 2 fs below it is not), signoff's arcs check of run C12
+     - The floor's two ramps meet 1 fs apart. The floor stays the value where the cell works there, because no shorter pulse of that slew can be built. signoff's check takes the pulse widths at the fastest slew, where no value of sdfrtp_1 is on its floor, and passed them (run S6).
+     - ``tests/test_flops.py`` (the floor is built and 2 fs below it is not), signoff's arcs check of run S6
    * - F6
      - "30% short" of a negative hold or recovery is a safer offset at 0.7 times the value, where the cell is not disturbed.
      - high
-     - The method's values stand as measured. signoff's reading is in ``doc/results.md`` with run C12.
-     - signoff's arcs check of run C12
+     - The method's values stand as measured. signoff takes 30% short of a negative value as the value less 30% of its size, and sdfrtp_1's holds and recovery were disturbed there (run S6).
+     - signoff's arcs check of run S6
    * - F7
      - Removal sits on a band under 1 ps wide, so the window decides it: a window of 0.39 ns past the clock passes a release at 0.2503 ns where Q ends at 1.
      - medium
      - The removal window runs four times the kit's clock-to-Q past the release (1.1 ns at tt), and Q must stay within 10% throughout. sdfrtp_1's removal at the fastest slews is 0.2514 ns, above the reviewer's 0.2512 ns where Q stops moving.
-     - ``validate/constraint_second.csv`` of run C12
+     - ``validate/constraint_second.csv`` of run C13
    * - F8
      - SCE's two states differ by 87 to 102 ps at tt, and the kit's bracket holds no fail for the faster state.
      - medium

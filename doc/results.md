@@ -79,6 +79,53 @@ Held-out and convergence, the point closest to its bound or furthest past it per
 | ss | TE_B to Z, enable | 2.40 / 15.16 ps (fall_transition, slew 3.86 ns, load 48.6 fF) | 0.144 / 0.214 ps |
 | ss | TE_B to Z, disable | **213.03 / 16.36 ps** (cell_fall, slew 0.392 ns, load 65.5 fF) | 0.139 / 0.443 ps |
 
+## Flip-flops
+
+sdfrtp_1 is measured with its clock-to-Q and clear arcs and its seventeen constraint tables on the kit's grids, as `method.md` describes. The ci figures below are those of run C13 (`.ci/run` on two cores), and the signoff items those of run S6 on C13's unreleased libraries. Both flops at both corners are in run V.
+
+At tt_025C_1v80 sdfrtp_1's delay and slew tables lie 3.22% from the kit's at the median over 294 entries, and its 135 constraint entries 6.47% (signoff's goal figure `kit_median_error_tt_025C_1v80_constraints_pct`, 6.4744). Its held-out delay and slew points and its convergence sample pass (worst held-out 11.38 ps against a bound of 29.83 ps, RESET_B to Q cell_fall at slew 1.08 ns, load 3.29 fF). It is left out of the released library for its constraint held-out points:
+
+| Constraint table | Off-grid point (related, constrained slew) | Table, interpolated | Bisection | Error against bound |
+|---|---|---|---|---|
+| RESET_B min_pulse_width fall | 0.266 ns | 567.15 ps | 443.90 ps (on its floor) | **123.25 / 22.20 ps** |
+| RESET_B against CLK recovery rise | 0.295, 0.371 ns | -141.64 ps | -168.49 ps | **26.85 / 8.42 ps** |
+| SCD against CLK setup rise | 0.199, 0.067 ns | 259.35 ps | 236.08 ps | **23.27 / 11.80 ps** |
+| SCE against CLK setup fall | 0.313, 0.149 ns | 314.47 ps | 294.78 ps | **19.69 / 14.74 ps** |
+| RESET_B against CLK recovery rise | 0.764, 1.158 ns | -42.33 ps | -57.54 ps | **15.22 / 2.88 ps** |
+
+Every miss lies on the safe side, the table above the cell's need, and each comes from the kit's 3 by 3 grid. The RESET_B pulse is the clearest case: at 0.01 ns the cell needs 275 ps, at 0.5 ns the pulse sits on its floor of 833 ps, and between the two the floor (the slew over 0.6) is a straight line that the cell's own need crosses, so the interpolation overstates every point in between. The cell stands in `signoff/pending` with these figures until refinement adds points.
+
+signoff's arcs check of the unreleased library (run S6) passed all 34 of sdfrtp_1's items at tt, and its liberty check the three on pins, tables and senses. The arcs items are the clock-to-Q and clear tables at a grid point and between points, the five input capacitances, and every constraint kind at its point, for example D setup rise 79.94 ps at CLK 500 ps, D 10 ps (works at 88.58 ps, disturbed at 38.28 ps), D hold rise -209.1 ps (works at -198.6 ps, disturbed at -271.8 ps), removal 406.7 ps and the RESET_B pulse 275.1 ps. It takes "30% short" of a negative value as the value less 30% of its size, and it checks the pulse widths at the fastest slew, where no value is on its floor, so the design review's cases F5 and F6 did not arise.
+
+Our constraints against the kit's at tt, at the first point of each table (0.01 ns on both axes) and the median over the table:
+
+| Constraint | Ours | Kit | Median over the table |
+|---|---|---|---|
+| D setup rise / fall | 152.9 / 282.0 ps | 121.6 / 299.9 ps | 10.8% / 2.4% |
+| D hold rise / fall | -76.8 / -114.5 ps | -84.7 / -179.9 ps | 3.2% / 20.6% |
+| SCD setup rise / fall | 278.0 / 386.6 ps | 246.1 / 396.3 ps | 4.7% / 2.8% |
+| SCD hold rise / fall | -149.1 / -166.2 ps | -181.1 / -245.8 ps | 5.7% / 11.1% |
+| SCE setup rise / fall | 354.6 / 321.5 ps | 370.7 / 335.3 ps | 6.9% / 2.2% |
+| SCE hold rise / fall | -148.1 / -155.3 ps | -233.6 / -215.3 ps | 24.2% / 11.1% |
+| recovery rise | -160.5 ps | -204.3 ps | 18.7% |
+| removal rise | 251.4 ps | 277.9 ps | 2.5% |
+| CLK pulse high / low | 135.2 / 205.9 ps | 139.0 / 267.6 ps | 0.0% / 0.0% |
+| RESET_B pulse | 275.1 ps | 178.6 ps | 0.0% |
+
+The pulse-width medians are zero because two of each table's three points lie on the floor, where ours and the kit's are the same value: 833.3 ps at 0.5 ns and 2,500 ps at 1.5 ns, the full ramp, at which the cell works. Of our nine pulse points at tt, six are on the floor. The RESET_B pulse with CLK high needs 275 ps against 161 ps with CLK low, and the table takes the larger.
+
+The searches of run C13 (`validate/searches.csv`):
+
+| Kind | Searches | Searched | Mean evaluations | Most | Bounded by another state |
+|---|---|---|---|---|---|
+| setup, rise and fall | 108 | 68 | 6.2 | 9 | 40 |
+| hold, rise and fall | 108 | 74 | 6.5 | 9 | 34 |
+| recovery | 9 | 9 | 4.9 | 6 | 0 |
+| removal | 9 | 9 | 7.4 | 9 | 0 |
+| pulse width | 12 | 10 | 4.2 | 10 | 2 |
+
+No search needed an 11th evaluation, and none failed. The second method at the first point of each kind agreed with the table within 1.4 ps, for example D hold fall -114.51 ps against -115.90 ps by bisection, and the other edge's table missed it by more than the bound each time (`validate/constraint_second.csv`).
+
 ## Terminal resistance, before and after
 
 The extraction now counts each source and drain resistance once (`method.md`): Magic's licon and diffusion resistors stay, and every FET gets `nrd=0 nrs=0`. Run B is `make libs` at the commit before the change, from an empty cache, and it gave the figures of the earlier run F to the last digit. Run N is `make libs` with the new netlists. Nothing else changed between the two. The held-out and convergence columns give the point closest to its bound or furthest past it, as error against bound.
