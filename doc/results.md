@@ -2,7 +2,7 @@
 
 ## Libraries
 
-Every cell of the full scope is measured at both kit corners (run U). clkbuf_8, fa_1 and mux2i_1 are released at tt_025C_1v80. Every other cell and corner is left out for its kit median, and some for more. Each left-out cell stands in `signoff/pending` with the figures below.
+Every cell of the full scope is measured at both kit corners (run V). clkbuf_8, fa_1 and mux2i_1 are released at tt_025C_1v80. Every other cell and corner is left out for its kit median or, for the flops at tt, for their constraint tables between grid points. Each left-out cell stands in `signoff/pending` with the figures below.
 
 | Cell | tt_025C_1v80 | ss_n40C_1v28 |
 |---|---|---|
@@ -15,8 +15,10 @@ Every cell of the full scope is measured at both kit corners (run U). clkbuf_8, 
 | nand2_1 | kit median 14.87% | kit median 27.82% |
 | nor2_1 | kit median 13.34%, held-out 11.54 ps against 10.67 ps | kit median 23.88%, convergence 1.210 ps against 1.090 ps, derate fit residual 0.00310 |
 | xor2_1 | kit median 11.74% | kit median 18.20% |
+| sdfrtp_1 | constraint held-out 123.25 ps against 22.20 ps | kit median 22.67%, constraint held-out 288.01 ps against 46.71 ps |
+| dfrtp_1 | constraint held-out 101.47 ps against 17.66 ps | kit median 22.99%, constraint held-out 431.78 ps against 60.47 ps |
 
-Run U is the first run with ebufn_4 and with the characterisation split into arc derivation, request planning, table assembly and validation. For the eight other cells it gave the kit medians, the verdicts and the worst held-out, convergence and precursor figures of run N to the last digit. The ci scope (clkbuf_8, a221oi_2 and ebufn_4) gave the same verdicts and figures in the CI runs (runs C9 and C11). No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
+Run V is the first full run with the flops. For the nine other cells it gave the verdicts and figures of run U. Run U is the first run with ebufn_4 and with the characterisation split into arc derivation, request planning, table assembly and validation. For the eight other cells it gave the kit medians, the verdicts and the worst held-out, convergence and precursor figures of run N to the last digit. The ci scope (clkbuf_8, a221oi_2 and ebufn_4, and sdfrtp_1 at tt) gave the same verdicts and figures in the CI runs (runs C9, C11 and C13). No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
 
 ## Three-state buffer
 
@@ -82,6 +84,8 @@ Held-out and convergence, the point closest to its bound or furthest past it per
 ## Flip-flops
 
 sdfrtp_1 is measured with its clock-to-Q and clear arcs and its seventeen constraint tables on the kit's grids, as `method.md` describes. The ci figures below are those of run C13 (`.ci/run` on two cores), and the signoff items those of run S6 on C13's unreleased libraries. Both flops at both corners are in run V.
+
+In run V, every table of both flops was measured at both corners, with no failed run and no search past its ten evaluations. dfrtp_1's delay and slew median at tt is 3.39%, and at ss the two flops lie 22.99% (dfrtp_1) and 22.67% (sdfrtp_1) from the kit, as the combinational cells do at that corner. Their constraint medians are 14.40% and 14.73% for dfrtp_1 and 6.47% and 18.62% for sdfrtp_1, at tt and ss. Every flop at every corner has constraint held-out points past their bound (7 of 18 for dfrtp_1 at tt, 4 of 18 at ss, 8 of 34 for sdfrtp_1 at tt and 10 of 34 at ss), most of them on the safe side, and the worst in a pulse width or a recovery table. The second method agreed with every table within its bound at both corners, and the other edge's table missed it each time. At ss our holds are much less negative than the kit's (sdfrtp_1's D hold fall -328.9 ps against -1,050.9 ps at the first point) and our setups shorter (D setup fall 3,046.5 ps against 4,123.7 ps). There sdfrtp_1's clock-to-Q lies 2.2% (rise) and 11.5% (fall) below the kit's at the median, and its rise transition 59.9% above it (run V's reference file), so the ss difference is not a slower clock-to-Q. We have not traced it further.
 
 At tt_025C_1v80 sdfrtp_1's delay and slew tables lie 3.22% from the kit's at the median over 294 entries, and its 135 constraint entries 6.47% (signoff's goal figure `kit_median_error_tt_025C_1v80_constraints_pct`, 6.4744). Its held-out delay and slew points and its convergence sample pass (worst held-out 11.38 ps against a bound of 29.83 ps, RESET_B to Q cell_fall at slew 1.08 ns, load 3.29 fF). It is left out of the released library for its constraint held-out points:
 
@@ -166,8 +170,10 @@ Median of abs(own - kit) / abs(kit) over the delay and transition entries of the
 | nand2_1 | 392 | 14.87% | 27.82% |
 | nor2_1 | 392 | 13.34% | 23.88% |
 | xor2_1 | 784 | 11.74% | 18.20% |
+| sdfrtp_1 | 294 | 3.22% | 22.67% |
+| dfrtp_1 | 294 | 3.39% | 22.99% |
 
-The change to the extraction was chosen from the device models and the layout, and these medians were read after it was made. The side study in `side_study.md` gives the medians of the earlier RC, a C-only extraction and the kit's schematic netlist beside these.
+The flops' figures are those of run V. Their constraint tables, 135 entries for sdfrtp_1 and 63 for dfrtp_1, are compared apart, as signoff's goal figure: sdfrtp_1 6.47% at tt and 18.62% at ss, dfrtp_1 14.40% and 14.73% (`constraint_medians.csv`). The change to the extraction was chosen from the device models and the layout, and these medians were read after it was made. The side study in `side_study.md` gives the medians of the earlier RC, a C-only extraction and the kit's schematic netlist beside these.
 
 ## Held-out gate
 
@@ -217,7 +223,7 @@ a221oi_2, inv_1, nand2_1 and nor2_1 have none. The edge, and its ECSM waveform, 
 
 ## signoff on the unreleased libraries
 
-As a measurement and not a sign-off, run S4 (`signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`) judged the unreleased libraries of run U, which hold all nine cells at both corners. Its liberty check passed 62 of 62 items and its arcs check 534 of 534. So signoff's own ngspice runs agree with our tables within 5% or 2 ps at its chosen grid points, between points and at bends, for xor2_1's split arcs and ebufn_4's data and enable arcs too, with an enabled output starting at the other rail. signoff notes that it does not simulate three_state_disable, and that it compares pin capacitance only roughly. The second method of `method.md` and the constant-current test of Z stand in for those two. Run S2 gave 56 of 56 and 498 of 498 on run N's eight cells.
+As a measurement and not a sign-off, run S4 (`signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`) judged the unreleased libraries of run U, which hold all nine cells at both corners. Its liberty check passed 62 of 62 items and its arcs check 534 of 534. So signoff's own ngspice runs agree with our tables within 5% or 2 ps at its chosen grid points, between points and at bends, for xor2_1's split arcs and ebufn_4's data and enable arcs too, with an enabled output starting at the other rail. signoff notes that it does not simulate three_state_disable, and that it compares pin capacitance only roughly. The second method of `method.md` and the constant-current test of Z stand in for those two. Run S2 gave 56 of 56 and 498 of 498 on run N's eight cells. Run S7 on run V's unreleased libraries, which add both flops at both corners, passed 74 of 74 liberty items and 650 of 650 arcs items, among them 37 of sdfrtp_1 and 27 of dfrtp_1 at each corner, with every constraint kind at its point.
 
 ## Supply sweep and drift
 
@@ -227,14 +233,14 @@ Every arc of the full scope but the disable arc was run at the first, middle and
 - Every fit but one stayed under the residual limit (worst 0.00054 in the log, limit 0.001) and met the direct runs at 25 and 45 mV (worst 0.00055 on the ratio, limit 0.005). The miss is nor2_1's A to Y rise at ss (slew 0.01 ns, load 0.5 fF) with a residual of 0.00310.
 - xor2_1 is fitted at 108 of its 144 combinations, and ebufn_4 at 56 of its 72. The others are ramp-dominated.
 
-Drop derate per 10 mV, the class's worst over its cells, arcs, edges and points (the layout of Table V in Section 5.1 of the near-threshold study). DFF has no cell yet.
+Drop derate per 10 mV, the class's worst over its cells, arcs, edges and points (the layout of Table V in Section 5.1 of the near-threshold study), from run V.
 
-| Family base | INV | BUF | NAND | XOR | NOR | MUX | AOI | FA | TRI |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.0096 | 1.0118 | 1.0096 | 1.0145 | 1.0121 | 1.0118 | 1.0126 | 1.0139 | 1.0135 |
-| ss_n40C_1v28 | 1.0687 | 1.0653 | 1.0687 | 1.0723 | 1.0738 | 1.0730 | 1.0727 | 1.0703 | 1.0692 |
+| Family base | INV | BUF | NAND | XOR | NOR | MUX | DFF | AOI | FA | TRI |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 1.0096 | 1.0118 | 1.0096 | 1.0145 | 1.0121 | 1.0118 | 1.0120 | 1.0126 | 1.0139 | 1.0135 |
+| ss_n40C_1v28 | 1.0687 | 1.0653 | 1.0687 | 1.0723 | 1.0738 | 1.0730 | 1.0673 | 1.0727 | 1.0703 | 1.0692 |
 
-The eight earlier classes are those of run N. TRI's worst point is the data arc's rise at the slowest slew and heaviest load at tt, and the enable arc's rise at the fastest slew and heaviest load at ss.
+The eight earlier classes are those of run N, and run V repeated them. DFF's worst point is sdfrtp_1's clock-to-Q rise, at the slowest clock into the heaviest load at tt and at the fastest clock into the heaviest load at ss. The flops degrade per 10 mV like the gates here: above INV, NAND, BUF and MUX and below the other five classes at tt, and below every class but BUF at ss. The study's ordering, with flip-flops degrading most, does not show in these cells at these supplies. TRI's worst point is the data arc's rise at the slowest slew and heaviest load at tt, and the enable arc's rise at the fastest slew and heaviest load at ss.
 
 `drift.csv` compares the extracted delay and transition at each step with the shipped table of the family base at the same point, each sense of a split arc with the kit's table of the same sense, and each three-state arc with the kit's group of the same timing type. Median of the absolute difference over the entries of the nine sweep points, ramp-dominated points included (run N, and run U for ebufn_4):
 
@@ -254,15 +260,17 @@ At tt every cell moves further from the shipped table as the supply sags. At ss 
 
 ## Stage times
 
-| Stage | Run C9, ci scope, nine sweep points, 2 workers | Run C11, ci scope, three sweep points, 2 workers | Run U, full scope, 5 workers |
-|---|---|---|---|
-| extract (eleven cells) | 6.2 s | 5.6 s | 2.3 s |
-| characterise, with held-out points, convergence sample and second method | 1,141 s (3,098 transients) | 1,037 s (3,098 transients) | 1,379 s (6,947 transients) |
-| kit medians (signoff reference) | 9.1 s | 7.5 s | 7.5 s |
-| sweep | 1,306 s (4,050 transients) | 447 s (1,350 transients) | 1,564 s (9,396 transients) |
-| whole `.ci/run` | 3,134 s, of which signoff's faults check 400 s | 2,082 s, of which signoff's faults check 318 s | |
+| Stage | Run C9, ci scope, nine sweep points, 2 workers | Run C11, ci scope, three sweep points, 2 workers | Run C13, ci scope with sdfrtp_1 at tt, 2 workers | Run U, full scope, 5 workers | Run V, full scope with both flops, 5 workers |
+|---|---|---|---|---|---|
+| extract (eleven cells) | 6.2 s | 5.6 s | 2.3 s | 2.3 s | 1.8 s |
+| characterise, with held-out points, convergence sample and second methods | 1,141 s (3,098 transients) | 1,037 s (3,098 transients) | 1,247 s (5,252 transients) | 1,379 s (6,947 transients) | 1,481 s (13,162 transients) |
+| kit medians (signoff reference) | 9.1 s | 7.5 s | 2.5 s | 7.5 s | 3.3 s |
+| sweep | 1,306 s (4,050 transients) | 447 s (1,350 transients) | 271 s (1,512 transients) | 1,564 s (9,396 transients) | 980 s (10,854 transients) |
+| whole `.ci/run` or `make libs` | 3,134 s, of which signoff's faults check 400 s | 2,082 s, of which signoff's faults check 318 s | 1,874 s, of which signoff's faults check 239 s | | 2,477 s |
 
 Runs C9 and U shared the machine of eight cores (2 + 5 workers) for most of C9, so their times are an upper bound. C9 took 52 minutes, past the 45 that CI may take on two workers, so the ci scope now sweeps three points a table. Run C11 ran alone on the machine and took 34.7 minutes, with 488 tests passed and the listed miss, and signoff OPEN only on the rows of `signoff/pending`. Runs M and N of the earlier release took 826 s and 1,895 s to characterise and 1,100 s and 2,044 s to sweep.
+
+Run C13 ran with its processes bound to two cores of the eight while run V used five others, and took 31.2 minutes with 641 tests passed and the listed miss, and signoff OPEN only on the rows of `signoff/pending`. Its transient count holds each constraint search's evaluations and reference run. The ci scope builds sdfrtp_1 at tt only (`limited` in `flow.toml`), and the full scope builds both flops at both corners. The narrowing was chosen before run C13, from trial characterisations of sdfrtp_1 alone in which its ss runs took as long as its tt runs. A ci scope with sdfrtp_1 at ss as well was not run on two cores.
 
 ## Runs
 
@@ -279,5 +287,9 @@ Runs C9 and U shared the machine of eight cores (2 + 5 workers) for most of C9, 
 | C9 | 2a74ab2 | `.ci/run` on a clean clone with an empty HOME, nine sweep points a table in the ci scope, beside run U | 2 | 2026-12-20 |
 | S4 | 75fcb61 | `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`, on the unreleased libraries of run U | | 2026-12-20 |
 | C11 | cb9398a | `.ci/run` on a clean clone with an empty HOME, three sweep points a table in the ci scope, alone on the machine | 2 | 2026-12-20 |
+| V | a9f38c0, the flops | `make libs` on a clean clone with an empty HOME, from an empty cache; its gate failed on the missing rows of the flops, and `oxdroop gate --scope full` passed with the rows written from its figures | 5 | 2026-12-20 |
+| C13 | ecadd10 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside run V | 2 | 2026-12-20 |
+| S6 | ecadd10 | `signoff run signoff/oxdroop_hd.toml -D scope=ci_unreleased --only liberty,arcs`, on the unreleased libraries of run C13 | | 2026-12-20 |
+| S7 | a9f38c0 | `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`, on the unreleased libraries of run V | | 2026-12-20 |
 
-The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value.
+The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows and wrote the pending rows and documents, none of which changes a measured value either.
