@@ -235,8 +235,8 @@ def complaints(output):
     return [line for line in output.splitlines() if "Warning" in line or "Error" in line]
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on the PATH")
 def test_opensta_reads_the_flop_library_without_a_warning(tmp_path):
+    assert shutil.which("sta"), "OpenSTA is not on the PATH"
     path, _ = write_flop(tmp_path)
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nexit\n")
@@ -246,8 +246,8 @@ def test_opensta_reads_the_flop_library_without_a_warning(tmp_path):
     assert complaints(run.stdout + run.stderr) == []
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="Yosys is not on the PATH")
 def test_yosys_reads_the_flop_library_without_a_warning(tmp_path):
+    assert shutil.which("yosys"), "Yosys is not on the PATH"
     path, _ = write_flop(tmp_path)
     run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
