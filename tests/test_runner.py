@@ -319,3 +319,8 @@ def test_kind_of_run_is_keyed(monkeypatch, tmp_path):
     keyed = keyed_params(monkeypatch, tmp_path, [({}, point("p", kind=work.ENABLE)),
                                                  ({}, point("p", kind=work.DISABLE))])
     assert (keyed[0]["kind"], keyed[1]["kind"]) == ("enable", "disable")
+
+
+def test_output_threshold_is_keyed(monkeypatch, tmp_path):
+    keyed = keyed_params(monkeypatch, tmp_path, [({}, point("p")), ({"output_threshold": 0.4}, point("p"))])
+    assert (keyed[0]["output_threshold"], keyed[1]["output_threshold"]) == (0.5, 0.4)

@@ -205,11 +205,12 @@ def _simulate(session, block, point, window, step_scale, options):
         if point.kind != work.PULSE:
             params["t_release"] = t_release
     max_step = max_step_for(point.ramp, point.transition_guess) * step_scale
-    # The precursor limit and the supply tolerance judge a run before it is stored, and the kind of run
-    # chooses its reduction, so they are keyed.
+    # The precursor limit and the supply tolerance judge a run before it is stored, the kind of run chooses its
+    # reduction, and a probe's reduction reads Q at the output threshold, so they are keyed.
     inputs = cache_inputs(block, {**params, "kind": point.kind, "stop": stop, "max_step": max_step,
                                   "precursor_limit": point.precursor_limit,
-                                  "supply_tolerance": block.supply_tolerance}, options, session.version)
+                                  "supply_tolerance": block.supply_tolerance,
+                                  "output_threshold": block.output_threshold}, options, session.version)
     store = result_cache.Cache(Path(block.cache))
     hit = store.get(inputs)
     if hit is not None:
