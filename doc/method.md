@@ -117,11 +117,11 @@ The clear's and the clock pulse's constraints race the clock against the clear o
 
 Every offset is defined so that a larger value passes: setup is the CLK crossing less the data crossing, hold the data crossing less the CLK crossing, recovery the CLK crossing less the RESET_B crossing, removal the RESET_B crossing less the CLK crossing, and a pulse width the time between the pulse's two threshold crossings. Crossings are at the library's input thresholds (50%).
 
-A reference run at an ample offset (the bracket's upper end plus the kit's clock-to-Q) gives Q's delay from the related edge. A trial passes when Q ends within 10% of the supply of the rail it must reach and its last crossing of 50% comes no later than 1.1 times the reference delay after the related crossing. Removal has no Q edge: it passes when Q stays within 10% of its cleared rail to the end of the window, which runs four times the kit's clock-to-Q past the release. The criterion handed to the search is the delay over the reference less 1.1, or Q's largest move less 0.1 for removal, and 1.0 where the capture went wrong.
+A reference run at an ample offset (the bracket's upper end plus the kit's clock-to-Q) gives Q's delay from the related edge. A trial passes when Q ends within 10% of the supply of the rail it must reach and its last crossing of 50% comes no later than 1.1 times the reference delay after the related crossing. Removal has no Q edge: it passes when Q stays within 10% of its cleared rail to the end of the window, which runs four times the kit's clock-to-Q past the release. The criterion handed to the search is the delay over the reference less 1.1, or Q's largest move less 0.1 for removal, and 1.0 where the capture went wrong or, in a removal, where Q went 90% of the way. Each probe also reads back where its shifted move crossed its threshold and fails the search at more than 0.1 ps from the place the schedule gave it, so a parameter that did not take cannot pass for an offset.
 
 ### Search
 
-Brent's method runs on the criterion from a bracket that is first checked to hold a fail and a pass. Where it does not, the bracket is moved outward by its own width, then by twice as much, each move one more evaluation. The search ends when the bracket is no wider than the tolerance, or at a passing offset whose criterion is within 0.005 of zero, and its result is the bracket's passing end, so it is rounded toward the safe side. The tolerance is 1 ps, 1% of the kit's value or 0.5% of the kit's clock-to-Q, whichever is largest. A value of 1.0 marks only that the offset failed, so no step is interpolated through it and the search bisects until it holds two measured pushouts. The search may evaluate the criterion at most 10 times, the bracket's ends and its moves among them, and fails with the count where it would need an 11th. The reference run comes on top of the ten.
+Brent's method runs on the criterion from a bracket that is first checked to hold a fail and a pass. Where it does not, the bracket is moved outward by its own width, then by twice as much, each move one more evaluation. The search ends when the bracket is no wider than the tolerance, or at a passing offset whose criterion is within 0.005 of zero, and its result is the bracket's passing end, so it is rounded toward the safe side. The tolerance is 1 ps, 1% of the kit's value or 0.5% of the kit's clock-to-Q, whichever is largest. A value of 1.0 marks only that the offset failed, so no step is interpolated through it and the search bisects until it holds two measured pushouts. The search may evaluate the criterion at most 10 times, the bracket's ends and its moves among them, and fails with the count where it would need an 11th. The reference run comes on top of the ten, and so does the one probe of a state at another state's value.
 
 A table's points and states are searched in one block, in grid order. The bracket is centred on another state's result at the same point (half-width a tenth of the kit's clock-to-Q), or on the same state's result at the neighbouring point moved by the kit's step between the two points (half-width a quarter of the clock-to-Q), or on the kit's value (a quarter of the clock-to-Q plus a quarter of the value). The kit's tables place the bracket as they size the windows and are not otherwise used. A state that passes at the value another state has set at the same point cannot raise the table there, so it is not searched, and `validate/searches.csv` marks it as bounded. The table holds the most restrictive (largest) value over the states.
 
