@@ -522,3 +522,24 @@ def test_a_failed_probe_fails_its_search(monkeypatch):
         worker.probe(None, None, search, 100 * PS)
     results = worker.search_block(SimpleNamespace(name="block", points=(search,)))
     assert results[0].failed and "ngspice printed an error" in results[0].error
+
+
+# SENSES AND CONDITIONS
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_n40C_1v28"])
+@pytest.mark.parametrize("cell", ["sdfrtp_1", "dfrtp_1"])
+def test_flop_arcs_take_the_kit_senses_and_types(cell, corner):
+    from oxdroop.arcs import cell_arcs
+    kit_cell, arcs = cell_arcs(KIT, Flow().corner(corner), cell, {})
+    ours = sorted((arc.related, arc.sense, arc.timing_type) for arc in arcs)
+    kit = sorted((timing.related_pin, timing.timing_sense, timing.timing_type) for timing in kit_cell.timing["Q"])
+    assert ours == kit
+
+
+def test_a_constant_next_state_or_a_kit_arc_with_when_stops_the_derivation():
+    from oxdroop.arcs.sequential import clock_sense, unconditional
+    constant = SimpleNamespace(data=("D",), captures=lambda levels: 1)
+    with pytest.raises(ArcError, match="always 1"):
+        clock_sense(constant)
+    timing = SimpleNamespace(when="!SCE", timing_type="rising_edge", related_pin="CLK")
+    with pytest.raises(ArcError, match="when"):
+        unconditional(SimpleNamespace(name="sky130_fd_sc_hd__nokit_1", timing={"Q": (timing,)}))

@@ -151,14 +151,32 @@ def first_one(flop):
     raise ArcError("next_state is never 1, so Q cannot be set before a clear")
 
 
+def clock_sense(flop):
+    """A rising clock moves Q either way, as next_state gives it, so the clock arc is non_unate."""
+    levels = {flop.captures(each) for each in assignments(list(flop.data))}
+    if levels != {0, 1}:
+        raise ArcError(f"next_state is always {levels.pop()}, so the clock never moves Q both ways")
+    return "non_unate"
+
+
+def unconditional(kit_cell):
+    """The bench writes each flop arc once, with no when, so a kit arc with a when stops the derivation."""
+    for pin, timings in kit_cell.timing.items():
+        for timing in timings:
+            if timing.when:
+                raise ArcError(f"{kit_cell.name} pin {pin}: the kit's {timing.timing_type} arc from "
+                               f"{timing.related_pin} holds when {timing.when!r}, which the bench does not write")
+
+
 def delay_arcs(kit, corner, kit_cell, refined):
     flop = flop_of(kit_cell)
     if flop is None:
         return []
+    unconditional(kit_cell)
     output = flop_output(kit_cell)
     arcs = []
     index_1, index_2 = grid_of(kit, corner, kit_cell.name, output, flop.clock, refined)
-    arcs.append(Arc(kit_cell.name, output, flop.clock, "non_unate", clock_states(flop), index_1, index_2,
+    arcs.append(Arc(kit_cell.name, output, flop.clock, clock_sense(flop), clock_states(flop), index_1, index_2,
                     RISING_EDGE))
     if flop.clear:
         # Q follows the clear pin when the clear is active low.
