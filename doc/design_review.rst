@@ -491,7 +491,7 @@ Before the first ci run of the flops, the planned method (arcs from the ``ff`` g
      - A state that passes at the other state's value is not searched, and one that fails there is bracketed from the kit's value or above the other's.
      - ``validate/searches.csv`` (bounded states)
    * - F9
-     - A data move 107 ps before the measured phase made a hold reference capture the wrong value, and at ss the kit's setup reaches 4.1 ns at the fastest slews, more than twice the clock-to-Q.
+     - A data move 107 ps before the measured phase made a hold reference capture the wrong value, and at ss the kit's setup reaches 4.47 ns at the fastest slews (sdfrtp_1's SCD fall), more than twice its clock-to-Q of 1.82 ns.
      - medium
      - Data moves of the set-up wait 1.5 times the kit's largest setup at the fastest slews, or twice the clock-to-Q and transition where that is longer, and the ample offset lies beyond the bracket around the kit's value. The reviewer's check of each reference delay against the clock-to-Q table is not built.
      - ``tests/test_flops.py`` (preset), ``oxdroop:miss:reference_against_clock_to_q``

@@ -268,7 +268,7 @@ def search_for(constraint, kit_cell, header, edge, state_index, related_slew, co
 def bracket(search, centre, spread):
     """The bracket around a centre, from the floor up for a pulse, and the ample offset beyond it and beyond the
     bracket around the kit's value, because a bracket placed by another state can lie well below this state's
-    value (SCE's two states differ by 1.3 ns at ss)."""
+    value (SCE's two states differ by 2.4 ns at ss)."""
     low, high = centre - spread, centre + spread
     if search.floor is not None:
         low, high = search.floor, max(high, search.floor + spread)

@@ -104,7 +104,7 @@ The clear's and the clock pulse's constraints race the clock against the clear o
 
 ### Bench
 
-`seq.sp` drives every input through a PWL source with six moves, each a time, a ramp and a level, all set by parameters, so one load of the deck serves every run of a cell. A run starts with the clear asserted, so the operating point is the cleared state. The clear is released with the fastest ramp of the clock-to-Q grid. Where Q must start at 1, the clock captures a level that gives 1 and falls again, and the data pins then move to the levels of the measured phase. Each move of the set-up is followed by twice the kit's clock-to-Q delay and transition at the point's own load, and a data move by 1.5 times the kit's largest setup at the fastest slews where that is longer (4.1 ns at ss, against a clock-to-Q of 1.8 ns), so the measured phase never starts inside the set-up's own constraint window.
+`seq.sp` drives every input through a PWL source with six moves, each a time, a ramp and a level, all set by parameters, so one load of the deck serves every run of a cell. A run starts with the clear asserted, so the operating point is the cleared state. The clear is released with the fastest ramp of the clock-to-Q grid. Where Q must start at 1, the clock captures a level that gives 1 and falls again, and the data pins then move to the levels of the measured phase. Each move of the set-up is followed by twice the kit's clock-to-Q delay and transition at the point's own load, and a data move by 1.5 times the kit's largest setup at the fastest slews where that is longer (4.47 ns for sdfrtp_1 at ss, against a clock-to-Q of 1.82 ns), so the measured phase never starts inside the set-up's own constraint window.
 
 | Run | Measured |
 |---|---|
