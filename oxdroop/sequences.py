@@ -141,8 +141,7 @@ def delay_request(arc, kit_cell, state, slew, load, header, table):
                   (flop.clock, "second", 0.0, ramp, 1, 0)]
         name = f"{arc.name} [{state.data} {state_name}] slew {slew:g} load {load:g}"
         return request(name, table, work.CLOCKED, kit_cell, arc.output, arc.related, ramp, load, header, initial,
-                       moves, lead, delay * header.time_unit, transition * header.time_unit,
-                       settle=max(times.settle, times.setup))
+                       moves, lead, delay * header.time_unit, transition * header.time_unit, settle=times.setup)
     if arc.timing_type == CLEAR:
         initial, moves, lead = preset(flop, 1, state.clock, state.assignment, times)
         moves.append((flop.clear, "first", 0.0, ramp, flop.clear_level, 0))

@@ -1,10 +1,9 @@
 import numpy
 
-from .constraints import most_restrictive
-
 from .arcs import CLEAR, COMBINATIONAL, RISING_EDGE, combinational, sequential, three_state
 from .bench.reduce import fraction_time, level_voltage
 from .bench.runner import edge_figures
+from .constraints import most_restrictive
 from .planning import thresholds
 
 
