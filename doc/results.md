@@ -291,6 +291,7 @@ Run C13 ran with its processes bound to two cores of the eight while run V used 
 | C13 | ecadd10 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside run V | 2 | 2026-12-20 |
 | S6 | ecadd10 | `signoff run signoff/oxdroop_hd.toml -D scope=ci_unreleased --only liberty,arcs`, on the unreleased libraries of run C13 | | 2026-12-20 |
 | S7 | a9f38c0 | `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`, on the unreleased libraries of run V | | 2026-12-20 |
+| C15 | 8f3eeda | `.ci/run` on a clean clone with an empty HOME and the default worker count, after the review's last mends: exit 0 in 810 s, 647 tests passed and the listed miss, the same verdicts, signoff OPEN only on the rows of `signoff/pending` | 8 | 2026-12-20 |
 | C14 | 01b26bb | `.ci/run` on a clean clone with an empty HOME and the default worker count, alone on the machine: exit 0 in 914 s, 647 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending` | 8 | 2026-12-20 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
