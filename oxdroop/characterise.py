@@ -190,7 +190,7 @@ def run_plans(plans, jobs, run_root, log, validate=True):
 
 def characterise(flow, pairs, jobs, out_root, log=sys.stderr):
     kit = Kit(flow.kit)
-    plans = [plan_cell(flow, kit, kit.header(corner.name), corner, cell) for cell, corner in pairs]
+    plans = [plan_cell(flow, kit, kit.header(corner.family), corner, cell) for cell, corner in pairs]
     return run_plans(plans, jobs, out_root / "run", log)
 
 

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import characterise as characterisation
-from . import release, sweep
+from . import refine, release, sweep
 from .config import ROOT, Flow, jobs, short_name
 from .kit import Kit
 
@@ -38,7 +38,8 @@ def extract(out, cells=None):
 
 def libs(scope, workers=None, cache=None):
     flow = Flow()
-    cells, corners = flow.scope(scope)
+    _, corners = flow.scope(scope)
+    steps = flow.steps(scope)
     workers = workers or jobs()
     out = BUILD / scope
 
@@ -53,19 +54,34 @@ def libs(scope, workers=None, cache=None):
         os.environ["OXDROOP_CACHE"] = str(cache)
     stages = Stages()
     stages.run("extract", lambda: extract(out / "cells"))
+    if flow.refines(scope):
+        stages.run("refine", lambda: refine.refine(flow, scope, workers, out), lambda count: count)
+        flow = Flow()
     models = stages.run("characterise", lambda: characterisation.characterise(flow, flow.pairs(scope), workers, out),
-                        lambda models: sum(model.transients for model in models))
+                        model_transients)
     kit = Kit(flow.kit)
-    headers = {corner.name: kit.header(corner.name) for corner in corners}
+    headers = {corner.name: kit.header(corner.family) for corner in corners + steps}
     stages.run("write unreleased", lambda: release.write_unreleased(flow, out, corners, headers, models))
-    stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models))
+    medians = stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models))
     release.write_disable_kit(out, models)
+
+    # STEPS
+    # A cell whose family base misses its kit median is not measured at the family's steps.
+    pairs = release.step_pairs(flow, scope, models, medians)
+    models += stages.run("characterise steps", lambda: characterisation.characterise(flow, pairs, workers, out),
+                         model_transients)
+    stages.run("write unreleased steps", lambda: release.write_unreleased(flow, out, corners + steps, headers, models))
+
     stages.run("sweep", lambda: sweep.sweep(flow, kit, flow.pairs(scope), workers, out, flow.sweep_pattern(scope)),
                lambda value: value[1])
-    stages.run("release", lambda: release.release(flow, scope, out, corners, headers, models, kit))
+    stages.run("release", lambda: release.release(flow, scope, out, corners + steps, headers, models, kit))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))
     print_stages(stages.rows, workers)
     return print_failures(models)
+
+
+def model_transients(models):
+    return sum(model.transients for model in models)
 
 
 def print_failures(models):

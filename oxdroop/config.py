@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,6 +76,24 @@ class Flow:
         if shared:
             raise ConfigError(f"direct drops {shared} mV are steps of the fit, so they would not check it")
 
+        # STEP CORNERS
+        # Each step of a family is a corner of its own, named as the kit names corners, with the family's
+        # process and temperature and its own supply.
+        for name in self.families:
+            base = self._corners[name]
+            for k in range(1, int(sweep["steps"]) + 1):
+                step = step_corner(base, k * sweep["step_mv"])
+                if step.name in self._corners:
+                    raise ConfigError(f"step {step.name} of {name} is also a corner of {self.path.name}")
+                self._corners[step.name] = step
+
+        # REFINEMENT
+        self.refinement_passes = self.data["refinement"]["passes"]
+        if isinstance(self.refinement_passes, bool) or not isinstance(self.refinement_passes, int) or \
+                self.refinement_passes < 0:
+            raise ConfigError(f"passes in [refinement] of {self.path.name} must be a count, "
+                              f"not {self.refinement_passes!r}")
+
     def _positive(self, section, key):
         value = self.data[section].get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
@@ -96,19 +115,39 @@ class Flow:
                 raise ConfigError(f"scope {name} names {cell}, which has no class")
         return list(entry["cells"]), [self.corner(corner) for corner in entry["corners"]]
 
+    def steps(self, name):
+        """The step corners of a scope, each a step of a family that the scope builds."""
+        _, corners = self.scope(name)
+        steps = [self.corner(step) for step in self.data["scope"][name].get("steps", [])]
+        for step in steps:
+            if step.role != "step" or step.family not in {corner.name for corner in corners}:
+                raise ConfigError(f"scope {name} names {step.name} as a step, which is not a step of one of its "
+                                  "corners")
+        return steps
+
+    def refines(self, name):
+        self.scope(name)
+        value = self.data["scope"][name].get("refine", False)
+        if not isinstance(value, bool):
+            raise ConfigError(f"refine of scope {name} is {value!r}, not true or false")
+        return value
+
     def cells_at(self, name, corner):
         """The cells of a scope built at a corner: all of them, but for cells the scope limits to some corners."""
         cells, corners = self.scope(name)
         limited = self.data["scope"][name].get("limited", {})
+        built = self.data["scope"][name]["corners"] + self.data["scope"][name].get("steps", [])
         for cell, names in limited.items():
-            if cell not in self.data["scope"][name]["cells"] or \
-                    any(other not in self.data["scope"][name]["corners"] for other in names):
+            if cell not in self.data["scope"][name]["cells"] or any(other not in built for other in names):
                 raise ConfigError(f"scope {name} limits {cell} to {names}, which are not its cells and corners")
         return [cell for cell in cells if cell not in limited or corner.name in limited[cell]]
 
     def pairs(self, name):
         _, corners = self.scope(name)
         return [(cell, corner) for corner in corners for cell in self.cells_at(name, corner)]
+
+    def step_pairs(self, name):
+        return [(cell, step) for step in self.steps(name) for cell in self.cells_at(name, step)]
 
     def sweep_pattern(self, name):
         self.scope(name)
@@ -119,6 +158,18 @@ class Flow:
 
     def cell_class(self, cell):
         return self.cells[short_name(cell)]
+
+
+def step_corner(base, drop_mv):
+    """The corner at a drop below a family's base, its voltage in the name as the kit writes it (1v77)."""
+    vdd = round(base.vdd - drop_mv / 1000.0, 6)
+    written = f"{vdd:.2f}"
+    if abs(float(written) - vdd) > 1e-9:
+        raise ConfigError(f"a step of {drop_mv} mV below {base.name} gives {vdd} V, which a corner name cannot hold")
+    if not re.search(r"_\d+v\d\d$", base.name):
+        raise ConfigError(f"corner {base.name} does not end in its voltage as the kit writes it")
+    name = re.sub(r"\d+v\d\d$", written.replace(".", "v"), base.name)
+    return Corner(name, base.process, base.temp, vdd, "step", base.name)
 
 
 def jobs():

@@ -60,8 +60,11 @@ def cell_circuit(kit_cell, corner, flow, netlists=None):
     held = three_state_outputs(kit_cell)
     if len(held) > 1:
         raise PlanError(f"{kit_cell.name} has {len(held)} three-state outputs, and the bench holds one")
-    return circuit.cell_circuit(kit_cell.name, corner.name, str(netlist_path(kit_cell.name, netlists)), str(MODELS),
-                                corner.process, corner.temp, corner.vdd, inputs, outputs, bench_options(flow),
+    # A step runs the deck of its family's base, with its own supply set on every run (block_for), so that the
+    # sweep's runs at that supply are the same runs.
+    base = flow.corner(corner.family)
+    return circuit.cell_circuit(kit_cell.name, base.name, str(netlist_path(kit_cell.name, netlists)), str(MODELS),
+                                base.process, base.temp, base.vdd, inputs, outputs, bench_options(flow),
                                 held[0] if held else None, sequential=kit_cell.ff is not None)
 
 

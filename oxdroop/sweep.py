@@ -214,10 +214,12 @@ def drift_rows(points, kit_cell, steps, time_unit):
             for name, kit_table in shipped.items():
                 if kit_table is None or kit_table.index_2 is None:
                     continue
-                i, j = point.point
-                if not (numpy.isclose(kit_table.index_1[i], point.slew) and numpy.isclose(kit_table.index_2[j], point.load)):
+                # A refined grid holds the kit's points among its own, and only those have a shipped value.
+                rows_at = numpy.flatnonzero(numpy.isclose(kit_table.index_1, point.slew, rtol=1e-9, atol=0.0))
+                columns_at = numpy.flatnonzero(numpy.isclose(kit_table.index_2, point.load, rtol=1e-9, atol=0.0))
+                if not (rows_at.size and columns_at.size):
                     continue
-                kit_value = float(kit_table.values[i, j]) * time_unit
+                kit_value = float(kit_table.values[rows_at[0], columns_at[0]]) * time_unit
                 for drop, vdd in sorted(steps.items()):
                     own = point.delays[vdd] if name.startswith("cell_") else point.transitions[vdd]
                     rows.append({"cell": point.cell, "arc": point.arc, "sense": point.sense, "table": name,

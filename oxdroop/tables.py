@@ -7,6 +7,9 @@ from .constraints import most_restrictive
 from .planning import thresholds
 
 
+READBACK_LIMIT = 1e-3  # of the crossing's level
+
+
 class TableError(Exception):
     pass
 
@@ -34,14 +37,22 @@ def wrong_direction(arc, results):
     return three_state.wrong_direction(arc, results)
 
 
+def readback_miss(fraction, readback, supply):
+    """An ECSM crossing's level, read back from its edge, against that fraction of the run's own supply."""
+    wanted = fraction * supply
+    if abs(readback - wanted) > READBACK_LIMIT * wanted:
+        return (f"ECSM crossing at {fraction} reads back {readback:.6f} V, not {wanted:.6f} V of the run's "
+                f"{supply:.6f} V supply")
+    return None
+
+
 def ecsm_times(edge, fractions, supply, time_unit):
     times = []
     for fraction in fractions:
         moment = fraction_time(edge.crossings, fraction)
-        readback = level_voltage(edge.crossings, supply, moment)
-        if abs(readback - fraction * supply) > 1e-3 * fraction * supply:
-            raise TableError(f"ECSM crossing at {fraction} reads back {readback:.6f} V, "
-                             f"not {fraction * supply:.6f} V")
+        miss = readback_miss(fraction, level_voltage(edge.crossings, supply, moment), supply)
+        if miss:
+            raise TableError(miss)
         times.append((moment - edge.input_time) / time_unit)
     return times
 

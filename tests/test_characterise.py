@@ -1,3 +1,8 @@
+import importlib.util
+import shutil
+import subprocess
+import sys
+
 import numpy
 import pytest
 
@@ -5,8 +10,9 @@ from oxdroop import tables
 from oxdroop.arcs import Arc, State
 from oxdroop.bench import reduce
 from oxdroop.bench.work import Edge, Result
+from oxdroop.config import ROOT
 from oxdroop.planning import heldout_points
-from oxdroop.tables import TableError, ecsm_times, slowest, wrong_direction
+from oxdroop.tables import TableError, ecsm_times, readback_miss, slowest, wrong_direction
 from oxdroop.validation import table_error
 
 SUPPLY = 1.8
@@ -100,6 +106,41 @@ def test_ecsm_read_back_catches_fractions_of_another_supply(monkeypatch):
         ecsm_times(item, [0.5], dropped, 1e-9)
 
 
+@pytest.mark.parametrize("share, misses", [(1.0011, True), (1.0009, False), (0.9989, True), (0.9991, False)],
+                         ids=["just past above", "just inside above", "just past below", "just inside below"])
+def test_ecsm_read_back_limit_is_a_thousandth_of_the_level(share, misses):
+    fraction, supply = 0.3, 1.77
+    miss = readback_miss(fraction, fraction * supply * share, supply)
+    assert bool(miss) == misses
+    if misses:
+        assert "1.770000 V supply" in miss
+
+
 def test_ecsm_read_back_passes_on_the_run_supply():
     item = edge(0.0, 0.0, False)
     assert len(ecsm_times(item, [0.05, 0.95], 1.28, 1e-9)) == 2
+
+
+def patched_tables(tmp_path, patch):
+    """The product's tables module from a copy of the package with a planted fault applied."""
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "oxdroop", copy / "oxdroop", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True)
+    spec = importlib.util.spec_from_file_location("planted", copy / "oxdroop" / "__init__.py",
+                                                  submodule_search_locations=[str(copy / "oxdroop")])
+    package = importlib.util.module_from_spec(spec)
+    sys.modules["planted"] = package
+    try:
+        spec.loader.exec_module(package)
+        return importlib.import_module("planted.tables")
+    finally:
+        for name in [name for name in sys.modules if name == "planted" or name.startswith("planted.")]:
+            del sys.modules[name]
+
+
+def test_the_planted_nominal_vdd_fault_is_caught_by_the_read_back_at_a_step(tmp_path):
+    planted = patched_tables(tmp_path, "ecsm_nominal_vdd.patch")
+    item = edge(0.0, 0.0, True)
+    with pytest.raises(planted.TableError, match="reads back"):
+        planted.ecsm_times(item, [0.05, 0.5, 0.95], 1.77, 1e-9, 1.80)
+    assert len(planted.ecsm_times(item, [0.05, 0.5, 0.95], 1.80, 1e-9, 1.80)) == 3

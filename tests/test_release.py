@@ -1,12 +1,16 @@
 import json
 import math
+from types import SimpleNamespace
 
+import numpy
 import pytest
 
 from oxdroop import release
+from oxdroop.liberty import writer
 from oxdroop.arcs import DISABLE, TABLES, cell_arcs
 from oxdroop.config import Flow, full_name
 from oxdroop.kit import Kit
+from oxdroop.refine import COLUMNS as MIDPOINT_COLUMNS, midpoint_sites
 from oxdroop.release import ReleaseError, cell_medians, gate, pending_keys, worst
 from oxdroop.sweep import delay_columns, every_supply, sweep_points
 
@@ -87,6 +91,7 @@ class Model:
         self.disable = []
         self.constraint_heldout = []
         self.constraint_second = []
+        self.midpoints = []
 
 
 def test_heldout_error_just_past_its_bound_is_left_out():
@@ -122,15 +127,26 @@ CLKBUF = "sky130_fd_sc_hd__clkbuf_8"
 TT, SS = "tt_025C_1v80", "ss_n40C_1v28"
 EBUFN = "sky130_fd_sc_hd__ebufn_4"
 MEDIANS = {(CLKBUF, TT): 103, (CELL, TT): 118, (CLKBUF, SS): 111, (CELL, SS): 112, (EBUFN, TT): 104, (EBUFN, SS): 113}
+STEPS = {"tt_025C_1v77": TT, "ss_n40C_1v25": SS}  # the ci scope's steps and their families
 PENDING = (f"oxdroop_hd-ci:liberty:{CELL}/{TT}/present   kit median 18.00%\n"
            f"oxdroop_hd-ci:liberty:{SS}/present   no cell passed; clkbuf_8 kit median 11.00%; "
-           f"a221oi_2 kit median 12.00%\n")
+           f"a221oi_2 kit median 12.00%\n"
+           f"oxdroop_hd-ci:liberty:{CELL}/tt_025C_1v77/present   kit median 18.00% at {TT}\n"
+           f"oxdroop_hd-ci:liberty:ss_n40C_1v25/present   no cell passed; clkbuf_8 kit median 11.00% at {SS}; "
+           f"a221oi_2 kit median 12.00% at {SS}\n")
 KIT = Kit("sky130_fd_sc_hd")
 
 
 def write_library(path, cells):
+    corner = Flow().corner(path.parent.name)
+    header = writer.header_lines(f"oxdroop_hd__{corner.name}", corner, KIT.header(corner.family), {})
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text('library ("x") {\n' + "".join(f'    cell ("{cell}") {{\n    }}\n' for cell in cells) + "}\n")
+    path.write_text("\n".join(header) + "\n" + "".join(f'    cell ("{cell}") {{\n    }}\n' for cell in cells) + "}\n")
+
+
+def measured_at(cell, corner):
+    """A cell is measured at a step only where its family base met the kit median (MEDIANS below 110)."""
+    return corner not in STEPS or MEDIANS[(cell, STEPS[corner])] <= 110
 
 
 def write_rows(path, header, rows):
@@ -157,8 +173,10 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
     flow = Flow()
     out = tmp_path / "ci"
     heldout, convergence, reference, derates, disable = [], [], {TT: [], SS: []}, [], []
-    for corner in (TT, SS):
+    for corner in (TT, SS, *STEPS):
         for cell in cells:
+            if not measured_at(cell, corner):
+                continue
             _, arcs = cell_arcs(KIT, flow.corner(corner), cell, {})
             for arc in arcs:
                 for position in range(6):
@@ -171,6 +189,8 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
                 if arc.timing_type == DISABLE:
                     disable += [[corner, cell, arc.name, "cell_rise", 1.5, 0.0057, 0.1219, 0.1220, -0.0929],
                                 [corner, cell, arc.name, "cell_fall", 1.5, 0.0057, -0.0929, -0.0930, 0.1219]]
+                    continue
+                if corner in STEPS:
                     continue
                 reference[corner] += [(cell, MEDIANS[(cell, corner)], 100)] * (4 * len(arc.index_1) * len(arc.index_2))
                 for i, j in sweep_points(arc, flow.sweep_pattern("ci")):
@@ -190,6 +210,12 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
     write_library(out / "lib" / TT / f"oxdroop_hd__{TT}.lib", released)
     for corner in (TT, SS):
         write_library(out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib", cells)
+    for corner in STEPS:
+        stepped = [cell for cell in cells if measured_at(cell, corner)]
+        if stepped:
+            write_library(out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib", stepped)
+        if set(released) & set(stepped):
+            write_library(out / "lib" / corner / f"oxdroop_hd__{corner}.lib", set(released) & set(stepped))
     claim(out)
     pending = tmp_path / "pending"
     pending.write_text(pending_text)
@@ -206,7 +232,9 @@ def built(tmp_path, monkeypatch):
 @pytest.fixture
 def built_three_state(tmp_path, monkeypatch):
     """As above with ebufn_4, released at tt, and its second-method rows."""
-    pending = PENDING.replace("a221oi_2 kit median 12.00%", "a221oi_2 kit median 12.00%; ebufn_4 kit median 13.00%")
+    pending = PENDING.replace("a221oi_2 kit median 12.00%\n", "a221oi_2 kit median 12.00%; ebufn_4 kit median 13.00%\n")
+    pending = pending.replace(f"a221oi_2 kit median 12.00% at {SS}\n",
+                              f"a221oi_2 kit median 12.00% at {SS}; ebufn_4 kit median 13.00% at {SS}\n")
     return build(tmp_path, monkeypatch, (CLKBUF, CELL, EBUFN), [CLKBUF, EBUFN], pending)
 
 
@@ -347,7 +375,8 @@ def test_failed_runs_make_a_cell_not_measured(built):
     claim(built)
     assert gate(Flow(), "ci", built) == 1
     pending = built.parent / "pending"
-    pending.write_text(PENDING.replace("kit median 18.00%", "not measured: its runs fail"))
+    pending.write_text(PENDING.replace("kit median 18.00% at", "not measured at")
+                       .replace("kit median 18.00%", "not measured: its runs fail"))
     assert gate(Flow(), "ci", built) == 0
 
 
@@ -673,3 +702,107 @@ def test_constraint_figures_of_numpy_values_read_back(tmp_path):
         row = release.read_csv(tmp_path / name, columns)[0]
         assert release.constraint_located(row, tmp_path / name)["related"] == pytest.approx(1.3958638411107414)
         assert release.number(row["table_value"], tmp_path / name) == pytest.approx(1.3958638411107414)
+
+
+# STEP LIBRARIES
+def test_a_step_library_with_the_familys_voltage_fails(built):
+    path = built / "lib" / "tt_025C_1v77" / "oxdroop_hd__tt_025C_1v77.lib"
+    edit(path, "nom_voltage : 1.77;", "nom_voltage : 1.8;")
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_a_missing_step_library_fails(built):
+    (built / "lib" / "tt_025C_1v77" / "oxdroop_hd__tt_025C_1v77.lib").unlink()
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_a_cell_measured_at_a_step_that_its_base_left_out_fails(built):
+    with open(built / "validate" / "heldout.csv", "a") as handle:
+        handle.write(f"tt_025C_1v77,{CELL},a221oi_2/A1-Y/negative_unate,cell_rise,0.1,0.01,0.010,0.0105,0.0005,"
+                     "0.002\n")
+    claim(built)
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_a_step_row_must_quote_the_base_figure(built):
+    pending = built.parent / "pending"
+    pending.write_text(PENDING.replace(f"{CELL}/tt_025C_1v77/present   kit median 18.00% at {TT}",
+                                       f"{CELL}/tt_025C_1v77/present   kit median 18.00%"))
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_a_step_miss_leaves_the_cell_out_at_that_step_only(built):
+    where = f"tt_025C_1v77,{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0.1,0.01,0.01,"
+    edit(built / "validate" / "heldout.csv", where + "0.0105", where + "0.01201")
+    judged = release.verdicts(Flow(), "ci", built, KIT)
+    assert judged[(CLKBUF, TT)]["released"]
+    assert not judged[(CLKBUF, "tt_025C_1v77")]["released"]
+    assert judged[(CLKBUF, "tt_025C_1v77")]["figures"] == ["held-out 2.01 ps against 2.00 ps"]
+
+
+@pytest.mark.parametrize("median, measured", [(10.0, False), (9.98, True)], ids=["just past", "just inside"])
+def test_a_base_just_past_its_kit_median_is_not_measured_at_its_steps(median, measured):
+    flow = Flow()
+    models = [SimpleNamespace(cell=CLKBUF, corner=TT, errors=[]), SimpleNamespace(cell=CELL, corner=TT, errors=[]),
+              SimpleNamespace(cell=CLKBUF, corner=SS, errors=[]), SimpleNamespace(cell=CELL, corner=SS, errors=[])]
+    medians = {(CLKBUF, TT): (196, median), (CELL, TT): (980, 9.0), (CLKBUF, SS): (196, 9.0), (CELL, SS): (980, median)}
+    pairs = [(cell, step.name) for cell, step in release.step_pairs(flow, "ci", models, medians)]
+    assert (("clkbuf_8", "tt_025C_1v77") in pairs) == measured
+    assert (("a221oi_2", "ss_n40C_1v25") in pairs) == measured
+    assert ("a221oi_2", "tt_025C_1v77") in pairs and ("clkbuf_8", "ss_n40C_1v25") in pairs
+
+
+def test_a_base_with_failed_runs_is_not_measured_at_its_steps():
+    models = [SimpleNamespace(cell=CLKBUF, corner=TT, errors=["no crossing"])]
+    assert release.step_pairs(Flow(), "ci", models, {(CLKBUF, TT): (196, 3.0)}) == []
+
+
+# MIDPOINTS OF THE LAST REFINEMENT CHECK
+def write_midpoints(out, cells, change=None):
+    rows = []
+    for corner in (TT, SS):
+        for cell in cells:
+            _, arcs = cell_arcs(KIT, Flow().corner(corner), cell, {})
+            for arc in arcs:
+                for site in midpoint_sites(SimpleNamespace(index_1=arc.index_1, index_2=arc.index_2, edges=("rise",),
+                                                           slowest={"rise": numpy.zeros((len(arc.index_1),
+                                                                                         len(arc.index_2)), int)})):
+                    rows += [[corner, cell[17:], arc.name, "Y.A", 0, site.axis, site.interval, site.at, table,
+                              site.slew, site.load, 0.100, 0.1024, 0.0024, 0.0025] for table in arc.table_names]
+    if change:
+        rows = change(rows)
+    write_rows(out / "refine" / "midpoints.csv", MIDPOINT_COLUMNS, rows)
+
+
+@pytest.fixture
+def refined(built, monkeypatch):
+    monkeypatch.setattr(Flow, "refines", lambda flow, name: True)
+    return built
+
+
+def test_midpoints_within_half_the_bound_pass(refined):
+    write_midpoints(refined, (CLKBUF, CELL))
+    assert gate(Flow(), "ci", refined) == 0
+
+
+@pytest.mark.parametrize("simulated, released", [(0.10257, False), (0.10255, True)], ids=["just past", "just inside"])
+def test_a_midpoint_just_past_half_the_bound_leaves_the_cell_out(refined, simulated, released):
+    def change(rows):
+        rows[0][12] = simulated  # clkbuf_8's first row at tt, with its error and bound computed again
+        rows[0][13] = 0.0
+        return rows
+    write_midpoints(refined, (CLKBUF, CELL), change)
+    judged = release.verdicts(Flow(), "ci", refined, KIT)
+    assert judged[(CLKBUF, TT)]["released"] == released
+
+
+def test_a_missing_midpoint_row_leaves_the_cell_out(refined):
+    write_midpoints(refined, (CLKBUF, CELL), lambda rows: rows[1:])
+    judged = release.verdicts(Flow(), "ci", refined, KIT)
+    assert not judged[(CLKBUF, TT)]["released"]
+    assert any("midpoint rows" in reason for reason in judged[(CLKBUF, TT)]["reasons"])
+
+
+def test_a_missing_midpoint_file_fails(refined):
+    with pytest.raises(ReleaseError, match="midpoints.csv is missing"):
+        release.verdicts(Flow(), "ci", refined, KIT)

@@ -65,20 +65,20 @@ class GridKit:
 
 
 def test_an_active_high_enable_reverses_both_senses():
-    arcs = three_state_arcs(GridKit(), SimpleNamespace(name=TT), synthetic("!EN"), {})
+    arcs = three_state_arcs(GridKit(), SimpleNamespace(name=TT, family=TT), synthetic("!EN"), {})
     assert [(arc.timing_type, arc.sense) for arc in arcs] == [(ENABLE, "positive_unate"), (DISABLE, "negative_unate")]
-    data = combinational_arcs(GridKit(), SimpleNamespace(name=TT), synthetic("!EN"), {})
+    data = combinational_arcs(GridKit(), SimpleNamespace(name=TT, family=TT), synthetic("!EN"), {})
     assert [state.assignment for state in data[0].states] == [{"EN": 1}]
 
 
 def test_a_non_unate_three_state_string_fails():
     with pytest.raises(ArcError, match="non_unate"):
-        three_state_arcs(GridKit(), SimpleNamespace(name=TT), synthetic("EN ^ A"), {})
+        three_state_arcs(GridKit(), SimpleNamespace(name=TT, family=TT), synthetic("EN ^ A"), {})
 
 
 def test_a_garbled_three_state_string_fails():
     with pytest.raises(ArcError, match="three_state"):
-        three_state_arcs(GridKit(), SimpleNamespace(name=TT), synthetic("EN &"), {})
+        three_state_arcs(GridKit(), SimpleNamespace(name=TT, family=TT), synthetic("EN &"), {})
 
 
 # EDGE DIRECTION
@@ -236,9 +236,9 @@ def test_second_method_with_a_failed_run_fails_both_rows():
 def test_three_state_with_two_data_inputs():
     cell = synthetic("EN", function="A & B")
     cell.pins = MappingProxyType({**cell.pins, "B": pin("input")})
-    enable, disable = three_state_arcs(GridKit(), SimpleNamespace(name=TT), cell, {})
+    enable, disable = three_state_arcs(GridKit(), SimpleNamespace(name=TT, family=TT), cell, {})
     assert [(state.assignment, state.edge) for state in enable.states] == [
         ({"A": 0, "B": 0}, "fall"), ({"A": 0, "B": 1}, "fall"), ({"A": 1, "B": 0}, "fall"), ({"A": 1, "B": 1}, "rise")]
-    data = combinational_arcs(GridKit(), SimpleNamespace(name=TT), cell, {})
+    data = combinational_arcs(GridKit(), SimpleNamespace(name=TT, family=TT), cell, {})
     assert [(arc.related, [state.assignment for state in arc.states]) for arc in data] == [
         ("A", [{"B": 1, "EN": 0}]), ("B", [{"A": 1, "EN": 0}])]

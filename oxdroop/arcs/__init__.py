@@ -80,10 +80,13 @@ def input_pins(kit_cell):
 
 
 def grid_of(kit, corner, cell, output, related, refined):
-    grid = refined.get(short_name(cell), {}).get(corner.name, {}).get(f"{output}.{related}")
+    """The refined grid of the family committed in flow.toml, or else the kit's grid of the family.
+
+    A step corner has the grid of its family's base, where the kit ships the tables."""
+    grid = refined.get(short_name(cell), {}).get(corner.family, {}).get(f"{output}.{related}")
     if grid:
         return numpy.array(grid["index_1"], float), numpy.array(grid["index_2"], float)
-    index_1, index_2 = kit.grid(corner.name, cell, output, related)
+    index_1, index_2 = kit.grid(corner.family, cell, output, related)
     return numpy.array(index_1, float), numpy.array(index_2, float)
 
 
@@ -93,7 +96,7 @@ def cell_arcs(kit, corner, cell, refined):
     from .sequential import delay_arcs
     from .three_state import three_state_arcs
 
-    kit_cell = kit.cell(corner.name, cell)
+    kit_cell = kit.cell(corner.family, cell)
     arcs = combinational_arcs(kit, corner, kit_cell, refined) + three_state_arcs(kit, corner, kit_cell, refined) + \
         delay_arcs(kit, corner, kit_cell, refined)
     return kit_cell, arcs

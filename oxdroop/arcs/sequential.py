@@ -255,7 +255,7 @@ def kit_constraints(kit_cell):
 
 
 def constraint_grid(kit, corner, kit_cell, pin, related):
-    index_1, index_2 = kit.grid(corner.name, kit_cell.name, pin, related)
+    index_1, index_2 = kit.grid(corner.family, kit_cell.name, pin, related)
     return numpy.array(index_1, float), None if index_2 is None else numpy.array(index_2, float)
 
 

@@ -1,3 +1,4 @@
+from collections import Counter
 from pathlib import Path
 
 import numpy
@@ -13,6 +14,7 @@ FLOP_ATTRIBUTES = ("clear", "preset", "clear_preset_var1", "clear_preset_var2", 
 # TEMPLATE VARIABLES
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+TEMPLATE_VARIABLES = {"del": DELAY_VARIABLES, "vio": CONSTRAINT_VARIABLES, "pulse": CONSTRAINT_VARIABLES[:1]}
 
 
 class LibertyError(Exception):
@@ -53,19 +55,32 @@ def table_lines(name, template, index_1, index_2, values, indent, inner=()):
     return lines + list(inner) + [f"{pad}}}"]
 
 
-def template_name(index_1, index_2):
-    return f"oxdroop_del_{len(index_1)}_{len(index_2)}"
+def grid(kind, index_1, index_2):
+    indices = (index_1,) if index_2 is None else (index_1, index_2)
+    return kind, tuple(tuple(float(number(value)) for value in index) for index in indices)
 
 
-def delay_template(arc):
-    return template_name(arc.index_1, arc.index_2), tuple(zip(DELAY_VARIABLES, (len(arc.index_1), len(arc.index_2))))
+def delay_grid(arc):
+    return grid("del", arc.index_1, arc.index_2)
 
 
-def constraint_template(constraint):
-    if constraint.index_2 is None:
-        return f"oxdroop_pulse_{len(constraint.index_1)}", ((CONSTRAINT_VARIABLES[0], len(constraint.index_1)),)
-    sizes = (len(constraint.index_1), len(constraint.index_2))
-    return f"oxdroop_vio_{sizes[0]}_{sizes[1]}", tuple(zip(CONSTRAINT_VARIABLES, sizes))
+def constraint_grid(constraint):
+    return grid("pulse" if constraint.index_2 is None else "vio", constraint.index_1, constraint.index_2)
+
+
+def template_names(models):
+    grids = set()
+    for model in models:
+        grids.update(delay_grid(arc) for arc in model.arcs)
+        grids.update(constraint_grid(constraint) for constraint in getattr(model, "constraints", []))
+
+    # Grids of one size are counted in sorted order, so a name follows from the grids alone.
+    names, counts = {}, Counter()
+    for kind, indices in sorted(grids):
+        stem = f"oxdroop_{kind}_{'x'.join(str(len(index)) for index in indices)}"
+        counts[stem] += 1
+        names[kind, indices] = f"{stem}_{counts[stem]}"
+    return names
 
 
 def header_lines(name, corner, header, templates):
@@ -101,11 +116,11 @@ def header_lines(name, corner, header, templates):
     ]
     for rail, value in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
         lines.append(f'    voltage_map ("{rail}", {number(value)});')
-    for template, axes in sorted(templates.items()):
+    for (kind, indices), template in sorted(templates.items()):
         lines.append(f'    lu_table_template ("{template}") {{')
-        lines += [f'        variable_{position} : "{variable}";' for position, (variable, _) in enumerate(axes, 1)]
-        lines += [f'        index_{position} ("{row(range(1, size + 1))}");'
-                  for position, (_, size) in enumerate(axes, 1)]
+        lines += [f'        variable_{position} : "{variable}";'
+                  for position, variable in enumerate(TEMPLATE_VARIABLES[kind], 1)]
+        lines += [f'        index_{position} ("{row(index)}");' for position, index in enumerate(indices, 1)]
         lines.append("    }")
     return lines
 
@@ -148,7 +163,8 @@ def test_cell_lines(test_cell):
     return lines + ["        }"]
 
 
-def cell_lines(model, fractions):
+def cell_lines(model, fractions, templates=None):
+    templates = templates or template_names([model])
     kit_cell = model.kit_cell
     constraints = getattr(model, "constraints", [])
     lines = [f'    cell ("{kit_cell.name}") {{', f"        area : {number(lef_area(kit_cell.name))};"]
@@ -167,10 +183,11 @@ def cell_lines(model, fractions):
         if pin.direction == "input" or pin.three_state:
             lines += capacitance_lines(kit_cell.name, pin_name, model.capacitance.get(pin_name))
         if pin.direction != "input":
-            lines += output_lines(pin_name, pin, [arc for arc in model.arcs if arc.output == pin_name], fractions)
+            lines += output_lines(pin_name, pin, [arc for arc in model.arcs if arc.output == pin_name], fractions,
+                                  templates)
         for constraint in constraints:
             if constraint.pin == pin_name:
-                lines += constraint_lines(constraint)
+                lines += constraint_lines(constraint, templates)
         lines.append("        }")
     if kit_cell.test_cell:
         lines += test_cell_lines(kit_cell.test_cell)
@@ -187,7 +204,7 @@ def capacitance_lines(cell, pin_name, capacitance):
             f"            fall_capacitance : {number(fall)};"]
 
 
-def output_lines(pin_name, pin, arcs, fractions):
+def output_lines(pin_name, pin, arcs, fractions, templates):
     lines = [f'            function : "{pin.function}";']
     if pin.three_state:
         lines.append(f'            three_state : "{pin.three_state}";')
@@ -195,7 +212,7 @@ def output_lines(pin_name, pin, arcs, fractions):
         lines.append(f"            max_capacitance : {number(min(arc.index_2[-1] for arc in arcs))};")
         lines.append(f"            max_transition : {number(min(arc.index_1[-1] for arc in arcs))};")
     for arc in arcs:
-        template = template_name(arc.index_1, arc.index_2)
+        template = templates[delay_grid(arc)]
         lines += ["            timing () {",
                   f'                related_pin : "{arc.related}";',
                   f'                timing_sense : "{arc.sense}";',
@@ -216,8 +233,8 @@ def output_lines(pin_name, pin, arcs, fractions):
     return lines
 
 
-def constraint_lines(constraint):
-    template = constraint_template(constraint)[0]
+def constraint_lines(constraint, templates):
+    template = templates[constraint_grid(constraint)]
     lines = ["            timing () {",
              f'                related_pin : "{constraint.related}";',
              f'                timing_type : "{constraint.timing_type}";']
@@ -231,13 +248,10 @@ def constraint_lines(constraint):
 
 
 def write_library(path, name, corner, header, models, fractions):
-    templates = {}
-    for model in models:
-        templates.update(delay_template(arc) for arc in model.arcs)
-        templates.update(constraint_template(constraint) for constraint in getattr(model, "constraints", []))
+    templates = template_names(models)
     lines = header_lines(name, corner, header, templates)
     for model in sorted(models, key=lambda item: item.cell):
-        lines += cell_lines(model, fractions)
+        lines += cell_lines(model, fractions, templates)
     lines.append("}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -23,6 +23,28 @@ The supply sweep runs the first, middle and last index of both axes. The full sc
 
 The signoff run is named `oxdroop_hd-$scope`, so that the runs of each scope keep their own folder under `build/signoff/`, and pending rows can be narrowed to one scope (`oxdroop_hd-ci:...`, `oxdroop_hd-full:...`).
 
+## Dropped-supply libraries
+
+Each step of a sweep family is a corner of its own. `flow.toml` gives the families, the step of 10 mV and the count of six, and the steps are named as the kit names corners (`tt_025C_1v77`). A scope lists the steps it builds: the ci scope `tt_025C_1v77` and `ss_n40C_1v25`, the full scope all twelve.
+
+A step is characterised exactly as its family base: the same kit cell, arcs, grid (refined or the kit's), thresholds, held-out seed, convergence sample, second methods and constraint searches. Its runs use the base's deck with the step's supply set on every run, which is also how the sweep sets it, so a sweep run at a step's supply and grid point is the same cached run. The ECSM crossing times are taken at the fractions of the run's own supply, read back from the supply source, and every crossing is read back from the edge and must lie within 0.1% of that fraction of the run's supply.
+
+The steps are characterised after the kit medians. A cell whose family base was not measured, or missed the 10% kit median there, is not measured at the family's steps, because the same netlist and bench make both and the kit ships no table at a step to judge it by. It stands in `signoff/pending` at each step with the base's figure (`kit median 12.40% at ss_n40C_1v28`). A cell measured at a step is judged there on its held-out points, convergence sample, second methods and constraint tables, with no kit median, and enters that step's library only when they all pass. signoff's reference check reports a step as not applicable.
+
+Each step library has its own header. `oxdroop gate` reads the header of every written library back with the project's Liberty parser and fails when the library name, `nom_voltage`, `nom_temperature`, the default and named `operating_conditions` or a `voltage_map` rail differs from the corner by more than 1 nV. It also fails when a step holds figures of a cell that its base left out.
+
+## Grid refinement
+
+The full scope refines the kit corners' grids before it characterises them. For every cell, corner and arc, the grid is simulated in every side state and the tables are filled. Then every slew interval is simulated at its midpoint at each grid load, and every load interval at its midpoint at each grid slew, in the side states that were slowest for either output edge at the two neighbouring points. Each table's bilinear interpolation at the midpoint is compared with the slowest simulated value, and where it misses by more than half the table bound (2.5% or 1 ps, whichever is larger) the midpoint, rounded to seven significant digits, is added to that axis of the grid. Arcs on the same output and related pin share one grid, so a miss in any of them splits it.
+
+The checks repeat on the grids that changed. `[refinement] passes` in `flow.toml` bounds the passes a grid may have over all runs, and each refined grid keeps its count. The refined grids are written at the end of `flow.toml`, below the line `# REFINED INDICES`, and are committed, so the ci scope simulates them directly and runs no refinement. A later full run checks the committed grids again and adds points only where a check misses with passes to spare. Constraint grids keep the kit's three by three points.
+
+The midpoints of each grid's last check are written to `build/full/refine/midpoints.csv`. The gate computes each error and bound again from the two values there, counts the rows against the committed grid, and leaves a cell out at that corner when any midpoint misses, with the worst one in its pending row. The held-out points are drawn on the refined grid afterwards, strictly inside its intervals, so the gate never judges a midpoint that the refinement saw.
+
+signoff's reference check compares our tables at our own grid points and interpolates the kit's table there, so a refined table has more reference entries than the kit's grid (an 8 by 8 clkbuf_8 table gave 256 entries against 196). The sweep takes the first, middle and last point of the refined grid, and `drift.csv` compares only the points that lie on the kit's grid, looked up by value.
+
+Each library writes one `lu_table_template` per distinct grid, with the grid's own indices.
+
 ## Terminal resistance
 
 Magic's `extresist` network starts each source and drain at the channel edge (the `.tN` node of the device) and holds the diffusion to the licons, the licons and the li1 beyond them. The combined sky130 device models add a terminal resistance of their own, `nrd` and `nrs` squares of the model card's `rsh`. The sky130A combined models (continuous set, subcircuits `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`) default both to `0.14/w` squares, with `rsh = 89.1*nf/w + 443.5` ohm for the nfet and `rsh = 361*nf/w + 1489` ohm for the pfet. The cards set `rdsmod = 0` and `rgatemod = 0`, so the bias-dependent part (`rdsw`) stays inside the channel equations and the gate has no resistance of the model's. That gives 125.05 ohm at each terminal of a 0.65 um nfet and 259.0 ohm at each terminal of a 1 um pfet. ngspice applies the term as a plain series resistor: an operating point at 10 mV across one device in deep triode gives the same current with the default squares as with `nrd=0 nrs=0` between two outside resistors of that value, and 14% (pfet) to 21% (nfet) more current with `nrd=0 nrs=0` alone, as `tests/test_extract.py` checks for both devices. The eight `sky130_fd_pr__special_nfet_01v8` devices of dfrtp_1 and sdfrtp_1 take their model from the sky130_fd_pr primitive models of that device, one per corner, which default `nrd` and `nrs` to zero, so they were counted once before, and the zeros the step gives them change nothing.
