@@ -500,3 +500,78 @@ Before the first ci run of the flops, the planned method (arcs from the ``ff`` g
      - none
      - Unique with CLK low and high at tt and ss, so runs start from it.
      - the bench
+
+Review of the dropped-supply libraries and refinement
+-----------------------------------------------------
+
+The design of the step libraries, the grid refinement, the header check and the nominal-VDD fault was given to a reviewer who had only the requirements, the plan and a description of the design, after it was first built and before its first run. The reviewer worked the cases by hand and did not read the code, run the bench, ``make libs``, CI or signoff. Its findings are D1 to D12. Where the description was read differently from the code, the row says what the code does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - If every ci cell missed its kit median at tt, no cell would be measured at tt_025C_1v77, so the nominal-VDD fault would not be caught and CI would judge no dropped-supply model.
+     - high
+     - None in the design. clkbuf_8 meets its kit median at tt, so the ci step library holds it, and the fault's entry is judged on every landing. Were that to change, signoff's faults check reports the fault as not caught, which fails CI.
+     - signoff's faults check (``ecsm_nominal_vdd``)
+   * - D2
+     - Committed refined grids add points that every CI run simulates, with no bound on the total.
+     - high
+     - The refined grids' cost in the ci scope is measured on two workers before they are committed, and the CI time is recorded with them. The pass count bounds each grid to at most three splits per axis interval.
+     - the CI run in ``doc/results.md``
+   * - D3
+     - After the last allowed split the grid would never be checked, so its midpoint rows would not match it.
+     - none
+     - Not so in the code. A grid is split only while its passes are below the limit, and every split grid is checked again, so the last check is always of the final grid. Passes count the splits.
+     - ``tests/test_refine.py``
+   * - D4
+     - The ci scope runs no refinement, so a cell left out in the full scope for a midpoint miss after its last pass would be released by ci.
+     - medium
+     - A grid whose last check still misses keeps its worst midpoint (table, point and both values) in ``flow.toml``, and the gate of a scope without refinement judges it again from those two values. Every full run checks every committed grid again.
+     - ``tests/test_release.py`` (a committed miss just past and just inside half the bound), ``tests/test_refine.py``
+   * - D5
+     - signoff's reference check compares a refined table at our inserted points with the kit's table interpolated there, which adds the kit's own interpolation error to the kit median.
+     - medium
+     - None. The kit median is signoff's figure, and the kit interpolated between its points is what a timing tool reads from the kit's library. ``doc/method.md`` says how the entries are counted.
+     - ``tests/test_release.py`` (entry count from the refined grid)
+   * - D6
+     - The sweep took the refined grid's own middle point, which refinement may have inserted, so drift rows had no shipped value there.
+     - medium
+     - The sweep takes the kit grid's first, middle and last points, found by value in the refined grid. The three-state case belongs to the load convention of ``oxdroop:miss:three_state_load_offset``.
+     - ``tests/test_sweep.py`` (kit positions in a refined grid, drift by value)
+   * - D7
+     - A read-back miss only leaves the cell out, so the build would fail only if its pending row were missing.
+     - none
+     - Not so in the code. A read-back miss is a table error, and ``oxdroop libs`` exits with status 1 and prints it when any cell of the scope has no table.
+     - ``tests/test_characterise.py`` (the planted patch on a copy), signoff's faults check
+   * - D8
+     - sdfrtp_1 meets its median at tt but is limited to tt_025C_1v80 in ci, so a gate that took every cell would demand it at tt_025C_1v77.
+     - none
+     - Not so in the code. The step cells are the scope's cells at that corner, which honours ``limited``.
+     - ``tests/test_release.py``
+   * - D9
+     - The 0.01-point margin could let a cell at 10.006% count as meeting its median.
+     - none
+     - Not so in the code. The margin makes the rule stricter: a median above 9.99% leaves the cell out at the base and its steps.
+     - ``tests/test_release.py`` (a base just past and just inside)
+   * - D10
+     - A copied ``voltage_map`` rail at 1.8 V beside VPWR, VGND, VPB and VNB would pass the header check of a 1.77 V library.
+     - low
+     - The check names any ``voltage_map`` rail that the cells do not have.
+     - ``tests/test_writer.py``
+   * - D11
+     - At a step, ebufn_4's index is the base's (external load plus the Z capacitance) while the step library writes the step's own Z capacitance.
+     - low
+     - Left to the three-state load convention, which ``oxdroop:miss:three_state_load_offset`` holds. ebufn_4 is not measured at any step in either scope, because it misses its kit median at both bases.
+     - ``oxdroop:miss:three_state_load_offset``
+   * - D12
+     - If step runs were keyed on the step's name and sweep runs on the family, the cache would not share them.
+     - none
+     - Not so in the code. Both are keyed on the family's deck and corner with the supply as a parameter.
+     - the sweep's cache hits in the full run

@@ -1,4 +1,6 @@
 import csv
+import json
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -15,6 +17,7 @@ from .tables import TableError, fill_arc, slowest_figures
 from .validation import table_error
 
 MARKER = "# REFINED INDICES"
+MISSED = ("arc", "table", "slew", "load", "table_value", "simulated", "error", "bound")
 DIGITS = 7  # significant digits of an added index point, one more than the kit writes
 SITES_PER_BLOCK = 42  # half the midpoints of a 7 by 7 grid, so that one arc does not hold the last worker
 COLUMNS = ["corner", "cell", "arc", "grid", "passes", "axis", "interval", "at", "table", "slew", "load",
@@ -112,15 +115,21 @@ def refined_text(grids, source):
              "# with the interval midpoints that bilinear interpolation missed by more than half the table bound."]
     for cell in sorted(grids):
         for family in sorted(grids[cell]):
-            entries = {key: entry for key, entry in grids[cell][family].items() if entry["passes"] > 0}
+            entries = {key: entry for key, entry in grids[cell][family].items()
+                       if entry["passes"] > 0 or "missed" in entry}
             if not entries:
                 continue
             lines += ["", f"[refined.{cell}.{family}]"]
             for key, entry in sorted(entries.items()):
                 index_1 = ", ".join(repr(value) for value in entry["index_1"])
                 index_2 = ", ".join(repr(value) for value in entry["index_2"])
+                missed_text = ""
+                if "missed" in entry:
+                    fields = ", ".join(f"{name} = {json.dumps(value) if isinstance(value, str) else repr(float(value))}"
+                                       for name, value in entry["missed"].items())
+                    missed_text = f", missed = {{{fields}}}"
                 lines.append(f'"{key}" = {{passes = {entry["passes"]}, index_1 = [{index_1}], '
-                             f'index_2 = [{index_2}]}}')
+                             f'index_2 = [{index_2}]{missed_text}}}')
     return "\n".join(lines) + "\n"
 
 
@@ -255,9 +264,27 @@ def refine(flow, scope, jobs, out, log=sys.stderr, flow_path=None):
         if not open_keys:
             break
 
+    # A grid whose last check still misses keeps its worst midpoint in flow.toml, so that the ci scope, which
+    # runs no refinement, leaves the cell out there too.
+    for (cell, corner, _), rows in final.items():
+        failing = [row for row in rows if missed(row) and "grid" in row]
+        if failing:
+            family = flow.corner(corner).family
+            worst = max(failing, key=lambda row: row["error"] / row["bound"] if "bound" in row else math.inf)
+            entry = grids.setdefault(cell, {}).setdefault(family, {}).setdefault(worst["grid"], {})
+            arc = next(arc for arc in cell_arcs(kit, flow.corner(corner), cell, grids)[1]
+                       if grid_key(arc) == worst["grid"])
+            entry.update(grid_entry(arc, entry.get("passes", 0)))
+            held = entry.get("missed")
+            if held is None or held_ratio(held) < held_ratio(worst):
+                entry["missed"] = {name: worst[name] for name in MISSED if name in worst}
     write_grids(flow_path or flow.path, grids, scope)
     write_rows(out / "refine" / "midpoints.csv", final)
     return transients
+
+
+def held_ratio(row):
+    return row["error"] / row["bound"] if "bound" in row else math.inf
 
 
 def plain(value):

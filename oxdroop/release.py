@@ -310,6 +310,8 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
         item.missing += count_problems(arcs, item, int(flow.accuracy["heldout_points"]))
         if refined and corner.role == "kit":
             item.missing += midpoint_problems(arcs, item)
+        elif corner.role == "kit":
+            item.midpoints += committed_misses(flow, cell, corner, arcs, bound_pct, bound_ps * 1e-12 / units[corner.name])
         item.missing += constraint_problems(flop_constraints(kit, corner, kit_cell), item)
         # signoff's reference check compares no three_state_disable group.
         expected = sum(len(arc.table_names) * len(arc.index_1) * len(arc.index_2) for arc in arcs
@@ -368,6 +370,26 @@ def midpoint_problems(arcs, item):
         if len(rows) != sites * len(arc.table_names):
             problems.append(f"{arc.name} has {len(rows)} midpoint rows, not {sites * len(arc.table_names)}")
     return problems
+
+
+def committed_misses(flow, cell, corner, arcs, bound_pct, bound_time):
+    """The worst midpoint of each committed grid whose last refinement check missed, judged again."""
+    rows = []
+    grids = flow.refined.get(short_name(cell), {}).get(corner.family, {})
+    for arc in arcs:
+        held = grids.get(f"{arc.output}.{arc.related}", {}).get("missed")
+        if held is None or held.get("arc") != arc.name:
+            continue
+        row = {"arc": arc.name, "table": held.get("table", "all")}
+        if "table_value" in held:
+            row.update(slew=held["slew"], load=held["load"], table_value=held["table_value"],
+                       simulated=held["simulated"])
+            row["error"], row["bound"] = table_error(held["table_value"], held["simulated"], bound_pct / 2.0,
+                                                     bound_time / 2.0)
+        else:
+            row["error"] = str(held.get("error", "a midpoint of the last refinement check missed"))
+        rows.append(row)
+    return rows
 
 
 def midpoint_misses(item):

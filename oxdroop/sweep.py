@@ -91,9 +91,22 @@ def sweep_indices(index):
     return sorted({0, len(index) // 2, len(index) - 1})
 
 
+def kit_positions(index, kit_index):
+    """Where the kit grid's first, middle and last points lie in a grid that holds them all."""
+    positions = []
+    for value in (kit_index[0], kit_index[len(kit_index) // 2], kit_index[-1]):
+        found = numpy.flatnonzero(numpy.isclose(index, value, rtol=1e-9, atol=0.0))
+        if found.size != 1:
+            raise SweepError(f"the grid {list(index)} does not hold the kit's point {value:g} once")
+        positions.append(int(found[0]))
+    return sorted(set(positions))
+
+
 def sweep_points(arc, pattern):
-    """The first, middle and last index of both axes, all nine pairs or the three on the diagonal."""
-    slews, loads = sweep_indices(arc.index_1), sweep_indices(arc.index_2)
+    """The first, middle and last point of the kit's grid on both axes, all nine pairs or the three on the diagonal.
+
+    A refined grid is swept at the kit's points, so that each has a shipped value to drift from."""
+    slews, loads = arc.sweep_axes or (sweep_indices(arc.index_1), sweep_indices(arc.index_2))
     if pattern == "grid":
         return [(i, j) for i in slews for j in loads]
     if pattern == "diagonal":
@@ -117,7 +130,11 @@ def supplies(flow, corner):
 def swept_arcs(flow, kit, corner, cell):
     """Every arc but the disable arcs, whose delay is the driver turning off and has no output edge to derate."""
     kit_cell, arcs = cell_arcs(kit, corner, cell, flow.refined)
-    return kit_cell, [arc for arc in arcs if arc.timing_type != DISABLE]
+    arcs = [arc for arc in arcs if arc.timing_type != DISABLE]
+    for arc in arcs:
+        kit_index_1, kit_index_2 = kit.grid(corner.family, kit_cell.name, arc.output, arc.related)
+        arc.sweep_axes = (kit_positions(arc.index_1, kit_index_1), kit_positions(arc.index_2, kit_index_2))
+    return kit_cell, arcs
 
 
 def plan_sweep(flow, kit, header, corner, cell, pattern):

@@ -109,3 +109,28 @@ def test_a_scope_may_limit_a_cell_to_some_of_its_corners(tmp_path):
         path.write_text(text.replace(limited, wrong, 1))
         with pytest.raises(ConfigError):
             Flow(path).pairs("ci")
+
+
+# STEP CORNERS
+def test_each_family_has_its_six_steps_named_as_the_kit_names_corners():
+    flow = Flow()
+    step = flow.corner("ss_n40C_1v25")
+    assert (step.process, step.temp, step.vdd, step.role, step.family) == ("ss", -40.0, 1.25, "step", "ss_n40C_1v28")
+    assert [corner.name for corner in flow.steps("full")][:6] == [f"tt_025C_1v{79 - k}" for k in range(6)]
+    assert [corner.name for corner in flow.steps("ci")] == ["tt_025C_1v77", "ss_n40C_1v25"]
+
+
+def test_a_limited_cell_is_not_built_at_the_steps_of_its_scope():
+    pairs = [(cell, corner.name) for cell, corner in Flow().step_pairs("ci")]
+    assert ("sdfrtp_1", "tt_025C_1v77") not in pairs and ("clkbuf_8", "tt_025C_1v77") in pairs
+    assert ("sdfrtp_1", "tt_025C_1v77") in [(cell, corner.name) for cell, corner in Flow().step_pairs("full")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('steps = ["tt_025C_1v77", "ss_n40C_1v25"]', 'steps = ["tt_025C_1v80"]', "not a step"),
+    ('steps = ["tt_025C_1v77", "ss_n40C_1v25"]', 'steps = ["tt_025C_1v72"]', "tt_025C_1v72 is not"),
+    ("step_mv = 10", "step_mv = 7", "cannot hold"),
+], ids=["a kit corner as a step", "a step past the last", "a step the name cannot hold"])
+def test_a_wrong_step_fails(tmp_path, old, new, message):
+    with pytest.raises(ConfigError, match=message):
+        Flow(edited(tmp_path, old, new)).steps("ci")

@@ -168,3 +168,17 @@ def test_a_negative_pass_count_fails(tmp_path):
     path.write_text(path.read_text().replace("passes = 3", "passes = -1"))
     with pytest.raises(Exception, match="passes"):
         Flow(path)
+
+
+def test_a_grid_that_still_misses_keeps_its_worst_midpoint_in_the_flow_file(tmp_path):
+    path = flow_copy(tmp_path)
+    missed = {"arc": "inv_1/A-Y/negative_unate", "table": "cell_fall", "slew": 0.3, "load": 0.01,
+              "table_value": 0.1, "simulated": 0.1031, "error": 0.0031, "bound": 0.0025775}
+    failed = {"arc": "inv_1/A-Y/negative_unate", "table": "all", "slew": 0.3, "load": 0.01,
+              "error": 'glitch of 0.4 V "at" the output'}
+    grid = {"passes": 3, "index_1": [0.01, 0.3, 1.5], "index_2": [0.0005, 0.01]}
+    write_grids(path, {"inv_1": {"tt_025C_1v80": {"Y.A": dict(grid, missed=missed)},
+                                 "ss_n40C_1v28": {"Y.A": dict(grid, passes=0, missed=failed)}}}, "full")
+    refined = Flow(path).refined["inv_1"]
+    assert refined["tt_025C_1v80"]["Y.A"]["missed"] == missed
+    assert refined["ss_n40C_1v28"]["Y.A"]["missed"] == failed

@@ -806,3 +806,22 @@ def test_a_missing_midpoint_row_leaves_the_cell_out(refined):
 def test_a_missing_midpoint_file_fails(refined):
     with pytest.raises(ReleaseError, match="midpoints.csv is missing"):
         release.verdicts(Flow(), "ci", refined, KIT)
+
+
+@pytest.mark.parametrize("simulated, released", [(0.10257, False), (0.10255, True)], ids=["just past", "just inside"])
+def test_a_committed_midpoint_miss_leaves_the_cell_out_of_a_scope_without_refinement(built, monkeypatch, simulated,
+                                                                                      released):
+    flow = Flow()
+    _, arcs = cell_arcs(KIT, flow.corner(TT), CLKBUF, {})
+    missed = {"arc": arcs[0].name, "table": "cell_rise", "slew": 0.5, "load": 0.01, "table_value": 0.100,
+              "simulated": simulated, "error": 0.0, "bound": 1.0}
+    grid = {"passes": 3, "index_1": list(arcs[0].index_1), "index_2": list(arcs[0].index_2), "missed": missed}
+    start = Flow.__init__
+
+    def with_grid(flow, *arguments):
+        start(flow, *arguments)
+        flow.refined = {"clkbuf_8": {TT: {"X.A": grid}}}
+    monkeypatch.setattr(Flow, "__init__", with_grid)
+    judged = release.verdicts(Flow(), "ci", built, KIT)
+    assert judged[(CLKBUF, TT)]["released"] == released
+    assert judged[(CLKBUF, "tt_025C_1v77")]["released"]

@@ -5,7 +5,8 @@ import numpy
 import pytest
 
 from oxdroop.config import Flow
-from oxdroop.sweep import (Fit, SweepError, SweepPoint, class_worst, drift_rows, fit_log_ratio, judge, supplies,
+from oxdroop.sweep import (Fit, SweepError, SweepPoint, class_worst, drift_rows, fit_log_ratio, judge, kit_positions,
+                           supplies,
                            swept_corners, worst_first)
 
 DIRECT = {25: 1.775, 45: 1.755}
@@ -174,7 +175,7 @@ def test_derates_file_keeps_numpy_delays_as_plain_numbers(tmp_path):
 def test_sweep_points_of_the_grid_and_the_diagonal():
     from types import SimpleNamespace
     from oxdroop.sweep import sweep_points
-    arc = SimpleNamespace(index_1=list(range(7)), index_2=list(range(5)))
+    arc = SimpleNamespace(index_1=list(range(7)), index_2=list(range(5)), sweep_axes=None)
     assert sweep_points(arc, "grid") == [(i, j) for i in (0, 3, 6) for j in (0, 2, 4)]
     assert sweep_points(arc, "diagonal") == [(0, 0), (3, 2), (6, 4)]
     with pytest.raises(SweepError, match="not one of"):
@@ -184,3 +185,29 @@ def test_sweep_points_of_the_grid_and_the_diagonal():
 def test_scopes_name_their_sweep_points():
     flow = Flow()
     assert flow.sweep_pattern("ci") == "diagonal" and flow.sweep_pattern("full") == "grid"
+
+
+def test_a_refined_grid_is_swept_at_the_kits_first_middle_and_last_points():
+    kit_index = numpy.array([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5])
+    refined = numpy.array([0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.650743, 1.0753715, 1.5])
+    assert kit_positions(refined, kit_index) == [0, 3, 8]
+    assert refined[len(refined) // 2] not in kit_index  # the refined grid's own middle is a point it added
+
+
+def test_a_grid_that_lacks_a_kit_point_is_not_swept():
+    with pytest.raises(SweepError, match="does not hold the kit's point 0.122474"):
+        kit_positions(numpy.array([0.01, 0.1, 1.5]), numpy.array([0.01, 0.0531329, 0.122474, 0.282311, 1.5]))
+
+
+def test_drift_finds_the_kits_value_of_a_refined_grid_point_by_value():
+    item = point()
+    item.point, item.slew, item.load = (3, 0), 0.122474, 0.001
+    item.transitions = {vdd: 50e-12 for vdd in item.delays}
+    table = SimpleNamespace(index_1=numpy.array([0.01, 0.05, 0.122474]), index_2=numpy.array([0.001]),
+                            values=numpy.array([[0.3], [0.2], [0.1]]))
+    timing = SimpleNamespace(related_pin="A", timing_sense="positive_unate", timing_type="combinational",
+                             tables={"cell_rise": table})
+    rows = drift_rows([item], SimpleNamespace(timing={"X": [timing]}), STEPS, 1e-9)
+    assert rows and all(row["kit_ps"] == pytest.approx(100.0) for row in rows)
+    item.slew = 0.09  # a point that refinement added has no shipped value
+    assert drift_rows([item], SimpleNamespace(timing={"X": [timing]}), STEPS, 1e-9) == []

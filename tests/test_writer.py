@@ -451,3 +451,9 @@ def test_a_truncated_or_binary_library_cannot_be_checked(tmp_path):
     path.write_bytes(bytes(range(256)))
     with pytest.raises(HeaderError, match="step.lib"):
         header_problems(path, STEP)
+
+
+def test_a_voltage_map_rail_the_cells_do_not_have_is_named(tmp_path):
+    path = write_step(tmp_path)
+    edit(path, ('    voltage_map ("VNB", 0);', '    voltage_map ("VNB", 0);\n    voltage_map ("KAPWR", 1.8);'))
+    assert header_problems(path, STEP) == ["voltage_map KAPWR is 1.8, a rail the cells do not have"]

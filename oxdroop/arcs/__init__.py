@@ -44,6 +44,7 @@ class Arc:
     precursor: dict = field(default_factory=dict)
     heldout: list = field(default_factory=list)
     errors: list = field(default_factory=list)
+    sweep_axes: tuple | None = None  # positions of the kit grid's first, middle and last points in a refined grid
 
     @property
     def name(self):

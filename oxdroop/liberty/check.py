@@ -66,8 +66,11 @@ def header_problems(path, corner):
             if len(args) != 2 or args[0] in voltage_map:
                 raise KitError(f"voltage_map {args} of {where} is not one (name, value) per rail")
             voltage_map[args[0]] = number(args[1], f"voltage_map {args[0]} of {where}")
-        for rail, wanted in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
+        rails = {"VPWR": corner.vdd, "VGND": 0.0, "VPB": corner.vdd, "VNB": 0.0}
+        for rail, wanted in rails.items():
             compare(f"voltage_map {rail}", voltage_map.get(rail), wanted, VOLTAGE_TOLERANCE)
+        problems += [f"voltage_map {rail} is {voltage_map[rail]}, a rail the cells do not have"
+                     for rail in sorted(set(voltage_map) - set(rails))]
     except KitError as error:
         raise HeaderError(f"cannot read the header of {path}: {error}") from None
     return problems
