@@ -76,7 +76,8 @@ def judge_site(arc, site, results, header, bound_pct, bound_time):
 
 
 def missed(row):
-    return "bound" not in row or row["error"] > row["bound"]
+    """A midpoint past the whole table bound, twice the bound that a split answers, or one whose run failed."""
+    return "bound" not in row or row["error"] > 2.0 * row["bound"]
 
 
 def next_grid(arc, rows):
@@ -270,7 +271,7 @@ def refine(flow, scope, jobs, out, log=sys.stderr, flow_path=None):
         failing = [row for row in rows if missed(row) and "grid" in row]
         if failing:
             family = flow.corner(corner).family
-            worst = max(failing, key=lambda row: row["error"] / row["bound"] if "bound" in row else math.inf)
+            worst = max(failing, key=held_ratio)
             entry = grids.setdefault(cell, {}).setdefault(family, {}).setdefault(worst["grid"], {})
             arc = next(arc for arc in cell_arcs(kit, flow.corner(corner), cell, grids)[1]
                        if grid_key(arc) == worst["grid"])
@@ -284,7 +285,7 @@ def refine(flow, scope, jobs, out, log=sys.stderr, flow_path=None):
 
 
 def held_ratio(row):
-    return row["error"] / row["bound"] if "bound" in row else math.inf
+    return row["error"] / (2.0 * row["bound"]) if "bound" in row else math.inf
 
 
 def plain(value):

@@ -279,8 +279,8 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
             else:
                 item.update(located(row, path), axis=int(number(row["axis"], path)),
                             table_value=number(row["table_value"], path), simulated=number(row["simulated"], path))
-                item["error"], item["bound"] = table_error(item["table_value"], item["simulated"], bound_pct / 2.0,
-                                                           bound_ps / 2.0 * 1e-12 / units[row["corner"]])
+                item["error"], item["bound"] = table_error(item["table_value"], item["simulated"], bound_pct,
+                                                           bound_ps * 1e-12 / units[row["corner"]])
             entry(row["cell"], row["corner"], path).midpoints.append(item)
 
     # KIT MEDIANS
@@ -373,7 +373,7 @@ def midpoint_problems(arcs, item):
 
 
 def committed_misses(flow, cell, corner, arcs, bound_pct, bound_time):
-    """The worst midpoint of each committed grid whose last refinement check missed, judged again."""
+    """The worst midpoint of each committed grid whose last refinement check missed the table bound, judged again."""
     rows = []
     grids = flow.refined.get(short_name(cell), {}).get(corner.family, {})
     for arc in arcs:
@@ -384,8 +384,7 @@ def committed_misses(flow, cell, corner, arcs, bound_pct, bound_time):
         if "table_value" in held:
             row.update(slew=held["slew"], load=held["load"], table_value=held["table_value"],
                        simulated=held["simulated"])
-            row["error"], row["bound"] = table_error(held["table_value"], held["simulated"], bound_pct / 2.0,
-                                                     bound_time / 2.0)
+            row["error"], row["bound"] = table_error(held["table_value"], held["simulated"], bound_pct, bound_time)
         else:
             row["error"] = str(held.get("error", "a midpoint of the last refinement check missed"))
         rows.append(row)

@@ -182,3 +182,9 @@ def test_a_grid_that_still_misses_keeps_its_worst_midpoint_in_the_flow_file(tmp_
     refined = Flow(path).refined["inv_1"]
     assert refined["tt_025C_1v80"]["Y.A"]["missed"] == missed
     assert refined["ss_n40C_1v28"]["Y.A"]["missed"] == failed
+
+
+@pytest.mark.parametrize("error, misses", [(0.002001, True), (0.001999, False)], ids=["just past", "just inside"])
+def test_after_the_last_pass_a_midpoint_misses_only_past_the_whole_table_bound(error, misses):
+    row = {"arc": "inv_1/A-Y/negative_unate", "table": "cell_rise", "error": error, "bound": 0.001}
+    assert refine.missed(row) == misses

@@ -170,6 +170,14 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
         return [cell for cell in found if full_name(cell) in cells], corners
 
     monkeypatch.setattr(Flow, "scope", some_cells)
+
+    # The figures below are written on the kit's grids, whatever grids flow.toml commits.
+    start = Flow.__init__
+
+    def kit_grids(flow, *arguments):
+        start(flow, *arguments)
+        flow.refined = {}
+    monkeypatch.setattr(Flow, "__init__", kit_grids)
     flow = Flow()
     out = tmp_path / "ci"
     heldout, convergence, reference, derates, disable = [], [], {TT: [], SS: []}, [], []
@@ -785,8 +793,8 @@ def test_midpoints_within_half_the_bound_pass(refined):
     assert gate(Flow(), "ci", refined) == 0
 
 
-@pytest.mark.parametrize("simulated, released", [(0.10257, False), (0.10255, True)], ids=["just past", "just inside"])
-def test_a_midpoint_just_past_half_the_bound_leaves_the_cell_out(refined, simulated, released):
+@pytest.mark.parametrize("simulated, released", [(0.10527, False), (0.10526, True)], ids=["just past", "just inside"])
+def test_a_midpoint_just_past_the_table_bound_after_the_last_pass_leaves_the_cell_out(refined, simulated, released):
     def change(rows):
         rows[0][12] = simulated  # clkbuf_8's first row at tt, with its error and bound computed again
         rows[0][13] = 0.0
@@ -808,7 +816,7 @@ def test_a_missing_midpoint_file_fails(refined):
         release.verdicts(Flow(), "ci", refined, KIT)
 
 
-@pytest.mark.parametrize("simulated, released", [(0.10257, False), (0.10255, True)], ids=["just past", "just inside"])
+@pytest.mark.parametrize("simulated, released", [(0.10527, False), (0.10526, True)], ids=["just past", "just inside"])
 def test_a_committed_midpoint_miss_leaves_the_cell_out_of_a_scope_without_refinement(built, monkeypatch, simulated,
                                                                                       released):
     flow = Flow()

@@ -123,4 +123,9 @@ def test_the_study_runs_end_to_end_on_one_cell_and_corner(tmp_path):
     assert study("schematic", "smallest", Flow(path)) == 0
     rows = (ROOT / "build" / "study" / "schematic" / "kit_medians.csv").read_text().splitlines()
     assert rows[0] == "cell,corner,entries,median_pct"
-    assert [row.split(",")[:3] for row in rows[1:]] == [["sky130_fd_sc_hd__clkbuf_8", "tt_025C_1v80", "196"]]
+    from oxdroop.arcs import cell_arcs
+    from oxdroop.kit import Kit
+    flow = Flow(path)
+    (arc,) = cell_arcs(Kit(flow.kit), flow.corner("tt_025C_1v80"), "clkbuf_8", flow.refined)[1]
+    entries = str(4 * len(arc.index_1) * len(arc.index_2))  # the committed grid's points, at which signoff compares
+    assert [row.split(",")[:3] for row in rows[1:]] == [["sky130_fd_sc_hd__clkbuf_8", "tt_025C_1v80", entries]]
