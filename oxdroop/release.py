@@ -9,6 +9,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from .arcs import DISABLE, cell_arcs
 from .config import ROOT, full_name, short_name
 from .kit import Kit
@@ -687,13 +689,25 @@ def disable_kit_rows(models):
             for table in ("cell_rise", "cell_fall"):
                 for pairing, kit_table in (("as written", table), ("swapped", swap(table))):
                     shipped = kit[0].tables.get(kit_table)
-                    if shipped is None or shipped.values.shape != arc.tables[table].shape:
-                        raise ReleaseError(f"{arc.name}: the kit's {kit_table} is not on the table's grid")
-                    errors = [abs(own - other) / max(abs(other), 1e-3) * 100.0 for own, other in
-                              zip(arc.tables[table].ravel() * 1e3, shipped.values.ravel() * 1e3)]
+                    if shipped is None:
+                        raise ReleaseError(f"{arc.name}: the kit has no {kit_table} at {model.corner}")
+                    own = on_kit_grid(arc, table, shipped)
+                    errors = [abs(ours - other) / max(abs(other), 1e-3) * 100.0 for ours, other in
+                              zip(own.ravel() * 1e3, shipped.values.ravel() * 1e3)]
                     rows.append([model.cell, model.corner, arc.name, table, pairing, kit_table, len(errors),
                                  f"{statistics.median(errors):.2f}"])
     return rows
+
+
+def on_kit_grid(arc, table, shipped):
+    """Our table at the kit's grid points, which a refined grid holds among its own."""
+    positions = []
+    for ours, kits in ((arc.index_1, shipped.index_1), (arc.index_2, shipped.index_2)):
+        found = [numpy.flatnonzero(numpy.isclose(ours, value, rtol=1e-9, atol=0.0)) for value in kits]
+        if any(place.size != 1 for place in found):
+            raise ReleaseError(f"{arc.name}: the kit's grid is not within the table's grid")
+        positions.append([int(place[0]) for place in found])
+    return arc.tables[table][numpy.ix_(*positions)]
 
 
 def swap(table):

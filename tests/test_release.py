@@ -579,6 +579,7 @@ def test_disable_tables_are_compared_with_the_kit_as_written_and_swapped():
     shipped = next(timing for timing in kit_cell.timing["Z"] if timing.timing_type == DISABLE)
     rise, fall = shipped.tables["cell_rise"].values, shipped.tables["cell_fall"].values
     arc = SimpleNamespace(timing_type=DISABLE, output="Z", related="TE_B", name="ebufn_4/TE_B-Z/disable",
+                          index_1=shipped.tables["cell_rise"].index_1, index_2=shipped.tables["cell_rise"].index_2,
                           tables={"cell_rise": rise * 1.1, "cell_fall": fall.copy()})
     model = SimpleNamespace(errors=[], arcs=[arc], kit_cell=kit_cell, cell=EBUFN, corner=TT)
     rows = {(row[3], row[4]): row for row in release.disable_kit_rows([model])}
@@ -589,6 +590,18 @@ def test_disable_tables_are_compared_with_the_kit_as_written_and_swapped():
     errors = sorted(abs(a * 1.1 - b) / max(abs(b), 1e-6) * 100 for a, b in zip(rise.ravel(), fall.ravel()))
     assert rows[("cell_rise", "swapped")][7] == f"{errors[24]:.2f}" and by_hand > 10
     assert rows[("cell_rise", "swapped")][5] == "cell_fall"
+
+    # A refined grid is compared at the kit's points alone, and one that lacks a kit point fails.
+    middle = 0.5 * (arc.index_1[0] + arc.index_1[1])
+    refined = SimpleNamespace(**vars(arc))
+    refined.index_1 = numpy.insert(arc.index_1, 1, middle)
+    refined.tables = {name: numpy.insert(values, 1, 1e3, axis=0) for name, values in arc.tables.items()}
+    model.arcs = [refined]
+    assert {(row[3], row[4]): row for row in release.disable_kit_rows([model])} == rows
+    refined.index_1 = numpy.delete(refined.index_1, 0)
+    refined.tables = {name: values[1:] for name, values in refined.tables.items()}
+    with pytest.raises(ReleaseError, match="not within the table's grid"):
+        release.disable_kit_rows([model])
 
 
 # FLOP FIGURES
