@@ -108,7 +108,11 @@ def fill_arc(arc, grid_results, header, fractions):
             if arc.has_ecsm:
                 arc.tables[f"{edge_name}_transition"][i, j] = \
                     transition / header.slew_derate_from_library / header.time_unit
-                arc.ecsm[edge_name][i][j] = ecsm_times(edge, fractions, supply, header.time_unit)
+                try:
+                    arc.ecsm[edge_name][i][j] = ecsm_times(edge, fractions, supply, header.time_unit)
+                except TableError as error:
+                    arc.errors.append(f"{arc.name} slew {arc.index_1[i]:g} load {arc.index_2[j]:g}: {error}")
+                    continue
             arc.slowest[edge_name][i, j] = state_index
 
 
