@@ -99,13 +99,17 @@ def test_unknown_sweep_points_fail(tmp_path):
 # LIMITED CELLS
 def test_a_scope_may_limit_a_cell_to_some_of_its_corners(tmp_path):
     text = (ROOT / "flow.toml").read_text()
-    limited = 'limited = {sdfrtp_1 = ["tt_025C_1v80"]}'
+    limited = 'limited = {sdfrtp_1 = ["tt_025C_1v80"], a221oi_2 = ["tt_025C_1v80", "tt_025C_1v77"]}'
     assert limited in text
     pairs = [(cell, corner.name) for cell, corner in Flow().pairs("ci")]
     assert ("sdfrtp_1", "tt_025C_1v80") in pairs and ("sdfrtp_1", "ss_n40C_1v28") not in pairs
+    assert ("a221oi_2", "tt_025C_1v80") in pairs and ("a221oi_2", "ss_n40C_1v28") not in pairs
     assert ("clkbuf_8", "ss_n40C_1v28") in pairs
+    steps = [(cell, corner.name) for cell, corner in Flow().step_pairs("ci")]
+    assert ("a221oi_2", "tt_025C_1v77") in steps and ("a221oi_2", "ss_n40C_1v25") not in steps
     path = tmp_path / "flow.toml"
-    for wrong in ('limited = {sdfrtp_1 = ["tt_100C_1v80"]}', 'limited = {dfrtp_1 = ["tt_025C_1v80"]}'):
+    for wrong in ('limited = {sdfrtp_1 = ["tt_100C_1v80"]}', 'limited = {dfrtp_1 = ["tt_025C_1v80"]}',
+                  'limited = {sdfrtp_1 = ["tt_025C_1v74"]}'):
         path.write_text(text.replace(limited, wrong, 1))
         with pytest.raises(ConfigError):
             Flow(path).pairs("ci")

@@ -177,6 +177,7 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
     def kit_grids(flow, *arguments):
         start(flow, *arguments)
         flow.refined = {}
+        flow.data["scope"]["ci"]["limited"] = {}
     monkeypatch.setattr(Flow, "__init__", kit_grids)
     flow = Flow()
     out = tmp_path / "ci"
@@ -767,7 +768,7 @@ def test_a_base_just_past_its_kit_median_is_not_measured_at_its_steps(median, me
     models = [SimpleNamespace(cell=CLKBUF, corner=TT, errors=[]), SimpleNamespace(cell=CELL, corner=TT, errors=[]),
               SimpleNamespace(cell=CLKBUF, corner=SS, errors=[]), SimpleNamespace(cell=CELL, corner=SS, errors=[])]
     medians = {(CLKBUF, TT): (196, median), (CELL, TT): (980, 9.0), (CLKBUF, SS): (196, 9.0), (CELL, SS): (980, median)}
-    pairs = [(cell, step.name) for cell, step in release.step_pairs(flow, "ci", models, medians)]
+    pairs = [(cell, step.name) for cell, step in release.step_pairs(flow, "full", models, medians)]
     assert (("clkbuf_8", "tt_025C_1v77") in pairs) == measured
     assert (("a221oi_2", "ss_n40C_1v25") in pairs) == measured
     assert ("a221oi_2", "tt_025C_1v77") in pairs and ("clkbuf_8", "ss_n40C_1v25") in pairs
@@ -775,7 +776,7 @@ def test_a_base_just_past_its_kit_median_is_not_measured_at_its_steps(median, me
 
 def test_a_base_with_failed_runs_is_not_measured_at_its_steps():
     models = [SimpleNamespace(cell=CLKBUF, corner=TT, errors=["no crossing"])]
-    assert release.step_pairs(Flow(), "ci", models, {(CLKBUF, TT): (196, 3.0)}) == []
+    assert release.step_pairs(Flow(), "full", models, {(CLKBUF, TT): (196, 3.0)}) == []
 
 
 # MIDPOINTS OF THE LAST REFINEMENT CHECK

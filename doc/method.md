@@ -4,7 +4,7 @@ These notes give the method as the code runs it, where it differs from or adds t
 
 ## Stages and libraries
 
-`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, characterisation, the unreleased write, the kit medians, the sweep and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
+`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, refinement (full scope only), characterisation of the kit corners, the unreleased write, the kit medians, characterisation of the steps, the sweep and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
 
 Every figure that a verdict depends on is written before the release:
 
@@ -16,6 +16,7 @@ Every figure that a verdict depends on is written before the release:
 | `validate/precursors.csv` | the largest precursor of each arc and output edge |
 | `reference/reference.CORNER.csv` | signoff's rows of our values against the kit's, from which the per-cell medians are taken |
 | `sweep/derates.csv` | each sweep point, by arc and sense, with its delay at every supply, its fit, its direct check and its status |
+| `refine/midpoints.csv` | the full scope's last refinement check of every grid: each midpoint and table, with the interpolated and simulated value |
 
 The release reads these files back and judges each cell and corner of the scope from them. It computes each held-out and convergence error again from the two values it compares, with the bound from `flow.toml`, and fits each sweep point again from its stored delays. It also counts the rows, so that every arc has its six held-out points and four convergence points, every table point of the kit's grid its reference entries, and every sweep point its row. A cell enters `build/SCOPE/lib/CORNER/` only when it was measured, its held-out points and its convergence sample meet their bounds, its kit median is under the bound less 0.01 points, and no derate of it missed. `oxdroop gate` judges every cell and corner again from the same files, and fails when `release.json` does not hold exactly one verdict for each of them or disagrees with the figures, when a library holds a cell that does not belong in it or lacks one that does, when a corner folder is not of the scope, or when a left-out cell has no row in `signoff/pending` that names it with its own figures. A row keyed by the cell and corner lists it, and so does the corner's row where no cell passed at that corner. The reason is read in clauses split at semicolons, and one clause must name the cell and quote each of its failing figures as the gate prints them (for example `kit median 18.30%` or `held-out 4.04 ps against 2.30 ps`). The gate prints the row that it expects.
 
@@ -39,7 +40,7 @@ The full scope refines the kit corners' grids before it characterises them. For 
 
 The checks repeat on the grids that changed. `[refinement] passes` in `flow.toml` bounds the passes a grid may have over all runs, and each refined grid keeps its count. The refined grids are written at the end of `flow.toml`, below the line `# REFINED INDICES`, and are committed, so the ci scope simulates them directly and runs no refinement. A later full run checks the committed grids again and adds points only where a check misses with passes to spare. Constraint grids keep the kit's three by three points.
 
-The midpoints of each grid's last check are written to `build/full/refine/midpoints.csv`. The gate computes each error and bound again from the two values there, counts the rows against the committed grid, and leaves a cell out at that corner when any midpoint misses, with the worst one in its pending row. The held-out points are drawn on the refined grid afterwards, strictly inside its intervals, so the gate never judges a midpoint that the refinement saw.
+The midpoints of each grid's last check are written to `build/full/refine/midpoints.csv`. A midpoint that still misses half the bound after the last split is kept in the table, and one that misses the whole table bound (5% or 2 ps) leaves its cell out at that corner. The gate computes each error and bound again from the two values in the file, counts the rows against the committed grid, and quotes the worst miss in the cell's pending row. A grid that ends past the table bound also keeps its worst midpoint (table, point and both values) in `flow.toml`, so the ci scope, which runs no refinement, judges it again and leaves the cell out as well. The held-out points are drawn on the refined grid afterwards, strictly inside its intervals, so the gate never judges a midpoint that the refinement saw.
 
 signoff's reference check compares our tables at our own grid points and interpolates the kit's table there, so a refined table has more reference entries than the kit's grid (an 8 by 8 clkbuf_8 table gave 256 entries against 196). The sweep takes the first, middle and last point of the refined grid, and `drift.csv` compares only the points that lie on the kit's grid, looked up by value.
 

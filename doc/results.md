@@ -20,6 +20,42 @@ Every cell of the full scope is measured at both kit corners (run V). clkbuf_8, 
 
 Run V is the first full run with the flops. For the nine other cells it gave the verdicts and figures of run U. Run U is the first run with ebufn_4 and with the characterisation split into arc derivation, request planning, table assembly and validation. For the eight other cells it gave the kit medians, the verdicts and the worst held-out, convergence and precursor figures of run N to the last digit. The ci scope (clkbuf_8, a221oi_2 and ebufn_4, and sdfrtp_1 at tt) gave the same verdicts and figures in the CI runs (runs C9, C11 and C13). No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
 
+## Grid refinement
+
+The refined grids committed in `flow.toml` come from run R, the refine stage of the full scope run alone from an empty cache. It made four checks and three splits, 46,874 transients with the repeats that the cache served. Run R2 ran the stage again from R's cache at the code that records a grid's remaining miss, and wrote the same grids. Run W checked every committed grid again from an empty cache and split none.
+
+Of the 56 grids of the two kit corners (one per cell, corner, output and related pin), 43 gained points: 33 on the slew axis alone and 10 on both axes. The side states multiply the grid, so the transients of one table point in every state grew as below.
+
+| Cell | tt_025C_1v80, kit grid | refined | ss_n40C_1v28, kit grid | refined |
+|---|---|---|---|---|
+| clkbuf_8 | 49 | 56 | 49 | 63 |
+| a221oi_2 | 1,029 | 2,751 | 1,029 | 2,301 |
+| mux2i_1 | 294 | 434 | 294 | 434 |
+| fa_1 | 882 | 1,050 | 882 | 882 |
+| ebufn_4 | 245 | 420 | 245 | 357 |
+| inv_1 | 49 | 132 | 49 | 77 |
+| nand2_1 | 98 | 220 | 98 | 154 |
+| nor2_1 | 98 | 221 | 98 | 154 |
+| xor2_1 | 196 | 280 | 196 | 308 |
+| sdfrtp_1 | 294 | 356 | 294 | 294 |
+| dfrtp_1 | 147 | 209 | 147 | 147 |
+
+Half of the added slews lie above 0.47 ns at tt and above 0.43 ns at ss, and the point most often added at tt is 1.075 ns, between the kit's last two slews. The largest grids are a221oi_2's A1 at tt (19 by 16) and B1 at ss (20 by 17), split three times at the fastest slews and lightest loads.
+
+After the third split, five arcs still miss their midpoints by more than the table bound. Each cell is left out at that corner with the figure, and each was already left out there for another reason.
+
+| Cell | Corner | Arc and table | Midpoint (slew, load) | Error against the bound |
+|---|---|---|---|---|
+| ebufn_4 | ss | TE_B to Z three_state_disable cell_fall | 0.452 ns, 5.2 fF | 171.31 ps against 2.00 ps |
+| a221oi_2 | tt | A1 to Y fall_transition | 0.0287 ns, 0.5 fF | 4.88 ps against 2.00 ps |
+| a221oi_2 | tt | A2 to Y fall_transition | 0.0173 ns, 0.5 fF | 4.83 ps against 2.06 ps |
+| sdfrtp_1 | tt | RESET_B to Q clear fall_transition | 1.5 ns, 28.3 fF | 10.04 ps against 8.01 ps |
+| dfrtp_1 | tt | RESET_B to Q clear fall_transition | 1.5 ns, 32.5 fF | 9.66 ps against 9.61 ps |
+
+ebufn_4's disable midpoint sits on the step in the 1-to-Z delay (`oxdroop:heldout:ebufn_4/ss_n40C_1v28`), where the simulated value is -3.0 ps and the table 168.3 ps. Two more grids end their third split inside the table bound but past half of it: a221oi_2's B1 at ss (2.33 ps against 2.85 ps) and fa_1's B to COUT at tt (1.27 ps against 2.00 ps).
+
+The held-out points moved with the grids. In run K, a221oi_2's worst held-out point at tt uses 0.53 of its bound (B1 to Y cell_fall at slew 0.795 ns, load 28.1 fF), where the kit's grid missed four points, and ebufn_4's at ss uses 0.21, where the disable step missed by 213.03 ps. signoff's reference check compares at the refined points with the kit's table interpolated there, so the kit medians moved too: a221oi_2 from 11.15% to 11.27% at tt and from 11.49% to 10.65% at ss, ebufn_4 from 15.46% to 16.33% and from 10.43% to 10.48%, clkbuf_8 from 3.27% to 3.28% and from 12.40% to 12.27%, and sdfrtp_1's delay and slew median from 3.22% to 3.04% (run K against run C13).
+
 ## Three-state buffer
 
 ebufn_4 is measured with its data arc (A to Z), its three_state_enable arc and its three_state_disable arc (TE_B to Z) on the kit's 7 by 7 grids, as `method.md` describes. Figures of run U.
