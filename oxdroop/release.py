@@ -1,4 +1,5 @@
 import csv
+import fnmatch
 import json
 import math
 import re
@@ -946,6 +947,13 @@ def library_problems(flow, out, corners, judged):
     return problems
 
 
+def reasons_for(rows, keys):
+    """The reasons of the rows whose key is one of the keys, or matches one where the row's key holds a * (as
+    signoff reads them, so that one row can stand for the six steps of a family)."""
+    return [reason for pattern, reason in rows.items()
+            if any(fnmatch.fnmatchcase(key, pattern.replace("[", "[[]").replace("?", "[?]")) for key in keys)]
+
+
 def pending_problems(flow, scope, corners, judged, rows):
     problems = []
     names = (flow.library, f"{flow.library}-{scope}")
@@ -957,10 +965,10 @@ def pending_problems(flow, scope, corners, judged, rows):
         for item in left:
             cell_keys = [f"{name}:liberty:{item['cell']}/{corner.name}/present" for name in names]
             corner_keys = [f"{name}:liberty:{corner.name}/present" for name in names] if empty else []
-            if not any(row_lists(rows[key], item["cell"], item["figures"], False, flow.cells)
-                       for key in cell_keys if key in rows) \
-                    and not any(row_lists(rows[key], item["cell"], item["figures"], True, flow.cells)
-                                for key in corner_keys if key in rows):
+            if not any(row_lists(reason, item["cell"], item["figures"], False, flow.cells)
+                       for reason in reasons_for(rows, cell_keys)) \
+                    and not any(row_lists(reason, item["cell"], item["figures"], True, flow.cells)
+                                for reason in reasons_for(rows, corner_keys)):
                 missing.append(item)
         problems += [f"{short_name(item['cell'])} at {corner.name} is left out, and no row of signoff/pending "
                      f"names it with its own figures ({', '.join(item['figures'])})" for item in missing]

@@ -847,3 +847,14 @@ def test_a_committed_midpoint_miss_leaves_the_cell_out_of_a_scope_without_refine
     judged = release.verdicts(Flow(), "ci", built, KIT)
     assert judged[(CLKBUF, TT)]["released"] == released
     assert judged[(CLKBUF, "tt_025C_1v77")]["released"]
+
+
+def test_a_row_with_a_star_stands_for_every_step_it_matches(built):
+    pending = built.parent / "pending"
+    text = PENDING.replace(f"{CELL}/tt_025C_1v77/present", f"{CELL}/tt_025C_1v7*/present")
+    pending.write_text(text)
+    assert gate(Flow(), "ci", built) == 0
+    pending.write_text(text.replace(f"{CELL}/tt_025C_1v7*/present", f"{CELL}/tt_025C_1v8*/present"))
+    assert gate(Flow(), "ci", built) == 1
+    pending.write_text(text.replace(f"kit median 18.00% at {TT}", "kit median 18.00%"))
+    assert gate(Flow(), "ci", built) == 1
