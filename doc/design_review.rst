@@ -28,8 +28,8 @@ First review
    * - 3
      - Refinement of every midpoint in every side state costs 4,872 runs a pass.
      - high
-     - Not built yet. The tables use the kit's index grids, and ``flow.toml`` has a ``refined`` table for committed indices.
-     - ``oxdroop:stage:refinement``
+     - The midpoints run only in the side states that were slowest at either neighbouring point, and only on the grids that changed after the first check. The full scope's refinement took 46,874 transients over four checks (run R), and a later full run checks the committed grids once (23,976 transients in run W).
+     - ``tests/test_refine.py``, runs R and W in ``doc/results.md``
    * - 4
      - Counting 101 levels rejects every point, because a falling edge never reaches 0% and Miller feedthrough crosses 100% twice.
      - high
@@ -113,8 +113,8 @@ The cases were found by reading the plan and the specification. Where a part is 
    * - 3
      - Ten of the twelve dropped supplies get no Liberty file, so a 30 mV sag at tt cannot be timed.
      - high
-     - Each of the twelve steps stands in the pending list as a full library. At the measured costs (about 3,400 transients a corner for the eight combinational cells in the full run, and 0.36 s of one worker a transient in an earlier ``make bench`` run) the twelve libraries add about 41,000 transients, 4.1 core-hours, before the flops and ebufn_4.
-     - ``oxdroop:corner:*``
+     - Each of the twelve steps gets a full library, measured for every cell whose family base met its kit median. Run W, the first full run with them, took 7,843 s on five workers (10.9 worker-hours) and 82,346 transients: 23,976 to check the refined grids, 17,700 at the kit corners, 29,816 at the six tt steps for five cells, most of the time in the flops' constraint searches, and 10,854 in the sweep. No cell is measured at an ss step, because every cell misses its kit median at ss_n40C_1v28. The plan's budget of about 8 hours of one core for a full run is exceeded by that figure.
+     - run W in ``doc/results.md``
    * - 4
      - Leaving inv_1 out makes Yosys mapping and the timed-path gate impossible.
      - high
@@ -523,8 +523,8 @@ The design of the step libraries, the grid refinement, the header check and the 
    * - D2
      - Committed refined grids add points that every CI run simulates, with no bound on the total.
      - high
-     - The refined grids' cost in the ci scope is measured on two workers before they are committed, and the CI time is recorded with them. The pass count bounds each grid to at most three splits per axis interval.
-     - the CI run in ``doc/results.md``
+     - The pass count bounds each grid to three splits. The refined grids' cost was measured on two workers: run C16 took 48.6 minutes, past the 45 that CI may take, so the ci scope builds a221oi_2 at tt only, and run C17 took 32.2 minutes. ``oxdroop:scope:ci`` states the narrowing.
+     - runs C16 and C17 in ``doc/results.md``
    * - D3
      - After the last allowed split the grid would never be checked, so its midpoint rows would not match it.
      - none
@@ -572,6 +572,6 @@ The design of the step libraries, the grid refinement, the header check and the 
      - ``oxdroop:miss:three_state_load_offset``
    * - D12
      - If step runs were keyed on the step's name and sweep runs on the family, the cache would not share them.
-     - none
-     - Not so in the code. Both are keyed on the family's deck and corner with the supply as a parameter.
-     - the sweep's cache hits in the full run
+     - low
+     - Both are keyed on the family's deck and corner with the supply as a parameter, but a run's window follows the previous point of its block, and the sweep orders its points by supply, so its runs at a step miss the cache wherever the two windows differ. How many did was not counted. The time is recorded with run W, and sharing the windows is not built.
+     - run W's stage times in ``doc/results.md``

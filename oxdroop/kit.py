@@ -364,7 +364,8 @@ def read_driver_waveform(library, where):
     return name, slews, voltages, times
 
 
-def read_header(text, source):
+def library_group(text, source, until_end=True):
+    """The library group's own statements, read up to the end of the text (a header cut before the first cell)."""
     parser = Parser(text, source)
     kind, name, position = parser.next()
     if kind != "word" or name != "library":
@@ -372,7 +373,11 @@ def read_header(text, source):
     parser.expect("(")
     names = parser.arguments()
     parser.expect("{")
-    library = parser.body("library", names, until_end=True)
+    return parser.body("library", names, until_end=until_end)
+
+
+def read_header(text, source):
+    library = library_group(text, source)
     where = f"library of {source}"
 
     thresholds = {}
@@ -423,7 +428,7 @@ def read_header(text, source):
     waveform, slews, voltages, times = read_driver_waveform(library, where)
 
     return Header(
-        library=names[0] if names else "",
+        library=library.args[0] if library.args else "",
         time_unit=unit(library, "time_unit", "s", where),
         capacitive_load_unit=capacitance,
         voltage_unit=unit(library, "voltage_unit", "V", where),

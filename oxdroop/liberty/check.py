@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from ..kit import FIRST_CELL, KitError, Parser, number, required, required_number
+from ..kit import FIRST_CELL, KitError, library_group, number, required, required_number
 
 VOLTAGE_TOLERANCE = 1e-9  # V
 
@@ -10,19 +10,12 @@ class HeaderError(Exception):
 
 
 # The kit's read_header is not used here because it asks for a normalized_driver_waveform and a
-# default_max_transition, which a written library does not carry. The same parser reads the library group instead.
+# default_max_transition, which a written library does not carry. Its library group is read the same way.
 def read_library(path):
     try:
         text = Path(path).read_text(encoding="ascii")
         cell = FIRST_CELL.search(text)
-        parser = Parser(text[:cell.start()] if cell else text, str(path))
-        kind, name, position = parser.next()
-        if kind != "word" or name != "library":
-            parser.fail("the file does not start with a library group", position)
-        parser.expect("(")
-        names = parser.arguments()
-        parser.expect("{")
-        return parser.body("library", names, until_end=cell is not None)
+        return library_group(text[:cell.start()] if cell else text, str(path), until_end=cell is not None)
     except (OSError, UnicodeDecodeError, KitError) as error:
         raise HeaderError(f"cannot read the header of {path}: {error}") from None
 

@@ -18,7 +18,7 @@ Every figure that a verdict depends on is written before the release:
 | `sweep/derates.csv` | each sweep point, by arc and sense, with its delay at every supply, its fit, its direct check and its status |
 | `refine/midpoints.csv` | the full scope's last refinement check of every grid: each midpoint and table, with the interpolated and simulated value |
 
-The release reads these files back and judges each cell and corner of the scope from them. It computes each held-out and convergence error again from the two values it compares, with the bound from `flow.toml`, and fits each sweep point again from its stored delays. It also counts the rows, so that every arc has its six held-out points and four convergence points, every table point of the kit's grid its reference entries, and every sweep point its row. A cell enters `build/SCOPE/lib/CORNER/` only when it was measured, its held-out points and its convergence sample meet their bounds, its kit median is under the bound less 0.01 points, and no derate of it missed. `oxdroop gate` judges every cell and corner again from the same files, and fails when `release.json` does not hold exactly one verdict for each of them or disagrees with the figures, when a library holds a cell that does not belong in it or lacks one that does, when a corner folder is not of the scope, or when a left-out cell has no row in `signoff/pending` that names it with its own figures. A row keyed by the cell and corner lists it, and so does the corner's row where no cell passed at that corner. The reason is read in clauses split at semicolons, and one clause must name the cell and quote each of its failing figures as the gate prints them (for example `kit median 18.30%` or `held-out 4.04 ps against 2.30 ps`). The gate prints the row that it expects.
+The release reads these files back and judges each cell and corner of the scope from them. It computes each held-out and convergence error again from the two values it compares, with the bound from `flow.toml`, and fits each sweep point again from its stored delays. It also counts the rows, so that every arc has its six held-out points and four convergence points, every table point of the kit's grid its reference entries, and every sweep point its row. A cell enters `build/SCOPE/lib/CORNER/` only when it was measured, its held-out points and its convergence sample meet their bounds, its kit median is under the bound less 0.01 points, and no derate of it missed. `oxdroop gate` judges every cell and corner again from the same files, and fails when `release.json` does not hold exactly one verdict for each of them or disagrees with the figures, when a library holds a cell that does not belong in it or lacks one that does, when a corner folder is not of the scope, or when a left-out cell has no row in `signoff/pending` that names it with its own figures. A row keyed by the cell and corner lists it, and so does the corner's row where no cell passed at that corner. The reason is read in clauses split at semicolons, and one clause must name the cell and quote each of its failing figures as the gate prints them (for example `kit median 18.30%` or `held-out 4.04 ps against 2.30 ps`). A row whose key holds `*` stands for every cell and corner that it matches, as signoff reads it, so one row can list a cell at the six steps of a family. The gate prints the row that it expects.
 
 The supply sweep runs the first, middle and last index of both axes. The full scope takes all nine pairs of them, and the ci scope the three on the diagonal (`sweep_points` in `flow.toml`), because with ebufn_4 the nine pairs took CI past 45 minutes on two workers (run C9 in `results.md`). The release counts the sweep rows of each scope by its own pattern.
 
@@ -28,7 +28,7 @@ The signoff run is named `oxdroop_hd-$scope`, so that the runs of each scope kee
 
 Each step of a sweep family is a corner of its own. `flow.toml` gives the families, the step of 10 mV and the count of six, and the steps are named as the kit names corners (`tt_025C_1v77`). A scope lists the steps it builds: the ci scope `tt_025C_1v77` and `ss_n40C_1v25`, the full scope all twelve.
 
-A step is characterised exactly as its family base: the same kit cell, arcs, grid (refined or the kit's), thresholds, held-out seed, convergence sample, second methods and constraint searches. Its runs use the base's deck with the step's supply set on every run, which is also how the sweep sets it, so a sweep run at a step's supply and grid point is the same cached run. The ECSM crossing times are taken at the fractions of the run's own supply, read back from the supply source, and every crossing is read back from the edge and must lie within 0.1% of that fraction of the run's supply.
+A step is characterised exactly as its family base: the same kit cell, arcs, grid (refined or the kit's), thresholds, held-out seed, convergence sample, second methods and constraint searches. Its runs use the base's deck with the step's supply set on every run, which is also how the sweep sets it. A sweep run at a step's supply and grid point then differs from the step's own run only in its window, which follows the previous point of its block, so the cache serves it only where the two windows agree. The ECSM crossing times are taken at the fractions of the run's own supply, read back from the supply source, and every crossing is read back from the edge and must lie within 0.1% of that fraction of the run's supply.
 
 The steps are characterised after the kit medians. A cell whose family base was not measured, or missed the 10% kit median there, is not measured at the family's steps, because the same netlist and bench make both and the kit ships no table at a step to judge it by. It stands in `signoff/pending` at each step with the base's figure (`kit median 12.40% at ss_n40C_1v28`). A cell measured at a step is judged there on its held-out points, convergence sample, second methods and constraint tables, with no kit median, and enters that step's library only when they all pass. signoff's reference check reports a step as not applicable.
 

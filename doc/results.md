@@ -2,23 +2,40 @@
 
 ## Libraries
 
-Every cell of the full scope is measured at both kit corners (run V). clkbuf_8, fa_1 and mux2i_1 are released at tt_025C_1v80. Every other cell and corner is left out for its kit median or, for the flops at tt, for their constraint tables between grid points. Each left-out cell stands in `signoff/pending` with the figures below.
+Every cell of the full scope is measured at both kit corners on the refined grids, and every cell whose family base met its kit median is measured at that family's six steps (run W). clkbuf_8, fa_1 and mux2i_1 are released at tt_025C_1v80 and at each of the six tt steps. No cell is released at ss_n40C_1v28, so no cell is measured at its steps. Each left-out cell stands in `signoff/pending` with the figures below.
 
-| Cell | tt_025C_1v80 | ss_n40C_1v28 |
-|---|---|---|
-| clkbuf_8 | released | kit median 12.40% |
-| a221oi_2 | kit median 11.15%, held-out 4.69 ps against 2.50 ps | kit median 11.49% |
-| mux2i_1 | released | kit median 16.08%, held-out 37.46 ps against 29.74 ps |
-| fa_1 | released | kit median 25.14% |
-| ebufn_4 | kit median 15.46% | kit median 10.43%, held-out 213.03 ps against 16.36 ps |
-| inv_1 | kit median 12.68% | kit median 30.20% |
-| nand2_1 | kit median 14.87% | kit median 27.82% |
-| nor2_1 | kit median 13.34%, held-out 11.54 ps against 10.67 ps | kit median 23.88%, convergence 1.210 ps against 1.090 ps, derate fit residual 0.00310 |
-| xor2_1 | kit median 11.74% | kit median 18.20% |
-| sdfrtp_1 | constraint held-out 123.25 ps against 22.20 ps | kit median 22.67%, constraint held-out 288.01 ps against 46.71 ps |
-| dfrtp_1 | constraint held-out 101.47 ps against 17.66 ps | kit median 22.99%, constraint held-out 431.78 ps against 60.47 ps |
+| Cell | tt_025C_1v80 | tt steps (1v79 to 1v74) | ss_n40C_1v28 | ss steps (1v27 to 1v22) |
+|---|---|---|---|---|
+| clkbuf_8 | released | released at all six | kit median 12.27% | not measured |
+| a221oi_2 | kit median 11.27%, midpoint 4.88 ps against 2.00 ps | not measured | kit median 10.65% | not measured |
+| mux2i_1 | released | released at all six | kit median 15.69% | not measured |
+| fa_1 | released | released at all six | kit median 25.14% | not measured |
+| ebufn_4 | kit median 16.33% | not measured | kit median 10.48%, midpoint 171.31 ps against 2.00 ps | not measured |
+| inv_1 | kit median 11.92% | not measured | kit median 28.26% | not measured |
+| nand2_1 | kit median 13.59% | not measured | kit median 25.24% | not measured |
+| nor2_1 | kit median 12.66% | not measured | kit median 22.59%, convergence 1.210 ps against 1.090 ps, derate fit residual 0.00310 | not measured |
+| xor2_1 | kit median 11.70% | not measured | kit median 16.66% | not measured |
+| sdfrtp_1 | constraint held-out 123.25 ps against 22.20 ps, midpoint 10.04 ps against 8.01 ps | constraint held-out at each step | kit median 22.67%, constraint held-out 288.01 ps against 46.71 ps | not measured |
+| dfrtp_1 | constraint held-out 101.47 ps against 17.66 ps, midpoint 9.66 ps against 9.61 ps | constraint held-out at each step | kit median 22.99%, constraint held-out 431.78 ps against 60.47 ps | not measured |
 
-Run V is the first full run with the flops. For the nine other cells it gave the verdicts and figures of run U. Run U is the first run with ebufn_4 and with the characterisation split into arc derivation, request planning, table assembly and validation. For the eight other cells it gave the kit medians, the verdicts and the worst held-out, convergence and precursor figures of run N to the last digit. The ci scope (clkbuf_8, a221oi_2 and ebufn_4, and sdfrtp_1 at tt) gave the same verdicts and figures in the CI runs (runs C9, C11 and C13). No cell passed at ss_n40C_1v28, so that corner has no released library in either scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at both corners, with a datasheet for each.
+The refined grids removed every held-out miss of the delay and slew tables that run V had: a221oi_2's at tt, mux2i_1's and ebufn_4's at ss and nor2_1's at tt. The cells they left out are still out for their kit medians, and three of them now for a midpoint that still misses after the third refinement pass. The ci scope (clkbuf_8 and ebufn_4 at both kit corners, a221oi_2 and sdfrtp_1 at tt, and the steps tt_025C_1v77 and ss_n40C_1v25) gave the same verdicts and figures in runs K and C17. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at every corner and step, with a datasheet for each.
+
+## Dropped-supply libraries
+
+Each tt step has a library of its own with clkbuf_8, fa_1 and mux2i_1, all from run W. The held-out worst is the largest share of its bound over the three cells' tables. signoff's arcs check passed every item of the unreleased step libraries (run S8, 177 items a step, the two flops among them), and of the released ones (run S9, 119 items a library, the same at tt_025C_1v80). Its liberty check passed every item of the cells written in both runs, and listed each left-out cell and each ss corner, all of which stand in `signoff/pending`.
+
+| Step | Cells written | Held-out worst | signoff arcs, unreleased (S8) | signoff arcs, released (S9) |
+|---|---|---|---|---|
+| tt_025C_1v79 | clkbuf_8, fa_1, mux2i_1 | 16.2 ps against 33.9 ps (mux2i_1 A0 to Y cell_fall at slew 1.18 ns, load 45 fF) | 177 of 177 | 119 of 119 |
+| tt_025C_1v78 | clkbuf_8, fa_1, mux2i_1 | 18.2 ps against 37.4 ps (mux2i_1 A0 to Y cell_fall at slew 1.35 ns, load 48 fF) | 177 of 177 | 119 of 119 |
+| tt_025C_1v77 | clkbuf_8, fa_1, mux2i_1 | 17.5 ps against 39.3 ps (mux2i_1 A1 to Y cell_fall at slew 1.30 ns, load 52 fF) | 177 of 177 | 119 of 119 |
+| tt_025C_1v76 | clkbuf_8, fa_1, mux2i_1 | 5.16 ps against 12.6 ps (fa_1 CIN to SUM cell_rise at slew 0.423 ns, load 1.0 fF) | 177 of 177 | 119 of 119 |
+| tt_025C_1v75 | clkbuf_8, fa_1, mux2i_1 | 5.59 ps against 13.0 ps (fa_1 B to COUT cell_rise at slew 0.418 ns, load 0.67 fF) | 177 of 177 | 119 of 119 |
+| tt_025C_1v74 | clkbuf_8, fa_1, mux2i_1 | 4.67 ps against 11.5 ps (clkbuf_8 A to X cell_rise at slew 0.510 ns, load 1.1 fF) | 177 of 177 | 119 of 119 |
+
+sdfrtp_1 and dfrtp_1 are measured at every tt step. Their delay and slew tables meet the held-out bound there, and their constraint tables miss it between the kit's 3 by 3 points at every step, as at the base (0.14 to 0.81 of the bound for the delay tables, and constraint held-out misses from 13.65 ps against 3.59 ps to 138.91 ps against 12.73 ps). The other six cells miss their kit median at tt and are not measured at the tt steps. No cell is measured at an ss step, because every cell misses its kit median at ss_n40C_1v28. The kit ships no table at a step, so signoff's reference check reports each step as not applicable.
+
+In the ci scope, tt_025C_1v77 holds clkbuf_8, with a held-out worst of 3.27 ps against 19.6 ps (fall_transition at slew 1.45 ns, load 399 fF), and signoff's arcs check passed its items in runs C16 and C17. ss_n40C_1v25 has no cell.
 
 ## Grid refinement
 
@@ -308,6 +325,19 @@ Runs C9 and U shared the machine of eight cores (2 + 5 workers) for most of C9, 
 
 Run C13 ran with its processes bound to two cores of the eight while run V used five others, and took 31.2 minutes with 641 tests passed and the listed miss, and signoff OPEN only on the rows of `signoff/pending`. Its transient count holds each constraint search's evaluations and reference run. The ci scope builds sdfrtp_1 at tt only (`limited` in `flow.toml`), and the full scope builds both flops at both corners. The narrowing was chosen before run C13, from trial characterisations of sdfrtp_1 alone in which its ss runs took as long as its tt runs. A ci scope with sdfrtp_1 at ss as well was not run on two cores.
 
+With the refined grids and the step libraries:
+
+| Stage | Run C16, ci scope with a221oi_2 at ss, 2 workers | Run C17, ci scope with a221oi_2 at tt only, 2 workers | Run W, full scope with twelve steps, 5 workers |
+|---|---|---|---|
+| refine (full scope only) | | | 1,889 s (23,976 transients) |
+| characterise the kit corners | 1,994 s (8,616 transients) | 1,394 s (6,159 transients) | 1,335 s (17,700 transients) |
+| kit medians | 4.4 s | 2.6 s | 4.2 s |
+| characterise the steps | 34 s (66 transients) | 23 s (66 transients) | 3,723 s (29,816 transients) |
+| sweep | 295 s (1,512 transients) | 168 s (945 transients) | 864 s (10,854 transients) |
+| whole `.ci/run` or `make libs` | 2,915 s, of which signoff's faults check 395 s | 1,929 s, of which signoff's faults check 211 s | 7,843 s |
+
+Runs C16 and C17 ran bound to two cores of the eight while run W used five others, on clean clones with an empty HOME, and ended with exit 0, 730 tests passed and the listed miss, and signoff OPEN only on the rows of `signoff/pending`. C16 took 48.6 minutes, past the 45 that CI may take, because a221oi_2's refined grids at ss hold 2,301 runs of a point in every state against 1,029 on the kit's grid. The ci scope therefore builds a221oi_2 at tt only (`limited` in `flow.toml`, and `oxdroop:scope:ci`), and C17 took 32.2 minutes. Run W made 82,346 transients in 2 hours 11 minutes on five workers. Its steps stage is dominated by the flops' constraint searches at the six tt steps (1,872 searches), and its refine stage checks every committed grid again. We did not count how many of the sweep's runs the cache served from the steps.
+
 ## Runs
 
 | Run | Commit | Command | Jobs | Date |
@@ -329,5 +359,13 @@ Run C13 ran with its processes bound to two cores of the eight while run V used 
 | S7 | a9f38c0 | `signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`, on the unreleased libraries of run V | | 2026-12-20 |
 | C15 | 8f3eeda | `.ci/run` on a clean clone with an empty HOME and the default worker count, after the review's last mends: exit 0 in 810 s, 647 tests passed and the listed miss, the same verdicts, signoff OPEN only on the rows of `signoff/pending` | 8 | 2026-12-20 |
 | C14 | 01b26bb | `.ci/run` on a clean clone with an empty HOME and the default worker count, alone on the machine: exit 0 in 914 s, 647 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending` | 8 | 2026-12-20 |
+| R | 782967e | the refine stage of `oxdroop libs --scope full` run alone (`refine.refine`), from an empty cache, which wrote the refined grids | 6 | 2026-12-20 |
+| R2 | c169a56 | the refine stage again from run R's cache, which wrote the same grids and each grid's remaining miss | 8 | 2026-12-20 |
+| K | a571e92 | `oxdroop libs --scope ci` served from the cache of runs R and of a first ci run, with the refined grids; the sample Liberty files and the ci pending rows come from it | 3 | 2026-12-20 |
+| W | a571e92 | `make libs` on a clean clone with an empty HOME, from an empty cache; its gate failed on the missing rows of the steps, and `oxdroop gate --scope full` passed with the rows written from its figures (commit b2703e6) | 5 | 2026-12-20 |
+| C16 | 9a10166 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside run W: exit 0 in 2,915 s | 2 | 2026-12-20 |
+| C17 | 8fbcee8 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside run W, with a221oi_2 at tt only in the ci scope: exit 0 in 1,929 s | 2 | 2026-12-20 |
+| S8 | a571e92 | `signoff run signoff/oxdroop_hd.toml -D scope=full_steps_unreleased --only liberty,arcs`, on the unreleased step libraries of run W | | 2026-12-20 |
+| S9 | a571e92 | `signoff run signoff/oxdroop_hd.toml -D scope=full --only liberty,arcs,reference`, on the released libraries of run W | | 2026-12-20 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
