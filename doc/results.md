@@ -336,7 +336,7 @@ With the refined grids and the step libraries:
 | sweep | 295 s (1,512 transients) | 168 s (945 transients) | 864 s (10,854 transients) |
 | whole `.ci/run` or `make libs` | 2,915 s, of which signoff's faults check 395 s | 1,929 s, of which signoff's faults check 211 s | 7,843 s |
 
-Runs C16 and C17 ran bound to two cores of the eight while run W used five others, on clean clones with an empty HOME, and ended with exit 0, 730 tests passed and the listed miss, and signoff OPEN only on the rows of `signoff/pending`. C16 took 48.6 minutes, past the 45 that CI may take, because a221oi_2's refined grids at ss hold 2,301 runs of a point in every state against 1,029 on the kit's grid. The ci scope therefore builds a221oi_2 at tt only (`limited` in `flow.toml`, and `oxdroop:scope:ci`), and C17 took 32.2 minutes. Run W made 82,346 transients in 2 hours 11 minutes on five workers. Its steps stage is dominated by the flops' constraint searches at the six tt steps (1,872 searches), and its refine stage checks every committed grid again. We did not count how many of the sweep's runs the cache served from the steps.
+Runs C16 and C17 ran bound to two cores of the eight while run W used five others, on clean clones with an empty HOME, and ended with exit 0, 730 tests passed and the listed miss, and signoff OPEN only on the rows of `signoff/pending`. C16 took 48.6 minutes, past the 45 that CI may take, because a221oi_2's refined grids at ss hold 2,301 runs of a point in every state against 1,029 on the kit's grid. The ci scope therefore builds a221oi_2 at tt only (`limited` in `flow.toml`, and `oxdroop:scope:ci`), and C17 took 32.2 minutes. Run C18, at the final code and alone on the machine, took 31.6 minutes (1,256 s to characterise, 202 s to sweep). Run W made 82,346 transients in 2 hours 11 minutes on five workers. Its steps stage is dominated by the flops' constraint searches at the six tt steps (1,872 searches), and its refine stage checks every committed grid again. We did not count how many of the sweep's runs the cache served from the steps.
 
 ## Runs
 
@@ -365,6 +365,7 @@ Runs C16 and C17 ran bound to two cores of the eight while run W used five other
 | W | a571e92 | `make libs` on a clean clone with an empty HOME, from an empty cache; its gate failed on the missing rows of the steps, and `oxdroop gate --scope full` passed with the rows written from its figures (commit b2703e6) | 5 | 2026-12-20 |
 | C16 | 9a10166 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside run W: exit 0 in 2,915 s | 2 | 2026-12-20 |
 | C17 | 8fbcee8 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside run W, with a221oi_2 at tt only in the ci scope: exit 0 in 1,929 s | 2 | 2026-12-20 |
+| C18 | ea0d868 | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine: exit 0 in 1,893 s, 731 tests passed and the listed miss, the verdicts of run C17, signoff OPEN only on the rows of `signoff/pending` | 2 | 2026-12-20 |
 | S8 | a571e92 | `signoff run signoff/oxdroop_hd.toml -D scope=full_steps_unreleased --only liberty,arcs`, on the unreleased step libraries of run W | | 2026-12-20 |
 | S9 | a571e92 | `signoff run signoff/oxdroop_hd.toml -D scope=full --only liberty,arcs,reference`, on the released libraries of run W | | 2026-12-20 |
 
