@@ -10,8 +10,8 @@ from .bench.runner import run_blocks
 from .bench.search import measure_or_search
 from .config import short_name
 from .kit import Kit
-from .planning import (block_for, bench_options, capacitance_requests, cell_circuit, heldout_points, point_request,
-                       state_groups, three_state_outputs)
+from .planning import (block_for, bench_options, capacitance_requests, cell_circuit, grid_requests, heldout_points,
+                       point_request, state_groups, three_state_outputs)
 from .tables import TableError, fill_arc, fill_constraint, pin_capacitance
 from .validation import (compare_heldout, constraint_blocks, constraint_rows, convergence_blocks, convergence_rows,
                          disable_blocks, disable_rows)
@@ -69,11 +69,9 @@ def plan_cell(flow, kit, header, corner, cell, netlists=None):
             points, block_owners = [], []
             for state_index in group:
                 state = arc.states[state_index]
-                for i, slew in enumerate(arc.index_1):
-                    for j, load in enumerate(arc.index_2):
-                        table = f"{arc.name}/{state_index}"
-                        points.append(point_request(arc, kit_cell, state, slew, load, header, table))
-                        block_owners.append(Owner(arc, "grid", (i, j), state_index))
+                for request, where in grid_requests(arc, kit_cell, state_index, header):
+                    points.append(request)
+                    block_owners.append(Owner(arc, "grid", where, state_index))
                 for position, (slew, load) in enumerate(arc.heldout):
                     table = f"{arc.name}/{state_index}/heldout"
                     points.append(point_request(arc, kit_cell, state, slew, load, header, table))

@@ -63,3 +63,10 @@ def bilinear(index_1, index_2, values, x, y):
                  + (1.0 - dx) * dy * values[row, next_column]
                  + dx * (1.0 - dy) * values[next_row, column]
                  + dx * dy * values[next_row, next_column])
+
+
+def positions(index, values):
+    """Where each value is a point of the index, or None for one that is not (a refined grid holds the kit's)."""
+    index = np.asarray(index, dtype=float)
+    found = [np.flatnonzero(np.isclose(index, value, rtol=1e-9, atol=0.0)) for value in values]
+    return [int(place[0]) if place.size == 1 else None for place in found]

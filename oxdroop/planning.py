@@ -60,8 +60,8 @@ def cell_circuit(kit_cell, corner, flow, netlists=None):
     held = three_state_outputs(kit_cell)
     if len(held) > 1:
         raise PlanError(f"{kit_cell.name} has {len(held)} three-state outputs, and the bench holds one")
-    # A step runs the deck of its family's base, with its own supply set on every run (block_for), so that the
-    # sweep's runs at that supply are the same runs.
+    # A step runs the deck of its family's base, with its own supply set on every run (block_for), as the sweep
+    # sets it.
     base = flow.corner(corner.family)
     return circuit.cell_circuit(kit_cell.name, base.name, str(netlist_path(kit_cell.name, netlists)), str(MODELS),
                                 base.process, base.temp, base.vdd, inputs, outputs, bench_options(flow),
@@ -126,6 +126,13 @@ def point_request(arc, kit_cell, state, slew, load, header, table, supply=None, 
         precursor_limit=min(lower, 1.0 - upper), delay_guess=delay * header.time_unit,
         transition_guess=transition * header.time_unit, kind=kind, step_scale=step_scale,
         options=dict(options or {}))
+
+
+def grid_requests(arc, kit_cell, state_index, header):
+    """Each grid point of an arc in one side state, slew by slew, with its (i, j)."""
+    table = f"{arc.name}/{state_index}"
+    return [(point_request(arc, kit_cell, arc.states[state_index], slew, load, header, table), (i, j))
+            for i, slew in enumerate(arc.index_1) for j, load in enumerate(arc.index_2)]
 
 
 def capacitance_requests(kit_cell, output, slew, header):

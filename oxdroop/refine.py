@@ -12,7 +12,7 @@ from .arcs import cell_arcs
 from .bench.runner import run_blocks
 from .config import short_name
 from .kit import Kit
-from .planning import block_for, cell_circuit, point_request, state_groups
+from .planning import block_for, cell_circuit, grid_requests, point_request, state_groups
 from .tables import TableError, fill_arc, slowest_figures
 from .validation import table_error
 
@@ -52,6 +52,10 @@ def midpoint_sites(arc):
             load = 0.5 * (arc.index_2[j] + arc.index_2[j + 1])
             sites.append(Site(2, j, i, float(arc.index_1[i]), float(load), slowest_states(arc, (i, j), (i, j + 1))))
     return sites
+
+
+def midpoint_count(arc):
+    return (len(arc.index_1) - 1) * len(arc.index_2) + len(arc.index_1) * (len(arc.index_2) - 1)
 
 
 def slowest_states(arc, first, second):
@@ -151,11 +155,9 @@ def grid_blocks(flow, header, corner, kit_cell, arcs, deck):
         for group in state_groups(arc):
             points, block_owners = [], []
             for state_index in group:
-                for i, slew in enumerate(arc.index_1):
-                    for j, load in enumerate(arc.index_2):
-                        points.append(point_request(arc, kit_cell, arc.states[state_index], slew, load, header,
-                                                    f"{arc.name}/{state_index}"))
-                        block_owners.append((arc, (i, j), state_index))
+                for request, where in grid_requests(arc, kit_cell, state_index, header):
+                    points.append(request)
+                    block_owners.append((arc, where, state_index))
             blocks.append(block_for(f"{arc.name} states {group[0]}+ {corner.name} grid", kit_cell.name, corner,
                                     header, deck, points, flow))
             owners.append(block_owners)

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy
 
+from . import interp
 from .arcs import COMBINATIONAL, DISABLE, cell_arcs
 from .bench.runner import run_blocks
 from .config import short_name
@@ -93,13 +94,12 @@ def sweep_indices(index):
 
 def kit_positions(index, kit_index):
     """Where the kit grid's first, middle and last points lie in a grid that holds them all."""
-    positions = []
-    for value in (kit_index[0], kit_index[len(kit_index) // 2], kit_index[-1]):
-        found = numpy.flatnonzero(numpy.isclose(index, value, rtol=1e-9, atol=0.0))
-        if found.size != 1:
+    chosen = (kit_index[0], kit_index[len(kit_index) // 2], kit_index[-1])
+    found = interp.positions(index, chosen)
+    for value, place in zip(chosen, found):
+        if place is None:
             raise SweepError(f"the grid {list(index)} does not hold the kit's point {value:g} once")
-        positions.append(int(found[0]))
-    return sorted(set(positions))
+    return sorted(set(found))
 
 
 def sweep_points(arc, pattern):
@@ -232,11 +232,11 @@ def drift_rows(points, kit_cell, steps, time_unit):
                 if kit_table is None or kit_table.index_2 is None:
                     continue
                 # A refined grid holds the kit's points among its own, and only those have a shipped value.
-                rows_at = numpy.flatnonzero(numpy.isclose(kit_table.index_1, point.slew, rtol=1e-9, atol=0.0))
-                columns_at = numpy.flatnonzero(numpy.isclose(kit_table.index_2, point.load, rtol=1e-9, atol=0.0))
-                if not (rows_at.size and columns_at.size):
+                (row_at,), (column_at,) = (interp.positions(kit_table.index_1, [point.slew]),
+                                           interp.positions(kit_table.index_2, [point.load]))
+                if row_at is None or column_at is None:
                     continue
-                kit_value = float(kit_table.values[rows_at[0], columns_at[0]]) * time_unit
+                kit_value = float(kit_table.values[row_at, column_at]) * time_unit
                 for drop, vdd in sorted(steps.items()):
                     own = point.delays[vdd] if name.startswith("cell_") else point.transitions[vdd]
                     rows.append({"cell": point.cell, "arc": point.arc, "sense": point.sense, "table": name,

@@ -188,3 +188,9 @@ def test_a_grid_that_still_misses_keeps_its_worst_midpoint_in_the_flow_file(tmp_
 def test_after_the_last_pass_a_midpoint_misses_only_past_the_whole_table_bound(error, misses):
     row = {"arc": "inv_1/A-Y/negative_unate", "table": "cell_rise", "error": error, "bound": 0.001}
     assert refine.missed(row) == misses
+
+
+def test_kit_points_are_found_by_value_in_a_refined_grid():
+    refined = split([0.01, 0.1, 1.0], [1])
+    assert interp.positions(refined, [0.01, 0.1, 1.0]) == [0, 1, 3]
+    assert interp.positions(refined, [0.1 * (1 + 1e-12), 0.3]) == [1, None]
