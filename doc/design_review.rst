@@ -198,8 +198,8 @@ A reviewer who had only the requirements, the plan and ``doc/method.md`` worked 
    * - 11
      - The per-cell median comes from a file rounded to six digits, so a cell just under 10% could be released and then miss signoff's check. The reference check does not apply at dropped corners, where ``kit_medians`` would fail.
      - low
-     - A cell is released only below the bound less the 0.01 points within which our median must agree with signoff's. The dropped corners are not built yet.
-     - ``tests/test_release.py``; ``oxdroop:corner:*``
+     - A cell is released only below the bound less the 0.01 points within which our median must agree with signoff's. At the dropped corners the kit medians stage is not run and no median is judged, and a step takes its cell from the base's median.
+     - ``tests/test_release.py`` (a base just past and just inside its kit median)
 
 Review of the first library in use
 ----------------------------------
@@ -403,8 +403,8 @@ The three-state design (arc derivation, the switched holding source, the enable,
    * - E4
      - At ss the 1-to-Z current is only 20 uA, and the inner node draining into the held Z keeps it above 10% at fast inputs: it crosses 10% twice at 0.079 and 0.224 ns, and the delay steps by 362 ps between slews 0.42 and 0.47 ns. The kit's own table steps there too (118 to -92.5 ps). No interpolation follows a step.
      - medium
-     - No change to the rule. The held-out gate catches the step, and ebufn_4 at ss is left out with that figure.
-     - ``oxdroop:heldout:ebufn_4/ss_n40C_1v28``
+     - No change to the rule. The held-out gate caught the step on the kit's grid. On the refined grid the held-out points pass and the last midpoint check catches it, and ebufn_4 at ss is left out with that figure (run W).
+     - ``oxdroop:midpoint:ebufn_4/ss_n40C_1v28``
    * - E5
      - The second method with a series resistor of 25 to 200 ohm changes the driven current by less than 1%, so it repeats the first measurement within 0.02 ps and shares its 10% rule and its state-to-edge mapping. A pull resistor of 100 to 800 kOhm with Z's 10% departure extrapolates to 106 ps against the table's 122 ps, and -140 or -179 ps against -93 ps, at tt and 1.5 ns.
      - medium

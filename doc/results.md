@@ -69,7 +69,7 @@ After the third split, five arcs still miss their midpoints by more than the tab
 | sdfrtp_1 | tt | RESET_B to Q clear fall_transition | 1.5 ns, 28.3 fF | 10.04 ps against 8.01 ps |
 | dfrtp_1 | tt | RESET_B to Q clear fall_transition | 1.5 ns, 32.5 fF | 9.66 ps against 9.61 ps |
 
-ebufn_4's disable midpoint sits on the step in the 1-to-Z delay (`oxdroop:heldout:ebufn_4/ss_n40C_1v28`), where the simulated value is -3.0 ps and the table 168.3 ps. Two more grids end their third split inside the table bound but past half of it: a221oi_2's B1 at ss (2.33 ps against 2.85 ps) and fa_1's B to COUT at tt (1.27 ps against 2.00 ps).
+ebufn_4's disable midpoint sits on the step in the 1-to-Z delay (`oxdroop:midpoint:ebufn_4/ss_n40C_1v28`), where the simulated value is -3.0 ps and the table 168.3 ps. Two more grids end their third split inside the table bound but past half of it: a221oi_2's B1 at ss (2.33 ps against 2.85 ps) and fa_1's B to COUT at tt (1.27 ps against 2.00 ps).
 
 The held-out points moved with the grids. In run K, a221oi_2's worst held-out point at tt uses 0.53 of its bound (B1 to Y cell_fall at slew 0.795 ns, load 28.1 fF), where the kit's grid missed four points, and ebufn_4's at ss uses 0.21, where the disable step missed by 213.03 ps. signoff's reference check compares at the refined points with the kit's table interpolated there, so the kit medians moved too: a221oi_2 from 11.15% to 11.27% at tt and from 11.49% to 10.65% at ss, ebufn_4 from 15.46% to 16.33% and from 10.43% to 10.48%, clkbuf_8 from 3.27% to 3.28% and from 12.40% to 12.27%, and sdfrtp_1's delay and slew median from 3.22% to 3.04% (run K against run C13).
 
