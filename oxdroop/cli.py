@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from . import characterise as characterisation
+from . import gate as release_gate
 from . import refine, release, sweep
 from .config import ROOT, Flow, jobs, short_name
 from .kit import Kit
@@ -67,7 +68,7 @@ def libs(scope, workers=None, cache=None):
 
     # STEPS
     # A cell whose family base misses its kit median is not measured at the family's steps.
-    pairs = release.step_pairs(flow, scope, models, medians)
+    pairs = release_gate.step_pairs(flow, scope, models, medians)
     models += stages.run("characterise steps", lambda: characterisation.characterise(flow, pairs, workers, out),
                          model_transients)
     stages.run("write unreleased steps", lambda: release.write_unreleased(flow, out, corners + steps, headers, models))
@@ -102,8 +103,8 @@ def print_failures(models):
 def gate(scope):
     flow = Flow()
     try:
-        return release.gate(flow, scope, BUILD / scope)
-    except release.ReleaseError as error:
+        return release_gate.gate(flow, scope, BUILD / scope)
+    except release_gate.ReleaseError as error:
         print(f"gate: {error}")
         return 1
 
@@ -122,17 +123,24 @@ def bench(scope):
 
 
 def main(argv=None):
+    from .config import ConfigError
+
     parser = argparse.ArgumentParser(prog="oxdroop")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("libs", "bench", "gate"):
         command = commands.add_parser(name)
         command.add_argument("--scope", default="ci")
     arguments = parser.parse_args(argv)
-    if arguments.command == "libs":
-        return libs(arguments.scope)
-    if arguments.command == "gate":
-        return gate(arguments.scope)
-    return bench(arguments.scope)
+    run = {"libs": libs, "gate": gate, "bench": bench}[arguments.command]
+
+    # A wrong setting is the user's to fix, so it gets one line and the status of a usage error. The scope is
+    # checked first, so that gate names a wrong scope rather than its missing output.
+    try:
+        Flow().check_scope(arguments.scope)
+        return run(arguments.scope)
+    except ConfigError as error:
+        print(error, file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

@@ -13,6 +13,28 @@ class ConfigError(Exception):
     pass
 
 
+# KNOWN KEYS
+# The tables keyed by names (cells, the ngspice options, refined grids, a scope's limited cells) are checked
+# for their shape instead of their keys.
+TOP_KEYS = ("kit", "library")
+TOP_TABLES = ("cells", "sweep", "ecsm", "seeds", "bench", "refinement", "accuracy")
+TOP_OPTIONAL = ("scope", "spice", "refined")
+SETTINGS = {
+    "sweep": ("step_mv", "steps", "families", "direct_drops_mv"),
+    "ecsm": ("fractions",),
+    "seeds": ("heldout",),
+    "bench": ("convergence_tolerance_pct", "convergence_tolerance_ps", "supply_tolerance_mv", "window_doublings"),
+    "refinement": ("passes",),
+    "accuracy": ("table_pct", "table_ps", "heldout_points", "kit_median_pct"),
+}
+OPTIONAL_SETTINGS = {"spice": ("options",)}
+CORNER = ("name", "process", "temp", "vdd", "role")
+SCOPE = ("cells", "corners")
+OPTIONAL_SCOPE = ("steps", "limited", "sweep_points", "refine")
+GRID = ("passes", "index_1", "index_2")
+MISSED = ("arc", "table", "slew", "load", "table_value", "simulated", "error", "bound")  # as the refine stage writes
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -44,8 +66,12 @@ class Flow:
         self.path = Path(path) if path else ROOT / "flow.toml"
         if not self.path.is_file():
             raise ConfigError(f"no flow file at {self.path}")
-        with open(self.path, "rb") as handle:
-            self.data = tomllib.load(handle)
+        try:
+            with open(self.path, "rb") as handle:
+                self.data = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise ConfigError(f"{self.path.name}: {error}") from None
+        self._check_keys()
         self.kit = self.data["kit"]
         self.library = self.data["library"]
         self.cells = dict(self.data["cells"])
@@ -65,16 +91,19 @@ class Flow:
         self.families = list(self.data["sweep"]["families"])
         for name in self.families:
             if name not in self._corners:
-                raise ConfigError(f"sweep family {name} is not a corner of {self.path.name}")
+                raise self._error("[sweep] families", f"{name} is not a corner")
             if self._corners[name].role != "kit":
-                raise ConfigError(f"sweep family {name} has role {self._corners[name].role}, not kit")
+                raise self._error("[sweep] families", f"{name} has role {self._corners[name].role}, not kit")
+            if not re.search(r"_\d+v\d\d$", name):
+                raise self._error("[sweep] families", f"{name} does not end in its voltage as the kit writes it")
 
         # DIRECT DROPS
         sweep = self.data["sweep"]
         swept = {round(sweep["step_mv"] * k, 6) for k in range(1, int(sweep["steps"]) + 1)}
         shared = sorted(drop for drop in sweep["direct_drops_mv"] if round(drop, 6) in swept)
         if shared:
-            raise ConfigError(f"direct drops {shared} mV are steps of the fit, so they would not check it")
+            raise self._error("[sweep] direct_drops_mv",
+                              f"{shared} mV are steps of the fit, so they would not check it")
 
         # STEP CORNERS
         # Each step of a family is a corner of its own, named as the kit names corners, with the family's
@@ -82,64 +111,161 @@ class Flow:
         for name in self.families:
             base = self._corners[name]
             for k in range(1, int(sweep["steps"]) + 1):
-                step = step_corner(base, k * sweep["step_mv"])
+                try:
+                    step = step_corner(base, k * sweep["step_mv"])
+                except ConfigError as error:
+                    raise self._error("[sweep] step_mv", str(error)) from None
                 if step.name in self._corners:
-                    raise ConfigError(f"step {step.name} of {name} is also a corner of {self.path.name}")
+                    raise self._error("[sweep] steps", f"{step.name}, a step of {name}, is also a corner")
                 self._corners[step.name] = step
 
         # REFINEMENT
         self.refinement_passes = self.data["refinement"]["passes"]
-        if isinstance(self.refinement_passes, bool) or not isinstance(self.refinement_passes, int) or \
-                self.refinement_passes < 0:
-            raise ConfigError(f"passes in [refinement] of {self.path.name} must be a count, "
-                              f"not {self.refinement_passes!r}")
+        if not is_count(self.refinement_passes):
+            raise self._error("[refinement] passes", f"must be a count, not {self.refinement_passes!r}")
+        self._check_refined()
+
+    def _error(self, place, problem):
+        return ConfigError(f"{self.path.name}: {place}: {problem}")
+
+    def _table(self, place, value):
+        if not isinstance(value, dict):
+            raise self._error(place, f"must be a table, not {value!r}")
+        return value
+
+    def _list(self, place, value):
+        if not isinstance(value, list):
+            raise self._error(place, f"must be a list, not {value!r}")
+        return value
+
+    def _known(self, place, table, required, optional=()):
+        self._table(place, table)
+        for key in table:
+            if key not in required and key not in optional:
+                raise self._error(f"{place} {key}", "unknown key")
+        for key in required:
+            if key not in table:
+                raise self._error(f"{place} {key}", "missing")
+
+    def _check_keys(self):
+        data = self.data
+
+        # TOP LEVEL
+        for key, value in data.items():
+            if key not in TOP_KEYS + TOP_TABLES + TOP_OPTIONAL + ("corner",):
+                if isinstance(value, dict):
+                    raise self._error(f"[{key}]", "unknown table")
+                raise self._error(key, "unknown key")
+        for key in TOP_KEYS:
+            if key not in data:
+                raise self._error(key, "missing")
+        for key in TOP_TABLES + ("corner",):
+            if key not in data:
+                raise self._error(f"[[{key}]]" if key == "corner" else f"[{key}]", "missing")
+        for key in TOP_TABLES + TOP_OPTIONAL:
+            self._table(f"[{key}]", data.get(key, {}))
+
+        # SETTINGS
+        for name in [*SETTINGS, *OPTIONAL_SETTINGS]:
+            if name in data:
+                self._known(f"[{name}]", data[name], SETTINGS.get(name, ()), OPTIONAL_SETTINGS.get(name, ()))
+        corners = data["corner"]
+        if not isinstance(corners, list) or not all(isinstance(entry, dict) for entry in corners):
+            raise self._error("[[corner]]", "must be an array of tables")
+        for number, entry in enumerate(corners, 1):
+            self._known(f"[[corner]] #{number}", entry, CORNER)
+            for key in ("temp", "vdd"):
+                if not is_number(entry[key]):
+                    raise self._error(f"[[corner]] #{number} {key}", f"must be a number, not {entry[key]!r}")
+        for name, entry in data.get("scope", {}).items():
+            self._known(f"[scope.{name}]", entry, SCOPE, OPTIONAL_SCOPE)
+
+        # NAMED ENTRIES
+        # The ngspice options are checked by name against ngspice itself when a run starts.
+        for cell, kind in data["cells"].items():
+            if not isinstance(kind, str):
+                raise self._error(f"[cells] {cell}", f"must name a class, not {kind!r}")
+        self._table("[spice] options", data.get("spice", {}).get("options", {}))
+
+    def _check_refined(self):
+        for cell, families in self.refined.items():
+            if cell not in self.cells:
+                raise self._error(f"[refined.{cell}]", f"{cell} has no class in [cells]")
+            for family, grids in self._table(f"[refined.{cell}]", families).items():
+                place = f"[refined.{cell}.{family}]"
+                if family not in self._corners or self._corners[family].role != "kit":
+                    raise self._error(place, f"{family} is not a corner of role kit")
+                for key, grid in self._table(place, grids).items():
+                    if not re.fullmatch(r"\w+\.\w+", key):
+                        raise self._error(f'{place} "{key}"', "must name a grid as OUTPUT.RELATED")
+                    self._known(f'{place} "{key}"', grid, GRID, ("missed",))
+                    self._known(f'{place} "{key}".missed', grid.get("missed", {}), (), MISSED)
+                    if not is_count(grid["passes"]):
+                        raise self._error(f'{place} "{key}".passes', f"must be a count, not {grid['passes']!r}")
+                    for axis in ("index_1", "index_2"):
+                        values = grid[axis]
+                        if not isinstance(values, list) or not values or not all(map(is_number, values)):
+                            raise self._error(f'{place} "{key}".{axis}', "must be a list of numbers")
 
     def _positive(self, section, key):
         value = self.data[section].get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-            raise ConfigError(f"{key} in [{section}] of {self.path.name} must be a positive number, not {value!r}")
+        if not is_number(value) or not 0 < value < math.inf:
+            raise self._error(f"[{section}] {key}", f"must be a positive number, not {value!r}")
         return float(value)
+
+    def _scope(self, name):
+        scopes = self.data.get("scope", {})
+        if name not in scopes:
+            known = ", ".join(scopes) or "none"
+            raise self._error(f"[scope.{name}]", f"no such scope; the scopes are {known}")
+        return f"[scope.{name}]", scopes[name]
 
     def corner(self, name):
         if name not in self._corners:
-            raise ConfigError(f"corner {name} is not in {self.path.name}")
+            raise self._error("[[corner]]", f"{name} is neither a corner nor a step of a family in [sweep]")
         return self._corners[name]
 
     def scope(self, name):
-        scopes = self.data.get("scope", {})
-        if name not in scopes:
-            raise ConfigError(f"scope {name} is not in {self.path.name}")
-        entry = scopes[name]
-        for cell in entry["cells"]:
+        place, entry = self._scope(name)
+        for cell in self._list(f"{place} cells", entry["cells"]):
             if cell not in self.cells:
-                raise ConfigError(f"scope {name} names {cell}, which has no class")
-        return list(entry["cells"]), [self.corner(corner) for corner in entry["corners"]]
+                raise self._error(f"{place} cells", f"{cell} has no class in [cells]")
+        for corner in self._list(f"{place} corners", entry["corners"]):
+            if corner not in self._corners:
+                named = ", ".join(other.name for other in self._corners.values() if other.role != "step")
+                raise self._error(f"{place} corners", f"{corner} is not a corner; the corners are {named}")
+        return list(entry["cells"]), [self._corners[corner] for corner in entry["corners"]]
 
     def steps(self, name):
         """The step corners of a scope, each a step of a family that the scope builds."""
-        _, corners = self.scope(name)
-        steps = [self.corner(step) for step in self.data["scope"][name].get("steps", [])]
-        for step in steps:
-            if step.role != "step" or step.family not in {corner.name for corner in corners}:
-                raise ConfigError(f"scope {name} names {step.name} as a step, which is not a step of one of its "
-                                  "corners")
-        return steps
+        self.scope(name)
+        place, entry = self._scope(name)
+        for step in self._list(f"{place} steps", entry.get("steps", [])):
+            if step not in self._corners:
+                raise self._error(f"{place} steps", f"{step} is not a step of a family in [sweep]")
+            if self._corners[step].role != "step" or self._corners[step].family not in entry["corners"]:
+                raise self._error(f"{place} steps", f"{step} is not a step of one of the scope's corners")
+        return [self._corners[step] for step in entry.get("steps", [])]
 
     def refines(self, name):
-        self.scope(name)
-        value = self.data["scope"][name].get("refine", False)
-        if not isinstance(value, bool):
-            raise ConfigError(f"refine of scope {name} is {value!r}, not true or false")
-        return value
+        place, entry = self._scope(name)
+        if not isinstance(entry.get("refine", False), bool):
+            raise self._error(f"{place} refine", f"must be true or false, not {entry['refine']!r}")
+        return entry.get("refine", False)
 
     def cells_at(self, name, corner):
         """The cells of a scope built at a corner: all of them, but for cells the scope limits to some corners."""
-        cells, corners = self.scope(name)
-        limited = self.data["scope"][name].get("limited", {})
-        built = self.data["scope"][name]["corners"] + self.data["scope"][name].get("steps", [])
+        cells, _ = self.scope(name)
+        place, entry = self._scope(name)
+        limited = self._table(f"{place} limited", entry.get("limited", {}))
+        built = entry["corners"] + entry.get("steps", [])
         for cell, names in limited.items():
-            if cell not in self.data["scope"][name]["cells"] or any(other not in built for other in names):
-                raise ConfigError(f"scope {name} limits {cell} to {names}, which are not its cells and corners")
+            if cell not in cells:
+                raise self._error(f"{place} limited", f"{cell} is not a cell of the scope")
+            outside = [other for other in self._list(f"{place} limited.{cell}", names) if other not in built]
+            if outside:
+                raise self._error(f"{place} limited", f"{cell} names {', '.join(outside)}, which the scope does "
+                                  "not build")
         return [cell for cell in cells if cell not in limited or corner.name in limited[cell]]
 
     def pairs(self, name):
@@ -150,14 +276,30 @@ class Flow:
         return [(cell, step) for step in self.steps(name) for cell in self.cells_at(name, step)]
 
     def sweep_pattern(self, name):
-        self.scope(name)
-        pattern = self.data["scope"][name].get("sweep_points", "grid")
+        place, entry = self._scope(name)
+        pattern = entry.get("sweep_points", "grid")
         if pattern not in ("grid", "diagonal"):
-            raise ConfigError(f"sweep_points of scope {name} is {pattern!r}, not grid or diagonal")
+            raise self._error(f"{place} sweep_points", f"must be grid or diagonal, not {pattern!r}")
         return pattern
+
+    def check_scope(self, name):
+        """Every setting of a scope, so that a run finds none wrong after its first stages."""
+        self.steps(name)
+        self.pairs(name)
+        self.step_pairs(name)
+        self.refines(name)
+        self.sweep_pattern(name)
 
     def cell_class(self, cell):
         return self.cells[short_name(cell)]
+
+
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float))
+
+
+def is_count(value):
+    return not isinstance(value, bool) and isinstance(value, int) and value >= 0
 
 
 def step_corner(base, drop_mv):

@@ -2,6 +2,7 @@ import tomllib
 
 import pytest
 
+from oxdroop import config, refine
 from oxdroop.config import ROOT, ConfigError, Flow
 
 FLOW = ROOT / "flow.toml"
@@ -62,12 +63,12 @@ def test_smallest_tolerance_passes(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (FAMILIES, 'families = ["tt_025C_1v80", "ff_n40C_1v95"]', "family ff_n40C_1v95 is not a corner"),
-    ('role = "kit"\n\n[sweep]', 'role = "step"\n\n[sweep]', "family ss_n40C_1v28 has role step, not kit"),
-    (TOLERANCE, "supply_tolerance_mv = 0\n", "supply_tolerance_mv .* not 0"),
-    (TOLERANCE, "supply_tolerance_mv = -0.1\n", "supply_tolerance_mv .* not -0.1"),
-    (TOLERANCE, 'supply_tolerance_mv = "0.1"\n', "supply_tolerance_mv .* not '0.1'"),
-    (TOLERANCE, "", "supply_tolerance_mv .* not None"),
+    (FAMILIES, 'families = ["tt_025C_1v80", "ff_n40C_1v95"]', r"\[sweep\] families: ff_n40C_1v95 is not a corner$"),
+    ('role = "kit"\n\n[sweep]', 'role = "step"\n\n[sweep]', "families: ss_n40C_1v28 has role step, not kit$"),
+    (TOLERANCE, "supply_tolerance_mv = 0\n", r"\[bench\] supply_tolerance_mv: must be a positive number, not 0$"),
+    (TOLERANCE, "supply_tolerance_mv = -0.1\n", "supply_tolerance_mv: .* not -0.1$"),
+    (TOLERANCE, 'supply_tolerance_mv = "0.1"\n', "supply_tolerance_mv: .* not '0.1'$"),
+    (TOLERANCE, "", r"^flow.toml: \[bench\] supply_tolerance_mv: missing$"),
 ], ids=["unknown family", "family of role step", "zero tolerance", "negative tolerance", "tolerance as text",
         "missing tolerance"])
 def test_garbled_flow_file_fails(tmp_path, old, new, message):
@@ -84,7 +85,7 @@ def test_direct_drop_on_a_step_of_the_fit_fails(tmp_path):
     text = (ROOT / "flow.toml").read_text()
     path = tmp_path / "flow.toml"
     path.write_text(text.replace("step_mv = 10", "step_mv = 5"))
-    with pytest.raises(ConfigError, match=r"direct drops \[25\] mV"):
+    with pytest.raises(ConfigError, match=r"\[sweep\] direct_drops_mv: \[25\] mV are steps of the fit"):
         Flow(path)
     path.write_text(text.replace("steps = 6", "steps = 2"))
     assert Flow(path).families
@@ -92,7 +93,7 @@ def test_direct_drop_on_a_step_of_the_fit_fails(tmp_path):
 
 def test_unknown_sweep_points_fail(tmp_path):
     flow = Flow(edited(tmp_path, 'sweep_points = "diagonal"', 'sweep_points = "corners"'))
-    with pytest.raises(ConfigError, match="sweep_points of scope ci is 'corners'"):
+    with pytest.raises(ConfigError, match=r"\[scope.ci\] sweep_points: must be grid or diagonal, not 'corners'$"):
         flow.sweep_pattern("ci")
 
 
@@ -138,3 +139,136 @@ def test_a_limited_cell_is_not_built_at_the_steps_of_its_scope():
 def test_a_wrong_step_fails(tmp_path, old, new, message):
     with pytest.raises(ConfigError, match=message):
         Flow(edited(tmp_path, old, new)).steps("ci")
+
+
+# KNOWN KEYS
+SEEDS = "heldout = 1808\n"
+CI_CELLS = 'cells = ["clkbuf_8", "a221oi_2", "ebufn_4", "sdfrtp_1"]'
+CI_CORNERS = 'corners = ["tt_025C_1v80", "ss_n40C_1v28"]\nsteps = ["tt_025C_1v77"'
+CLKBUF_GRID = '[refined.clkbuf_8.tt_025C_1v80]\n"X.A" = {passes = 1, index_1 = [0.01,'
+INV_GRID = '[refined.inv_1.ss_n40C_1v28]\n"Y.A" = {passes = 1,'
+CLKBUF_INDEX_2 = ", index_2 = [0.0005, 0.00154749, 0.00478947, 0.0148233, 0.045878, 0.141992, 0.439463]"
+ACCURACY = "[accuracy]\ntable_pct = 5.0\ntable_ps = 2.0\nheldout_points = 6\nkit_median_pct = 10.0\n"
+
+
+def keys_met(data):
+    """Every key of the committed settings, each under the table that holds it."""
+    met = {("", key) for key in data}
+    for name, value in data.items():
+        if name == "corner":
+            met |= {(name, key) for entry in value for key in entry}
+        elif name == "scope":
+            met |= {(name, key) for entry in value.values() for key in entry}
+        elif name not in DATA and isinstance(value, dict):
+            met |= {(name, key) for key in value}
+    return met
+
+
+def keys_known():
+    known = {("", key) for key in config.TOP_KEYS + config.TOP_TABLES + config.TOP_OPTIONAL + ("corner",)}
+    for name, keys in [*config.SETTINGS.items(), *config.OPTIONAL_SETTINGS.items()]:
+        known |= {(name, key) for key in keys}
+    known |= {("corner", key) for key in config.CORNER}
+    return known | {("scope", key) for key in config.SCOPE + config.OPTIONAL_SCOPE}
+
+
+def test_the_committed_flow_file_loads():
+    flow = Flow()
+    assert flow.path == FLOW and flow.refined["clkbuf_8"]["tt_025C_1v80"]["X.A"]["passes"] == 1
+    assert [len(flow.pairs(name)) for name in ("ci", "full")] == [6, 22]
+    flow.check_scope("ci")
+    flow.check_scope("full")
+
+
+def test_the_known_keys_are_the_keys_of_the_committed_file():
+    assert keys_met(tomllib.loads(FLOW.read_text())) == keys_known()
+
+
+def test_a_missed_midpoint_holds_the_fields_the_refine_stage_writes():
+    assert config.MISSED == refine.MISSED
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (SEEDS, SEEDS + "heldot = 3\n", r"\[seeds\] heldot: unknown key"),
+    ('kit = "sky130_fd_sc_hd"\n', 'kit = "sky130_fd_sc_hd"\ncolour = 3\n', "colour: unknown key"),
+    ("# CELLS\n", "[colour]\nshade = 1\n\n# CELLS\n", r"\[colour\]: unknown table"),
+    ('process = "tt"\n', 'process = "tt"\nshade = 1\n', r"\[\[corner\]\] #1 shade: unknown key"),
+    ("window_doublings = 2\n", "window_doublings = 2\nwindow_doubling = 2\n",
+     r"\[bench\] window_doubling: unknown key"),
+    ("[spice]\n", '[spice]\nmethod = "gear"\n', r"\[spice\] method: unknown key"),
+    ('sweep_points = "diagonal"', 'colour = 1\nsweep_points = "diagonal"', r"\[scope.ci\] colour: unknown key"),
+    (CLKBUF_GRID, CLKBUF_GRID.replace("passes = 1,", "passes = 1, colour = 1,"),
+     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A" colour: unknown key'),
+    ('missed = {arc = "dfrtp_1/', 'missed = {colour = 1, arc = "dfrtp_1/',
+     r'\[refined.dfrtp_1.tt_025C_1v80\] "Q.RESET_B".missed colour: unknown key'),
+], ids=["seeds", "top-level key", "top-level table", "corner", "bench", "spice", "scope", "refined grid",
+        "missed midpoint"])
+def test_an_unknown_key_fails(tmp_path, old, new, message):
+    with pytest.raises(ConfigError, match=f"^flow.toml: {message}$"):
+        Flow(edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (SEEDS, "", r"\[seeds\] heldout: missing"),
+    ('kit = "sky130_fd_sc_hd"\n', "", "kit: missing"),
+    (ACCURACY, "", r"\[accuracy\]: missing"),
+    ('role = "kit"\n\n[sweep]', "\n[sweep]", r"\[\[corner\]\] #2 role: missing"),
+    (CI_CORNERS, 'steps = ["tt_025C_1v77"', r"\[scope.ci\] corners: missing"),
+    (CLKBUF_INDEX_2, "", r'\[refined.clkbuf_8.ss_n40C_1v28\] "X.A" index_2: missing'),
+], ids=["seeds", "top-level key", "table", "corner", "scope", "refined grid"])
+def test_a_missing_key_fails(tmp_path, old, new, message):
+    with pytest.raises(ConfigError, match=f"^flow.toml: {message}$"):
+        Flow(edited(tmp_path, old, new))
+
+
+# SHAPES AND VALUES
+@pytest.mark.parametrize("old, new, message", [
+    ('inv_1 = "INV"', "inv_1 = 1", r"\[cells\] inv_1: must name a class, not 1"),
+    ('options = {method = "gear", reltol = 1e-4, chgtol = 1e-16, trtol = 0.15}', 'options = "gear"',
+     r"\[spice\] options: must be a table, not 'gear'"),
+    ("[refined.inv_1.ss", "[refined.inv_9.ss", r"\[refined.inv_9\]: inv_9 has no class in \[cells\]"),
+    ("[refined.inv_1.ss_n40C_1v28]", "[refined.inv_1.ss_n40C_1v25]",
+     r"\[refined.inv_1.ss_n40C_1v25\]: ss_n40C_1v25 is not a corner of role kit"),
+    (INV_GRID, INV_GRID.replace('"Y.A"', '"YA"'), r'\[refined.inv_1.ss_n40C_1v28\] "YA": must name a grid as '
+     "OUTPUT.RELATED"),
+    (INV_GRID, INV_GRID.replace("passes = 1", "passes = -1"),
+     r'\[refined.inv_1.ss_n40C_1v28\] "Y.A".passes: must be a count, not -1'),
+    (CLKBUF_GRID, CLKBUF_GRID.replace("[0.01,", '["0.01",'),
+     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must be a list of numbers'),
+    ("temp = -40", 'temp = "-40"', r"\[\[corner\]\] #2 temp: must be a number, not '-40'"),
+    (SEEDS, "heldout = ", "Invalid value .*"),
+], ids=["class", "ngspice options", "refined cell", "refined family", "grid name", "negative passes",
+        "index as text", "temperature as text", "not toml"])
+def test_a_garbled_entry_fails(tmp_path, old, new, message):
+    with pytest.raises(ConfigError, match=f"^flow.toml: {message}$"):
+        Flow(edited(tmp_path, old, new))
+
+
+def test_a_grid_of_no_passes_that_missed_is_read(tmp_path):
+    flow = Flow(edited(tmp_path, INV_GRID, INV_GRID.replace("passes = 1", "passes = 0")))
+    assert flow.refined["inv_1"]["ss_n40C_1v28"]["Y.A"]["passes"] == 0
+
+
+# SCOPES
+def test_an_unknown_scope_lists_the_scopes():
+    with pytest.raises(ConfigError, match=r"^flow.toml: \[scope.nosuch\]: no such scope; the scopes are ci, full$"):
+        Flow().scope("nosuch")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (CI_CELLS, CI_CELLS.replace("clkbuf_8", "clkbuf_9"), r"cells: clkbuf_9 has no class in \[cells\]"),
+    (CI_CORNERS, CI_CORNERS.replace("tt_025C_1v80", "tt_100C_1v80"),
+     "corners: tt_100C_1v80 is not a corner; the corners are tt_025C_1v80, ss_n40C_1v28"),
+    ('sweep_points = "diagonal"', 'refine = 1\nsweep_points = "diagonal"', "refine: must be true or false, not 1"),
+    ('steps = ["tt_025C_1v77", "ss_n40C_1v25"]', 'steps = ["tt_025C_1v77", "ss_n40C_1v21"]',
+     r"steps: ss_n40C_1v21 is not a step of a family in \[sweep\]"),
+    ('steps = ["tt_025C_1v77", "ss_n40C_1v25"]', 'steps = ["tt_025C_1v80", "ss_n40C_1v25"]',
+     "steps: tt_025C_1v80 is not a step of one of the scope's corners"),
+    ('a221oi_2 = ["tt_025C_1v80"', 'a221oi_2 = ["tt_025C_1v74", "tt_025C_1v80"',
+     "limited: a221oi_2 names tt_025C_1v74, which the scope does not build"),
+], ids=["cell", "corner", "refine", "step", "kit corner as a step", "limited"])
+def test_a_wrong_scope_entry_fails(tmp_path, old, new, message):
+    flow = Flow(edited(tmp_path, old, new))
+    flow.check_scope("full")
+    with pytest.raises(ConfigError, match=rf"^flow.toml: \[scope.ci\] {message}$"):
+        flow.check_scope("ci")
