@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import characterise as characterisation
 from . import gate as release_gate
-from . import refine, release, sweep
+from . import refine, release, sta, sweep
 from .config import ROOT, Flow, jobs, short_name
 from .kit import Kit
 
@@ -63,7 +63,7 @@ def libs(scope, workers=None, cache=None):
     kit = Kit(flow.kit)
     headers = {corner.name: kit.header(corner.family) for corner in corners + steps}
     stages.run("write unreleased", lambda: release.write_unreleased(flow, out, corners, headers, models))
-    medians = stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models))
+    medians = stages.run("kit medians", lambda: release.kit_medians(scope, out, corners, models, headers))
     release.write_disable_kit(out, models)
 
     # STEPS
@@ -72,13 +72,25 @@ def libs(scope, workers=None, cache=None):
     models += stages.run("characterise steps", lambda: characterisation.characterise(flow, pairs, workers, out),
                          model_transients)
     stages.run("write unreleased steps", lambda: release.write_unreleased(flow, out, corners + steps, headers, models))
+    dcalc = stages.run("report_dcalc", lambda: sta.check(
+        flow, kit, out, corners + steps, headers, models, workers,
+        lambda corner: release_gate.library_path(out, "unreleased", corner.name, flow)))
 
     stages.run("sweep", lambda: sweep.sweep(flow, kit, flow.pairs(scope), workers, out, flow.sweep_pattern(scope)),
                lambda value: value[1])
     stages.run("release", lambda: release.release(flow, scope, out, corners + steps, headers, models, kit))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))
     print_stages(stages.rows, workers)
-    return print_failures(models)
+    return max(print_failures(models), print_dcalc_misses(dcalc))
+
+
+def print_dcalc_misses(rows):
+    missed = sta.misses(rows)
+    if missed:
+        print("\nreport_dcalc on the unreleased library misses the transistor-level run (all rows in sta/dcalc.csv)")
+        for row in missed:
+            print(f"  {sta.describe(row)}")
+    return 1 if missed else 0
 
 
 def model_transients(models):

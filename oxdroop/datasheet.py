@@ -50,7 +50,10 @@ def datasheet(path, model, judged, step=False):
         if getattr(pin, "three_state", None):
             function += f", three_state {pin.three_state}"
         lines.append(f"| {name} | {pin.direction} | {rise} | {fall} | {function} |")
-    lines += ["", "## Arcs", "", "Delay and transition in ns at the first, middle and last table point.", "",
+    held = sorted(name for name, pin in model.kit_cell.pins.items() if getattr(pin, "three_state", None))
+    loads = (f" The load of {', '.join(held)} is the external load. The library's index adds the pin's own "
+             "capacitance, as OpenSTA does when it looks the tables up.") if held else ""
+    lines += ["", "## Arcs", "", f"Delay and transition in ns at the first, middle and last table point.{loads}", "",
               "| arc | slew (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |",
               "|---|---|---|---|---|---|---|"]
     for arc in model.arcs:
@@ -84,7 +87,8 @@ def datasheet(path, model, judged, step=False):
     lines += ["", "## Figures", "",
               f"- Held-out worst error: {describe(heldout, 'error')} ({heldout['arc']} {heldout['table']}).",
               "- Kit median error: not applicable, because the kit ships no table at this supply." if step else
-              f"- Kit median error: {'none from signoff' if median is None else f'{median:.2f}%'}.",
+              f"- Kit median error: {'none' if median is None else f'{median:.2f}%'}"
+              f"{' at equal external load' if held and median is not None else ''}.",
               "- Drop derates per arc point are in `sweep/derates.csv` of the same build.",
               "- Not built yet for this cell: leakage, internal power and the findings."]
     path.write_text("\n".join(lines) + "\n")

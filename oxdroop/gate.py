@@ -9,15 +9,18 @@ from dataclasses import dataclass, field
 
 from .arcs import DISABLE, cell_arcs
 from .config import ROOT, full_name, short_name
-from .kit import Kit
+from .kit import Kit, KitError, kit_load
 from .liberty.check import HeaderError, header_problems
-from .planning import corner_points
+from .planning import corner_points, three_state_outputs
 from .sweep import SweepPoint, delay_column, every_supply, judge, supplies, swept_arcs, swept_corners, sweep_points
 from .arcs.sequential import constraints as flop_constraints
 from .refine import COLUMNS as MIDPOINT_COLUMNS, midpoint_count
+from .sta import COLUMNS as DCALC_COLUMNS
 from .validation import CONSTRAINT_HELDOUT, disable_miss, second_miss, table_error
 
 AGREEMENT = 0.01  # percentage points between our median and signoff's
+LOAD_MATCH = 1e-9  # pF between a three-state entry's kit load and its external load plus the kit's pin capacitance
+TOOL = "tool: three-state output"
 
 
 class ReleaseError(Exception):
@@ -41,6 +44,7 @@ CONSTRAINT_SECOND_COLUMNS = ["corner", "cell", "arc", "table", "related", "const
                              "other"]
 SEARCH_COLUMNS = ["corner", "cell", "arc", "table", "point", "state", "value_s", "evaluations", "on_floor",
                   "bounded", "reference_s", "error"]
+THREE_STATE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "slew", "load", "kit_load", "own_ps", "kit_ps"]
 
 
 def read_csv(path, columns):
@@ -89,6 +93,9 @@ class Figures:
     median: tuple | None = None
     derate_misses: list = field(default_factory=list)
     missing: list = field(default_factory=list)
+    three_state: bool = False
+    dcalc: list = field(default_factory=list)
+    dcalc_problems: list = field(default_factory=list)
 
 
 def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
@@ -184,11 +191,41 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
             entry(row["cell"], row["corner"], path).midpoints.append(item)
 
     # KIT MEDIANS
+    # signoff pairs a three-state output's entries by index, so those cells take theirs at equal external load.
+    for _, corner in pairs:
+        for cell, item in figures.items():
+            if cell[1] == corner.name:
+                item.three_state = bool(three_state_outputs(kit.cell(corner.family, cell[0])))
     for corner in corners:
         path = out / "reference" / f"reference.{corner.name}.csv"
         if path.is_file():
             for (cell, _), median in cell_medians(path, corner.name).items():
-                entry(cell, corner.name, path).median = median
+                item = entry(cell, corner.name, path)
+                if not item.three_state:
+                    item.median = median
+        path = out / "reference" / f"three_state.{corner.name}.csv"
+        if path.is_file():
+            for number_, row in enumerate(read_csv(path, THREE_STATE_COLUMNS), start=2):
+                problem = pairing_problem(kit.cell(corner.family, row["cell"]), row, path, number_)
+                if problem:
+                    entry(row["cell"], corner.name, path).missing.append(problem)
+            for (cell, _), median in cell_medians(path, corner.name).items():
+                item = entry(cell, corner.name, path)
+                if not item.three_state:
+                    item.missing.append(f"{path.name} holds entries of {short_name(cell)}, which has no three-state "
+                                        "output")
+                item.median = median
+
+    # OPENSTA'S LOOKUP OF THREE-STATE OUTPUTS
+    path = out / "sta" / "dcalc.csv"
+    if any(item.three_state and not item.errors for item in figures.values()):
+        for row in read_csv(path, DCALC_COLUMNS):
+            item = {"arc": row["arc"], "table": row["table"], "slew": number(row["slew"], path),
+                    "load": number(row["load"], path), "net_load": number(row["net_load"], path),
+                    "sta": number(row["sta"], path), "simulated": number(row["simulated"], path)}
+            item["error"], item["bound"] = table_error(item["sta"], item["simulated"], bound_pct,
+                                                       bound_ps * 1e-12 / units[row["corner"]])
+            entry(row["cell"], row["corner"], path).dcalc.append(item)
 
     # DERATES
     swept = {corner.name for corner in swept_corners(flow, corners)}
@@ -208,6 +245,8 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
             continue
         kit_cell, arcs = cell_arcs(kit, corner, cell, flow.refined)
         item.missing += count_problems(arcs, item, int(flow.accuracy["heldout_points"]))
+        if item.three_state:
+            item.dcalc_problems = dcalc_problems(kit_cell, arcs, item)
         if refined and corner.role == "kit":
             item.missing += midpoint_problems(arcs, item)
         elif corner.role == "kit":
@@ -225,6 +264,44 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
             if found != expected:
                 item.missing.append(f"derates.csv has {found} rows, not {expected}")
     return figures
+
+
+def pairing_problem(kit_cell, row, path, line):
+    """A three-state entry whose kit value was not read at the external load plus the kit's own capacitance."""
+    output = row["arc"].rpartition("-")[2]
+    if output not in kit_cell.pins:
+        return f"{path.name}:{line} names output {output}, which {short_name(kit_cell.name)} does not have"
+    try:
+        wanted = kit_load(kit_cell, output, number(row["load"], path))
+    except KitError as error:
+        return f"{path.name}:{line}: {error}"
+    found = number(row["kit_load"], path)
+    if abs(found - wanted) > LOAD_MATCH:
+        return (f"{path.name}:{line} reads the kit at {found:g} pF for the external load {row['load']}, "
+                f"not at {wanted:g} pF")
+    return None
+
+
+def dcalc_problems(kit_cell, arcs, item):
+    """Every delay and slew table of a three-state output has its report_dcalc row, and each lies within the
+    table bound of the transistor-level run."""
+    problems = []
+    outputs = three_state_outputs(kit_cell)
+    wanted = [(arc.name, table) for arc in arcs if arc.output in outputs and arc.timing_type != DISABLE
+              for table in arc.table_names]
+    found = Counter((row["arc"], row["table"]) for row in item.dcalc)
+    for key in wanted:
+        if found[key] != 1:
+            problems.append(f"report_dcalc has {found[key]} rows for {key[0]} {key[1]}, not 1")
+    problems += [f"report_dcalc has a row for {key[0]} {key[1]}, which is not a table of a three-state output"
+                 for key in sorted(set(found) - set(wanted))]
+    for row in item.dcalc:
+        if row["error"] > row["bound"]:
+            problems.append(f"report_dcalc {row['arc']} {row['table']} at slew {row['slew']:.4g} external load "
+                            f"{row['load']:.4g}: OpenSTA {row['sta'] * 1000:.2f} ps at a net load of "
+                            f"{row['net_load']:.4g} pF, ngspice {row['simulated'] * 1000:.2f} ps, "
+                            f"{describe(row, 'error')}")
+    return problems
 
 
 def constraint_located(row, path):
@@ -488,14 +565,27 @@ def quoted_figures(item, bound, kit_corner=True):
         words.append(item.derate_misses[0].split(": ", 1)[1])
     if item.missing:
         words.append("figures missing")
+    if item.three_state:
+        words.append(TOOL)
     return words
 
 
+def tool_reasons(item):
+    """A three-state output's tables are indexed as OpenSTA looks them up, which signoff's arcs check does not
+    follow, so such a cell is never released whatever its figures."""
+    if not item.three_state:
+        return []
+    return [f"{TOOL}: signoff's arcs check puts the whole load index on the output as an external capacitor, "
+            "while OpenSTA adds the pin's own capacitance to the external load"]
+
+
 def verdict(cell, corner, item, bound):
-    reasons = gate_failures(item) + median_failures(item, item.median, bound) + item.derate_misses + item.missing
+    reasons = gate_failures(item) + median_failures(item, item.median, bound) + item.derate_misses + item.missing + \
+        tool_reasons(item)
     return {"cell": cell, "corner": corner, "released": not reasons, "measured": not item.errors,
             "median_pct": None if item.median is None else round(item.median[1], 2),
-            "figures": quoted_figures(item, bound) if reasons else [], "reasons": reasons}
+            "figures": quoted_figures(item, bound) if reasons else [], "reasons": reasons,
+            "tool": item.three_state, "dcalc": item.dcalc_problems}
 
 
 def base_figures(item, family, bound):
@@ -515,12 +605,13 @@ def step_verdict(cell, corner, item, carried, bound):
     if carried:
         stray = bool(item.errors or item.heldout or item.convergence or item.disable or item.constraint_heldout)
         return {"cell": cell, "corner": corner, "released": False, "measured": False, "median_pct": None,
-                "figures": carried, "reasons": [f"left out at its family base: {', '.join(carried)}"],
-                "stray": stray}
-    reasons = gate_failures(item) + item.missing
+                "figures": carried + ([TOOL] if item.three_state else []),
+                "reasons": [f"left out at its family base: {', '.join(carried)}"] + tool_reasons(item),
+                "stray": stray, "tool": item.three_state, "dcalc": []}
+    reasons = gate_failures(item) + item.missing + tool_reasons(item)
     return {"cell": cell, "corner": corner, "released": not reasons, "measured": not item.errors,
             "median_pct": None, "figures": quoted_figures(item, bound, kit_corner=False) if reasons else [],
-            "reasons": reasons}
+            "reasons": reasons, "tool": item.three_state, "dcalc": item.dcalc_problems}
 
 
 def step_pairs(flow, scope, models, medians):
@@ -653,8 +744,10 @@ def pending_problems(flow, scope, corners, judged, rows):
         for item in left:
             cell_keys = [f"{name}:liberty:{item['cell']}/{corner.name}/present" for name in names]
             corner_keys = [f"{name}:liberty:{corner.name}/present" for name in names] if empty else []
+            # A cell that signoff cannot judge stands on a row whose reason starts with 'tool:'
             if not any(row_lists(reason, item["cell"], item["figures"], False, flow.cells)
-                       for reason in reasons_for(rows, cell_keys)) \
+                       for reason in reasons_for(rows, cell_keys)
+                       if reason.startswith("tool:") or not item.get("tool")) \
                     and not any(row_lists(reason, item["cell"], item["figures"], True, flow.cells)
                                 for reason in reasons_for(rows, corner_keys)):
                 missing.append(item)
@@ -699,6 +792,8 @@ def gate(flow, scope, out):
     problems += [f"{short_name(cell)} at {corner} has figures, but its family base left it out of the steps"
                  for (cell, corner), item in sorted(judged.items()) if item.get("stray")]
     problems += library_problems(flow, out, corners, judged)
+    problems += [f"{short_name(cell)} at {corner}: {problem}" for (cell, corner), item in sorted(judged.items())
+                 for problem in item.get("dcalc", [])]
     problems += pending_problems(flow, scope, corners, judged, pending_rows())
 
     print("\nrelease verdicts, recomputed from the stored figures")

@@ -780,6 +780,48 @@ class Kit:
                 raise KitError(f"{label} has tables on different grids")
         return first.index_1, first.index_2
 
+    def load_grid(self, corner, cell, output_pin, related_pin):
+        """The kit's grid with its loads outside the cell, which the bench puts on the output."""
+        index_1, index_2 = self.grid(corner, cell, output_pin, related_pin)
+        return index_1, external_loads(self.cell(corner, cell), output_pin, index_2)
+
+
+# THREE-STATE LOADS
+LOAD_DECIMALS = 10  # in the library's capacitance unit, below the kit's seven
+
+
+def own_load(pin, where):
+    """The capacitance that OpenSTA adds to a three-state output's net, one value for both edges."""
+    values = {value for value in (pin.capacitance, pin.rise_capacitance, pin.fall_capacitance) if value is not None}
+    if not values:
+        raise KitError(f"{where} has no capacitance")
+    if len(values) > 1:
+        raise KitError(f"{where} has capacitances {sorted(values)}, so its rise and fall tables would hold different "
+                       "external loads, which the bench does not handle")
+    return values.pop()
+
+
+def external_loads(kit_cell, output_pin, index_2):
+    """A load index less the output's own capacitance where the output is three-state.
+
+    OpenSTA looks a three-state output's tables up at the external load plus the pin's own capacitance, and the
+    kit writes its index that way."""
+    pin = kit_cell.pins[output_pin]
+    if not pin.three_state:
+        return index_2
+    where = f"{kit_cell.name} pin {output_pin}"
+    own = own_load(pin, where)
+    if index_2[0] < own:
+        raise KitError(f"{where}: load index value {index_2[0]:g} lies below the pin's capacitance {own:g}, "
+                       "which would put a negative capacitor on the output")
+    return np.round(index_2 - own, LOAD_DECIMALS)
+
+
+def kit_load(kit_cell, output_pin, load):
+    """The kit's index value at an external load: the inverse of external_loads."""
+    pin = kit_cell.pins[output_pin]
+    return load + own_load(pin, f"{kit_cell.name} pin {output_pin}") if pin.three_state else load
+
 
 def same(first, second):
     if first is None or second is None:

@@ -10,6 +10,7 @@ from .arcs import CLEAR, COMBINATIONAL, DISABLE, ENABLE, RISING_EDGE, input_pins
 from .arcs.three_state import enabling_level, hold_level
 from .bench import circuit, work
 from .config import ROOT, full_name, kit_file
+from .kit import kit_load
 
 MODELS = kit_file("libs.tech", "combined", "sky130.lib.spice")
 NETLISTS = ROOT / "tests" / "cases" / "cells"
@@ -77,7 +78,8 @@ def kit_guess(kit_cell, arc, slew, load):
         for name, table in timing.tables.items():
             if table.index_1 is None or table.index_2 is None:
                 continue
-            value = interp.bilinear(table.index_1, table.index_2, table.values, slew, load)
+            value = interp.bilinear(table.index_1, table.index_2, table.values, slew,
+                                    kit_load(kit_cell, arc.output, load))
             (delays if name.startswith("cell_") else transitions).append(value)
     if not delays or (not transitions and arc.timing_type != DISABLE):
         raise PlanError(f"{arc.name}: the kit has no table to size the window from")

@@ -9,6 +9,7 @@ from . import interp
 from .arcs import COMBINATIONAL, DISABLE, cell_arcs
 from .bench.runner import run_blocks
 from .config import short_name
+from .kit import external_loads
 from .planning import block_for, cell_circuit, full_ramp, point_request, state_groups, thresholds
 from .tables import figures_of, slowest
 
@@ -132,7 +133,7 @@ def swept_arcs(flow, kit, corner, cell):
     kit_cell, arcs = cell_arcs(kit, corner, cell, flow.refined)
     arcs = [arc for arc in arcs if arc.timing_type != DISABLE]
     for arc in arcs:
-        kit_index_1, kit_index_2 = kit.grid(corner.family, kit_cell.name, arc.output, arc.related)
+        kit_index_1, kit_index_2 = kit.load_grid(corner.family, kit_cell.name, arc.output, arc.related)
         arc.sweep_axes = (kit_positions(arc.index_1, kit_index_1), kit_positions(arc.index_2, kit_index_2))
     return kit_cell, arcs
 
@@ -231,11 +232,13 @@ def drift_rows(points, kit_cell, steps, time_unit):
             for name, kit_table in shipped.items():
                 if kit_table is None or kit_table.index_2 is None:
                     continue
-                # A refined grid holds the kit's points among its own, and only those have a shipped value.
+                # The sweep runs at the kit's own points, paired by the load outside the cell.
                 (row_at,), (column_at,) = (interp.positions(kit_table.index_1, [point.slew]),
-                                           interp.positions(kit_table.index_2, [point.load]))
+                                           interp.positions(external_loads(kit_cell, point.arc.split("-")[1],
+                                                                           kit_table.index_2), [point.load]))
                 if row_at is None or column_at is None:
-                    continue
+                    raise SweepError(f"{point.cell} {point.arc} {name}: slew {point.slew:g} and load {point.load:g} "
+                                     "are not a point of the kit's table")
                 kit_value = float(kit_table.values[row_at, column_at]) * time_unit
                 for drop, vdd in sorted(steps.items()):
                     own = point.delays[vdd] if name.startswith("cell_") else point.transitions[vdd]

@@ -9,7 +9,7 @@ from oxdroop import gate as release_gate
 from oxdroop.liberty import writer
 from oxdroop.arcs import DISABLE, cell_arcs
 from oxdroop.config import Flow, full_name
-from oxdroop.kit import Kit
+from oxdroop.kit import Kit, kit_load
 from oxdroop.refine import COLUMNS as MIDPOINT_COLUMNS, midpoint_sites
 from oxdroop.gate import ReleaseError, cell_medians, gate, pending_keys, worst
 from oxdroop.sweep import delay_columns, every_supply, sweep_points
@@ -170,11 +170,12 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
     flow = Flow()
     out = tmp_path / "ci"
     heldout, convergence, reference, derates, disable = [], [], {TT: [], SS: []}, [], []
+    three_state, dcalc = {TT: [], SS: []}, []
     for corner in (TT, SS, *STEPS):
         for cell in cells:
             if not measured_at(cell, corner):
                 continue
-            _, arcs = cell_arcs(KIT, flow.corner(corner), cell, {})
+            kit_cell, arcs = cell_arcs(KIT, flow.corner(corner), cell, {})
             for arc in arcs:
                 for position in range(6):
                     heldout += [[corner, cell, arc.name, table, 0.1 + position / 100, 0.01, 0.010, 0.0105, 0.0005,
@@ -187,9 +188,19 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
                     disable += [[corner, cell, arc.name, "cell_rise", 1.5, 0.0057, 0.1219, 0.1220, -0.0929],
                                 [corner, cell, arc.name, "cell_fall", 1.5, 0.0057, -0.0929, -0.0930, 0.1219]]
                     continue
+                if kit_cell.pins[arc.output].three_state:
+                    dcalc += [[corner, cell[17:], arc.name, table, 0.0230506, 0.00094, 0.0104, 0.1, 0.101, "", ""]
+                              for table in arc.table_names]
                 if corner in STEPS:
                     continue
                 reference[corner] += [(cell, MEDIANS[(cell, corner)], 100)] * (4 * len(arc.index_1) * len(arc.index_2))
+                if kit_cell.pins[arc.output].three_state:
+                    # signoff's rows above pair by index; these pair at equal external load, and the gate takes them
+                    three_state[corner] += [
+                        [cell, f"{arc.related}-{arc.output}", arc.timing_type, table, f"{i} {j}", slew, load,
+                         repr(kit_load(kit_cell, arc.output, float(load))), MEDIANS[(cell, corner)] - 1, 100]
+                        for table in arc.table_names for i, slew in enumerate(arc.index_1)
+                        for j, load in enumerate(arc.index_2)]
                 for i, j in sweep_points(arc, flow.sweep_pattern("ci")):
                     derates += [[cell[17:], "X", f"{arc.related}-{arc.output}", edge, corner, f"{i} {j}", "used",
                                  repr(1e-12), *sweep_delays(flow, flow.corner(corner))] for edge in ("rise", "fall")]
@@ -202,6 +213,11 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
     (out / "reference").mkdir()
     for corner in (TT, SS):
         write_reference(out / "reference" / f"reference.{corner}.csv", reference[corner])
+        if three_state[corner]:
+            write_rows(out / "reference" / f"three_state.{corner}.csv", release_gate.THREE_STATE_COLUMNS,
+                       three_state[corner])
+    if dcalc:
+        write_rows(out / "sta" / "dcalc.csv", release_gate.DCALC_COLUMNS, dcalc)
     write_rows(out / "sweep" / "derates.csv", ["cell", "class", "arc", "edge", "family", "point", "status",
                                                "ramp_tail_s", *delay_columns(flow, flow.corner(TT))], derates)
     write_library(out / "lib" / TT / f"oxdroop_hd__{TT}.lib", released)
@@ -226,13 +242,21 @@ def built(tmp_path, monkeypatch):
     return build(tmp_path, monkeypatch, (CLKBUF, CELL), [CLKBUF], PENDING)
 
 
+TOOL_ROWS = (f"oxdroop_hd-ci:liberty:{EBUFN}/{TT}/present   tool: three-state output, whose tables signoff's arcs "
+             "check reads with the whole index on Z\n"
+             f"oxdroop_hd-ci:liberty:{EBUFN}/tt_025C_1v77/present   tool: three-state output, as at {TT}\n")
+
+
 @pytest.fixture
 def built_three_state(tmp_path, monkeypatch):
-    """As above with ebufn_4, released at tt, and its second-method rows."""
-    pending = PENDING.replace("a221oi_2 kit median 12.00%\n", "a221oi_2 kit median 12.00%; ebufn_4 kit median 13.00%\n")
+    """As above with ebufn_4, whose figures pass at tt, left out for signoff's reading of three-state tables, and
+    its second-method and report_dcalc rows."""
+    pending = PENDING.replace("a221oi_2 kit median 12.00%\n",
+                              "a221oi_2 kit median 12.00%; ebufn_4 kit median 12.00%, tool: three-state output\n")
     pending = pending.replace(f"a221oi_2 kit median 12.00% at {SS}\n",
-                              f"a221oi_2 kit median 12.00% at {SS}; ebufn_4 kit median 13.00% at {SS}\n")
-    return build(tmp_path, monkeypatch, (CLKBUF, CELL, EBUFN), [CLKBUF, EBUFN], pending)
+                              f"a221oi_2 kit median 12.00% at {SS}; ebufn_4 kit median 12.00% at {SS}, "
+                              "tool: three-state output\n")
+    return build(tmp_path, monkeypatch, (CLKBUF, CELL, EBUFN), [CLKBUF], pending + TOOL_ROWS)
 
 
 def edit(path, old, new):
@@ -485,8 +509,64 @@ def test_cell_row_may_quote_its_figures_in_any_clause_that_names_no_other_cell(b
 
 
 # THREE-STATE FIGURES
-def test_gate_passes_a_three_state_release_that_its_figures_bear_out(built_three_state):
+def test_gate_passes_a_three_state_cell_left_out_on_its_tool_row(built_three_state):
+    judged = release_gate.verdicts(Flow(), "ci", built_three_state, KIT)
+    assert not judged[(EBUFN, TT)]["released"] and judged[(EBUFN, TT)]["tool"]
+    assert judged[(EBUFN, TT)]["figures"] == ["tool: three-state output"]
+    assert judged[(CLKBUF, TT)]["released"] and not judged[(CLKBUF, TT)]["tool"]
     assert gate(Flow(), "ci", built_three_state) == 0
+
+
+def test_a_three_state_row_without_the_tool_word_fails(built_three_state, monkeypatch):
+    rows = ROWS(built_three_state.parent / "pending")
+    rows[f"oxdroop_hd-ci:liberty:{EBUFN}/{TT}/present"] = "three-state output, tool: as seen in signoff's decks"
+    monkeypatch.setattr(release_gate, "pending_rows", lambda: rows)
+    assert gate(Flow(), "ci", built_three_state) == 1
+
+
+def test_a_three_state_median_is_taken_at_equal_external_load(built_three_state):
+    reference = built_three_state / "reference" / f"reference.{TT}.csv"
+    reference.write_text(reference.read_text().replace(f"{EBUFN},A-Y,combinational,cell_rise,0 0,104,100",
+                                                       f"{EBUFN},A-Y,combinational,cell_rise,0 0,150,100"))
+    judged = release_gate.verdicts(Flow(), "ci", built_three_state, KIT)
+    assert judged[(EBUFN, TT)]["median_pct"] == 3.0
+
+
+@pytest.mark.parametrize("offset", [0.0097, -0.0097, 0.0052])
+def test_a_three_state_entry_read_at_another_kit_load_fails(built_three_state, offset):
+    path = built_three_state / "reference" / f"three_state.{TT}.csv"
+    lines = path.read_text().splitlines()
+    fields = lines[1].split(",")
+    fields[7] = repr(float(fields[6]) + offset)  # kit_load, as signoff's pairing by index would give
+    path.write_text("\n".join([lines[0], ",".join(fields)] + lines[2:]) + "\n")
+    judged = release_gate.verdicts(Flow(), "ci", built_three_state, KIT)
+    assert any("reads the kit at" in reason for reason in judged[(EBUFN, TT)]["reasons"])
+
+
+@pytest.mark.parametrize("sta, simulated, passes", [
+    (0.02, 0.018 + 1e-7, True), (0.02, 0.018 - 1e-7, False), (0.02, 0.022 - 1e-7, True), (0.02, 0.022 + 1e-7, False),
+    (0.2, 0.2 / 1.05 + 1e-7, True), (0.2, 0.2 / 1.05 - 1e-7, False),
+    (0.2, 0.2 / 0.95 - 1e-7, True), (0.2, 0.2 / 0.95 + 1e-7, False)])
+def test_a_report_dcalc_row_just_past_its_bound_fails_the_gate(built_three_state, sta, simulated, passes):
+    path = built_three_state / "sta" / "dcalc.csv"
+    edit(path, f"{TT},ebufn_4,ebufn_4/A-Z/positive_unate,cell_rise,0.0230506,0.00094,0.0104,0.1,0.101",
+         f"{TT},ebufn_4,ebufn_4/A-Z/positive_unate,cell_rise,0.0230506,0.00094,0.0104,{sta!r},{simulated!r}")
+    assert gate(Flow(), "ci", built_three_state) == (0 if passes else 1)
+
+
+def test_a_missing_report_dcalc_row_fails_the_gate(built_three_state, capsys):
+    path = built_three_state / "sta" / "dcalc.csv"
+    lines = [line for line in path.read_text().splitlines() if "A-Z/positive_unate,fall_transition" not in line
+             or not line.startswith(TT)]
+    path.write_text("\n".join(lines) + "\n")
+    assert gate(Flow(), "ci", built_three_state) == 1
+    assert "report_dcalc has 0 rows for ebufn_4/A-Z/positive_unate fall_transition" in capsys.readouterr().out
+
+
+def test_a_missing_report_dcalc_file_fails_the_gate(built_three_state):
+    (built_three_state / "sta" / "dcalc.csv").unlink()
+    with pytest.raises(ReleaseError, match="dcalc.csv is missing"):
+        gate(Flow(), "ci", built_three_state)
 
 
 # The bound is 5% of the second method's value, so the table lies just inside at 1.0499 or 0.9501 times it.
@@ -497,7 +577,7 @@ def test_second_method_row_just_past_its_bound_leaves_the_cell_out(built_three_s
     edit(path, f"{TT},{EBUFN},ebufn_4/TE_B-Z/positive_unate/three_state_disable,cell_rise,1.5,0.0057,0.1219,0.122,",
          f"{TT},{EBUFN},ebufn_4/TE_B-Z/positive_unate/three_state_disable,cell_rise,1.5,0.0057,0.1219,{second!r},")
     judged = release_gate.verdicts(Flow(), "ci", built_three_state, KIT)
-    assert judged[(EBUFN, TT)]["released"] is passes
+    assert any("second method" in reason for reason in judged[(EBUFN, TT)]["reasons"]) is not passes
     assert gate(Flow(), "ci", built_three_state) == (0 if passes else 1)
 
 
@@ -507,7 +587,7 @@ def test_swapped_disable_tables_leave_the_cell_out(built_three_state):
                                     f"{TT},{EBUFN},ebufn_4/TE_B-Z/positive_unate/three_state_disable,cell_rise,1.5,0.0057,-0.0929,0.122,0.1219")
     path.write_text(text)
     judged = release_gate.verdicts(Flow(), "ci", built_three_state, KIT)
-    assert not judged[(EBUFN, TT)]["released"]
+    assert any("second method" in reason for reason in judged[(EBUFN, TT)]["reasons"])
 
 
 def test_missing_second_method_row_fails_the_release(built_three_state):

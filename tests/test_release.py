@@ -65,8 +65,10 @@ def test_disable_tables_are_compared_with_the_kit_as_written_and_swapped():
     kit_cell = KIT.cell(TT, "ebufn_4")
     shipped = next(timing for timing in kit_cell.timing["Z"] if timing.timing_type == DISABLE)
     rise, fall = shipped.tables["cell_rise"].values, shipped.tables["cell_fall"].values
+    # Our grid holds the external loads, the kit's index less its Z capacitance
     arc = SimpleNamespace(timing_type=DISABLE, output="Z", related="TE_B", name="ebufn_4/TE_B-Z/disable",
-                          index_1=shipped.tables["cell_rise"].index_1, index_2=shipped.tables["cell_rise"].index_2,
+                          index_1=shipped.tables["cell_rise"].index_1,
+                          index_2=shipped.tables["cell_rise"].index_2 - 0.005204,
                           tables={"cell_rise": rise * 1.1, "cell_fall": fall.copy()})
     model = SimpleNamespace(errors=[], arcs=[arc], kit_cell=kit_cell, cell=EBUFN, corner=TT)
     rows = {(row[3], row[4]): row for row in release.disable_kit_rows([model])}
@@ -85,6 +87,11 @@ def test_disable_tables_are_compared_with_the_kit_as_written_and_swapped():
     refined.tables = {name: numpy.insert(values, 1, 1e3, axis=0) for name, values in arc.tables.items()}
     model.arcs = [refined]
     assert {(row[3], row[4]): row for row in release.disable_kit_rows([model])} == rows
+
+    # A grid that took the kit's index as the external load has no point at the kit's external loads
+    refined.index_2 = shipped.tables["cell_rise"].index_2
+    with pytest.raises(ReleaseError, match="not within the table's grid"):
+        release.disable_kit_rows([model])
     refined.index_1 = numpy.delete(refined.index_1, 0)
     refined.tables = {name: values[1:] for name, values in refined.tables.items()}
     with pytest.raises(ReleaseError, match="not within the table's grid"):
@@ -122,3 +129,46 @@ def test_constraint_figures_of_numpy_values_read_back(tmp_path):
         row = gate.read_csv(tmp_path / name, columns)[0]
         assert gate.constraint_located(row, tmp_path / name)["related"] == pytest.approx(1.3958638411107414)
         assert gate.number(row["table_value"], tmp_path / name) == pytest.approx(1.3958638411107414)
+
+
+# THREE-STATE ENTRIES AGAINST THE KIT
+@pytest.mark.parametrize("own", [9.7e-15, 3.1e-15], ids=["above the kit's", "below the kit's"])
+def test_three_state_entries_pair_the_kits_point_of_equal_external_load(own):
+    import numpy
+    from types import SimpleNamespace
+    from oxdroop import interp
+    from oxdroop.arcs import cell_arcs
+    from oxdroop.config import Flow
+    kit_cell, arcs = cell_arcs(KIT, Flow().corner(TT), "ebufn_4", {})
+    for arc in arcs:
+        arc.tables = {name: numpy.full((len(arc.index_1), len(arc.index_2)), 0.1) for name in arc.table_names}
+        arc.tables["cell_rise"][0, 1] = 0.1234
+    model = SimpleNamespace(cell=EBUFN, corner=TT, kit_cell=kit_cell, arcs=arcs, errors=[],
+                            capacitance={"Z": {"rise": own, "fall": own}})
+    rows = release.three_state_rows(model, 1e-9)
+    assert len(rows) == 2 * 4 * 7 * 7
+
+    # By hand at one point: the kit's A to Z cell_rise at its second load, 0.00658256 pF, which is
+    # 0.00137856 pF outside the cell with its own 0.005204 pF
+    row = next(row for row in rows if row[1:5] == ["A-Z", "combinational", "cell_rise", "0 1"])
+    shipped = next(timing for timing in kit_cell.timing["Z"] if timing.related_pin == "A").tables["cell_rise"]
+    assert float(row[6]) == pytest.approx(0.00137856, abs=1e-12)
+    assert float(row[7]) == pytest.approx(0.00658256, abs=1e-12)
+    assert float(row[8]) == pytest.approx(123.4, abs=0.01)
+    assert float(row[9]) == pytest.approx(shipped.values[0, 1] * 1e3, abs=0.01)
+
+    # signoff's pairing reads the kit at our written index, one pin capacitance away
+    by_index = interp.bilinear(shipped.index_1, shipped.index_2, shipped.values, 0.01, 0.00137856 + own / 1e-12)
+    assert abs(by_index * 1e3 - float(row[9])) > 1.0
+
+
+def test_three_state_entries_need_the_kits_table():
+    from types import SimpleNamespace
+    from oxdroop.arcs import cell_arcs
+    from oxdroop.config import Flow
+    kit_cell, arcs = cell_arcs(KIT, Flow().corner(TT), "ebufn_4", {})
+    for arc in arcs:
+        arc.sense = "negative_unate" if arc.sense == "positive_unate" else "positive_unate"
+    model = SimpleNamespace(cell=EBUFN, corner=TT, kit_cell=kit_cell, arcs=arcs, errors=[])
+    with pytest.raises(ReleaseError, match="the kit has 0 such timing groups"):
+        release.three_state_rows(model, 1e-9)

@@ -90,12 +90,18 @@ def test_fit_is_per_10_mv_at_any_step(step_mv):
     assert item.direct[25] == pytest.approx((expected, expected)) and item.reason == ""
 
 
+def shipped(timings, three_state=None, capacitance=None):
+    pin = SimpleNamespace(three_state=three_state, capacitance=capacitance, rise_capacitance=None,
+                          fall_capacitance=None)
+    return SimpleNamespace(name="sky130_fd_sc_hd__nokit_1", timing={"X": timings}, pins={"X": pin})
+
+
 def test_drift_rows_carry_the_drop_at_a_5_mv_step():
     item = point(step_mv=5)
     item.transitions = {vdd: 50e-12 for vdd in item.delays}
     table = SimpleNamespace(index_1=numpy.array([0.01]), index_2=numpy.array([0.001]), values=numpy.array([[0.1]]))
     timing = SimpleNamespace(related_pin="A", timing_sense="positive_unate", timing_type="combinational", tables={"cell_rise": table})
-    rows = drift_rows([item], SimpleNamespace(timing={"X": [timing]}), steps(5), 1e-9)
+    rows = drift_rows([item], shipped([timing]), steps(5), 1e-9)
     assert [row["step_mv"] for row in rows] == [0, 5, 10, 15, 20, 25, 30]
 
 
@@ -109,7 +115,7 @@ def test_drift_of_a_split_arc_compares_each_sense_with_its_own_table():
         return SimpleNamespace(related_pin="A", timing_sense=sense, timing_type="combinational", tables={"cell_rise": table})
     for order in ((0, 1), (1, 0)):
         timings = [timing("negative_unate", 0.5), timing("positive_unate", 0.1)]
-        rows = drift_rows([item], SimpleNamespace(timing={"X": [timings[index] for index in order]}), STEPS, 1e-9)
+        rows = drift_rows([item], shipped([timings[index] for index in order]), STEPS, 1e-9)
         assert [row["kit_ps"] for row in rows] == [pytest.approx(100.0)] * len(STEPS)
         assert rows[0]["error_pct"] == pytest.approx(0.0)
 
@@ -207,7 +213,25 @@ def test_drift_finds_the_kits_value_of_a_refined_grid_point_by_value():
                             values=numpy.array([[0.3], [0.2], [0.1]]))
     timing = SimpleNamespace(related_pin="A", timing_sense="positive_unate", timing_type="combinational",
                              tables={"cell_rise": table})
-    rows = drift_rows([item], SimpleNamespace(timing={"X": [timing]}), STEPS, 1e-9)
+    rows = drift_rows([item], shipped([timing]), STEPS, 1e-9)
     assert rows and all(row["kit_ps"] == pytest.approx(100.0) for row in rows)
-    item.slew = 0.09  # a point that refinement added has no shipped value
-    assert drift_rows([item], SimpleNamespace(timing={"X": [timing]}), STEPS, 1e-9) == []
+    item.slew = 0.09  # a point that refinement added has no shipped value, and the sweep never runs one
+    with pytest.raises(SweepError, match="slew 0.09 and load 0.001 are not a point of the kit's table"):
+        drift_rows([item], shipped([timing]), STEPS, 1e-9)
+
+
+@pytest.mark.parametrize("own", [0.004, 0.006])
+def test_drift_of_a_three_state_output_pairs_the_kits_point_of_equal_external_load(own):
+    item = point()
+    item.point, item.slew, item.load = (0, 1), 0.01, 0.002
+    item.transitions = {vdd: 50e-12 for vdd in item.delays}
+    table = SimpleNamespace(index_1=numpy.array([0.01]), index_2=numpy.array([0.001, 0.002, 0.003]) + own,
+                            values=numpy.array([[0.3, 0.1, 0.2]]))
+    timing = SimpleNamespace(related_pin="A", timing_sense="positive_unate", timing_type="combinational",
+                             tables={"cell_rise": table})
+    rows = drift_rows([item], shipped([timing], "!TE", own), STEPS, 1e-9)
+    assert rows and all(row["kit_ps"] == pytest.approx(100.0) for row in rows)
+
+    # Read as a plain output, the index holds no external load of 2 fF
+    with pytest.raises(SweepError, match="load 0.002 are not a point"):
+        drift_rows([item], shipped([timing]), STEPS, 1e-9)

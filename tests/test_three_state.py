@@ -60,7 +60,7 @@ def synthetic(three_state, function="A"):
 
 
 class GridKit:
-    def grid(self, corner, cell, output, related):
+    def load_grid(self, corner, cell, output, related):
         return numpy.array([0.01, 0.1]), numpy.array([0.001, 0.01])
 
 
@@ -242,3 +242,67 @@ def test_three_state_with_two_data_inputs():
     data = combinational_arcs(GridKit(), SimpleNamespace(name=TT, family=TT), cell, {})
     assert [(arc.related, [state.assignment for state in arc.states]) for arc in data] == [
         ("A", [{"B": 1, "EN": 0}]), ("B", [{"A": 1, "EN": 0}])]
+
+
+# LOAD INDEX AS OPENSTA READS IT
+KIT_EXTERNAL = [0.0004999, 0.00137856, 0.00380133, 0.0104817, 0.0289017, 0.0796917, 0.219736]  # 0.0057039... less 0.005204
+
+
+def table_indices(text, timing_type):
+    """index_2 of each indexed table of the timing group, by table name."""
+    group = timing_group(text, timing_type)
+    found = {}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        if f'{name} ("oxdroop_' in group:
+            start = group.index(f'{name} ("oxdroop_')
+            line = group[group.index("index_2", start):].split("\n")[0]
+            found[name] = [float(value) for value in line.split('"')[1].split(",")]
+    return found
+
+
+def test_three_state_grid_is_the_kits_external_loads():
+    for arc in ebufn_arcs():
+        assert arc.index_2 == pytest.approx(KIT_EXTERNAL, abs=1e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(9.7e-15, 9.4e-15), (3.1e-15, 2.9e-15)], ids=["above the kit", "below the kit"])
+def test_three_state_index_is_the_external_load_plus_the_written_capacitance(rise, fall):
+    model = ebufn_model()
+    model.capacitance["Z"] = {"rise": rise, "fall": fall}
+    text = "\n".join(writer.cell_lines(model, [0.1, 0.5, 0.9]))
+    for timing_type in ("combinational", ENABLE, DISABLE):
+        indices = table_indices(text, timing_type)
+        assert set(indices) >= {"cell_rise", "cell_fall"}
+        for name, index in indices.items():
+            own = (rise if "rise" in name else fall) / 1e-12
+            assert index == pytest.approx([load + own for load in KIT_EXTERNAL], abs=1e-12), (timing_type, name)
+    first = table_indices(text, ENABLE)["cell_rise"][0]
+    assert (first > 0.0057039) == (rise > 5.204e-15)
+    assert f"max_capacitance : {KIT_EXTERNAL[-1]:g};" in text
+
+
+def hand_pin(capacitance=0.005204, rise=None, fall=None, three_state="(TE_B)"):
+    return SimpleNamespace(name="sky130_fd_sc_hd__nokit_1", pins={"Z": SimpleNamespace(
+        three_state=three_state, capacitance=capacitance, rise_capacitance=rise, fall_capacitance=fall)})
+
+
+def test_external_loads_of_a_hand_index():
+    from oxdroop.kit import external_loads, kit_load
+    index = numpy.array([0.0057039, 0.0100000, 0.2249400])
+    assert external_loads(hand_pin(), "Z", index) == pytest.approx([0.0004999, 0.004796, 0.219736], abs=1e-12)
+    assert external_loads(hand_pin(three_state=None), "Z", index) is index
+    assert kit_load(hand_pin(), "Z", 0.0004999) == pytest.approx(0.0057039, abs=1e-12)
+    assert external_loads(hand_pin(), "Z", numpy.array([0.005204, 0.01]))[0] == 0.0
+
+
+def test_a_kit_index_below_the_pin_capacitance_fails():
+    from oxdroop.kit import KitError, external_loads
+    with pytest.raises(KitError, match="load index value 0.0052039 lies below the pin's capacitance 0.005204"):
+        external_loads(hand_pin(), "Z", numpy.array([0.0052039, 0.01]))
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0047, 0.0043), (0.0043, 0.0047)])
+def test_a_kit_pin_with_unequal_edge_capacitances_fails(rise, fall):
+    from oxdroop.kit import KitError, external_loads
+    with pytest.raises(KitError, match="rise and fall tables would hold different external loads"):
+        external_loads(hand_pin(None, rise, fall), "Z", numpy.array([0.0057039, 0.01]))

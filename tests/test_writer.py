@@ -56,8 +56,9 @@ def test_tables_are_written_row_by_row():
 
 
 def test_delay_template_keeps_its_two_variables_and_its_grid():
-    arc = SimpleNamespace(index_1=numpy.geomspace(0.01, 1.5, 7), index_2=numpy.geomspace(0.0005, 0.183115, 7))
-    model = SimpleNamespace(arcs=[arc])
+    arc = SimpleNamespace(index_1=numpy.geomspace(0.01, 1.5, 7), index_2=numpy.geomspace(0.0005, 0.183115, 7),
+                          output="Y", table_names=("cell_rise", "cell_fall"), edges=("rise", "fall"), has_ecsm=True)
+    model = SimpleNamespace(arcs=[arc], kit_cell=SimpleNamespace(pins={"Y": SimpleNamespace(three_state=None)}))
     lines = writer.header_lines("lib", FLOW.corner(TT), KIT.header(TT), writer.template_names([model]))
     start = lines.index('    lu_table_template ("oxdroop_del_7x7_1") {')
     assert lines[start + 1:] == ['        variable_1 : "input_net_transition";',

@@ -83,11 +83,12 @@ def input_pins(kit_cell):
 def grid_of(kit, corner, cell, output, related, refined):
     """The refined grid of the family committed in flow.toml, or else the kit's grid of the family.
 
-    A step corner has the grid of its family's base, where the kit ships the tables."""
+    A step corner has the grid of its family's base, where the kit ships the tables. The loads are those outside
+    the cell, which differ from the written index on a three-state output (liberty.writer)."""
     grid = refined.get(short_name(cell), {}).get(corner.family, {}).get(f"{output}.{related}")
     if grid:
         return numpy.array(grid["index_1"], float), numpy.array(grid["index_2"], float)
-    index_1, index_2 = kit.grid(corner.family, cell, output, related)
+    index_1, index_2 = kit.load_grid(corner.family, cell, output, related)
     return numpy.array(index_1, float), numpy.array(index_2, float)
 
 

@@ -9,6 +9,7 @@ LEF = kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 PG_VOLTAGES = {"VPWR": "VPWR", "VGND": "VGND", "VPB": "VPB", "VNB": "VNB"}
 DELAYS = ("cell_rise", "cell_fall")
+TABLE_EDGES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 FLOP_ATTRIBUTES = ("clear", "preset", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state")
 
 # TEMPLATE VARIABLES
@@ -60,8 +61,8 @@ def grid(kind, index_1, index_2):
     return kind, tuple(tuple(float(number(value)) for value in index) for index in indices)
 
 
-def delay_grid(arc):
-    return grid("del", arc.index_1, arc.index_2)
+def delay_grid(arc, own=0.0):
+    return grid("del", arc.index_1, arc.index_2 + own)
 
 
 def constraint_grid(constraint):
@@ -71,7 +72,9 @@ def constraint_grid(constraint):
 def template_names(models):
     grids = set()
     for model in models:
-        grids.update(delay_grid(arc) for arc in model.arcs)
+        for arc in model.arcs:
+            own = own_loads(model, arc.output)
+            grids.update(delay_grid(arc, own[TABLE_EDGES[table]]) for table in written_tables(arc))
         grids.update(constraint_grid(constraint) for constraint in getattr(model, "constraints", []))
 
     # Grids of one size are counted in sorted order, so a name follows from the grids alone.
@@ -184,7 +187,7 @@ def cell_lines(model, fractions, templates=None):
             lines += capacitance_lines(kit_cell.name, pin_name, model.capacitance.get(pin_name))
         if pin.direction != "input":
             lines += output_lines(pin_name, pin, [arc for arc in model.arcs if arc.output == pin_name], fractions,
-                                  templates)
+                                  templates, own_loads(model, pin_name))
         for constraint in constraints:
             if constraint.pin == pin_name:
                 lines += constraint_lines(constraint, templates)
@@ -195,31 +198,58 @@ def cell_lines(model, fractions, templates=None):
     return lines
 
 
-def capacitance_lines(cell, pin_name, capacitance):
+def written_capacitance(cell, pin_name, capacitance):
+    """A pin's rise and fall capacitance in pF, as written."""
     if not capacitance or set(capacitance) != {"rise", "fall"}:
         raise LibertyError(f"{cell} pin {pin_name} has no measured capacitance")
-    rise, fall = capacitance["rise"] / 1e-12, capacitance["fall"] / 1e-12
+    return float(number(capacitance["rise"] / 1e-12)), float(number(capacitance["fall"] / 1e-12))
+
+
+def own_loads(model, pin_name):
+    """What OpenSTA adds to the external load of an output for each edge: a three-state output's written
+    capacitance, as its rise and fall tables are looked up, and nothing on other outputs."""
+    if not model.kit_cell.pins[pin_name].three_state:
+        return {"rise": 0.0, "fall": 0.0}
+    rise, fall = written_capacitance(model.kit_cell.name, pin_name, model.capacitance.get(pin_name))
+    return {"rise": rise, "fall": fall}
+
+
+def written_tables(arc):
+    """The indexed tables of an arc; a disable arc's transitions are scalar."""
+    return [table for table in arc.table_names if table in DELAYS] + \
+        ([f"{edge}_transition" for edge in arc.edges] if arc.has_ecsm else [])
+
+
+def capacitance_lines(cell, pin_name, capacitance):
+    rise, fall = written_capacitance(cell, pin_name, capacitance)
     return [f"            capacitance : {number((rise + fall) / 2)};",
             f"            rise_capacitance : {number(rise)};",
             f"            fall_capacitance : {number(fall)};"]
 
 
-def output_lines(pin_name, pin, arcs, fractions, templates):
+def output_lines(pin_name, pin, arcs, fractions, templates, own):
+    """The timing groups of an output. A table's load index is the external load plus what OpenSTA adds for the
+    pin itself (own_loads), so that the lookup finds the run with that external load."""
     lines = [f'            function : "{pin.function}";']
     if pin.three_state:
         lines.append(f'            three_state : "{pin.three_state}";')
     if arcs:
+        # The external load, as the kit writes it on a three-state output too
         lines.append(f"            max_capacitance : {number(min(arc.index_2[-1] for arc in arcs))};")
         lines.append(f"            max_transition : {number(min(arc.index_1[-1] for arc in arcs))};")
     for arc in arcs:
-        template = templates[delay_grid(arc)]
+        def indexed(name, values, inner=()):
+            load = own[TABLE_EDGES[name]]
+            return table_lines(name, templates[delay_grid(arc, load)], arc.index_1, arc.index_2 + load, values, 16,
+                               inner)
+
         lines += ["            timing () {",
                   f'                related_pin : "{arc.related}";',
                   f'                timing_sense : "{arc.sense}";',
                   f'                timing_type : "{arc.timing_type}";']
         for table in DELAYS:
             if table in arc.table_names:
-                lines += table_lines(table, template, arc.index_1, arc.index_2, arc.tables[table], 16)
+                lines += indexed(table, arc.tables[table])
         for edge in arc.edges:
             name = f"{edge}_transition"
             if not arc.has_ecsm:
@@ -227,8 +257,7 @@ def output_lines(pin_name, pin, arcs, fractions, templates):
                 lines += [f'                {name} ("scalar") {{', '                    values ("0");', "                }"]
                 continue
             waveforms = [times for row_times in arc.ecsm[edge] for times in row_times]
-            lines += table_lines(name, template, arc.index_1, arc.index_2, arc.tables[name], 16,
-                                 ecsm_lines(fractions, waveforms, 20, edge == "rise"))
+            lines += indexed(name, arc.tables[name], ecsm_lines(fractions, waveforms, 20, edge == "rise"))
         lines.append("            }")
     return lines
 
