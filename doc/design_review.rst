@@ -159,7 +159,7 @@ A reviewer who had only the requirements, the plan and ``doc/method.md`` worked 
      - A corner row covered any left-out cell at that corner, and no row was checked for its figure.
      - medium
      - ``oxdroop gate`` wants a row that names each left-out cell with its median to two decimals, or says "not measured".
-     - ``tests/test_release.py`` (a row without the cell, with another figure, and without "not measured" each fail)
+     - ``tests/test_gate.py`` (a row without the cell, with another figure, and without "not measured" each fail)
    * - 4
      - When no cell passed at a corner, the library of an earlier run stayed in ``build/SCOPE/lib/CORNER``.
      - medium
@@ -199,7 +199,7 @@ A reviewer who had only the requirements, the plan and ``doc/method.md`` worked 
      - The per-cell median comes from a file rounded to six digits, so a cell just under 10% could be released and then miss signoff's check. The reference check does not apply at dropped corners, where ``kit_medians`` would fail.
      - low
      - A cell is released only below the bound less the 0.01 points within which our median must agree with signoff's. At the dropped corners the kit medians stage is not run and no median is judged, and a step takes its cell from the base's median.
-     - ``tests/test_release.py`` (a base just past and just inside its kit median)
+     - ``tests/test_gate.py`` (a base just past and just inside its kit median)
 
 Review of the first library in use
 ----------------------------------
@@ -219,17 +219,17 @@ The first library was probed as a user would run it, and the tool was read whole
      - ``oxdroop gate`` passed a hand-written ``release.json`` that claimed inv_1 released at ff_100C_1v95, and also ``[]`` and ``{}``.
      - high
      - The gate wants exactly one verdict for every cell and corner of the scope and no other, judges each again from the stored figures, and checks that the released library holds exactly the released cells and the unreleased library exactly the measured ones.
-     - ``tests/test_release.py`` (a verdict outside the scope, a missing and a doubled verdict, a flipped verdict in both senses, garbled and empty files, a library with a cell too many or too few)
+     - ``tests/test_gate.py`` (a verdict outside the scope, a missing and a doubled verdict, a flipped verdict in both senses, garbled and empty files, a library with a cell too many or too few)
    * - 2
      - A failed ``libs`` run left the earlier ``release.json`` and libraries, and ``gate`` passed on them. A planted ``lib/ss_n40C_1v28`` survived a one-corner run.
      - high
      - ``libs`` removes ``build/SCOPE/`` and signoff's unreleased run folder before its first stage, and writes ``release.json`` last. The gate fails on a corner folder outside the scope.
-     - ``tests/test_cli.py`` (a run that fails at extraction leaves an empty folder, and the gate then fails); ``tests/test_release.py`` (a corner folder outside the scope)
+     - ``tests/test_cli.py`` (a run that fails at extraction leaves an empty folder, and the gate then fails); ``tests/test_gate.py`` (a corner folder outside the scope)
    * - 3
      - Pending rows were matched by substring, so a left-out clkbuf_8 at ss was taken as listed by the ss row's "not measured" for xor2_1, or by another cell's figure.
      - high
      - A row is read in clauses split at semicolons. The clause must name the cell as a whole word and no other cell, and quote each of its failing figures as the gate prints them. A corner row lists a cell only where no cell passed at that corner.
-     - ``tests/test_release.py`` (another cell's "not measured", swapped figures, a corner row at a corner with a library, a row of another scope)
+     - ``tests/test_gate.py`` (another cell's "not measured", swapped figures, a corner row at a corner with a library, a row of another scope)
    * - 4
      - ``libs`` exited 0 when every point of a cell failed (a model renamed in its netlist), and the deck was loaded again for every point, about 14 s each.
      - high
@@ -284,22 +284,22 @@ The first library was probed as a user would run it, and the tool was read whole
      - Derate misses were read from the status word of ``derates.csv``, so a row marked "used" with a residual of 0.00311 released the cell.
      - high
      - ``derates.csv`` keeps each supply's delay at full precision and the ramp tail. The gate fits every point again with the sweep's own judge, and a point whose runs failed is a miss.
-     - ``tests/test_release.py`` (a residual just under and just over the limit behind the word "used", a failed run, a ramp-dominated point)
+     - ``tests/test_gate.py`` (a residual just under and just over the limit behind the word "used", a failed run, a ramp-dominated point)
    * - R2
      - One clause naming two cells listed either of them, so swapped figures passed.
      - high
      - A clause counts only when it names exactly the cell (a cell row may also quote its figures in clauses that name no cell).
-     - ``tests/test_release.py`` (two cells in one clause, a cell row that names another cell)
+     - ``tests/test_gate.py`` (two cells in one clause, a cell row that names another cell)
    * - R3
      - The gate read the stored error and bound, so a widened bound of 5 ps released a 4.04 ps miss.
      - medium
      - The gate computes the error from the table value and the simulated value, and the bound from ``flow.toml``, for held-out and convergence rows alike.
-     - ``tests/test_release.py`` (a row with a widened bound)
+     - ``tests/test_gate.py`` (a row with a widened bound)
    * - R4
      - A file with one held-out row per cell released every cell, and the reference entries were not counted.
      - medium
      - Each measured cell must have six held-out points with four tables per arc, four convergence points per arc, four reference entries per arc and grid point, and two derate rows per sweep point.
-     - ``tests/test_release.py`` (a held-out row, a convergence point, a reference entry and a sweep row removed)
+     - ``tests/test_gate.py`` (a held-out row, a convergence point, a reference entry and a sweep row removed)
    * - R5
      - Datasheets were written for released cells only, so xor2_1's precursor would appear nowhere.
      - medium
@@ -329,7 +329,7 @@ The first library was probed as a user would run it, and the tool was read whole
      - A correct cell row failed when its figures stood in different clauses.
      - low
      - Fixed with R2.
-     - ``tests/test_release.py``
+     - ``tests/test_gate.py``
 
 Review of the terminal resistance
 ---------------------------------
@@ -388,8 +388,8 @@ The three-state design (arc derivation, the switched holding source, the enable,
    * - E1
      - The kit's load index of a three-state output is the external load plus Z's own capacitance (0.0057039 = 0.0005 + 0.0052040 pF at tt), and OpenSTA adds a three-state driver's pin capacitance to its net (``report_net`` gives 0.0152 pF for ``set_load 0.01`` with the kit's library). Our tables take the index as the external capacitor, so OpenSTA looks them up one Z capacitance above the external load. At the first index and the fastest slew the reviewer measured the enable rise 87.0 ps with 5.70 fF on Z and 61.2 ps with 0.50 fF (kit 61.8 ps).
      - high
-     - No change to the bench. The plan's review fixed the index as the external load, as signoff's arcs check applies it, and that check passed ebufn_4's enable and data tables at both corners (run S4, 534 of 534 items on the full unreleased libraries). Subtracting our Z capacitance (9.6 fF at tt) would also leave the first index negative. The offset stands in ``signoff/pending`` as a method miss with its figure, and it is part of ebufn_4's kit median.
-     - ``oxdroop:miss:three_state_load_offset``
+     - At first no change: the plan's review had fixed the index as the external load, as signoff's arcs check applies it. The plan has since reversed that row. The simulated load is now the kit's external load (its index less its Z capacitance), and the written index adds our Z capacitance per edge, so no capacitor is negative. ebufn_4 is left out on a 'tool:' row, and a ``report_dcalc`` check against ngspice stands in (see "Review of the three-state load index").
+     - ``tests/test_three_state.py``, ``tests/test_dcalc.py``, runs K2 and X
    * - E2
      - Charge over swing of Z with the driver off gives about 9.5 fF at tt against the kit's 5.2 fF, because the input that is on links Z to an inner node of the output stack, and after a 400 ps window the charge had not settled (a 20 ns window moves A high, fall, from 9.43 to 10.02 fF).
      - high
@@ -534,16 +534,16 @@ The design of the step libraries, the grid refinement, the header check and the 
      - The ci scope runs no refinement, so a cell left out in the full scope for a midpoint miss after its last pass would be released by ci.
      - medium
      - A grid whose last check still misses keeps its worst midpoint (table, point and both values) in ``flow.toml``, and the gate of a scope without refinement judges it again from those two values. Every full run checks every committed grid again.
-     - ``tests/test_release.py`` (a committed miss just past and just inside half the bound), ``tests/test_refine.py``
+     - ``tests/test_gate.py`` (a committed miss just past and just inside half the bound), ``tests/test_refine.py``
    * - D5
      - signoff's reference check compares a refined table at our inserted points with the kit's table interpolated there, which adds the kit's own interpolation error to the kit median.
      - medium
      - None. The kit median is signoff's figure, and the kit interpolated between its points is what a timing tool reads from the kit's library. ``doc/method.md`` says how the entries are counted.
-     - ``tests/test_release.py`` (entry count from the refined grid)
+     - ``tests/test_gate.py`` (entry count from the refined grid)
    * - D6
      - The sweep took the refined grid's own middle point, which refinement may have inserted, so drift rows had no shipped value there.
      - medium
-     - The sweep takes the kit grid's first, middle and last points, found by value in the refined grid. The three-state case belongs to the load convention of ``oxdroop:miss:three_state_load_offset``.
+     - The sweep takes the kit grid's first, middle and last points, found by value in the refined grid. A three-state output's kit points are its external loads, the kit's index less its Z capacitance.
      - ``tests/test_sweep.py`` (kit positions in a refined grid, drift by value)
    * - D7
      - A read-back miss only leaves the cell out, so the build would fail only if its pending row were missing.
@@ -554,12 +554,12 @@ The design of the step libraries, the grid refinement, the header check and the 
      - sdfrtp_1 meets its median at tt but is limited to tt_025C_1v80 in ci, so a gate that took every cell would demand it at tt_025C_1v77.
      - none
      - Not so in the code. The step cells are the scope's cells at that corner, which honours ``limited``.
-     - ``tests/test_release.py``
+     - ``tests/test_gate.py``
    * - D9
      - The 0.01-point margin could let a cell at 10.006% count as meeting its median.
      - none
      - Not so in the code. The margin makes the rule stricter: a median above 9.99% leaves the cell out at the base and its steps.
-     - ``tests/test_release.py`` (a base just past and just inside)
+     - ``tests/test_gate.py`` (a base just past and just inside)
    * - D10
      - A copied ``voltage_map`` rail at 1.8 V beside VPWR, VGND, VPB and VNB would pass the header check of a 1.77 V library.
      - low
@@ -568,8 +568,8 @@ The design of the step libraries, the grid refinement, the header check and the 
    * - D11
      - At a step, ebufn_4's index is the base's (external load plus the Z capacitance) while the step library writes the step's own Z capacitance.
      - low
-     - Left to the three-state load convention, which ``oxdroop:miss:three_state_load_offset`` holds. ebufn_4 is not measured at any step in either scope, because it misses its kit median at both bases.
-     - ``oxdroop:miss:three_state_load_offset``
+     - The step runs the family's external loads, and its library adds the step's own Z capacitance to the index, so OpenSTA's lookup at the step finds the run it asks for. ebufn_4 is measured at every step since its kit median is taken at equal external load, and ``report_dcalc`` agrees with ngspice within 0.12 ps at all twelve steps (run X).
+     - ``sta/dcalc.csv`` of runs K2 and X
    * - D12
      - If step runs were keyed on the step's name and sweep runs on the family, the cache would not share them.
      - low

@@ -8,7 +8,7 @@ import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import characterise, planning, release, tables
+from . import characterise, gate, planning, release, tables
 from .bench.runner import CODE_FILES
 from .characterise import characterise_cell
 from .planning import netlist_path
@@ -123,7 +123,7 @@ def extract_c(cells, folder):
 def signoff_reference(kind, out):
     try:
         return release.run_reference(f"study_{kind}", out) / "models"
-    except release.ReleaseError as error:
+    except gate.ReleaseError as error:
         raise StudyError(str(error)) from None
 
 
@@ -194,7 +194,7 @@ def study(kind, scope, flow=None):
         if not path.is_file():
             raise StudyError(f"signoff wrote no {path.relative_to(ROOT)}")
         (out / "reference" / path.name).write_bytes(path.read_bytes())
-        medians.update(release.cell_medians(path, corner.name))
+        medians.update(gate.cell_medians(path, corner.name))
     write_medians(out / "kit_medians.csv", medians)
 
     print(f"\nkit medians, {kind}")

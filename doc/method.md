@@ -108,7 +108,22 @@ The pin capacitance of Z is taken with its driver off, from the holding source's
 
 signoff's arcs check simulates the enable arcs but not three_state_disable, so each build checks the disable arc at one point per corner with a second method: the slowest input at the lightest load, where the kit's two disable tables of ebufn_4 differ in sign. The disable run is repeated with `R_HOLD` at 25, 50, 100 and 200 ohm, so that Z moves toward the source's rail through the resistor, and a quadratic in the resistance is extrapolated to zero. Each state's table is read from the sign of its driven current, not from the arc's derivation. The table value must agree with it within the table bound of `flow.toml` (5% or 2 ps, whichever is larger), and the other disable table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The series resistor barely changes the driver's current (under 1% at 200 ohm), so this check shares the 10% rule with the bench and tests the tables against the runs rather than the rule. A large pull resistor (100 to 800 kOhm) with Z's 10% departure turns the driver off from its linear region and gives a different event, 106 ps against 122 ps at tt in the design review, so it is not used. The rows are in `validate/disable.csv`, and the gate judges them again from their values. The held-out points and the convergence sample cover the disable arc on its two delay tables.
 
-signoff's reference check compares the data and enable arcs with the kit and leaves the disable group out, so the kit median of ebufn_4 is taken over 392 entries (eight tables of 7 by 7).
+### Load index of a three-state output
+
+OpenSTA adds a three-state output's own pin capacitance to the load of its net before it looks the output's tables up. It adds `rise_capacitance` for a rising edge (a data rise, Z to 1, and 0 to Z) and `fall_capacitance` for a falling one. With the kit's ebufn_4 and `set_load 0.01`, `report_dcalc` looks up 0.0152 pF, and the kit's load index holds its own Z capacitance the same way (0.0057039 = 0.0005 + 0.005204 pF at tt). So a table of ours at index x holds the run with x less our written Z capacitance outside the cell.
+
+| Quantity | Value |
+|---|---|
+| simulated load (`arc.index_2`) | the kit's external loads, its index less its Z capacitance (`Kit.load_grid`), with any refined points between them |
+| written index of a rise table | the simulated load plus our `rise_capacitance` of Z |
+| written index of a fall table | the simulated load plus our `fall_capacitance` of Z |
+| `max_capacitance` | the last simulated load, the external load, as the kit writes it |
+
+A kit index whose first value lies below the kit's Z capacitance, or a kit pin whose rise and fall capacitances differ, stops the build with its value. Everything inside the project works in external loads: held-out points, refinement midpoints, the sweep, the committed refined grids (`index_2` of a three-state grid in `flow.toml` holds external loads) and the datasheet. Only the writer adds the pin capacitance. At a step, the written index adds the Z capacitance measured at that step.
+
+Our Z capacitance (9.70 fF rise at tt) is larger than the kit's (5.204 fF), so our written index lies about 4.4 fF above the kit's at each external load. signoff's reference check reads the kit's table at our written index, which pairs our run with the kit's run at 4.4 fF more external load, and it leaves out the last column, whose written index lies past the kit's last index. Its per-corner figure `kit_median_error_CORNER_extracted_pct` of the unreleased libraries, and its rows for ebufn_4 in `reference.CORNER.csv`, are therefore taken that way. The project takes ebufn_4's kit median from its own rows instead (`reference/three_state.CORNER.csv`), which read the kit's table at the external load plus the kit's Z capacitance, at every point of our grid. The gate checks the pairing of each row against the kit's capacitance. The disable comparison with the kit and the drift pair points the same way.
+
+signoff's arcs check simulates the whole written index as a capacitor on Z, one Z capacitance more than the table's run, so it cannot judge these tables. ebufn_4 is left out of every released library for that reason, whatever its figures, on a pending row whose reason starts with `tool:`. A second simulation stands in (`oxdroop/sta`, stage `report_dcalc`). At each corner where a three-state cell is measured, OpenSTA reads the unreleased library, `set_load` puts an external load on the output port and `set_input_transition` sets the slew (`oxdroop/sta/dcalc.tcl`), and `report_dcalc` gives the delay and slew of every data and enable table. The point is the kit's second slew and the middle of the kit's first two external loads, a light load where a pin capacitance counted twice or not at all moves the delay most. The cell is simulated at that slew and external load in every side state, and the slowest state's figures must agree with OpenSTA's within the table bound (5% or 2 ps). The rows are in `sta/dcalc.csv`. A miss makes `oxdroop libs` exit 1, and the gate judges the rows again and fails on a miss or a missing row, which no pending row can stand for. The planted fault `three_state_whole_index` writes the index without the pin capacitance, and the check refuses it.
 
 ## Flip-flops
 

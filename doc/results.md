@@ -2,7 +2,7 @@
 
 ## Libraries
 
-Every cell of the full scope is measured at both kit corners on the refined grids, and every cell whose family base met its kit median is measured at that family's six steps (run W). clkbuf_8, fa_1 and mux2i_1 are released at tt_025C_1v80 and at each of the six tt steps. No cell is released at ss_n40C_1v28, so no cell is measured at its steps. Each left-out cell stands in `signoff/pending` with the figures below.
+Every cell of the full scope is measured at both kit corners on the refined grids, and every cell whose family base met its kit median is measured at that family's six steps (run W, and run X for ebufn_4). clkbuf_8, fa_1 and mux2i_1 are released at tt_025C_1v80 and at each of the six tt steps. No cell is released at ss_n40C_1v28. ebufn_4 meets its kit median at both corners once its loads are paired with the kit's at equal external load, so it is measured at all twelve steps, and it is left out everywhere on its 'tool:' row (see "Three-state buffer"). Each left-out cell stands in `signoff/pending` with the figures below.
 
 | Cell | tt_025C_1v80 | tt steps (1v79 to 1v74) | ss_n40C_1v28 | ss steps (1v27 to 1v22) |
 |---|---|---|---|---|
@@ -10,13 +10,15 @@ Every cell of the full scope is measured at both kit corners on the refined grid
 | a221oi_2 | kit median 11.27%, midpoint 4.88 ps against 2.00 ps | not measured | kit median 10.65% | not measured |
 | mux2i_1 | released | released at all six | kit median 15.69% | not measured |
 | fa_1 | released | released at all six | kit median 25.14% | not measured |
-| ebufn_4 | kit median 16.33% | not measured | kit median 10.48%, midpoint 171.31 ps against 2.00 ps | not measured |
+| ebufn_4 | tool: three-state output (kit median 4.40%) | tool: three-state output at all six | tool: three-state output (kit median 8.77%), midpoint 171.31 ps against 2.00 ps | tool: three-state output at all six, and held-out 268.56 ps against 2.21 ps at ss_n40C_1v26 |
 | inv_1 | kit median 11.92% | not measured | kit median 28.26% | not measured |
 | nand2_1 | kit median 13.59% | not measured | kit median 25.24% | not measured |
 | nor2_1 | kit median 12.66% | not measured | kit median 22.59%, convergence 1.210 ps against 1.090 ps, derate fit residual 0.00310 | not measured |
 | xor2_1 | kit median 11.70% | not measured | kit median 16.66% | not measured |
 | sdfrtp_1 | constraint held-out 123.25 ps against 22.20 ps, midpoint 10.04 ps against 8.01 ps | constraint held-out at each step | kit median 22.67%, constraint held-out 288.01 ps against 46.71 ps | not measured |
 | dfrtp_1 | constraint held-out 101.47 ps against 17.66 ps, midpoint 9.66 ps against 9.61 ps | constraint held-out at each step | kit median 22.99%, constraint held-out 431.78 ps against 60.47 ps | not measured |
+
+Run X repeated run W from its cache with the three-state load index, after the refine stage had rebuilt ebufn_4's grids in external loads (run R3). Every cell but ebufn_4 gave run W's figures and verdicts.
 
 The refined grids removed every held-out miss of the delay and slew tables that run V had: a221oi_2's at tt, mux2i_1's and ebufn_4's at ss and nor2_1's at tt. The cells they left out are still out for their kit medians, and three of them now for a midpoint that still misses after the third refinement pass. The ci scope (clkbuf_8 and ebufn_4 at both kit corners, a221oi_2 and sdfrtp_1 at tt, and the steps tt_025C_1v77 and ss_n40C_1v25) gave the same verdicts and figures in runs K and C17. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at every corner and step, with a datasheet for each.
 
@@ -33,9 +35,9 @@ Each tt step has a library of its own with clkbuf_8, fa_1 and mux2i_1, all from 
 | tt_025C_1v75 | clkbuf_8, fa_1, mux2i_1 | 5.59 ps against 13.0 ps (fa_1 B to COUT cell_rise at slew 0.418 ns, load 0.67 fF) | 177 of 177 | 119 of 119 |
 | tt_025C_1v74 | clkbuf_8, fa_1, mux2i_1 | 4.67 ps against 11.5 ps (clkbuf_8 A to X cell_rise at slew 0.510 ns, load 1.1 fF) | 177 of 177 | 119 of 119 |
 
-sdfrtp_1 and dfrtp_1 are measured at every tt step. Their delay and slew tables meet the held-out bound there, and their constraint tables miss it between the kit's 3 by 3 points at every step, as at the base (0.14 to 0.81 of the bound for the delay tables, and constraint held-out misses from 13.65 ps against 3.59 ps to 138.91 ps against 12.73 ps). The other six cells miss their kit median at tt and are not measured at the tt steps. No cell is measured at an ss step, because every cell misses its kit median at ss_n40C_1v28. The kit ships no table at a step, so signoff's reference check reports each step as not applicable.
+sdfrtp_1 and dfrtp_1 are measured at every tt step. Their delay and slew tables meet the held-out bound there, and their constraint tables miss it between the kit's 3 by 3 points at every step, as at the base (0.14 to 0.81 of the bound for the delay tables, and constraint held-out misses from 13.65 ps against 3.59 ps to 138.91 ps against 12.73 ps). The other six cells miss their kit median at tt and are not measured at the tt steps. ebufn_4 is measured at every step of both families (run X) and left out at each on its 'tool:' row. Its held-out points pass at every step but ss_n40C_1v26, where a point falls in the step of the 1-to-Z delay. Every other cell misses its kit median at ss_n40C_1v28 and is not measured at its steps. The kit ships no table at a step, so signoff's reference check reports each step as not applicable.
 
-In the ci scope, tt_025C_1v77 holds clkbuf_8, with a held-out worst of 3.27 ps against 19.6 ps (fall_transition at slew 1.45 ns, load 399 fF), and signoff's arcs check passed its items in runs C16 and C17. ss_n40C_1v25 has no cell.
+In the ci scope, tt_025C_1v77 holds clkbuf_8, with a held-out worst of 3.27 ps against 19.6 ps (fall_transition at slew 1.45 ns, load 399 fF), and signoff's arcs check passed its items in runs C16 and C17. ebufn_4 is measured at tt_025C_1v77 and ss_n40C_1v25 and left out at both (run K2).
 
 ## Grid refinement
 
@@ -75,25 +77,48 @@ The held-out points moved with the grids. In run K, a221oi_2's worst held-out po
 
 ## Three-state buffer
 
-ebufn_4 is measured with its data arc (A to Z), its three_state_enable arc and its three_state_disable arc (TE_B to Z) on the kit's 7 by 7 grids, as `method.md` describes. Figures of run U.
+ebufn_4 is measured with its data arc (A to Z), its three_state_enable arc and its three_state_disable arc (TE_B to Z), as `method.md` describes. Its tables hold the runs at the kit's external loads and are indexed by the external load plus our Z capacitance, as OpenSTA looks them up (`method.md`, "Load index of a three-state output").
 
-Kit median per table, from signoff's reference files (the disable arc is not among them):
+### Kit median, before and after the load index
 
-| Arc | Table | tt_025C_1v80 | ss_n40C_1v28 |
-|---|---|---|---|
-| A to Z | cell_rise | 4.84% | 8.49% |
-| A to Z | cell_fall | 12.28% | 5.42% |
-| A to Z | rise_transition | 30.69% | 21.09% |
-| A to Z | fall_transition | 22.70% | 17.97% |
-| TE_B to Z, enable | cell_rise | 14.18% | 9.62% |
-| TE_B to Z, enable | cell_fall | 16.52% | 7.07% |
-| TE_B to Z, enable | rise_transition | 25.25% | 21.63% |
-| TE_B to Z, enable | fall_transition | 20.85% | 19.62% |
-| all eight | | 15.46% | 10.43% |
+Before: run W, which put the whole index on Z, from signoff's reference rows, where the pairing by index then met the kit's points. After: run X, from the project's rows at equal external load (`reference/three_state.CORNER.csv`). The disable arc is not among them. The last column is signoff's own reading of run X's library, which pairs by written index, one pin capacitance (4.4 fF at tt, 3.4 fF at ss) more external load on the kit's side, and leaves out the last load column, which lies past the kit's index.
 
-At tt every table of ours is slower than the kit's at the median. Part of that is the load convention (`oxdroop:miss:three_state_load_offset`): the kit's first load index, 5.70 fF, holds Z's own 5.20 fF, while we put the whole index on Z as the external load.
+| Arc | Table | tt, run W | tt, run X | ss, run W | ss, run X | signoff's pairing, run X (tt / ss) |
+|---|---|---|---|---|---|---|
+| A to Z | cell_rise | 4.83% | 4.60% | 8.49% | 19.80% | 13.38% / 28.82% |
+| A to Z | cell_fall | 12.76% | 7.21% | 5.42% | 3.66% | 2.75% / 1.02% |
+| A to Z | rise_transition | 30.40% | 1.57% | 21.09% | 13.24% | 23.06% / 37.12% |
+| A to Z | fall_transition | 19.96% | 4.44% | 17.97% | 7.60% | 10.35% / 8.30% |
+| TE_B to Z, enable | cell_rise | 15.75% | 1.66% | 8.89% | 8.90% | 13.03% / 19.88% |
+| TE_B to Z, enable | cell_fall | 16.92% | 9.16% | 7.18% | 5.56% | 4.06% / 2.73% |
+| TE_B to Z, enable | rise_transition | 25.50% | 3.00% | 21.62% | 12.71% | 20.93% / 34.20% |
+| TE_B to Z, enable | fall_transition | 23.94% | 5.50% | 19.62% | 12.85% | 14.50% / 27.07% |
+| all eight | | 16.33% (588) | 4.40% (588) | 10.48% (504) | 8.77% (504) | 11.56% (504) / 22.94% (432) |
 
-The disable tables against the kit's (`reference/disable_kit.csv`), as written and with cell_rise and cell_fall swapped:
+Paired at equal external load, ebufn_4 meets the 10% bound at both corners. signoff's figure `kit_median_error_CORNER_extracted_pct` of the unreleased libraries holds ebufn_4's rows paired by index, so it moves with this cell: at tt it is taken over run X's 504 rows of ebufn_4 at 11.56% where our own rows give 4.40%. The ss cell_rise tables are the one place where our tables are slower than the kit's at equal load, by 19.8% for the data arc.
+
+### OpenSTA's lookup against a transistor-level run
+
+`report_dcalc` on the unreleased library against ngspice at the same external load, at the kit's second slew and the middle of its first two external loads (`sta/dcalc.csv`). OpenSTA's net load is the external load plus Z's written rise or fall capacitance. Run K2 at tt_025C_1v80:
+
+| Arc | Table | External load | Net load | OpenSTA | ngspice |
+|---|---|---|---|---|---|
+| A to Z | cell_rise | 0.939 fF | 10.639 fF | 94.59 ps | 94.60 ps |
+| A to Z | cell_fall | 0.939 fF | 10.386 fF | 132.16 ps | 132.21 ps |
+| A to Z | rise_transition | 0.939 fF | 10.639 fF | 42.10 ps | 42.10 ps |
+| A to Z | fall_transition | 0.939 fF | 10.386 fF | 30.52 ps | 30.53 ps |
+| TE_B to Z, enable | cell_rise | 0.939 fF | 10.639 fF | 69.42 ps | 69.44 ps |
+| TE_B to Z, enable | cell_fall | 0.939 fF | 10.386 fF | 95.46 ps | 95.48 ps |
+| TE_B to Z, enable | rise_transition | 0.939 fF | 10.639 fF | 46.81 ps | 46.80 ps |
+| TE_B to Z, enable | fall_transition | 0.939 fF | 10.386 fF | 23.13 ps | 23.15 ps |
+
+Over the 112 rows of run X (eight tables at both kit corners and all twelve steps) the largest difference is 0.112 ps, at ss_n40C_1v23 (A to Z cell_fall). With the planted fault `three_state_whole_index`, the index leaves Z's capacitance out and OpenSTA looks the tables up one Z capacitance too high. On a library of linear tables (`tests/test_dcalc.py`) every one of the eight rows then misses by more than 40 ps, and `make libs-ci` exits with status 1.
+
+signoff's arcs check on run K2's unreleased tt library, ebufn_4 alone (run S10), passed the two input capacitances and failed 16 of its 18 items. Its deck for the A to Z fall at slew 10 ps sets `alter cload_z = 1.08248535e-14`, the whole written index of 10.82 fF, where the table's run had 1.38 fF outside the cell. ngspice there gives 154.7 ps against the table's 128.3 ps. That reading of the index is why ebufn_4 stands on its 'tool:' rows.
+
+### Disable arc, capacitances and sample
+
+The disable tables against the kit's (`reference/disable_kit.csv`), as written and with cell_rise and cell_fall swapped, at the kit's points paired at equal external load. The disable delay does not depend on the load, and runs U and X give the same medians:
 
 | Corner | Our table | Median against the kit's same table | Against the other table |
 |---|---|---|---|
@@ -102,18 +127,18 @@ The disable tables against the kit's (`reference/disable_kit.csv`), as written a
 | ss | cell_rise (0 to Z) | 14.49% | 67.78% |
 | ss | cell_fall (1 to Z) | 130.36% | 126.29% |
 
-As written, three of the four tables lie much closer to the kit's, which confirms the convention. The fourth, 1 to Z at ss, agrees with neither: the pull-up drives only 20 uA there, and the inner node of its stack keeps the current above 10% at fast inputs, so our delay steps by about 360 ps between slews 0.39 and 0.5 ns. That step fails the held-out gate (213.03 ps against 16.36 ps at slew 0.392 ns, load 65.5 fF) and stands in `signoff/pending` as a method miss.
+As written, three of the four tables lie much closer to the kit's, which confirms the convention. The fourth, 1 to Z at ss, agrees with neither: the pull-up drives only 20 uA there, and the inner node of its stack keeps the current above 10% at fast inputs, so our delay steps by about 375 ps between slews 0.427 and 0.478 ns. Three refinement passes leave a midpoint there 171.31 ps off its table at the lightest load, and at ss_n40C_1v26 a held-out point in the step misses by 268.56 ps against 2.21 ps (run X). Both stand in `signoff/pending`.
 
-The second method at the slowest slew and lightest load (`validate/disable.csv`): the disable run repeated with 25 to 200 ohm between the holding source and Z, extrapolated to zero.
+The second method at the slowest slew and lightest external load, 0.5 fF (`validate/disable.csv`, run X): the disable run repeated with 25 to 200 ohm between the holding source and Z, extrapolated to zero.
 
 | Corner | Table | Table value | Second method | Other table |
 |---|---|---|---|---|
-| tt | cell_rise | 121.896 ps | 121.908 ps | -92.947 ps |
-| tt | cell_fall | -92.947 ps | -92.949 ps | 121.896 ps |
+| tt | cell_rise | 121.896 ps | 121.892 ps | -92.947 ps |
+| tt | cell_fall | -92.947 ps | -92.952 ps | 121.896 ps |
 | ss | cell_rise | 1504.663 ps | 1504.665 ps | -2511.198 ps |
-| ss | cell_fall | -2511.198 ps | -2511.161 ps | 1504.663 ps |
+| ss | cell_fall | -2511.198 ps | -2511.198 ps | 1504.663 ps |
 
-Pin capacitances, charge over swing (the kit's in brackets):
+Pin capacitances, charge over swing, the same in runs U and X (the kit's in brackets):
 
 | Pin | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|
@@ -123,16 +148,16 @@ Pin capacitances, charge over swing (the kit's in brackets):
 
 Z's charge includes the inner node of the output stack, which the input that is on links to Z. A constant current of 1 uA into Z with the driver off gives 9.71 fF at tt from its 10% to 90% slope, averaged over both levels of A (`tests/test_second_simulation.py`).
 
-Held-out and convergence, the point closest to its bound or furthest past it per arc:
+Held-out and convergence on the refined grids, the point closest to its bound per arc, with the external load (run X):
 
 | Corner | Arc | Held-out, error against bound | Convergence |
 |---|---|---|---|
-| tt | A to Z | 10.18 / 37.76 ps (cell_fall, slew 0.951 ns, load 147.7 fF) | 0.077 / 0.192 ps |
-| tt | TE_B to Z, enable | 2.30 / 13.96 ps (cell_fall, slew 0.170 ns, load 62.2 fF) | 0.051 / 0.112 ps |
-| tt | TE_B to Z, disable | 5.16 / 6.44 ps (cell_rise, slew 1.00 ns, load 186.0 fF) | 0.014 / 0.186 ps |
-| ss | A to Z | 11.29 / 52.69 ps (cell_rise, slew 0.899 ns, load 6.37 fF) | 0.142 / 0.313 ps |
-| ss | TE_B to Z, enable | 2.40 / 15.16 ps (fall_transition, slew 3.86 ns, load 48.6 fF) | 0.144 / 0.214 ps |
-| ss | TE_B to Z, disable | **213.03 / 16.36 ps** (cell_fall, slew 0.392 ns, load 65.5 fF) | 0.139 / 0.443 ps |
+| tt | A to Z | 2.04 / 7.36 ps (cell_rise, slew 0.156 ns, load 1.84 fF) | 0.055 / 0.136 ps |
+| tt | TE_B to Z, enable | 1.34 / 14.72 ps (cell_fall, slew 0.226 ns, load 57 fF) | 0.112 / 0.360 ps |
+| tt | TE_B to Z, disable | 0.41 / 2.00 ps (cell_fall, slew 0.164 ns, load 73 fF) | 0.014 / 0.186 ps |
+| ss | A to Z | 11.62 / 44.52 ps (cell_rise, slew 0.899 ns, load 1.7 fF) | 0.120 / 0.267 ps |
+| ss | TE_B to Z, enable | 5.21 / 22.84 ps (rise_transition, slew 3.05 ns, load 4.98 fF) | 0.093 / 0.159 ps |
+| ss | TE_B to Z, disable | 8.76 / 47.51 ps (cell_rise, slew 2.64 ns, load 1.74 fF) | 0.139 / 0.443 ps |
 
 ## Flip-flops
 
@@ -210,7 +235,7 @@ Every cell moved toward the kit at tt, by 0.3 to 7.5 points, and away from it at
 
 ## Agreement with the kit
 
-Median of abs(own - kit) / abs(kit) over the delay and transition entries of the kit's grid, per cell and corner, from signoff's reference check on the unreleased library (run N, and run U for ebufn_4). The bound is 10%.
+Median of abs(own - kit) / abs(kit) over the delay and transition entries of the kit's grid, per cell and corner, from signoff's reference check on the unreleased library (run N). ebufn_4's are the project's own rows at equal external load on the refined grids (run X), because signoff pairs a three-state output's points by index (see "Three-state buffer"). The bound is 10%.
 
 | Cell | Entries | tt_025C_1v80 | ss_n40C_1v28 |
 |---|---|---|---|
@@ -218,7 +243,7 @@ Median of abs(own - kit) / abs(kit) over the delay and transition entries of the
 | a221oi_2 | 980 | 11.15% | 11.49% |
 | mux2i_1 | 784 | 6.49% | 16.08% |
 | fa_1 | 1,764 | 5.82% | 25.14% |
-| ebufn_4 | 392 | 15.46% | 10.43% |
+| ebufn_4 | 588 / 504 | 4.40% | 8.77% |
 | inv_1 | 196 | 12.68% | 30.20% |
 | nand2_1 | 392 | 14.87% | 27.82% |
 | nor2_1 | 392 | 13.34% | 23.88% |
@@ -368,5 +393,9 @@ Runs C16 and C17 ran bound to two cores of the eight while run W used five other
 | C18 | ea0d868 | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine: exit 0 in 1,893 s, 731 tests passed and the listed miss, the verdicts of run C17, signoff OPEN only on the rows of `signoff/pending` | 2 | 2026-12-20 |
 | S8 | a571e92 | `signoff run signoff/oxdroop_hd.toml -D scope=full_steps_unreleased --only liberty,arcs`, on the unreleased step libraries of run W | | 2026-12-20 |
 | S9 | a571e92 | `signoff run signoff/oxdroop_hd.toml -D scope=full --only liberty,arcs,reference`, on the released libraries of run W | | 2026-12-20 |
+| R3 | 36dd3f0 with the three-state load index in the working tree (committed as 210d7c9) | the refine stage alone (`refine.refine`) for ebufn_4 at both kit corners, from run W's cache, which wrote its grids in external loads: the same splits as run R | 5 | 2026-12-21 |
+| K2 | 210d7c9 | `oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clean clone, from the cache of runs W and R3 | 3 | 2026-12-21 |
+| X | 210d7c9 | `oxdroop libs --scope full` on a clean clone, from the cache of runs W, R3 and K2, beside run K2; its refine stage wrote the committed grids unchanged; its gate failed on ebufn_4's old rows, and passed with the rows written from its figures | 4 | 2026-12-21 |
+| S10 | 210d7c9 | `signoff run` of a configuration holding ebufn_4 alone at tt_025C_1v80, `--only arcs`, on the unreleased library of run K2 | | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.

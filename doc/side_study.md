@@ -12,7 +12,7 @@ The combined model library sets `.option scale=1.0u`, and the extracted netlists
 
 ## Method
 
-Each cell and corner is characterised with `characterise_cell(..., validate=False)`, so the held-out comparison and the convergence runs are skipped. The Liberty is written by the release writer into `build/study/KIND/lib/CORNER/`. The reference check is then run with `signoff run signoff/oxdroop_hd.toml -D scope=study_KIND --only reference`. The per-cell median is taken over that cell's rows of `reference.CORNER.csv`, as `release.cell_medians` takes it, from 196 entries for clkbuf_8 and 980 for a221oi_2 at each corner.
+Each cell and corner is characterised with `characterise_cell(..., validate=False)`, so the held-out comparison and the convergence runs are skipped. The Liberty is written by the release writer into `build/study/KIND/lib/CORNER/`. The reference check is then run with `signoff run signoff/oxdroop_hd.toml -D scope=study_KIND --only reference`. The per-cell median is taken over that cell's rows of `reference.CORNER.csv`, as `gate.cell_medians` takes it, from 196 entries for clkbuf_8 and 980 for a221oi_2 at each corner.
 
 ## Results
 
