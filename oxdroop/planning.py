@@ -96,6 +96,8 @@ def point_request(arc, kit_cell, state, slew, load, header, table, supply=None, 
         return request.but(params=params, step_scale=step_scale, options=dict(options or {}))
     lower, upper, input_threshold, _ = thresholds(header)
     kind = RUN_KINDS[arc.timing_type]
+    if load < 0:
+        raise PlanError(f"{arc.name}: a load of {load:g} would put a negative capacitor on {arc.output}")
     params = {}
     for pin, level in state.assignment.items():
         params[f"from_{pin.lower()}"] = float(level)

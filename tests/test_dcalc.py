@@ -167,3 +167,26 @@ def test_the_whole_index_on_z_misses_the_check(tmp_path):
     # Every table is looked up about 9.5 fF above the run: 48 ps in delay and 76 ps in slew
     assert len(missed) == len(rows) == 8
     assert min(row["error"] for row in missed) > 0.04
+
+
+# MAX_CAPACITANCE AS OPENSTA CHECKS IT
+def slack_word(library, load, folder):
+    script = folder / "max.tcl"
+    (folder / "top.v").write_text(sta.netlist_text(KIT.cell(TT, CELL)))
+    script.write_text(f"read_liberty {library}\nread_verilog {folder / 'top.v'}\nlink_design {sta.TOP}\n"
+                      f"set_load {load!r} [get_ports Z]\nreport_check_types -max_capacitance -verbose\nexit\n")
+    text = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                          text=True, timeout=120).stdout
+    found = [line for line in text.splitlines() if line.startswith("Slack")]
+    assert len(found) == 1, text
+    return found[0].split("(")[1].rstrip(")")
+
+
+@pytest.mark.parametrize("offset, word", [(-1e-5, "MET"), (1e-5, "VIOLATED")])
+def test_max_capacitance_lets_opensta_load_the_output_to_the_tables_end(tmp_path, offset, word):
+    from oxdroop.liberty import writer
+    model = synthetic_model()
+    path = writer.write_library(tmp_path / "max.lib", f"oxdroop_hd__{TT}", FLOW.corner(TT), KIT.header(TT), [model],
+                                FLOW.fractions)
+    last = min(arc.index_2[-1] for arc in model.arcs)
+    assert slack_word(path, float(last) + offset, tmp_path) == word

@@ -172,3 +172,26 @@ def test_three_state_entries_need_the_kits_table():
     model = SimpleNamespace(cell=EBUFN, corner=TT, kit_cell=kit_cell, arcs=arcs, errors=[])
     with pytest.raises(ReleaseError, match="the kit has 0 such timing groups"):
         release.three_state_rows(model, 1e-9)
+
+
+def test_three_state_entries_equal_to_the_kit_at_equal_external_load_have_no_error():
+    import numpy
+    from types import SimpleNamespace
+    from oxdroop import interp
+    from oxdroop.arcs import cell_arcs
+    from oxdroop.config import Flow
+    kit_cell, arcs = cell_arcs(KIT, Flow().corner(TT), "ebufn_4", {})
+    for arc in arcs:
+        shipped = [timing for timing in kit_cell.timing["Z"] if timing.related_pin == arc.related
+                   and timing.timing_sense == arc.sense and timing.timing_type == arc.timing_type]
+        if not shipped:
+            continue
+        for name in arc.table_names:
+            table = shipped[0].tables[name]
+            arc.tables[name] = numpy.array([[interp.bilinear(table.index_1, table.index_2, table.values, slew,
+                                                             load + 0.005204) for load in arc.index_2]
+                                            for slew in arc.index_1])
+    model = SimpleNamespace(cell=EBUFN, corner=TT, kit_cell=kit_cell, arcs=arcs, errors=[],
+                            capacitance={"Z": {"rise": 9.7e-15, "fall": 9.45e-15}})
+    rows = release.three_state_rows(model, 1e-9)
+    assert rows and all(abs(float(row[8]) - float(row[9])) < 1e-9 for row in rows)

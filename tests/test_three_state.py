@@ -278,7 +278,7 @@ def test_three_state_index_is_the_external_load_plus_the_written_capacitance(ris
             assert index == pytest.approx([load + own for load in KIT_EXTERNAL], abs=1e-12), (timing_type, name)
     first = table_indices(text, ENABLE)["cell_rise"][0]
     assert (first > 0.0057039) == (rise > 5.204e-15)
-    assert f"max_capacitance : {KIT_EXTERNAL[-1]:g};" in text
+    assert f"max_capacitance : {writer.number(KIT_EXTERNAL[-1] + max(rise, fall) / 1e-12)};" in text
 
 
 def hand_pin(capacitance=0.005204, rise=None, fall=None, three_state="(TE_B)"):
@@ -306,3 +306,19 @@ def test_a_kit_pin_with_unequal_edge_capacitances_fails(rise, fall):
     from oxdroop.kit import KitError, external_loads
     with pytest.raises(KitError, match="rise and fall tables would hold different external loads"):
         external_loads(hand_pin(None, rise, fall), "Z", numpy.array([0.0057039, 0.01]))
+
+
+def test_a_three_state_run_puts_the_external_load_on_z():
+    from oxdroop.planning import point_request
+    kit_cell = KIT.cell(TT, "ebufn_4")
+    for arc in ebufn_arcs():
+        request = point_request(arc, kit_cell, arc.states[0], 0.01, 0.0004999, KIT.header(TT), "t")
+        assert request.params["cload_z"] == pytest.approx(0.4999e-15, abs=1e-24)
+
+
+def test_a_negative_load_is_never_simulated():
+    from oxdroop.planning import PlanError, point_request
+    arc = ebufn_arcs()[0]
+    point_request(arc, KIT.cell(TT, "ebufn_4"), arc.states[0], 0.01, 0.0, KIT.header(TT), "t")
+    with pytest.raises(PlanError, match="a load of -1e-06 would put a negative capacitor on Z"):
+        point_request(arc, KIT.cell(TT, "ebufn_4"), arc.states[0], 0.01, -1e-6, KIT.header(TT), "t")

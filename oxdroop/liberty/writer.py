@@ -234,8 +234,9 @@ def output_lines(pin_name, pin, arcs, fractions, templates, own):
     if pin.three_state:
         lines.append(f'            three_state : "{pin.three_state}";')
     if arcs:
-        # The external load, as the kit writes it on a three-state output too
-        lines.append(f"            max_capacitance : {number(min(arc.index_2[-1] for arc in arcs))};")
+        # OpenSTA checks the net's load with the pin's own capacitance in it, the larger of rise and fall
+        largest = min(arc.index_2[-1] for arc in arcs) + max(own.values())
+        lines.append(f"            max_capacitance : {number(largest)};")
         lines.append(f"            max_transition : {number(min(arc.index_1[-1] for arc in arcs))};")
     for arc in arcs:
         def indexed(name, values, inner=()):

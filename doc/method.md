@@ -117,7 +117,7 @@ OpenSTA adds a three-state output's own pin capacitance to the load of its net b
 | simulated load (`arc.index_2`) | the kit's external loads, its index less its Z capacitance (`Kit.load_grid`), with any refined points between them |
 | written index of a rise table | the simulated load plus our `rise_capacitance` of Z |
 | written index of a fall table | the simulated load plus our `fall_capacitance` of Z |
-| `max_capacitance` | the last simulated load, the external load, as the kit writes it |
+| `max_capacitance` | the last simulated load plus the larger of our two Z capacitances, because OpenSTA checks the net's load with the pin's own capacitance in it, so an external load up to the table's end passes |
 
 A kit index whose first value lies below the kit's Z capacitance, or a kit pin whose rise and fall capacitances differ, stops the build with its value. Everything inside the project works in external loads: held-out points, refinement midpoints, the sweep, the committed refined grids (`index_2` of a three-state grid in `flow.toml` holds external loads) and the datasheet. Only the writer adds the pin capacitance. At a step, the written index adds the Z capacitance measured at that step.
 

@@ -399,3 +399,7 @@ Runs C16 and C17 ran bound to two cores of the eight while run W used five other
 | S10 | 210d7c9 | `signoff run` of a configuration holding ebufn_4 alone at tt_025C_1v80, `--only arcs`, on the unreleased library of run K2 | | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
+
+Commit f53b525 split `release.py` into `gate.py`, `datasheet.py` and `release.py` with no change of behaviour, and commit 36dd3f0 carried its three call sites in `cli.py`. At 284b817, and at 284b817 with the split's files and those call sites, `oxdroop gate --scope full` on run W's outputs and `oxdroop gate --scope ci` on run C19's gave byte-identical output and exit status 0, and the suite gave 732 passed and the listed miss. The same held for planted changes to run C19's outputs (a flipped, doubled and out-of-scope verdict, a missing library, a stray corner folder, missing pending rows, a removed held-out row and a `nan` figure), each of which gave the same output and exit status 1 before and after.
+
+After runs K2, X and S10, the review of the three-state load index (G7 in `design_review.rst`) changed a three-state output's `max_capacitance` to the last external load plus Z's larger capacitance, and the planted patches were brought up to the new writer. Neither changes a table or a figure of those runs.
