@@ -1,7 +1,4 @@
-import importlib.util
-import shutil
-import subprocess
-import sys
+import importlib
 
 import numpy
 import pytest
@@ -10,10 +7,10 @@ from oxdroop import tables
 from oxdroop.arcs import Arc, State
 from oxdroop.bench import reduce
 from oxdroop.bench.work import Edge, Result
-from oxdroop.config import ROOT
 from oxdroop.planning import heldout_points
 from oxdroop.tables import TableError, ecsm_times, readback_miss, slowest, wrong_direction
 from oxdroop.validation import table_error
+from support import planted
 
 SUPPLY = 1.8
 PS = 1e-12
@@ -123,19 +120,8 @@ def test_ecsm_read_back_passes_on_the_run_supply():
 
 def patched_tables(tmp_path, patch):
     """The product's tables module from a copy of the package with a planted fault applied."""
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT / "oxdroop", copy / "oxdroop", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True)
-    spec = importlib.util.spec_from_file_location("planted", copy / "oxdroop" / "__init__.py",
-                                                  submodule_search_locations=[str(copy / "oxdroop")])
-    package = importlib.util.module_from_spec(spec)
-    sys.modules["planted"] = package
-    try:
-        spec.loader.exec_module(package)
+    with planted(tmp_path, patch):
         return importlib.import_module("planted.tables")
-    finally:
-        for name in [name for name in sys.modules if name == "planted" or name.startswith("planted.")]:
-            del sys.modules[name]
 
 
 def test_the_planted_nominal_vdd_fault_is_caught_by_the_read_back_at_a_step(tmp_path):

@@ -1,7 +1,5 @@
-import importlib.util
-import shutil
+import importlib
 import subprocess
-import sys
 from types import SimpleNamespace
 
 import numpy
@@ -9,8 +7,9 @@ import pytest
 
 from oxdroop import sta
 from oxdroop.arcs import DISABLE, ENABLE, cell_arcs
-from oxdroop.config import ROOT, Flow
+from oxdroop.config import Flow
 from oxdroop.kit import Kit
+from support import planted
 
 KIT = Kit()
 FLOW = Flow()
@@ -143,27 +142,11 @@ def test_the_written_index_gives_opensta_the_simulated_external_load(tmp_path):
         assert row["net_load"] == pytest.approx(row["load"] + own, abs=1e-5)
 
 
-def planted_package(tmp_path, patch):
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT / "oxdroop", copy / "oxdroop", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True)
-    spec = importlib.util.spec_from_file_location("planted", copy / "oxdroop" / "__init__.py",
-                                                  submodule_search_locations=[str(copy / "oxdroop")])
-    package = importlib.util.module_from_spec(spec)
-    sys.modules["planted"] = package
-    spec.loader.exec_module(package)
-    return copy
-
-
 def test_the_whole_index_on_z_misses_the_check(tmp_path):
-    planted_package(tmp_path, "three_state_whole_index.patch")
-    try:
+    with planted(tmp_path, "three_state_whole_index.patch"):
         writer = importlib.import_module("planted.liberty.writer")
         checker = importlib.import_module("planted.sta")
         rows, missed = dcalc_misses(writer, checker, tmp_path)
-    finally:
-        for name in [name for name in sys.modules if name == "planted" or name.startswith("planted.")]:
-            del sys.modules[name]
     # Every table is looked up about 9.5 fF above the run: 48 ps in delay and 76 ps in slew
     assert len(missed) == len(rows) == 8
     assert min(row["error"] for row in missed) > 0.04

@@ -13,6 +13,7 @@ from oxdroop.kit import Kit, kit_load
 from oxdroop.refine import COLUMNS as MIDPOINT_COLUMNS, midpoint_sites
 from oxdroop.gate import ReleaseError, cell_medians, gate, pending_keys, worst
 from oxdroop.sweep import delay_columns, every_supply, sweep_points
+from support import write_reference
 
 CELL = "sky130_fd_sc_hd__a221oi_2"
 ROWS = release_gate.pending_rows
@@ -32,14 +33,6 @@ def test_worst_prefers_a_failed_run():
 
 
 # KIT MEDIANS FROM SIGNOFF'S REFERENCE FILE
-def write_reference(path, rows):
-    lines = ["cell,arc,timing_type,table,index,own_ps,kit_ps"]
-    lines += [f"{cell},A-Y,combinational,cell_rise,0 {position},{own},{kit}"
-              for position, (cell, own, kit) in enumerate(rows)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def test_cell_medians_per_cell(tmp_path):
     path = write_reference(tmp_path / "reference.tt.csv", [
         ("a", 110, 100), ("a", 95, 100), ("a", 130, 100), ("b", 100, 100), ("b", 101, 100), ("b", 150, 100)])

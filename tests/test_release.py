@@ -4,6 +4,7 @@ from oxdroop import datasheet, gate, release
 from oxdroop.arcs import DISABLE, TABLES
 from oxdroop.gate import ReleaseError, cell_medians
 from oxdroop.kit import Kit
+from support import write_reference
 
 TT = "tt_025C_1v80"
 EBUFN = "sky130_fd_sc_hd__ebufn_4"
@@ -11,14 +12,6 @@ KIT = Kit("sky130_fd_sc_hd")
 
 
 # SIGNOFF'S OWN FIGURE
-def write_reference(path, rows):
-    lines = ["cell,arc,timing_type,table,index,own_ps,kit_ps"]
-    lines += [f"{cell},A-Y,combinational,cell_rise,0 {position},{own},{kit}"
-              for position, (cell, own, kit) in enumerate(rows)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def test_overall_median_agrees_with_signoff_and_a_factor_of_two_does_not(tmp_path):
     path = write_reference(tmp_path / "reference.tt.csv", [("a", 110, 100), ("b", 96, 100), ("b", 103, 100)])
     assert release.agree_with_signoff(path, 4.0) == pytest.approx(4.0)
