@@ -192,10 +192,8 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
 
     # KIT MEDIANS
     # signoff pairs a three-state output's entries by index, so those cells take theirs at equal external load.
-    for _, corner in pairs:
-        for cell, item in figures.items():
-            if cell[1] == corner.name:
-                item.three_state = bool(three_state_outputs(kit.cell(corner.family, cell[0])))
+    for (cell, name), item in figures.items():
+        item.three_state = bool(three_state_outputs(kit.cell(flow.corner(name).family, cell)))
     for corner in corners:
         path = out / "reference" / f"reference.{corner.name}.csv"
         if path.is_file():
@@ -205,8 +203,8 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
                     item.median = median
         path = out / "reference" / f"three_state.{corner.name}.csv"
         if path.is_file():
-            for number_, row in enumerate(read_csv(path, THREE_STATE_COLUMNS), start=2):
-                problem = pairing_problem(kit.cell(corner.family, row["cell"]), row, path, number_)
+            for line, row in enumerate(read_csv(path, THREE_STATE_COLUMNS), start=2):
+                problem = pairing_problem(kit.cell(corner.family, row["cell"]), row, path, line)
                 if problem:
                     entry(row["cell"], corner.name, path).missing.append(problem)
             for (cell, _), median in cell_medians(path, corner.name).items():

@@ -122,7 +122,7 @@ def dcalc_misses(writer, checker, folder):
     path = writer.write_library(folder / "lib" / f"oxdroop_hd__{TT}.lib", f"oxdroop_hd__{TT}", FLOW.corner(TT),
                                 KIT.header(TT), [model], FLOW.fractions)
     arcs = checker.checked_arcs(model)
-    slew, load = checker.check_point(arcs[0], KIT.load_grid(TT, CELL, "Z", "A"))
+    slew, load = checker.check_point(KIT.load_grid(TT, CELL, "Z", "A"))
     simulated = {}
     for arc in arcs:
         for table in arc.table_names:

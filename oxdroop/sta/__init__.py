@@ -128,7 +128,7 @@ def number_of(text, source, line):
 
 
 # THE POINT
-def check_point(arc, kit_grid):
+def check_point(kit_grid):
     """The kit's second slew and the middle of its first two external loads: a light load, where a pin
     capacitance counted twice or not at all moves the delay most."""
     slews, loads = kit_grid
@@ -171,7 +171,7 @@ def describe(row):
 
 
 # TRANSISTOR LEVEL
-def simulation_blocks(flow, kit, corner, header, model, slew, load):
+def simulation_blocks(flow, corner, header, model, slew, load):
     kit_cell = model.kit_cell
     deck = cell_circuit(kit_cell, corner, flow).deck
     points, owners = [], []
@@ -212,9 +212,8 @@ def check(flow, kit, out, corners, headers, models, jobs, library_of):
             if model.corner != corner.name or model.errors or not checked_arcs(model):
                 continue
             arcs = checked_arcs(model)
-            slew, load = check_point(arcs[0], kit.load_grid(corner.family, model.cell, arcs[0].output,
-                                                             arcs[0].related))
-            block, owners = simulation_blocks(flow, kit, corner, headers[corner.name], model, slew, load)
+            slew, load = check_point(kit.load_grid(corner.family, model.cell, arcs[0].output, arcs[0].related))
+            block, owners = simulation_blocks(flow, corner, headers[corner.name], model, slew, load)
             work.append((corner, model, arcs, slew, load, block, owners))
     results = run_blocks([item[5] for item in work], jobs, out / "run", "report_dcalc points") if work else []
     rows = []
