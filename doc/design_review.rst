@@ -593,7 +593,7 @@ The third review reversed the plan's row 12: a three-state output's tables are n
    * - G1
      - The fault ``ebufn_4_enable_swapped`` (``fails = "arcs"``) can no longer be caught by signoff's arcs check, which neither sees ebufn_4 nor passes its correct tables. The enable rise and fall differ by 32% at the kit's first point, so a check that compares edges at one point would see the swap.
      - high
-     - The report_dcalc check compares each edge with its own run, so the build refuses the swap. The entry ``ebufn_4_enable_swapped_dcalc`` (command ``make libs-ci``, says ``report_dcalc``) was added beside the arcs entry, whose pending row starts with 'tool:'. The reviewer's case also showed that the patch no longer applied to the new writer. The patch was rewritten, and a test now dry-runs every planted patch against the tree.
+     - The report_dcalc check compares each edge with its own run, so the build refuses the swap. The entry ``ebufn_4_enable_swapped_dcalc`` (command ``make libs-ci``, says ``misses the transistor-level run``) was added beside the arcs entry, whose pending row starts with 'tool:'. The reviewer's case also showed that the patch no longer applied to the new writer. The patch was rewritten, and a test now dry-runs every planted patch against the tree.
      - ``tests/test_faults.py``, signoff's faults check
    * - G2
      - signoff's reference check pairs our point with the kit's at equal written index, 4.5 fF more external load on the kit's side at tt. A model equal to the kit at equal external load would score 11.8% at tt and 11.6% at ss, and the last column lies past the kit's index.
