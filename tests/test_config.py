@@ -100,10 +100,12 @@ def test_unknown_sweep_points_fail(tmp_path):
 # LIMITED CELLS
 def test_a_scope_may_limit_a_cell_to_some_of_its_corners(tmp_path):
     text = (ROOT / "flow.toml").read_text()
-    limited = 'limited = {sdfrtp_1 = ["tt_025C_1v80"], a221oi_2 = ["tt_025C_1v80", "tt_025C_1v77"]}'
+    limited = ('limited = {sdfrtp_1 = ["tt_025C_1v80"], a221oi_2 = ["tt_025C_1v80", "tt_025C_1v77"], '
+               'ebufn_4 = ["tt_025C_1v80"]}')
     assert limited in text
     pairs = [(cell, corner.name) for cell, corner in Flow().pairs("ci")]
     assert ("sdfrtp_1", "tt_025C_1v80") in pairs and ("sdfrtp_1", "ss_n40C_1v28") not in pairs
+    assert ("ebufn_4", "tt_025C_1v80") in pairs and ("ebufn_4", "ss_n40C_1v28") not in pairs
     assert ("a221oi_2", "tt_025C_1v80") in pairs and ("a221oi_2", "ss_n40C_1v28") not in pairs
     assert ("clkbuf_8", "ss_n40C_1v28") in pairs
     steps = [(cell, corner.name) for cell, corner in Flow().step_pairs("ci")]
@@ -175,7 +177,7 @@ def keys_known():
 def test_the_committed_flow_file_loads():
     flow = Flow()
     assert flow.path == FLOW and flow.refined["clkbuf_8"]["tt_025C_1v80"]["X.A"]["passes"] == 1
-    assert [len(flow.pairs(name)) for name in ("ci", "full")] == [6, 22]
+    assert [len(flow.pairs(name)) for name in ("ci", "full")] == [5, 22]
     flow.check_scope("ci")
     flow.check_scope("full")
 

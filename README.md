@@ -46,7 +46,7 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Wh
 
 ## Scopes and libraries
 
-`flow.toml` names the scopes. `ci` holds clkbuf_8 and ebufn_4 at both kit corners and a221oi_2 and sdfrtp_1 at tt_025C_1v80, with one dropped-supply step per family (tt_025C_1v77 and ss_n40C_1v25), and `full` the eight combinational cells, ebufn_4 and both flops at both corners and all twelve steps (tt_025C_1v79 to 1v74, ss_n40C_1v27 to 1v22). A cell is measured at a step when its family base met the kit median. The full scope first refines the kit corners' grids at interval midpoints and writes them at the end of `flow.toml`, where they are committed for every later run. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median, its drop derates and, for a flop, its constraints' held-out points and second method meet their bounds. A three-state output's tables are indexed by the external load plus its own pin capacitance, as OpenSTA looks them up, so signoff's arcs check cannot judge them and ebufn_4 stays out of the released libraries on a 'tool:' row. `libs` removes `build/SCOPE/` when it starts, and exits with status 1 when a cell of the scope has no table or OpenSTA's lookup of a three-state output misses its transistor-level run. A wrong setting in `flow.toml` or a wrong `--scope` prints one line naming the key and exits with status 2. `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep (nine points a table in `full`, three in `ci`) writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
+`flow.toml` names the scopes. `ci` holds clkbuf_8 at both kit corners and a221oi_2, ebufn_4 and sdfrtp_1 at tt_025C_1v80, with one dropped-supply step per family (tt_025C_1v77 and ss_n40C_1v25), and `full` the eight combinational cells, ebufn_4 and both flops at both corners and all twelve steps (tt_025C_1v79 to 1v74, ss_n40C_1v27 to 1v22). A cell is measured at a step when its family base met the kit median. The full scope first refines the kit corners' grids at interval midpoints and writes them at the end of `flow.toml`, where they are committed for every later run. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median, its drop derates and, for a flop, its constraints' held-out points and second method meet their bounds. A three-state output's tables are indexed by the external load plus its own pin capacitance, as OpenSTA looks them up, so signoff's arcs check cannot judge them and ebufn_4 stays out of the released libraries on a 'tool:' row. `libs` removes `build/SCOPE/` when it starts, and exits with status 1 when a cell of the scope has no table or OpenSTA's lookup of a three-state output misses its transistor-level run. A wrong setting in `flow.toml` or a wrong `--scope` prints one line naming the key and exits with status 2. `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep (nine points a table in `full`, three in `ci`) writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
 
 ## Open items
 

@@ -17,10 +17,14 @@ Every figure that a verdict depends on is written before the release:
 | `reference/reference.CORNER.csv` | signoff's rows of our values against the kit's, from which the per-cell medians are taken |
 | `sweep/derates.csv` | each sweep point, by arc and sense, with its delay at every supply, its fit, its direct check and its status |
 | `refine/midpoints.csv` | the full scope's last refinement check of every grid: each midpoint and table, with the interpolated and simulated value |
+| `reference/three_state.CORNER.csv` | the project's rows of a three-state output's values against the kit's at equal external load, from which that cell's median is taken |
+| `sta/dcalc.csv` | OpenSTA's delay and slew of each data and enable table of a three-state output against ngspice at one external load and slew |
 
 The release reads these files back and judges each cell and corner of the scope from them. It computes each held-out and convergence error again from the two values it compares, with the bound from `flow.toml`, and fits each sweep point again from its stored delays. It also counts the rows, so that every arc has its six held-out points and four convergence points, every table point of the kit's grid its reference entries, and every sweep point its row. A cell enters `build/SCOPE/lib/CORNER/` only when it was measured, its held-out points and its convergence sample meet their bounds, its kit median is under the bound less 0.01 points, and no derate of it missed. `oxdroop gate` judges every cell and corner again from the same files, and fails when `release.json` does not hold exactly one verdict for each of them or disagrees with the figures, when a library holds a cell that does not belong in it or lacks one that does, when a corner folder is not of the scope, or when a left-out cell has no row in `signoff/pending` that names it with its own figures. A row keyed by the cell and corner lists it, and so does the corner's row where no cell passed at that corner. The reason is read in clauses split at semicolons, and one clause must name the cell and quote each of its failing figures as the gate prints them (for example `kit median 18.30%` or `held-out 4.04 ps against 2.30 ps`). A row whose key holds `*` stands for every cell and corner that it matches, as signoff reads it, so one row can list a cell at the six steps of a family. The gate prints the row that it expects.
 
 The supply sweep runs the first, middle and last index of both axes. The full scope takes all nine pairs of them, and the ci scope the three on the diagonal (`sweep_points` in `flow.toml`), because with ebufn_4 the nine pairs took CI past 45 minutes on two workers (run C9 in `results.md`). The release counts the sweep rows of each scope by its own pattern.
+
+The ci scope is narrowed so that `.ci/run` ends within 45 minutes on two workers (`limited` in `flow.toml`, and the row `oxdroop:scope:ci`). It builds clkbuf_8 at both kit corners and a221oi_2, ebufn_4 and sdfrtp_1 at tt_025C_1v80 only, with the steps tt_025C_1v77 and ss_n40C_1v25, and holds neither inv_1 nor nand2_1. With ebufn_4 at ss and at both steps it took 47.2 minutes (run C21 in `results.md`).
 
 The signoff run is named `oxdroop_hd-$scope`, so that the runs of each scope keep their own folder under `build/signoff/`, and pending rows can be narrowed to one scope (`oxdroop_hd-ci:...`, `oxdroop_hd-full:...`).
 
