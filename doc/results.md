@@ -37,7 +37,7 @@ Each tt step has a library of its own with clkbuf_8, fa_1 and mux2i_1, all from 
 
 sdfrtp_1 and dfrtp_1 are measured at every tt step. Their delay and slew tables meet the held-out bound there, and their constraint tables miss it between the kit's 3 by 3 points at every step, as at the base (0.14 to 0.81 of the bound for the delay tables, and constraint held-out misses from 13.65 ps against 3.59 ps to 138.91 ps against 12.73 ps). The other six cells miss their kit median at tt and are not measured at the tt steps. ebufn_4 is measured at every step of both families (run X) and left out at each on its 'tool:' row. Its held-out points pass at every step but ss_n40C_1v26, where a point falls in the step of the 1-to-Z delay. Every other cell misses its kit median at ss_n40C_1v28 and is not measured at its steps. The kit ships no table at a step, so signoff's reference check reports each step as not applicable.
 
-In the ci scope, tt_025C_1v77 holds clkbuf_8, with a held-out worst of 3.27 ps against 19.6 ps (fall_transition at slew 1.45 ns, load 399 fF), and signoff's arcs check passed its items in runs C16 and C17. ebufn_4 is measured at tt_025C_1v77 and ss_n40C_1v25 and left out at both (run K2).
+In the ci scope, tt_025C_1v77 holds clkbuf_8, with a held-out worst of 3.27 ps against 19.6 ps (fall_transition at slew 1.45 ns, load 399 fF), and signoff's arcs check passed its items in runs C16 and C17. ebufn_4 was measured at tt_025C_1v77 and ss_n40C_1v25 and left out at both (run K2). With it there and at ss, `.ci/run` took 47.2 minutes on two workers (run C21), so the ci scope now builds ebufn_4 at tt_025C_1v80 only.
 
 ## Grid refinement
 
@@ -363,6 +363,18 @@ With the refined grids and the step libraries:
 
 Runs C16 and C17 ran bound to two cores of the eight while run W used five others, on clean clones with an empty HOME, and ended with exit 0, 730 tests passed and the listed miss, and signoff OPEN only on the rows of `signoff/pending`. C16 took 48.6 minutes, past the 45 that CI may take, because a221oi_2's refined grids at ss hold 2,301 runs of a point in every state against 1,029 on the kit's grid. The ci scope therefore builds a221oi_2 at tt only (`limited` in `flow.toml`, and `oxdroop:scope:ci`), and C17 took 32.2 minutes. Run C18, at the final code and alone on the machine, took 31.6 minutes (1,256 s to characterise, 202 s to sweep). Run W made 82,346 transients in 2 hours 11 minutes on five workers. Its steps stage is dominated by the flops' constraint searches at the six tt steps (1,872 searches), and its refine stage checks every committed grid again. We did not count how many of the sweep's runs the cache served from the steps.
 
+With the three-state load index, on clean clones with an empty HOME and bound to two cores:
+
+| Stage | Run C20, ebufn_4 at both kit corners and both steps | Run C21, the same, alone on the machine |
+|---|---|---|
+| characterise the kit corners | 1,973 s (6,159 transients) | 1,978 s (6,159 transients) |
+| characterise the steps | 175 s (963 transients) | 125 s (963 transients) |
+| report_dcalc | 10.7 s | 9.4 s |
+| sweep | 247 s (945 transients) | 200 s (945 transients) |
+| whole `.ci/run` | 2,839 s, of which signoff's faults check 282 s | 2,830 s, of which signoff's faults check 334 s |
+
+Every block of run C21 took about 1.5 times as long as the same block of run C18 (a221oi_2's first block 124 s against 81 s), with nothing else running, so the machine was slower than on the day of run C18. C21 was past 45 minutes, and the ci scope now builds ebufn_4 at tt_025C_1v80 only (`oxdroop:scope:ci`).
+
 ## Runs
 
 | Run | Commit | Command | Jobs | Date |
@@ -397,6 +409,9 @@ Runs C16 and C17 ran bound to two cores of the eight while run W used five other
 | K2 | 210d7c9 | `oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clean clone, from the cache of runs W and R3 | 3 | 2026-12-21 |
 | X | 210d7c9 | `oxdroop libs --scope full` on a clean clone, from the cache of runs W, R3 and K2, beside run K2; its refine stage wrote the committed grids unchanged; its gate failed on ebufn_4's old rows, and passed with the rows written from its figures | 4 | 2026-12-21 |
 | S10 | 210d7c9 | `signoff run` of a configuration holding ebufn_4 alone at tt_025C_1v80, `--only arcs`, on the unreleased library of run K2 | | 2026-12-21 |
+| C20 | 271ec75 | `.ci/run` on a clean clone with an empty HOME, bound to two cores: exit 2 in 2,839 s, because the two report_dcalc fault entries said `report_dcalc`, which the build prints without a fault too | 2 | 2026-12-21 |
+| C21 | f5d3762 | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine: exit 0 in 2,830 s, 837 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, every fault caught or on its row | 2 | 2026-12-21 |
+| K3 | 60df649 | `oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clean clone from the cache of runs X and K2, with ebufn_4 at tt only in the ci scope: the gate passed | 5 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
