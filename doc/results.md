@@ -365,15 +365,15 @@ Runs C16 and C17 ran bound to two cores of the eight while run W used five other
 
 With the three-state load index, on clean clones with an empty HOME and bound to two cores:
 
-| Stage | Run C20, ebufn_4 at both kit corners and both steps | Run C21, the same, alone on the machine |
-|---|---|---|
-| characterise the kit corners | 1,973 s (6,159 transients) | 1,978 s (6,159 transients) |
-| characterise the steps | 175 s (963 transients) | 125 s (963 transients) |
-| report_dcalc | 10.7 s | 9.4 s |
-| sweep | 247 s (945 transients) | 200 s (945 transients) |
-| whole `.ci/run` | 2,839 s, of which signoff's faults check 282 s | 2,830 s, of which signoff's faults check 334 s |
+| Stage | Run C20, ebufn_4 at both kit corners and both steps | Run C21, the same, alone on the machine | Run C22, ebufn_4 at tt only, alone on the machine |
+|---|---|---|---|
+| characterise the kit corners | 1,973 s (6,159 transients) | 1,978 s (6,159 transients) | 1,512 s (5,742 transients) |
+| characterise the steps | 175 s (963 transients) | 125 s (963 transients) | 22 s (66 transients) |
+| report_dcalc | 10.7 s | 9.4 s | 3.5 s |
+| sweep | 247 s (945 transients) | 200 s (945 transients) | 195 s (864 transients) |
+| whole `.ci/run` | 2,839 s, of which signoff's faults check 282 s | 2,830 s, of which signoff's faults check 334 s | 2,100 s, of which signoff's faults check 210 s |
 
-Every block of run C21 took about 1.5 times as long as the same block of run C18 (a221oi_2's first block 124 s against 81 s), with nothing else running, so the machine was slower than on the day of run C18. C21 was past 45 minutes, and the ci scope now builds ebufn_4 at tt_025C_1v80 only (`oxdroop:scope:ci`).
+Every block of run C21 took about 1.5 times as long as the same block of run C18 (a221oi_2's first block 124 s against 81 s), with nothing else running, so the machine was slower than on the day of run C18. C21 was past 45 minutes, and the ci scope now builds ebufn_4 at tt_025C_1v80 only (`oxdroop:scope:ci`). Run C22 on that scope took 35.0 minutes.
 
 ## Runs
 
@@ -412,6 +412,7 @@ Every block of run C21 took about 1.5 times as long as the same block of run C18
 | C20 | 271ec75 | `.ci/run` on a clean clone with an empty HOME, bound to two cores: exit 2 in 2,839 s, because the two report_dcalc fault entries said `report_dcalc`, which the build prints without a fault too | 2 | 2026-12-21 |
 | C21 | f5d3762 | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine: exit 0 in 2,830 s, 837 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, every fault caught or on its row | 2 | 2026-12-21 |
 | K3 | 60df649 | `oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clean clone from the cache of runs X and K2, with ebufn_4 at tt only in the ci scope: the gate passed | 5 | 2026-12-21 |
+| C22 | 60df649 | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine: exit 0 in 2,100 s, 837 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, seven fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
