@@ -10,7 +10,7 @@ from pathlib import Path
 from . import characterise as characterisation
 from . import gate as release_gate
 from . import refine, release, sta, sweep
-from .config import ROOT, Flow, jobs, short_name
+from .config import ROOT, ConfigError, Flow, jobs, short_name
 from .kit import Kit
 
 FAILURES_SHOWN = 3  # per arc
@@ -135,8 +135,6 @@ def bench(scope):
 
 
 def main(argv=None):
-    from .config import ConfigError
-
     parser = argparse.ArgumentParser(prog="oxdroop")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("libs", "bench", "gate"):

@@ -32,7 +32,7 @@ CORNER = ("name", "process", "temp", "vdd", "role")
 SCOPE = ("cells", "corners")
 OPTIONAL_SCOPE = ("steps", "limited", "sweep_points", "refine")
 GRID = ("passes", "index_1", "index_2")
-MISSED = ("arc", "table", "slew", "load", "table_value", "simulated", "error", "bound")  # as the refine stage writes
+MISSED = ("arc", "table", "slew", "load", "table_value", "simulated", "error", "bound")  # a grid's worst midpoint
 
 
 @dataclass(frozen=True)

@@ -10,14 +10,13 @@ import numpy
 from . import interp
 from .arcs import cell_arcs
 from .bench.runner import run_blocks
-from .config import short_name
+from .config import MISSED, short_name
 from .kit import Kit
 from .planning import block_for, cell_circuit, grid_requests, point_request, state_groups
 from .tables import TableError, fill_arc, slowest_figures
 from .validation import table_error
 
 MARKER = "# REFINED INDICES"
-MISSED = ("arc", "table", "slew", "load", "table_value", "simulated", "error", "bound")
 DIGITS = 7  # significant digits of an added index point, one more than the kit writes
 SITES_PER_BLOCK = 42  # half the midpoints of a 7 by 7 grid, so that one arc does not hold the last worker
 COLUMNS = ["corner", "cell", "arc", "grid", "passes", "axis", "interval", "at", "table", "slew", "load",
