@@ -413,6 +413,7 @@ Every block of run C21 took about 1.5 times as long as the same block of run C18
 | C21 | f5d3762 | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine: exit 0 in 2,830 s, 837 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, every fault caught or on its row | 2 | 2026-12-21 |
 | K3 | 60df649 | `oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clean clone from the cache of runs X and K2, with ebufn_4 at tt only in the ci scope: the gate passed | 5 | 2026-12-21 |
 | C22 | 60df649 | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine: exit 0 in 2,100 s, 837 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, seven fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
+| C23 | a90ac3d | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine, after the last reading of the change: exit 0 in 2,092 s, 837 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending` | 2 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
