@@ -242,9 +242,10 @@ def drift_rows(points, kit_cell, steps, time_unit):
                 kit_value = float(kit_table.values[row_at, column_at]) * time_unit
                 for drop, vdd in sorted(steps.items()):
                     own = point.delays[vdd] if name.startswith("cell_") else point.transitions[vdd]
-                    rows.append({"cell": point.cell, "arc": point.arc, "sense": point.sense, "table": name,
-                                 "family": point.family,
-                                 "step_mv": drop, "point": point.point, "own_ps": own * 1e12,
+                    rows.append({"cell": point.cell, "arc": point.arc, "sense": point.sense,
+                                 "timing_type": point.timing_type, "table": name, "family": point.family,
+                                 "step_mv": drop, "point": point.point, "slew": point.slew, "load": point.load,
+                                 "own_ps": own * 1e12,
                                  "kit_ps": kit_value * 1e12,
                                  "error_pct": 100.0 * (own - kit_value) / max(abs(kit_value), 1e-15)})
     return rows
@@ -328,8 +329,10 @@ def write_reports(folder, points, drift, flow):
                             point.edge, f"{point.point[0]} {point.point[1]}"])
     with open(folder / "drift.csv", "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["cell", "arc", "sense", "table", "family", "step_mv", "point", "own_ps", "kit_ps", "error_pct"])
+        table.writerow(["cell", "arc", "sense", "timing_type", "table", "family", "step_mv", "point", "slew", "load",
+                        "own_ps", "kit_ps", "error_pct"])
         for row in drift:
-            table.writerow([short_name(row["cell"]), row["arc"], row["sense"], row["table"], row["family"], row["step_mv"],
-                            f"{row['point'][0]} {row['point'][1]}", f"{row['own_ps']:.3f}", f"{row['kit_ps']:.3f}",
-                            f"{row['error_pct']:.2f}"])
+            table.writerow([short_name(row["cell"]), row["arc"], row["sense"], row["timing_type"], row["table"],
+                            row["family"], row["step_mv"], f"{row['point'][0]} {row['point'][1]}", repr(float(row["slew"])),
+                            repr(float(row["load"])), f"{row['own_ps']:.4f}", f"{row['kit_ps']:.4f}",
+                            f"{row['error_pct']:.3f}"])
