@@ -73,8 +73,8 @@ First review
    * - 12
      - ebufn_4's load index includes Z's own pin capacitance.
      - medium
-     - Not built yet.
-     - ``oxdroop:stage:findings``
+     - The three-state load index (the review of the three-state load index below) writes the index as OpenSTA looks it up, and the kit-disagreement findings pair a three-state output's points with the kit's at equal external load, each side's index less its own Z capacitance.
+     - ``tests/test_findings.py`` (a three-state output paired at equal external load, and refused when paired by index)
    * - 13
      - Minimum pulse width at large slews is the ramp length.
      - medium
@@ -103,13 +103,13 @@ The cases were found by reading the plan and the specification. Where a part is 
    * - 1
      - The drift of the shipped tables under supply sag is never reported, because kit disagreement compares only at a matching corner.
      - high
-     - The sweep writes ``sweep/drift.csv``: at every step of each family, the extracted delay and transition at the nine sweep points against the shipped table of the family base, per arc, point and step, worst first. Sorting it with the other findings waits for the findings stage.
-     - ``tests/test_sweep.py`` (worst first in either order); ``oxdroop:stage:drift``
+     - The sweep writes ``sweep/drift.csv``: at every step of each family, the extracted delay and transition at the sweep points against the shipped table of the family base, per arc, point and step. The findings stage reads it back, checks each kit value against the kit's table, and writes the points past the bound worst first to ``findings/drift.csv``.
+     - ``tests/test_sweep.py`` (worst first in either order); ``tests/test_findings.py`` (drift against the shipped table, garbled and missing rows)
    * - 2
      - Cells that miss the kit median are left out of the Liberty that findings read, so the worst cells drop out of the findings.
      - high
-     - Characterise writes every measured cell to ``build/SCOPE/unreleased/CORNER/``, signoff's reference check reads that library, and the released library is filtered from it. Findings, when built, read the unreleased library.
-     - ``make check`` writes both libraries; ``oxdroop:stage:findings``
+     - Characterise writes every measured cell to ``build/SCOPE/unreleased/CORNER/``, signoff's reference check reads that library, and the released library is filtered from it. The findings stage reads the unreleased library.
+     - ``make check`` writes both libraries and the findings of the ci scope, a221oi_2 and sdfrtp_1 among them while both are left out
    * - 3
      - Ten of the twelve dropped supplies get no Liberty file, so a 30 mV sag at tt cannot be timed.
      - high

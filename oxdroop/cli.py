@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import characterise as characterisation
 from . import gate as release_gate
+from . import findings as kit_findings
 from . import refine, release, sta, sweep
 from .config import ROOT, ConfigError, Flow, jobs, short_name
 from .kit import Kit
@@ -78,7 +79,8 @@ def libs(scope, workers=None, cache=None):
 
     stages.run("sweep", lambda: sweep.sweep(flow, kit, flow.pairs(scope), workers, out, flow.sweep_pattern(scope)),
                lambda value: value[1])
-    stages.run("release", lambda: release.release(flow, scope, out, corners + steps, headers, models, kit))
+    found = stages.run("findings", lambda: run_findings(flow, scope, kit, out))
+    stages.run("release", lambda: release.release(flow, scope, out, corners + steps, headers, models, kit, found))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))
     print_stages(stages.rows, workers)
     return max(print_failures(models), print_dcalc_misses(dcalc))
@@ -112,6 +114,22 @@ def print_failures(models):
     return 1
 
 
+def run_findings(flow, scope, kit, out):
+    return kit_findings.findings(flow, scope, kit, out,
+                                 lambda corner: release_gate.library_path(out, "unreleased", corner, flow))
+
+
+def findings(scope):
+    flow = Flow()
+    try:
+        run_findings(flow, scope, Kit(flow.kit), BUILD / scope)
+    except kit_findings.FindingsError as error:
+        print(f"findings: {error}")
+        return 1
+    print(f"findings: {BUILD / scope / 'findings' / 'findings.md'}")
+    return 0
+
+
 def gate(scope):
     flow = Flow()
     try:
@@ -137,11 +155,11 @@ def bench(scope):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="oxdroop")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("libs", "bench", "gate"):
+    for name in ("libs", "bench", "gate", "findings"):
         command = commands.add_parser(name)
         command.add_argument("--scope", default="ci")
     arguments = parser.parse_args(argv)
-    run = {"libs": libs, "gate": gate, "bench": bench}[arguments.command]
+    run = {"libs": libs, "gate": gate, "bench": bench, "findings": findings}[arguments.command]
 
     # A wrong setting is the user's to fix, so it gets one line and the status of a usage error. The scope is
     # checked first, so that gate names a wrong scope rather than its missing output.

@@ -36,7 +36,7 @@ def constraint_lines(model):
     return lines
 
 
-def datasheet(path, model, judged, step=False):
+def datasheet(path, model, judged, step=False, found=()):
     path.parent.mkdir(parents=True, exist_ok=True)
     item = judged[(model.cell, model.corner)]
     status = "Released." if item["released"] else f"Left out of the released library: {', '.join(item['figures'])}."
@@ -90,5 +90,8 @@ def datasheet(path, model, judged, step=False):
               f"- Kit median error: {'none' if median is None else f'{median:.2f}%'}"
               f"{' at equal external load' if held and median is not None else ''}.",
               "- Drop derates per arc point are in `sweep/derates.csv` of the same build.",
-              "- Not built yet for this cell: leakage, internal power and the findings."]
+              "- Not built yet for this cell: leakage and internal power."]
+    lines += ["", "## Findings", "",
+              "A finding is a point where the kit's shipped table differs from this cell by more than 5% or 2 ps, "
+              "whichever is larger (`findings/findings.md` of the same build).", "", *found]
     path.write_text("\n".join(lines) + "\n")

@@ -251,6 +251,17 @@ def unit(group, name, base, where):
     return float(match.group(1)) * PREFIXES[match.group(2)]
 
 
+def capacitive_load_unit(library, where):
+    loads = library.complex_values("capacitive_load_unit")
+    if len(loads) != 1 or len(loads[0]) != 2:
+        raise KitError(f"{where} has no single capacitive_load_unit (value, unit)")
+    scale, suffix = loads[0]
+    if suffix.lower() not in CAPACITANCE_UNITS:
+        raise KitError(f"capacitive_load_unit {suffix!r} of {where} "
+                       "is not a unit this reader knows")
+    return number(scale, f"capacitive_load_unit of {where}") * CAPACITANCE_UNITS[suffix.lower()]
+
+
 def boolean(text, what):
     if text is None:
         return False
@@ -394,15 +405,7 @@ def read_header(text, source):
     if derate <= 0.0:
         raise KitError(f"slew_derate_from_library of {where} is {derate}, not positive")
 
-    loads = library.complex_values("capacitive_load_unit")
-    if len(loads) != 1 or len(loads[0]) != 2:
-        raise KitError(f"{where} has no single capacitive_load_unit (value, unit)")
-    scale, suffix = loads[0]
-    if suffix.lower() not in CAPACITANCE_UNITS:
-        raise KitError(f"capacitive_load_unit {suffix!r} of {where} "
-                       "is not a unit this reader knows")
-    capacitance = (number(scale, f"capacitive_load_unit of {where}")
-                   * CAPACITANCE_UNITS[suffix.lower()])
+    capacitance = capacitive_load_unit(library, where)
 
     conditions = library.children("operating_conditions")
     if len(conditions) != 1:

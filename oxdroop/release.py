@@ -6,7 +6,7 @@ import sys
 
 import numpy
 
-from . import interp
+from . import findings, interp
 from .arcs import COMBINATIONAL, DISABLE
 from .config import ROOT, short_name
 from .datasheet import datasheet
@@ -255,19 +255,21 @@ def agree_with_signoff(path, figure, tolerance=None, constraints=False):
 
 
 # RELEASE
-def release(flow, scope, out, corners, headers, models, kit=None):
+def release(flow, scope, out, corners, headers, models, kit=None, found=()):
     judged = verdicts(flow, scope, out, kit)
+    counts = findings.per_cell(found)
     for corner in corners:
         measured = [model for model in models if model.corner == corner.name and not model.errors]
-        step = corner.role == "step"
+        lines = {model.cell: findings.datasheet_lines(counts, model.cell, corner, flow) for model in measured}
         for model in measured:
             datasheet(out / "unreleased" / corner.name / "datasheet" / f"{short_name(model.cell)}.md", model, judged,
-                      step)
+                      corner.role == "step", lines[model.cell])
         passed = [model for model in measured if judged[(model.cell, corner.name)]["released"]]
         if passed:
             path = write(flow, scope, out, "lib", corner, headers[corner.name], passed)
             for model in passed:
-                datasheet(path.parent / "datasheet" / f"{short_name(model.cell)}.md", model, judged, step)
+                datasheet(path.parent / "datasheet" / f"{short_name(model.cell)}.md", model, judged,
+                          corner.role == "step", lines[model.cell])
     listed = list(judged.values())
     (out / "release.json").write_text(json.dumps(listed, indent=1))
     return listed

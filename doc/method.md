@@ -4,7 +4,7 @@ These notes give the method as the code runs it, where it differs from or adds t
 
 ## Stages and libraries
 
-`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, refinement (full scope only), characterisation of the kit corners, the unreleased write, the kit medians, characterisation of the steps, the sweep and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
+`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, refinement (full scope only), characterisation of the kit corners, the unreleased write, the kit medians, characterisation of the steps, report_dcalc, the sweep, the findings and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
 
 Every figure that a verdict depends on is written before the release:
 
@@ -49,6 +49,21 @@ The midpoints of each grid's last check are written to `build/full/refine/midpoi
 signoff's reference check compares our tables at our own grid points and interpolates the kit's table there, so a refined table has more reference entries than the kit's grid (an 8 by 8 clkbuf_8 table gave 256 entries against 196). The sweep takes the first, middle and last point of the refined grid, and `drift.csv` compares only the points that lie on the kit's grid, looked up by value.
 
 Each library writes one `lu_table_template` per distinct grid, with the grid's own indices.
+
+## Findings
+
+`oxdroop findings --scope SCOPE` compares the shipped tables with the extracted cells. `oxdroop libs` runs it after the sweep, and it runs on its own from what a run stored: the unreleased library of each kit corner, which holds every measured cell whether released or not, the kit's Liberty of that corner, and `sweep/drift.csv`. It removes `build/SCOPE/findings/` when it starts and fails, naming the file and line, on a missing or unreadable input.
+
+A point is a finding when the kit's value differs from ours by more than 5% of ours or 2 ps, whichever is larger. The error is the kit's value less ours, so a negative error means that the kit is optimistic: its delay, transition or constraint is smaller than the extracted cell's, and a setup check timed with it passes where the cell would not. A hold check reads the sign the other way.
+
+| Kind | Compared | Points |
+|---|---|---|
+| kit | every table of every arc of our unreleased library against the kit's table of the same corner: cell_rise, cell_fall, rise_transition and fall_transition, the disable tables and the constraint tables | every point of the kit's grid, which a refined grid holds among its own |
+| drift | the extracted delay and transition of `sweep/drift.csv` at each dropped step against the shipped table of the family base | the sweep's points, which lie on the kit's grid |
+
+An arc is paired with the kit's timing group of the same pin, related pin, timing_sense, timing_type and when, so each sense of a split arc meets its own table. The tables are paired by name and their points by value, with the template's variables telling a transition from a load. A three-state output is paired at equal external load: our index less our Z capacitance of that edge, and the kit's index less the kit's Z capacitance, and its finding gives that external load. A table that our arc has and the kit's lacks stops the stage, and so does a kit point that our grid lacks. An arc or table on one side only is listed in the report. For the drift, each row's kit value is read again from the kit's table at its point and must equal the one in `drift.csv` within its printed 0.1 fs, every point must hold each step once, and every cell measured at a swept base must have its rows. The drift of a point whose sweep runs failed is not in `drift.csv`, and `derates.csv` gives its reason.
+
+The stage writes `findings/kit.csv` and `findings/drift.csv`, one finding a row with its cell, corner, step, arc, table, edge, point (Liberty's `variable_N` and `index_N`, in the library's units), both values, the error in ps and % and the number of points past the bound in that table. Each is sorted worst first by absolute error in ps, with ties broken by cell, arc, edge, corner, step, point and table. `findings/findings.md` gives per kind the worst 20, and per cell and corner (per cell and step for the drift) the count of findings and compared points and the median signed error of rising and falling output edges apart. That median is taken over every compared point of the delay and transition tables, and leaves the disable and constraint tables out. Each datasheet gives the cell's number of findings of each kind and its worst. Findings never gate a cell.
 
 ## Terminal resistance
 
