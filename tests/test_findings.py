@@ -412,6 +412,36 @@ def test_a_kit_finding_agrees_with_the_hand_calculation_and_a_swapped_edge_or_do
         assert finding.error_pct == pytest.approx(100.0 * figure / (finding.own * 1e12), abs=1e-9)
 
 
+STEP_SAMPLE = ROOT / "doc" / "samples" / "oxdroop_hd__tt_025C_1v77.lib"
+DRIFT_CASE = ROOT / "tests" / "cases" / "findings" / "drift.csv"
+
+
+def drift_by_hand(finding, own_table, kit_table, factor=1.0):
+    """A drift finding's error in ps from our library at the step and the kit's table at the family base."""
+    timing_group = next(item for item in KIT.cell(finding.corner, finding.cell).timing[finding.arc.pin]
+                        if item.related_pin == finding.arc.related_pin)
+    shipped = timing_group.tables[kit_table]
+    slew, load = finding.index
+    kit_ns = shipped.values[list(shipped.index_1).index(slew), list(shipped.index_2).index(load)]
+    index_1, index_2, values = sample_table(STEP_SAMPLE.read_text(), finding.cell, finding.arc.related_pin, own_table)
+    own_ns = values[numpy.flatnonzero(numpy.isclose(index_1, slew))[0], numpy.flatnonzero(numpy.isclose(index_2, load))[0]]
+    return (kit_ns - own_ns * factor) * 1e3
+
+
+def test_a_drift_finding_agrees_with_the_hand_calculation_and_a_swapped_edge_or_doubled_value_does_not():
+    points = stage.drift_points(DRIFT_CASE, KIT, FLOW, [TT], {TT: ["sky130_fd_sc_hd__clkbuf_8"]})
+    found = stage.worst_first([item for item in points if item.past and item.step == "tt_025C_1v77"])
+    assert [(item.table, item.index) for item in found[:2]] == [("cell_fall", (0.01, 0.0005)),
+                                                                 ("fall_transition", (0.01, 0.0005))]
+    for finding, other in zip(found[:2], ("cell_rise", "rise_transition")):
+        figure = finding.error * 1e12
+        assert drift_by_hand(finding, finding.table, finding.table) == pytest.approx(figure, abs=MATCH_PS)
+        assert drift_by_hand(finding, finding.table, other) != pytest.approx(figure, abs=MATCH_PS)
+        assert drift_by_hand(finding, other, finding.table) != pytest.approx(figure, abs=MATCH_PS)
+        assert drift_by_hand(finding, finding.table, finding.table, factor=2.0) != pytest.approx(figure, abs=MATCH_PS)
+        assert finding.error_pct == pytest.approx(100.0 * figure / (finding.own * 1e12), abs=1e-9)
+
+
 # STAGE
 def test_the_stage_fails_on_a_missing_library_and_leaves_no_findings(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(cli, "BUILD", tmp_path)
@@ -420,3 +450,38 @@ def test_the_stage_fails_on_a_missing_library_and_leaves_no_findings(tmp_path, m
     assert cli.main(["findings", "--scope", "ci"]) == 1
     assert "oxdroop_hd__tt_025C_1v80.lib is missing" in capsys.readouterr().out
     assert not (tmp_path / "ci" / "findings").exists()
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_worst_of_a_cell_is_the_largest_error_in_either_order(order):
+    points = [point(100.0, 88.0, index=(0.01, 0.001)), point(100.0, 113.0, index=(0.01, 0.002))]
+    count, total, worst = stage.per_cell([points[index] for index in order])[("kit", CELL, TT)]
+    assert (count, total, worst.index) == (2, 2, (0.01, 0.002))
+
+
+def test_the_stage_writes_both_kinds_from_a_stored_run(tmp_path):
+    flow_path = tmp_path / "flow.toml"
+    flow_path.write_text((ROOT / "flow.toml").read_text().replace(
+        'corners = ["tt_025C_1v80", "ss_n40C_1v28"]\nsteps = ["tt_025C_1v77", "ss_n40C_1v25"]',
+        'corners = ["tt_025C_1v80"]\nsteps = ["tt_025C_1v77"]', 1))
+    flow = Flow(flow_path)
+    out = tmp_path / "ci"
+    library = out / "unreleased" / TT / f"oxdroop_hd__{TT}.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text(SAMPLE.read_text())
+    (out / "sweep").mkdir()
+    (out / "sweep" / "drift.csv").write_text(DRIFT_CASE.read_text())
+    (out / "findings").mkdir()
+    (out / "findings" / "stale.csv").write_text("stale\n")
+
+    points = stage.findings(flow, "ci", KIT, out, lambda corner: out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib")
+    assert sorted(path.name for path in (out / "findings").iterdir()) == ["drift.csv", "findings.md", "kit.csv"]
+    with open(out / "findings" / "kit.csv", newline="") as handle:
+        kit_rows = list(csv.DictReader(handle))
+    with open(out / "findings" / "drift.csv", newline="") as handle:
+        drift_rows_found = list(csv.DictReader(handle))
+    assert len(kit_rows) == sum(item.past for item in points if item.kind == "kit") == 48
+    assert len(drift_rows_found) == sum(item.past for item in points if item.kind == "drift") > 0
+    assert {row["step"] for row in drift_rows_found} <= {f"tt_025C_1v{79 - k}" for k in range(6)}
+    errors = [abs(float(row["error_ps"])) for row in kit_rows]
+    assert errors == sorted(errors, reverse=True)
