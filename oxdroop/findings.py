@@ -186,7 +186,10 @@ def table_points(flow, written, kit_header, own_cell, kit_cell, arc, name, ours,
         elif three_state:
             own = own_capacitance(own_cell, arc.pin, "rise" if "rise" in name else "fall", where)
             own_index.append((numpy.asarray(own_axis) - own) * load_scale)
-            kit_index.append(external_loads(kit_cell, arc.pin, numpy.asarray(kit_axis)))
+            try:
+                kit_index.append(external_loads(kit_cell, arc.pin, numpy.asarray(kit_axis)))
+            except KitError as error:
+                raise FindingsError(f"{where}: {error}") from None
         else:
             own_index.append(numpy.asarray(own_axis) * load_scale)
             kit_index.append(numpy.asarray(kit_axis))
@@ -210,11 +213,11 @@ def table_points(flow, written, kit_header, own_cell, kit_cell, arc, name, ours,
 def kit_points(written, kit, corner, flow):
     """Every point of the kit's grid of every table of every arc in one written library, and the arcs and tables
     that only one side has."""
-    header = kit.header(corner)
     points, unpaired = [], []
     for name in sorted(written.cells):
         own_cell = written.cells[name]
         try:
+            header = kit.header(corner)
             kit_cell = kit.cell(corner, name)
         except KitError as error:
             raise FindingsError(str(error)) from None
@@ -275,6 +278,7 @@ def read_drift(path):
 def kit_table(kit, row):
     where = row["line"]
     try:
+        header = kit.header(row["family"])
         kit_cell = kit.cell(row["family"], row["cell"])
     except KitError as error:
         raise FindingsError(f"{where}: {error}") from None
@@ -287,7 +291,7 @@ def kit_table(kit, row):
     table = found[0].tables.get(row["table"])
     if table is None or table.index_2 is None:
         raise FindingsError(f"{where}: the kit has no indexed {row['table']} for {row['arc']} at {row['family']}")
-    return kit_cell, table
+    return header, kit_cell, table
 
 
 def drift_points(path, kit, flow, families, cells):
@@ -302,11 +306,13 @@ def drift_points(path, kit, flow, families, cells):
         where = row["line"]
         if row["family"] not in families:
             raise FindingsError(f"{where}: family {row['family']} is not a swept corner of the scope")
-        header = kit.header(row["family"])
-        kit_cell, table = kit_table(kit, row)
+        header, kit_cell, table = kit_table(kit, row)
         row_at = place(table.index_1, row["slew"], 0.0, f"{where} slew")
-        column_at = place(external_loads(kit_cell, row["pin"], table.index_2), row["load"],
-                          LOAD_MATCH * 1e-12 / header.capacitive_load_unit, f"{where} load")
+        try:
+            loads = external_loads(kit_cell, row["pin"], table.index_2)
+        except KitError as error:
+            raise FindingsError(f"{where}: {error}") from None
+        column_at = place(loads, row["load"], LOAD_MATCH * 1e-12 / header.capacitive_load_unit, f"{where} load")
         kit_value = float(table.values[row_at, column_at]) * header.time_unit
         if abs(kit_value * 1e12 - row["kit_ps"]) > KIT_ROUNDING_PS:
             raise FindingsError(f"{where}: kit_ps {row['kit_ps']} is not the kit's {kit_value * 1e12:.4f} ps there")

@@ -163,7 +163,7 @@ def test_a_kit_table_missing_at_a_corner_the_kit_ships_is_an_error(tmp_path):
 
 def test_a_corner_the_kit_does_not_ship_is_an_error(tmp_path):
     own = read(tmp_path, library(plain_cell(delay_tables(BASE)), "sky130_fd_sc_hd__clkbuf_8"), "ours.lib")
-    with pytest.raises(Exception, match="has no Liberty file"):
+    with pytest.raises(FindingsError, match="has no Liberty file"):
         stage.kit_points(own, KIT, "tt_025C_1v77", FLOW)
 
 
