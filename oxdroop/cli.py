@@ -76,14 +76,20 @@ def libs(scope, workers=None, cache=None):
     dcalc = stages.run("report_dcalc", lambda: sta.check(
         flow, kit, out, corners + steps, headers, models, workers,
         lambda corner: release_gate.library_path(out, "unreleased", corner.name, flow)))
+    # A miss is printed at once, because a later stage can stop on the same fault before the run ends.
+    dcalc_status = print_dcalc_misses(dcalc)
 
     stages.run("sweep", lambda: sweep.sweep(flow, kit, flow.pairs(scope), workers, out, flow.sweep_pattern(scope)),
                lambda value: value[1])
-    found = stages.run("findings", lambda: run_findings(flow, scope, kit, out))
+    try:
+        found = stages.run("findings", lambda: run_findings(flow, scope, kit, out))
+    except kit_findings.FindingsError as error:
+        print(f"\nfindings: {error}")
+        return max(1, print_failures(models))
     stages.run("release", lambda: release.release(flow, scope, out, corners + steps, headers, models, kit, found))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))
     print_stages(stages.rows, workers)
-    return max(print_failures(models), print_dcalc_misses(dcalc))
+    return max(print_failures(models), dcalc_status)
 
 
 def print_dcalc_misses(rows):

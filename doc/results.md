@@ -336,6 +336,22 @@ The eight earlier classes are those of run N, and run V repeated them. DFF's wor
 
 At tt every cell moves further from the shipped table as the supply sags. At ss the median falls with the sag for fa_1, inv_1, nand2_1 and nor2_1, and rises for the other five.
 
+## Findings
+
+The findings stage compares every measured cell with the kit's tables at every point of the kit's grid, and every dropped step of the sweep with the shipped table of its family base (`method.md`). A finding is a point past 5% or 2 ps, and its error is the kit's value less ours, negative where the kit is optimistic.
+
+In the ci scope (run K4, the stage run on its own at cfb8026 from that run's outputs), 1,480 of 2,293 compared points of the kit's grids are findings, 1,192 of them optimistic, and 537 of the 756 drift points at the six steps of each family. Per cell and corner, with the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
+
+| Cell | Corner | Findings | Compared | Median rise | Median fall |
+|---|---|---|---|---|---|
+| a221oi_2 | tt_025C_1v80 | 835 | 980 | -9.91% | -10.20% |
+| clkbuf_8 | tt_025C_1v80 | 48 | 196 | 3.52% | -0.67% |
+| clkbuf_8 | ss_n40C_1v28 | 171 | 196 | 18.67% | 13.30% |
+| ebufn_4 | tt_025C_1v80 | 222 | 492 | 1.77% | -6.64% |
+| sdfrtp_1 | tt_025C_1v80 | 204 | 429 | -17.75% | 0.59% |
+
+The stage took 0.8 s in run C24.
+
 ## Stage times
 
 | Stage | Run C9, ci scope, nine sweep points, 2 workers | Run C11, ci scope, three sweep points, 2 workers | Run C13, ci scope with sdfrtp_1 at tt, 2 workers | Run U, full scope, 5 workers | Run V, full scope with both flops, 5 workers |
