@@ -1,5 +1,4 @@
 import csv
-import math
 import shutil
 import statistics
 from collections import Counter
@@ -9,7 +8,7 @@ import numpy
 
 from .arcs import COMBINATIONAL, DISABLE
 from .config import ConfigError, full_name, short_name, step_corner
-from .kit import KitError, external_loads
+from .kit import KitError, external_loads, number
 from .liberty.reader import read_written
 from .validation import table_error
 
@@ -242,16 +241,6 @@ def kit_points(written, kit, corner, flow):
 
 
 # DRIFT UNDER SAG
-def drift_value(text, column, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise FindingsError(f"{where}: {column} is {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise FindingsError(f"{where}: {column} is {text}")
-    return value
-
-
 def read_drift(path):
     if not path.is_file():
         raise FindingsError(f"{path} is missing")
@@ -266,7 +255,10 @@ def read_drift(path):
             if None in row or any(value is None for value in row.values()):
                 raise FindingsError(f"{where} does not have one field per column")
             for column in DRIFT_NUMBERS:
-                row[column] = drift_value(row[column], column, where)
+                try:
+                    row[column] = number(row[column], f"{where}: {column}")
+                except KitError as error:
+                    raise FindingsError(str(error)) from None
             related, _, pin = row["arc"].partition("-")
             if not related or not pin:
                 raise FindingsError(f"{where}: arc {row['arc']!r} is not RELATED-OUTPUT")

@@ -17,6 +17,8 @@ KIT = Kit("sky130_fd_sc_hd")
 TT = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__nokit_1"
 SAMPLE = ROOT / "doc" / "samples" / "oxdroop_hd__tt_025C_1v80.lib"
+STEP_SAMPLE = ROOT / "doc" / "samples" / "oxdroop_hd__tt_025C_1v77.lib"
+DRIFT_CASE = ROOT / "tests" / "cases" / "findings" / "drift.csv"
 MATCH_PS = 0.01
 
 
@@ -387,14 +389,14 @@ def sample_table(text, cell, related, table_name):
     return index_1, index_2, numpy.array(values)
 
 
-def by_hand(finding, own_table, kit_table, factor=1.0):
-    """The finding's error in ps from our sample and the kit's table."""
-    timing_group = next(item for item in KIT.cell(TT, finding.cell).timing[finding.arc.pin]
+def by_hand(finding, own_table, kit_table, sample=SAMPLE, factor=1.0):
+    """The finding's error in ps from one of our sample libraries and the kit's table of the finding's corner."""
+    timing_group = next(item for item in KIT.cell(finding.corner, finding.cell).timing[finding.arc.pin]
                         if item.related_pin == finding.arc.related_pin)
     shipped = timing_group.tables[kit_table]
     slew, load = finding.index
     kit_ns = shipped.values[list(shipped.index_1).index(slew), list(shipped.index_2).index(load)]
-    index_1, index_2, values = sample_table(SAMPLE.read_text(), finding.cell, finding.arc.related_pin, own_table)
+    index_1, index_2, values = sample_table(sample.read_text(), finding.cell, finding.arc.related_pin, own_table)
     own_ns = values[numpy.flatnonzero(numpy.isclose(index_1, slew))[0], numpy.flatnonzero(numpy.isclose(index_2, load))[0]]
     return (kit_ns - own_ns * factor) * 1e3
 
@@ -408,24 +410,8 @@ def test_a_kit_finding_agrees_with_the_hand_calculation_and_a_swapped_edge_or_do
         assert by_hand(finding, table_name, table_name) == pytest.approx(figure, abs=MATCH_PS)
         assert by_hand(finding, table_name, other) != pytest.approx(figure, abs=MATCH_PS)
         assert by_hand(finding, other, table_name) != pytest.approx(figure, abs=MATCH_PS)
-        assert by_hand(finding, table_name, table_name, factor=2.0) != pytest.approx(figure, abs=MATCH_PS)
+        assert by_hand(finding, table_name, table_name, SAMPLE, 2.0) != pytest.approx(figure, abs=MATCH_PS)
         assert finding.error_pct == pytest.approx(100.0 * figure / (finding.own * 1e12), abs=1e-9)
-
-
-STEP_SAMPLE = ROOT / "doc" / "samples" / "oxdroop_hd__tt_025C_1v77.lib"
-DRIFT_CASE = ROOT / "tests" / "cases" / "findings" / "drift.csv"
-
-
-def drift_by_hand(finding, own_table, kit_table, factor=1.0):
-    """A drift finding's error in ps from our library at the step and the kit's table at the family base."""
-    timing_group = next(item for item in KIT.cell(finding.corner, finding.cell).timing[finding.arc.pin]
-                        if item.related_pin == finding.arc.related_pin)
-    shipped = timing_group.tables[kit_table]
-    slew, load = finding.index
-    kit_ns = shipped.values[list(shipped.index_1).index(slew), list(shipped.index_2).index(load)]
-    index_1, index_2, values = sample_table(STEP_SAMPLE.read_text(), finding.cell, finding.arc.related_pin, own_table)
-    own_ns = values[numpy.flatnonzero(numpy.isclose(index_1, slew))[0], numpy.flatnonzero(numpy.isclose(index_2, load))[0]]
-    return (kit_ns - own_ns * factor) * 1e3
 
 
 def test_a_drift_finding_agrees_with_the_hand_calculation_and_a_swapped_edge_or_doubled_value_does_not():
@@ -435,10 +421,10 @@ def test_a_drift_finding_agrees_with_the_hand_calculation_and_a_swapped_edge_or_
                                                                  ("fall_transition", (0.01, 0.0005))]
     for finding, other in zip(found[:2], ("cell_rise", "rise_transition")):
         figure = finding.error * 1e12
-        assert drift_by_hand(finding, finding.table, finding.table) == pytest.approx(figure, abs=MATCH_PS)
-        assert drift_by_hand(finding, finding.table, other) != pytest.approx(figure, abs=MATCH_PS)
-        assert drift_by_hand(finding, other, finding.table) != pytest.approx(figure, abs=MATCH_PS)
-        assert drift_by_hand(finding, finding.table, finding.table, factor=2.0) != pytest.approx(figure, abs=MATCH_PS)
+        assert by_hand(finding, finding.table, finding.table, STEP_SAMPLE) == pytest.approx(figure, abs=MATCH_PS)
+        assert by_hand(finding, finding.table, other, STEP_SAMPLE) != pytest.approx(figure, abs=MATCH_PS)
+        assert by_hand(finding, other, finding.table, STEP_SAMPLE) != pytest.approx(figure, abs=MATCH_PS)
+        assert by_hand(finding, finding.table, finding.table, STEP_SAMPLE, 2.0) != pytest.approx(figure, abs=MATCH_PS)
         assert finding.error_pct == pytest.approx(100.0 * figure / (finding.own * 1e12), abs=1e-9)
 
 
