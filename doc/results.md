@@ -350,7 +350,59 @@ In the ci scope (run K4, the stage run on its own at cfb8026 from that run's out
 | ebufn_4 | tt_025C_1v80 | 222 | 492 | 1.77% | -6.64% |
 | sdfrtp_1 | tt_025C_1v80 | 204 | 429 | -17.75% | 0.59% |
 
-The stage took 0.8 s in run C24.
+Run C24, the `.ci/run` of the final code, wrote the same findings with the stage inside `oxdroop libs`, where it took 1.0 s on eight workers. Run C24's datasheets give each cell's count and worst finding of both kinds (a221oi_2 at tt_025C_1v80: 835 kit findings, the worst its C1 to Y rise_transition at slew 0.122 ns and load 96.1 fF, 1,618.62 ps in the kit against 1,858.49 ps, 12.91% optimistic).
+
+### Full scope
+
+The full scope's findings come from the stage run on its own (run F1): `make libs` of run Y measured every cell at both kit corners and wrote their unreleased libraries, and was stopped in its steps stage to free the machine, so it wrote no sweep. Run Y2 ran the sweep stage of the full scope on its own from run Y's cache, and its `drift.csv` was put beside run Y's libraries. A sweep inside `make libs` can take some runs from the steps' cache where their windows agree, which moved one clkbuf_8 point of run K4 by 0.065 ps, so the drift figures of a whole `make libs` may differ from these by that much.
+
+10,104 of the 13,532 compared points of the kit's grids are findings, 6,293 of them optimistic, and 11,355 of the 14,256 drift points at the twelve steps, 9,037 of them optimistic. No arc or table is on one side only. The ten worst of each kind, by absolute error:
+
+| Cell | Arc | Table | Corner | Point | Extracted (ps) | Kit (ps) | Error (ps) | Error | Past in table |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 1.775 ns, load 0.1198 pF | 8044.49 | 4974.78 | -3069.71 | -38.16% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.07937 ns, load 0.1198 pF | 8045.00 | 4976.28 | -3068.72 | -38.14% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.01 ns, load 0.1198 pF | 8044.86 | 4976.63 | -3068.23 | -38.14% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.2236 ns, load 0.1198 pF | 8044.51 | 4978.48 | -3066.03 | -38.11% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 5 ns, load 0.1198 pF | 8045.44 | 4981.68 | -3063.77 | -38.08% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.02817 ns, load 0.1198 pF | 8044.84 | 4985.02 | -3059.82 | -38.03% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.63 ns, load 0.1198 pF | 8044.83 | 5013.92 | -3030.90 | -37.68% | 43 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.01 ns, load 0.1183 pF | 7944.73 | 4934.19 | -3010.54 | -37.89% | 49 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.2236 ns, load 0.1183 pF | 7944.85 | 4949.72 | -2995.13 | -37.70% | 49 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.02817 ns, load 0.1183 pF | 7945.02 | 4951.74 | -2993.29 | -37.67% | 49 |
+
+| Cell | Arc | Table | Corner | Step | Point | Extracted (ps) | Kit (ps) | Error (ps) | Error | Past in table |
+|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1198 pF | 12733.15 | 4976.63 | -7756.52 | -60.92% | 8 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1198 pF | 12733.13 | 4978.48 | -7754.65 | -60.90% | 8 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1198 pF | 12733.31 | 4981.68 | -7751.64 | -60.88% | 8 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1183 pF | 12571.57 | 4934.19 | -7637.38 | -60.75% | 9 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1183 pF | 12571.56 | 4949.72 | -7621.84 | -60.63% | 9 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1183 pF | 12571.37 | 4991.44 | -7579.93 | -60.30% | 9 |
+| dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1137 pF | 12182.54 | 4997.73 | -7184.81 | -58.98% | 9 |
+| dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1137 pF | 12182.00 | 5010.22 | -7171.79 | -58.87% | 9 |
+| dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1137 pF | 12182.00 | 5035.25 | -7146.75 | -58.67% | 9 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v23 | slew 0.01 ns, load 0.1198 pF | 11686.22 | 4976.63 | -6709.59 | -57.41% | 8 |
+
+The worst points of both kinds are rise transitions at the heaviest load at ss, where the extracted pull-up is slow. Per cell and corner, the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
+
+| Cell | tt_025C_1v80 rise | fall | ss_n40C_1v28 rise | fall | tt_025C_1v74 rise | fall | ss_n40C_1v22 rise | fall |
+|---|---|---|---|---|---|---|---|---|
+| clkbuf_8 | 3.52% | -0.67% | 18.67% | 13.30% | -2.25% | -6.10% | -19.36% | -19.39% |
+| a221oi_2 | -9.91% | -10.20% | -7.41% | 13.98% | -15.57% | -14.09% | -40.87% | 1.98% |
+| mux2i_1 | -8.64% | -5.17% | -2.79% | 25.62% | -14.42% | -9.26% | -32.71% | 11.58% |
+| fa_1 | -12.79% | -0.52% | -23.48% | 32.57% | -19.36% | -5.45% | -49.45% | -8.98% |
+| ebufn_4 | 1.77% | -6.64% | 17.18% | -1.76% | -3.74% | -11.85% | -23.39% | -25.02% |
+| inv_1 | -23.07% | 0.66% | -37.40% | 29.15% | -27.85% | -3.28% | -60.25% | 15.69% |
+| nand2_1 | -17.27% | -5.85% | -23.08% | 26.58% | -21.88% | -11.22% | -50.83% | 11.31% |
+| nor2_1 | -16.98% | -3.67% | -26.40% | 19.96% | -22.48% | -7.79% | -53.95% | 8.36% |
+| xor2_1 | -14.37% | -6.84% | -22.37% | 14.63% | -20.33% | -10.51% | -50.22% | -2.15% |
+| sdfrtp_1 | -17.75% | 0.59% | -31.39% | 27.19% | -22.19% | -5.05% | -55.50% | -5.73% |
+| dfrtp_1 | -16.84% | 1.72% | -28.72% | 27.72% | -21.51% | -3.11% | -53.73% | -6.81% |
+
+The two step columns compare the deepest step, 60 mV below its base, with the base's shipped tables at the sweep's nine points a table, and `findings.md` of the run gives every step. At ss the kit is optimistic on rising edges and pessimistic on falling edges for every cell but clkbuf_8 and ebufn_4, the pull-up and pull-down difference that the plan's inv_1 study showed. At tt the rising edges carry most of the disagreement for nine of the eleven cells (a221oi_2 and ebufn_4 are the others). At tt_025C_1v74 the kit is optimistic on both edges of every cell, and at ss_n40C_1v22 on every rising edge and on the falling edges of clkbuf_8, fa_1, ebufn_4, xor2_1 and both flops. The step medians are taken over the sweep's points and the base medians over the kit's whole grid, so the two are not compared here.
+
+The stage took 8.6 s on the full scope's two libraries (run F1, with Python's start).
 
 ## Stage times
 
@@ -430,6 +482,11 @@ Every block of run C21 took about 1.5 times as long as the same block of run C18
 | K3 | 60df649 | `oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clean clone from the cache of runs X and K2, with ebufn_4 at tt only in the ci scope: the gate passed | 5 | 2026-12-21 |
 | C22 | 60df649 | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine: exit 0 in 2,100 s, 837 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, seven fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C23 | a90ac3d | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine, after the last reading of the change: exit 0 in 2,092 s, 837 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending` | 2 | 2026-12-21 |
+| Y | cfb8026 | `make libs` on a clean clone, from the cache of a first attempt at 37ea987 that was stopped in its refine stage; its refine stage wrote the committed grids unchanged; stopped in its steps stage after characterising both kit corners and writing their unreleased libraries | 6 | 2026-12-21 |
+| Y2 | cfb8026 | the sweep stage of the full scope alone (`sweep.sweep` on every pair of the scope), from run Y's cache; the ss pairs were run beside it by a second process into the same cache | 4 + 4 | 2026-12-21 |
+| F1 | 5ca65ea | `python -m oxdroop findings --scope full` on run Y's unreleased libraries and run Y2's `drift.csv` | | 2026-12-21 |
+| K4 | 37ea987 | `make libs-ci gate-ci` on a clean clone, beside run Y; then `python -m oxdroop findings --scope ci` at cfb8026 on its outputs; its sweep supplies `tests/cases/findings/drift.csv` | 2 | 2026-12-21 |
+| C24 | 5ca65ea | `.ci/run` on a clean clone with an empty HOME and the default worker count, beside run Y2 for its last 25 minutes: exit 0 in about 45 minutes, 888 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, seven fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 8 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
