@@ -487,6 +487,7 @@ Every block of run C21 took about 1.5 times as long as the same block of run C18
 | F1 | 5ca65ea | `python -m oxdroop findings --scope full` on run Y's unreleased libraries and run Y2's `drift.csv` | | 2026-12-21 |
 | K4 | 37ea987 | `make libs-ci gate-ci` on a clean clone, beside run Y; then `python -m oxdroop findings --scope ci` at cfb8026 on its outputs; its sweep supplies `tests/cases/findings/drift.csv` | 2 | 2026-12-21 |
 | C24 | 5ca65ea | `.ci/run` on a clean clone with an empty HOME and the default worker count, beside run Y2 for its last 25 minutes: exit 0 in about 45 minutes, 888 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, seven fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 8 | 2026-12-21 |
+| C25 | 2c7e0b7 | `.ci/run` on a clean clone with an empty HOME and the default worker count, alone on the machine: exit 0 in 33 minutes (characterise 1,145 s, sweep 192 s, findings 0.4 s), 888 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, seven fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 8 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
