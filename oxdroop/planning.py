@@ -55,7 +55,7 @@ def three_state_outputs(kit_cell):
     return sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "output" and pin.three_state)
 
 
-def cell_circuit(kit_cell, corner, flow, netlists=None):
+def cell_circuit(kit_cell, corner, flow, netlists=None, receiver=None, driven=None):
     inputs = input_pins(kit_cell)
     outputs = sorted(name for name, pin in kit_cell.pins.items() if pin.direction == "output")
     held = three_state_outputs(kit_cell)
@@ -66,7 +66,8 @@ def cell_circuit(kit_cell, corner, flow, netlists=None):
     base = flow.corner(corner.family)
     return circuit.cell_circuit(kit_cell.name, base.name, str(netlist_path(kit_cell.name, netlists)), str(MODELS),
                                 base.process, base.temp, base.vdd, inputs, outputs, bench_options(flow),
-                                held[0] if held else None, sequential=kit_cell.ff is not None)
+                                held[0] if held else None, sequential=kit_cell.ff is not None, receiver=receiver,
+                                driven=driven)
 
 
 # WINDOW GUESSES
@@ -168,14 +169,14 @@ def capacitance_requests(kit_cell, output, slew, header):
     return requests
 
 
-def block_for(name, cell, corner, header, deck, points, flow, netlists=None):
+def block_for(name, cell, corner, header, deck, points, flow, netlists=None, receiver=""):
     lower, upper, _, output_threshold = thresholds(header)
     return work.Block(name=name, deck=deck, root=str(ROOT), points=tuple(points), family=corner.family,
                       process=corner.process, vdd=corner.vdd, models=str(MODELS),
                       netlist=str(netlist_path(cell, netlists)),
                       cache=os.environ.get("OXDROOP_CACHE", str(ROOT / "build" / "cache")),
                       doublings=int(flow.bench["window_doublings"]), supply_tolerance=flow.supply_tolerance,
-                      slew_lower=lower, slew_upper=upper, output_threshold=output_threshold)
+                      slew_lower=lower, slew_upper=upper, output_threshold=output_threshold, receiver=str(receiver))
 
 
 def state_groups(arc):

@@ -121,9 +121,10 @@ def _model_digests(lib_path: Path, section: str) -> list:
 
 
 def key_inputs(deck: str, params: dict, netlist: Path, corner: str, ngspice_version: str, lib_path: Path,
-               section: str, init: list[str], options: dict, code_files: list[Path]) -> dict:
+               section: str, init: list[str], options: dict, code_files: list[Path],
+               receiver: Path | None = None) -> dict:
     code = sorted([Path(path).name, _digest(path)] for path in code_files)
-    return {
+    inputs = {
         "deck": deck,
         "params": params,
         "netlist": _digest(netlist),
@@ -135,6 +136,9 @@ def key_inputs(deck: str, params: dict, netlist: Path, corner: str, ngspice_vers
         "options": options,
         "code": code,
     }
+    if receiver is not None:
+        inputs["receiver"] = _digest(receiver)
+    return inputs
 
 
 def _canonical(document) -> str:

@@ -50,10 +50,36 @@ def move_params(pin):
     return params
 
 
+@dataclass(frozen=True)
+class Receiver:
+    cell: str
+    netlist: str
+    input: str  # the receiver's pin on the driven node
+    output: str  # the node of the receiver's own output
+
+
+RECEIVER_OUTPUT = "RCV_OUT"
+
+
+def receiver_lines(receiver, driven, netlist):
+    """The receiver on a driven node, included unless the driver's own netlist already defines it."""
+    ports = subckt_ports(receiver.netlist, receiver.cell)
+    if receiver.input not in ports or len([pin for pin in ports if pin not in SUPPLY_PORTS]) != 2:
+        raise CircuitError(f"{receiver.cell}: ports {ports} are not one input {receiver.input}, one output and "
+                           "the supplies")
+    nodes = [node(driven) if pin == receiver.input else node(pin) if pin in SUPPLY_PORTS else node(receiver.output)
+             for pin in ports]
+    same = Path(receiver.netlist).resolve() == Path(netlist).resolve()
+    include = f'* {receiver.cell} is defined by the netlist above' if same else f'.include "{receiver.netlist}"'
+    return template("receiver.sp").format(include=include, ports=" ".join(nodes), cell=receiver.cell,
+                                          output=node(receiver.output)).strip()
+
+
 def cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outputs, options, held=None,
-                 sequential=False):
+                 sequential=False, receiver=None, driven=None):
     """The combinational deck, the three-state deck when an output is held through a switch, or the
-    sequential deck where every input moves by a schedule."""
+    sequential deck where every input moves by a schedule. A playback chain adds the receiver on the driven
+    output."""
     ports = subckt_ports(netlist, cell)
     missing = [pin for pin in inputs + outputs if pin not in ports]
     if missing or not SUPPLY_PORTS <= set(ports):
@@ -79,7 +105,12 @@ def cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outp
         temp=temp, options=" ".join(f"{key}={value}" for key, value in sorted(options.items())),
         vdd=vdd, level_params="\n".join(level_params), load_params="\n".join(load_params),
         input_sources="\n".join(sources), ports=" ".join(node(pin) for pin in ports),
-        loads="\n".join(loads))
+        loads="\n".join(loads), receiver="")
+    if receiver is not None:
+        if driven not in outputs:
+            raise CircuitError(f"{cell}: the receiver's node {driven} is not an output")
+        fields["receiver"] = receiver_lines(receiver, driven, netlist)
+        params["cload_receiver"] = 2e-14
     if sequential:
         if held is not None:
             raise CircuitError(f"{cell}: the sequential deck holds no output")
@@ -102,3 +133,18 @@ def cell_circuit(cell, family, netlist, models, process, temp, vdd, inputs, outp
                                           hold_source=ramp_line.format(pin="HOLD", node="hold"))
     return Circuit(deck, params, list(inputs), list(outputs))
 
+
+
+def playback_circuit(receiver, family, models, process, temp, vdd, options, count):
+    """The receiver alone, its input driven by a waveform of count points."""
+    # The points start apart, because ngspice refuses a waveform whose times do not increase.
+    levels = " ".join(f"d{k}={k}e-12 l{k}=0" for k in range(1, count + 1))
+    points = " ".join(f"{{t_first+d{k}}} {{vdd*l{k}}}" for k in range(1, count + 1))
+    fields = dict(cell=receiver.cell, family=family, models=models, process=process, netlist=receiver.netlist,
+                  temp=temp, options=" ".join(f"{key}={value}" for key, value in sorted(options.items())), vdd=vdd,
+                  point_params=f".param {levels}", pin=receiver.input, node=node(receiver.input), points=points,
+                  receiver=receiver_lines(receiver, receiver.input, receiver.netlist))
+    params = {"vdd": vdd, "t_first": 1e-11, "cload_receiver": 2e-14}
+    params.update({f"d{k}": k * 1e-12 for k in range(1, count + 1)})
+    params.update({f"l{k}": 0.0 for k in range(1, count + 1)})
+    return Circuit(template("playback.sp").format(**fields), params, [receiver.input], [receiver.output])

@@ -255,6 +255,14 @@ def reduce_enable(run, request, supply, t_first, stop):
     return {"supply": float(supply), "edges": [edge]}
 
 
+def reduce_playback(run, request, supply, t_first, stop):
+    """The receiver's edge, and the charge into its input until the input's threshold crossing."""
+    edge = _edge(run, request, supply, t_first, stop, _input_rising(run, request, t_first, stop))
+    edge["charge"] = _charge(run, request.input, t_first, stop)
+    edge["threshold_charge"] = _charge(run, request.input, t_first, edge["input_time"])
+    return {"supply": float(supply), "edges": [edge]}
+
+
 def reduce_disable(run, request, supply, t_first, stop, fraction=OFF_FRACTION):
     time_axis = _vector(run, "time")
     input_rising = _input_rising(run, request, t_first, stop)

@@ -14,7 +14,7 @@ from . import cache as result_cache
 from . import work
 from .circuit import MOVES
 from .reduce import (MeasureError, ShortWindow, fraction_time, reduce_capacitance, reduce_clocked, reduce_disable,
-                     reduce_enable, reduce_probe, reduce_run)
+                     reduce_enable, reduce_playback, reduce_probe, reduce_run)
 from .session import SETUP_COMMANDS, Session, SessionError
 
 # The key holds what shapes a stored run: the session, the reduction and the decks. The
@@ -96,7 +96,7 @@ def cache_inputs(block, params, options, version):
         deck=block.deck.replace(block.root, "$ROOT"), params=params,
         netlist=Path(block.netlist), corner=block.family, ngspice_version=version,
         lib_path=Path(block.models), section=block.process, init=list(SETUP_COMMANDS),
-        options=options or {}, code_files=CODE_FILES)
+        options=options or {}, code_files=CODE_FILES, receiver=Path(block.receiver) if block.receiver else None)
 
 
 T_FIRST = 1e-11
@@ -165,7 +165,7 @@ def vectors_for(point):
     if point.kind == work.PROBE:
         moved = sorted({move[0].lower() for move in point.schedule if move[5] != 0} - {point.input.lower()})
         return [point.input.lower(), point.output.lower(), f"v_{point.input.lower()}#branch", *moved]
-    if point.kind in (work.PULSE, work.ENABLE, *work.SEQUENCES):
+    if point.kind in (work.PULSE, work.ENABLE, work.PLAYBACK, *work.SEQUENCES):
         return [point.input.lower(), point.output.lower(), f"v_{point.input.lower()}#branch"]
     if point.kind == work.DISABLE:
         return [point.input.lower(), point.output.lower(), "v_hold#branch", f"v_{point.input.lower()}#branch"]
@@ -189,6 +189,8 @@ def reduce_for(run, point, t_second, stop):
         return reduce_enable(run, point, run.supply, T_FIRST, stop)
     if point.kind == work.DISABLE:
         return reduce_disable(run, point, run.supply, T_FIRST, stop)
+    if point.kind == work.PLAYBACK:
+        return reduce_playback(run, point, run.supply, T_FIRST, stop)
     return reduce_capacitance(run, point, run.supply, T_FIRST, t_second, stop)
 
 
@@ -199,6 +201,10 @@ def _simulate(session, block, point, window, step_scale, options):
         times = layout(point, window)
         stop = times["stop"]
         params.update(schedule_params(point, times))
+    elif point.kind == work.PLAYBACK:
+        # The request's ramp is the waveform's span from rail to rail.
+        t_second, stop, _ = timing(point, window)
+        params["t_first"] = T_FIRST
     else:
         t_second, stop, t_release = timing(point, window)
         params.update(ramp=point.ramp, t_first=T_FIRST, t_second=t_second)

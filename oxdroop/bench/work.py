@@ -8,7 +8,8 @@ CAPACITANCE = "capacitance"  # the holding source ramps Z with the driver off, o
 CLOCKED = "clocked"  # a flop's clock captures a 1 and then a 0, both Q edges
 CLEARED = "cleared"  # a flop set to 1 is cleared
 PROBE = "probe"  # one trial of a constraint search: Q's response to the related edge at an offset
-KINDS = (PULSE, ENABLE, DISABLE, CAPACITANCE, CLOCKED, CLEARED, PROBE)
+PLAYBACK = "playback"  # a waveform on the receiver's input, one edge
+KINDS = (PULSE, ENABLE, DISABLE, CAPACITANCE, CLOCKED, CLEARED, PROBE, PLAYBACK)
 SEQUENCES = (CLOCKED, CLEARED, PROBE)
 BASES = ("zero", "first", "middle", "second")
 
@@ -70,6 +71,7 @@ class Block:
     slew_upper: float
     output_threshold: float
     runs_per_point: int = 1  # a search block's points each take several runs, which orders the pool's work
+    receiver: str = ""  # the netlist of a playback chain's receiver, which the deck includes
 
     def but(self, **changes):
         return replace(self, **changes)
@@ -89,6 +91,7 @@ class Edge:
     final: float | None = None  # probes: Q at the end, as a fraction of the supply
     peak: float | None = None  # probes: Q's largest move from its start, as a fraction of the supply
     placed: float | None = None  # probes: the largest distance of a shifted move's crossing from its place
+    threshold_charge: float | None = None  # playback: the input's charge until its threshold crossing
 
     @property
     def name(self):

@@ -23,4 +23,5 @@ V_VNB vnb 0 0
 * CELL AND LOADS
 X_DUT {ports} {cell}
 {loads}
+{receiver}
 .end

@@ -36,4 +36,5 @@ V_RELEASE release 0 PWL(0 {{hold_on}} {{t_release}} {{hold_on}} {{t_release+1e-1
 * CELL AND LOADS
 X_DUT {ports} {cell}
 {loads}
+{receiver}
 .end
