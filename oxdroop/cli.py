@@ -10,6 +10,7 @@ from pathlib import Path
 from . import characterise as characterisation
 from . import gate as release_gate
 from . import findings as kit_findings
+from . import playback as ecsm_playback
 from . import refine, release, sta, sweep
 from .config import ROOT, ConfigError, Flow, jobs, short_name
 from .kit import Kit
@@ -82,6 +83,12 @@ def libs(scope, workers=None, cache=None):
     stages.run("sweep", lambda: sweep.sweep(flow, kit, flow.pairs(scope), workers, out, flow.sweep_pattern(scope)),
                lambda value: value[1])
     try:
+        played = stages.run("playback", lambda: run_playback(flow, scope, kit, out, workers, corners + steps))
+    except ecsm_playback.PlaybackError as error:
+        print(f"\nplayback: {error}")
+        return max(1, print_failures(models))
+    print_playback_misses(played, headers, flow)
+    try:
         found = stages.run("findings", lambda: run_findings(flow, scope, kit, out))
     except kit_findings.FindingsError as error:
         print(f"\nfindings: {error}")
@@ -99,6 +106,36 @@ def print_dcalc_misses(rows):
         for row in missed:
             print(f"  {sta.describe(row)}")
     return 1 if missed else 0
+
+
+def print_playback_misses(played, headers, flow):
+    """A cell that misses is left out of the released library, which the gate then checks against the list."""
+    missed = ecsm_playback.misses(played[0], headers, flow)
+    if missed:
+        print("\nECSM playback misses the transistor-level chain (all rows in validate/playback.csv)")
+        for line in missed:
+            print(f"  {line}")
+
+
+def run_playback(flow, scope, kit, out, workers, corners):
+    return ecsm_playback.playback(flow, scope, kit, out, workers,
+                                  lambda corner: release_gate.library_path(out, "unreleased", corner, flow), corners)
+
+
+def playback(scope):
+    flow = Flow()
+    _, corners = flow.scope(scope)
+    kit = Kit(flow.kit)
+    corners += flow.steps(scope)
+    try:
+        played = run_playback(flow, scope, kit, BUILD / scope, jobs(), corners)
+        print_playback_misses(played, {corner.name: kit.header(corner.family) for corner in corners}, flow)
+        run_findings(flow, scope, kit, BUILD / scope)
+    except (ecsm_playback.PlaybackError, kit_findings.FindingsError) as error:
+        print(f"playback: {error}")
+        return 1
+    print(f"playback: {BUILD / scope / 'playback' / 'playback.md'}")
+    return 0
 
 
 def model_transients(models):
@@ -161,11 +198,11 @@ def bench(scope):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="oxdroop")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("libs", "bench", "gate", "findings"):
+    for name in ("libs", "bench", "gate", "findings", "playback"):
         command = commands.add_parser(name)
         command.add_argument("--scope", default="ci")
     arguments = parser.parse_args(argv)
-    run = {"libs": libs, "gate": gate, "bench": bench, "findings": findings}[arguments.command]
+    run = {"libs": libs, "gate": gate, "bench": bench, "findings": findings, "playback": playback}[arguments.command]
 
     # A wrong setting is the user's to fix, so it gets one line and the status of a usage error. The scope is
     # checked first, so that gate names a wrong scope rather than its missing output.

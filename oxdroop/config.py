@@ -17,20 +17,21 @@ class ConfigError(Exception):
 # The tables keyed by names (cells, the ngspice options, refined grids, a scope's limited cells) are checked
 # for their shape instead of their keys.
 TOP_KEYS = ("kit", "library")
-TOP_TABLES = ("cells", "sweep", "ecsm", "seeds", "bench", "refinement", "accuracy")
+TOP_TABLES = ("cells", "sweep", "ecsm", "seeds", "bench", "refinement", "accuracy", "playback")
 TOP_OPTIONAL = ("scope", "spice", "refined")
 SETTINGS = {
     "sweep": ("step_mv", "steps", "families", "direct_drops_mv"),
     "ecsm": ("fractions",),
-    "seeds": ("heldout",),
+    "seeds": ("heldout", "playback"),
     "bench": ("convergence_tolerance_pct", "convergence_tolerance_ps", "supply_tolerance_mv", "window_doublings"),
     "refinement": ("passes",),
     "accuracy": ("table_pct", "table_ps", "heldout_points", "kit_median_pct"),
+    "playback": ("receiver", "receiver_load_ff", "points", "load_margin"),
 }
 OPTIONAL_SETTINGS = {"spice": ("options",)}
 CORNER = ("name", "process", "temp", "vdd", "role")
 SCOPE = ("cells", "corners")
-OPTIONAL_SCOPE = ("steps", "limited", "sweep_points", "refine")
+OPTIONAL_SCOPE = ("steps", "limited", "sweep_points", "refine", "ramp_points")
 GRID = ("passes", "index_1", "index_2")
 MISSED = ("arc", "table", "slew", "load", "table_value", "simulated", "error", "bound")  # a grid's worst midpoint
 
@@ -80,6 +81,7 @@ class Flow:
         self.bench = dict(self.data["bench"])
         self.supply_tolerance = self._positive("bench", "supply_tolerance_mv") / 1000.0  # volts
         self.accuracy = dict(self.data["accuracy"])
+        self.playback = dict(self.data["playback"])
         self.refined = self.data.get("refined", {})
         self._corners = {}
         for entry in self.data["corner"]:
@@ -275,12 +277,19 @@ class Flow:
     def step_pairs(self, name):
         return [(cell, step) for step in self.steps(name) for cell in self.cells_at(name, step)]
 
-    def sweep_pattern(self, name):
+    def _choice(self, name, key, choices):
+        """A scope's setting of one of a few words, the first of them by default."""
         place, entry = self._scope(name)
-        pattern = entry.get("sweep_points", "grid")
-        if pattern not in ("grid", "diagonal"):
-            raise self._error(f"{place} sweep_points", f"must be grid or diagonal, not {pattern!r}")
-        return pattern
+        value = entry.get(key, choices[0])
+        if value not in choices:
+            raise self._error(f"{place} {key}", f"must be {' or '.join(choices)}, not {value!r}")
+        return value
+
+    def sweep_pattern(self, name):
+        return self._choice(name, "sweep_points", ("grid", "diagonal"))
+
+    def ramp_pattern(self, name):
+        return self._choice(name, "ramp_points", ("table", "sweep"))
 
     def check_scope(self, name):
         """Every setting of a scope, so that a run finds none wrong after its first stages."""
@@ -289,6 +298,7 @@ class Flow:
         self.step_pairs(name)
         self.refines(name)
         self.sweep_pattern(name)
+        self.ramp_pattern(name)
 
     def cell_class(self, cell):
         return self.cells[short_name(cell)]

@@ -89,6 +89,7 @@ def datasheet(path, model, judged, step=False, found=()):
               "- Kit median error: not applicable, because the kit ships no table at this supply." if step else
               f"- Kit median error: {'none' if median is None else f'{median:.2f}%'}"
               f"{' at equal external load' if held and median is not None else ''}.",
+              f"- ECSM playback worst error: {item.get('playback') or 'none'}.",
               "- Drop derates per arc point are in `sweep/derates.csv` of the same build.",
               "- Not built yet for this cell: leakage and internal power."]
     lines += ["", "## Findings", "",

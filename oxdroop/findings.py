@@ -10,10 +10,12 @@ from .arcs import COMBINATIONAL, DISABLE
 from .config import ConfigError, full_name, short_name, step_corner
 from .kit import KitError, external_loads, number
 from .liberty.reader import read_written
+from .playback import RAMP_COLUMNS, ramp_positions
+from .sweep import swept_arcs
 from .validation import table_error
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
-KINDS = ("kit", "drift")  # the ramp error comes with playback
+KINDS = ("kit", "drift", "ramp")
 WORST_SHOWN = 20
 INDEX_MATCH = 1e-7  # relative, between an index value of the kit and ours
 LOAD_MATCH = 1e-9  # pF, between two external loads
@@ -28,6 +30,8 @@ DRIFT_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 DRIFT_COLUMNS = ["cell", "arc", "sense", "timing_type", "table", "family", "step_mv", "point", "slew", "load", "own_ps",
                  "kit_ps", "error_pct"]
 DRIFT_NUMBERS = ("step_mv", "slew", "load", "own_ps", "kit_ps", "error_pct")
+RAMP_NUMBERS = ("slew", "load", "table_delay_s", "transition", "ecsm_s", "ramp_s")
+OTHER = {"kit": "kit", "drift": "kit", "ramp": "ramp"}  # the side whose value is judged against ours
 FINDING_COLUMNS = ["cell", "corner", "step", "drop_mv", "pin", "related_pin", "timing_sense", "timing_type", "when",
                    "table", "edge", "variable_1", "index_1", "variable_2", "index_2", "own_ps", "kit_ps", "error_ps",
                    "error_pct", "kit", "past_in_table"]
@@ -93,6 +97,10 @@ class Point:
     @property
     def sense(self):
         return "optimistic" if self.error < 0 else "pessimistic"
+
+    @property
+    def other(self):
+        return OTHER[self.kind]
 
     @property
     def table_key(self):
@@ -240,13 +248,14 @@ def kit_points(written, kit, corner, flow):
     return points, unpaired
 
 
-# DRIFT UNDER SAG
-def read_drift(path):
+# STORED ROWS
+def read_rows(path, columns, numbers, check=None):
+    """Every row of a stored file with its numbers read, or the first problem with its line."""
     if not path.is_file():
         raise FindingsError(f"{path} is missing")
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = [column for column in DRIFT_COLUMNS if column not in (reader.fieldnames or [])]
+        missing = [column for column in columns if column not in (reader.fieldnames or [])]
         if missing:
             raise FindingsError(f"{path}:1 lacks the columns {', '.join(missing)}")
         rows = []
@@ -254,16 +263,26 @@ def read_drift(path):
             where = f"{path}:{line}"
             if None in row or any(value is None for value in row.values()):
                 raise FindingsError(f"{where} does not have one field per column")
-            for column in DRIFT_NUMBERS:
+            if check:
+                check(row, where)
+            for column in numbers:
                 try:
                     row[column] = number(row[column], f"{where}: {column}")
                 except KitError as error:
                     raise FindingsError(str(error)) from None
-            related, _, pin = row["arc"].partition("-")
-            if not related or not pin:
-                raise FindingsError(f"{where}: arc {row['arc']!r} is not RELATED-OUTPUT")
-            row.update(line=where, related=related, pin=pin)
+            row["line"] = where
             rows.append(row)
+    return rows
+
+
+# DRIFT UNDER SAG
+def read_drift(path):
+    rows = read_rows(path, DRIFT_COLUMNS, DRIFT_NUMBERS)
+    for row in rows:
+        related, _, pin = row["arc"].partition("-")
+        if not related or not pin:
+            raise FindingsError(f"{row['line']}: arc {row['arc']!r} is not RELATED-OUTPUT")
+        row.update(related=related, pin=pin)
     return rows
 
 
@@ -338,6 +357,55 @@ def drift_points(path, kit, flow, families, cells):
     return points
 
 
+# RAMP ERROR
+def unplayed(row, where):
+    if row["error"]:
+        raise FindingsError(f"{where}: {row['cell']} {row['related_pin']} to {row['pin']} {row['edge']} at "
+                            f"{row['corner']} point {row['point']} was not played back: {row['error']}")
+
+
+def read_ramp(path):
+    return read_rows(path, RAMP_COLUMNS, RAMP_NUMBERS, unplayed)
+
+
+def ramp_points(path, flow, kit, scope, cells):
+    """The ramp of each table's slew against its ECSM waveform, both played into the receiver at the table delay.
+
+    cells names, per corner, the cells of its written library, each of whose arcs and edges must have its points."""
+    pattern, sweep_pattern = flow.ramp_pattern(scope), flow.sweep_pattern(scope)
+    held = Counter()
+    points = []
+    for row in read_ramp(path):
+        where = row["line"]
+        if row["corner"] not in cells or full_name(row["cell"]) not in cells[row["corner"]]:
+            raise FindingsError(f"{where}: {row['cell']} at {row['corner']} is not in a written library of the scope")
+        key = (row["corner"], full_name(row["cell"]), row["pin"], row["related_pin"], row["timing_sense"],
+               row["timing_type"], row["edge"])
+        held[key + (row["point"],)] += 1
+        own, ramp = row["ecsm_s"], row["ramp_s"]
+        arc = Arc(row["related_pin"], row["pin"], row["timing_sense"], row["timing_type"], "")
+        points.append(Point("ramp", full_name(row["cell"]), arc, f"{row['edge']}_transition", row["corner"], "", 0.0,
+                            DRIFT_VARIABLES, (row["slew"], row["load"]), own, ramp, bound_of(flow, own, ramp)))
+    repeated = [key for key, count in held.items() if count != 1]
+    if repeated:
+        raise FindingsError(f"{path} holds {short_name(repeated[0][1])} {repeated[0][3]} to {repeated[0][2]} "
+                            f"{repeated[0][6]} at {repeated[0][0]} point {repeated[0][7]} {held[repeated[0]]} times")
+
+    # Every arc and edge of every written cell has each of its points.
+    for corner, names in cells.items():
+        for cell in names:
+            _, arcs = swept_arcs(flow, kit, flow.corner(corner), cell)
+            for arc in arcs:
+                for edge in arc.edges:
+                    wanted = {f"{i} {j}" for i, j in ramp_positions(arc, pattern, sweep_pattern)}
+                    key = (corner, cell, arc.output, arc.related, arc.sense, arc.timing_type, edge)
+                    found = {point for *head, point in held if tuple(head) == key}
+                    if found != wanted:
+                        raise FindingsError(f"{path} has the points {sorted(found)} of {short_name(cell)} "
+                                            f"{arc.related} to {arc.output} {edge} at {corner}, not {sorted(wanted)}")
+    return points
+
+
 # SUMMARY
 def table_counts(points):
     return Counter(point.table_key for point in points if point.past)
@@ -396,7 +464,7 @@ def datasheet_lines(counts, cell, corner, flow):
         lines.append("- Kit disagreement: not applicable, because the kit ships no table at this supply.")
         lines.append(line("drift", [corner.name], f"Drift under sag at this step against the shipped tables of "
                                                   f"{corner.family}"))
-    lines.append("- Ramp error: not built yet.")
+    lines.append(line("ramp", [corner.name], "Ramp error against the ECSM waveform at this corner"))
     return lines
 
 
@@ -417,9 +485,17 @@ def percent(value):
 
 def describe(point):
     where = f"{point.step} against {point.corner}" if point.step else point.corner
-    return (f"{short_name(point.cell)} {point.arc.label} {point.table} at {where}, {point_text(point)}: kit "
-            f"{point.kit * 1e12:.2f} ps against {point.own * 1e12:.2f} ps, {point.error * 1e12:+.2f} ps "
-            f"({percent(point.error_pct)}%), the kit {point.sense}")
+    ours = "the ECSM waveform's " if point.kind == "ramp" else ""
+    return (f"{short_name(point.cell)} {point.arc.label} {point.table} at {where}, {point_text(point)}: "
+            f"{point.other} {point.kit * 1e12:.2f} ps against {ours}{point.own * 1e12:.2f} ps, "
+            f"{point.error * 1e12:+.2f} ps ({percent(point.error_pct)}%), the {point.other} {point.sense}")
+
+
+def finding_columns(kind):
+    if kind != "ramp":
+        return FINDING_COLUMNS
+    names = {"own_ps": "ecsm_ps", "kit_ps": "ramp_ps", "kit": "ramp"}
+    return [names.get(column, column) for column in FINDING_COLUMNS]
 
 
 def finding_row(point, past):
@@ -442,25 +518,32 @@ def write_findings(folder, points, unpaired, scope):
     for kind in KINDS:
         with open(folder / f"{kind}.csv", "w", newline="") as handle:
             table = csv.writer(handle)
-            table.writerow(FINDING_COLUMNS)
+            table.writerow(finding_columns(kind))
             table.writerows(finding_row(point, past) for point in ordered if point.kind == kind)
 
     counts, split = per_cell(points), medians(points)
-    titles = {"kit": "Kit disagreement", "drift": "Drift under sag"}
+    titles = {"kit": "Kit disagreement", "drift": "Drift under sag", "ramp": "Ramp error"}
+    sides = {"kit": ("extracted", "kit"), "drift": ("extracted", "kit"), "ramp": ("ECSM", "ramp")}
     lines = [f"# Findings of scope {scope}", "",
              "Each finding is a point of the kit's grid where the shipped table differs from the extracted cell by "
              "more than 5% of the extracted value or 2 ps, whichever is larger. The error is the kit's value less "
              "ours, so a negative error means that the kit is optimistic. Drift compares the extracted value at a "
              "dropped step with the shipped table of its family base, at the sweep's points. A three-state output's "
-             "load is the load outside the cell. The ramp error is not built yet.", ""]
+             "load is the load outside the cell.", "",
+             "The ramp error is found at points of our own tables. The ECSM waveform and a ramp of the table's slew "
+             "are each played into the playback receiver, placed so that each crosses its threshold at the table's "
+             "delay, and timed from the driver input's threshold crossing to the receiver output's. The error is the "
+             "ramp's arrival less the waveform's, so a negative error means that a timer which takes the output for a "
+             "ramp is optimistic. Its bound is 5% of the waveform's arrival or 2 ps.", ""]
     for kind in KINDS:
         found = [point for point in ordered if point.kind == kind]
         every = sum(1 for point in points if point.kind == kind)
         lines += [f"## {titles[kind]}", "", f"{len(found)} findings over {every} compared points.", "",
                   f"### Worst {WORST_SHOWN}", ""]
         if found:
-            lines += ["| cell | arc | table | corner | step | point | extracted (ps) | kit (ps) | error (ps) | error (%) "
-                      "| kit | past in table |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            ours, other = sides[kind]
+            lines += [f"| cell | arc | table | corner | step | point | {ours} (ps) | {other} (ps) | error (ps) | "
+                      f"error (%) | {other} | past in table |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
             for point in found[:WORST_SHOWN]:
                 lines.append(f"| {short_name(point.cell)} | {point.arc.label} | {point.table} | {point.corner} | "
                              f"{point.step} | {point_text(point)} | {point.own * 1e12:.2f} | {point.kit * 1e12:.2f} | "
@@ -468,7 +551,7 @@ def write_findings(folder, points, unpaired, scope):
                              f"{past[point.table_key]} |")
         else:
             lines.append("No point is past the bound.")
-        lines += ["", "### Per cell and corner" if kind == "kit" else "### Per cell and step", "",
+        lines += ["", "### Per cell and step" if kind == "drift" else "### Per cell and corner", "",
                   "The median signed error is taken over every compared point of the delay and transition tables, "
                   "rising and falling output edges apart. Disable and constraint tables are left out of it.", "",
                   "| cell | corner | findings | compared points | median rise (%) | median fall (%) |",
@@ -492,7 +575,7 @@ def write_findings(folder, points, unpaired, scope):
 
 # STAGE
 def findings(flow, scope, kit, out, library_path):
-    """Kit disagreement and drift of every measured cell of a scope, from what its run stored."""
+    """Kit disagreement, drift and ramp error of every measured cell of a scope, from what its run stored."""
     folder = out / "findings"
     shutil.rmtree(folder, ignore_errors=True)
     if folder.exists():
@@ -515,5 +598,16 @@ def findings(flow, scope, kit, out, library_path):
     families = [corner.name for corner in corners if corner.name in flow.families]
     if families:
         points += drift_points(out / "sweep" / "drift.csv", kit, flow, families, cells)
+
+    # A step whose family base left every cell out has no library, and so nothing to play back.
+    written_cells = dict(cells)
+    for step in flow.steps(scope):
+        path = library_path(step.name)
+        if path.is_file():
+            try:
+                written_cells[step.name] = sorted(read_written(path).cells)
+            except KitError as error:
+                raise FindingsError(str(error)) from None
+    points += ramp_points(out / "playback" / "ramp.csv", flow, kit, scope, written_cells)
     write_findings(folder, points, unpaired, scope)
     return points

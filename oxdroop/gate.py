@@ -12,6 +12,7 @@ from .config import ROOT, full_name, short_name
 from .kit import Kit, KitError, kit_load
 from .liberty.check import HeaderError, header_problems
 from .planning import corner_points, three_state_outputs
+from .playback import PLAYBACK_COLUMNS, RECEIVER_COLUMNS
 from .sweep import SweepPoint, delay_column, every_supply, judge, supplies, swept_arcs, swept_corners, sweep_points
 from .arcs.sequential import constraints as flop_constraints
 from .refine import COLUMNS as MIDPOINT_COLUMNS, midpoint_count
@@ -96,6 +97,7 @@ class Figures:
     three_state: bool = False
     dcalc: list = field(default_factory=list)
     dcalc_problems: list = field(default_factory=list)
+    playback: list = field(default_factory=list)
 
 
 def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
@@ -225,6 +227,34 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
                                                        bound_ps * 1e-12 / units[row["corner"]])
             entry(row["cell"], row["corner"], path).dcalc.append(item)
 
+    # ECSM PLAYBACK
+    # The least load of each corner and edge follows from the receiver's capacitance, so it is taken again.
+    path = out / "playback" / "receiver.csv"
+    least = {}
+    for row in read_csv(path, RECEIVER_COLUMNS):
+        least[(row["corner"], row["edge"])] = float(flow.playback["load_margin"]) * \
+            number(row["threshold_capacitance_pf"], path)
+    path = validate / "playback.csv"
+    for row in read_csv(path, PLAYBACK_COLUMNS):
+        item = {"arc": row["arc"], "edge": row["edge"], "check": row["check"], "slew": number(row["slew"], path),
+                "load": number(row["load"], path), "state": row["state"]}
+        if row["check"] not in ("chain", "table"):
+            raise ReleaseError(f"{path} holds the check {row['check']!r}, which is neither chain nor table")
+        if row["error"].strip():
+            item["error"] = row["error"]
+        else:
+            item.update(predicted=number(row["predicted"], path), chain=number(row["chain"], path),
+                        capacitance=number(row["receiver_capacitance"], path))
+            item["error"], item["bound"] = table_error(item["predicted"], item["chain"], bound_pct,
+                                                       bound_ps * 1e-12 / units[row["corner"]])
+            if (row["corner"], row["edge"]) not in least:
+                raise ReleaseError(f"{path} has a row at {row['corner']}, whose receiver is not in receiver.csv")
+            if item["load"] < least[(row["corner"], row["edge"])] * (1.0 - 1e-9):
+                entry(row["cell"], row["corner"], path).missing.append(
+                    f"playback {row['arc']} {row['edge']} at load {item['load']:g}, below the least load "
+                    f"{least[(row['corner'], row['edge'])]:g}")
+        entry(row["cell"], row["corner"], path).playback.append(item)
+
     # DERATES
     swept = {corner.name for corner in swept_corners(flow, corners)}
     path = out / "sweep" / "derates.csv"
@@ -243,6 +273,7 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
             continue
         kit_cell, arcs = cell_arcs(kit, corner, cell, flow.refined)
         item.missing += count_problems(arcs, item, int(flow.accuracy["heldout_points"]))
+        item.missing += playback_problems(arcs, item, int(flow.playback["points"]))
         if item.three_state:
             item.dcalc_problems = dcalc_problems(kit_cell, arcs, item)
         if refined and corner.role == "kit":
@@ -299,6 +330,23 @@ def dcalc_problems(kit_cell, arcs, item):
                             f"{row['load']:.4g}: OpenSTA {row['sta'] * 1000:.2f} ps at a net load of "
                             f"{row['net_load']:.4g} pF, ngspice {row['simulated'] * 1000:.2f} ps, "
                             f"{describe(row, 'error')}")
+    return problems
+
+
+def playback_problems(arcs, item, points):
+    """Every arc and edge with ECSM waveforms has its off-grid chain points, and no row names another arc."""
+    problems = []
+    names = {arc.name for arc in arcs if arc.has_ecsm}
+    problems += [f"playback rows name {name}, which is not an arc of the cell with ECSM waveforms"
+                 for name in sorted({row["arc"] for row in item.playback} - names)]
+    for arc in arcs:
+        if not arc.has_ecsm:
+            continue
+        for edge in arc.edges:
+            found = sum(1 for row in item.playback if row["arc"] == arc.name and row["edge"] == edge
+                        and row["check"] == "chain")
+            if found != points:
+                problems.append(f"{arc.name} {edge} has {found} playback points, not {points}")
     return problems
 
 
@@ -473,6 +521,14 @@ def disable_misses(item):
     return [row for row in item.disable if "error" in row or row["miss"]]
 
 
+def playback_misses(item):
+    return [row for row in item.playback if "bound" not in row or row["error"] > row["bound"]]
+
+
+def playback_where(row):
+    return f"{row['arc']} {row['edge']} at slew {row['slew']:.4g} load {row['load']:.4g}"
+
+
 def constraint_heldout_misses(item):
     return [row for row in item.constraint_heldout if "bound" not in row or row["error"] > row["bound"]]
 
@@ -503,6 +559,8 @@ def gate_failures(item):
     for row in constraint_second_misses(item):
         failures.append(f"constraint second method {row['arc']} {row['table']} {constraint_where(row)}: "
                         f"{row.get('error') or row['miss']}")
+    for row in playback_misses(item):
+        failures.append(f"playback {playback_where(row)}: {describe(row, 'error')}")
     for row in midpoint_misses(item):
         where = f" at slew {row['slew']:.4g} load {row['load']:.4g}" if "bound" in row else ""
         failures.append(f"midpoint {row['arc']} {row['table']}{where} after the last refinement pass: "
@@ -559,6 +617,9 @@ def quoted_figures(item, bound, kit_corner=True):
     missed = midpoint_misses(item)
     if missed:
         words.append(f"midpoint {describe(worst(missed), 'error')}")
+    missed = playback_misses(item)
+    if missed:
+        words.append(f"playback {describe(worst(missed), 'error')}")
     if item.derate_misses:
         words.append(item.derate_misses[0].split(": ", 1)[1])
     if item.missing:
@@ -583,7 +644,13 @@ def verdict(cell, corner, item, bound):
     return {"cell": cell, "corner": corner, "released": not reasons, "measured": not item.errors,
             "median_pct": None if item.median is None else round(item.median[1], 2),
             "figures": quoted_figures(item, bound) if reasons else [], "reasons": reasons,
-            "tool": item.three_state, "dcalc": item.dcalc_problems}
+            "tool": item.three_state, "dcalc": item.dcalc_problems, "playback": playback_worst(item)}
+
+
+def playback_worst(item):
+    """The playback point of the largest error over its bound, as the datasheet gives it."""
+    row = worst(item.playback)
+    return None if row is None else f"{describe(row, 'error')} ({playback_where(row)})"
 
 
 def base_figures(item, family, bound):
@@ -601,15 +668,17 @@ def base_figures(item, family, bound):
 
 def step_verdict(cell, corner, item, carried, bound):
     if carried:
-        stray = bool(item.errors or item.heldout or item.convergence or item.disable or item.constraint_heldout)
+        stray = bool(item.errors or item.heldout or item.convergence or item.disable or item.constraint_heldout
+                     or item.playback)
         return {"cell": cell, "corner": corner, "released": False, "measured": False, "median_pct": None,
                 "figures": carried + ([TOOL] if item.three_state else []),
                 "reasons": [f"left out at its family base: {', '.join(carried)}"] + tool_reasons(item),
-                "stray": stray, "tool": item.three_state, "dcalc": []}
+                "stray": stray, "tool": item.three_state, "dcalc": [], "playback": None}
     reasons = gate_failures(item) + item.missing + tool_reasons(item)
     return {"cell": cell, "corner": corner, "released": not reasons, "measured": not item.errors,
             "median_pct": None, "figures": quoted_figures(item, bound, kit_corner=False) if reasons else [],
-            "reasons": reasons, "tool": item.three_state, "dcalc": item.dcalc_problems}
+            "reasons": reasons, "tool": item.three_state, "dcalc": item.dcalc_problems,
+            "playback": playback_worst(item)}
 
 
 def step_pairs(flow, scope, models, medians):

@@ -46,9 +46,9 @@ def test_every_setting_of_the_flow_file_is_read():
 
 def test_a_setting_that_nothing_reads_is_found():
     data = tomllib.loads(FLOW.read_text())
-    data["seeds"]["playback"] = 1809
+    data["seeds"]["jitter"] = 1809
     data["corner"][0]["corner_note"] = "x"
-    assert unread(data) == ["corner_note", "playback"]
+    assert unread(data) == ["corner_note", "jitter"]
 
 
 # VALUES

@@ -19,6 +19,7 @@ CELL = "sky130_fd_sc_hd__nokit_1"
 SAMPLE = ROOT / "doc" / "samples" / "oxdroop_hd__tt_025C_1v80.lib"
 STEP_SAMPLE = ROOT / "doc" / "samples" / "oxdroop_hd__tt_025C_1v77.lib"
 DRIFT_CASE = ROOT / "tests" / "cases" / "findings" / "drift.csv"
+RAMP_CASE = ROOT / "tests" / "cases" / "findings" / "ramp.csv"
 MATCH_PS = 0.01
 
 
@@ -363,9 +364,14 @@ def test_the_report_lists_the_worst_twenty_and_counts_per_cell(tmp_path):
 
 def test_the_datasheet_gives_the_count_and_the_worst_of_each_kind():
     points = [point(100.0, 110.0), point(100.0, 80.0), point(100.0, 101.0),
-              point(100.0, 70.0, kind="drift", step="tt_025C_1v77", drop_mv=30.0)]
+              point(100.0, 70.0, kind="drift", step="tt_025C_1v77", drop_mv=30.0),
+              point(200.0, 185.0, kind="ramp", table="rise_transition", corner="tt_025C_1v77")]
     counts = stage.per_cell(points)
+    lines = stage.datasheet_lines(counts, CELL, FLOW.corner("tt_025C_1v77"), FLOW)
+    assert lines[2].startswith("- Ramp error against the ECSM waveform at this corner: 1 finding, the worst")
+    assert "ramp 185.00 ps against the ECSM waveform's 200.00 ps, -15.00 ps" in lines[2]
     lines = stage.datasheet_lines(counts, CELL, FLOW.corner(TT), FLOW)
+    assert lines[2] == "- Ramp error against the ECSM waveform at this corner: 0 findings."
     assert lines[0].startswith("- Kit disagreement at this corner: 2 findings, the worst nokit_1 A to X")
     assert "-20.00 ps" in lines[0]
     assert lines[1].startswith("- Drift under sag at the steps tt_025C_1v79 to tt_025C_1v74 against this corner's "
@@ -457,11 +463,16 @@ def test_the_stage_writes_both_kinds_from_a_stored_run(tmp_path):
     library.write_text(SAMPLE.read_text())
     (out / "sweep").mkdir()
     (out / "sweep" / "drift.csv").write_text(DRIFT_CASE.read_text())
+    (out / "playback").mkdir()
+    (out / "playback" / "ramp.csv").write_text(RAMP_CASE.read_text())
     (out / "findings").mkdir()
     (out / "findings" / "stale.csv").write_text("stale\n")
 
     points = stage.findings(flow, "ci", KIT, out, lambda corner: out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib")
-    assert sorted(path.name for path in (out / "findings").iterdir()) == ["drift.csv", "findings.md", "kit.csv"]
+    assert sorted(path.name for path in (out / "findings").iterdir()) == ["drift.csv", "findings.md", "kit.csv",
+                                                                          "ramp.csv"]
+    assert sum(1 for item in points if item.kind == "ramp") == 6
+    assert (out / "findings" / "ramp.csv").read_text().splitlines()[0] == ",".join(stage.finding_columns("ramp"))
     with open(out / "findings" / "kit.csv", newline="") as handle:
         kit_rows = list(csv.DictReader(handle))
     with open(out / "findings" / "drift.csv", newline="") as handle:
@@ -471,3 +482,52 @@ def test_the_stage_writes_both_kinds_from_a_stored_run(tmp_path):
     assert {row["step"] for row in drift_rows_found} <= {f"tt_025C_1v{79 - k}" for k in range(6)}
     errors = [abs(float(row["error_ps"])) for row in kit_rows]
     assert errors == sorted(errors, reverse=True)
+
+
+# RAMP ERROR
+RAMP_CELLS = {TT: ["sky130_fd_sc_hd__clkbuf_8"]}
+
+
+def ramp(tmp_path, text=None, cells=RAMP_CELLS):
+    path = tmp_path / "ramp.csv"
+    path.write_text(RAMP_CASE.read_text() if text is None else text)
+    return stage.ramp_points(path, FLOW, KIT, "ci", cells)
+
+
+def test_a_ramp_finding_is_the_ramps_arrival_less_the_waveforms():
+    found = stage.ramp_points(RAMP_CASE, FLOW, KIT, "ci", RAMP_CELLS)
+    first = next(item for item in found if item.index == (0.01, 0.0005) and item.edge == "rise")
+    assert first.kind == "ramp" and first.table == "rise_transition"
+    assert first.error * 1e12 == pytest.approx(202.10565247191045 - 205.37984224405612, abs=1e-9)
+    assert first.error_pct == pytest.approx(100.0 * (202.10565247191045 - 205.37984224405612) / 205.37984224405612)
+    assert first.sense == "optimistic" and not first.past
+    assert "ramp 202.11 ps against the ECSM waveform's 205.38 ps" in stage.describe(first)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (",0.01,0.0005,8.386796536000001e-11,", ",0.01,abc,8.386796536000001e-11,", "load is 'abc'"),
+    ("2.0210565247191045e-10,\n", "2.0210565247191045e-10,window short\n", "was not played back: window short"),
+    (",rise,0 0,", ",rise,3 3,", "3 3 1 times|2 times"),
+    ("tt_025C_1v80,clkbuf_8,X,A,positive_unate,combinational,fall,7 6,", "tt_025C_1v80,clkbuf_8,X,A,positive_unate,"
+     "combinational,fall,7 5,", "not \\['0 0', '3 3', '7 6'\\]"),
+    ("tt_025C_1v80,clkbuf_8,X,A,positive_unate,combinational,rise,0 0,", "tt_025C_1v77,clkbuf_8,X,A,positive_unate,"
+     "combinational,rise,0 0,", "not in a written library"),
+])
+def test_a_garbled_repeated_or_missing_ramp_row_fails_and_names_it(tmp_path, old, new, message):
+    text = RAMP_CASE.read_text()
+    assert old in text
+    with pytest.raises(FindingsError, match=message):
+        ramp(tmp_path, text.replace(old, new, 1))
+
+
+def test_a_missing_ramp_column_or_file_fails(tmp_path):
+    text = RAMP_CASE.read_text().replace("ramp_s,", "ramp_seconds,", 1)
+    with pytest.raises(FindingsError, match="lacks the columns ramp_s"):
+        ramp(tmp_path, text)
+    with pytest.raises(FindingsError, match="is missing"):
+        stage.ramp_points(tmp_path / "none.csv", FLOW, KIT, "ci", RAMP_CELLS)
+
+
+def test_a_written_cell_without_ramp_rows_fails(tmp_path):
+    with pytest.raises(FindingsError, match="has the points \\[\\] of inv_1"):
+        ramp(tmp_path, cells={TT: ["sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__inv_1"]})

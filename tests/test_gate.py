@@ -10,6 +10,7 @@ from oxdroop.liberty import writer
 from oxdroop.arcs import DISABLE, cell_arcs
 from oxdroop.config import Flow, full_name
 from oxdroop.kit import Kit, kit_load
+from oxdroop.playback import PLAYBACK_COLUMNS, RECEIVER_COLUMNS
 from oxdroop.refine import COLUMNS as MIDPOINT_COLUMNS, midpoint_sites
 from oxdroop.gate import ReleaseError, cell_medians, gate, pending_keys, worst
 from oxdroop.sweep import delay_columns, every_supply, sweep_points
@@ -85,6 +86,7 @@ class Model:
         self.constraint_heldout = []
         self.constraint_second = []
         self.midpoints = []
+        self.playback = []
 
 
 def test_heldout_error_just_past_its_bound_is_left_out():
@@ -163,13 +165,16 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
     flow = Flow()
     out = tmp_path / "ci"
     heldout, convergence, reference, derates, disable = [], [], {TT: [], SS: []}, [], []
-    three_state, dcalc = {TT: [], SS: []}, []
+    three_state, dcalc, playback = {TT: [], SS: []}, [], []
     for corner in (TT, SS, *STEPS):
         for cell in cells:
             if not measured_at(cell, corner):
                 continue
             kit_cell, arcs = cell_arcs(KIT, flow.corner(corner), cell, {})
             for arc in arcs:
+                for edge in arc.edges if arc.has_ecsm else ():
+                    playback += [[corner, cell[17:], arc.name, edge, "chain", 0.1 + position / 100, 0.01, 0.004,
+                                  "A1=0", 0.1000, 0.1010, ""] for position in range(6)]
                 for position in range(6):
                     heldout += [[corner, cell, arc.name, table, 0.1 + position / 100, 0.01, 0.010, 0.0105, 0.0005,
                                  0.002] for table in arc.table_names]
@@ -203,6 +208,10 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
     write_rows(out / "validate" / "disable.csv", release_gate.DISABLE_COLUMNS, disable)
     write_rows(out / "validate" / "constraint_heldout.csv", release_gate.CONSTRAINT_HELDOUT_COLUMNS, [])
     write_rows(out / "validate" / "constraint_second.csv", release_gate.CONSTRAINT_SECOND_COLUMNS, [])
+    write_rows(out / "validate" / "playback.csv", PLAYBACK_COLUMNS, playback)
+    write_rows(out / "playback" / "receiver.csv", RECEIVER_COLUMNS,
+               [[corner, "clkbuf_8", 0.02, 0.01, edge, 0.004, 0.0043, 0.005] for corner in (TT, SS, *STEPS)
+                for edge in ("rise", "fall")])
     (out / "reference").mkdir()
     for corner in (TT, SS):
         write_reference(out / "reference" / f"reference.{corner}.csv", reference[corner])
@@ -326,6 +335,80 @@ def test_missing_heldout_row_fails_a_claimed_release(built):
     edit(built / "validate" / "heldout.csv",
          f"{TT},{CLKBUF},clkbuf_8/A-X/positive_unate,cell_rise,0.1,0.01,0.01,0.0105,0.0005,0.002\n", "")
     assert gate(Flow(), "ci", built) == 1
+
+
+PLAYBACK_ROW = f"{TT},clkbuf_8,clkbuf_8/A-X/positive_unate,rise,chain,0.1,0.01,0.004,A1=0,0.1,0.101,"
+
+
+# Chain 0.101 ns: 5% is 5.05 ps. Chain 0.02 ns: 2 ps holds, 5% would be 1 ps.
+@pytest.mark.parametrize("predicted, chain, status", [("0.10606", "0.101", 1), ("0.10604", "0.101", 0),
+                                                      ("0.09594", "0.101", 1), ("0.09596", "0.101", 0),
+                                                      ("0.02201", "0.02", 1), ("0.02199", "0.02", 0),
+                                                      ("0.01799", "0.02", 1), ("0.01801", "0.02", 0)])
+def test_playback_error_just_past_its_bound_fails_a_claimed_release(built, predicted, chain, status):
+    edit(built / "validate" / "playback.csv", PLAYBACK_ROW, PLAYBACK_ROW.replace("0.1,0.101,", f"{predicted},{chain},"))
+    assert gate(Flow(), "ci", built) == status
+
+
+def test_playback_error_and_bound_are_computed_again_and_not_read(built, capsys):
+    edit(built / "validate" / "playback.csv", PLAYBACK_ROW, PLAYBACK_ROW.replace("0.1,0.101,", "0.2,0.101,"))
+    claim(built)
+    assert gate(Flow(), "ci", built) == 1
+    assert "no row of signoff/pending names it with its own figures (playback 99.00 ps against 5.05 ps)" in \
+        capsys.readouterr().out
+
+
+@pytest.mark.parametrize("first, second", [("0.12", "0.13"), ("0.13", "0.12")])
+def test_playback_quotes_its_worst_point_in_either_order(built, capsys, first, second):
+    path = built / "validate" / "playback.csv"
+    edit(path, PLAYBACK_ROW, PLAYBACK_ROW.replace("0.1,0.101,", f"{first},0.101,"))
+    later = PLAYBACK_ROW.replace(",0.1,0.01,", ",0.11,0.01,")
+    edit(path, later, later.replace("0.1,0.101,", f"{second},0.101,"))
+    claim(built)
+    gate(Flow(), "ci", built)
+    assert "(playback 29.00 ps against 5.05 ps)" in capsys.readouterr().out
+
+
+def test_failed_playback_point_fails_a_claimed_release(built):
+    edit(built / "validate" / "playback.csv", PLAYBACK_ROW,
+         PLAYBACK_ROW.replace("0.004,A1=0,0.1,0.101,", ",,,,the waveform's times do not rise"))
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_grid_waveform_that_disagrees_with_its_tables_fails_a_claimed_release(built):
+    path = built / "validate" / "playback.csv"
+    path.write_text(path.read_text() + f"{TT},clkbuf_8,clkbuf_8/A-X/positive_unate,rise,table,0.01,0.0005,,,,,"
+                                       "the waveform at point 0 0 crosses the delay threshold at 1.2 ps\n")
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_missing_playback_point_fails_a_claimed_release(built):
+    edit(built / "validate" / "playback.csv", PLAYBACK_ROW + "\n", "")
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_playback_point_below_the_least_load_fails_a_claimed_release(built):
+    edit(built / "validate" / "playback.csv", PLAYBACK_ROW, PLAYBACK_ROW.replace(",0.1,0.01,", ",0.1,0.00499,"))
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_least_load_is_taken_again_from_the_receiver_capacitance(built):
+    path = built / "playback" / "receiver.csv"
+    edit(path, f"{TT},clkbuf_8,0.02,0.01,rise,0.004,", f"{TT},clkbuf_8,0.02,0.01,rise,0.0081,")
+    assert gate(Flow(), "ci", built) == 1
+
+
+@pytest.mark.parametrize("name", ["validate/playback.csv", "playback/receiver.csv"])
+def test_missing_playback_file_fails(built, name):
+    (built / name).unlink()
+    with pytest.raises(ReleaseError, match="missing"):
+        gate(Flow(), "ci", built)
+
+
+def test_garbled_playback_line_fails(built):
+    edit(built / "validate" / "playback.csv", PLAYBACK_ROW, PLAYBACK_ROW.replace("0.1,0.101,", "0.1,abc,"))
+    with pytest.raises(ReleaseError, match="where a number belongs"):
+        gate(Flow(), "ci", built)
 
 
 def test_missing_convergence_point_fails_a_claimed_release(built):

@@ -8,20 +8,11 @@ import pytest
 from oxdroop import characterise, planning
 from oxdroop.config import Flow
 from oxdroop.kit import Kit
+from support import TT_SETUP, measures
 
 CELL = "sky130_fd_sc_hd__clkbuf_8"
 CORNER = "tt_025C_1v80"
 SMALL_GRID = {"index_1": [0.01, 0.2], "index_2": [0.0005, 0.02]}
-
-TT_SETUP = """.lib "{models}" tt
-.include "{netlist}"
-.temp 25
-.options method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15
-V_VPWR vpwr 0 1.8
-V_VPB vpb 0 1.8
-V_VGND vgnd 0 0
-V_VNB vnb 0 0
-"""
 
 MEAS_DECK = """second simulation of {cell} by plain ngspice measures
 """ + TT_SETUP + """V_A a 0 PWL(0 0 {start} 0 {end} 1.8)
@@ -41,17 +32,7 @@ def measure(tmp_path, slew_ns, load_pf):
     start = 50e-12
     deck = MEAS_DECK.format(cell=CELL, models=planning.MODELS, netlist=planning.netlist_path(CELL),
                             start=start, end=start + ramp, load=load_pf * 1e-12, stop=start + ramp + 3e-9)
-    path = tmp_path / "meas.sp"
-    path.write_text(deck)
-    finished = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path,
-                              env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=300)
-    values = {}
-    for line in finished.stdout.splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[1] == "=" and fields[0] in {"input_mid", "output_mid", "output_low", "output_high"}:
-            values[fields[0]] = float(fields[2])
-    assert len(values) == 4, finished.stdout[-2000:]
-    return values
+    return measures(tmp_path, deck, ("input_mid", "output_mid", "output_low", "output_high"))
 
 
 @pytest.fixture(scope="module")

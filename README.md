@@ -11,7 +11,7 @@ On a fresh machine, from a clone of this repository:
 | `make libs` | builds `.venv`, extracts the cells, refines the grids, characterises scope `full` (the eight combinational cells, the three-state buffer ebufn_4 and the flops sdfrtp_1 and dfrtp_1 at tt_025C_1v80 and ss_n40C_1v28, and at the six 10 mV steps below each) and writes `build/full/lib/CORNER/oxdroop_hd__CORNER.lib` with datasheets |
 | `make check` | builds `.venv`, runs the tests, builds scope `ci`, prints `signoff/pending` and runs `signoff run signoff/oxdroop_hd.toml` |
 
-`.ci/run` installs the system packages it needs, checks that the tools below are on the machine, and calls `make check`. `OXDROOP_JOBS` sets the number of worker processes (default: the number of cores). Other targets are `make lvs` (netgen on every committed netlist against the kit CDL) and `make bench` (the `ci` scope from an empty cache, with the time and transient count of each stage). `python -m oxdroop findings --scope SCOPE` writes the findings again from what a run stored.
+`.ci/run` installs the system packages it needs, checks that the tools below are on the machine, and calls `make check`. `OXDROOP_JOBS` sets the number of worker processes (default: the number of cores). Other targets are `make lvs` (netgen on every committed netlist against the kit CDL) and `make bench` (the `ci` scope from an empty cache, with the time and transient count of each stage). `python -m oxdroop findings --scope SCOPE` writes the findings again from what a run stored, and `python -m oxdroop playback --scope SCOPE` plays its ECSM waveforms back again and then writes the findings.
 
 ## Tools the project needs
 
@@ -31,12 +31,12 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Wh
 
 | Path | Holds |
 |---|---|
-| `oxdroop/` | the package: kit reader, function strings, request planning, table assembly, validation, Liberty writer and reader, the release (`release.py`), the gate (`gate.py`), datasheets (`datasheet.py`), the sweep and the findings (`findings.py`) |
+| `oxdroop/` | the package: kit reader, function strings, request planning, table assembly, validation, Liberty writer and reader, the release (`release.py`), the gate (`gate.py`), datasheets (`datasheet.py`), the sweep, the ECSM playback (`playback.py`) and the findings (`findings.py`) |
 | `oxdroop/sta/` | OpenSTA's `report_dcalc` of a three-state output (`dcalc.tcl`) against a transistor-level run at the same external load |
 | `oxdroop/arcs/` | arcs derived from the kit's function, three_state strings and ff groups: combinational, three-state, and the flops' clock, clear and constraint arcs |
 | `oxdroop/sequences.py`, `oxdroop/constraints.py` | the flops' scheduled runs, and the bracketed Brent search and the bisection that find setup, hold, recovery, removal and pulse width |
 | `oxdroop/bench/` | session, runner, reduction of each run, cache, and the requests, blocks and results they pass |
-| `oxdroop/decks/` | deck templates: `comb.sp`, `tristate.sp` with the switched holding source on a three-state output, and `seq.sp` whose inputs move by a schedule |
+| `oxdroop/decks/` | deck templates: `comb.sp`, `tristate.sp` with the switched holding source on a three-state output, `seq.sp` whose inputs move by a schedule, `playback.sp` that plays a waveform into the receiver, and `receiver.sp` that adds the receiver to a driver's deck |
 | `oxdroop/extract/` | Magic extraction script, the terminal step that turns off the models' terminal resistance where Magic's network holds it, reducer and netgen LVS |
 | `flow.toml` | cells and classes, corners, sweep steps, ECSM fractions, seeds, bench options, scopes, refined grids |
 | `signoff/` | signoff configuration, locked limits, scope files and the pending list |
@@ -46,7 +46,7 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Wh
 
 ## Scopes and libraries
 
-`flow.toml` names the scopes. `ci` holds clkbuf_8 at both kit corners and a221oi_2, ebufn_4 and sdfrtp_1 at tt_025C_1v80, with one dropped-supply step per family (tt_025C_1v77 and ss_n40C_1v25), and `full` the eight combinational cells, ebufn_4 and both flops at both corners and all twelve steps (tt_025C_1v79 to 1v74, ss_n40C_1v27 to 1v22). A cell is measured at a step when its family base met the kit median. The full scope first refines the kit corners' grids at interval midpoints and writes them at the end of `flow.toml`, where they are committed for every later run. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median, its drop derates and, for a flop, its constraints' held-out points and second method meet their bounds. A three-state output's tables are indexed by the external load plus its own pin capacitance, as OpenSTA looks them up, so signoff's arcs check cannot judge them and ebufn_4 stays out of the released libraries on a 'tool:' row. `libs` removes `build/SCOPE/` when it starts, and exits with status 1 when a cell of the scope has no table or OpenSTA's lookup of a three-state output misses its transistor-level run. A wrong setting in `flow.toml` or a wrong `--scope` prints one line naming the key and exits with status 2. `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep (nine points a table in `full`, three in `ci`) writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). The findings stage then compares every measured cell with the kit's tables at every point of the kit's grid, and every dropped step with the shipped table of its family base, and writes the points past 5% or 2 ps worst first to `build/SCOPE/findings/` (`kit.csv`, `drift.csv` and `findings.md`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
+`flow.toml` names the scopes. `ci` holds clkbuf_8 at both kit corners and a221oi_2, ebufn_4 and sdfrtp_1 at tt_025C_1v80, with one dropped-supply step per family (tt_025C_1v77 and ss_n40C_1v25), and `full` the eight combinational cells, ebufn_4 and both flops at both corners and all twelve steps (tt_025C_1v79 to 1v74, ss_n40C_1v27 to 1v22). A cell is measured at a step when its family base met the kit median. The full scope first refines the kit corners' grids at interval midpoints and writes them at the end of `flow.toml`, where they are committed for every later run. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median, its drop derates, its ECSM playback and, for a flop, its constraints' held-out points and second method meet their bounds. A three-state output's tables are indexed by the external load plus its own pin capacitance, as OpenSTA looks them up, so signoff's arcs check cannot judge them and ebufn_4 stays out of the released libraries on a 'tool:' row. `libs` removes `build/SCOPE/` when it starts, and exits with status 1 when a cell of the scope has no table or OpenSTA's lookup of a three-state output misses its transistor-level run. A wrong setting in `flow.toml` or a wrong `--scope` prints one line naming the key and exits with status 2. `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep (nine points a table in `full`, three in `ci`) writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). The playback stage then plays every written ECSM waveform into an extracted clkbuf_8 receiver. At six off-grid points of each arc and edge, the interpolated waveform's arrival at the receiver's output must lie within 5% or 2 ps of the transistor-level chain of the driver and the receiver, or the cell is left out at that corner (`validate/playback.csv`, `playback/playback.md`). The findings stage then compares every measured cell with the kit's tables at every point of the kit's grid, every dropped step with the shipped table of its family base, and the receiver's arrival with a ramp of each table's slew with its arrival with the ECSM waveform, and writes the points past 5% or 2 ps worst first to `build/SCOPE/findings/` (`kit.csv`, `drift.csv`, `ramp.csv` and `findings.md`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
 
 ## Open items
 
