@@ -4,7 +4,7 @@ These notes give the method as the code runs it, where it differs from or adds t
 
 ## Stages and libraries
 
-`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, refinement (full scope only), characterisation of the kit corners, the unreleased write, the kit medians, characterisation of the steps, report_dcalc, the sweep, the findings and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
+`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, refinement (full scope only), characterisation of the kit corners, the unreleased write, the kit medians, characterisation of the steps, report_dcalc, the sweep, the playback, the findings and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
 
 Every figure that a verdict depends on is written before the release:
 
@@ -19,8 +19,10 @@ Every figure that a verdict depends on is written before the release:
 | `refine/midpoints.csv` | the full scope's last refinement check of every grid: each midpoint and table, with the interpolated and simulated value |
 | `reference/three_state.CORNER.csv` | the project's rows of a three-state output's values against the kit's at equal external load, from which that cell's median is taken |
 | `sta/dcalc.csv` | OpenSTA's delay and slew of each data and enable table of a three-state output against ngspice at one external load and slew |
+| `validate/playback.csv` | each playback point, with the interpolated waveform's arrival at the receiver's output and the chain's, and each grid point whose waveform disagrees with its tables |
+| `playback/receiver.csv` | the receiver's input capacitance of each corner and edge, from which the least load played back follows |
 
-The release reads these files back and judges each cell and corner of the scope from them. It computes each held-out and convergence error again from the two values it compares, with the bound from `flow.toml`, and fits each sweep point again from its stored delays. It also counts the rows, so that every arc has its six held-out points and four convergence points, every table point of the kit's grid its reference entries, and every sweep point its row. A cell enters `build/SCOPE/lib/CORNER/` only when it was measured, its held-out points and its convergence sample meet their bounds, its kit median is under the bound less 0.01 points, and no derate of it missed. `oxdroop gate` judges every cell and corner again from the same files, and fails when `release.json` does not hold exactly one verdict for each of them or disagrees with the figures, when a library holds a cell that does not belong in it or lacks one that does, when a corner folder is not of the scope, or when a left-out cell has no row in `signoff/pending` that names it with its own figures. A row keyed by the cell and corner lists it, and so does the corner's row where no cell passed at that corner. The reason is read in clauses split at semicolons, and one clause must name the cell and quote each of its failing figures as the gate prints them (for example `kit median 18.30%` or `held-out 4.04 ps against 2.30 ps`). A row whose key holds `*` stands for every cell and corner that it matches, as signoff reads it, so one row can list a cell at the six steps of a family. The gate prints the row that it expects.
+The release reads these files back and judges each cell and corner of the scope from them. It computes each held-out and convergence error again from the two values it compares, with the bound from `flow.toml`, and fits each sweep point again from its stored delays. It also counts the rows, so that every arc has its six held-out points and four convergence points, every table point of the kit's grid its reference entries, and every sweep point its row. A cell enters `build/SCOPE/lib/CORNER/` only when it was measured, its held-out points and its convergence sample meet their bounds, its kit median is under the bound less 0.01 points, no derate of it missed, and its playback points meet their bound. `oxdroop gate` judges every cell and corner again from the same files, and fails when `release.json` does not hold exactly one verdict for each of them or disagrees with the figures, when a library holds a cell that does not belong in it or lacks one that does, when a corner folder is not of the scope, or when a left-out cell has no row in `signoff/pending` that names it with its own figures. A row keyed by the cell and corner lists it, and so does the corner's row where no cell passed at that corner. The reason is read in clauses split at semicolons, and one clause must name the cell and quote each of its failing figures as the gate prints them (for example `kit median 18.30%` or `held-out 4.04 ps against 2.30 ps`). A row whose key holds `*` stands for every cell and corner that it matches, as signoff reads it, so one row can list a cell at the six steps of a family. The gate prints the row that it expects.
 
 The supply sweep runs the first, middle and last index of both axes. The full scope takes all nine pairs of them, and the ci scope the three on the diagonal (`sweep_points` in `flow.toml`), because with ebufn_4 the nine pairs took CI past 45 minutes on two workers (run C9 in `results.md`). The release counts the sweep rows of each scope by its own pattern.
 
@@ -60,10 +62,36 @@ A point is a finding when the kit's value differs from ours by more than 5% of o
 |---|---|---|
 | kit | every table of every arc of our unreleased library against the kit's table of the same corner: cell_rise, cell_fall, rise_transition and fall_transition, the disable tables and the constraint tables | every point of the kit's grid, which a refined grid holds among its own |
 | drift | the extracted delay and transition of `sweep/drift.csv` at each dropped step against the shipped table of the family base | the sweep's points, which lie on the kit's grid |
+| ramp | the receiver's arrival with a ramp of the table's slew against its arrival with the ECSM waveform, both placed at the table's delay (Playback below), at every kit corner and step | every point of our table, or the sweep's points in the ci scope |
 
 An arc is paired with the kit's timing group of the same pin, related pin, timing_sense, timing_type and when, so each sense of a split arc meets its own table. The tables are paired by name and their points by value, with the template's variables telling a transition from a load. A three-state output is paired at equal external load: our index less our Z capacitance of that edge, and the kit's index less the kit's Z capacitance, and its finding gives that external load. A table that our arc has and the kit's lacks stops the stage, and so does a kit point that our grid lacks. An arc or table on one side only is listed in the report. For the drift, each row's kit value is read again from the kit's table at its point and must equal the one in `drift.csv` within its printed 0.1 fs, every point must hold each step once, and every cell measured at a swept base must have its rows. The drift of a point whose sweep runs failed is not in `drift.csv`, and `derates.csv` gives its reason.
 
-The stage writes `findings/kit.csv` and `findings/drift.csv`, one finding a row with its cell, corner, step, arc, table, edge, point (Liberty's `variable_N` and `index_N`, in the library's units), both values, the error in ps and % and the number of points past the bound in that table. Each is sorted worst first by absolute error in ps, with ties broken by cell, arc, edge, corner, step, point and table. `findings/findings.md` gives per kind the worst 20, and per cell and corner (per cell and step for the drift) the count of findings and compared points and the median signed error of rising and falling output edges apart. That median is taken over every compared point of the delay and transition tables, and leaves the disable and constraint tables out. Each datasheet gives the cell's number of findings of each kind and its worst. Findings never gate a cell.
+For the ramp error, the error is the ramp's arrival less the waveform's, so a negative error means that a timer which takes the driver's output for a ramp of its slew sees the receiver switch too early. Its bound is 5% of the waveform's arrival or 2 ps.
+
+The stage writes `findings/kit.csv`, `findings/drift.csv` and `findings/ramp.csv`, one finding a row with its cell, corner, step, arc, table, edge, point (Liberty's `variable_N` and `index_N`, in the library's units), both values, the error in ps and % and the number of points past the bound in that table. Each is sorted worst first by absolute error in ps, with ties broken by cell, arc, edge, corner, step, point and table. `findings/findings.md` gives per kind the worst 20, and per cell and corner (per cell and step for the drift) the count of findings and compared points and the median signed error of rising and falling output edges apart. That median is taken over every compared point of the delay and transition tables, and leaves the disable and constraint tables out. Each datasheet gives the cell's number of findings of each kind and its worst. Findings never gate a cell.
+
+## Playback
+
+OpenSTA does not read ECSM, so `oxdroop libs` plays each written waveform back in ngspice after the sweep, and `oxdroop playback --scope SCOPE` does it again on a stored run. The stage reads the unreleased library of every kit corner and step, which holds every measured cell, and derives each cell's arcs and side states from the kit's function strings and the committed grids, as characterisation does. It removes `build/SCOPE/playback/` and `validate/playback.csv` when it starts.
+
+The receiver is the extracted clkbuf_8 with 20 fF on X (`[playback]` in `flow.toml`), at the corner's process, temperature and supply. Its input capacitance is measured at every corner and step from two runs of a ramp at the smallest slew of its grid. It is the charge into A until A crosses its threshold, over the voltage there. The charge over the whole swing, the bench's measure of a pin, gives the same figure for both edges, because the charge of a full swing is the same either way, and it is printed beside it. The least load played back is 1.25 times the capacitance to the threshold of that edge, because a smaller total load cannot be built with the receiver on the net. The intervals of each table below it are listed in `playback/playback.md` as not played back, and the held-out gate covers them.
+
+A waveform becomes a PWL source of `playback.sp` on the receiver's A. Its points are the fractions in time order, led by the rail it starts from and followed by the rail it ends at, each rail placed along the slope of the segment next to it. A run is reduced like the bench's single-edge runs, to the input's threshold crossing, the receiver output's 1% to 99% crossings and the input's charge until its threshold. Its result is the receiver's stage delay from its input's threshold crossing to its output's. A waveform placed so that it crosses its threshold at a time T after the driver input's crossing arrives at the receiver's output T plus that stage delay after it. The receiver is settled before the waveform starts, so the run is made at a fixed origin and T is added.
+
+### Ramp error
+
+At each table point of each arc and output edge, the ECSM waveform and a straight ramp of the table's transition at that point are both played, and both placed at the table's delay. The ci scope does this at the sweep's points of each table (`ramp_points = "sweep"`), and the full scope at every point (`ramp_points = "table"`). The findings stage turns them into the ramp-error findings below. A playback run that fails stops the findings stage with its cell, arc, corner and point.
+
+### Playback gate
+
+At six off-grid points of each arc and output edge (`points` in `[playback]`), drawn as the held-out points are with the seed `playback` of `flow.toml` on the load axis clipped at the least load, the prediction is compared with the transistor-level chain:
+
+- The prediction interpolates the written waveform bilinearly per fraction at the point (a three-state output at its external load plus the Z capacitance the library writes), fails the point unless every fraction's time moves the same way, and plays it back. Its arrival is the waveform's own threshold crossing plus the receiver's stage delay.
+- The chain is the driver's own bench run at the point, in the deck of its kind (`comb.sp`, `tristate.sp` or `seq.sp`) with `receiver.sp` added on the driver's output: the receiver, its 20 fF, and the driver's load capacitor set to the point's load less the receiver's capacitance to its threshold in the prediction's own run. The driver then has delivered the same charge at its output's threshold crossing as into the point's load capacitor. Every side state that gives the edge is run, and the latest arrival at the receiver's output, timed from the driver input's threshold crossing, is taken, as a table takes the slowest state.
+
+The bound is 5% of the chain's arrival or 2 ps, whichever is larger. The chain's arrival holds the receiver's own delay, about 150 ps at tt, so the bound on the driver's part is looser than 5% of the driver's delay would be. At every grid point, the waveform must also cross the delay threshold at the written cell_rise or cell_fall, and span the written transition between the slew thresholds, within 1 fs. A waveform read on the wrong time scale, swapped with the other edge or transposed fails this at once, whatever points were drawn.
+
+`validate/playback.csv` holds each chain row's predicted and chain arrival in the library's time unit with the receiver capacitance and the chain's state, and a row for every grid point that fails the table check. `oxdroop gate` computes each row's error and bound again, checks that every arc and edge with waveforms has its six points, and that each point lies at or above the least load taken again from `playback/receiver.csv`. A cell that misses is left out of the released library at that corner and needs a row of `signoff/pending` that quotes its worst point. `libs` prints every miss after the stage.
 
 ## Terminal resistance
 
