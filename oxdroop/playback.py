@@ -97,7 +97,7 @@ def setup_of(flow, kit, corner):
     outputs = [name for name, pin in kit_cell.pins.items() if pin.direction == "output"]
     if len(inputs) != 1 or len(outputs) != 1 or \
             [parsed(kit_cell.pins[outputs[0]].function, cell).evaluate({inputs[0]: level}) for level in (0, 1)] != \
-            [False, True]:
+            [0, 1]:
         raise PlaybackError(f"{short_name(cell)} is not a buffer of one input, so it cannot be the receiver")
     receiver = circuit.Receiver(cell, str(netlist_path(cell)), inputs[0], circuit.RECEIVER_OUTPUT)
     return Setup(flow, kit, receiver, float(settings["receiver_load_ff"]) * 1e-15, int(settings["points"]),
@@ -248,6 +248,7 @@ def written_tables(setup, corner, path):
                     own = getattr(own_cell.pins[arc.output], f"{edge}_capacitance")
                 found = waveforms[key]
                 if found.fractions != tuple(setup.flow.fractions) or \
+                        found.times.shape[:2] != (len(arc.index_1), len(arc.index_2)) or \
                         not numpy.allclose(found.index_1, arc.index_1, rtol=1e-9, atol=0.0) or \
                         not numpy.allclose(found.index_2 - own, arc.index_2, rtol=0.0, atol=LOAD_MATCH):
                     raise PlaybackError(f"{path}: the ECSM waveforms of {arc.name} {edge} are not on the arc's grid "

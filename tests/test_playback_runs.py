@@ -18,7 +18,7 @@ DECK = """playback of one waveform by plain ngspice measures
 """ + TT_SETUP + """V_A a 0 PWL(0 {start} {points})
 X_RECEIVER a vgnd vnb vpb vpwr x {cell}
 C_RECEIVER x 0 20f
-.tran 0.05p {stop} 0 0.2p
+.tran 0.1p {stop} 0 0.5p
 .meas tran input_mid when v(a)=0.9 {edge}=1
 .meas tran output_mid when v(x)=0.9 {edge}=1
 .end
@@ -47,7 +47,7 @@ def by_plain_ngspice(tmp_path, points, rising):
     start = 50e-12 - points[0][0]
     listed = " ".join(f"{moment + start!r} {level * 1.8!r}" for moment, level in points)
     deck = DECK.format(models=planning.MODELS, netlist=planning.netlist_path(RECEIVER), cell=RECEIVER,
-                       start=points[0][1] * 1.8, points=listed, stop=points[-1][0] + start + 1.5e-9,
+                       start=points[0][1] * 1.8, points=listed, stop=points[-1][0] + start + 0.5e-9,
                        edge="rise" if rising else "fall")
     values = measures(tmp_path, deck, ("input_mid", "output_mid"))
     return values["output_mid"] - values["input_mid"]
@@ -71,25 +71,27 @@ def test_a_pwl_copy_of_a_ramp_gives_the_receiver_delay_of_a_direct_ramp_run(rig)
     assert stage == pytest.approx(delay, abs=0.1e-12)
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_a_ramp_error_agrees_with_both_receiver_delays_from_their_own_decks(rig, tmp_path, edge):
+def test_a_ramp_error_agrees_with_both_receiver_delays_from_their_own_decks(rig, tmp_path):
     flow, kit, corner, header, settings, _ = rig
-    waveforms = read_waveforms(SAMPLE)[(RECEIVER, "X", "A", "positive_unate", "combinational", edge)]
     i, j = POINT
-    rising = edge == "rise"
-    ecsm = playback.pwl_points(flow.fractions, list(waveforms.times[i, j]), rising)
-    transition = read_transition(edge, i, j)
-    straight = playback.pwl_points(flow.fractions, playback.ramp_times(
-        flow.fractions, planning.full_ramp(transition, header), rising), rising)
-    played = run(rig, [playback.playback_request(settings, corner, header, ecsm, "ecsm", "finding"),
-                       playback.playback_request(settings, corner, header, straight, "ramp", "finding")])
-    ecsm_stage, _ = playback.stage_delay(played[0], header)
-    ramp_stage, _ = playback.stage_delay(played[1], header)
-    assert ecsm_stage == pytest.approx(by_plain_ngspice(tmp_path, ecsm, rising), abs=0.1e-12)
-    assert ramp_stage == pytest.approx(by_plain_ngspice(tmp_path, straight, rising), abs=0.1e-12)
+    waveforms, requests = [], []
+    for edge in ("rise", "fall"):
+        written = read_waveforms(SAMPLE)[(RECEIVER, "X", "A", "positive_unate", "combinational", edge)]
+        rising = edge == "rise"
+        ecsm = playback.pwl_points(flow.fractions, list(written.times[i, j]), rising)
+        straight = playback.pwl_points(flow.fractions, playback.ramp_times(
+            flow.fractions, planning.full_ramp(read_transition(edge, i, j), header), rising), rising)
+        for what, points in (("ecsm", ecsm), ("ramp", straight)):
+            waveforms.append((points, rising))
+            requests.append(playback.playback_request(settings, corner, header, points, f"{edge} {what}", edge))
+    played = run(rig, requests)
+    stages = [playback.stage_delay(value, header)[0] for value in played]
+    for (points, rising), stage in zip(waveforms, stages):
+        assert stage == pytest.approx(by_plain_ngspice(tmp_path, points, rising), abs=0.1e-12)
 
     # A ramp is the edge at its slew thresholds and not at its tails, so the two arrivals differ.
-    assert abs(ramp_stage - ecsm_stage) > 0.1e-12
+    for ecsm_stage, ramp_stage in (stages[:2], stages[2:]):
+        assert abs(ramp_stage - ecsm_stage) > 0.1e-12
 
 
 def read_transition(edge, i, j):
