@@ -404,6 +404,49 @@ The two step columns compare the deepest step, 60 mV below its base, with the ba
 
 The stage took 8.6 s on the full scope's two libraries (run F1, with Python's start).
 
+## ECSM playback
+
+The playback stage plays every written ECSM waveform into an extracted clkbuf_8 with 20 fF on X (`method.md`). Runs P1 to P3 built it in the ci scope. Run P1 ran the chain in every side state, and runs P2 and P3 in the states slowest at the four grid points around each point, as the code now does. Run P3 repeated run P2's stage on its stored libraries from an empty cache, and its gate table and receiver figures are run P2's. The full scope's playback has not been run.
+
+The receiver's input capacitance (run P3), to its threshold and over the whole swing, and the least load played back, 1.25 times the first:
+
+| Corner | Edge | To the threshold | Over the swing | Least load |
+|---|---|---|---|---|
+| tt_025C_1v80 | rise | 3.573 fF | 4.278 fF | 4.466 fF |
+| tt_025C_1v80 | fall | 3.052 fF | 4.277 fF | 3.815 fF |
+| tt_025C_1v77 | rise | 3.593 fF | 4.263 fF | 4.492 fF |
+| tt_025C_1v77 | fall | 3.028 fF | 4.261 fF | 3.784 fF |
+| ss_n40C_1v28 | rise | 3.210 fF | 3.666 fF | 4.012 fF |
+| ss_n40C_1v28 | fall | 2.909 fF | 3.665 fF | 3.636 fF |
+
+Every grid of the ci scope starts at 0.5 fF outside the cell, so each table's loads from 0.5 fF to the least load of its edge and corner are not played back, and the held-out gate covers them. `playback/playback.md` lists them by table.
+
+No point is past its bound. The worst point of each cell and corner, by its error over its bound (run P2):
+
+| Cell | Corner | Points | Worst | Waveform | Chain | Error | Bound |
+|---|---|---|---|---|---|---|---|
+| a221oi_2 | tt_025C_1v80 | 60 | B1 to Y fall, slew 1.237 ns, 70.0 fF | 877.53 ps | 893.53 ps | 15.99 ps | 44.68 ps |
+| clkbuf_8 | tt_025C_1v80 | 12 | A to X fall, slew 0.3895 ns, 5.01 fF | 415.77 ps | 422.98 ps | 7.21 ps | 21.15 ps |
+| clkbuf_8 | tt_025C_1v77 | 12 | A to X rise, slew 0.507 ns, 5.74 fF | 358.43 ps | 363.75 ps | 5.32 ps | 18.19 ps |
+| clkbuf_8 | ss_n40C_1v28 | 12 | A to X fall, slew 0.04803 ns, 226 fF | 2,232.80 ps | 2,268.31 ps | 35.51 ps | 113.42 ps |
+| ebufn_4 | tt_025C_1v80 | 24 | TE_B to Z enable fall, slew 0.01475 ns, 5.31 fF outside the cell | 250.95 ps | 255.09 ps | 4.15 ps | 12.75 ps |
+| sdfrtp_1 | tt_025C_1v80 | 18 | RESET_B to Q clear fall, slew 0.01871 ns, 6.00 fF | 346.00 ps | 352.49 ps | 6.49 ps | 17.62 ps |
+
+In every worst point the waveform arrives before the chain. With the chain in every side state (run P1) no point was past its bound either, and a221oi_2's worst was its A1 to Y fall at slew 1.365 ns and 6.01 fF, where the state B1=1, slowest at none of the four grid points around, arrived at 458.81 ps against the waveform's 438.99 ps (19.82 ps against 22.94 ps). The state slowest around it arrives at 446.07 ps. This is design review row P8.
+
+The ramp error of the ci scope (run P3) at the sweep's three points a table: 6 of its 69 points are findings, every one of them at the fastest slew and lightest load, where the ramp arrives 9.51 to 18.18 ps early (5.02% to 9.22%), because a ramp of the table's slew leaves out the edge's slow tail. The largest error of each class and corner:
+
+| Class | Corner | Arc | Point | Waveform | Ramp | Error | Past the bound |
+|---|---|---|---|---|---|---|---|
+| AOI | tt_025C_1v80 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,112.96 ps | 1,139.26 ps | +26.30 ps (+2.36%) | no; the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -18.18 ps (-9.22%) |
+| BUF | tt_025C_1v80 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 292.54 ps | 285.91 ps | -6.63 ps (-2.27%) | no |
+| BUF | tt_025C_1v77 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 300.21 ps | 293.35 ps | -6.86 ps (-2.28%) | no |
+| BUF | ss_n40C_1v28 | clkbuf_8 A to X fall | slew 5 ns, 439.5 fF | 6,455.90 ps | 6,260.02 ps | -195.89 ps (-3.03%) | no |
+| DFF | tt_025C_1v80 | sdfrtp_1 CLK to Q rise | slew 0.1225 ns, 9.57 fF | 542.75 ps | 534.51 ps | -8.24 ps (-1.52%) | no |
+| TRI | tt_025C_1v80 | ebufn_4 A to Z rise | slew 0.1225 ns, 10.5 fF outside the cell | 339.78 ps | 327.89 ps | -11.89 ps (-3.50%) | no; the worst past it is A to Z rise at 0.01 ns and 0.5 fF, -11.52 ps (-5.18%) |
+
+Run P3, the stage alone on two workers from an empty cache, took 6 minutes 13 seconds: 14 s for the receiver, 89 s for 276 waveform runs (138 at the ramp points, 138 at the gate's points) and 253 s for 150 chain runs. In a probe on one worker, three chain runs at the first three slews and 5 fF with their deck's load took 18.2 s for a221oi_2 and 32.2 s for sdfrtp_1, against 15.4 s and 21.4 s for the bench's own runs of the same points, so a chain costs about twice its driver's run. We did not time the load apart.
+
 ## Stage times
 
 | Stage | Run C9, ci scope, nine sweep points, 2 workers | Run C11, ci scope, three sweep points, 2 workers | Run C13, ci scope with sdfrtp_1 at tt, 2 workers | Run U, full scope, 5 workers | Run V, full scope with both flops, 5 workers |
@@ -488,6 +531,9 @@ Every block of run C21 took about 1.5 times as long as the same block of run C18
 | K4 | 37ea987 | `make libs-ci gate-ci` on a clean clone, beside run Y; then `python -m oxdroop findings --scope ci` at cfb8026 on its outputs; its sweep supplies `tests/cases/findings/drift.csv` | 2 | 2026-12-21 |
 | C24 | 5ca65ea | `.ci/run` on a clean clone with an empty HOME and the default worker count, beside run Y2 for its last 25 minutes: exit 0 in about 45 minutes, 888 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, seven fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 8 | 2026-12-21 |
 | C25 | 2c7e0b7 | `.ci/run` on a clean clone with an empty HOME and the default worker count, alone on the machine: exit 0 in 33 minutes (characterise 1,145 s, sweep 192 s, findings 0.4 s), 888 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, seven fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 8 | 2026-12-21 |
+| P1 | da8633f with the rest of d5909a6 unfinished | `python -m oxdroop libs --scope ci` on the working tree, then `python -m oxdroop playback --scope ci` with the chain in every side state: 276 waveform runs and 372 chain runs, no point past its bound | 6 | 2026-12-21 |
+| P2 | d5909a6, before its blocks were grouped by cell | `python -m oxdroop libs --scope ci` in run P1's folder, from its cache, with the chain in the states slowest around each point (150 chain runs, playback 66 s), then `python -m oxdroop gate --scope ci`: exit 0 | 8 | 2026-12-21 |
+| P3 | d5909a6 | `python -m oxdroop playback --scope ci` on run P2's outputs with an empty cache, alone on the machine: 6 min 13 s | 2 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
