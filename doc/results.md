@@ -445,6 +445,8 @@ The ramp error of the ci scope (run P3) at the sweep's three points a table: 6 o
 | DFF | tt_025C_1v80 | sdfrtp_1 CLK to Q rise | slew 0.1225 ns, 9.57 fF | 542.75 ps | 534.51 ps | -8.24 ps (-1.52%) | no |
 | TRI | tt_025C_1v80 | ebufn_4 A to Z rise | slew 0.1225 ns, 10.5 fF outside the cell | 339.78 ps | 327.89 ps | -11.89 ps (-3.50%) | no; the worst past it is A to Z rise at 0.01 ns and 0.5 fF, -11.52 ps (-5.18%) |
 
+Runs C26 and C27, `.ci/run` at ab1b504 and at the final code baad857 on two and six cores, both ended with exit 0 and signoff OPEN only on the rows of `signoff/pending`, and the fault `playback_ns_as_ps` was caught. Run C26 took 106 minutes on two cores, past the 45 that CI may take. Its characterise stage, which this change leaves as it was, took 4,028 s against run C22's 1,512 s on two cores, and its sweep 491 s against 195 s, so the machine ran about 2.6 times slower than on the day of run C22, with run C27 on the other cores. The playback stage took 309 s of run C26, and the new fault entry about 5.5 minutes of its faults check (its clean run of `make libs-ci gate-ci` and its planted run). Scaled by the same factor, the stage and the fault entry add about 4 minutes to run C22's 35.0 minutes, and the new tests some more, which we did not time apart, so we estimate about 40 minutes on two cores of run C22's speed. This is an estimate, not a run. The ci scope was not narrowed for the playback. Run C27 took 52 minutes on six cores, where the playback's 290 s are set by its longest block, a221oi_2's 68 chain runs on one worker.
+
 Run P3, the stage alone on two workers from an empty cache, took 6 minutes 13 seconds: 14 s for the receiver, 89 s for 276 waveform runs (138 at the ramp points, 138 at the gate's points) and 253 s for 150 chain runs. In a probe on one worker, three chain runs at the first three slews and 5 fF with their deck's load took 18.2 s for a221oi_2 and 32.2 s for sdfrtp_1, against 15.4 s and 21.4 s for the bench's own runs of the same points, so a chain costs about twice its driver's run. We did not time the load apart.
 
 ## Stage times
@@ -534,6 +536,8 @@ Every block of run C21 took about 1.5 times as long as the same block of run C18
 | P1 | da8633f with the rest of d5909a6 unfinished | `python -m oxdroop libs --scope ci` on the working tree, then `python -m oxdroop playback --scope ci` with the chain in every side state: 276 waveform runs and 372 chain runs, no point past its bound | 6 | 2026-12-21 |
 | P2 | d5909a6, before its blocks were grouped by cell | `python -m oxdroop libs --scope ci` in run P1's folder, from its cache, with the chain in the states slowest around each point (150 chain runs, playback 66 s), then `python -m oxdroop gate --scope ci`: exit 0 | 8 | 2026-12-21 |
 | P3 | d5909a6 | `python -m oxdroop playback --scope ci` on run P2's outputs with an empty cache, alone on the machine: 6 min 13 s | 2 | 2026-12-21 |
+| C26 | ab1b504 | `.ci/run` on a clean clone with an empty HOME, bound to two cores: exit 0 in 6,387 s (characterise 4,028 s, sweep 491 s, playback 309 s, signoff's faults check 1,022 s), 956 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught with `playback_ns_as_ps` among them, and `ebufn_4_enable_swapped` on its 'tool:' row; run C27 and other jobs ran on the other cores for much of it | 2 | 2026-12-21 |
+| C27 | baad857 | `.ci/run` on a clean clone with an empty HOME, bound to the other six cores beside run C26: exit 0 in 3,109 s (characterise 1,568 s, sweep 356 s, playback 290 s), 956 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, the same fault entries caught | 6 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
