@@ -538,6 +538,7 @@ Every block of run C21 took about 1.5 times as long as the same block of run C18
 | P3 | d5909a6 | `python -m oxdroop playback --scope ci` on run P2's outputs with an empty cache, alone on the machine: 6 min 13 s | 2 | 2026-12-21 |
 | C26 | ab1b504 | `.ci/run` on a clean clone with an empty HOME, bound to two cores: exit 0 in 6,387 s (characterise 4,028 s, sweep 491 s, playback 309 s, signoff's faults check 1,022 s), 956 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught with `playback_ns_as_ps` among them, and `ebufn_4_enable_swapped` on its 'tool:' row; run C27 and other jobs ran on the other cores for much of it | 2 | 2026-12-21 |
 | C27 | baad857 | `.ci/run` on a clean clone with an empty HOME, bound to the other six cores beside run C26: exit 0 in 3,109 s (characterise 1,568 s, sweep 356 s, playback 290 s), 956 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, the same fault entries caught | 6 | 2026-12-21 |
+| C28 | dfbaee8 | `.ci/run` on a clean clone with an empty HOME and the default worker count, alone on the machine: exit 0 in 2,885 s (characterise 1,449 s, sweep 276 s, playback 282 s, signoff's faults check 437 s), 955 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught with `playback_ns_as_ps` among them, and `ebufn_4_enable_swapped` on its 'tool:' row | 8 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
