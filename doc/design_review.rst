@@ -705,3 +705,73 @@ Before the playback stage was coded, its design (the receiver and its input capa
      - medium
      - The chain runs the states that were slowest at the four grid points around the point, for its edge, as the held-out constraint points do. Characterisation writes each table point's slowest state to ``validate/states.csv``, and the playback reads it. The gate then judges the waveform of the state that the table holds. A later arrival in another state is a property of an arc with no ``when``, which the state-dependent arcs of ``oxdroop:arc:when`` are to carry. This also cut the ci scope's chain runs from 372 to 150.
      - ``tests/test_playback.py`` (the states of the four points around, and a missing or garbled states file); runs P1 and P2 in ``doc/results.md``
+
+Review of the checks before a run, the build lock and the bench's overhead
+--------------------------------------------------------------------------
+
+Before the fourth review's repairs were coded, their design (the checks of ``flow.toml``, the committed grids, the kit, the netlists and the signoff scope files before a run, an flock on ``build/SCOPE.lock``, the session's clock of its transients and loads, the pool records, and the module that breaks the import circle) was given to a reviewer with the requirements and the plan. It read the code at 970b8d8 and ran small Python checks: the 43 committed grids against the kit's index with and without a three-state output's own capacitance, the proposed scope-file rules on the committed files, a flow file with ``step_mv = 250``, the reduction's ``fraction_time`` at 0.005 and 0.995, a second flock from one process, and a scan of the imports for circles. It ran no simulation and no ``libs``. Its findings are L1 to L11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - ECSM fractions of 0.995 pass a check of "between 0 and 1", while the reduction's ``fraction_time`` refuses anything outside 0.01 to 0.99, so every table would fail after its transients.
+     - high
+     - The fractions must lie within the reduction's own band, read from its constants, before any run.
+     - ``tests/test_preflight.py`` (0.995 and 0.005 fail, 0.99 and 0.01 pass)
+   * - L2
+     - ``step_mv = 250`` with six steps, or a direct drop of 2000 mV, passes the ranges and gives ss steps down to -0.22 V, simulated after characterisation.
+     - medium
+     - The lowest step and the largest direct drop of every family must leave a positive supply, and the sweep needs two steps for its two-term fit.
+     - ``tests/test_config.py`` (128 against 127 steps of 10 mV at ss, 1280 against 1270 mV, one step against two)
+   * - L3
+     - ``bench`` removed the one shared ``build/bench/cache`` before ``libs`` took any lock, so a second bench would empty a running bench's cache, and a full-scope bench was served from the ci scope's entries.
+     - medium
+     - The lock is taken in ``main`` before any command runs, and each scope's bench has its own cache under ``build/bench/SCOPE/``.
+     - ``tests/test_preflight.py`` (a second ``libs``, ``bench``, ``gate``, ``findings`` or ``playback`` of a held scope is refused and a planted output survives)
+   * - L4
+     - ``bench`` calls ``libs`` in its own process, and a second flock on a new descriptor is refused even there, so a lock in both would refuse the bench itself.
+     - medium
+     - One lock a process, taken in ``main``.
+     - ``tests/test_preflight.py`` (a second lock in one process is refused)
+   * - L5
+     - The side study had neither the checks nor a lock, ran every cell of the ci scope at both corners whatever ``limited`` said, and its signoff scope files listed two of the ci scope's four cells.
+     - medium
+     - The study's ``main`` runs the same checks with its own scope file and holds ``build/study/KIND.lock``, it builds ``flow.pairs``, and ``flow.toml`` gains a ``study`` scope of the two cells its results were made with.
+     - ``tests/test_preflight.py`` (the committed scopes pass, a missing or mismatched study scope file fails)
+   * - L6
+     - The ratio of worker time to transient time is undefined for a stage that starts no pool or is served from the cache.
+     - low
+     - The ratio is left blank where no transient ran, and each stage's cache hits are printed beside it.
+     - ``tests/test_runner.py`` (a stage of no pool and a pool of cache hits have no ratio)
+   * - L7
+     - Worker time that stops at each worker's last block leaves out the idle tails, so a pool whose workers end at 20 s and 120 s of 120 s counts 140 s against 240 s lived.
+     - low
+     - Each worker counts from the pool's start to its shutdown, and the idle tail is a column of its own.
+     - ``tests/test_runner.py`` (two workers from 0 to 129 s with 71 s in tran and 89 s in loads)
+   * - L8
+     - The committed scope files list cells in sorted order and ``flow.toml`` does not, so an ordered comparison would fail every one.
+     - low
+     - The names are compared as sets, and a missing, extra or doubled name is named.
+     - ``tests/test_preflight.py`` (another order passes, a missing cell, an extra cell, a missing step, a doubled corner and a wrong library path fail)
+   * - L9
+     - A process that finds the lock held may read the holder's record while it is being written or emptied, and name nothing or a process that has ended.
+     - low
+     - The record is read up to ten times, 50 ms apart, and then the holder is named as another process.
+     - ``tests/test_preflight.py`` (an emptied record under a live holder)
+   * - L10
+     - ``arcs/__init__.py`` imported its three arc modules inside a function, and they imported it back, a second circle.
+     - low
+     - The shared types moved to ``arcs/base.py``, and ``thresholds``, ``full_ramp`` and ``kit_guess`` to ``guesses.py``, which ``planning.py`` and ``sequences.py`` both import.
+     - ``farm-studio look`` (no circle)
+   * - L11
+     - The design left out the README's section on adding a kit cell, its note that a new scope needs its signoff files, and the ``make bench`` run in the results.
+     - low
+     - The README's "Adding a kit cell or a scope" gives both, and the results give the overhead of a ``make bench`` run with its run.
+     - ``README.md``; ``doc/results.md`` (Bench overhead)

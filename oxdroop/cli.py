@@ -11,7 +11,8 @@ from . import characterise as characterisation
 from . import gate as release_gate
 from . import findings as kit_findings
 from . import playback as ecsm_playback
-from . import refine, release, sta, sweep
+from . import lock, preflight, refine, release, sta, sweep
+from .bench import runner
 from .config import ROOT, ConfigError, Flow, jobs, short_name
 from .kit import Kit
 
@@ -25,10 +26,12 @@ class Stages:
 
     def run(self, name, action, count=None):
         started = time.monotonic()
+        pools = len(runner.POOLS)
         print(f"== {name}", file=sys.stderr, flush=True)
         value = action()
         self.rows.append({"stage": name, "seconds": round(time.monotonic() - started, 1),
-                          "transients": count(value) if count else ""})
+                          "transients": count(value) if count else "",
+                          "overhead": runner.overhead(runner.POOLS[pools:]), "pools": runner.POOLS[pools:]})
         return value
 
 
@@ -183,14 +186,27 @@ def gate(scope):
 
 
 def print_stages(rows, workers):
-    print(f"\nstage times on {workers} workers")
-    print(f"{'stage':<18} {'seconds':>8} {'transients':>11}")
+    """Each stage's time, and its workers' time split into ngspice's transients, circuit loads, idle tails and the
+    rest, with the worker time over the time in transients."""
+    print(f"\nstage times on {workers} workers, in seconds")
+    print(f"{'stage':<22} {'wall':>7} {'transients':>10} {'workers':>8} {'tran':>7} {'loads':>5} {'load':>7} "
+          f"{'hits':>6} {'idle':>7} {'rest':>7} {'ratio':>6}")
     for row in rows:
-        print(f"{row['stage']:<18} {row['seconds']:>8} {row['transients']!s:>11}")
+        figures = row["overhead"]
+        ratio = f"{figures['ratio']:.2f}" if figures["ratio"] is not None else "-"
+        print(f"{row['stage']:<22} {row['seconds']:>7} {row['transients']!s:>10} {figures['worker']:>8.1f} "
+              f"{figures['tran']:>7.1f} {figures['loads']:>5} {figures['load']:>7.1f} {figures['hits']:>6} "
+              f"{figures['idle']:>7.1f} {figures['rest']:>7.1f} {ratio:>6}")
+    whole = runner.overhead([pool for row in rows for pool in row["pools"]])
+    if whole["ratio"] is not None:
+        print(f"all stages: {whole['worker']:.1f} s of workers for {whole['trans']} transients, "
+              f"{whole['tran']:.1f} s in tran, {whole['load']:.1f} s in {whole['loads']} loads, "
+              f"{whole['idle']:.1f} s idle and {whole['rest']:.1f} s in the rest, {whole['ratio']:.2f} times the "
+              "transients")
 
 
 def bench(scope):
-    cache = BUILD / "bench" / "cache"
+    cache = BUILD / "bench" / scope / "cache"
     shutil.rmtree(cache, ignore_errors=True)
     return libs(scope, cache=cache)
 
@@ -207,8 +223,17 @@ def main(argv=None):
     # A wrong setting is the user's to fix, so it gets one line and the status of a usage error. The scope is
     # checked first, so that gate names a wrong scope rather than its missing output.
     try:
-        Flow().check_scope(arguments.scope)
-        return run(arguments.scope)
+        preflight.check(Flow(), arguments.scope)
+    except ConfigError as error:
+        print(error, file=sys.stderr)
+        return 2
+    command = f"oxdroop {arguments.command} --scope {arguments.scope}"
+    try:
+        with lock.held(BUILD / f"{arguments.scope}.lock", f"build/{arguments.scope}", command):
+            return run(arguments.scope)
+    except lock.Busy as error:
+        print(f"{arguments.command}: {error}", file=sys.stderr)
+        return 1
     except ConfigError as error:
         print(error, file=sys.stderr)
         return 2

@@ -73,6 +73,7 @@ class Flow:
         except tomllib.TOMLDecodeError as error:
             raise ConfigError(f"{self.path.name}: {error}") from None
         self._check_keys()
+        self._check_values()
         self.kit = self.data["kit"]
         self.library = self.data["library"]
         self.cells = dict(self.data["cells"])
@@ -107,6 +108,18 @@ class Flow:
             raise self._error("[sweep] direct_drops_mv",
                               f"{shared} mV are steps of the fit, so they would not check it")
 
+        # LOWEST SUPPLIES
+        for name in self.families:
+            base = self._corners[name]
+            lowest = base.vdd - int(sweep["steps"]) * sweep["step_mv"] / 1000.0
+            if not lowest > 0:
+                raise self._error("[sweep] steps", f"{sweep['steps']} steps of {sweep['step_mv']} mV take {name} to "
+                                  f"{lowest:.3f} V")
+            for drop in sweep["direct_drops_mv"]:
+                if not base.vdd - drop / 1000.0 > 0:
+                    raise self._error("[sweep] direct_drops_mv", f"{drop} mV takes {name} to "
+                                      f"{base.vdd - drop / 1000.0:.3f} V")
+
         # STEP CORNERS
         # Each step of a family is a corner of its own, named as the kit names corners, with the family's
         # process and temperature and its own supply.
@@ -121,10 +134,16 @@ class Flow:
                     raise self._error("[sweep] steps", f"{step.name}, a step of {name}, is also a corner")
                 self._corners[step.name] = step
 
+        # ROLES
+        # A step is made from its family here, so a corner written in the file is a kit corner.
+        for name, corner in self._corners.items():
+            if corner.role not in ("kit", "step"):
+                raise self._error(f"[[corner]] {name} role", f"must be kit, not {corner.role!r}")
+            if corner.role == "step" and corner.family == name:
+                raise self._error(f"[[corner]] {name} role", "must be kit, not 'step'; steps are made from [sweep]")
+
         # REFINEMENT
         self.refinement_passes = self.data["refinement"]["passes"]
-        if not is_count(self.refinement_passes):
-            raise self._error("[refinement] passes", f"must be a count, not {self.refinement_passes!r}")
         self._check_refined()
 
     def _error(self, place, problem):
@@ -189,6 +208,76 @@ class Flow:
                 raise self._error(f"[cells] {cell}", f"must name a class, not {kind!r}")
         self._table("[spice] options", data.get("spice", {}).get("options", {}))
 
+    def _check_values(self):
+        data = self.data
+        for key in TOP_KEYS:
+            if not isinstance(data[key], str) or not re.fullmatch(r"[A-Za-z]\w*", data[key]):
+                raise self._error(key, f"must be a name, not {data[key]!r}")
+
+        # CORNERS
+        for number, entry in enumerate(data["corner"], 1):
+            place = f"[[corner]] #{number}"
+            for key in ("name", "process", "role"):
+                if not isinstance(entry[key], str) or not re.fullmatch(r"\w+", entry[key]):
+                    raise self._error(f"{place} {key}", f"must be a name, not {entry[key]!r}")
+            self._positive_value(f"{place} vdd", entry["vdd"])
+            if not math.isfinite(entry["temp"]):
+                raise self._error(f"{place} temp", f"must be a finite number, not {entry['temp']!r}")
+
+        # SWEEP
+        sweep = data["sweep"]
+        self._positive("sweep", "step_mv")
+        # The drop derate is fitted with two terms.
+        self._count("[sweep] steps", sweep["steps"], 2)
+        for name in self._list("[sweep] families", sweep["families"]):
+            if not isinstance(name, str):
+                raise self._error("[sweep] families", f"must name corners, not {name!r}")
+        for drop in self._list("[sweep] direct_drops_mv", sweep["direct_drops_mv"]):
+            self._positive_value("[sweep] direct_drops_mv", drop)
+
+        # ECSM FRACTIONS
+        fractions = self._list("[ecsm] fractions", data["ecsm"]["fractions"])
+        if len(fractions) < 2:
+            raise self._error("[ecsm] fractions", f"must hold at least two fractions, not {fractions!r}")
+        for fraction in fractions:
+            if not is_number(fraction) or not 0 < fraction < 1:
+                raise self._error("[ecsm] fractions", f"must lie between 0 and 1, not {fraction!r}")
+        increasing(fractions, self._error, "[ecsm] fractions")
+
+        # SEEDS
+        for key, seed in data["seeds"].items():
+            if not is_count(seed):
+                raise self._error(f"[seeds] {key}", f"must be an integer of 0 or more, not {seed!r}")
+
+        # BOUNDS AND COUNTS
+        for key in ("convergence_tolerance_pct", "convergence_tolerance_ps", "supply_tolerance_mv"):
+            self._positive("bench", key)
+        self._count("[bench] window_doublings", data["bench"]["window_doublings"], 0)
+        self._count("[refinement] passes", data["refinement"]["passes"], 0)
+        for key in ("table_pct", "table_ps", "kit_median_pct"):
+            self._positive("accuracy", key)
+        # The draw of off-grid points always takes the last and the first interval.
+        self._count("[accuracy] heldout_points", data["accuracy"]["heldout_points"], 2)
+        playback = data["playback"]
+        if playback["receiver"] not in data["cells"]:
+            raise self._error("[playback] receiver", f"must be a cell of [cells], not {playback['receiver']!r}")
+        self._positive("playback", "receiver_load_ff")
+        self._count("[playback] points", playback["points"], 2)
+        # A margin of 1 or less would take a negative capacitor off the receiver's input.
+        margin = self._positive("playback", "load_margin")
+        if not margin > 1:
+            raise self._error("[playback] load_margin", f"must be more than 1, not {playback['load_margin']!r}")
+
+    def _count(self, place, value, least):
+        if not is_count(value) or value < least:
+            raise self._error(place, f"must be an integer of {least} or more, not {value!r}")
+        return value
+
+    def _positive_value(self, place, value):
+        if not is_number(value) or not 0 < value < math.inf:
+            raise self._error(place, f"must be a positive number, not {value!r}")
+        return float(value)
+
     def _check_refined(self):
         for cell, families in self.refined.items():
             if cell not in self.cells:
@@ -202,18 +291,21 @@ class Flow:
                         raise self._error(f'{place} "{key}"', "must name a grid as OUTPUT.RELATED")
                     self._known(f'{place} "{key}"', grid, GRID, ("missed",))
                     self._known(f'{place} "{key}".missed', grid.get("missed", {}), (), MISSED)
-                    if not is_count(grid["passes"]):
-                        raise self._error(f'{place} "{key}".passes', f"must be a count, not {grid['passes']!r}")
+                    if not is_count(grid["passes"]) or grid["passes"] > self.refinement_passes:
+                        raise self._error(f'{place} "{key}".passes',
+                                          f"must be a count of at most [refinement] passes "
+                                          f"({self.refinement_passes}), not {grid['passes']!r}")
                     for axis in ("index_1", "index_2"):
                         values = grid[axis]
-                        if not isinstance(values, list) or not values or not all(map(is_number, values)):
-                            raise self._error(f'{place} "{key}".{axis}', "must be a list of numbers")
+                        if not isinstance(values, list) or len(values) < 2 or not all(map(is_number, values)):
+                            raise self._error(f'{place} "{key}".{axis}', f"must be a list of two or more numbers, "
+                                              f"not {values!r}")
+                        for value in values:
+                            self._positive_value(f'{place} "{key}".{axis}', value)
+                        increasing(values, self._error, f'{place} "{key}".{axis}')
 
     def _positive(self, section, key):
-        value = self.data[section].get(key)
-        if not is_number(value) or not 0 < value < math.inf:
-            raise self._error(f"[{section}] {key}", f"must be a positive number, not {value!r}")
-        return float(value)
+        return self._positive_value(f"[{section}] {key}", self.data[section].get(key))
 
     def _scope(self, name):
         scopes = self.data.get("scope", {})
@@ -310,6 +402,12 @@ def is_number(value):
 
 def is_count(value):
     return not isinstance(value, bool) and isinstance(value, int) and value >= 0
+
+
+def increasing(values, error, place):
+    for before, after in zip(values, values[1:]):
+        if not after > before:
+            raise error(place, f"must increase strictly, not {before!r} then {after!r}")
 
 
 def step_corner(base, drop_mv):

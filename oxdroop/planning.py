@@ -10,7 +10,8 @@ from .arcs import CLEAR, COMBINATIONAL, DISABLE, ENABLE, RISING_EDGE, input_pins
 from .arcs.three_state import enabling_level, hold_level
 from .bench import circuit, work
 from .config import ROOT, full_name, kit_file
-from .kit import kit_load
+from .guesses import PlanError, full_ramp, kit_guess, thresholds
+from .sequences import delay_request
 
 MODELS = kit_file("libs.tech", "combined", "sky130.lib.spice")
 NETLISTS = ROOT / "tests" / "cases" / "cells"
@@ -19,28 +20,6 @@ HOLD_RESISTANCE = 1e-3  # ohms between the holding source and Z, but for the sec
 CAPACITANCE_SETTLING = 5e-9  # seconds, a quarter of the least settling time after a capacitance ramp
 RUN_KINDS = {COMBINATIONAL: work.PULSE, ENABLE: work.ENABLE, DISABLE: work.DISABLE, RISING_EDGE: work.CLOCKED,
              CLEAR: work.CLEARED}
-
-
-class PlanError(Exception):
-    pass
-
-
-# SETTINGS
-def thresholds(header):
-    lower = header.slew_lower_threshold_pct_rise / 100.0
-    upper = header.slew_upper_threshold_pct_rise / 100.0
-    if (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall) != \
-            (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise):
-        raise PlanError("rise and fall slew thresholds differ, which the bench does not handle")
-    if header.input_threshold_pct_rise != header.input_threshold_pct_fall or \
-            header.output_threshold_pct_rise != header.output_threshold_pct_fall:
-        raise PlanError("rise and fall delay thresholds differ, which the bench does not handle")
-    return lower, upper, header.input_threshold_pct_rise / 100.0, header.output_threshold_pct_rise / 100.0
-
-
-def full_ramp(slew, header):
-    lower, upper, _, _ = thresholds(header)
-    return slew * header.time_unit * header.slew_derate_from_library / (upper - lower)
 
 
 def netlist_path(cell, folder=None):
@@ -70,28 +49,9 @@ def cell_circuit(kit_cell, corner, flow, netlists=None, receiver=None, driven=No
                                 driven=driven)
 
 
-# WINDOW GUESSES
-def kit_guess(kit_cell, arc, slew, load):
-    delays, transitions = [], []
-    for timing in kit_cell.timing.get(arc.output, []):
-        if timing.related_pin != arc.related or (timing.timing_type or COMBINATIONAL) != arc.timing_type:
-            continue
-        for name, table in timing.tables.items():
-            if table.index_1 is None or table.index_2 is None:
-                continue
-            value = interp.bilinear(table.index_1, table.index_2, table.values, slew,
-                                    kit_load(kit_cell, arc.output, load))
-            (delays if name.startswith("cell_") else transitions).append(value)
-    if not delays or (not transitions and arc.timing_type != DISABLE):
-        raise PlanError(f"{arc.name}: the kit has no table to size the window from")
-    # A disable run has no output edge, and its window covers the ramp and the turn-off after it.
-    return max(delays), max(transitions) if transitions else None
-
-
 # REQUESTS
 def point_request(arc, kit_cell, state, slew, load, header, table, supply=None, step_scale=1.0, options=None):
     if arc.timing_type in (RISING_EDGE, CLEAR):
-        from .sequences import delay_request
         request = delay_request(arc, kit_cell, state, slew, load, header, table)
         params = dict(request.params, **({} if supply is None else {"vdd": float(supply)}))
         return request.but(params=params, step_scale=step_scale, options=dict(options or {}))

@@ -4,7 +4,7 @@ from . import interp
 from .arcs import CLEAR, RISING_EDGE, ArcError
 from .arcs.sequential import HOLD, PULSE_WIDTH, RECOVERY, REMOVAL, SETUP, first_one, flop_of, flop_output
 from .bench import work
-from .planning import full_ramp, kit_guess, thresholds
+from .guesses import full_ramp, kit_guess, thresholds
 
 SPREAD_DELAY = 0.25  # of the kit's clock-to-Q, the half-width of a bracket around the kit's value
 SPREAD_VALUE = 0.25  # of the kit's constraint value, added to it

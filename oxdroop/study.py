@@ -8,11 +8,11 @@ import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from . import characterise, gate, planning, release, tables
+from . import characterise, gate, lock, planning, preflight, release, tables
 from .bench.runner import CODE_FILES
 from .characterise import characterise_cell
 from .planning import netlist_path
-from .config import ROOT, Flow, full_name, jobs, kit_file, short_name
+from .config import ROOT, ConfigError, Flow, full_name, jobs, kit_file, short_name
 from .extract import cdl_ports, kit_paths
 from .extract.reduce import joined_lines
 from .kit import Kit
@@ -160,7 +160,7 @@ def study(kind, scope, flow=None):
     code = bench_code()
     headers = {corner.name: kit.header(corner.name) for corner in corners}
     models = [characterise_cell(flow, kit, headers[corner.name], corner, cell, workers, out / "run", sys.stderr,
-                                netlists=folder, validate=False) for corner in corners for cell in cells]
+                                netlists=folder, validate=False) for cell, corner in flow.pairs(scope)]
     # Each cell and corner starts fresh workers that import the bench as it then is, so an
     # edit during the run would mix two versions in one table of figures.
     if bench_code() != code:
@@ -209,7 +209,17 @@ def main(argv=None):
     parser.add_argument("--scope", default="ci")
     arguments = parser.parse_args(argv)
     try:
-        return study(arguments.kind, arguments.scope)
+        preflight.check(Flow(), arguments.scope, study=arguments.kind)
+    except ConfigError as error:
+        print(error, file=sys.stderr)
+        return 2
+    command = f"oxdroop.study --kind {arguments.kind} --scope {arguments.scope}"
+    try:
+        with lock.held(ROOT / "build" / "study" / f"{arguments.kind}.lock", f"build/study/{arguments.kind}", command):
+            return study(arguments.kind, arguments.scope)
+    except lock.Busy as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     except StudyError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

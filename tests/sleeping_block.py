@@ -15,3 +15,22 @@ def write_pid_and_sleep(block):
             time.sleep(0.1)
     time.sleep(600)
     return []
+
+
+RC_DECK = """rc load on a pulse
+v_vpwr vpwr 0 1.8
+v_a a 0 pulse(0 1.8 0.5n 100p 100p 1n 4n)
+r1 a y 1k
+c1 y 0 1p
+.end
+"""
+
+
+def two_runs(block):
+    from oxdroop.bench import runner
+
+    session = runner._session()
+    runner._load(session, RC_DECK)
+    for _ in range(2):
+        session.tran(1e-11, 3e-9, None, ["y"], ("vpwr", 1.8), supply_tolerance=1e-4)
+    return []

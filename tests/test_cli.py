@@ -75,7 +75,7 @@ def one_line(capsys):
 def test_an_unknown_scope_is_one_line_and_status_two(tmp_path, monkeypatch, capsys, command):
     monkeypatch.setattr(cli, "BUILD", tmp_path)
     assert cli.main([command, "--scope", "nosuch"]) == 2
-    assert one_line(capsys) == "flow.toml: [scope.nosuch]: no such scope; the scopes are ci, full"
+    assert one_line(capsys) == "flow.toml: [scope.nosuch]: no such scope; the scopes are ci, full, study"
 
 
 @pytest.mark.parametrize("old, new, message", [

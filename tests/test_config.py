@@ -234,9 +234,9 @@ def test_a_missing_key_fails(tmp_path, old, new, message):
     (INV_GRID, INV_GRID.replace('"Y.A"', '"YA"'), r'\[refined.inv_1.ss_n40C_1v28\] "YA": must name a grid as '
      "OUTPUT.RELATED"),
     (INV_GRID, INV_GRID.replace("passes = 1", "passes = -1"),
-     r'\[refined.inv_1.ss_n40C_1v28\] "Y.A".passes: must be a count, not -1'),
+     r'\[refined.inv_1.ss_n40C_1v28\] "Y.A".passes: must be a count of at most \[refinement\] passes \(3\), not -1'),
     (CLKBUF_GRID, CLKBUF_GRID.replace("[0.01,", '["0.01",'),
-     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must be a list of numbers'),
+     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must be a list of two or more numbers, not \[.*\]'),
     ("temp = -40", 'temp = "-40"', r"\[\[corner\]\] #2 temp: must be a number, not '-40'"),
     (SEEDS, "heldout = ", "Invalid value .*"),
 ], ids=["class", "ngspice options", "refined cell", "refined family", "grid name", "negative passes",
@@ -253,7 +253,8 @@ def test_a_grid_of_no_passes_that_missed_is_read(tmp_path):
 
 # SCOPES
 def test_an_unknown_scope_lists_the_scopes():
-    with pytest.raises(ConfigError, match=r"^flow.toml: \[scope.nosuch\]: no such scope; the scopes are ci, full$"):
+    with pytest.raises(ConfigError,
+                       match=r"^flow.toml: \[scope.nosuch\]: no such scope; the scopes are ci, full, study$"):
         Flow().scope("nosuch")
 
 
@@ -274,3 +275,70 @@ def test_a_wrong_scope_entry_fails(tmp_path, old, new, message):
     flow.check_scope("full")
     with pytest.raises(ConfigError, match=rf"^flow.toml: \[scope.ci\] {message}$"):
         flow.check_scope("ci")
+
+
+# RANGES
+FRACTIONS = "fractions = [0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95]"
+PLAYBACK = 'receiver = "clkbuf_8"\nreceiver_load_ff = 20.0\npoints = 6'
+CLKBUF_TT_INDEX_1 = "index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.075371, 1.5]"
+
+
+@pytest.mark.parametrize("old, outside, inside, message", [
+    (SEEDS, "heldout = -1\n", "heldout = 0\n", r"\[seeds\] heldout: must be an integer of 0 or more, not -1"),
+    (SEEDS, 'heldout = "abc"\n', "heldout = 1\n", r"\[seeds\] heldout: must be an integer of 0 or more, not 'abc'"),
+    ("playback = 2417", "playback = 2417.5", "playback = 2418", r"\[seeds\] playback: .* not 2417.5"),
+    (FRACTIONS, FRACTIONS.replace("0.95]", "1.0]"), FRACTIONS.replace("0.95]", "0.99]"),
+     r"\[ecsm\] fractions: must lie between 0 and 1, not 1.0"),
+    (FRACTIONS, FRACTIONS.replace("[0.05,", "[0.0,"), FRACTIONS.replace("[0.05,", "[0.01,"),
+     r"\[ecsm\] fractions: must lie between 0 and 1, not 0.0"),
+    (FRACTIONS, FRACTIONS.replace("0.2, 0.3", "0.3, 0.2"), FRACTIONS.replace("0.2, 0.3", "0.2, 0.25"),
+     r"\[ecsm\] fractions: must increase strictly, not 0.3 then 0.2"),
+    (FRACTIONS, "fractions = [0.5]", "fractions = [0.5, 0.6]", r"\[ecsm\] fractions: must hold at least two"),
+    ("heldout_points = 6", "heldout_points = 1", "heldout_points = 2",
+     r"\[accuracy\] heldout_points: must be an integer of 2 or more, not 1"),
+    ("table_pct = 5.0", "table_pct = 0", "table_pct = 0.01", r"\[accuracy\] table_pct: must be a positive number"),
+    ("points = 6  #", "points = 1  #", "points = 2  #", r"\[playback\] points: must be an integer of 2 or more, not 1"),
+    ("load_margin = 1.25", "load_margin = 1.0", "load_margin = 1.01", r"\[playback\] load_margin: must be more "
+     "than 1, not 1.0"),
+    (PLAYBACK, PLAYBACK.replace('"clkbuf_8"', '"nand3_1"'), PLAYBACK.replace('"clkbuf_8"', '"inv_1"'),
+     r"\[playback\] receiver: must be a cell of \[cells\], not 'nand3_1'"),
+    ("receiver_load_ff = 20.0", "receiver_load_ff = 0.0", "receiver_load_ff = 0.1",
+     r"\[playback\] receiver_load_ff: must be a positive number, not 0.0"),
+    ("window_doublings = 2", "window_doublings = -1", "window_doublings = 0",
+     r"\[bench\] window_doublings: must be an integer of 0 or more, not -1"),
+    ("steps = 6\n", "steps = 1\n", "steps = 2\n", r"\[sweep\] steps: must be an integer of 2 or more, not 1"),
+    ("step_mv = 10\nsteps = 6\n", "step_mv = 10\nsteps = 128\n", "step_mv = 10\nsteps = 127\n",
+     r"\[sweep\] steps: 128 steps of 10 mV take ss_n40C_1v28 to 0.000 V"),
+    ("direct_drops_mv = [25, 45]", "direct_drops_mv = [25, 1280]", "direct_drops_mv = [25, 1270]",
+     r"\[sweep\] direct_drops_mv: 1280 mV takes ss_n40C_1v28 to 0.000 V"),
+    ("direct_drops_mv = [25, 45]", "direct_drops_mv = [25, -45]", "direct_drops_mv = [25, 1]",
+     r"\[sweep\] direct_drops_mv: must be a positive number, not -45"),
+    ("vdd = 1.28", "vdd = 0.0", "vdd = 1.27", r"\[\[corner\]\] #2 vdd: must be a positive number, not 0.0"),
+    ('role = "kit"\n\n[sweep]', 'role = "corner"\n\n[sweep]', 'role = "kit"\n\n[sweep]',
+     r"\[sweep\] families: ss_n40C_1v28 has role corner, not kit"),
+    ('kit = "sky130_fd_sc_hd"', 'kit = "sky130 hd"', 'kit = "sky130_fd_sc_hd"', r"kit: must be a name, not 'sky130 hd'"),
+    (CLKBUF_TT_INDEX_1, CLKBUF_TT_INDEX_1.replace("0.0230506, 0.0531329", "0.0531329, 0.0230506"),
+     CLKBUF_TT_INDEX_1.replace("0.0230506, 0.0531329", "0.0230506, 0.0230507"),
+     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must increase strictly, not 0.0531329 then 0.0230506'),
+    (CLKBUF_TT_INDEX_1, CLKBUF_TT_INDEX_1.replace("0.0531329", "0.0230506"), CLKBUF_TT_INDEX_1,
+     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must increase strictly, not 0.0230506 then 0.0230506'),
+    (CLKBUF_TT_INDEX_1, CLKBUF_TT_INDEX_1.replace("[0.01,", "[-0.01,"), CLKBUF_TT_INDEX_1,
+     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must be a positive number, not -0.01'),
+    (CLKBUF_GRID, CLKBUF_GRID.replace("passes = 1", "passes = 4"), CLKBUF_GRID.replace("passes = 1", "passes = 3"),
+     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".passes: must be a count of at most \[refinement\] passes \(3\), not 4'),
+], ids=["seed below 0", "seed as text", "seed not whole", "fraction of 1", "fraction of 0", "fractions swapped",
+        "one fraction", "one held-out point", "zero bound", "one playback point", "margin of 1", "receiver not a cell",
+        "no receiver load", "negative doublings", "one step", "steps below ground", "drop below ground", "negative drop", "zero supply", "unknown role",
+        "kit not a name", "grid swapped", "grid repeats", "grid negative", "grid passes past the limit"])
+def test_a_value_just_outside_its_range_fails_and_just_inside_is_read(tmp_path, old, outside, inside, message):
+    with pytest.raises(ConfigError, match=f"^flow.toml: {message}"):
+        Flow(edited(tmp_path, old, outside))
+    Flow(edited(tmp_path, old, inside))
+
+
+def test_a_corner_written_as_a_step_fails(tmp_path):
+    path = edited(tmp_path, FAMILIES, 'families = ["tt_025C_1v80"]')
+    path.write_text(path.read_text().replace('role = "kit"\n\n[sweep]', 'role = "step"\n\n[sweep]')
+                    .replace('"ss_n40C_1v28", "ss_n40C_1v25"', '"ss_n40C_1v28"'))
+    with pytest.raises(ConfigError, match=r"^flow.toml: \[\[corner\]\] ss_n40C_1v28 role: must be kit, not 'step'"):
+        Flow(path)

@@ -324,3 +324,63 @@ def test_kind_of_run_is_keyed(monkeypatch, tmp_path):
 def test_output_threshold_is_keyed(monkeypatch, tmp_path):
     keyed = keyed_params(monkeypatch, tmp_path, [({}, point("p")), ({"output_threshold": 0.4}, point("p"))])
     assert (keyed[0]["output_threshold"], keyed[1]["output_threshold"]) == (0.5, 0.4)
+
+
+# OVERHEAD
+def test_a_pool_reports_its_workers_ngspice_time(tmp_path):
+    import sleeping_block
+    blocks = [types.SimpleNamespace(name=name, points=[{}], runs_per_point=1) for name in ("first", "second")]
+    before = len(runner.POOLS)
+    runner.run_blocks(blocks, 1, tmp_path, "rc", block_function=sleeping_block.two_runs)
+    assert len(runner.POOLS) == before + 1
+    pool = runner.POOLS[-1]
+    # One worker loads the deck once and keeps it for the second block.
+    assert (pool["label"], pool["workers"], pool["trans"], pool["loads"], pool["hits"]) == ("rc", 1, 4, 1, 0)
+    assert 0 < pool["tran"] < pool["busy"] <= pool["worker"]
+    assert 0 < pool["load"] < pool["busy"]
+    assert pool["worker"] == pytest.approx(pool["seconds"])
+
+
+def record(worker, end, tran, load, trans=10, loads=1, hits=0):
+    return {"worker": worker, "end": end, "tran": tran, "trans": trans, "load": load, "loads": loads, "hits": hits}
+
+
+def test_a_worker_counts_once_with_its_last_totals_in_either_order():
+    # Two workers from 0 s to 129 s, with 71 s in tran and 89 s in loads between them, as in the fourth review.
+    records = [record(0, 60.0, 20.0, 45.0, trans=100, loads=5), record(0, 120.0, 40.0, 45.0, trans=300, loads=5),
+               record(1, 129.0, 31.0, 44.0, trans=252, loads=5, hits=3)]
+    for ordered in (records, records[::-1]):
+        pool = runner.pool_record("sweep", 2, 0.0, 129.0, ordered)
+        assert (pool["worker"], pool["busy"], pool["tran"], pool["load"]) == (258.0, 249.0, 71.0, 89.0)
+        assert (pool["trans"], pool["loads"], pool["hits"]) == (552, 10, 3)
+        figures = runner.overhead([pool])
+        assert figures["idle"] == pytest.approx(9.0)
+        assert figures["rest"] == pytest.approx(89.0)
+        assert figures["ratio"] == pytest.approx(258.0 / 71.0)
+
+
+def test_stage_overhead_adds_its_pools():
+    first = runner.pool_record("grid", 2, 0.0, 10.0, [record(0, 8.0, 3.0, 2.0), record(1, 10.0, 4.0, 2.0)])
+    second = runner.pool_record("midpoints", 1, 20.0, 25.0, [record(0, 25.0, 2.0, 1.0)])
+    figures = runner.overhead([first, second])
+    assert (figures["worker"], figures["tran"], figures["load"], figures["loads"]) == (25.0, 9.0, 5.0, 3)
+    assert figures["idle"] == pytest.approx(2.0)
+    assert figures["rest"] == pytest.approx(9.0)
+    assert figures["ratio"] == pytest.approx(25.0 / 9.0)
+
+
+def test_a_stage_with_no_transients_has_no_ratio():
+    assert runner.overhead([])["ratio"] is None
+    assert runner.overhead([runner.pool_record("cached", 1, 0.0, 2.0, [record(0, 1.0, 0.0, 0.0, hits=9)])])[
+        "ratio"] is None
+
+
+def test_more_workers_than_the_pool_held_fail():
+    with pytest.raises(ValueError, match="grid: 2 workers reported, from a pool of 1"):
+        runner.pool_record("grid", 1, 0.0, 1.0, [record(0, 1.0, 0.1, 0.1), record(1, 1.0, 0.1, 0.1)])
+
+
+def test_a_garbled_worker_record_fails():
+    with pytest.raises(KeyError, match="loads"):
+        runner.pool_record("grid", 1, 0.0, 1.0, [{"worker": 0, "end": 1.0, "tran": 0.1, "trans": 1, "load": 0.1,
+                                                  "hits": 0}])

@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import sys
+import time
 
 import numpy
 import pytest
@@ -232,3 +233,20 @@ def test_known_model_notices_pass_and_others_fail():
     assert not known_notice("Warning: Nfactor = -0.376688 is negative. and more")
     assert not known_notice("Warning: Toxe = -1e-09 is not positive.")
     assert not known_notice("Checking parameters for BSIM 4.5 model x_dut.x4:pshort_model.48 and more")
+
+
+# OVERHEAD
+def test_the_clock_holds_each_load_and_tran_as_timed_from_outside(tmp_path, monkeypatch):
+    monkeypatch.delenv("OXDROOP_BACKEND", raising=False)
+    with Session(tmp_path / "run") as session:
+        started = time.monotonic()
+        session.load(RC_DECK)
+        load = time.monotonic() - started
+        started = time.monotonic()
+        # A fine step, so that the run outweighs the reading of its vectors.
+        session.tran(1e-14, 3e-9, 1e-14, VECTORS, ("vpwr", 1.8), supply_tolerance=1e-4)
+        tran = time.monotonic() - started
+        clock = dict(session.clock)
+    assert (clock["loads"], clock["trans"]) == (1, 1)
+    assert 0.9 * load <= clock["load"] <= load
+    assert 0.8 * tran <= clock["tran"] <= tran

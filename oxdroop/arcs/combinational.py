@@ -1,5 +1,5 @@
 from .. import function
-from . import Arc, State, grid_of, input_pins, measured_edges, parsed
+from .base import Arc, State, grid_of, input_pins, measured_edges, parsed
 
 
 def combinational_arcs(kit, corner, kit_cell, refined):

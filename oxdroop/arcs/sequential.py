@@ -4,7 +4,7 @@ import numpy
 
 from .. import function
 from ..config import short_name
-from . import CLEAR, RISING_EDGE, Arc, ArcError, State, grid_of, input_pins, parsed
+from .base import CLEAR, RISING_EDGE, Arc, ArcError, State, grid_of, input_pins, parsed
 
 # TIMING TYPES
 SETUP = "setup_rising"

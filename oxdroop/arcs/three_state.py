@@ -1,5 +1,5 @@
 from .. import function
-from . import DISABLE, ENABLE, Arc, ArcError, State, grid_of, input_pins, measured_edges, parsed
+from .base import DISABLE, ENABLE, Arc, ArcError, State, grid_of, input_pins, measured_edges, parsed
 
 OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
 

@@ -24,8 +24,10 @@ CODE_FILES = [Path(__file__).resolve().parent / name for name in ("session.py", 
              sorted((Path(__file__).resolve().parent.parent / "decks").glob("*.sp"))
 
 PR_SET_PDEATHSIG = 1
+CLOCKS = ("tran", "trans", "load", "loads", "hits")
 
 _worker = {}
+POOLS = []  # a record of each pool this process ran, for the stage table
 
 
 class LoadError(SessionError):
@@ -57,7 +59,7 @@ def _start_worker(run_root, counter, parent):
     log = os.open(folder / "worker.log", os.O_WRONLY | os.O_CREAT | os.O_APPEND, 0o644)
     os.dup2(log, 1)
     os.dup2(log, 2)
-    _worker.update(folder=folder, session=None, deck=None)
+    _worker.update(folder=folder, session=None, deck=None, index=index, hits=0)
 
 
 def _session():
@@ -220,6 +222,7 @@ def _simulate(session, block, point, window, step_scale, options):
     store = result_cache.Cache(Path(block.cache))
     hit = store.get(inputs)
     if hit is not None:
+        _worker["hits"] = _worker.get("hits", 0) + 1
         return hit
     _load(session, block.deck)
     session.alter(params)
@@ -320,6 +323,41 @@ def measure_block(block):
     return results
 
 
+# OVERHEAD
+def _timed(block_function, block):
+    """A block's results, with the worker's running totals of ngspice time and cache hits when it ended."""
+    results = block_function(block)
+    session = _worker.get("session")
+    clock = dict(session.clock) if session is not None else {"tran": 0.0, "trans": 0, "load": 0.0, "loads": 0}
+    return results, {"worker": _worker.get("index", 0), "end": time.time(), "hits": _worker.get("hits", 0), **clock}
+
+
+def pool_record(label, workers, started, ended, records):
+    """A pool's workers, each counted from the pool's start to its shutdown, and their ngspice time.
+
+    A worker's totals only grow, so its record of the latest end holds them all."""
+    last = {}
+    for record in records:
+        if record["worker"] not in last or record["end"] > last[record["worker"]]["end"]:
+            last[record["worker"]] = record
+    if len(last) > workers:
+        raise ValueError(f"{label}: {len(last)} workers reported, from a pool of {workers}")
+    span = ended - started
+    return {"label": label, "workers": workers, "seconds": span, "worker": workers * span,
+            "busy": sum(record["end"] - started for record in last.values()),
+            **{key: sum(record[key] for record in last.values()) for key in CLOCKS}}
+
+
+def overhead(pools):
+    """A stage's worker time split into ngspice's transients, its circuit loads, the workers' idle tails and the
+    rest, with the worker time over the time in transients."""
+    figures = {key: sum(pool[key] for pool in pools) for key in ("worker", "busy", *CLOCKS)}
+    figures["idle"] = figures["worker"] - figures.pop("busy")
+    figures["rest"] = figures["worker"] - figures["tran"] - figures["load"] - figures["idle"]
+    figures["ratio"] = figures["worker"] / figures["tran"] if figures["tran"] > 0 else None
+    return figures
+
+
 # POOL
 def _raise_on_sigterm(number, frame):
     # SystemExit passes the handlers for Exception on its way out, and 143 is the status a
@@ -352,17 +390,22 @@ def run_blocks(blocks, jobs, run_root, label="points", block_function=measure_bl
     if handled:
         previous = signal.signal(signal.SIGTERM, _raise_on_sigterm)
     pool = None
+    records = []
+    opened = time.time()
     try:
         pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start_worker,
                                    initargs=(str(run_root), counter, os.getpid()))
-        futures = {pool.submit(block_function, blocks[index]): index for index in order}
+        futures = {pool.submit(_timed, block_function, blocks[index]): index for index in order}
         for future in as_completed(futures):
             index = futures[future]
-            results[index] = future.result()
+            results[index], record = future.result()
+            records.append(record)
             done += len(blocks[index].points)
             print(f"  {label}: {done}/{total} after {time.monotonic() - started:.0f} s ({blocks[index].name})",
                   file=sys.stderr, flush=True)
         pool.shutdown()
+        # The executor starts a worker for each block handed out, up to its count.
+        POOLS.append(pool_record(label, min(jobs, len(blocks)), opened, time.time(), records))
     except BaseException:
         if pool is not None:
             _end_workers(pool)

@@ -7,6 +7,7 @@ import re
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
+from time import monotonic
 
 import numpy
 
@@ -282,6 +283,7 @@ class Session:
         self._loaded = False
         self._kept: str | None = None
         self._plots: set[str] = set()
+        self.clock = {"tran": 0.0, "trans": 0, "load": 0.0, "loads": 0}  # ngspice's own seconds and calls
         for command in SETUP_COMMANDS:
             self._run(command)
         banner = self._query("version -f")
@@ -344,6 +346,14 @@ class Session:
 
     # LOAD
     def load(self, deck: str) -> None:
+        started = monotonic()
+        try:
+            self._load(deck)
+        finally:
+            self.clock["load"] += monotonic() - started
+            self.clock["loads"] += 1
+
+    def _load(self, deck: str) -> None:
         self._require_open()
         lines = [line for line in deck.splitlines() if line.strip()]
         if not lines or deck.splitlines()[0].strip() == "":
@@ -416,7 +426,12 @@ class Session:
 
     def _simulate(self, command: str, stop: float, names: list[str], supply: tuple[str, float],
                   tolerance: float, options: dict) -> Run:
-        self._run(command)
+        started = monotonic()
+        try:
+            self._run(command)
+        finally:
+            self.clock["tran"] += monotonic() - started
+            self.clock["trans"] += 1
 
         # NEW PLOT
         plot = self.current_plot()

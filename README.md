@@ -11,7 +11,7 @@ On a fresh machine, from a clone of this repository:
 | `make libs` | builds `.venv`, extracts the cells, refines the grids, characterises scope `full` (the eight combinational cells, the three-state buffer ebufn_4 and the flops sdfrtp_1 and dfrtp_1 at tt_025C_1v80 and ss_n40C_1v28, and at the six 10 mV steps below each) and writes `build/full/lib/CORNER/oxdroop_hd__CORNER.lib` with datasheets |
 | `make check` | builds `.venv`, runs the tests, builds scope `ci`, prints `signoff/pending` and runs `signoff run signoff/oxdroop_hd.toml` |
 
-`.ci/run` installs the system packages it needs, checks that the tools below are on the machine, and calls `make check`. `OXDROOP_JOBS` sets the number of worker processes (default: the number of cores). Other targets are `make lvs` (netgen on every committed netlist against the kit CDL) and `make bench` (the `ci` scope from an empty cache, with the time and transient count of each stage). `python -m oxdroop findings --scope SCOPE` writes the findings again from what a run stored, and `python -m oxdroop playback --scope SCOPE` plays its ECSM waveforms back again and then writes the findings.
+`.ci/run` installs the system packages it needs, checks that the tools below are on the machine, and calls `make check`. `OXDROOP_JOBS` sets the number of worker processes (default: the number of cores). Other targets are `make lvs` (netgen on every committed netlist against the kit CDL) and `make bench` (the `ci` scope from an empty cache, with each stage's time, transient count and workers' time in ngspice's transients, circuit loads and the rest). `python -m oxdroop findings --scope SCOPE` writes the findings again from what a run stored, and `python -m oxdroop playback --scope SCOPE` plays its ECSM waveforms back again and then writes the findings.
 
 ## Tools the project needs
 
@@ -46,7 +46,19 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Wh
 
 ## Scopes and libraries
 
-`flow.toml` names the scopes. `ci` holds clkbuf_8 at both kit corners and a221oi_2, ebufn_4 and sdfrtp_1 at tt_025C_1v80, with one dropped-supply step per family (tt_025C_1v77 and ss_n40C_1v25), and `full` the eight combinational cells, ebufn_4 and both flops at both corners and all twelve steps (tt_025C_1v79 to 1v74, ss_n40C_1v27 to 1v22). A cell is measured at a step when its family base met the kit median. The full scope first refines the kit corners' grids at interval midpoints and writes them at the end of `flow.toml`, where they are committed for every later run. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median, its drop derates, its ECSM playback and, for a flop, its constraints' held-out points and second method meet their bounds. A three-state output's tables are indexed by the external load plus its own pin capacitance, as OpenSTA looks them up, so signoff's arcs check cannot judge them and ebufn_4 stays out of the released libraries on a 'tool:' row. `libs` removes `build/SCOPE/` when it starts, and exits with status 1 when a cell of the scope has no table or OpenSTA's lookup of a three-state output misses its transistor-level run. A wrong setting in `flow.toml` or a wrong `--scope` prints one line naming the key and exits with status 2. `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep (nine points a table in `full`, three in `ci`) writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). The playback stage then plays every written ECSM waveform into an extracted clkbuf_8 receiver. At six off-grid points of each arc and edge, the interpolated waveform's arrival at the receiver's output must lie within 5% or 2 ps of the transistor-level chain of the driver and the receiver, or the cell is left out at that corner (`validate/playback.csv`, `playback/playback.md`). The findings stage then compares every measured cell with the kit's tables at every point of the kit's grid, every dropped step with the shipped table of its family base, and the receiver's arrival with a ramp of each table's slew with its arrival with the ECSM waveform, and writes the points past 5% or 2 ps worst first to `build/SCOPE/findings/` (`kit.csv`, `drift.csv`, `ramp.csv` and `findings.md`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
+`flow.toml` names the scopes. `ci` holds clkbuf_8 at both kit corners and a221oi_2, ebufn_4 and sdfrtp_1 at tt_025C_1v80, with one dropped-supply step per family (tt_025C_1v77 and ss_n40C_1v25), and `full` the eight combinational cells, ebufn_4 and both flops at both corners and all twelve steps (tt_025C_1v79 to 1v74, ss_n40C_1v27 to 1v22). A cell is measured at a step when its family base met the kit median. The full scope first refines the kit corners' grids at interval midpoints and writes them at the end of `flow.toml`, where they are committed for every later run. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median, its drop derates, its ECSM playback and, for a flop, its constraints' held-out points and second method meet their bounds. A three-state output's tables are indexed by the external load plus its own pin capacitance, as OpenSTA looks them up, so signoff's arcs check cannot judge them and ebufn_4 stays out of the released libraries on a 'tool:' row. `libs` removes `build/SCOPE/` when it starts, and exits with status 1 when a cell of the scope has no table or OpenSTA's lookup of a three-state output misses its transistor-level run. A wrong setting in `flow.toml`, a wrong `--scope`, a missing netlist or a missing signoff scope file prints one line naming the file and the key and exits with status 2 before anything runs, and a second command on a scope that another process is building ends at once with status 1 (`doc/method.md`, Checks before a run). `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep (nine points a table in `full`, three in `ci`) writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). The playback stage then plays every written ECSM waveform into an extracted clkbuf_8 receiver. At six off-grid points of each arc and edge, the interpolated waveform's arrival at the receiver's output must lie within 5% or 2 ps of the transistor-level chain of the driver and the receiver, or the cell is left out at that corner (`validate/playback.csv`, `playback/playback.md`). The findings stage then compares every measured cell with the kit's tables at every point of the kit's grid, every dropped step with the shipped table of its family base, and the receiver's arrival with a ramp of each table's slew with its arrival with the ECSM waveform, and writes the points past 5% or 2 ps worst first to `build/SCOPE/findings/` (`kit.csv`, `drift.csv`, `ramp.csv` and `findings.md`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
+
+## Adding a kit cell or a scope
+
+A cell is characterised from its committed extracted netlist, so a new kit cell needs five steps before a run:
+
+1. an entry in `[cells]` of `flow.toml` with its class (`nand3_1 = "NAND"`), and the cell in the `cells` list of each scope that should build it;
+2. its extraction into the committed folder, `python -m oxdroop.extract extract --cells nand3_1 --out tests/cases/cells`;
+3. netgen against the kit CDL, `python -m oxdroop.extract lvs --cells nand3_1`, which must pass;
+4. the cell's full name in the `[library]` cells of `signoff/scope_SCOPE.toml` and `signoff/scope_SCOPE_unreleased.toml`;
+5. a commit of the netlist with the rest.
+
+A new scope needs both signoff scope files. `signoff/scope_SCOPE_unreleased.toml` names the unreleased library of each kit corner, which the kit-median stage reads through `signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased`, and `signoff/scope_SCOPE.toml` names the kit corners and steps of the released libraries, which `signoff run signoff/oxdroop_hd.toml -D scope=SCOPE` judges. Each command checks the scope before it starts. A missing netlist, a missing or mismatched scope file, or a value of `flow.toml` out of its range prints one line naming the file, the key and the value, and exits with status 2 before anything is simulated or removed.
 
 ## Open items
 

@@ -2,6 +2,18 @@
 
 These notes give the method as the code runs it, where it differs from or adds to the plan.
 
+## Checks before a run
+
+Every command of a scope (`libs`, `bench`, `gate`, `findings`, `playback`, and the side study) reads `flow.toml` and checks what the run will need before it removes or simulates anything:
+
+- the type and range of every value: seeds are integers of 0 or more, bounds and the receiver's load positive, the held-out and playback counts at least two (the draw always takes the first and the last interval), the sweep at least two steps (the fit has two terms) with every step and direct drop leaving a positive supply, the load margin above 1, and the ECSM fractions increasing within 0.01 to 0.99, where the reduction finds every crossing;
+- every committed grid, which must increase strictly and lie inside the kit's first and last index of its table, with a three-state output's loads taken outside the cell as the bench applies them;
+- the kit, each corner's Liberty file and each cell of `[cells]` in it;
+- the committed netlist of every cell of the scope and of the playback receiver in `tests/cases/cells/`;
+- `signoff/scope_SCOPE_unreleased.toml` and `signoff/scope_SCOPE.toml` (for the side study `signoff/scope_study_KIND.toml`), which must list the scope's cells and corners, in any order, and name only the scope's own library paths.
+
+A failure is one line naming the file, the key and the value, and the command exits with status 2. A command then takes an flock on `build/SCOPE.lock`, beside the folder that `libs` removes, and holds it until the process ends. A second command on the same scope ends at once with status 1 and one line naming the holder's process, command and start, and removes nothing. The kernel drops the lock of a process that ends, so a record left in the file names a process that was killed, and the next command takes the lock over with a line that names it. Another scope has its own lock and runs beside it.
+
 ## Stages and libraries
 
 `oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, refinement (full scope only), characterisation of the kit corners, the unreleased write, the kit medians, characterisation of the steps, report_dcalc, the sweep, the playback, the findings and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
@@ -121,6 +133,7 @@ Neither term changes with temperature or process corner. Magic extracts with the
 - The maximum step is the longer of the input ramp and the kit's transition at that point, divided by 25. It depends on the point alone, so that a rerun of the same point steps the same way.
 - The window of each edge is the ramp plus the delay plus four transitions. At the first point of a table these come from the kit's tables there. Later points take the previous point's measured delay and transition, scaled by the kit's ratio between the two points. A window is doubled, at most twice, when the output has not left its start band or has not reached 99%.
 - The cache key masks the project's folder in the deck text, so that a copy of the project is served from the copied cache.
+- The session times each `tran` command and each circuit load (the library's reset, the setup commands and the circuit) in ngspice. Every block returns its worker's running totals and cache hits with its results. A pool's worker time counts each worker from the pool's start to its shutdown, the idle tail after its last block included, and the executor starts one worker a block up to its count. `libs` prints, per stage, the worker time, the time in `tran`, the loads and their time, the cache hits, the idle tails, the rest, and the worker time over the time in `tran`, and keeps them in `build/SCOPE/stages.json`.
 
 ## Edge acceptance
 

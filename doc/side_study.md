@@ -34,6 +34,8 @@ The columns were made by these commands:
 | C-only | `OXDROOP_JOBS=3 python -m oxdroop.study --kind c --scope ci` | `build/study/c/kit_medians.csv` |
 | Schematic | `OXDROOP_JOBS=3 python -m oxdroop.study --kind schematic --scope ci` | `build/study/schematic/kit_medians.csv` |
 
+The ci scope held exactly these two cells at both corners when the study was run. It has grown since, so the study now has its own scope in `flow.toml`, and the same runs are `python -m oxdroop.study --kind KIND --scope study`. The study has not been run again under that name.
+
 The study columns were run again at commit a49887d, with the bench that made the RC column (`reltol` 1e-4, the step bounded by the longer of the ramp and the transition), and once more at ce1af00 with `OXDROOP_JOBS=1`, the commit of run M, which gave the same medians to the last digit.
 
 The signed medians per arc and table below were read from the four `reference.CORNER.csv` files of the runs named above. The three earlier netlists fall in the same order in 46 of the 48 arc and table medians. The schematic is the fastest, C-only lies between, and RC is the slowest. The exceptions are the falling delay and fall transition of clkbuf_8 at ss, where C-only is slightly slower than RC. The schematic is faster than the kit in every arc and table median, and its signed median per cell and corner runs from -9.6% to -28%. The error is lowest for C-only with a221oi_2, and for RC with clkbuf_8. We read this as a comparison of netlists, not as a reason to change the library's extraction.
