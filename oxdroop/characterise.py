@@ -7,7 +7,7 @@ from . import sequences
 from .arcs import cell_arcs
 from .arcs.sequential import constraints as flop_constraints
 from .bench.runner import run_blocks
-from .bench.search import measure_or_search
+from .search import measure_or_search
 from .config import short_name
 from .kit import Kit
 from .planning import (block_for, bench_options, capacitance_requests, cell_circuit, grid_requests, heldout_points,

@@ -9,7 +9,7 @@ from oxdroop.arcs.sequential import (HOLD, PULSE_WIDTH, RECOVERY, REMOVAL, SETUP
 from oxdroop.bench import work
 from oxdroop.bench.reduce import MeasureError, last_crossing, reduce_probe
 from oxdroop.bench.runner import layout, schedule_params, window_for
-from oxdroop.bench.search import FAILED, Searched, margin
+from oxdroop.search import FAILED, Searched, margin
 from oxdroop.config import Flow
 from oxdroop.constraints import SearchError
 from oxdroop.kit import FlipFlop, Kit
@@ -483,7 +483,7 @@ def test_negative_clock_or_preset_is_refused(clocked_on, preset_pin):
 @pytest.mark.parametrize("late, caught", [(0.0, False), (0.09, False), (0.11, True)])
 def test_a_shifted_move_that_crossed_away_from_its_place_is_caught(late, caught):
     from oxdroop.bench.reduce import placement_error
-    from oxdroop.bench.search import PLACED
+    from oxdroop.search import PLACED
     search = next(search for search in every_search() if "CLK-D/setup" in search.name)
     point, times, params = probe_at(search, 150 * PS)
     grid = numpy.linspace(0.0, times["stop"], 200001)
@@ -514,7 +514,7 @@ def test_a_probe_run_without_q_or_with_a_short_time_axis_fails():
 
 
 def test_a_failed_probe_fails_its_search(monkeypatch):
-    from oxdroop.bench import search as worker
+    from oxdroop import search as worker
     search = next(search for search in every_search() if "CLK-D/setup" in search.name)
     monkeypatch.setattr(worker, "_measure", lambda *arguments: work.failure("ngspice printed an error"))
     monkeypatch.setattr(worker, "_session", lambda: None)

@@ -2,12 +2,12 @@ import math
 from dataclasses import dataclass
 from functools import partial
 
-from .. import constraints, sequences
-from . import cache as result_cache
-from . import work
-from .reduce import MeasureError
-from .runner import LoadError, Sized, _measure, _session, measure_block
-from .session import SessionError
+from . import constraints, sequences
+from .bench import cache as result_cache
+from .bench import work
+from .bench.reduce import MeasureError
+from .bench.runner import LoadError, Sized, _measure, _session, measure_block
+from .bench.session import SessionError
 
 PUSHOUT = 0.10  # clock-to-Q may grow by this share of its value at an ample offset
 SETTLED = 0.10  # of the supply, between Q's end and the rail it must reach

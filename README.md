@@ -31,10 +31,10 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Wh
 
 | Path | Holds |
 |---|---|
-| `oxdroop/` | the package: kit reader, function strings, request planning, table assembly, validation, Liberty writer and reader, the release (`release.py`), the gate (`gate.py`), datasheets (`datasheet.py`), the sweep, the ECSM playback (`playback.py`) and the findings (`findings.py`) |
+| `oxdroop/` | the package: kit reader, function strings, request planning, table assembly, validation, Liberty writer and reader, the release (`release.py`), the gate (`gate.py`), datasheets (`datasheet.py`), the sweep, the ECSM playback (`playback.py`), the findings (`findings.py`), the checks before a run (`preflight.py`) and the build lock (`lock.py`) |
 | `oxdroop/sta/` | OpenSTA's `report_dcalc` of a three-state output (`dcalc.tcl`) against a transistor-level run at the same external load |
 | `oxdroop/arcs/` | arcs derived from the kit's function, three_state strings and ff groups: combinational, three-state, and the flops' clock, clear and constraint arcs |
-| `oxdroop/sequences.py`, `oxdroop/constraints.py` | the flops' scheduled runs, and the bracketed Brent search and the bisection that find setup, hold, recovery, removal and pulse width |
+| `oxdroop/sequences.py`, `oxdroop/constraints.py`, `oxdroop/search.py` | the flops' scheduled runs, the bracketed Brent search and the bisection that find setup, hold, recovery, removal and pulse width, and the worker's side of a search |
 | `oxdroop/bench/` | session, runner, reduction of each run, cache, and the requests, blocks and results they pass |
 | `oxdroop/decks/` | deck templates: `comb.sp`, `tristate.sp` with the switched holding source on a three-state output, `seq.sp` whose inputs move by a schedule, `playback.sp` that plays a waveform into the receiver, and `receiver.sp` that adds the receiver to a driver's deck |
 | `oxdroop/extract/` | Magic extraction script, the terminal step that turns off the models' terminal resistance where Magic's network holds it, reducer and netgen LVS |
