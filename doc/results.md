@@ -449,6 +449,21 @@ Runs C26 and C27, `.ci/run` at ab1b504 and at the final code baad857 on two and 
 
 Run P3, the stage alone on two workers from an empty cache, took 6 minutes 13 seconds: 14 s for the receiver, 89 s for 276 waveform runs (138 at the ramp points, 138 at the gate's points) and 253 s for 150 chain runs. In a probe on one worker, three chain runs at the first three slews and 5 fF with their deck's load took 18.2 s for a221oi_2 and 32.2 s for sdfrtp_1, against 15.4 s and 21.4 s for the bench's own runs of the same points, so a chain costs about twice its driver's run. We did not time the load apart.
 
+## Bench overhead
+
+Each stage's pools record the time their workers lived, the time ngspice spent in `tran` commands and in circuit loads, the cache hits and the workers' idle tails (`method.md`, Bench). Run M2, `make bench` on two workers from an empty cache on the ci scope of that day (with sdfrtp_1 at tt), gave:
+
+| Stage | Wall | Worker time | In `tran` | Loads | In loads | Idle | Rest | Worker time over `tran` |
+|---|---|---|---|---|---|---|---|---|
+| characterise | 2,131.0 s | 4,256.9 s | 3,158.6 s | 22 | 161.3 s | 29.7 s | 907.3 s | 1.35 |
+| characterise steps | 35.6 s | 35.5 s | 14.9 s | 2 | 12.9 s | 0.4 s | 7.2 s | 2.38 |
+| report_dcalc | 7.4 s | 7.3 s | 0.4 s | 1 | 5.5 s | 0.2 s | 1.2 s | 20.44 |
+| sweep | 346.7 s | 692.7 s | 478.4 s | 8 | 70.3 s | 10.9 s | 133.2 s | 1.45 |
+| playback | 171.8 s | 342.4 s | 207.7 s | 11 | 61.0 s | 9.8 s | 63.9 s | 1.65 |
+| all stages | | 5,334.9 s | 3,859.9 s | 44 | 311.1 s | 51.0 s | 1,112.8 s | 1.38 |
+
+The workers lived 1.38 times as long as their transients took. A load took 7.1 s on average, and the 44 loads were 6% of the worker time. The rest, 21%, is all else a worker does between its transients and loads (its start, the reading of each run's vectors, the reductions, `alterparam` and `reset`), which we did not time apart. sdfrtp_1's constraint searches hold most of the transients in long blocks of one deck each. The ci scope with inv_1, nand2_1 and dfrtp_1 in its place has more and shorter blocks, and its runs give their own ratio under Stage times. Run M2 shared the machine with runs C29 and C30, so its times are an upper bound. The fourth review's figure of 3.6 came from a scope of clkbuf_8, inv_1 and nand2_1 at tt alone, with ten loads of about 9 s against 71 s of transients.
+
 ## Stage times
 
 | Stage | Run C9, ci scope, nine sweep points, 2 workers | Run C11, ci scope, three sweep points, 2 workers | Run C13, ci scope with sdfrtp_1 at tt, 2 workers | Run U, full scope, 5 workers | Run V, full scope with both flops, 5 workers |
@@ -539,6 +554,8 @@ Every block of run C21 took about 1.5 times as long as the same block of run C18
 | C26 | ab1b504 | `.ci/run` on a clean clone with an empty HOME, bound to two cores: exit 0 in 6,387 s (characterise 4,028 s, sweep 491 s, playback 309 s, signoff's faults check 1,022 s), 956 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught with `playback_ns_as_ps` among them, and `ebufn_4_enable_swapped` on its 'tool:' row; run C27 and other jobs ran on the other cores for much of it | 2 | 2026-12-21 |
 | C27 | baad857 | `.ci/run` on a clean clone with an empty HOME, bound to the other six cores beside run C26: exit 0 in 3,109 s (characterise 1,568 s, sweep 356 s, playback 290 s), 956 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, the same fault entries caught | 6 | 2026-12-21 |
 | C28 | dfbaee8 | `.ci/run` on a clean clone with an empty HOME and the default worker count, alone on the machine: exit 0 in 2,885 s (characterise 1,449 s, sweep 276 s, playback 282 s, signoff's faults check 437 s), 955 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught with `playback_ns_as_ps` among them, and `ebufn_4_enable_swapped` on its 'tool:' row | 8 | 2026-12-21 |
+| M2 | a792a1e | `make bench` on a clean clone with an empty HOME, bound to two cores beside runs C29 and C30: exit 0 in 2,726 s, with the overhead table under Bench overhead | 2 | 2026-12-21 |
+| C29 | 970b8d8 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2 and C30 and a design review's ngspice runs: exit 0 in 3,557 s (characterise 2,228 s, sweep 199 s, playback 169 s, signoff's faults check 602 s), signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
