@@ -775,3 +775,83 @@ Before the fourth review's repairs were coded, their design (the checks of ``flo
      - low
      - The README's "Adding a kit cell or a scope" gives both, and the results give the overhead of a ``make bench`` run with its run.
      - ``README.md``; ``doc/results.md`` (Bench overhead)
+
+Review of the proof
+-------------------
+
+Before the proof was coded, one reviewer had the specification and the plan's section "Proof" and worked concrete paths through it. It wrote its own 4-bit accumulator, mapped it with Yosys 0.69 onto libraries cut from the kit's tt and ss Liberty (the ci scope's cells, the full scope's, a tt step's and smaller sets), timed it with OpenSTA 3.1.0, wrote and read its SDF, and rebuilt the worst ci path (dfrtp_1 through inverters, NANDs and a221oi_2 into dfrtp_1) in ngspice 45 from the committed extracted netlists with the cells beside it, the port load and a flop at D. It ran no ``.ci/run`` and no characterisation, and every OpenSTA figure it gave came from the kit's tables, where the chain was 12.4% slower than OpenSTA (1.2008 ns against 1.0688 ns), 3.2% of it from chaining the stages. Its findings are T1 to T13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The unreleased libraries of the ci scope's ss corner and steps hold only clkbuf_8 (and a221oi_2 at tt_025C_1v77), so ``dfflibmap`` stops on them, and the full scope's tt steps make abc fail. "Every kit corner and step" cannot all be mapped.
+     - high
+     - Every unreleased library of the scope is mapped where it holds an inverter, a buffer, a NAND or NOR and dfrtp_1, and every other one is listed in ``proof/mapping.csv`` with what it lacks. Paths are timed on each library that maps.
+     - ``tests/test_proof.py`` (a library lacking each of the four is listed with it); ``proof/mapping.csv`` of the ci runs
+   * - T2
+     - No released cell of the ci scope lies on a path, so a path miss could never fail CI through a release, and a side input held the other way leaves no edge at D, so the chain fails outright rather than missing by 10%.
+     - high
+     - A chain that cannot be measured fails ``libs`` with its readings, as any failed check does. A path that misses leaves its cells out and needs pending rows that quote it. The fault entry expects the chain's failure.
+     - the entry ``path_side_input_swapped``; ``tests/test_proof.py`` (no edge at D fails)
+   * - T3
+     - ``report_checks -format json`` gives no edge per pin and keeps four significant digits whatever ``-digits`` says, so a chain builder cannot tell xor2_1's B fall to X fall from its rise.
+     - high
+     - The text report with ``-digits 6`` and the edge marks is parsed, and a line it does not know fails the parse.
+     - ``tests/test_proof.py`` (the two-stage path summed by hand, and garbled reports)
+   * - T4
+     - The launching Q net is an output port with ``set_load`` 5 fF, and leaving it out moves the first path by -36.4 ps (3.0%).
+     - medium
+     - Every path net that is a port gets a capacitor of the output load.
+     - the chains of the ci run
+   * - T5
+     - abc needs a buffer: inv_1, nand2_1 and dfrtp_1 alone give "Current library is not available", and the ci tt set maps only because clkbuf_8 is in it.
+     - medium
+     - A buffer is one of the classes a library must hold to be mapped, and its absence is listed as ``BUF``.
+     - ``tests/test_proof.py`` (without clkbuf_8 the library lacks BUF)
+   * - T6
+     - ``write_sdf`` writes dfrtp_1's RESET_B to Q IOPATH as zero, while ``report_dcalc`` gives 0.2366 ns, and the arrival check cannot see it because no clear arc lies on a setup path.
+     - medium
+     - None in the stage. The SDF is compared where it is used, on the timed paths. The clear arc stands in ``signoff/pending`` as ``oxdroop:proof:sdf_clear_arc`` with what was seen.
+     - the pending row
+   * - T7
+     - At OpenSTA's default three digits the SDF moves an arrival by up to 0.797 ps, more than one step of its rounding.
+     - medium
+     - The SDF is written with six digits, and each arrival must agree within half a unit of the last digit for every pin on the path.
+     - ``tests/test_proof.py`` (the two-stage SDF read back, and a difference just past the bound)
+   * - T8
+     - With the SDC period of 2 ns at ss, the launching flop misses setup on the measured edge and the chain never sees it.
+     - medium
+     - The chain's clock edges are twice OpenSTA's arrival apart and at least 1 ns, whatever the period, and the period is 20 ns so that every path meets setup at ss.
+     - the chains of the runs; ``[proof]`` in ``flow.toml``
+   * - T9
+     - "The three worst setup paths" also returned rst_n recovery checks, and one path launched and captured at the same flop.
+     - medium
+     - Paths run from a flop's clock pin to a flop's data pin in the clock's path group, one to an endpoint, and a flop that both launches and captures is given a capturing copy of its own.
+     - the ci run's paths (``proof/paths.csv``)
+   * - T10
+     - Holding a221oi_2's B1 and B2 at (1,0) instead of (0,1) moves the first path by 37.7 ps (3.1%).
+     - low
+     - Each cell takes the state slowest at most of the four table points around OpenSTA's slew and load, as characterisation recorded them, and the state of the nearest point on a tie. The states are written with each path.
+     - ``tests/test_proof.py`` (unequal counts in both orders, a tie near each end)
+   * - T11
+     - OpenSTA loads a net with each pin's capacitance for the edge, 8.600 fF against 8.923 fF from ``capacitance`` on one fall.
+     - low
+     - The net check sums ``rise_capacitance`` or ``fall_capacitance`` for the net's edge.
+     - ``tests/test_proof.py`` (the two-stage nets, and one load off by 2 aF)
+   * - T12
+     - A clock ramp of 0.05 ns from rail to rail instead of a 20% to 80% slew of 0.05 ns moves the first path by -7.5 ps.
+     - low
+     - The clock and data ramps are the bench's full ramps of their slews.
+     - the chain builder
+   * - T13
+     - No run covered the CI budget row of the fourth plan review: inv_1 and nand2_1 add about 352 transients at tt, and dfrtp_1's 66 searches replace sdfrtp_1's 246.
+     - medium
+     - ``.ci/run`` on two cores after the change, named in ``doc/results.md``.
+     - the ci run named in ``doc/results.md`` (Stage times)

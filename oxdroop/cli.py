@@ -12,6 +12,7 @@ from . import gate as release_gate
 from . import findings as kit_findings
 from . import playback as ecsm_playback
 from . import lock, preflight, refine, release, sta, sweep
+from . import proof as design_proof
 from .bench import runner
 from .config import ROOT, ConfigError, Flow, jobs, short_name
 from .kit import Kit
@@ -92,14 +93,26 @@ def libs(scope, workers=None, cache=None):
         return max(1, print_failures(models))
     print_playback_misses(played, headers, flow)
     try:
+        timed = stages.run("proof", lambda: run_proof(flow, kit, out, workers, corners + steps))
+    except design_proof.ProofError as error:
+        print(f"\nproof: {error}")
+        return max(1, print_failures(models))
+    path_status = print_path_misses(timed[1], flow)
+    try:
         found = stages.run("findings", lambda: run_findings(flow, scope, kit, out))
     except kit_findings.FindingsError as error:
         print(f"\nfindings: {error}")
         return max(1, print_failures(models))
     stages.run("release", lambda: release.release(flow, scope, out, corners + steps, headers, models, kit, found))
+    try:
+        stages.run("map released", lambda: design_proof.map_released(
+            flow, out, lambda corner: release_gate.library_path(out, "lib", corner, flow), corners + steps))
+    except design_proof.ProofError as error:
+        print(f"\nproof: {error}")
+        return max(1, print_failures(models))
     (out / "stages.json").write_text(json.dumps({"jobs": workers, "stages": stages.rows}, indent=1))
     print_stages(stages.rows, workers)
-    return max(print_failures(models), dcalc_status)
+    return max(print_failures(models), dcalc_status, path_status)
 
 
 def print_dcalc_misses(rows):
@@ -118,6 +131,41 @@ def print_playback_misses(played, headers, flow):
         print("\nECSM playback misses the transistor-level chain (all rows in validate/playback.csv)")
         for line in missed:
             print(f"  {line}")
+
+
+def run_proof(flow, kit, out, workers, corners):
+    return design_proof.proof(flow, kit, out, workers,
+                              lambda corner: release_gate.library_path(out, "unreleased", corner, flow), corners)
+
+
+def print_path_misses(rows, flow):
+    """A path that misses leaves its cells out of that corner's released library, and a chain that could not be
+    measured fails the run."""
+    bound = float(flow.proof["bound_pct"])
+    missed = [row for row in rows if row[12] or abs(float(row[10])) > bound]
+    if missed:
+        print("\nTimed paths that miss the transistor-level chain (all rows in proof/paths.csv)")
+        for row in missed:
+            print(f"  {row[12]}" if row[12] else
+                  f"  {row[0]} path {row[1]} {row[2]} to {row[3]}: {float(row[10]):+.2f}% against {bound:.2f}%")
+    return 1 if any(row[12] for row in rows) else 0
+
+
+def proof(scope):
+    flow = Flow()
+    _, corners = flow.scope(scope)
+    corners += flow.steps(scope)
+    out = BUILD / scope
+    try:
+        _, rows = run_proof(flow, Kit(flow.kit), out, jobs(), corners)
+        status = print_path_misses(rows, flow)
+        design_proof.map_released(flow, out, lambda corner: release_gate.library_path(out, "lib", corner, flow),
+                                  corners)
+    except design_proof.ProofError as error:
+        print(f"proof: {error}")
+        return 1
+    print(f"proof: {out / 'proof' / 'proof.md'}")
+    return status
 
 
 def run_playback(flow, scope, kit, out, workers, corners):
@@ -214,11 +262,12 @@ def bench(scope):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="oxdroop")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("libs", "bench", "gate", "findings", "playback"):
+    for name in ("libs", "bench", "gate", "findings", "playback", "proof"):
         command = commands.add_parser(name)
         command.add_argument("--scope", default="ci")
     arguments = parser.parse_args(argv)
-    run = {"libs": libs, "gate": gate, "bench": bench, "findings": findings, "playback": playback}[arguments.command]
+    run = {"libs": libs, "gate": gate, "bench": bench, "findings": findings, "playback": playback,
+           "proof": proof}[arguments.command]
 
     # A wrong setting is the user's to fix, so it gets one line and the status of a usage error. The scope is
     # checked first, so that gate names a wrong scope rather than its missing output.

@@ -17,7 +17,7 @@ class ConfigError(Exception):
 # The tables keyed by names (cells, the ngspice options, refined grids, a scope's limited cells) are checked
 # for their shape instead of their keys.
 TOP_KEYS = ("kit", "library")
-TOP_TABLES = ("cells", "sweep", "ecsm", "seeds", "bench", "refinement", "accuracy", "playback")
+TOP_TABLES = ("cells", "sweep", "ecsm", "seeds", "bench", "refinement", "accuracy", "playback", "proof")
 TOP_OPTIONAL = ("scope", "spice", "refined")
 SETTINGS = {
     "sweep": ("step_mv", "steps", "families", "direct_drops_mv"),
@@ -27,6 +27,8 @@ SETTINGS = {
     "refinement": ("passes",),
     "accuracy": ("table_pct", "table_ps", "heldout_points", "kit_median_pct"),
     "playback": ("receiver", "receiver_load_ff", "points", "load_margin"),
+    "proof": ("design", "top", "clock", "period_ns", "clock_slew_ns", "input_slew_ns", "output_load_pf", "paths",
+              "bound_pct"),
 }
 OPTIONAL_SETTINGS = {"spice": ("options",)}
 CORNER = ("name", "process", "temp", "vdd", "role")
@@ -83,6 +85,7 @@ class Flow:
         self.supply_tolerance = self._positive("bench", "supply_tolerance_mv") / 1000.0  # volts
         self.accuracy = dict(self.data["accuracy"])
         self.playback = dict(self.data["playback"])
+        self.proof = dict(self.data["proof"])
         self.refined = self.data.get("refined", {})
         self._corners = {}
         for entry in self.data["corner"]:
@@ -263,6 +266,14 @@ class Flow:
             raise self._error("[playback] receiver", f"must be a cell of [cells], not {playback['receiver']!r}")
         self._positive("playback", "receiver_load_ff")
         self._count("[playback] points", playback["points"], 2)
+        proof = data["proof"]
+        for key in ("design", "top", "clock"):
+            if not isinstance(proof[key], str) or not proof[key]:
+                raise self._error(f"[proof] {key}", f"must be a name, not {proof[key]!r}")
+        for key in ("period_ns", "clock_slew_ns", "input_slew_ns", "output_load_pf", "bound_pct"):
+            self._positive("proof", key)
+        self._count("[proof] paths", proof["paths"], 1)
+
         # A margin of 1 or less would take a negative capacitor off the receiver's input.
         margin = self._positive("playback", "load_margin")
         if not margin > 1:

@@ -13,6 +13,7 @@ from .kit import Kit, KitError, kit_load
 from .liberty.check import HeaderError, header_problems
 from .planning import corner_points, three_state_outputs
 from .playback import PLAYBACK_COLUMNS, RECEIVER_COLUMNS
+from .proof import MAPPING_COLUMNS, PATH_COLUMNS, path_error
 from .sweep import SweepPoint, delay_column, every_supply, judge, supplies, swept_arcs, swept_corners, sweep_points
 from .arcs.sequential import constraints as flop_constraints
 from .refine import COLUMNS as MIDPOINT_COLUMNS, midpoint_count
@@ -98,6 +99,7 @@ class Figures:
     dcalc: list = field(default_factory=list)
     dcalc_problems: list = field(default_factory=list)
     playback: list = field(default_factory=list)
+    paths: list = field(default_factory=list)
 
 
 def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
@@ -254,6 +256,39 @@ def read_figures(flow, kit, out, pairs, pattern="grid", scope=None):
                     f"playback {row['arc']} {row['edge']} at load {item['load']:g}, below the least load "
                     f"{least[(row['corner'], row['edge'])]:g}")
         entry(row["cell"], row["corner"], path).playback.append(item)
+
+    # TIMED PATHS
+    # Every cell on a path is judged by it, the flops at both ends included.
+    path = out / "proof" / "mapping.csv"
+    mapped = {}
+    for row in read_csv(path, MAPPING_COLUMNS):
+        if row["stage"] == "unreleased":
+            mapped[row["corner"]] = row["mapped"] == "yes"
+    lacking = sorted({corner.name for corner in corners} - set(mapped))
+    if lacking:
+        raise ReleaseError(f"{path} has no row of {', '.join(lacking)}")
+    path = out / "proof" / "paths.csv"
+    timed = Counter()
+    bound = float(flow.proof["bound_pct"])
+    for row in read_csv(path, PATH_COLUMNS):
+        timed[row["corner"]] += 1
+        if not mapped.get(row["corner"]):
+            raise ReleaseError(f"{path} times a path at {row['corner']}, where acc4 was not mapped")
+        item = {"corner": row["corner"], "path": row["path"], "start": row["start"], "end": row["end"],
+                "sta": number(row["sta_ns"], path), "bound": bound}
+        if row["failure"].strip():
+            item["error"] = row["failure"]
+        else:
+            item["chain"] = number(row["chain_ns"], path)
+            item["error"] = path_error(item["sta"], item["chain"])
+        for cell in sorted({entry_cell.split(":", 1)[1] for entry_cell in row["cells"].split()}):
+            if (full_name(cell), row["corner"]) not in figures:
+                raise ReleaseError(f"{path} puts {cell} on a path at {row['corner']}, where the scope does not "
+                                   "build it")
+            entry(full_name(cell), row["corner"], path).paths.append(item)
+    for corner, done in mapped.items():
+        if done and timed[corner] != int(flow.proof["paths"]):
+            raise ReleaseError(f"{path} holds {timed[corner]} paths at {corner}, not {flow.proof['paths']}")
 
     # DERATES
     swept = {corner.name for corner in swept_corners(flow, corners)}
@@ -525,6 +560,22 @@ def playback_misses(item):
     return [row for row in item.playback if "bound" not in row or row["error"] > row["bound"]]
 
 
+def path_misses(item):
+    return [row for row in item.paths if isinstance(row["error"], str) or abs(row["error"]) > row["bound"]]
+
+
+def path_figure(row):
+    if isinstance(row["error"], str):
+        return row["error"]
+    return f"{abs(row['error']):.2f}% against {row['bound']:.2f}%"
+
+
+def worst_path(rows):
+    """The failed path first, then the path of the largest error, whatever its sign."""
+    return max(rows, key=lambda row: (isinstance(row["error"], str),
+                                      0.0 if isinstance(row["error"], str) else abs(row["error"])))
+
+
 def playback_where(row):
     return f"{row['arc']} {row['edge']} at slew {row['slew']:.4g} load {row['load']:.4g}"
 
@@ -561,6 +612,8 @@ def gate_failures(item):
                         f"{row.get('error') or row['miss']}")
     for row in playback_misses(item):
         failures.append(f"playback {playback_where(row)}: {describe(row, 'error')}")
+    for row in path_misses(item):
+        failures.append(f"path {row['path']} {row['start']} to {row['end']} at {row['corner']}: {path_figure(row)}")
     for row in midpoint_misses(item):
         where = f" at slew {row['slew']:.4g} load {row['load']:.4g}" if "bound" in row else ""
         failures.append(f"midpoint {row['arc']} {row['table']}{where} after the last refinement pass: "
@@ -620,6 +673,9 @@ def quoted_figures(item, bound, kit_corner=True):
     missed = playback_misses(item)
     if missed:
         words.append(f"playback {describe(worst(missed), 'error')}")
+    missed = path_misses(item)
+    if missed:
+        words.append(f"path {path_figure(worst_path(missed))}")
     if item.derate_misses:
         words.append(item.derate_misses[0].split(": ", 1)[1])
     if item.missing:

@@ -7,6 +7,7 @@ from .planning import NETLISTS, netlist_path
 
 SIGNOFF = ROOT / "signoff"
 GRID_TOLERANCE = 1e-9  # relative, between a committed grid's ends and the kit's
+PROOF_FLOP = "dfrtp_1"  # whose clock-to-Q table the proof's clock slew indexes
 
 
 def shown(path):
@@ -21,6 +22,7 @@ def check(flow, scope, study=None):
     check_fractions(flow)
     kit = check_kit(flow)
     check_grids(flow, kit)
+    check_proof(flow, kit)
     cells, corners = flow.scope(scope)
     kit_corners = [corner.name for corner in corners]
     if study:
@@ -82,6 +84,22 @@ def check_grids(flow, kit):
                         if value < low * (1 - GRID_TOLERANCE) or value > high * (1 + GRID_TOLERANCE):
                             raise ConfigError(f"{place}.{axis}: must lie inside the kit's index from {low:g} to "
                                               f"{high:g}, not {value!r}")
+
+
+def check_proof(flow, kit):
+    """The proof's design, and its slews and load inside the kit's index of the flop's clock-to-Q table."""
+    settings = flow.proof
+    design = ROOT / settings["design"]
+    if not design.is_file():
+        raise ConfigError(f"{flow.path.name}: [proof] design: {settings['design']!r} is missing")
+    for family in flow.families:
+        slews, loads = kit.load_grid(family, PROOF_FLOP, "Q", "CLK")
+        for key, index in (("clock_slew_ns", slews), ("input_slew_ns", slews), ("output_load_pf", loads)):
+            value = float(settings[key])
+            if not float(index[0]) <= value <= float(index[-1]):
+                raise ConfigError(f"{flow.path.name}: [proof] {key}: must lie inside the kit's index of "
+                                  f"{PROOF_FLOP} at {family}, from {float(index[0]):g} to {float(index[-1]):g}, "
+                                  f"not {settings[key]!r}")
 
 
 # NETLISTS

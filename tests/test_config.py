@@ -100,19 +100,17 @@ def test_unknown_sweep_points_fail(tmp_path):
 # LIMITED CELLS
 def test_a_scope_may_limit_a_cell_to_some_of_its_corners(tmp_path):
     text = (ROOT / "flow.toml").read_text()
-    limited = ('limited = {sdfrtp_1 = ["tt_025C_1v80"], a221oi_2 = ["tt_025C_1v80", "tt_025C_1v77"], '
-               'ebufn_4 = ["tt_025C_1v80"]}')
-    assert limited in text
+    limited = 'dfrtp_1 = ["tt_025C_1v80"]\n'
+    assert "[scope.ci.limited]\n" in text and limited in text
     pairs = [(cell, corner.name) for cell, corner in Flow().pairs("ci")]
-    assert ("sdfrtp_1", "tt_025C_1v80") in pairs and ("sdfrtp_1", "ss_n40C_1v28") not in pairs
+    assert ("dfrtp_1", "tt_025C_1v80") in pairs and ("dfrtp_1", "ss_n40C_1v28") not in pairs
     assert ("ebufn_4", "tt_025C_1v80") in pairs and ("ebufn_4", "ss_n40C_1v28") not in pairs
     assert ("a221oi_2", "tt_025C_1v80") in pairs and ("a221oi_2", "ss_n40C_1v28") not in pairs
     assert ("clkbuf_8", "ss_n40C_1v28") in pairs
     steps = [(cell, corner.name) for cell, corner in Flow().step_pairs("ci")]
     assert ("a221oi_2", "tt_025C_1v77") in steps and ("a221oi_2", "ss_n40C_1v25") not in steps
     path = tmp_path / "flow.toml"
-    for wrong in ('limited = {sdfrtp_1 = ["tt_100C_1v80"]}', 'limited = {dfrtp_1 = ["tt_025C_1v80"]}',
-                  'limited = {sdfrtp_1 = ["tt_025C_1v74"]}'):
+    for wrong in ('dfrtp_1 = ["tt_100C_1v80"]\n', 'sdfrtp_1 = ["tt_025C_1v80"]\n', 'dfrtp_1 = ["tt_025C_1v74"]\n'):
         path.write_text(text.replace(limited, wrong, 1))
         with pytest.raises(ConfigError):
             Flow(path).pairs("ci")
@@ -145,7 +143,7 @@ def test_a_wrong_step_fails(tmp_path, old, new, message):
 
 # KNOWN KEYS
 SEEDS = "heldout = 1808\n"
-CI_CELLS = 'cells = ["clkbuf_8", "a221oi_2", "ebufn_4", "sdfrtp_1"]'
+CI_CELLS = 'cells = ["clkbuf_8", "a221oi_2", "ebufn_4", "inv_1", "nand2_1", "dfrtp_1"]'
 CI_CORNERS = 'corners = ["tt_025C_1v80", "ss_n40C_1v28"]\nsteps = ["tt_025C_1v77"'
 CLKBUF_GRID = '[refined.clkbuf_8.tt_025C_1v80]\n"X.A" = {passes = 1, index_1 = [0.01,'
 INV_GRID = '[refined.inv_1.ss_n40C_1v28]\n"Y.A" = {passes = 1,'
@@ -177,7 +175,7 @@ def keys_known():
 def test_the_committed_flow_file_loads():
     flow = Flow()
     assert flow.path == FLOW and flow.refined["clkbuf_8"]["tt_025C_1v80"]["X.A"]["passes"] == 1
-    assert [len(flow.pairs(name)) for name in ("ci", "full")] == [5, 22]
+    assert [len(flow.pairs(name)) for name in ("ci", "full")] == [7, 22]
     flow.check_scope("ci")
     flow.check_scope("full")
 

@@ -11,6 +11,7 @@ from oxdroop.arcs import DISABLE, cell_arcs
 from oxdroop.config import Flow, full_name
 from oxdroop.kit import Kit, kit_load
 from oxdroop.playback import PLAYBACK_COLUMNS, RECEIVER_COLUMNS
+from oxdroop.proof import MAPPING_COLUMNS, PATH_COLUMNS
 from oxdroop.refine import COLUMNS as MIDPOINT_COLUMNS, midpoint_sites
 from oxdroop.gate import ReleaseError, cell_medians, gate, pending_keys, worst
 from oxdroop.sweep import delay_columns, every_supply, sweep_points
@@ -87,6 +88,7 @@ class Model:
         self.constraint_second = []
         self.midpoints = []
         self.playback = []
+        self.paths = []
 
 
 def test_heldout_error_just_past_its_bound_is_left_out():
@@ -118,6 +120,7 @@ PENDING = (f"oxdroop_hd-ci:liberty:{CELL}/{TT}/present   kit median 18.00%\n"
            f"oxdroop_hd-ci:liberty:ss_n40C_1v25/present   no cell passed; clkbuf_8 kit median 11.00% at {SS}; "
            f"a221oi_2 kit median 12.00% at {SS}\n")
 KIT = Kit("sky130_fd_sc_hd")
+PATH_ROW = f"{TT},1,u1,u2,rise,fall,u1:clkbuf_8 u2:clkbuf_8,,1.0,1.02,-1.96,10.0,"
 
 
 def write_library(path, cells):
@@ -212,6 +215,11 @@ def build(tmp_path, monkeypatch, cells, released, pending_text):
     write_rows(out / "playback" / "receiver.csv", RECEIVER_COLUMNS,
                [[corner, "clkbuf_8", 0.02, 0.01, edge, 0.004, 0.0043, 0.005] for corner in (TT, SS, *STEPS)
                 for edge in ("rise", "fall")])
+    write_rows(out / "proof" / "mapping.csv", MAPPING_COLUMNS,
+               [[TT, "unreleased", "yes", "clkbuf_8=2", ""]] +
+               [[corner, "unreleased", "no", "clkbuf_8", "INV NAND/NOR dfrtp_1"] for corner in (SS, *STEPS)])
+    write_rows(out / "proof" / "paths.csv", PATH_COLUMNS, [PATH_ROW.split(",")[:1] + [rank] + PATH_ROW.split(",")[2:]
+                                                           for rank in (1, 2, 3)])
     (out / "reference").mkdir()
     for corner in (TT, SS):
         write_reference(out / "reference" / f"reference.{corner}.csv", reference[corner])
@@ -908,3 +916,49 @@ def test_a_row_with_a_star_stands_for_every_step_it_matches(built):
     assert gate(Flow(), "ci", built) == 1
     pending.write_text(text.replace(f"kit median 18.00% at {TT}", "kit median 18.00%"))
     assert gate(Flow(), "ci", built) == 1
+
+
+# TIMED PATHS
+def path_row(rank, sta, chain, failure=""):
+    return f"{TT},{rank},u1,u2,rise,fall,u1:clkbuf_8 u2:clkbuf_8,,{sta},{chain},0.0,10.0,{failure}"
+
+
+@pytest.mark.parametrize("sta, chain, passed", [(1.1001, 1.0, False), (1.0999, 1.0, True), (0.8999, 1.0, False),
+                                                (0.9001, 1.0, True)])
+def test_a_released_cell_on_a_path_just_past_the_bound_fails(built, sta, chain, passed):
+    # The error is taken again from the two arrivals, whatever the file's error column says.
+    edit(built / "proof" / "paths.csv", path_row(2, 1.0, 1.02).replace("0.0,10.0", "-1.96,10.0"),
+         path_row(2, sta, chain))
+    assert gate(Flow(), "ci", built) == (0 if passed else 1)
+
+
+def test_a_released_cell_on_a_path_whose_chain_failed_fails(built):
+    edit(built / "proof" / "paths.csv", path_row(3, 1.0, 1.02).replace("0.0,10.0", "-1.96,10.0"),
+         path_row(3, 1.0, "", "tt path 3: no fall edge at D"))
+    assert gate(Flow(), "ci", built) == 1
+
+
+def test_a_missing_path_fails(built):
+    edit(built / "proof" / "paths.csv", path_row(3, 1.0, 1.02).replace("0.0,10.0", "-1.96,10.0") + "\n", "")
+    with pytest.raises(ReleaseError, match="holds 2 paths at tt_025C_1v80, not 3"):
+        gate(Flow(), "ci", built)
+
+
+def test_a_path_where_nothing_was_mapped_fails(built):
+    edit(built / "proof" / "mapping.csv", f"{TT},unreleased,yes", f"{TT},unreleased,no")
+    with pytest.raises(ReleaseError, match="where acc4 was not mapped"):
+        gate(Flow(), "ci", built)
+
+
+@pytest.mark.parametrize("name", ["proof/mapping.csv", "proof/paths.csv"])
+def test_missing_proof_file_fails(built, name):
+    (built / name).unlink()
+    with pytest.raises(ReleaseError, match="missing"):
+        gate(Flow(), "ci", built)
+
+
+def test_garbled_path_line_fails(built):
+    edit(built / "proof" / "paths.csv", path_row(1, 1.0, 1.02).replace("0.0,10.0", "-1.96,10.0"),
+         path_row(1, "abc", 1.02))
+    with pytest.raises(ReleaseError, match="where a number belongs"):
+        gate(Flow(), "ci", built)

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -14,7 +15,7 @@ from oxdroop.config import ROOT, ConfigError, Flow
 FLOW = ROOT / "flow.toml"
 CLKBUF_TT = '[refined.clkbuf_8.tt_025C_1v80]\n"X.A" = {passes = 1, index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, ' \
             '0.282311, 0.650743, 1.075371, 1.5], index_2 = [0.0005,'
-CI_CELLS = 'cells = ["clkbuf_8", "a221oi_2", "ebufn_4", "sdfrtp_1"]'
+CI_CELLS = 'cells = ["clkbuf_8", "a221oi_2", "ebufn_4", "inv_1", "nand2_1", "dfrtp_1"]'
 NEW_SCOPE = '[scope.new]\ncells = ["clkbuf_8"]\ncorners = ["tt_025C_1v80"]\n\n# BENCH OPTIONS'
 
 
@@ -85,7 +86,7 @@ def test_a_seed_that_is_no_integer_is_refused(tmp_path, monkeypatch, capsys, pla
 def test_a_kit_cell_without_its_committed_netlist_is_refused(tmp_path, monkeypatch, capsys, planted):
     line = refused_by_main(tmp_path, monkeypatch, capsys, planted,
                            [('inv_1 = "INV"', 'inv_1 = "INV"\nnand3_1 = "NAND"'),
-                            (CI_CELLS, CI_CELLS.replace('"sdfrtp_1"]', '"sdfrtp_1", "nand3_1"]'))])
+                            (CI_CELLS, CI_CELLS.replace('"dfrtp_1"]', '"dfrtp_1", "nand3_1"]'))])
     assert line == ("tests/cases/cells/sky130_fd_sc_hd__nand3_1.spice: missing, the committed netlist of nand3_1, "
                     "which scope ci needs; extract it with `python -m oxdroop.extract extract --cells nand3_1 --out "
                     "tests/cases/cells`, check it with `python -m oxdroop.extract lvs --cells nand3_1` and commit it")
@@ -183,8 +184,9 @@ def test_cells_listed_in_another_order_pass(scope_files):
 @pytest.mark.parametrize("name, old, new, message", [
     ("scope_ci.toml", '"sky130_fd_sc_hd__clkbuf_8", ', "",
      r"\[library\] cells: lacks sky130_fd_sc_hd__clkbuf_8, which scope ci builds$"),
-    ("scope_ci_unreleased.toml", '"sky130_fd_sc_hd__sdfrtp_1"]', '"sky130_fd_sc_hd__sdfrtp_1", "sky130_fd_sc_hd__inv_1"]',
-     r"\[library\] cells: names sky130_fd_sc_hd__inv_1, which scope ci does not build$"),
+    ("scope_ci_unreleased.toml", '"sky130_fd_sc_hd__nand2_1"]',
+     '"sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__xor2_1"]',
+     r"\[library\] cells: names sky130_fd_sc_hd__xor2_1, which scope ci does not build$"),
     ("scope_ci.toml", 'name = "tt_025C_1v77"', 'name = "tt_025C_1v76"',
      r"\[\[corner\]\] names: lacks tt_025C_1v77, which scope ci builds$"),
     ("scope_ci_unreleased.toml", 'name = "ss_n40C_1v28"', 'name = "tt_025C_1v80"',
@@ -206,7 +208,8 @@ def test_a_study_needs_its_own_scope_file(scope_files):
                                           r"through `signoff run signoff/oxdroop_hd.toml -D scope=study_c`$"):
         preflight.check(Flow(), "study", study="c")
     with pytest.raises(ConfigError, match=r"scope_study_schematic.toml: \[library\] cells: lacks "
-                                          "sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__sdfrtp_1, which scope ci builds$"):
+                                          "sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, "
+                                          "sky130_fd_sc_hd__dfrtp_1, which scope ci builds$"):
         preflight.check(Flow(), "ci", study="schematic")
 
 
@@ -277,3 +280,18 @@ def test_one_process_takes_its_own_lock_only_once(tmp_path):
         with pytest.raises(lock.Busy):
             with lock.held(tmp_path / "ci.lock", "build/ci", "oxdroop libs --scope ci"):
                 pass
+
+
+# PROOF SETTINGS
+@pytest.mark.parametrize("old, outside, inside, message", [
+    ("clock_slew_ns = 0.05", "clock_slew_ns = 0.0099", "clock_slew_ns = 0.01",
+     r"\[proof\] clock_slew_ns: must lie inside the kit's index of dfrtp_1 at tt_025C_1v80, from 0.01 to 1.5, "
+     "not 0.0099"),
+    ("output_load_pf = 0.005", "output_load_pf = 0.0004", "output_load_pf = 0.0005",
+     r"\[proof\] output_load_pf: must lie inside the kit's index of dfrtp_1 at tt_025C_1v80"),
+    ('design = "tests/cases/designs/acc4.v"', 'design = "tests/cases/designs/nokit.v"',
+     'design = "tests/cases/designs/two_stage.v"', r"\[proof\] design: 'tests/cases/designs/nokit.v' is missing"),
+], ids=["clock slew", "output load", "design"])
+def test_a_proof_setting_outside_the_kits_grid_fails(tmp_path, old, outside, inside, message):
+    assert re.search(message, refused(edited(tmp_path, (old, outside))))
+    preflight.check(Flow(edited(tmp_path, (old, inside))), "ci")

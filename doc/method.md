@@ -16,7 +16,7 @@ A failure is one line naming the file, the key and the value, and the command ex
 
 ## Stages and libraries
 
-`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, refinement (full scope only), characterisation of the kit corners, the unreleased write, the kit medians, characterisation of the steps, report_dcalc, the sweep, the playback, the findings and the release in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
+`oxdroop libs --scope SCOPE` first removes `build/SCOPE/`, and then runs extraction, refinement (full scope only), characterisation of the kit corners, the unreleased write, the kit medians, characterisation of the steps, report_dcalc, the sweep, the playback, the proof, the findings, the release and the mapping of the released libraries in one process. Every cell whose runs all passed is written to `build/SCOPE/unreleased/CORNER/oxdroop_hd__CORNER.lib`. signoff's reference check is run on that library alone (`signoff run signoff/oxdroop_hd.toml -D scope=SCOPE_unreleased --only reference,goals`), and its `reference.CORNER.csv` is copied to `build/SCOPE/reference/`. Our median over the file's delay and slew rows must equal signoff's own figure within 0.01 percentage points, and our median over its constraint rows signoff's constraint figure, or the stage fails. The constraint figure is a goal of the unreleased scope files with no bound, so it is recorded for every measured flop, released or not, and `constraint_medians.csv` gives it per cell. When a cell of the scope has no table, `libs` prints its failed runs by cell, corner, arc and point and exits with status 1.
 
 Every figure that a verdict depends on is written before the release:
 
@@ -104,6 +104,26 @@ At six off-grid points of each arc and output edge (`points` in `[playback]`), d
 The bound is 5% of the chain's arrival or 2 ps, whichever is larger. The chain's arrival holds the receiver's own delay, about 150 ps at tt, so the bound on the driver's part is looser than 5% of the driver's delay would be. At every grid point, the waveform must also cross the delay threshold at the written cell_rise or cell_fall, and span the written transition between the slew thresholds, within 1 fs. A waveform read on the wrong time scale, swapped with the other edge or transposed fails this at once, whatever points were drawn.
 
 `validate/playback.csv` holds each chain row's predicted and chain arrival in the library's time unit with the receiver capacitance and the chain's state, and a row for every grid point that fails the table check. `oxdroop gate` computes each row's error and bound again, checks that every arc and edge with waveforms has its six points, and that each point lies at or above the least load taken again from `playback/receiver.csv`. A cell that misses is left out of the released library at that corner and needs a row of `signoff/pending` that quotes its worst point. `libs` prints every miss after the stage.
+
+## Proof
+
+After the playback, `oxdroop libs` maps the accumulator `tests/cases/designs/acc4.v` onto every unreleased library of the scope, times its worst paths in OpenSTA and again as transistor-level chains in ngspice, and reads its SDF back. `oxdroop proof --scope SCOPE` does it again on a stored run. The settings are `[proof]` in `flow.toml`: one ideal clock of 20 ns with a 0.05 ns slew, 0.05 ns on the data inputs and 5 fF on every output. The slews and the load must lie inside the kit's index of dfrtp_1's clock-to-Q table.
+
+- Yosys (`oxdroop/sta/map.tcl`) runs `synth`, `dfflibmap` and `abc` with the library and writes its cell counts with `stat -json`. abc needs an inverter, a buffer and a NAND or NOR, and the accumulator's register needs dfrtp_1, so a library that lacks any of them is not mapped and is listed in `proof/mapping.csv` with what it lacks. A mapped netlist that holds an internal Yosys cell or a cell the library lacks fails the stage. After the release, each released library is mapped the same way (`proof/released.csv`).
+- OpenSTA (`oxdroop/sta/paths.tcl`) reads the library and the netlist, prints every pin's net, and reports the three worst setup paths from a flop's clock pin to a flop's data pin in the clock's path group, to three endpoints, with six digits and each pin's edge, slew and load. The text report is parsed, because its JSON form gives no edge and four digits. Every net on a path must load its driver with the sum of its pins' capacitance for the edge of that net and the output load where the net is a port, within the report's last digit, because the libraries hold no wire load.
+- OpenSTA writes the SDF with six digits from the same session, and a fresh session (`oxdroop/sta/sdf.tcl`) reads the library, the netlist and the SDF, and times the same paths. Each arrival must agree with the first session's within half a unit of the last digit for each pin on the path. Any warning or error in either session fails the stage.
+
+Each timed path is built as a deck from `path.sp` and the committed extracted netlists:
+
+| Part | In the chain |
+|---|---|
+| launching flop | its own cell, cleared at time zero and clocked three times by a ramp of the clock's slew (the full ramp, as the bench builds it), with D set so that Q makes the reported edge on the third clock edge after the opposite one on the second |
+| cells on the path | their own cells, side inputs held at the side state slowest at most of the four table points around OpenSTA's slew and load (`validate/states.csv`), and at the nearest of them on a tie; a side input on a net of the path follows that net |
+| cells beside the path | every other pin on a path net, as its own cell with its other inputs low and a flop's clear inactive |
+| capturing flop | its own cell on the last net, with its clock low; a copy where it is also the launching flop |
+| output ports | a capacitor of the output load on each path net that is a port |
+
+The clock edges are twice OpenSTA's arrival apart, and at least 1 ns, so the path settles between them whatever the period. The maximum step is the shortest full ramp on the path over 25. The path delay runs from the launching clock's threshold crossing on its third edge to the capturing D's threshold crossing, and D must start within 10% of the supply from one rail and end within 10% of the other, or the chain fails with its readings. The error is OpenSTA's arrival less the chain's, over the chain's. The bound is 10%. A cell on a path that misses is left out of that corner's released library, and `oxdroop gate` computes every error again from `proof/paths.csv` and checks that each mapped library has its three paths. A chain that cannot be measured fails the run.
 
 ## Terminal resistance
 
