@@ -855,3 +855,68 @@ Before the proof was coded, one reviewer had the specification and the plan's se
      - medium
      - ``.ci/run`` on two cores after the change, named in ``doc/results.md``.
      - the ci run named in ``doc/results.md`` (Stage times)
+
+Review of the flops' refined constraint grids
+---------------------------------------------
+
+Before the flops' refinement was coded, one reviewer had its requirements and the plan's section "Constraints", read the constraint search, the sequences, the refinement and the findings as built, and the ci build's outputs. It ran about three minutes of ngspice through the project's own ``search_for``, ``run_search``, ``probe`` and ``margin`` on dfrtp_1 and sdfrtp_1 at tt, one thread a run, with a cache of its own. It ran no refinement pass, no ``libs``, no sweep and nothing at ss, and its CI and full-scope times are estimates at about 10 s a search. Its findings are K1 to K10. The fixes below are decided. Where the column "Covered by" says "not built", no code of this work had landed when the table was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - The reference of a RESET_B pulse search is the clear delay (147.1 ps for dfrtp_1 at 0.01 ns), not clock-to-Q (277.2 ps rise, 315.2 ps fall), and a hold rise moves Q on the falling edge (315.2 ps, which matches cell_fall, 38 ps from cell_rise). Removal has no reference. A check against "the clock-to-Q table" would fail every RESET_B pulse search.
+     - high
+     - Each reference is checked against the table of the edge Q takes: clock-to-Q cell_rise for setup rise, hold fall, recovery and both clock pulses, cell_fall for setup fall and hold rise, and the clear's cell_fall for the RESET_B pulse. Removal has no Q edge and no check. The check runs when the tables are assembled, where the worker cannot see them, at the table bound that the requirements give.
+     - ``tests/test_flops.py`` (just inside and past the bound on both sides, a rise read as a fall, the clear's table, a removal)
+   * - K2
+     - The ample offset is not ample where the constrained ramp is long. dfrtp_1's recovery at related slew 0.01 ns and constrained slew 1.5 ns reads a reference of 284.51 ps at the ample offset of 612 ps and 276.32 ps 1 ns or 3 ns later, 2.96% high, which moves the recovery from 282.69 ps to 215.94 ps, 66.8 ps against its bound of 14.1 ps. The ci build's whole 1.5 ns column is high in the same way (284.1, 411.0 and 495.0 ps against 277.3, 402.0 and 484.4 ps). A check within the 5% table bound passes it. This is a fault of the search as built.
+     - high
+     - The ample offset is placed beyond the probe's longest full ramp, a second reference is taken 1 ns later, and the two must agree within 0.2%, or the search fails with both. The check against the table (K1) is made at the table bound, which the requirements give. With the fix, dfrtp_1's recovery references in the 1.5 ns column read 276.3, 401.1 and 483.9 ps.
+     - ``tests/test_flops.py`` (a reference 0.2% off just past and just inside, both signs; the ample offset clears the ramp)
+   * - K3
+     - Drift against the kit's base table mixes our distance from the kit with the sag. dfrtp_1's D hold fall at (0.01, 0.01) is -29.67, -29.89 and -30.80 ps at 1v80, 1v79 and 1v74 against the kit's -39.5 ps, so the finding at 1v74 would read -8.7 ps with the need growing, while it shrank by 1.13 ps.
+     - high
+     - The constraint drift is our value at the step less our value at the base, with the kit's value beside it, and its sign says whether the need grows, for setup, hold, recovery and removal alike. The test of swapped setup and hold checks which tables are paired.
+     - not built
+   * - K4
+     - Refined dfrtp_1 grids in the ci scope need about 200 searches against 66 today, and the capped tolerance about 30% more evaluations, about 16 more minutes on two workers, which takes CI to about 50 to 58 minutes. The constraint derate needs dfrtp_1 at a step, which the ci scope does not build.
+     - high
+     - A ``.ci/run`` on two workers is timed before the refined grid goes into the ci scope. If it is past 45 minutes, dfrtp_1 stays on its kit grid in the ci scope and the flops are released from the full scope. The derate is taken in the full scope from the step tables at the kit's points.
+     - not built
+   * - K5
+     - The capped tolerance, the larger of 0.625% of the value and 0.25 ps, is finer than today's at all 58 searched dfrtp_1 entries: 33 need one more halving, 15 two and 10 three, and eleven would pass the limit of ten evaluations. The early stop within 0.005 of zero ends Brent up to 1.47 ps above the root at setup rise (0.01, 0.01), where the slope is 0.0034 a ps, about three times the 0.51 ps cap.
+     - medium
+     - The evaluation limit is raised by three, and the early stop scales down with the cap.
+     - not built
+   * - K6
+     - A step's kink cannot be committed: ``[refined]`` takes family keys only, ``grid_of`` reads grids by family, and every committed grid must have an ``index_2``, which a pulse width's table lacks. sdfrtp_1's RESET_B kink (CLK=1) lies at 0.2596 ns at tt and at 0.2877 ns at 1v74, 28 ps apart against a tolerance of about 6 ps (the fourth plan review's 0.20 and 0.215 ns were estimates).
+     - medium
+     - The steps' kinks are found in the steps stage of every full run, and a committed grid may be one-dimensional.
+     - not built
+   * - K7
+     - A kink trial needs its own reference, which changes with the slew (185.2 ps at 0.1 ns, 232.7 ps at 0.2 ns), and the state matters: sdfrtp_1 at 0.2 ns passes at the floor with CLK=0 and needs 392.2 ps against the floor's 333.3 ps with CLK=1. Floor points record state 0 when the states tie, so a trial in that state alone would put the kink too low and the table up to 59 ps optimistic.
+     - medium
+     - A trial is the floor probe and a reference in every state of the table, and a tie on the floor records the state slowest at the nearest point off it.
+     - not built
+   * - K8
+     - A ratio derate of a constraint misleads: a hold from -29.67 to -30.80 ps gives 1.038, a slowdown where the need shrank, and a value that changes sign stops the log fit.
+     - medium
+     - The constraint derate is fitted in ps per 10 mV, setup and hold apart.
+     - not built
+   * - K9
+     - Run W's 1,872 step searches become about 5,600 on refined grids, about 3.1 hours on five workers, and refinement at ss refines flops that their kit medians (22.99% and 22.67%) leave out there.
+     - low
+     - The flops are refined at tt only, and the issue's note gives the expected full-scope time.
+     - not built
+   * - K10
+     - The drift rows' variables would call a constrained slew ``total_output_net_capacitance``.
+     - low
+     - Constraint rows carry ``related_pin_transition`` and ``constrained_pin_transition``.
+     - not built

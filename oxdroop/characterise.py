@@ -14,7 +14,7 @@ from .planning import (block_for, bench_options, capacitance_requests, cell_circ
                        point_request, state_groups, three_state_outputs)
 from .tables import TableError, fill_arc, fill_constraint, pin_capacitance
 from .validation import (compare_heldout, constraint_blocks, constraint_rows, convergence_blocks, convergence_rows,
-                         disable_blocks, disable_rows)
+                         disable_blocks, disable_rows, reference_misses)
 
 
 @dataclass
@@ -54,6 +54,7 @@ class Plan:
     owners: list
     netlists: object
     constraints: list
+    load: float | None = None  # of Q in every constraint search
 
 
 # PLAN
@@ -90,6 +91,7 @@ def plan_cell(flow, kit, header, corner, cell, netlists=None):
 
     # FLOPS
     constraints = flop_constraints(kit, corner, kit_cell)
+    load = None
     if kit_cell.ff is not None:
         requests = sequences.capacitance_requests(kit_cell, header)
         blocks.append(block_for(f"{short_name(kit_cell.name)} capacitance {corner.name}", kit_cell.name, corner,
@@ -112,7 +114,7 @@ def plan_cell(flow, kit, header, corner, cell, netlists=None):
                 blocks.append(block_for(f"{table} {corner.name}", kit_cell.name, corner, header, deck, points, flow,
                                         netlists).but(runs_per_point=sequences.SEARCH_LIMIT))
                 owners.append(block_owners)
-    return Plan(flow, header, corner, kit_cell, arcs, deck, blocks, owners, netlists, constraints)
+    return Plan(flow, header, corner, kit_cell, arcs, deck, blocks, owners, netlists, constraints, load)
 
 
 # ASSEMBLY
@@ -139,6 +141,9 @@ def assemble(plan, block_results, validate):
     for constraint in plan.constraints:
         fill_constraint(constraint, found[id(constraint)], plan.header.time_unit)
         model.errors.extend(constraint.errors)
+    if plan.constraints and not model.errors:
+        model.errors.extend(reference_misses(plan.arcs, plan.constraints, sequences.flop_output(plan.kit_cell),
+                                             plan.load, plan.header, plan.flow))
     try:
         model.capacitance = pin_capacitance(plan.arcs, {id(arc): collected[(id(arc), "grid")] for arc in plan.arcs},
                                             held)

@@ -25,6 +25,7 @@ class Searched:
     reference: float | None = None  # Q's delay from the related edge at the ample offset
     error: str | None = None
     bounded: bool = False  # passed at another state's value at the same point, which this state cannot exceed
+    expect: int | None = None  # the level Q ends at in the reference run
 
     @property
     def failed(self):
@@ -59,7 +60,18 @@ def probe(session, block, search, tau):
 
 
 def reference_delay(session, block, search, ample):
-    """Q's delay at the ample offset, where the flop must pass, or None where Q must hold."""
+    """Q's delay at the ample offset, where the flop must pass, or None where Q must hold. A second run 1 ns later
+    must give the same delay, or the offset was not ample."""
+    first = one_reference(session, block, search, ample)
+    later = one_reference(session, block, search, ample + sequences.REFERENCE_LATER)
+    if first is not None and abs(first - later) > sequences.REFERENCE_AGREEMENT * later:
+        raise constraints.SearchError(f"the reference delay is {first * 1e12:.2f} ps at the ample offset "
+                                      f"{ample * 1e12:.1f} ps and {later * 1e12:.2f} ps 1 ns later, "
+                                      f"{100.0 * abs(first - later) / later:.2f}% apart")
+    return first
+
+
+def one_reference(session, block, search, ample):
     edge = probe(session, block, search, ample)
     if not search.moves:
         if edge.peak >= STAYED:
@@ -80,7 +92,7 @@ def run_search(session, block, search, found):
     best = sequences.most_restrictive_here(search, found)
     if best is not None and search.method == "brent" and best >= (search.floor or -math.inf):
         if margin(probe(session, block, search, best), search, reference) <= 0.0:
-            return Searched(best, 1, None, False, reference, bounded=True)
+            return Searched(best, 1, None, False, reference, bounded=True, expect=search.expect)
         # This state needs more than the other, so its bracket starts from the kit's value or above the other's.
         low, high, _ = sequences.bracket(search, max(search.kit, best + search.spread), search.spread)
 
@@ -95,7 +107,7 @@ def run_search(session, block, search, found):
         found = constraints.pulse_search(method, criterion, search.floor, high, search.tolerance, search.limit)
     else:
         found = method(criterion, low, high, search.tolerance, search.limit)
-    return Searched(found.value, found.evaluations, found.failing, found.on_floor, reference)
+    return Searched(found.value, found.evaluations, found.failing, found.on_floor, reference, expect=search.expect)
 
 
 def search_block(block):

@@ -20,6 +20,8 @@ CLOSE = 0.005  # of the criterion, where a passing offset ends Brent's search ea
 PROBE_STEP_SCALE = 4.0  # times the bench's largest time step, for the probes of a search
 FLOOR_GAP = 1e-15
 SETUP_MARGIN = 1.5  # times the kit's largest setup at the fastest slews
+REFERENCE_LATER = 1e-9  # seconds from the ample offset to the second reference run
+REFERENCE_AGREEMENT = 0.002  # of the later reference, between the two
 
 
 @dataclass(frozen=True)
@@ -267,11 +269,12 @@ def search_for(constraint, kit_cell, header, edge, state_index, related_slew, co
 def bracket(search, centre, spread):
     """The bracket around a centre, from the floor up for a pulse, and the ample offset beyond it and beyond the
     bracket around the kit's value, because a bracket placed by another state can lie well below this state's
-    value (SCE's two states differ by 2.4 ns at ss)."""
+    value (SCE's two states differ by 2.4 ns at ss). The ample offset also clears the probe's longest ramp, which
+    is still moving at its threshold crossing (a 2.5 ns RESET_B ramp at a 1.5 ns slew slows a recovery's Q by 3%)."""
     low, high = centre - spread, centre + spread
     if search.floor is not None:
         low, high = search.floor, max(high, search.floor + spread)
-    return low, high, max(high, search.kit + search.spread, 0.0) + search.delay
+    return low, high, max(high, search.kit + search.spread, 0.0) + search.delay + search.probe.ramp
 
 
 def timed(search, tau):

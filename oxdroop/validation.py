@@ -37,6 +37,40 @@ def compare_heldout(arcs, collected, header, flow):
     return rows
 
 
+# REFERENCE DELAYS
+def reference_misses(arcs, constraints, output, load, header, flow):
+    """Each search's reference delay against our table of the edge Q makes from the related pin, the clock's or
+    the clear's, at the related slew and the probe's load. A removal holds Q and has no reference."""
+    bound_pct = float(flow.accuracy["table_pct"])
+    bound_time = float(flow.accuracy["table_ps"]) * 1e-12
+    misses = []
+    for constraint in constraints:
+        drivers = [arc for arc in arcs if arc.related == constraint.related and arc.output == output]
+        for (edge, point), results in sorted(constraint.searched.items()):
+            for number, result in enumerate(results):
+                if result is None or result.failed or result.reference is None:
+                    continue
+                if result.expect not in (0, 1):
+                    misses.append(f"{constraint.name} {edge} at point {' '.join(map(str, point))} state {number}: "
+                                  "the search gives a reference but no level Q ends at")
+                    continue
+                table = "cell_rise" if result.expect else "cell_fall"
+                found = [arc for arc in drivers if table in arc.tables]
+                if len(found) != 1:
+                    misses.append(f"{constraint.name} {edge}: {len(found)} arcs from {constraint.related} give "
+                                  f"{table} to check the reference against")
+                    continue
+                slew = float(constraint.index_1[point[0]])
+                value = interp.bilinear(found[0].index_1, found[0].index_2, found[0].tables[table], slew, load) * \
+                    header.time_unit
+                error, bound = table_error(value, result.reference, bound_pct, bound_time)
+                if error > bound:
+                    misses.append(f"{constraint.name} {edge} at point {' '.join(map(str, point))} state {number}: "
+                                  f"reference {result.reference * 1e12:.2f} ps against {found[0].name} {table} "
+                                  f"{value * 1e12:.2f} ps, {error * 1e12:.2f} ps against {bound * 1e12:.2f} ps")
+    return misses
+
+
 # STEP CONVERGENCE
 def convergence_blocks(plan, options):
     tight = {"reltol": float(options.get("reltol", 1e-3)) / 10.0}

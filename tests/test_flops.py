@@ -543,3 +543,86 @@ def test_a_constant_next_state_or_a_kit_arc_with_when_stops_the_derivation():
     timing = SimpleNamespace(when="!SCE", timing_type="rising_edge", related_pin="CLK")
     with pytest.raises(ArcError, match="when"):
         unconditional(SimpleNamespace(name="sky130_fd_sc_hd__nokit_1", timing={"Q": (timing,)}))
+
+
+# AMPLE OFFSET
+def reference_probes(monkeypatch, delays):
+    """Each probe's Q edge at the next delay in turn, as the reference runs read them."""
+    from oxdroop import search as worker
+    readings = iter(delays)
+
+    def probed(session, block, search, tau):
+        delay = next(readings)
+        return SimpleNamespace(final=float(search.expect), peak=1.0, output_time=delay, input_time=0.0, placed=0.0)
+    monkeypatch.setattr(worker, "probe", probed)
+    return worker
+
+
+def setup_search():
+    return next(search for search in every_search() if "CLK-D/setup" in search.name)
+
+
+@pytest.mark.parametrize("first, later, agrees", [(284.51, 276.32, False), (276.32 * 1.00201, 276.32, False),
+                                                  (276.32 * 1.00199, 276.32, True), (276.32 * 0.99801, 276.32, True),
+                                                  (276.32 * 0.99799, 276.32, False)])
+def test_the_reference_must_read_the_same_1_ns_later(monkeypatch, first, later, agrees):
+    worker = reference_probes(monkeypatch, [first * PS, later * PS])
+    search = setup_search()
+    if agrees:
+        assert worker.reference_delay(None, None, search, 600 * PS) == pytest.approx(first * PS)
+    else:
+        with pytest.raises(SearchError, match="1 ns later"):
+            worker.reference_delay(None, None, search, 600 * PS)
+
+
+def test_the_ample_offset_clears_the_longest_ramp_of_the_probe():
+    search = setup_search()
+    low, high, ample = bracket(search, *centred(search, {}))
+    assert ample == pytest.approx(max(high, search.kit + search.spread, 0.0) + search.delay + search.probe.ramp)
+    assert ample - search.probe.ramp > high
+
+
+# REFERENCE AGAINST THE CLOCK-TO-Q TABLE
+def reference_case(reference, expect, related="CLK"):
+    from oxdroop.search import Searched
+    index_1, index_2 = numpy.array([0.01, 0.5]), numpy.array([0.0005, 0.01])
+    clock = SimpleNamespace(related="CLK", output="Q", name="dfrtp_1/CLK-Q/non_unate/rising_edge", index_1=index_1,
+                            index_2=index_2, tables={"cell_rise": numpy.array([[0.300, 0.400], [0.500, 0.600]]),
+                                                     "cell_fall": numpy.array([[0.320, 0.420], [0.520, 0.620]])})
+    clear = SimpleNamespace(related="RESET_B", output="Q", name="dfrtp_1/RESET_B-Q/positive_unate/clear",
+                            index_1=index_1, index_2=index_2,
+                            tables={"cell_fall": numpy.array([[0.150, 0.250], [0.350, 0.450]])})
+    constraint = SimpleNamespace(name="dfrtp_1/CLK-D/hold_rising", related=related, pin="D",
+                                 index_1=numpy.array([0.01, 0.5]),
+                                 searched={("rise", (0, 0)): [Searched(1e-11, 5, reference=reference, expect=expect)]})
+    return [clock, clear], [constraint]
+
+
+@pytest.mark.parametrize("reference, expect, missed", [
+    (0.320e-9 / 0.95 * 0.9999, 0, False), (0.320e-9 / 0.95 * 1.0001, 0, True), (0.320e-9 / 1.05 * 1.0001, 0, False),
+    (0.320e-9 / 1.05 * 0.9999, 0, True), (0.300e-9, 0, True), (0.300e-9, 1, False)],
+    ids=["inside above", "past above", "inside below", "past below", "rise read as fall", "rise"])
+def test_a_reference_off_the_table_of_its_edge_fails(reference, expect, missed):
+    from oxdroop.validation import reference_misses
+    arcs, constraints_ = reference_case(reference, expect)
+    misses = reference_misses(arcs, constraints_, "Q", 0.0005, HEADER, Flow())
+    assert bool(misses) == missed
+    if missed:
+        assert "against dfrtp_1/CLK-Q/non_unate/rising_edge" in misses[0]
+
+
+def test_a_clear_pulse_is_checked_against_the_clear_table():
+    from oxdroop.validation import reference_misses
+    arcs, constraints_ = reference_case(0.151e-9, 0, related="RESET_B")
+    assert reference_misses(arcs, constraints_, "Q", 0.0005, HEADER, Flow()) == []
+    arcs, constraints_ = reference_case(0.320e-9, 0, related="RESET_B")
+    assert "against dfrtp_1/RESET_B-Q/positive_unate/clear cell_fall 150.00 ps" in \
+        reference_misses(arcs, constraints_, "Q", 0.0005, HEADER, Flow())[0]
+
+
+def test_a_removal_has_no_reference_and_a_reference_without_its_level_fails():
+    from oxdroop.validation import reference_misses
+    arcs, constraints_ = reference_case(None, None)
+    assert reference_misses(arcs, constraints_, "Q", 0.0005, HEADER, Flow()) == []
+    arcs, constraints_ = reference_case(0.3e-9, None)
+    assert "no level Q ends at" in reference_misses(arcs, constraints_, "Q", 0.0005, HEADER, Flow())[0]

@@ -235,7 +235,7 @@ The clear's and the clock pulse's constraints race the clock against the clear o
 
 Every offset is defined so that a larger value passes: setup is the CLK crossing less the data crossing, hold the data crossing less the CLK crossing, recovery the CLK crossing less the RESET_B crossing, removal the RESET_B crossing less the CLK crossing, and a pulse width the time between the pulse's two threshold crossings. Crossings are at the library's input thresholds (50%).
 
-A reference run at an ample offset (the bracket's upper end plus the kit's clock-to-Q) gives Q's delay from the related edge. A trial passes when Q ends within 10% of the supply of the rail it must reach and its last crossing of 50% comes no later than 1.1 times the reference delay after the related crossing. Removal has no Q edge: it passes when Q stays within 10% of its cleared rail to the end of the window, which runs four times the kit's clock-to-Q past the release. The criterion handed to the search is the delay over the reference less 1.1, or Q's largest move less 0.1 for removal, and 1.0 where the capture went wrong or, in a removal, where Q went 90% of the way. Each probe also reads back where its shifted move crossed its threshold and fails the search at more than 0.1 ps from the place the schedule gave it, so a parameter that did not take cannot pass for an offset.
+A reference run at an ample offset (the bracket's upper end plus the kit's clock-to-Q and the probe's longest ramp, which is still moving at its threshold crossing) gives Q's delay from the related edge. A second reference run 1 ns later must give the same delay within 0.2%, or the search fails with both. When the tables are assembled, each reference must also agree with our own table of the edge Q makes from the related pin, at the related slew and the probe's load, within the table bound (5% of the reference or 2 ps): clock-to-Q cell_rise where Q rises (setup rise, hold fall, recovery and both clock pulses), cell_fall where it falls (setup fall and hold rise), and the clear's cell_fall for the clear's pulse. A removal holds Q and has no reference. A miss fails the cell with its figures. A trial passes when Q ends within 10% of the supply of the rail it must reach and its last crossing of 50% comes no later than 1.1 times the reference delay after the related crossing. Removal has no Q edge: it passes when Q stays within 10% of its cleared rail to the end of the window, which runs four times the kit's clock-to-Q past the release. The criterion handed to the search is the delay over the reference less 1.1, or Q's largest move less 0.1 for removal, and 1.0 where the capture went wrong or, in a removal, where Q went 90% of the way. Each probe also reads back where its shifted move crossed its threshold and fails the search at more than 0.1 ps from the place the schedule gave it, so a parameter that did not take cannot pass for an offset.
 
 ### Search
 
