@@ -38,7 +38,7 @@ The release reads these files back and judges each cell and corner of the scope 
 
 The supply sweep runs the first, middle and last index of both axes. The full scope takes all nine pairs of them, and the ci scope the three on the diagonal (`sweep_points` in `flow.toml`), because with ebufn_4 the nine pairs took CI past 45 minutes on two workers (run C9 in `results.md`). The release counts the sweep rows of each scope by its own pattern.
 
-The ci scope is narrowed so that `.ci/run` ends within 45 minutes on two workers (`limited` in `flow.toml`, and the row `oxdroop:scope:ci`). It builds clkbuf_8 at both kit corners and a221oi_2, ebufn_4 and sdfrtp_1 at tt_025C_1v80 only, with the steps tt_025C_1v77 and ss_n40C_1v25, and holds neither inv_1 nor nand2_1. With ebufn_4 at ss and at both steps it took 47.2 minutes (run C21 in `results.md`).
+The ci scope is the plan's ci sample, limited so that `.ci/run` ends within 45 minutes on two workers (`[scope.ci.limited]` in `flow.toml`). It builds clkbuf_8 at both kit corners and a221oi_2, ebufn_4, inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80 only, with the steps tt_025C_1v77 and ss_n40C_1v25 (a221oi_2 at tt_025C_1v77 too). inv_1, nand2_1 and dfrtp_1 let its unreleased tt library map the proof's accumulator, and dfrtp_1 stands in for sdfrtp_1, whose constraint searches took most of the time. With sdfrtp_1 it took 59.3 minutes (run C29 in `results.md`), and with dfrtp_1 38.8 minutes (run C31).
 
 The signoff run is named `oxdroop_hd-$scope`, so that the runs of each scope keep their own folder under `build/signoff/`, and pending rows can be narrowed to one scope (`oxdroop_hd-ci:...`, `oxdroop_hd-full:...`).
 

@@ -449,6 +449,31 @@ Runs C26 and C27, `.ci/run` at ab1b504 and at the final code baad857 on two and 
 
 Run P3, the stage alone on two workers from an empty cache, took 6 minutes 13 seconds: 14 s for the receiver, 89 s for 276 waveform runs (138 at the ramp points, 138 at the gate's points) and 253 s for 150 chain runs. In a probe on one worker, three chain runs at the first three slews and 5 fF with their deck's load took 18.2 s for a221oi_2 and 32.2 s for sdfrtp_1, against 15.4 s and 21.4 s for the bench's own runs of the same points, so a chain costs about twice its driver's run. We did not time the load apart.
 
+## Proof
+
+Run C31 mapped acc4 onto the ci scope's libraries, timed its three worst setup paths at tt_025C_1v80 and built each as a transistor-level chain (`method.md`, Proof). The full scope has not been run with the stage (`oxdroop:run:full_proof`), so ss_n40C_1v28 has no path yet.
+
+| Library | Mapped | Cells of acc4, or what the library lacks |
+|---|---|---|
+| unreleased tt_025C_1v80 | yes | 17 inv_1, 24 nand2_1, 1 a221oi_2, 4 dfrtp_1 |
+| unreleased ss_n40C_1v28 | no | holds clkbuf_8 only, lacks INV, NAND/NOR and dfrtp_1 |
+| unreleased tt_025C_1v77 | no | holds clkbuf_8 only, lacks INV, NAND/NOR and dfrtp_1 |
+| unreleased ss_n40C_1v25 | no | not written, because no cell was measured there |
+| released tt_025C_1v80 and tt_025C_1v77 | no | hold clkbuf_8 only, lack INV, NAND/NOR and dfrtp_1 |
+| released ss_n40C_1v28 and ss_n40C_1v25 | no | not written |
+
+abc needs the buffer (clkbuf_8) in the library to map, and places none in acc4. The paths:
+
+| Path | Cells | Edges at Q and D | OpenSTA | ngspice chain | Error |
+|---|---|---|---|---|---|
+| _83_ to _85_ | dfrtp_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, a221oi_2, inv_1, nand2_1, dfrtp_1 | fall, rise | 1.2148 ns | 1.1926 ns | +1.87% |
+| _83_ to _84_ | dfrtp_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, inv_1, dfrtp_1 | fall, fall | 1.0823 ns | 1.0654 ns | +1.58% |
+| _83_ to _83_ | dfrtp_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, inv_1, dfrtp_1 | fall, rise | 0.8549 ns | 0.8515 ns | +0.40% |
+
+OpenSTA's arrival lies above the chain on all three, by 3.4 to 22.2 ps, within the 10% bound. a221oi_2 took its state 2 on the first path, the slowest at the table points around OpenSTA's slew and load, and every other cell its only state. Every net on the paths loaded its driver with the sum of its pins' capacitance for the edge within 1 aF. The SDF written with six digits and read back in a fresh session gave each arrival within 1 fs of the first session's, against bounds of 8.5 to 12 fs, and neither session printed a warning. The SDF holds dfrtp_1's RESET_B to Q arc as zero (`oxdroop:proof:sdf_clear_arc`). With the planted fault `path_side_input_swapped` in the working tree, `python -m oxdroop proof --scope ci` found no edge at D on all three paths and exited with status 1, and CI's fault entry caught it (run C31).
+
+The stage took 42.9 s of run C31 on two workers: three OpenSTA sessions, one Yosys run and three chain runs of 52.9 s in `tran` and 21.7 s in loads.
+
 ## Bench overhead
 
 Each stage's pools record the time their workers lived, the time ngspice spent in `tran` commands and in circuit loads, the cache hits and the workers' idle tails (`method.md`, Bench). Run M2, `make bench` on two workers from an empty cache on the ci scope of that day (with sdfrtp_1 at tt), gave:
@@ -503,6 +528,21 @@ With the three-state load index, on clean clones with an empty HOME and bound to
 
 Every block of run C21 took about 1.5 times as long as the same block of run C18 (a221oi_2's first block 124 s against 81 s), with nothing else running, so the machine was slower than on the day of run C18. C21 was past 45 minutes, and the ci scope now builds ebufn_4 at tt_025C_1v80 only (`oxdroop:scope:ci`). Run C22 on that scope took 35.0 minutes.
 
+With the ci scope of the plan (inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80, dfrtp_1 in sdfrtp_1's place), on clean clones with an empty HOME and bound to two cores:
+
+| Stage | Run C29, sdfrtp_1 at tt | Run C31, inv_1, nand2_1 and dfrtp_1 at tt |
+|---|---|---|
+| tests | about 300 s | 167 s |
+| characterise the kit corners | 2,228 s (5,742 transients) | 943 s (4,851 transients) |
+| characterise the steps | 42 s (66 transients) | 35 s (66 transients) |
+| sweep | 199 s (864 transients) | 158 s (864 transients) |
+| playback | 169 s | 195 s |
+| proof | | 43 s |
+| signoff's faults check | 602 s (9 entries) | 753 s (10 entries) |
+| whole `.ci/run` | 3,557 s | 2,329 s |
+
+Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, though the end of run C30 and a test run shared the machine with it. Its workers lived 2,712.9 s for 6,328 transients, 1.58 times the 1,716.9 s in `tran`, with 56 loads taking 314.8 s. dfrtp_1's 66 constraint searches replace sdfrtp_1's 246.
+
 ## Runs
 
 | Run | Commit | Command | Jobs | Date |
@@ -556,6 +596,8 @@ Every block of run C21 took about 1.5 times as long as the same block of run C18
 | C28 | dfbaee8 | `.ci/run` on a clean clone with an empty HOME and the default worker count, alone on the machine: exit 0 in 2,885 s (characterise 1,449 s, sweep 276 s, playback 282 s, signoff's faults check 437 s), 955 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught with `playback_ns_as_ps` among them, and `ebufn_4_enable_swapped` on its 'tool:' row | 8 | 2026-12-21 |
 | M2 | a792a1e | `make bench` on a clean clone with an empty HOME, bound to two cores beside runs C29 and C30: exit 0 in 2,726 s, with the overhead table under Bench overhead | 2 | 2026-12-21 |
 | C29 | 970b8d8 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2 and C30 and a design review's ngspice runs: exit 0 in 3,557 s (characterise 2,228 s, sweep 199 s, playback 169 s, signoff's faults check 602 s), signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
+| C30 | 3f253b2 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2, C29 and C31 for most of it: exit 0 in 3,101 s, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
+| C31 | fd27573 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside the end of run C30 and a test run: exit 0 in 2,329 s (characterise 943 s, sweep 158 s, playback 195 s, proof 43 s, signoff's faults check 753 s), 1,063 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught with `path_side_input_swapped` among them, and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
