@@ -884,7 +884,7 @@ Before the flops' refinement was coded, one reviewer had its requirements and th
      - Drift against the kit's base table mixes our distance from the kit with the sag. dfrtp_1's D hold fall at (0.01, 0.01) is -29.67, -29.89 and -30.80 ps at 1v80, 1v79 and 1v74 against the kit's -39.5 ps, so the finding at 1v74 would read -8.7 ps with the need growing, while it shrank by 1.13 ps.
      - high
      - The constraint drift is our value at the step less our value at the base, with the kit's value beside it, and its sign says whether the need grows, for setup, hold, recovery and removal alike. The test of swapped setup and hold checks which tables are paired.
-     - not built
+     - ``tests/test_findings.py`` (the change and its sign, the bound on both sides, the order both ways, a step off its base's grid, one point by hand from two libraries and the same with setup for hold)
    * - K4
      - Refined dfrtp_1 grids in the ci scope need about 200 searches against 66 today, and the capped tolerance about 30% more evaluations, about 16 more minutes on two workers, which takes CI to about 50 to 58 minutes. The constraint derate needs dfrtp_1 at a step, which the ci scope does not build.
      - high
@@ -894,7 +894,7 @@ Before the flops' refinement was coded, one reviewer had its requirements and th
      - The capped tolerance, the larger of 0.625% of the value and 0.25 ps, is finer than today's at all 58 searched dfrtp_1 entries: 33 need one more halving, 15 two and 10 three, and eleven would pass the limit of ten evaluations. The early stop within 0.005 of zero ends Brent up to 1.47 ps above the root at setup rise (0.01, 0.01), where the slope is 0.0034 a ps, about three times the 0.51 ps cap.
      - medium
      - The evaluation limit is raised by three, and the early stop scales down with the cap.
-     - not built
+     - ``tests/test_flops.py`` (the cap just past and just inside its time, a negative hold, the scaled early stop)
    * - K6
      - A step's kink cannot be committed: ``[refined]`` takes family keys only, ``grid_of`` reads grids by family, and every committed grid must have an ``index_2``, which a pulse width's table lacks. sdfrtp_1's RESET_B kink (CLK=1) lies at 0.2596 ns at tt and at 0.2877 ns at 1v74, 28 ps apart against a tolerance of about 6 ps (the fourth plan review's 0.20 and 0.215 ns were estimates).
      - medium
@@ -908,8 +908,8 @@ Before the flops' refinement was coded, one reviewer had its requirements and th
    * - K8
      - A ratio derate of a constraint misleads: a hold from -29.67 to -30.80 ps gives 1.038, a slowdown where the need shrank, and a value that changes sign stops the log fit.
      - medium
-     - The constraint derate is fitted in ps per 10 mV, setup and hold apart.
-     - not built
+     - The constraint derate is fitted in ps per 10 mV, setup and hold apart, through zero over the steps at each point, with the median and the largest per flop and family.
+     - ``tests/test_findings.py`` (two points in both orders, a derate that shrinks)
    * - K9
      - Run W's 1,872 step searches become about 5,600 on refined grids, about 3.1 hours on five workers, and refinement at ss refines flops that their kit medians (22.99% and 22.67%) leave out there.
      - low
@@ -919,4 +919,4 @@ Before the flops' refinement was coded, one reviewer had its requirements and th
      - The drift rows' variables would call a constrained slew ``total_output_net_capacitance``.
      - low
      - Constraint rows carry ``related_pin_transition`` and ``constrained_pin_transition``.
-     - not built
+     - ``tests/test_findings.py`` (the variables of a constraint drift point)

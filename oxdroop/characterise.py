@@ -109,7 +109,7 @@ def plan_cell(flow, kit, header, corner, cell, netlists=None):
                     for state_index in range(len(constraint.states[edge])):
                         points.append(sequences.search_for(constraint, kit_cell, header, edge, state_index,
                                                            constraint.index_1[point[0]], constrained, load, table,
-                                                           point))
+                                                           point, split=sequences.split_threshold(flow)))
                         block_owners.append(Owner(constraint, "constraint", (edge, point), state_index))
                 blocks.append(block_for(f"{table} {corner.name}", kit_cell.name, corner, header, deck, points, flow,
                                         netlists).but(runs_per_point=sequences.SEARCH_LIMIT))

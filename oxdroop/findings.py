@@ -511,7 +511,7 @@ def finding_row(point, past):
             f"{point.error * 1e12:.4f}", percent(point.error_pct), point.sense, past[point.table_key]]
 
 
-def write_findings(folder, points, unpaired, scope):
+def write_findings(folder, points, unpaired, scope, needs=()):
     folder.mkdir(parents=True, exist_ok=True)
     past = table_counts(points)
     ordered = worst_first([point for point in points if point.past])
@@ -563,6 +563,7 @@ def write_findings(folder, points, unpaired, scope):
             rise, fall = ([percent(edges[edge][1]) if edge in edges else "" for edge in ("rise", "fall")])
             lines.append(f"| {short_name(cell)} | {where} | {count} | {total} | {rise} | {fall} |")
         lines.append("")
+    lines += write_needs(folder, needs)
     lines += ["## Arcs and tables on one side only", ""]
     if unpaired:
         lines += ["| cell | corner | arc | table | only in |", "|---|---|---|---|---|"]
@@ -571,6 +572,195 @@ def write_findings(folder, points, unpaired, scope):
     else:
         lines.append("Every arc and table of each cell is in both libraries.")
     (folder / "findings.md").write_text("\n".join(lines) + "\n")
+
+
+# CONSTRAINT DRIFT
+NEED_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
+NEED_COLUMNS = ["cell", "pin", "related_pin", "timing_type", "table", "family", "step", "drop_mv", "variable_1",
+                "index_1", "variable_2", "index_2", "base_ps", "step_ps", "change_ps", "change_pct", "need", "kit_ps",
+                "past"]
+
+
+@dataclass(frozen=True)
+class Need:
+    """A constraint value at a dropped step against the same point of our table at its family base, in seconds.
+
+    A larger value is a larger need for setup, hold, recovery and removal alike, so the change's sign says whether
+    the cell's need grows under sag."""
+    cell: str
+    arc: Arc
+    table: str
+    family: str
+    step: str
+    drop_mv: float
+    variables: tuple
+    index: tuple  # in the library's units
+    base: float
+    value: float
+    kit: float | None  # the kit's value of the family base, where its grid holds the point
+    bound: float
+
+    @property
+    def change(self):
+        return self.value - self.base
+
+    @property
+    def past(self):
+        return abs(self.change) > self.bound
+
+    @property
+    def need(self):
+        return "growing" if self.change > 0 else "shrinking"
+
+
+def need_order(needs):
+    return sorted(needs, key=lambda need: (-abs(need.change), need.cell, need.arc, need.table, need.family,
+                                           need.drop_mv, need.index))
+
+
+def kit_value(kit_cell, arc, name, index, time_unit):
+    """The kit's value at a point of our grid, or None where the kit's grid does not hold it."""
+    found = [timing for timing in kit_cell.timing.get(arc.pin, ()) if timing_key(timing, arc.pin) == arc]
+    if len(found) != 1 or name not in found[0].tables:
+        return None
+    table = found[0].tables[name]
+    if table.index_1 is None or table.index_2 is None:
+        return None
+    rows = numpy.flatnonzero(numpy.isclose(table.index_1, index[0], rtol=INDEX_MATCH, atol=0.0))
+    columns = numpy.flatnonzero(numpy.isclose(table.index_2, index[1], rtol=INDEX_MATCH, atol=0.0))
+    if rows.size != 1 or columns.size != 1:
+        return None
+    return float(table.values[rows[0], columns[0]]) * time_unit
+
+
+def need_points(flow, kit, steps, library_path):
+    """Every setup, hold, recovery and removal value of each flop at each dropped step with a library, against our
+    value at its family base."""
+    needs = []
+    for step in steps:
+        path = library_path(step.name)
+        if not path.is_file():
+            continue
+        base_path = library_path(step.family)
+        try:
+            written, base = read_written(path), read_written(base_path)
+            kit_header = kit.header(step.family)
+        except KitError as error:
+            raise FindingsError(str(error)) from None
+        for name, cell in sorted(written.cells.items()):
+            for pin in sorted(cell.timing):
+                groups = {key: timing for key, timing in keyed(cell, pin, path).items()
+                          if key.timing_type in NEED_TYPES}
+                if not groups:
+                    continue
+                if name not in base.cells:
+                    raise FindingsError(f"{path} holds {short_name(name)}, which {base_path} lacks")
+                try:
+                    kit_cell = kit.cell(step.family, name)
+                except KitError as error:
+                    raise FindingsError(str(error)) from None
+                at_base = keyed(base.cells[name], pin, base_path)
+                for arc, timing in sorted(groups.items()):
+                    where = f"{short_name(name)} {arc.label} at {step.name}"
+                    if arc not in at_base:
+                        raise FindingsError(f"{where}: {base_path} has no such group")
+                    for table_name, table in sorted(timing.tables.items()):
+                        theirs = at_base[arc].tables.get(table_name)
+                        if theirs is None or table.index_2 is None or not (
+                                numpy.array_equal(table.index_1, theirs.index_1)
+                                and numpy.array_equal(table.index_2, theirs.index_2)):
+                            raise FindingsError(f"{where}: {table_name} is not on the grid of its family base")
+                        variables = axis_variables(written.templates, table, where)
+                        for i, j in numpy.ndindex(*table.values.shape):
+                            index = (float(table.index_1[i]), float(table.index_2[j]))
+                            base_value = float(theirs.values[i, j]) * base.time_unit
+                            value = float(table.values[i, j]) * written.time_unit
+                            needs.append(Need(name, arc, table_name, step.family, step.name,
+                                              round((flow.corner(step.family).vdd - step.vdd) * 1000.0, 6),
+                                              variables, index, base_value, value,
+                                              kit_value(kit_cell, arc, table_name, index, kit_header.time_unit),
+                                              bound_of(flow, base_value, value)))
+    return needs
+
+
+def need_row(need, past):
+    return [short_name(need.cell), need.arc.pin, need.arc.related_pin, need.arc.timing_type, need.table, need.family,
+            need.step, f"{need.drop_mv:g}", need.variables[0], repr(need.index[0]), need.variables[1],
+            repr(need.index[1]), f"{need.base * 1e12:.4f}", f"{need.value * 1e12:.4f}",
+            f"{need.change * 1e12:.4f}", percent(100.0 * need.change / abs(need.base) if need.base else None),
+            need.need, "" if need.kit is None else f"{need.kit * 1e12:.4f}", past]
+
+
+DERATE_COLUMNS = ["cell", "family", "kind", "points", "median_ps_per_10mv", "largest_ps_per_10mv", "arc", "table",
+                  "index_1", "index_2"]
+DERATE_KINDS = {"setup_rising": "setup", "hold_rising": "hold"}
+
+
+def need_derates(needs):
+    """Each setup and hold point's change in ps per 10 mV of drop, fitted through zero over the steps, and per cell,
+    family and kind the median and the largest in size with its point. A ratio would mislead where a value is
+    near zero or changes sign."""
+    slopes = {}
+    for need in needs:
+        kind = DERATE_KINDS.get(need.arc.timing_type)
+        if kind is None:
+            continue
+        key = (need.cell, need.family, kind, need.arc, need.table, need.index)
+        sums = slopes.setdefault(key, [0.0, 0.0])
+        drop = need.drop_mv / 10.0
+        sums[0] += drop * need.change * 1e12
+        sums[1] += drop * drop
+    grouped = {}
+    for (cell, family, kind, arc, table, index), (product, square) in slopes.items():
+        grouped.setdefault((cell, family, kind), []).append((product / square, arc, table, index))
+    rows = []
+    for (cell, family, kind), found in sorted(grouped.items()):
+        largest = max(found, key=lambda item: (abs(item[0]), item[1], item[2], item[3]))
+        rows.append([short_name(cell), family, kind, len(found), f"{statistics.median(item[0] for item in found):.4f}",
+                     f"{largest[0]:.4f}", largest[1].label, largest[2], repr(largest[3][0]), repr(largest[3][1])])
+    return rows
+
+
+def write_needs(folder, needs):
+    """The constraint drift findings, worst first, and their section of the report."""
+    past = Counter((need.cell, need.arc, need.table, need.step) for need in needs if need.past)
+    ordered = need_order([need for need in needs if need.past])
+    with open(folder / "constraint_drift.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(NEED_COLUMNS)
+        table.writerows(need_row(need, past[(need.cell, need.arc, need.table, need.step)]) for need in ordered)
+    lines = ["## Constraint drift under sag", "",
+             "Each setup, hold, recovery and removal value of a flop at a dropped step is compared with our own "
+             "value at the same point of its family base. A change past 5% of the base value or 2 ps is a finding. "
+             "A positive change is a need that grows under sag, for every kind of constraint. The kit's value of the "
+             "base is given where the kit's grid holds the point.", "",
+             f"{len(ordered)} findings over {len(needs)} compared points.", ""]
+    if ordered:
+        lines += ["| cell | arc | table | step | point | base (ps) | step (ps) | change (ps) | need | kit (ps) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for need in ordered[:WORST_SHOWN]:
+            kit = "" if need.kit is None else f"{need.kit * 1e12:.2f}"
+            lines.append(f"| {short_name(need.cell)} | {need.arc.label} | {need.table} | {need.step} | "
+                         f"{need.index[0]:g}, {need.index[1]:g} | {need.base * 1e12:.2f} | {need.value * 1e12:.2f} | "
+                         f"{need.change * 1e12:+.2f} | {need.need} | {kit} |")
+    else:
+        lines.append("No point is past the bound." if needs else "No flop was measured at a dropped step.")
+    derates = need_derates(needs)
+    with open(folder / "constraint_derates.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(DERATE_COLUMNS)
+        table.writerows(derates)
+    lines += ["", "### Setup and hold derate", "",
+              "Each point's change is fitted through zero over the steps in ps per 10 mV. The median and the largest "
+              "in size are an observation beside the sweep's clock-to-Q derate, and gate nothing.", ""]
+    if derates:
+        lines += ["| cell | family | kind | points | median (ps/10 mV) | largest (ps/10 mV) | at |",
+                  "|---|---|---|---|---|---|---|"]
+        lines += [f"| {row[0]} | {row[1]} | {row[2]} | {row[3]} | {row[4]} | {row[5]} | {row[6]} {row[7]} "
+                  f"{float(row[8]):g}, {float(row[9]):g} |" for row in derates]
+    else:
+        lines.append("No setup or hold was measured at a dropped step.")
+    return lines + [""]
 
 
 # STAGE
@@ -609,5 +799,6 @@ def findings(flow, scope, kit, out, library_path):
             except KitError as error:
                 raise FindingsError(str(error)) from None
     points += ramp_points(out / "playback" / "ramp.csv", flow, kit, scope, written_cells)
-    write_findings(folder, points, unpaired, scope)
+    needs = need_points(flow, kit, flow.steps(scope), library_path)
+    write_findings(folder, points, unpaired, scope, needs)
     return points

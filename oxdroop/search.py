@@ -100,7 +100,7 @@ def run_search(session, block, search, found):
         return margin(probe(session, block, search, tau), search, reference)
 
     if search.method == "brent":
-        method = constraints.widening(partial(constraints.brent, close=sequences.CLOSE, plateau=FAILED))
+        method = constraints.widening(partial(constraints.brent, close=search.close, plateau=FAILED))
     else:
         method = constraints.widening(constraints.bisection)
     if search.floor is not None:

@@ -13,10 +13,11 @@ SPREAD_STATE = 0.1  # of the kit's clock-to-Q, around another state's result at 
 SEARCH_TOLERANCE_PS = 1.0
 SEARCH_TOLERANCE_PCT = 1.0  # of the kit's value
 SEARCH_TOLERANCE_DELAY_PCT = 0.5  # of the kit's clock-to-Q
-SEARCH_LIMIT = 10  # evaluations a point, the bracket's ends among them
+SEARCH_LIMIT = 13  # evaluations a point, the bracket's ends among them, three more for the capped tolerance
 SECOND_LIMIT = 16  # evaluations of the bisection
 SECOND_FINER = 4.0  # the bisection's tolerance is this much finer than the search's, so that it checks the table
-CLOSE = 0.005  # of the criterion, where a passing offset ends Brent's search early
+CLOSE = 0.005  # of the criterion, where a passing offset ends Brent's search early at the uncapped tolerance
+SPLIT_SHARE = 4.0  # the capped tolerance is this share of the local split threshold
 PROBE_STEP_SCALE = 4.0  # times the bench's largest time step, for the probes of a search
 FLOOR_GAP = 1e-15
 SETUP_MARGIN = 1.5  # times the kit's largest setup at the fastest slews
@@ -43,6 +44,7 @@ class Search:
     floor: float | None = None  # min_pulse_width: the shortest pulse whose ramps meet
     method: str = "brent"
     limit: int = SEARCH_LIMIT
+    close: float = CLOSE  # of the criterion, scaled with the tolerance's cap
 
 
 # TIMES
@@ -239,8 +241,9 @@ def probe_moves(constraint, flop, state, edge, related_ramp, constrained_ramp, t
 
 
 def search_for(constraint, kit_cell, header, edge, state_index, related_slew, constrained_slew, load, table,
-               point=None, method="brent", step_scale=PROBE_STEP_SCALE, checked=None):
-    """The search of one point in one state, its probe on the given load of Q."""
+               point=None, method="brent", step_scale=PROBE_STEP_SCALE, checked=None, *, split):
+    """The search of one point in one state, its probe on the given load of Q. `split` is the table's local
+    split threshold, half its bound, as a percentage of the value and a time."""
     flop = flop_of(kit_cell)
     state = constraint.states[edge][state_index]
     times = times_of(kit_cell, header)
@@ -260,10 +263,11 @@ def search_for(constraint, kit_cell, header, edge, state_index, related_slew, co
     probe = request(name, table, work.PROBE, kit_cell, flop_output(kit_cell), timed[0],
                     max(related_ramp, constrained_ramp), load, header, initial, moves + measured, 0.0, 0.0,
                     times.transition, input_rising=timed[1], step_scale=step_scale)
+    tolerance = search_tolerance(kit, times.delay, split)
     return Search(name, table, point, state_index, probe, ready, kit, spread, moves_q, expect,
-                  search_tolerance(kit, times.delay) / (1.0 if method == "brent" else SECOND_FINER), times.delay,
-                  times.ramp, floor, method,
-                  SEARCH_LIMIT if method == "brent" else SECOND_LIMIT)
+                  tolerance / (1.0 if method == "brent" else SECOND_FINER), times.delay, times.ramp, floor, method,
+                  SEARCH_LIMIT if method == "brent" else SECOND_LIMIT,
+                  CLOSE * tolerance / search_tolerance(kit, times.delay))
 
 
 def bracket(search, centre, spread):
@@ -290,9 +294,20 @@ def timed(search, tau):
                             delay_guess=latest + after)
 
 
-def search_tolerance(value, delay):
-    return max(SEARCH_TOLERANCE_PS * 1e-12, SEARCH_TOLERANCE_PCT / 100.0 * abs(value),
-               SEARCH_TOLERANCE_DELAY_PCT / 100.0 * delay)
+def split_threshold(flow):
+    """Half the table bound, where a refinement pass splits an interval, as a percentage and a time."""
+    return float(flow.accuracy["table_pct"]) / 2.0, float(flow.accuracy["table_ps"]) / 2.0 * 1e-12
+
+
+def search_tolerance(value, delay, split=None):
+    """The search's tolerance, capped at a quarter of the table's local split threshold where one is given, because
+    a table entry is the passing end of its search and the split decides the grid."""
+    tolerance = max(SEARCH_TOLERANCE_PS * 1e-12, SEARCH_TOLERANCE_PCT / 100.0 * abs(value),
+                    SEARCH_TOLERANCE_DELAY_PCT / 100.0 * delay)
+    if split is None:
+        return tolerance
+    split_pct, split_time = split
+    return min(tolerance, max(split_pct / 100.0 * abs(value), split_time) / SPLIT_SHARE)
 
 
 def centred(search, found):

@@ -6,7 +6,7 @@ from .arcs.sequential import CONSTRAINT_TYPES
 from .config import short_name
 from .bench.runner import edge_figures
 from .planning import block_for, corner_points, heldout_points, point_request, thresholds
-from .sequences import SECOND_LIMIT, search_for
+from .sequences import SECOND_LIMIT, search_for, split_threshold
 from .tables import TableError, slowest_figures
 
 
@@ -258,7 +258,7 @@ def constraint_blocks(plan):
                 for state in surrounding(constraint, edge, x, y):
                     table = f"{constraint.name}/{edge}/heldout/{position}"
                     points.append(search_for(constraint, plan.kit_cell, plan.header, edge, state, x, y, load, table,
-                                             method="bisection", checked=predicted))
+                                             method="bisection", checked=predicted, split=split_threshold(plan.flow)))
                     owners.append(("heldout", constraint, edge, position, state, x, y))
         blocks.append(block_for(f"{constraint.name} {plan.corner.name} held-out", plan.kit_cell.name, plan.corner,
                                 plan.header, plan.deck, points, plan.flow, plan.netlists).but(
@@ -275,7 +275,7 @@ def constraint_blocks(plan):
             state = int(constraint.slowest[edge][point])
             table = f"{constraint.name}/{edge}/second"
             points.append(search_for(constraint, plan.kit_cell, plan.header, edge, state, x, y, load, table,
-                                     method="bisection", step_scale=1.0))
+                                     method="bisection", step_scale=1.0, split=split_threshold(plan.flow)))
             owners.append(("second", constraint, edge, point, state, x, y))
     blocks.append(block_for(f"{short_name(plan.kit_cell.name)} {plan.corner.name} second method", plan.kit_cell.name,
                             plan.corner, plan.header, plan.deck, points, plan.flow, plan.netlists).but(

@@ -469,8 +469,8 @@ def test_the_stage_writes_both_kinds_from_a_stored_run(tmp_path):
     (out / "findings" / "stale.csv").write_text("stale\n")
 
     points = stage.findings(flow, "ci", KIT, out, lambda corner: out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib")
-    assert sorted(path.name for path in (out / "findings").iterdir()) == ["drift.csv", "findings.md", "kit.csv",
-                                                                          "ramp.csv"]
+    assert sorted(path.name for path in (out / "findings").iterdir()) == [
+        "constraint_derates.csv", "constraint_drift.csv", "drift.csv", "findings.md", "kit.csv", "ramp.csv"]
     assert sum(1 for item in points if item.kind == "ramp") == 6
     assert (out / "findings" / "ramp.csv").read_text().splitlines()[0] == ",".join(stage.finding_columns("ramp"))
     with open(out / "findings" / "kit.csv", newline="") as handle:
@@ -531,3 +531,109 @@ def test_a_missing_ramp_column_or_file_fails(tmp_path):
 def test_a_written_cell_without_ramp_rows_fails(tmp_path):
     with pytest.raises(FindingsError, match="has the points \\[\\] of inv_1"):
         ramp(tmp_path, cells={TT: ["sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__inv_1"]})
+
+
+# CONSTRAINT DRIFT
+FLOP_BASE = ROOT / "tests" / "cases" / "findings" / "dfrtp_1.tt_025C_1v80.lib"
+FLOP_STEP = ROOT / "tests" / "cases" / "findings" / "dfrtp_1.tt_025C_1v77.lib"
+STEP = FLOW.corner("tt_025C_1v77")
+
+
+def flop_pins(hold_rise, setup_rise):
+    """A flop's data pin with a hold and a setup group on a 2 by 2 grid."""
+    def tables(values):
+        return [table("rise_constraint", values, SLEWS, SLEWS, "vio"), table("fall_constraint", values, SLEWS, SLEWS, "vio")]
+    return {"CLK": ['direction : "input";'],
+            "D": ['direction : "input";', timing("CLK", tables(hold_rise), "", "hold_rising"),
+                  timing("CLK", tables(setup_rise), "", "setup_rising")],
+            "Q": ['direction : "output";']}
+
+
+def needs_of(tmp_path, base, step, kit=None):
+    paths = {TT: tmp_path / "base.lib", STEP.name: tmp_path / "step.lib"}
+    paths[TT].write_text(library(base))
+    paths[STEP.name].write_text(library(step))
+    kit = kit or fake_kit(read_written(paths[TT]))
+    return stage.need_points(FLOW, kit, [STEP], lambda corner: paths[corner])
+
+
+def need(change_ps, base_ps=100.0, **fields):
+    values = dict(cell=CELL, arc=Arc("CLK", "D", "", "hold_rising", ""), table="rise_constraint", family=TT,
+                  step=STEP.name, drop_mv=30.0, variables=("related_pin_transition", "constrained_pin_transition"),
+                  index=(0.01, 0.01), kit=None)
+    values.update(fields)
+    base, value = base_ps * 1e-12, (base_ps + change_ps) * 1e-12
+    return stage.Need(base=base, value=value, bound=stage.bound_of(FLOW, base, value), **values)
+
+
+def test_each_constraint_is_compared_with_our_value_at_its_base(tmp_path):
+    base = numpy.array([[0.030, 0.040], [0.050, 0.060]])
+    found = needs_of(tmp_path, flop_pins(base, base * 2), flop_pins(base + 0.003, base * 2 - 0.004))
+    holds = [item for item in found if item.arc.timing_type == "hold_rising"]
+    assert len(found) == 16 and len(holds) == 8
+    assert all(item.change == pytest.approx(3e-12) and item.need == "growing" for item in holds)
+    setups = [item for item in found if item.arc.timing_type == "setup_rising"]
+    assert all(item.change == pytest.approx(-4e-12) and item.need == "shrinking" for item in setups)
+    assert {item.drop_mv for item in found} == {30.0}
+    assert found[0].variables == ("related_pin_transition", "constrained_pin_transition")
+
+
+@pytest.mark.parametrize("change, past", [(5.001, True), (4.999, False), (-5.001, True), (-4.999, False)])
+def test_a_change_just_past_the_bound_is_a_finding(change, past):
+    assert need(change).past is past
+    assert need(change * 0.4, base_ps=10.0).past is (abs(change * 0.4) > 2.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_constraint_drift_is_worst_first_in_either_order(order):
+    needs = [need(-7.0, cell="a"), need(9.0, cell="b"), need(8.0, cell="c")]
+    assert [item.cell for item in stage.need_order([needs[index] for index in order])] == ["b", "c", "a"]
+
+
+def test_a_step_off_its_bases_grid_or_a_flop_its_base_lacks_fails(tmp_path):
+    base = numpy.array([[0.030, 0.040], [0.050, 0.060]])
+    moved = flop_pins(base, base)
+    moved["D"][1] = moved["D"][1].replace("0.01, 0.1", "0.01, 0.2", 1)
+    with pytest.raises(FindingsError, match="is not on the grid of its family base"):
+        needs_of(tmp_path, flop_pins(base, base), moved)
+    with pytest.raises(FindingsError, match="has no such group"):
+        needs_of(tmp_path, {**flop_pins(base, base), "D": flop_pins(base, base)["D"][:2]}, flop_pins(base, base))
+
+
+def pattern_value(path, pin, timing_type, table_name):
+    """The first value of a constraint table, read with a pattern rather than the Liberty reader."""
+    text = path.read_text()
+    start = text.index(f'pin ("{pin}")')
+    group = re.search(rf'timing \(\) \{{[^{{}}]*?timing_type : "?{timing_type}"?;.*?{table_name} \("[^"]*"\) \{{'
+                      r'.*?values \("([-\d.e]+)', text[start:], flags=re.DOTALL)
+    return float(group.group(1))
+
+
+def test_one_constraint_drift_by_hand_from_the_two_libraries():
+    found = stage.need_points(FLOW, KIT, [STEP], {TT: FLOP_BASE, STEP.name: FLOP_STEP}.get)
+    ours = next(item for item in found if item.arc.pin == "D" and item.arc.timing_type == "hold_rising"
+                and item.table == "fall_constraint" and item.index == min(other.index for other in found))
+    by_hand = pattern_value(FLOP_STEP, "D", "hold_rising", "fall_constraint") - \
+        pattern_value(FLOP_BASE, "D", "hold_rising", "fall_constraint")
+    assert abs(ours.change * 1e12 - by_hand * 1e3) < MATCH_PS
+    swapped = pattern_value(FLOP_STEP, "D", "setup_rising", "fall_constraint") - \
+        pattern_value(FLOP_BASE, "D", "hold_rising", "fall_constraint")
+    assert abs(ours.change * 1e12 - swapped * 1e3) > MATCH_PS
+    assert ours.kit is not None
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_the_setup_and_hold_derates_are_fitted_per_10_mv(order):
+    other = dict(index=(0.1, 0.01))
+    needs = [need(3.0, drop_mv=10.0), need(6.0, drop_mv=20.0),  # 3 ps per 10 mV at the first point
+             need(-2.0, drop_mv=10.0, **other), need(-4.0, drop_mv=20.0, **other),  # -2 ps at the second
+             need(9.0, drop_mv=30.0, arc=Arc("CLK", "RESET_B", "", "recovery_rising", ""))]
+    rows = stage.need_derates([needs[index] for index in order] + needs[4:])
+    assert len(rows) == 1
+    cell, family, kind, points, median, largest, _, _, index_1, _ = rows[0]
+    assert (kind, points, float(median), float(largest), float(index_1)) == ("hold", 2, 0.5, 3.0, 0.01)
+
+
+def test_a_derate_that_shrinks_keeps_its_sign():
+    rows = stage.need_derates([need(-5.0, drop_mv=10.0), need(-1.0, drop_mv=10.0, index=(0.1, 0.01))])
+    assert float(rows[0][5]) == -5.0 and float(rows[0][4]) == -3.0

@@ -22,6 +22,7 @@ KIT = Kit("sky130_fd_sc_hd")
 TT = "tt_025C_1v80"
 CORNER = Flow().corner(TT)
 HEADER = KIT.header(TT)
+SPLIT = (2.5, 1e-12)  # half the table bound of flow.toml
 SDFRTP = KIT.cell(TT, "sdfrtp_1")
 FLOP = flop_of(SDFRTP)
 THRESHOLD = thresholds(HEADER)[2]
@@ -58,7 +59,7 @@ def measured_crossing(point, params, pin):
 
 
 def test_setup_probe_puts_data_tau_before_the_clock():
-    search = search_for(constraint_of("D", SETUP), SDFRTP, HEADER, "rise", 0, 0.01, 0.01, LOAD, "setup")
+    search = search_for(constraint_of("D", SETUP), SDFRTP, HEADER, "rise", 0, 0.01, 0.01, LOAD, "setup", split=SPLIT)
     point, _, params = probe_at(search, 150 * PS)
     clock = measured_crossing(point, params, "CLK")
     assert measured_crossing(point, params, "D") == pytest.approx(clock - 150 * PS, abs=1e-6 * PS)
@@ -66,7 +67,7 @@ def test_setup_probe_puts_data_tau_before_the_clock():
 
 @pytest.mark.parametrize("tau", [-50 * PS, 80 * PS])
 def test_hold_probe_puts_data_tau_after_the_clock(tau):
-    search = search_for(constraint_of("D", HOLD), SDFRTP, HEADER, "fall", 1, 0.5, 0.01, LOAD, "hold")
+    search = search_for(constraint_of("D", HOLD), SDFRTP, HEADER, "fall", 1, 0.5, 0.01, LOAD, "hold", split=SPLIT)
     point, _, params = probe_at(search, tau)
     clock = measured_crossing(point, params, "CLK")
     assert measured_crossing(point, params, "D") == pytest.approx(clock + tau, abs=1e-6 * PS)
@@ -74,7 +75,8 @@ def test_hold_probe_puts_data_tau_after_the_clock(tau):
 
 @pytest.mark.parametrize("timing_type, sign", [(RECOVERY, -1), (REMOVAL, 1)])
 def test_release_probe_puts_the_clear_tau_from_the_clock(timing_type, sign):
-    search = search_for(constraint_of("RESET_B", timing_type), SDFRTP, HEADER, "rise", 0, 0.01, 1.5, LOAD, "release")
+    search = search_for(constraint_of("RESET_B", timing_type), SDFRTP, HEADER, "rise", 0, 0.01, 1.5, LOAD, "release",
+                        split=SPLIT)
     point, _, params = probe_at(search, 150 * PS)
     clock = measured_crossing(point, params, "CLK")
     assert measured_crossing(point, params, "RESET_B") == pytest.approx(clock + sign * 150 * PS, abs=1e-6 * PS)
@@ -87,7 +89,8 @@ def every_search():
                 for position in (0, -1):
                     related = float(constraint.index_1[position])
                     constrained = None if constraint.index_2 is None else float(constraint.index_2[-1 - position])
-                    yield search_for(constraint, SDFRTP, HEADER, edge, state, related, constrained, LOAD, "order")
+                    yield search_for(constraint, SDFRTP, HEADER, edge, state, related, constrained, LOAD, "order",
+                                     split=SPLIT)
 
 
 def test_moves_increase_and_set_up_ends_before_the_measured_phase():
@@ -108,7 +111,7 @@ def test_moves_increase_and_set_up_ends_before_the_measured_phase():
 
 @pytest.mark.parametrize("pin, edge", [("CLK", "rise"), ("CLK", "fall"), ("RESET_B", "fall")])
 def test_pulse_at_the_floor_is_built_and_just_below_it_is_not(pin, edge):
-    search = search_for(constraint_of(pin, PULSE_WIDTH), SDFRTP, HEADER, edge, 0, 0.5, None, LOAD, "pulse")
+    search = search_for(constraint_of(pin, PULSE_WIDTH), SDFRTP, HEADER, edge, 0, 0.5, None, LOAD, "pulse", split=SPLIT)
     point, _, params = probe_at(search, search.floor)
     number = first_measured(point, pin)
     node = pin.lower()
@@ -626,3 +629,24 @@ def test_a_removal_has_no_reference_and_a_reference_without_its_level_fails():
     assert reference_misses(arcs, constraints_, "Q", 0.0005, HEADER, Flow()) == []
     arcs, constraints_ = reference_case(0.3e-9, None)
     assert "no level Q ends at" in reference_misses(arcs, constraints_, "Q", 0.0005, HEADER, Flow())[0]
+
+
+# CAPPED TOLERANCE
+@pytest.mark.parametrize("value, delay, tolerance", [
+    (320 * PS, 320 * PS, 2.0 * PS),  # 1% of the value, 3.2 ps, capped at 2.5% of it over four
+    (10 * PS, 320 * PS, 0.25 * PS),  # 0.5% of the clock-to-Q, 1.6 ps, capped at 1 ps over four
+    (-40 * PS, 320 * PS, 0.25 * PS),  # a negative hold is capped by its size
+    (50 * PS, 100 * PS, 0.3125 * PS),  # just past the time: 2.5% of 50 ps is 1.25 ps
+    (30 * PS, 100 * PS, 0.25 * PS)])  # just inside it: 0.75 ps
+def test_the_tolerance_is_capped_at_a_quarter_of_the_split_threshold(value, delay, tolerance):
+    from oxdroop.sequences import search_tolerance
+    assert search_tolerance(value, delay, SPLIT) == pytest.approx(tolerance)
+    assert search_tolerance(value, delay, SPLIT) <= search_tolerance(value, delay)
+
+
+def test_the_early_stop_scales_with_the_cap():
+    from oxdroop.sequences import CLOSE, SEARCH_LIMIT, search_tolerance
+    search = setup_search()
+    assert search.limit == SEARCH_LIMIT == 13
+    assert search.close == pytest.approx(CLOSE * search.tolerance / search_tolerance(search.kit, search.delay))
+    assert search.tolerance == pytest.approx(search_tolerance(search.kit, search.delay, SPLIT))

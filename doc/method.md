@@ -68,15 +68,18 @@ Each library writes one `lu_table_template` per distinct grid, with the grid's o
 
 `oxdroop findings --scope SCOPE` compares the shipped tables with the extracted cells. `oxdroop libs` runs it after the sweep, and it runs on its own from what a run stored: the unreleased library of each kit corner, which holds every measured cell whether released or not, the kit's Liberty of that corner, and `sweep/drift.csv`. It removes `build/SCOPE/findings/` when it starts and fails, naming the file and line, on a missing or unreadable input.
 
-A point is a finding when the kit's value differs from ours by more than 5% of ours or 2 ps, whichever is larger. The error is the kit's value less ours, so a negative error means that the kit is optimistic: its delay, transition or constraint is smaller than the extracted cell's, and a setup check timed with it passes where the cell would not. A hold check reads the sign the other way.
+A point is a finding when the kit's value differs from ours by more than 5% of ours or 2 ps, whichever is larger. The error is the kit's value less ours, so a negative error means that the kit is optimistic: its delay, transition or constraint is smaller than the extracted cell's, and a setup check timed with it passes where the cell would not. A hold check reads the sign of a delay the other way.
 
 | Kind | Compared | Points |
 |---|---|---|
 | kit | every table of every arc of our unreleased library against the kit's table of the same corner: cell_rise, cell_fall, rise_transition and fall_transition, the disable tables and the constraint tables | every point of the kit's grid, which a refined grid holds among its own |
 | drift | the extracted delay and transition of `sweep/drift.csv` at each dropped step against the shipped table of the family base | the sweep's points, which lie on the kit's grid |
 | ramp | the receiver's arrival with a ramp of the table's slew against its arrival with the ECSM waveform, both placed at the table's delay (Playback below), at every kit corner and step | every point of our table, or the sweep's points in the ci scope |
+| constraint drift | each setup, hold, recovery and removal value of a flop at a dropped step against our own value at its family base, with the kit's value of the base beside it | every point of our constraint table, on the family's grid |
 
 An arc is paired with the kit's timing group of the same pin, related pin, timing_sense, timing_type and when, so each sense of a split arc meets its own table. The tables are paired by name and their points by value, with the template's variables telling a transition from a load. A three-state output is paired at equal external load: our index less our Z capacitance of that edge, and the kit's index less the kit's Z capacitance, and its finding gives that external load. A table that our arc has and the kit's lacks stops the stage, and so does a kit point that our grid lacks. An arc or table on one side only is listed in the report. For the drift, each row's kit value is read again from the kit's table at its point and must equal the one in `drift.csv` within its printed 0.1 fs, every point must hold each step once, and every cell measured at a swept base must have its rows. The drift of a point whose sweep runs failed is not in `drift.csv`, and `derates.csv` gives its reason.
+
+The constraint drift is our value at the step less our value at the base, because the kit's distance from the extracted cell would otherwise hide the sag's own effect (a hold at 1v74 that shrank by 1.13 ps would read 8.7 ps from the kit's value). A larger value is a larger need for setup, hold, recovery and removal alike, so a positive change is a need that grows under sag. Its bound is 5% of the base value or 2 ps, and its points are written to `findings/constraint_drift.csv` with Liberty's `related_pin_transition` and `constrained_pin_transition`, worst first by the size of the change. From the same points, each setup and hold point's change is fitted through zero over the steps in ps per 10 mV, and `findings/constraint_derates.csv` gives per flop, family and kind the median and the largest in size with its point. A ratio, as the clock-to-Q derate is, would mislead where a hold lies near zero or changes sign. The derate is written by the findings stage, because the sweep stage does not read the step libraries, and the sweep's class table (`sweep/classes.csv`) gives the clock-to-Q derate beside it. It gates nothing.
 
 For the ramp error, the error is the ramp's arrival less the waveform's, so a negative error means that a timer which takes the driver's output for a ramp of its slew sees the receiver switch too early. Its bound is 5% of the waveform's arrival or 2 ps.
 
@@ -239,7 +242,7 @@ A reference run at an ample offset (the bracket's upper end plus the kit's clock
 
 ### Search
 
-Brent's method runs on the criterion from a bracket that is first checked to hold a fail and a pass. Where it does not, the bracket is moved outward by its own width, then by twice as much, each move one more evaluation. The search ends when the bracket is no wider than the tolerance, or at a passing offset whose criterion is within 0.005 of zero, and its result is the bracket's passing end, so it is rounded toward the safe side. The tolerance is 1 ps, 1% of the kit's value or 0.5% of the kit's clock-to-Q, whichever is largest. A value of 1.0 marks only that the offset failed, so no step is interpolated through it and the search bisects until it holds two measured pushouts. The search may evaluate the criterion at most 10 times, the bracket's ends and its moves among them, and fails with the count where it would need an 11th. The reference run comes on top of the ten, and so does the one probe of a state at another state's value.
+Brent's method runs on the criterion from a bracket that is first checked to hold a fail and a pass. Where it does not, the bracket is moved outward by its own width, then by twice as much, each move one more evaluation. The search ends when the bracket is no wider than the tolerance, or at a passing offset whose criterion is within a closeness of zero, and its result is the bracket's passing end, so it is rounded toward the safe side. The tolerance is 1 ps, 1% of the kit's value or 0.5% of the kit's clock-to-Q, whichever is largest, capped at a quarter of the table's local split threshold (half the table bound, so the larger of 0.625% of the kit's value and 0.25 ps), because a table entry is the passing end of its search and a refinement pass splits at that threshold. The closeness is 0.005 scaled by the capped tolerance over the uncapped one. A value of 1.0 marks only that the offset failed, so no step is interpolated through it and the search bisects until it holds two measured pushouts. The search may evaluate the criterion at most 13 times, three more than before the cap, the bracket's ends and its moves among them, and fails with the count where it would need an 11th. The reference run comes on top of the ten, and so does the one probe of a state at another state's value.
 
 A table's points and states are searched in one block, in grid order. The bracket is centred on another state's result at the same point (half-width a tenth of the kit's clock-to-Q), or on the same state's result at the neighbouring point moved by the kit's step between the two points (half-width a quarter of the clock-to-Q), or on the kit's value (a quarter of the clock-to-Q plus a quarter of the value). The kit's tables place the bracket as they size the windows and are not otherwise used. A state that passes at the value another state has set at the same point cannot raise the table there, so it is not searched, and `validate/searches.csv` marks it as bounded. The table holds the most restrictive (largest) value over the states.
 
