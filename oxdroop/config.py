@@ -27,8 +27,8 @@ SETTINGS = {
     "refinement": ("passes",),
     "accuracy": ("table_pct", "table_ps", "heldout_points", "kit_median_pct"),
     "playback": ("receiver", "receiver_load_ff", "points", "load_margin"),
-    "proof": ("design", "top", "clock", "period_ns", "clock_slew_ns", "input_slew_ns", "output_load_pf", "paths",
-              "bound_pct"),
+    "proof": ("design", "top", "flop", "clock", "period_ns", "clock_slew_ns", "input_slew_ns", "output_load_pf",
+              "paths", "bound_pct"),
 }
 OPTIONAL_SETTINGS = {"spice": ("options",)}
 CORNER = ("name", "process", "temp", "vdd", "role")
@@ -270,6 +270,8 @@ class Flow:
         for key in ("design", "top", "clock"):
             if not isinstance(proof[key], str) or not proof[key]:
                 raise self._error(f"[proof] {key}", f"must be a name, not {proof[key]!r}")
+        if proof["flop"] not in data["cells"]:
+            raise self._error("[proof] flop", f"must be a cell of [cells], not {proof['flop']!r}")
         for key in ("period_ns", "clock_slew_ns", "input_slew_ns", "output_load_pf", "bound_pct"):
             self._positive("proof", key)
         self._count("[proof] paths", proof["paths"], 1)

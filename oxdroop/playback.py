@@ -16,7 +16,7 @@ from .liberty.reader import read_waveforms, read_written
 from .planning import (MODELS, PlanError, bench_options, block_for, cell_circuit, full_ramp, heldout_points,
                        kit_guess, netlist_path, point_request, thresholds)
 from .sweep import sweep_points, swept_arcs
-from .validation import interval_ends
+from .validation import interval_ends, table_error
 
 MATCH_TIME = 1e-15  # seconds, between a waveform's crossing and the table value it was written beside
 LOAD_MATCH = 1e-9  # pF, between a written load index and the arc's external loads plus the pin's own
@@ -576,10 +576,8 @@ def judged(row, time_unit, flow):
     """A chain row's error and bound in the library's time unit, or the failure text of a point that has none."""
     if row["error"]:
         return row["error"], None
-    predicted, chain = float(row["predicted"]), float(row["chain"])
-    error = abs(predicted - chain)
-    return error, max(float(flow.accuracy["table_pct"]) / 100.0 * abs(chain),
-                      float(flow.accuracy["table_ps"]) * 1e-12 / time_unit)
+    return table_error(float(row["predicted"]), float(row["chain"]), float(flow.accuracy["table_pct"]),
+                       float(flow.accuracy["table_ps"]) * 1e-12 / time_unit)
 
 
 def describe_row(row, error, bound):

@@ -7,7 +7,6 @@ from .planning import NETLISTS, netlist_path
 
 SIGNOFF = ROOT / "signoff"
 GRID_TOLERANCE = 1e-9  # relative, between a committed grid's ends and the kit's
-PROOF_FLOP = "dfrtp_1"  # whose clock-to-Q table the proof's clock slew indexes
 
 
 def shown(path):
@@ -93,12 +92,12 @@ def check_proof(flow, kit):
     if not design.is_file():
         raise ConfigError(f"{flow.path.name}: [proof] design: {settings['design']!r} is missing")
     for family in flow.families:
-        slews, loads = kit.load_grid(family, PROOF_FLOP, "Q", "CLK")
+        slews, loads = kit.load_grid(family, settings["flop"], "Q", "CLK")
         for key, index in (("clock_slew_ns", slews), ("input_slew_ns", slews), ("output_load_pf", loads)):
             value = float(settings[key])
             if not float(index[0]) <= value <= float(index[-1]):
                 raise ConfigError(f"{flow.path.name}: [proof] {key}: must lie inside the kit's index of "
-                                  f"{PROOF_FLOP} at {family}, from {float(index[0]):g} to {float(index[-1]):g}, "
+                                  f"{settings['flop']} at {family}, from {float(index[0]):g} to {float(index[-1]):g}, "
                                   f"not {settings[key]!r}")
 
 

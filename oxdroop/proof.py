@@ -357,7 +357,7 @@ class Mapped:
 def map_libraries(flow, corners, library_of, folder, stage):
     """Each library mapped where it holds what the design needs, and listed with what it lacks where it does not."""
     rows, mapped = [], []
-    flop = next((cell for cell, kind in flow.cells.items() if kind == "DFF" and cell == "dfrtp_1"), "dfrtp_1")
+    flop = flow.proof["flop"]
     for corner in corners:
         library = library_of(corner.name)
         if not library.is_file():

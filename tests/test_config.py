@@ -314,7 +314,8 @@ CLKBUF_TT_INDEX_1 = "index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 
     ("vdd = 1.28", "vdd = 0.0", "vdd = 1.27", r"\[\[corner\]\] #2 vdd: must be a positive number, not 0.0"),
     ('role = "kit"\n\n[sweep]', 'role = "corner"\n\n[sweep]', 'role = "kit"\n\n[sweep]',
      r"\[sweep\] families: ss_n40C_1v28 has role corner, not kit"),
-    ('kit = "sky130_fd_sc_hd"', 'kit = "sky130 hd"', 'kit = "sky130_fd_sc_hd"', r"kit: must be a name, not 'sky130 hd'"),
+    ('kit = "sky130_fd_sc_hd"', 'kit = "sky130 hd"', 'kit = "sky130_fd_sc_hd"',
+     r"kit: must be a name, not 'sky130 hd'"),
     (CLKBUF_TT_INDEX_1, CLKBUF_TT_INDEX_1.replace("0.0230506, 0.0531329", "0.0531329, 0.0230506"),
      CLKBUF_TT_INDEX_1.replace("0.0230506, 0.0531329", "0.0230506, 0.0230507"),
      r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must increase strictly, not 0.0531329 then 0.0230506'),
@@ -323,11 +324,15 @@ CLKBUF_TT_INDEX_1 = "index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 
     (CLKBUF_TT_INDEX_1, CLKBUF_TT_INDEX_1.replace("[0.01,", "[-0.01,"), CLKBUF_TT_INDEX_1,
      r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must be a positive number, not -0.01'),
     (CLKBUF_GRID, CLKBUF_GRID.replace("passes = 1", "passes = 4"), CLKBUF_GRID.replace("passes = 1", "passes = 3"),
-     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".passes: must be a count of at most \[refinement\] passes \(3\), not 4'),
+     r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".passes: must be a count of at most \[refinement\] passes '
+     r'\(3\), not 4'),
+    ('flop = "dfrtp_1"', 'flop = "nokit_1"', 'flop = "sdfrtp_1"',
+     r"\[proof\] flop: must be a cell of \[cells\], not 'nokit_1'"),
 ], ids=["seed below 0", "seed as text", "seed not whole", "fraction of 1", "fraction of 0", "fractions swapped",
         "one fraction", "one held-out point", "zero bound", "one playback point", "margin of 1", "receiver not a cell",
-        "no receiver load", "negative doublings", "one step", "steps below ground", "drop below ground", "negative drop", "zero supply", "unknown role",
-        "kit not a name", "grid swapped", "grid repeats", "grid negative", "grid passes past the limit"])
+        "no receiver load", "negative doublings", "one step", "steps below ground", "drop below ground",
+        "negative drop", "zero supply", "unknown role",
+        "kit not a name", "grid swapped", "grid repeats", "grid negative", "grid passes past the limit", "proof flop"])
 def test_a_value_just_outside_its_range_fails_and_just_inside_is_read(tmp_path, old, outside, inside, message):
     with pytest.raises(ConfigError, match=f"^flow.toml: {message}"):
         Flow(edited(tmp_path, old, outside))

@@ -208,6 +208,20 @@ The searches of run C13 (`validate/searches.csv`):
 
 No search needed an 11th evaluation, and none failed. The second method at the first point of each kind agreed with the table within 1.4 ps, for example D hold fall -114.51 ps against -115.90 ps by bisection, and the other edge's table missed it by more than the bound each time (`validate/constraint_second.csv`).
 
+### Reference, tolerance and drift under sag
+
+The flops' refinement review (K1, K2 and K5 in `design_review.rst`) changed three things of every constraint search, and runs C31 and C33 give dfrtp_1's tables at tt before and after them. The ample offset now clears the probe's longest ramp and is read again 1 ns later. At a constrained slew of 1.5 ns, where the RESET_B ramp runs 2.5 ns, the recovery's reference fell to the clock-to-Q of the other columns, and the recovery rose by 50 to 70 ps:
+
+| Related slew | Reference before | Reference after | Recovery before | Recovery after |
+|---|---|---|---|---|
+| 0.01 ns | 284.10 ps | 276.32 ps | 218.87 ps | 289.02 ps |
+| 0.5 ns | 410.98 ps | 401.06 ps | 17.36 ps | 70.18 ps |
+| 1.5 ns | 494.97 ps | 483.88 ps | -104.93 ps | -55.34 ps |
+
+The tables were optimistic there by up to 70 ps, which no held-out point caught, because the bisection of the second method used the same reference. Every reference now agrees with our own clock-to-Q or clear table of its edge within the table bound, the worst being the RESET_B pulse at 0.01 ns (144.23 ps against the clear's 147.10 ps, 2.87 ps against 7.21 ps). The tolerance capped at a quarter of the split threshold added EVALUATIONS_LINE dfrtp_1's held-out worst moved from 101.47 ps to 100.82 ps against 17.66 ps, in the CLK pulse where the table's kit grid misses the floor.
+
+The constraint drift of dfrtp_1 at tt_025C_1v77 against tt_025C_1v80 (run F2, the libraries of the drift test) has 18 findings over 54 points, 30 mV below the base. Nine are needs that grow (six holds, two setups and one removal) and nine needs that shrink (four recoveries, three setups and two holds). The largest is the removal at related and constrained slews of 1.5 ns, which grows by 37.89 ps (888.50 to 926.39 ps), and the largest hold that grows is D hold fall at a related slew of 1.5 ns and a constrained slew of 0.01 ns, by 14.69 ps (126.12 to 140.80 ps). The setup derate is 1.67 ps per 10 mV at the median over its 18 points and 7.92 ps at the largest (D setup fall at 0.01 and 1.5 ns), and the hold derate -0.47 ps at the median and -5.81 ps at the largest (D hold rise at 0.01 and 1.5 ns), a hold that shrinks under sag. The ci scope builds no flop at a step, so CI runs none of this, and the full scope has not been run with it.
+
 ## Terminal resistance, before and after
 
 The extraction now counts each source and drain resistance once (`method.md`): Magic's licon and diffusion resistors stay, and every FET gets `nrd=0 nrs=0`. Run B is `make libs` at the commit before the change, from an empty cache, and it gave the figures of the earlier run F to the last digit. Run N is `make libs` with the new netlists. Nothing else changed between the two. The held-out and convergence columns give the point closest to its bound or furthest past it, as error against bound.
@@ -598,6 +612,7 @@ Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, thou
 | C29 | 970b8d8 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2 and C30 and a design review's ngspice runs: exit 0 in 3,557 s (characterise 2,228 s, sweep 199 s, playback 169 s, signoff's faults check 602 s), signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C30 | 3f253b2 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2, C29 and C31 for most of it: exit 0 in 3,101 s, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C31 | fd27573 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside the end of run C30 and a test run: exit 0 in 2,329 s (characterise 943 s, sweep 158 s, playback 195 s, proof 43 s, signoff's faults check 753 s), 1,063 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught with `path_side_input_swapped` among them, and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
+| F2 | d6a6448 (its tree before the commit) | `python tests/cases/findings/flop_steps.py` on two workers: dfrtp_1 at tt_025C_1v80 and tt_025C_1v77, 230 transients and 66 constraint searches each, with no failed run | 2 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
