@@ -1,15 +1,18 @@
 import csv
 import math
+import os
 import re
 import shutil
 from collections import Counter
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy
 
 from .arcs import COMBINATIONAL, cell_arcs
+from .bench import cache as result_cache
 from .bench import circuit, runner
-from .bench.session import SessionError
+from .bench.session import SETUP_COMMANDS, SessionError
 from .config import ROOT, full_name, short_name
 from .guesses import full_ramp, thresholds
 from .kit import KitError
@@ -29,6 +32,8 @@ SETTLE = 2.0  # clock spacing over OpenSTA's arrival
 LEAST_SPACING = 1e-9  # seconds between clock edges
 STEPS_PER_RAMP = 25
 NEEDED = (("INV",), ("BUF",), ("NAND", "NOR"))  # classes that abc needs, beside the mapped flop
+# A chain's stored delay holds its measurement, so this file is keyed beside the bench's own.
+CHAIN_CODE = [*runner.CODE_FILES, Path(__file__).resolve()]
 
 
 class ProofError(Exception):
@@ -126,6 +131,8 @@ class Chain:
     input_threshold: float
     output_threshold: float
     states: tuple
+    netlists: tuple  # every extracted netlist the deck includes
+    process: str
 
 
 @dataclass
@@ -133,6 +140,7 @@ class ChainBlock:
     name: str
     points: list
     supply_tolerance: float
+    cache: str
     runs_per_point: int = 1
 
 
@@ -286,7 +294,7 @@ def build_chain(flow, kit, corner, header, path, connections, slowest, arcs_of, 
         port_loads="\n".join(loads) or "* none on the path")
     return Chain(label, corner.name, deck, "clock_launch", node(connections.pins[(capture.instance, capture.pin)][2]),
                  capture.edge, corner.vdd, spacing, clock_ramp, 4 * spacing, max_step, input_threshold,
-                 output_threshold, tuple(states))
+                 output_threshold, tuple(states), tuple(netlists.values()), base.process)
 
 
 # MEASUREMENT
@@ -320,22 +328,41 @@ def measure_chain(chain, times, clock, end):
     return at_end - at_clock
 
 
+def chain_inputs(chain, block, version):
+    """The cache key of a chain, with the project's folder masked in its deck, as the bench keys its runs."""
+    return result_cache.key_inputs(
+        deck=chain.deck.replace(str(ROOT), "$ROOT"), params={"max_step": chain.max_step, "stop": chain.stop,
+                                                            "supply_tolerance": block.supply_tolerance},
+        netlist=Path(chain.netlists[0]), corner=chain.corner, ngspice_version=version, lib_path=Path(MODELS),
+        section=chain.process, init=list(SETUP_COMMANDS), options={}, code_files=CHAIN_CODE,
+        included=[Path(path) for path in chain.netlists])
+
+
 def chain_block(block):
-    """Each chain of a block loaded and run in the worker's session; a failure is the text of its chain."""
+    """Each chain of a block, from the cache or loaded and run in the worker's session; a failure is the text of
+    its chain and is never stored."""
     try:
         session = runner._session()
     except SessionError as error:
         return [f"{chain.name}: {error}" for chain in block.points]
+    store = result_cache.Cache(Path(block.cache))
     results = []
     for chain in block.points:
         try:
+            inputs = chain_inputs(chain, block, session.version)
+            hit = store.get(inputs)
+            if hit is not None:
+                results.append(float(hit["delay"]))
+                continue
             runner._load(session, chain.deck)
             # The deck's own .options line holds the bench options.
             run = session.tran(chain.max_step, chain.stop, chain.max_step, [chain.clock_node, chain.end_node],
                                ("vpwr", chain.vdd), supply_tolerance=block.supply_tolerance)
             vectors = run.vectors
-            results.append(measure_chain(chain, vectors["time"], vectors[chain.clock_node], vectors[chain.end_node]))
-        except (SessionError, ProofError) as error:
+            delay = float(measure_chain(chain, vectors["time"], vectors[chain.clock_node], vectors[chain.end_node]))
+            store.put(inputs, {"delay": delay})
+            results.append(delay)
+        except (SessionError, ProofError, result_cache.CacheError) as error:
             results.append(f"{chain.name}: {error}")
     return results
 
@@ -424,7 +451,8 @@ def proof(flow, kit, out, workers, library_of, corners):
         raise ProofError("the SDF read back moves an arrival past its rounding: " + "; ".join(
             f"{row[0]} path {row[1]} to {row[2]} by {float(row[5]):.2e} ns" for row in missed))
 
-    blocks = [ChainBlock(chain.name, [chain], flow.supply_tolerance) for chain in chains]
+    cache = os.environ.get("OXDROOP_CACHE", str(ROOT / "build" / "cache"))
+    blocks = [ChainBlock(chain.name, [chain], flow.supply_tolerance, cache) for chain in chains]
     results = runner.run_blocks(blocks, workers, out / "run", "path chains", block_function=chain_block) \
         if blocks else []
     path_rows = []

@@ -206,7 +206,7 @@ def test_a_point_without_its_states_fails():
 
 # MEASUREMENT
 def chain(edge="rise"):
-    return proof.Chain("path 1", "tt", "", "clock", "end", edge, 1.8, 1e-9, 1e-11, 4e-9, 1e-12, 0.5, 0.5, ())
+    return proof.Chain("path 1", "tt", "", "clock", "end", edge, 1.8, 1e-9, 1e-11, 4e-9, 1e-12, 0.5, 0.5, (), (), "tt")
 
 
 def waveforms(end_start, end_stop, at=3.4e-9):
@@ -259,3 +259,20 @@ def test_the_worst_path_is_the_largest_error_in_either_order():
 def test_the_path_error_is_against_the_chain():
     assert proof.path_error(1.1, 1.0) == pytest.approx(10.0)
     assert proof.path_error(0.9, 1.0) == pytest.approx(-10.0)
+
+
+# CHAIN CACHE
+def chain_with(tmp_path, deck, netlist_text="x"):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(netlist_text)
+    return proof.Chain("path 1", "tt_025C_1v80", deck, "clock", "end", "rise", 1.8, 1e-9, 1e-11, 4e-9, 1e-12, 0.5,
+                       0.5, (), (str(netlist),), "tt")
+
+
+def test_a_chain_is_keyed_with_the_project_masked_and_its_netlists_read(tmp_path):
+    block = proof.ChainBlock("path 1", [], 1e-4, str(tmp_path / "cache"))
+    here = proof.chain_inputs(chain_with(tmp_path, f'.include "{ROOT}/a.spice"'), block, "ngspice-45")
+    assert "$ROOT/a.spice" in here["deck"] and str(ROOT) not in here["deck"]
+    other = proof.chain_inputs(chain_with(tmp_path, f'.include "{ROOT}/a.spice"', "y"), block, "ngspice-45")
+    assert here != other
+    assert proof.chain_inputs(chain_with(tmp_path, ".include b"), block, "ngspice-45") != here

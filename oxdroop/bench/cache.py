@@ -122,7 +122,7 @@ def _model_digests(lib_path: Path, section: str) -> list:
 
 def key_inputs(deck: str, params: dict, netlist: Path, corner: str, ngspice_version: str, lib_path: Path,
                section: str, init: list[str], options: dict, code_files: list[Path],
-               receiver: Path | None = None) -> dict:
+               receiver: Path | None = None, included: list[Path] | None = None) -> dict:
     code = sorted([Path(path).name, _digest(path)] for path in code_files)
     inputs = {
         "deck": deck,
@@ -138,6 +138,8 @@ def key_inputs(deck: str, params: dict, netlist: Path, corner: str, ngspice_vers
     }
     if receiver is not None:
         inputs["receiver"] = _digest(receiver)
+    if included is not None:
+        inputs["included"] = sorted(_digest(path) for path in included)
     return inputs
 
 

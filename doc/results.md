@@ -612,6 +612,7 @@ Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, thou
 | C29 | 970b8d8 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2 and C30 and a design review's ngspice runs: exit 0 in 3,557 s (characterise 2,228 s, sweep 199 s, playback 169 s, signoff's faults check 602 s), signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C30 | 3f253b2 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2, C29 and C31 for most of it: exit 0 in 3,101 s, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C31 | fd27573 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside the end of run C30 and a test run: exit 0 in 2,329 s (characterise 943 s, sweep 158 s, playback 195 s, proof 43 s, signoff's faults check 753 s), 1,063 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught with `path_side_input_swapped` among them, and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
+| C32 | b6478d3 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside a run stopped later and test runs: exit 0 in 2,915 s (characterise 1,086 s, sweep 226 s, playback 249 s, proof 46 s, signoff's faults check 1,064 s), signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | F2 | d6a6448 (its tree before the commit) | `python tests/cases/findings/flop_steps.py` on two workers: dfrtp_1 at tt_025C_1v80 and tt_025C_1v77, 230 transients and 66 constraint searches each, with no failed run | 2 | 2026-12-21 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
