@@ -878,7 +878,7 @@ Before the flops' refinement was coded, one reviewer had its requirements and th
    * - K2
      - The ample offset is not ample where the constrained ramp is long. dfrtp_1's recovery at related slew 0.01 ns and constrained slew 1.5 ns reads a reference of 284.51 ps at the ample offset of 612 ps and 276.32 ps 1 ns or 3 ns later, 2.96% high, which moves the recovery from 282.69 ps to 215.94 ps, 66.8 ps against its bound of 14.1 ps. The ci build's whole 1.5 ns column is high in the same way (284.1, 411.0 and 495.0 ps against 277.3, 402.0 and 484.4 ps). A check within the 5% table bound passes it. This is a fault of the search as built.
      - high
-     - The ample offset is placed beyond the probe's longest full ramp, a second reference is taken 1 ns later, and the two must agree within 0.2%, or the search fails with both. The check against the table (K1) is made at the table bound, which the requirements give. With the fix, dfrtp_1's recovery references in the 1.5 ns column read 276.3, 401.1 and 483.9 ps.
+     - The ample offset is placed beyond the probe's longest full ramp, a second reference is taken 1 ns later, and the two must agree within 0.2%, or the search fails with both. The check against the table (K1) is made at the table bound, which the requirements give. With the fix, dfrtp_1's recovery references in the 1.5 ns column read 276.3, 401.1 and 483.9 ps (run C34).
      - ``tests/test_flops.py`` (a reference 0.2% off just past and just inside, both signs; the ample offset clears the ramp)
    * - K3
      - Drift against the kit's base table mixes our distance from the kit with the sag. dfrtp_1's D hold fall at (0.01, 0.01) is -29.67, -29.89 and -30.80 ps at 1v80, 1v79 and 1v74 against the kit's -39.5 ps, so the finding at 1v74 would read -8.7 ps with the need growing, while it shrank by 1.13 ps.

@@ -210,7 +210,7 @@ No search needed an 11th evaluation, and none failed. The second method at the f
 
 ### Reference, tolerance and drift under sag
 
-The flops' refinement review (K1, K2 and K5 in `design_review.rst`) changed three things of every constraint search, and runs C31 and C33 give dfrtp_1's tables at tt before and after them. The ample offset now clears the probe's longest ramp and is read again 1 ns later. At a constrained slew of 1.5 ns, where the RESET_B ramp runs 2.5 ns, the recovery's reference fell to the clock-to-Q of the other columns, and the recovery rose by 50 to 70 ps:
+The flops' refinement review (K1, K2 and K5 in `design_review.rst`) changed three things of every constraint search, and runs C31 and C34 give dfrtp_1's tables at tt before and after them. The ample offset now clears the probe's longest ramp and is read again 1 ns later. At a constrained slew of 1.5 ns, where the RESET_B ramp runs 2.5 ns, the recovery's reference fell to the clock-to-Q of the other columns, and the recovery rose by 50 to 70 ps:
 
 | Related slew | Reference before | Reference after | Recovery before | Recovery after |
 |---|---|---|---|---|
@@ -218,7 +218,17 @@ The flops' refinement review (K1, K2 and K5 in `design_review.rst`) changed thre
 | 0.5 ns | 410.98 ps | 401.06 ps | 17.36 ps | 70.18 ps |
 | 1.5 ns | 494.97 ps | 483.88 ps | -104.93 ps | -55.34 ps |
 
-The tables were optimistic there by up to 70 ps, which no held-out point caught, because the bisection of the second method used the same reference. Every reference now agrees with our own clock-to-Q or clear table of its edge within the table bound, the worst being the RESET_B pulse at 0.01 ns (144.23 ps against the clear's 147.10 ps, 2.87 ps against 7.21 ps). The tolerance capped at a quarter of the split threshold added EVALUATIONS_LINE dfrtp_1's held-out worst moved from 101.47 ps to 100.82 ps against 17.66 ps, in the CLK pulse where the table's kit grid misses the floor.
+The tables were optimistic there by up to 70 ps, which no held-out point caught, because the bisection of the second method used the same reference. Every reference now agrees with our own clock-to-Q or clear table of its edge within the table bound, the worst being the RESET_B pulse at 0.01 ns (144.23 ps against the clear's 147.10 ps, 2.87 ps against 7.21 ps). The tolerance capped at a quarter of the split threshold added a few evaluations to dfrtp_1's searches, and none reached the new limit of 13:
+
+| Kind | Searches | Run C31, mean / most | Run C34, mean / most |
+|---|---|---|---|
+| setup, rise and fall | 18 | 6.7 / 9 | 7.0 / 9 |
+| hold, rise and fall | 18 | 6.8 / 10 | 7.5 / 11 |
+| recovery | 9 | 5.1 / 7 | 5.2 / 7 |
+| removal | 9 | 7.6 / 10 | 8.2 / 11 |
+| pulse width (two bounded by another state) | 10 | 4.2 / 10 | 4.6 / 11 |
+
+Each search also runs its second reference now. dfrtp_1's held-out worst moved from 101.47 ps to 100.82 ps against 17.66 ps, in the CLK pulse where the table's kit grid misses the floor.
 
 The constraint drift of dfrtp_1 at tt_025C_1v77 against tt_025C_1v80 (run F2, the libraries of the drift test) has 18 findings over 54 points, 30 mV below the base. Nine are needs that grow (six holds, two setups and one removal) and nine needs that shrink (four recoveries, three setups and two holds). The largest is the removal at related and constrained slews of 1.5 ns, which grows by 37.89 ps (888.50 to 926.39 ps), and the largest hold that grows is D hold fall at a related slew of 1.5 ns and a constrained slew of 0.01 ns, by 14.69 ps (126.12 to 140.80 ps). The setup derate is 1.67 ps per 10 mV at the median over its 18 points and 7.92 ps at the largest (D setup fall at 0.01 and 1.5 ns), and the hold derate -0.47 ps at the median and -5.81 ps at the largest (D hold rise at 0.01 and 1.5 ns), a hold that shrinks under sag. The ci scope builds no flop at a step, so CI runs none of this, and the full scope has not been run with it.
 
@@ -612,6 +622,7 @@ Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, thou
 | C29 | 970b8d8 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2 and C30 and a design review's ngspice runs: exit 0 in 3,557 s (characterise 2,228 s, sweep 199 s, playback 169 s, signoff's faults check 602 s), signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C30 | 3f253b2 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2, C29 and C31 for most of it: exit 0 in 3,101 s, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C31 | fd27573 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside the end of run C30 and a test run: exit 0 in 2,329 s (characterise 943 s, sweep 158 s, playback 195 s, proof 43 s, signoff's faults check 753 s), 1,063 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught with `path_side_input_swapped` among them, and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
+| C34 | aeac934 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside the end of run C32 and a test run: exit 0 in 2,991 s (tests 205 s, characterise 1,275 s, sweep 211 s, playback 225 s, proof 54 s, signoff's faults check 920 s), 1,096 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C32 | b6478d3 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside a run stopped later and test runs: exit 0 in 2,915 s (characterise 1,086 s, sweep 226 s, playback 249 s, proof 46 s, signoff's faults check 1,064 s), signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | F2 | d6a6448 (its tree before the commit) | `python tests/cases/findings/flop_steps.py` on two workers: dfrtp_1 at tt_025C_1v80 and tt_025C_1v77, 230 transients and 66 constraint searches each, with no failed run | 2 | 2026-12-21 |
 
