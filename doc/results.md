@@ -565,7 +565,7 @@ With the ci scope of the plan (inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80, dfrtp
 | signoff's faults check | 602 s (9 entries) | 753 s (10 entries) |
 | whole `.ci/run` | 3,557 s | 2,329 s |
 
-Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, though the end of run C30 and a test run shared the machine with it. Its workers lived 2,712.9 s for 6,328 transients, 1.58 times the 1,716.9 s in `tran`, with 56 loads taking 314.8 s. dfrtp_1's 66 constraint searches replace sdfrtp_1's 246.
+Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, though the end of run C30 and a test run shared the machine with it. Run C35, with the flops' second reference and capped tolerance and the proof's chains in the run cache, ended in 30.6 minutes alone on the machine, and runs C32 and C34 in 48.6 and 49.9 minutes with other runs beside them. Its workers lived 2,712.9 s for 6,328 transients, 1.58 times the 1,716.9 s in `tran`, with 56 loads taking 314.8 s. dfrtp_1's 66 constraint searches replace sdfrtp_1's 246.
 
 ## Runs
 
@@ -622,6 +622,7 @@ Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, thou
 | C29 | 970b8d8 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2 and C30 and a design review's ngspice runs: exit 0 in 3,557 s (characterise 2,228 s, sweep 199 s, playback 169 s, signoff's faults check 602 s), signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C30 | 3f253b2 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside runs M2, C29 and C31 for most of it: exit 0 in 3,101 s, signoff OPEN only on the rows of `signoff/pending`, eight fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C31 | fd27573 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside the end of run C30 and a test run: exit 0 in 2,329 s (characterise 943 s, sweep 158 s, playback 195 s, proof 43 s, signoff's faults check 753 s), 1,063 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught with `path_side_input_swapped` among them, and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
+| C35 | 0f38f8b | `.ci/run` on a clean clone with an empty HOME, bound to two cores, alone on the machine: exit 0 in 1,838 s (tests 180 s, characterise 859 s, sweep 134 s, playback 140 s, proof 31 s, signoff's faults check 433 s), 1,097 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C34 | aeac934 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside the end of run C32 and a test run: exit 0 in 2,991 s (tests 205 s, characterise 1,275 s, sweep 211 s, playback 225 s, proof 54 s, signoff's faults check 920 s), 1,096 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C32 | b6478d3 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside a run stopped later and test runs: exit 0 in 2,915 s (characterise 1,086 s, sweep 226 s, playback 249 s, proof 46 s, signoff's faults check 1,064 s), signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | F2 | d6a6448 (its tree before the commit) | `python tests/cases/findings/flop_steps.py` on two workers: dfrtp_1 at tt_025C_1v80 and tt_025C_1v77, 230 transients and 66 constraint searches each, with no failed run | 2 | 2026-12-21 |
