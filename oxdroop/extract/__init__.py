@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from oxdroop.config import ConfigError, full_name, jobs, pdk_root, short_name
+from oxdroop.extract import capacitance
 from oxdroop.extract.reduce import NetlistError, joined_lines, parse, terminal_squares
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -135,6 +136,12 @@ def extract_cell(cell, out, parasitics="rc", paths=None):
             tail = "\n".join(log.splitlines()[-15:])
             raise ExtractError(f"{short_name(cell)}: magic failed (exit {result.returncode}), no netlist\n{tail}")
         text = netlist.read_text()
+        if parasitics == "rc":
+            magic_files = [folder / f"{name}.ext", folder / f"{name}.res.ext"]
+            absent = [path.name for path in magic_files if not path.is_file()]
+            if absent:
+                raise ExtractError(f"{short_name(cell)}: magic wrote no {' and no '.join(absent)}")
+            ext_text, res_text = (path.read_text() for path in magic_files)
 
     # CHECK PORTS
     try:
@@ -150,6 +157,11 @@ def extract_cell(cell, out, parasitics="rc", paths=None):
         )
     if parasitics == "rc" and not circuit.resistors:
         raise ExtractError(f"{short_name(cell)}: extresist wrote no resistor")
+    if parasitics == "rc":
+        try:
+            text = capacitance.rebuild(text, ext_text, res_text, f"{name}.spice")
+        except NetlistError as error:
+            raise ExtractError(f"{short_name(cell)}: {error}") from None
     try:
         zeroed = terminal_squares(circuit, f"{name}.spice")
     except NetlistError as error:

@@ -128,6 +128,19 @@ Each timed path is built as a deck from `path.sp` and the committed extracted ne
 
 The clock edges are twice OpenSTA's arrival apart, and at least 1 ns, so the path settles between them whatever the period. The maximum step is the shortest full ramp on the path over 25. The path delay runs from the launching clock's threshold crossing on its third edge to the capturing D's threshold crossing, and D must start within 10% of the supply from one rail and end within 10% of the other, or the chain fails with its readings. The error is OpenSTA's arrival less the chain's, over the chain's. The bound is 10%. A cell on a path that misses is left out of that corner's released library, and `oxdroop gate` computes every error again from `proof/paths.csv` and checks that each mapped library has its three paths. A chain that cannot be measured fails the run.
 
+## Parasitic capacitance
+
+Every RC netlist holds the capacitors of Magic's capacitance extraction of the same layout, each once, on the resistor network that `extresist` builds. `extract all` writes each net's capacitance to the substrate (VNB) and the coupling capacitors between nets to the `.ext` file. For its own delay estimate, `extresist` adds each coupling capacitor to both of its nets as capacitance to the substrate, and spreads each net's sum over the nodes of its network by area (the `rnode` lines of the `.res.ext` file). ext2spice writes those node figures to VNB, keeps the coupling capacitors of every net whose name survives on a node of its network, and drops those of a net that the network replaces outright, together with that net's own capacitance to the substrate.
+
+The extraction step therefore writes every capacitor again from the `.ext` file and takes only the spread from `extresist`:
+
+| Capacitor of the `.ext` file | Written as |
+|---|---|
+| a net's capacitance to the substrate | shares on the nodes of its network, in proportion to `extresist`'s node figures, each to VNB |
+| a coupling capacitor | one capacitor between the two nets' named nodes; a net that `extresist` renames has none, and takes the node with its largest figure |
+
+The resistors, the devices and the terminal step below are not touched. `tests/test_capacitance.py` extracts every cell again with `--parasitics c` and checks that each net of each committed netlist holds the same total, a coupling capacitor counted once on each of its nets, within the printed rounding of both netlists. Magic prints a capacitor below 1 aF as a bare 0, so such a capacitor counts as up to 1 aF there. Where a renamed net's coupling sits matters little: with both ends of every coupling capacitor spread over both networks instead, in proportion to the node figures, the delays of clkbuf_8, nand2_1 and mux2i_1 moved by 0.26 ps or less (run E in `results.md`).
+
 ## Terminal resistance
 
 Magic's `extresist` network starts each source and drain at the channel edge (the `.tN` node of the device) and holds the diffusion to the licons, the licons and the li1 beyond them. The combined sky130 device models add a terminal resistance of their own, `nrd` and `nrs` squares of the model card's `rsh`. The sky130A combined models (continuous set, subcircuits `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`) default both to `0.14/w` squares, with `rsh = 89.1*nf/w + 443.5` ohm for the nfet and `rsh = 361*nf/w + 1489` ohm for the pfet. The cards set `rdsmod = 0` and `rgatemod = 0`, so the bias-dependent part (`rdsw`) stays inside the channel equations and the gate has no resistance of the model's. That gives 125.05 ohm at each terminal of a 0.65 um nfet and 259.0 ohm at each terminal of a 1 um pfet. ngspice applies the term as a plain series resistor: an operating point at 10 mV across one device in deep triode gives the same current with the default squares as with `nrd=0 nrs=0` between two outside resistors of that value, and 14% (pfet) to 21% (nfet) more current with `nrd=0 nrs=0` alone, as `tests/test_extract.py` checks for both devices. The eight `sky130_fd_pr__special_nfet_01v8` devices of dfrtp_1 and sdfrtp_1 take their model from the sky130_fd_pr primitive models of that device, one per corner, which default `nrd` and `nrs` to zero, so they were counted once before, and the zeros the step gives them change nothing.
