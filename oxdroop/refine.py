@@ -266,8 +266,19 @@ def refine(flow, scope, jobs, out, log=sys.stderr, flow_path=None):
         if not open_keys:
             break
 
-    # A grid whose last check still misses keeps its worst midpoint in flow.toml, so that the ci scope, which
-    # runs no refinement, leaves the cell out there too.
+    record_misses(flow, kit, scope, grids, final)
+    write_grids(flow_path or flow.path, grids, scope)
+    write_rows(out / "refine" / "midpoints.csv", final)
+    return transients
+
+
+def record_misses(flow, kit, scope, grids, final):
+    """A grid whose last check still misses keeps its worst midpoint in flow.toml, so that the ci scope, which
+    runs no refinement, leaves the cell out there too."""
+    # Every grid of the scope was checked again, so a miss that an earlier run recorded goes first.
+    for cell, corner in flow.pairs(scope):
+        for entry in grids.get(short_name(cell), {}).get(corner.family, {}).values():
+            entry.pop("missed", None)
     for (cell, corner, _), rows in final.items():
         failing = [row for row in rows if missed(row) and "grid" in row]
         if failing:
@@ -280,9 +291,6 @@ def refine(flow, scope, jobs, out, log=sys.stderr, flow_path=None):
             held = entry.get("missed")
             if held is None or held_ratio(held) < held_ratio(worst):
                 entry["missed"] = {name: worst[name] for name in MISSED if name in worst}
-    write_grids(flow_path or flow.path, grids, scope)
-    write_rows(out / "refine" / "midpoints.csv", final)
-    return transients
 
 
 def held_ratio(row):

@@ -7,6 +7,7 @@ import pytest
 from oxdroop import interp, refine
 from oxdroop.arcs import grid_of
 from oxdroop.config import ROOT, Flow
+from oxdroop.kit import Kit
 from oxdroop.refine import MARKER, RefineError, Site, judge_site, midpoint_sites, next_grid, split, write_grids
 
 HEADER = SimpleNamespace(time_unit=1e-9)
@@ -182,6 +183,41 @@ def test_a_grid_that_still_misses_keeps_its_worst_midpoint_in_the_flow_file(tmp_
     refined = Flow(path).refined["inv_1"]
     assert refined["tt_025C_1v80"]["Y.A"]["missed"] == missed
     assert refined["ss_n40C_1v28"]["Y.A"]["missed"] == failed
+
+
+def midpoint_row(arc, error, grid="X.A"):
+    return {"arc": arc, "table": "cell_fall", "slew": 0.3, "load": 0.01, "table_value": 0.1,
+            "simulated": 0.1 + error, "error": error, "bound": 0.001, "grid": grid, "passes": 3}
+
+
+def recorded(grids, final):
+    flow = Flow()
+    refine.record_misses(flow, Kit(flow.kit), "full", grids, final)
+    return grids
+
+
+def test_a_miss_of_an_earlier_run_goes_when_its_grid_now_holds():
+    old = midpoint_row("inv_1/A-Y/negative_unate", 0.0031, "Y.A")
+    grids = {"inv_1": {"tt_025C_1v80": {"Y.A": {"passes": 2, "index_1": [0.01, 1.5], "index_2": [0.0005, 0.01],
+                                                "missed": old}}}}
+    final = {("inv_1", "tt_025C_1v80", "inv_1/A-Y/negative_unate"): [midpoint_row(old["arc"], 0.0019, "Y.A")]}
+    assert "missed" not in recorded(grids, final)["inv_1"]["tt_025C_1v80"]["Y.A"]
+
+
+def test_a_smaller_miss_replaces_the_miss_of_an_earlier_run():
+    arc = "inv_1/A-Y/negative_unate"
+    grids = {"inv_1": {"tt_025C_1v80": {"Y.A": {"passes": 3, "index_1": [0.01, 1.5], "index_2": [0.0005, 0.01],
+                                                "missed": midpoint_row(arc, 0.0031, "Y.A")}}}}
+    final = {("inv_1", "tt_025C_1v80", arc): [midpoint_row(arc, 0.0025, "Y.A")]}
+    assert recorded(grids, final)["inv_1"]["tt_025C_1v80"]["Y.A"]["missed"]["error"] == 0.0025
+
+
+@pytest.mark.parametrize("errors", [(0.0024, 0.0031), (0.0031, 0.0024)], ids=["worse second", "worse first"])
+def test_arcs_on_one_grid_keep_the_worse_miss_in_either_order(errors):
+    arcs = ("xor2_1/A-X/positive_unate", "xor2_1/A-X/negative_unate")
+    final = {("xor2_1", "tt_025C_1v80", arc): [midpoint_row(arc, error)] for arc, error in zip(arcs, errors)}
+    held = recorded({}, final)["xor2_1"]["tt_025C_1v80"]["X.A"]["missed"]
+    assert held["error"] == 0.0031 and held["arc"] == arcs[errors.index(0.0031)]
 
 
 @pytest.mark.parametrize("error, misses", [(0.002001, True), (0.001999, False)], ids=["just past", "just inside"])
