@@ -422,10 +422,12 @@ def test_a_kit_finding_agrees_with_the_hand_calculation_and_a_swapped_edge_or_do
 
 def test_a_drift_finding_agrees_with_the_hand_calculation_and_a_swapped_edge_or_doubled_value_does_not():
     points = stage.drift_points(DRIFT_CASE, KIT, FLOW, [TT], {TT: ["sky130_fd_sc_hd__clkbuf_8"]})
-    found = stage.worst_first([item for item in points if item.past and item.step == "tt_025C_1v77"])
-    assert [(item.table, item.index) for item in found[:2]] == [("cell_fall", (0.01, 0.0005)),
-                                                                 ("fall_transition", (0.01, 0.0005))]
-    for finding, other in zip(found[:2], ("cell_rise", "rise_transition")):
+    found = stage.worst_first([item for item in points if item.past and item.step == "tt_025C_1v77"
+                               and item.cell == "sky130_fd_sc_hd__clkbuf_8"])
+    worst = [next(item for item in found if item.table == table) for table in ("cell_fall", "fall_transition")]
+    assert [(item.table, item.index) for item in worst] == [("cell_fall", (0.122474, 0.0213205)),
+                                                            ("fall_transition", (0.01, 0.0005))]
+    for finding, other in zip(worst, ("cell_rise", "rise_transition")):
         figure = finding.error * 1e12
         assert by_hand(finding, finding.table, finding.table, STEP_SAMPLE) == pytest.approx(figure, abs=MATCH_PS)
         assert by_hand(finding, finding.table, other, STEP_SAMPLE) != pytest.approx(figure, abs=MATCH_PS)
@@ -471,13 +473,13 @@ def test_the_stage_writes_both_kinds_from_a_stored_run(tmp_path):
     points = stage.findings(flow, "ci", KIT, out, lambda corner: out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib")
     assert sorted(path.name for path in (out / "findings").iterdir()) == [
         "constraint_derates.csv", "constraint_drift.csv", "drift.csv", "findings.md", "kit.csv", "ramp.csv"]
-    assert sum(1 for item in points if item.kind == "ramp") == 6
+    assert sum(1 for item in points if item.kind == "ramp") == 24
     assert (out / "findings" / "ramp.csv").read_text().splitlines()[0] == ",".join(stage.finding_columns("ramp"))
     with open(out / "findings" / "kit.csv", newline="") as handle:
         kit_rows = list(csv.DictReader(handle))
     with open(out / "findings" / "drift.csv", newline="") as handle:
         drift_rows_found = list(csv.DictReader(handle))
-    assert len(kit_rows) == sum(item.past for item in points if item.kind == "kit") == 48
+    assert len(kit_rows) == sum(item.past for item in points if item.kind == "kit") == 384
     assert len(drift_rows_found) == sum(item.past for item in points if item.kind == "drift") > 0
     assert {row["step"] for row in drift_rows_found} <= {f"tt_025C_1v{79 - k}" for k in range(6)}
     errors = [abs(float(row["error_ps"])) for row in kit_rows]
@@ -485,7 +487,7 @@ def test_the_stage_writes_both_kinds_from_a_stored_run(tmp_path):
 
 
 # RAMP ERROR
-RAMP_CELLS = {TT: ["sky130_fd_sc_hd__clkbuf_8"]}
+RAMP_CELLS = {TT: ["sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]}
 
 
 def ramp(tmp_path, text=None, cells=RAMP_CELLS):
@@ -496,20 +498,21 @@ def ramp(tmp_path, text=None, cells=RAMP_CELLS):
 
 def test_a_ramp_finding_is_the_ramps_arrival_less_the_waveforms():
     found = stage.ramp_points(RAMP_CASE, FLOW, KIT, "ci", RAMP_CELLS)
-    first = next(item for item in found if item.index == (0.01, 0.0005) and item.edge == "rise")
+    first = next(item for item in found
+                 if item.cell == "sky130_fd_sc_hd__clkbuf_8" and item.index == (0.01, 0.0005) and item.edge == "rise")
     assert first.kind == "ramp" and first.table == "rise_transition"
-    assert first.error * 1e12 == pytest.approx(202.10565247191045 - 205.37984224405612, abs=1e-9)
-    assert first.error_pct == pytest.approx(100.0 * (202.10565247191045 - 205.37984224405612) / 205.37984224405612)
+    assert first.error * 1e12 == pytest.approx(207.35755815746334 - 210.88118171479094, abs=1e-9)
+    assert first.error_pct == pytest.approx(100.0 * (207.35755815746334 - 210.88118171479094) / 210.88118171479094)
     assert first.sense == "optimistic" and not first.past
-    assert "ramp 202.11 ps against the ECSM waveform's 205.38 ps" in stage.describe(first)
+    assert "ramp 207.36 ps against the ECSM waveform's 210.88 ps" in stage.describe(first)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (",0.01,0.0005,8.386796536000001e-11,", ",0.01,abc,8.386796536000001e-11,", "load is 'abc'"),
-    ("2.0210565247191045e-10,\n", "2.0210565247191045e-10,window short\n", "was not played back: window short"),
+    (",0.01,0.0005,8.581971302e-11,", ",0.01,abc,8.581971302e-11,", "load is 'abc'"),
+    ("2.0735755815746334e-10,\n", "2.0735755815746334e-10,window short\n", "was not played back: window short"),
     (",rise,0 0,", ",rise,3 3,", "3 3 1 times|2 times"),
-    ("tt_025C_1v80,clkbuf_8,X,A,positive_unate,combinational,fall,7 6,", "tt_025C_1v80,clkbuf_8,X,A,positive_unate,"
-     "combinational,fall,7 5,", "not \\['0 0', '3 3', '7 6'\\]"),
+    ("tt_025C_1v80,clkbuf_8,X,A,positive_unate,combinational,fall,8 6,", "tt_025C_1v80,clkbuf_8,X,A,positive_unate,"
+     "combinational,fall,8 5,", "not \\['0 0', '3 3', '8 6'\\]"),
     ("tt_025C_1v80,clkbuf_8,X,A,positive_unate,combinational,rise,0 0,", "tt_025C_1v77,clkbuf_8,X,A,positive_unate,"
      "combinational,rise,0 0,", "not in a written library"),
 ])
@@ -529,8 +532,8 @@ def test_a_missing_ramp_column_or_file_fails(tmp_path):
 
 
 def test_a_written_cell_without_ramp_rows_fails(tmp_path):
-    with pytest.raises(FindingsError, match="has the points \\[\\] of inv_1"):
-        ramp(tmp_path, cells={TT: ["sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__inv_1"]})
+    with pytest.raises(FindingsError, match="has the points \\[\\] of a221oi_2"):
+        ramp(tmp_path, cells={TT: [*RAMP_CELLS[TT], "sky130_fd_sc_hd__a221oi_2"]})
 
 
 # CONSTRAINT DRIFT
