@@ -334,7 +334,7 @@ The first library was probed as a user would run it, and the tool was read whole
 Review of the terminal resistance
 ---------------------------------
 
-At the start of the change that counts each source and drain resistance once, the proposed treatment was given to a reviewer who had only the requirements, the plan and the change, and its findings were applied before the change was merged. It read the model subcircuits and cards and the technology file's extract section, recomputed both hand calculations from the layouts, ran ngspice operating points on single devices at tt 25 C, ss -40 C and ff 125 C, and extracted copies of inv_1 and nand2_1 with one licon removed, a probe label moved and the ``extresist`` tolerance raised. It did not run ``make lvs``, ``make libs`` or CI. It found the treatment right and every one of the 364 source and drain terminals of the eleven cells inside Magic's network. Its findings are T1 to T5.
+At the start of the change that counts each source and drain resistance once, the proposed treatment was given to a reviewer who had only the requirements, the plan and the change, and its findings were applied before the change was merged. It read the model subcircuits and cards and the technology file's extract section, recomputed both hand calculations from the layouts, ran ngspice operating points on single devices at tt 25 C, ss -40 C and ff 125 C, and extracted copies of inv_1 and nand2_1 with one licon removed, a probe label moved and the ``extresist`` tolerance raised. It did not run ``make lvs``, ``make libs`` or CI. It found the treatment right and every one of the 364 source and drain terminals of the eleven cells inside Magic's network. Its findings are T1 to T5, and T6 was found later.
 
 .. list-table::
    :header-rows: 1
@@ -370,6 +370,11 @@ At the start of the change that counts each source and drain resistance once, th
      - low
      - The test now asserts that the default squares equal ``nrd=0 nrs=0`` between two outside resistors of ``nrd`` times ``rsh`` (within 1e-5), and differ from the bare device.
      - ``tests/test_extract.py`` (nfet_01v8 0.65 um, pfet_01v8_hvt 1 um)
+   * - T6
+     - ``extresist`` output counted each port net's coupling capacitors twice and dropped a replaced net's coupling and substrate capacitance (inv_1 Y 0.682 fF against 0.389 fF).
+     - high
+     - Capacitors written again from Magic's ``.ext``, each once.
+     - ``tests/test_capacitance.py``
 
 Review of the three-state arcs
 ------------------------------
