@@ -175,7 +175,7 @@ Neither term changes with temperature or process corner. Magic extracts with the
 
 An edge begins at the output's last departure from the 1% band of its start rail before the output passes 99% of the swing. What comes before that is a precursor. From the edge's beginning on, every level from 1% to 99% must be crossed exactly once, so a reversal inside the edge is a glitch and fails the point, with its amplitude measured on the waveform.
 
-A precursor is allowed as long as it stays below the library's lower slew threshold (20% in every hd header), because a bump that reaches that level would be timed as the edge by a receiver or by any tool that takes the first crossing of a threshold. An overshoot beyond the start rail (Miller feed-through) is allowed at any size. The peak of a precursor toward the far rail is kept with each run, and the datasheet gives each arc's largest one with its side state and table point. xor2_1 has such bumps as B rises with A low, at the fastest slews into the lightest loads, and clkbuf_8's output dips about 1.4% at tt as its input starts to fall.
+A precursor is allowed as long as it stays below the library's lower slew threshold (20% in every hd header), because a bump that reaches that level would be timed as the edge by a receiver or by any tool that takes the first crossing of a threshold. An overshoot beyond the start rail (Miller feed-through) is allowed at any size. The peak of a precursor toward the far rail is kept with each run, and the datasheet gives each arc's largest one with its side state and table point. xor2_1 has such bumps as B rises with A low, at the fastest slews into the lightest loads, and clkbuf_8's output dips about 1.8% at tt as its input starts to fall (run Z in `results.md`).
 
 Each output edge's direction is measured from the waveform and compared with the sense that the function gives for the side state. A run that moves the other way fails the point.
 
@@ -200,7 +200,7 @@ An enabled output thus starts at the other rail, which is how signoff's arcs che
 
 Liberty puts the 0-to-Z transition of a three_state_disable group in `cell_rise` and the 1-to-Z transition in `cell_fall`, and OpenSTA reads it that way (a rise-related arc to `tr0Z` takes the rise model). So the pull-down turning off (A low) fills `cell_rise` and the pull-up turning off (A high) fills `cell_fall`. The kit's tables follow the same convention, as the signs show at the slowest input, where ebufn_4's pull-up turns off before TE_B reaches 50% (TE_B drives the pull-up stack directly) and the pull-down turns off after it (through the inverter to the nfet stack). `reference/disable_kit.csv` of each build gives the median error of our disable tables against the kit's, as written and with the two swapped. The transitions of a disable group are written as scalar zeros, as the kit writes them, and the group has no ECSM waveform.
 
-The pin capacitance of Z is taken with its driver off, from the holding source's charge over each ramp, averaged over both levels of A. The window runs 20 ns past each ramp, because the output stack's inner node, which the input that is on links to Z, charges with a slow tail. That node is why our figure (9.6 fF at tt, run U) is larger than the kit's 5.2 fF. TE_B's own capacitance comes from its source's charge in the enable runs (TE_B falling) and the disable runs (TE_B rising) at the first grid point.
+The pin capacitance of Z is taken with its driver off, from the holding source's charge over each ramp, averaged over both levels of A. The window runs 20 ns past each ramp, because the output stack's inner node, which the input that is on links to Z, charges with a slow tail. That node is why our figure (9.1 fF at tt, run Z) is larger than the kit's 5.2 fF. TE_B's own capacitance comes from its source's charge in the enable runs (TE_B falling) and the disable runs (TE_B rising) at the first grid point.
 
 signoff's arcs check simulates the enable arcs but not three_state_disable, so each build checks the disable arc at one point per corner with a second method: the slowest input at the lightest load, where the kit's two disable tables of ebufn_4 differ in sign. The disable run is repeated with `R_HOLD` at 25, 50, 100 and 200 ohm, so that Z moves toward the source's rail through the resistor, and a quadratic in the resistance is extrapolated to zero. Each state's table is read from the sign of its driven current, not from the arc's derivation. The table value must agree with it within the table bound of `flow.toml` (5% or 2 ps, whichever is larger), and the other disable table must miss it by more than that bound, so that the point would catch a swapped rise and fall. The series resistor barely changes the driver's current (under 1% at 200 ohm), so this check shares the 10% rule with the bench and tests the tables against the runs rather than the rule. A large pull resistor (100 to 800 kOhm) with Z's 10% departure turns the driver off from its linear region and gives a different event, 106 ps against 122 ps at tt in the design review, so it is not used. The rows are in `validate/disable.csv`, and the gate judges them again from their values. The held-out points and the convergence sample cover the disable arc on its two delay tables.
 
@@ -217,7 +217,7 @@ OpenSTA adds a three-state output's own pin capacitance to the load of its net b
 
 A kit index whose first value lies below the kit's Z capacitance, or a kit pin whose rise and fall capacitances differ, stops the build with its value. Everything inside the project works in external loads: held-out points, refinement midpoints, the sweep, the committed refined grids (`index_2` of a three-state grid in `flow.toml` holds external loads) and the datasheet. Only the writer adds the pin capacitance. At a step, the written index adds the Z capacitance measured at that step.
 
-Our Z capacitance (9.70 fF rise at tt) is larger than the kit's (5.204 fF), so our written index lies about 4.4 fF above the kit's at each external load. signoff's reference check reads the kit's table at our written index, which pairs our run with the kit's run at 4.4 fF more external load, and it leaves out the last column, whose written index lies past the kit's last index. Its per-corner figure `kit_median_error_CORNER_extracted_pct` of the unreleased libraries, and its rows for ebufn_4 in `reference.CORNER.csv`, are therefore taken that way. The project takes ebufn_4's kit median from its own rows instead (`reference/three_state.CORNER.csv`), which read the kit's table at the external load plus the kit's Z capacitance, at every point of our grid. The gate checks the pairing of each row against the kit's capacitance. The disable comparison with the kit and the drift pair points the same way.
+Our Z capacitance (9.09 fF rise at tt, run Z) is larger than the kit's (5.204 fF), so our written index lies about 3.9 fF above the kit's at each external load. signoff's reference check reads the kit's table at our written index, which pairs our run with the kit's run at 3.9 fF more external load, and it leaves out the last column, whose written index lies past the kit's last index. Its per-corner figure `kit_median_error_CORNER_extracted_pct` of the unreleased libraries, and its rows for ebufn_4 in `reference.CORNER.csv`, are therefore taken that way. The project takes ebufn_4's kit median from its own rows instead (`reference/three_state.CORNER.csv`), which read the kit's table at the external load plus the kit's Z capacitance, at every point of our grid. The gate checks the pairing of each row against the kit's capacitance. The disable comparison with the kit and the drift pair points the same way.
 
 signoff's arcs check simulates the whole written index as a capacitor on Z, one Z capacitance more than the table's run, so it cannot judge these tables. ebufn_4 is left out of every released library for that reason, whatever its figures, on a pending row whose reason starts with `tool:`. A second simulation stands in (`oxdroop/sta`, stage `report_dcalc`). At each corner where a three-state cell is measured, OpenSTA reads the unreleased library, `set_load` puts an external load on the output port and `set_input_transition` sets the slew (`oxdroop/sta/dcalc.tcl`), and `report_dcalc` gives the delay and slew of every data and enable table. The point is the kit's second slew and the middle of the kit's first two external loads, a light load where a pin capacitance counted twice or not at all moves the delay most. The cell is simulated at that slew and external load in every side state, and the slowest state's figures must agree with OpenSTA's within the table bound (5% or 2 ps). The rows are in `sta/dcalc.csv`. A miss makes `oxdroop libs` exit 1, and the gate judges the rows again and fails on a miss or a missing row, which no pending row can stand for. The planted fault `three_state_whole_index` writes the index without the pin capacitance, and the check refuses it.
 
