@@ -145,8 +145,8 @@ def test_a_wrong_step_fails(tmp_path, old, new, message):
 SEEDS = "heldout = 1808\n"
 CI_CELLS = 'cells = ["clkbuf_8", "a221oi_2", "ebufn_4", "inv_1", "nand2_1", "dfrtp_1"]'
 CI_CORNERS = 'corners = ["tt_025C_1v80", "ss_n40C_1v28"]\nsteps = ["tt_025C_1v77"'
-CLKBUF_GRID = '[refined.clkbuf_8.tt_025C_1v80]\n"X.A" = {passes = 1, index_1 = [0.01,'
-INV_GRID = '[refined.inv_1.ss_n40C_1v28]\n"Y.A" = {passes = 1,'
+CLKBUF_GRID = '[refined.clkbuf_8.tt_025C_1v80]\n"X.A" = {passes = 2, index_1 = [0.01,'
+INV_GRID = '[refined.inv_1.ss_n40C_1v28]\n"Y.A" = {passes = 3,'
 CLKBUF_INDEX_2 = ", index_2 = [0.0005, 0.00154749, 0.00478947, 0.0148233, 0.045878, 0.141992, 0.439463]"
 ACCURACY = "[accuracy]\ntable_pct = 5.0\ntable_ps = 2.0\nheldout_points = 6\nkit_median_pct = 10.0\n"
 
@@ -174,7 +174,7 @@ def keys_known():
 
 def test_the_committed_flow_file_loads():
     flow = Flow()
-    assert flow.path == FLOW and flow.refined["clkbuf_8"]["tt_025C_1v80"]["X.A"]["passes"] == 1
+    assert flow.path == FLOW and flow.refined["clkbuf_8"]["tt_025C_1v80"]["X.A"]["passes"] == 2
     assert [len(flow.pairs(name)) for name in ("ci", "full")] == [7, 22]
     flow.check_scope("ci")
     flow.check_scope("full")
@@ -197,7 +197,7 @@ def test_a_missed_midpoint_holds_the_fields_the_refine_stage_writes():
      r"\[bench\] window_doubling: unknown key"),
     ("[spice]\n", '[spice]\nmethod = "gear"\n', r"\[spice\] method: unknown key"),
     ('sweep_points = "diagonal"', 'colour = 1\nsweep_points = "diagonal"', r"\[scope.ci\] colour: unknown key"),
-    (CLKBUF_GRID, CLKBUF_GRID.replace("passes = 1,", "passes = 1, colour = 1,"),
+    (CLKBUF_GRID, CLKBUF_GRID.replace("passes = 2,", "passes = 2, colour = 1,"),
      r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A" colour: unknown key'),
     ('missed = {arc = "dfrtp_1/', 'missed = {colour = 1, arc = "dfrtp_1/',
      r'\[refined.dfrtp_1.tt_025C_1v80\] "Q.RESET_B".missed colour: unknown key'),
@@ -231,7 +231,7 @@ def test_a_missing_key_fails(tmp_path, old, new, message):
      r"\[refined.inv_1.ss_n40C_1v25\]: ss_n40C_1v25 is not a corner of role kit"),
     (INV_GRID, INV_GRID.replace('"Y.A"', '"YA"'), r'\[refined.inv_1.ss_n40C_1v28\] "YA": must name a grid as '
      "OUTPUT.RELATED"),
-    (INV_GRID, INV_GRID.replace("passes = 1", "passes = -1"),
+    (INV_GRID, INV_GRID.replace("passes = 3", "passes = -1"),
      r'\[refined.inv_1.ss_n40C_1v28\] "Y.A".passes: must be a count of at most \[refinement\] passes \(3\), not -1'),
     (CLKBUF_GRID, CLKBUF_GRID.replace("[0.01,", '["0.01",'),
      r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must be a list of two or more numbers, not \[.*\]'),
@@ -245,7 +245,7 @@ def test_a_garbled_entry_fails(tmp_path, old, new, message):
 
 
 def test_a_grid_of_no_passes_that_missed_is_read(tmp_path):
-    flow = Flow(edited(tmp_path, INV_GRID, INV_GRID.replace("passes = 1", "passes = 0")))
+    flow = Flow(edited(tmp_path, INV_GRID, INV_GRID.replace("passes = 3", "passes = 0")))
     assert flow.refined["inv_1"]["ss_n40C_1v28"]["Y.A"]["passes"] == 0
 
 
@@ -278,7 +278,7 @@ def test_a_wrong_scope_entry_fails(tmp_path, old, new, message):
 # RANGES
 FRACTIONS = "fractions = [0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95]"
 PLAYBACK = 'receiver = "clkbuf_8"\nreceiver_load_ff = 20.0\npoints = 6'
-CLKBUF_TT_INDEX_1 = "index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.075371, 1.5]"
+CLKBUF_TT_INDEX_1 = "index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.650743, 1.075371, 1.5]"
 
 
 @pytest.mark.parametrize("old, outside, inside, message", [
@@ -323,7 +323,7 @@ CLKBUF_TT_INDEX_1 = "index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 
      r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must increase strictly, not 0.0230506 then 0.0230506'),
     (CLKBUF_TT_INDEX_1, CLKBUF_TT_INDEX_1.replace("[0.01,", "[-0.01,"), CLKBUF_TT_INDEX_1,
      r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".index_1: must be a positive number, not -0.01'),
-    (CLKBUF_GRID, CLKBUF_GRID.replace("passes = 1", "passes = 4"), CLKBUF_GRID.replace("passes = 1", "passes = 3"),
+    (CLKBUF_GRID, CLKBUF_GRID.replace("passes = 2", "passes = 4"), CLKBUF_GRID.replace("passes = 2", "passes = 3"),
      r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A".passes: must be a count of at most \[refinement\] passes '
      r'\(3\), not 4'),
     ('flop = "dfrtp_1"', 'flop = "nokit_1"', 'flop = "sdfrtp_1"',

@@ -13,8 +13,8 @@ from oxdroop import cli, lock, preflight, study
 from oxdroop.config import ROOT, ConfigError, Flow
 
 FLOW = ROOT / "flow.toml"
-CLKBUF_TT = '[refined.clkbuf_8.tt_025C_1v80]\n"X.A" = {passes = 1, index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, ' \
-            '0.282311, 0.650743, 1.075371, 1.5], index_2 = [0.0005,'
+CLKBUF_TT = '[refined.clkbuf_8.tt_025C_1v80]\n"X.A" = {passes = 2, index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, ' \
+            '0.2023925, 0.282311, 0.650743, 1.075371, 1.5], index_2 = [0.0005,'
 CI_CELLS = 'cells = ["clkbuf_8", "a221oi_2", "ebufn_4", "inv_1", "nand2_1", "dfrtp_1"]'
 NEW_SCOPE = '[scope.new]\ncells = ["clkbuf_8"]\ncorners = ["tt_025C_1v80"]\n\n# BENCH OPTIONS'
 
