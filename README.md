@@ -11,6 +11,8 @@ On a fresh machine, from a clone of this repository:
 | `make libs` | builds `.venv`, extracts the cells, refines the grids, characterises scope `full` (the eight combinational cells, the three-state buffer ebufn_4 and the flops sdfrtp_1 and dfrtp_1 at tt_025C_1v80 and ss_n40C_1v28, and at the six 10 mV steps below each) and writes `build/full/lib/CORNER/oxdroop_hd__CORNER.lib` with datasheets |
 | `make check` | builds `.venv`, runs the tests, builds scope `ci`, prints `signoff/pending` and runs `signoff run signoff/oxdroop_hd.toml` |
 
+`make libs` does not finish yet: its proof stage stops at the SDF read-back of the accumulator mapped onto the full scope's tt and ss libraries, whose xor2_1 arcs the SDF cannot tell apart without `when` (`oxdroop:proof:sdf_split_arcs` in `signoff/pending`), and ebufn_4 has no table at ss_n40C_1v28 (`oxdroop:miss:small_reversal_before_edge`). It writes the unreleased libraries, the sweep and the playback, and no released library, and exits with status 1. `make check` builds the ci scope, where neither arises.
+
 `.ci/run` installs the system packages it needs, checks that the tools below are on the machine, and calls `make check`. `OXDROOP_JOBS` sets the number of worker processes (default: the number of cores). Other targets are `make lvs` (netgen on every committed netlist against the kit CDL) and `make bench` (the `ci` scope from an empty cache, with each stage's time, transient count and workers' time in ngspice's transients, circuit loads and the rest). `python -m oxdroop findings --scope SCOPE` writes the findings again from what a run stored, `python -m oxdroop playback --scope SCOPE` plays its ECSM waveforms back again and then writes the findings, and `python -m oxdroop proof --scope SCOPE` maps and times the accumulator again.
 
 ## Tools the project needs

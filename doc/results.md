@@ -2,518 +2,740 @@
 
 ## Libraries
 
-Every cell of the full scope is measured at both kit corners on the refined grids, and every cell whose family base met its kit median is measured at that family's six steps (run W, and run X for ebufn_4). clkbuf_8, fa_1 and mux2i_1 are released at tt_025C_1v80 and at each of the six tt steps. No cell is released at ss_n40C_1v28. ebufn_4 meets its kit median at both corners once its loads are paired with the kit's at equal external load, so it is measured at all twelve steps, and it is left out everywhere on its 'tool:' row (see "Three-state buffer"). Each left-out cell stands in `signoff/pending` with the figures below.
+Every cell of the full scope is measured at both kit corners on the refined grids, except ebufn_4 at ss_n40C_1v28. There four of its three_state_enable runs with A=1 fail as glitches, the output crossing its level more than once (2.128 mV at 95.9 ps, slew 0.01 ns, 0.5 fF), so the cell has no table at that corner (run Z, `oxdroop:miss:small_reversal_before_edge`). A cell is measured at a family's six steps when its base met the 10% kit median. At tt that is every cell but xor2_1, and at ss it is clkbuf_8 alone.
+
+The product's own `make libs` (run Z) stops in its proof stage at the SDF read-back check and writes no release verdicts. At both kit corners acc4 maps onto xor2_1, whose two arcs from each input give two IOPATHs of the same pins without COND, and the arrivals read back in a second session move by up to 0.0313 ns at tt and 0.219 ns at ss (`oxdroop:proof:sdf_split_arcs`). The verdicts below therefore come from run Z2, which built the full scope from run Z's cache in a copy whose check printed these misses and went on. Run Z2 is a measurement and not the product's build. Its `libs` exits with status 1, for ebufn_4's failed runs and for the proof's chain at the tt steps.
+
+clkbuf_8, inv_1, mux2i_1, nand2_1 and nor2_1 are released at tt_025C_1v80, and clkbuf_8 alone at ss_n40C_1v28. The gate of run Z2 gave each left-out cell the figures below, and each stands in `signoff/pending` with them.
 
 | Cell | tt_025C_1v80 | tt steps (1v79 to 1v74) | ss_n40C_1v28 | ss steps (1v27 to 1v22) |
 |---|---|---|---|---|
-| clkbuf_8 | released | released at all six | kit median 12.27% | not measured |
-| a221oi_2 | kit median 11.27%, midpoint 4.88 ps against 2.00 ps | not measured | kit median 10.65% | not measured |
-| mux2i_1 | released | released at all six | kit median 15.69% | not measured |
-| fa_1 | released | released at all six | kit median 25.14% | not measured |
-| ebufn_4 | tool: three-state output (kit median 4.40%) | tool: three-state output at all six | tool: three-state output (kit median 8.77%), midpoint 171.31 ps against 2.00 ps | tool: three-state output at all six, and held-out 268.56 ps against 2.21 ps at ss_n40C_1v26 |
-| inv_1 | kit median 11.92% | not measured | kit median 28.26% | not measured |
-| nand2_1 | kit median 13.59% | not measured | kit median 25.24% | not measured |
-| nor2_1 | kit median 12.66% | not measured | kit median 22.59%, convergence 1.210 ps against 1.090 ps, derate fit residual 0.00310 | not measured |
-| xor2_1 | kit median 11.70% | not measured | kit median 16.66% | not measured |
-| sdfrtp_1 | constraint held-out 123.25 ps against 22.20 ps, midpoint 10.04 ps against 8.01 ps | constraint held-out at each step | kit median 22.67%, constraint held-out 288.01 ps against 46.71 ps | not measured |
-| dfrtp_1 | constraint held-out 101.47 ps against 17.66 ps, midpoint 9.66 ps against 9.61 ps | constraint held-out at each step | kit median 22.99%, constraint held-out 431.78 ps against 60.47 ps | not measured |
+| clkbuf_8 | released | released at five, playback 100.03 ps against 57.21 ps at 1v76 | released | released at all six |
+| a221oi_2 | midpoint 4.78 ps against 2.00 ps | released at 1v78 to 1v75, held-out 2.47 ps against 2.01 ps at 1v79 and 2.75 ps against 2.00 ps at 1v74 | kit median 10.38%, playback 48.24 ps against 46.89 ps | not measured |
+| mux2i_1 | released | released at four, playback 79.84 ps against 34.39 ps at 1v78 and 33.74 ps against 31.52 ps at 1v76 | kit median 14.13% | not measured |
+| fa_1 | playback 95.42 ps against 59.61 ps | released at 1v78, 1v77, 1v75 and 1v74, playback 95.06 ps against 49.48 ps at 1v79 and 127.58 ps against 56.94 ps at 1v76 | kit median 20.92% | not measured |
+| ebufn_4 | tool: three-state output | tool: three-state output at all six, and playback 52.88 ps against 28.39 ps at 1v76 | not measured | not measured |
+| inv_1 | released | proof path at all six | kit median 31.08%, convergence 1.049 ps against 1.031 ps | not measured |
+| nand2_1 | released | released at five, playback 94.21 ps against 73.37 ps at 1v78 | kit median 25.76% | not measured |
+| nor2_1 | released | proof path at all six | kit median 23.11%, fit residual 0.00337 (limit 0.001) | not measured |
+| xor2_1 | kit median 10.92% | not measured | kit median 17.24% | not measured |
+| sdfrtp_1 | constraint held-out 15.44 ps against 2.00 ps | constraint held-out at all six | kit median 18.21%, constraint held-out 27.67 ps against 6.17 ps | not measured |
+| dfrtp_1 | constraint held-out 112.43 ps against 17.66 ps, midpoint 11.56 ps against 11.39 ps | constraint held-out and proof path at all six | kit median 19.60%, constraint held-out 351.12 ps against 62.64 ps | not measured |
 
-Run X repeated run W from its cache with the three-state load index, after the refine stage had rebuilt ebufn_4's grids in external loads (run R3). Every cell but ebufn_4 gave run W's figures and verdicts.
+The flops' constraint held-out worst at each tt step is given per step under "Dropped-supply libraries". The proof path is path 1 of acc4, from _74_ to _75_, which at every tt step runs through two nor2_1 cells whose other inputs follow nets of the same path. Its transistor-level chain never sees a fall edge at D (0.000 V at the clock edge and at the end), so the gate leaves out the cells on the path, dfrtp_1, inv_1 and nor2_1 (`oxdroop:proof:reconvergent_path`). The playback misses at the steps all lie at heavy loads and fast slews (`oxdroop:miss:playback_heavy_load`).
 
-The refined grids removed every held-out miss of the delay and slew tables that run V had: a221oi_2's at tt, mux2i_1's and ebufn_4's at ss and nor2_1's at tt. The cells they left out are still out for their kit medians, and three of them now for a midpoint that still misses after the third refinement pass. The ci scope (clkbuf_8 and ebufn_4 at both kit corners, a221oi_2 and sdfrtp_1 at tt, and the steps tt_025C_1v77 and ss_n40C_1v25) gave the same verdicts and figures in runs K and C17. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at every corner and step, with a datasheet for each.
+The ci scope (run K5) builds clkbuf_8 at both kit corners, a221oi_2, ebufn_4, inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80, and the steps tt_025C_1v77 (clkbuf_8 and a221oi_2) and ss_n40C_1v25 (clkbuf_8). Its gate released clkbuf_8 at all four corners, inv_1 and nand2_1 at tt_025C_1v80 and a221oi_2 at tt_025C_1v77. It left out a221oi_2 (midpoint 4.78 ps against 2.00 ps), dfrtp_1 (constraint held-out 112.43 ps against 17.66 ps, midpoint 11.56 ps against 11.39 ps) and ebufn_4 (tool: three-state output) at tt_025C_1v80, with the same figures as the full scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at every corner and step, with a datasheet for each.
 
 ## Dropped-supply libraries
 
-Each tt step has a library of its own with clkbuf_8, fa_1 and mux2i_1, all from run W. The held-out worst is the largest share of its bound over the three cells' tables. signoff's arcs check passed every item of the unreleased step libraries (run S8, 177 items a step, the two flops among them), and of the released ones (run S9, 119 items a library, the same at tt_025C_1v80). Its liberty check passed every item of the cells written in both runs, and listed each left-out cell and each ss corner, all of which stand in `signoff/pending`.
+Each step has a library of its own. The table gives the cells written in each step library of run Z2 and the held-out worst over their tables, which is the point with the largest share of its bound (run Z). The last two columns count the items of signoff's arcs check on the unreleased step libraries (run S13) and on the released ones (run S14).
 
-| Step | Cells written | Held-out worst | signoff arcs, unreleased (S8) | signoff arcs, released (S9) |
+| Step | Cells written | Held-out worst | signoff arcs, unreleased (S13) | signoff arcs, released (S14) |
 |---|---|---|---|---|
-| tt_025C_1v79 | clkbuf_8, fa_1, mux2i_1 | 16.2 ps against 33.9 ps (mux2i_1 A0 to Y cell_fall at slew 1.18 ns, load 45 fF) | 177 of 177 | 119 of 119 |
-| tt_025C_1v78 | clkbuf_8, fa_1, mux2i_1 | 18.2 ps against 37.4 ps (mux2i_1 A0 to Y cell_fall at slew 1.35 ns, load 48 fF) | 177 of 177 | 119 of 119 |
-| tt_025C_1v77 | clkbuf_8, fa_1, mux2i_1 | 17.5 ps against 39.3 ps (mux2i_1 A1 to Y cell_fall at slew 1.30 ns, load 52 fF) | 177 of 177 | 119 of 119 |
-| tt_025C_1v76 | clkbuf_8, fa_1, mux2i_1 | 5.16 ps against 12.6 ps (fa_1 CIN to SUM cell_rise at slew 0.423 ns, load 1.0 fF) | 177 of 177 | 119 of 119 |
-| tt_025C_1v75 | clkbuf_8, fa_1, mux2i_1 | 5.59 ps against 13.0 ps (fa_1 B to COUT cell_rise at slew 0.418 ns, load 0.67 fF) | 177 of 177 | 119 of 119 |
-| tt_025C_1v74 | clkbuf_8, fa_1, mux2i_1 | 4.67 ps against 11.5 ps (clkbuf_8 A to X cell_rise at slew 0.510 ns, load 1.1 fF) | 177 of 177 | 119 of 119 |
+| tt_025C_1v79 | clkbuf_8, mux2i_1, nand2_1 | 16.3 ps against 33.8 ps (mux2i_1 A0 to Y cell_fall at slew 1.18 ns, load 45.0 fF) | 279 of 279 | 62 of 62 |
+| tt_025C_1v78 | a221oi_2, clkbuf_8, fa_1 | 6.07 ps against 11.6 ps (fa_1 B to SUM fall_transition at slew 1.23 ns, load 39.6 fF) | 279 of 279 | 141 of 141 |
+| tt_025C_1v77 | a221oi_2, clkbuf_8, fa_1, mux2i_1, nand2_1 | 1.43 ps against 2.87 ps (a221oi_2 B1 to Y cell_fall at slew 0.0823 ns, load 1.04 fF) | 279 of 279 | 194 of 194 |
+| tt_025C_1v76 | a221oi_2, nand2_1 | 14.3 ps against 30.5 ps (a221oi_2 B1 to Y cell_fall at slew 1.24 ns, load 73.2 fF) | 279 of 279 | 75 of 75 |
+| tt_025C_1v75 | a221oi_2, clkbuf_8, fa_1, mux2i_1, nand2_1 | 19.0 ps against 38.3 ps (nand2_1 A to Y fall_transition at slew 1.17 ns, load 92.5 fF) | 279 of 279 | 194 of 194 |
+| tt_025C_1v74 | clkbuf_8, fa_1, mux2i_1, nand2_1 | 4.76 ps against 11.8 ps (clkbuf_8 A to X cell_rise at slew 0.510 ns, load 1.07 fF) | 279 of 279 | 137 of 137 |
+| ss_n40C_1v27 | clkbuf_8 | 6.09 ps against 36.1 ps (A to X fall_transition at slew 4.65 ns, load 299 fF) | 9 of 9 | 9 of 9 |
+| ss_n40C_1v26 | clkbuf_8 | 1.65 ps against 17.8 ps (A to X fall_transition at slew 0.183 ns, load 112 fF) | 9 of 9 | 9 of 9 |
+| ss_n40C_1v25 | clkbuf_8 | 2.20 ps against 7.61 ps (A to X rise_transition at slew 1.38 ns, load 2.99 fF) | 9 of 9 | 9 of 9 |
+| ss_n40C_1v24 | clkbuf_8 | 6.11 ps against 44.7 ps (A to X fall_transition at slew 4.81 ns, load 341 fF) | 9 of 9 | 9 of 9 |
+| ss_n40C_1v23 | clkbuf_8 | 8.15 ps against 33.9 ps (A to X fall_transition at slew 0.0210 ns, load 236 fF) | 9 of 9 | 9 of 9 |
+| ss_n40C_1v22 | clkbuf_8 | 7.23 ps against 31.4 ps (A to X fall_transition at slew 2.20 ns, load 202 fF) | 9 of 9 | 9 of 9 |
 
-sdfrtp_1 and dfrtp_1 are measured at every tt step. Their delay and slew tables meet the held-out bound there, and their constraint tables miss it between the kit's 3 by 3 points at every step, as at the base (0.14 to 0.81 of the bound for the delay tables, and constraint held-out misses from 13.65 ps against 3.59 ps to 138.91 ps against 12.73 ps). The other six cells miss their kit median at tt and are not measured at the tt steps. ebufn_4 is measured at every step of both families (run X) and left out at each on its 'tool:' row. Its held-out points pass at every step but ss_n40C_1v26, where a point falls in the step of the 1-to-Z delay. Every other cell misses its kit median at ss_n40C_1v28 and is not measured at its steps. The kit ships no table at a step, so signoff's reference check reports each step as not applicable.
+The unreleased step libraries hold every cell measured there: ten at each tt step and clkbuf_8 at each ss step. signoff's scope file of these libraries lists nine cells and leaves out ebufn_4, because its arcs check puts the whole load index on a three-state output. Run S13 passed all 1,728 arcs items, among them 34 of sdfrtp_1 and 24 of dfrtp_1 at each tt step with every constraint kind at its point. Its liberty check passed 222 of 276 items. At each tt step it passed 30 of 31 and failed the listing item, because ebufn_4 is in the library and not in the scope's list. At each ss step it passed 7 of 15 and failed the eight listed cells that are not measured there.
 
-In the ci scope, tt_025C_1v77 holds clkbuf_8, with a held-out worst of 3.27 ps against 19.6 ps (fall_transition at slew 1.45 ns, load 399 fF), and signoff's arcs check passed its items in runs C16 and C17. ebufn_4 was measured at tt_025C_1v77 and ss_n40C_1v25 and left out at both (run K2). With it there and at ss, `.ci/run` took 47.2 minutes on two workers (run C21), so the ci scope now builds ebufn_4 at tt_025C_1v80 only.
+Run S14 judged the released libraries of both kit corners and all twelve steps. Its arcs check passed 955 of 955 items, 89 of them at tt_025C_1v80 and 9 at ss_n40C_1v28. Its liberty check passed 158 of 278 items, and each of the 120 others is the presence item of a left-out cell, which `signoff/pending` lists, so the check stands OPEN. Its reference check passed both kit corners (5.48% over 3,708 entries at tt_025C_1v80, where inv_1 is furthest at 9.11%, and 8.75% over 252 entries at ss_n40C_1v28) and compared no step, because the kit ships no table at a step.
+
+sdfrtp_1 and dfrtp_1 are measured at every tt step. Their delay and slew tables use 0.17 to 0.91 of the held-out bound there, and their constraint tables miss it between the kit's 3 by 3 points at every step, the worst in a pulse width or a recovery table (run Z):
+
+| Step | sdfrtp_1 | dfrtp_1 |
+|---|---|---|
+| tt_025C_1v79 | 17.29 ps against 2.30 ps (recovery) | 118.32 ps against 16.69 ps (CLK pulse, fall) |
+| tt_025C_1v78 | 100.33 ps against 9.23 ps (CLK pulse, rise) | 119.45 ps against 14.35 ps (CLK pulse, fall) |
+| tt_025C_1v77 | 130.57 ps against 13.65 ps (CLK pulse, fall) | 109.70 ps against 26.45 ps (RESET_B pulse) |
+| tt_025C_1v76 | 16.84 ps against 4.19 ps (recovery) | 121.42 ps against 24.90 ps (RESET_B pulse) |
+| tt_025C_1v75 | 116.07 ps against 24.02 ps (RESET_B pulse) | 70.40 ps against 8.34 ps (CLK pulse, rise) |
+| tt_025C_1v74 | 24.61 ps against 7.80 ps (recovery) | 90.15 ps against 23.84 ps (CLK pulse, fall) |
+
+ebufn_4 is measured at every tt step and left out at each on its 'tool:' row. It is not measured at the ss steps, because its base has no table. Every other cell but clkbuf_8 misses its kit median at ss_n40C_1v28 and is not measured at its steps.
+
+In the ci scope (run K5), tt_025C_1v77 holds a221oi_2 and clkbuf_8 and ss_n40C_1v25 holds clkbuf_8, with the same held-out points and figures as run Z.
 
 ## Grid refinement
 
-The refined grids committed in `flow.toml` come from run R, the refine stage of the full scope run alone from an empty cache. It made four checks and three splits, 46,874 transients with the repeats that the cache served. Run R2 ran the stage again from R's cache at the code that records a grid's remaining miss, and wrote the same grids. Run W checked every committed grid again from an empty cache and split none.
+Run Z's refine stage checked the committed grids of both kit corners again, as every full run does. Its first check covered all 22 cells and corners and split 15 grids. The second check split two more, fa_1's B to SUM at tt and inv_1's A to Y at ss, each then at its third pass. The third check split none. The stage ran 32,737 transients. Run R4 ran the stage alone from run Z's cache on the grids that run Z wrote. It made one check of all 22 cells and corners with 25,423 transients, split none, and wrote the grids committed in `flow.toml` with each grid's remaining miss.
 
-Of the 56 grids of the two kit corners (one per cell, corner, output and related pin), 43 gained points: 33 on the slew axis alone and 10 on both axes. The side states multiply the grid, so the transients of one table point in every state grew as below.
+Of the 56 grids of the two kit corners (one per cell, corner, output and related pin), 45 hold more points than the kit's: 30 on the slew axis alone, 2 on the load axis alone and 13 on both. The other eleven are fa_1's six grids at ss, ebufn_4's A to Z grid at ss and the clock-to-Q grids of both flops at both corners. Every point of a grid is run in every side state of its arcs, so the transients of one pass over a cell's tables compare as below (the committed grids of run R4 against the kit's).
 
 | Cell | tt_025C_1v80, kit grid | refined | ss_n40C_1v28, kit grid | refined |
 |---|---|---|---|---|
-| clkbuf_8 | 49 | 56 | 49 | 63 |
-| a221oi_2 | 1,029 | 2,751 | 1,029 | 2,301 |
-| mux2i_1 | 294 | 434 | 294 | 434 |
-| fa_1 | 882 | 1,050 | 882 | 882 |
+| clkbuf_8 | 49 | 63 | 49 | 63 |
+| a221oi_2 | 1,029 | 2,859 | 1,029 | 2,586 |
+| mux2i_1 | 294 | 434 | 294 | 490 |
+| fa_1 | 882 | 1,266 | 882 | 882 |
 | ebufn_4 | 245 | 420 | 245 | 357 |
-| inv_1 | 49 | 132 | 49 | 77 |
-| nand2_1 | 98 | 220 | 98 | 154 |
+| inv_1 | 49 | 132 | 49 | 120 |
+| nand2_1 | 98 | 231 | 98 | 161 |
 | nor2_1 | 98 | 221 | 98 | 154 |
-| xor2_1 | 196 | 280 | 196 | 308 |
-| sdfrtp_1 | 294 | 356 | 294 | 294 |
-| dfrtp_1 | 147 | 209 | 147 | 147 |
+| xor2_1 | 196 | 280 | 196 | 322 |
+| sdfrtp_1 | 294 | 356 | 294 | 308 |
+| dfrtp_1 | 147 | 209 | 147 | 175 |
 
-Half of the added slews lie above 0.47 ns at tt and above 0.43 ns at ss, and the point most often added at tt is 1.075 ns, between the kit's last two slews. The largest grids are a221oi_2's A1 at tt (19 by 16) and B1 at ss (20 by 17), split three times at the fastest slews and lightest loads.
+The median added slew is 0.467 ns at tt and 0.427 ns at ss, each the midpoint of a kit interval. Every one of the 26 refined grids at tt holds 1.075 ns, between the kit's last two slews. The largest grids are a221oi_2's B1 at ss (20 by 17) and A1 at tt (19 by 16), split three times at the fastest slews and lightest loads.
 
-After the third split, five arcs still miss their midpoints by more than the table bound. Each cell is left out at that corner with the figure, and each was already left out there for another reason.
+In run R4's last check, four grids still miss a midpoint by more than the table bound after their third pass. The ebufn_4 grid at ss also holds the three_state_enable arc, whose runs failed there, so that arc was not judged.
 
-| Cell | Corner | Arc and table | Midpoint (slew, load) | Error against the bound |
-|---|---|---|---|---|
-| ebufn_4 | ss | TE_B to Z three_state_disable cell_fall | 0.452 ns, 5.2 fF | 171.31 ps against 2.00 ps |
-| a221oi_2 | tt | A1 to Y fall_transition | 0.0287 ns, 0.5 fF | 4.88 ps against 2.00 ps |
-| a221oi_2 | tt | A2 to Y fall_transition | 0.0173 ns, 0.5 fF | 4.83 ps against 2.06 ps |
-| sdfrtp_1 | tt | RESET_B to Q clear fall_transition | 1.5 ns, 28.3 fF | 10.04 ps against 8.01 ps |
-| dfrtp_1 | tt | RESET_B to Q clear fall_transition | 1.5 ns, 32.5 fF | 9.66 ps against 9.61 ps |
+| Cell | Corner | Arc and table | Midpoints past the bound | Worst midpoint (slew, load) | Error against the bound |
+|---|---|---|---|---|---|
+| ebufn_4 | ss | TE_B to Z three_state_disable cell_fall | 7 | 0.452 ns, 0.5 fF outside the cell | 206.69 ps against 18.84 ps |
+| a221oi_2 | tt | A2 to Y fall_transition | 9 | 0.0381 ns, 0.5 fF | 4.78 ps against 2.00 ps |
+| a221oi_2 | tt | A1 to Y fall_transition | 20 | 0.0343 ns, 0.5 fF | 4.50 ps against 2.00 ps |
+| dfrtp_1 | tt | RESET_B to Q clear fall_transition | 1 | 1.5 ns, 40.2 fF | 11.56 ps against 11.39 ps |
 
-ebufn_4's disable midpoint sits on the step in the 1-to-Z delay (`oxdroop:midpoint:ebufn_4/ss_n40C_1v28`), where the simulated value is -3.0 ps and the table 168.3 ps. Two more grids end their third split inside the table bound but past half of it: a221oi_2's B1 at ss (2.33 ps against 2.85 ps) and fa_1's B to COUT at tt (1.27 ps against 2.00 ps).
-
-The held-out points moved with the grids. In run K, a221oi_2's worst held-out point at tt uses 0.53 of its bound (B1 to Y cell_fall at slew 0.795 ns, load 28.1 fF), where the kit's grid missed four points, and ebufn_4's at ss uses 0.21, where the disable step missed by 213.03 ps. signoff's reference check compares at the refined points with the kit's table interpolated there, so the kit medians moved too: a221oi_2 from 11.15% to 11.27% at tt and from 11.49% to 10.65% at ss, ebufn_4 from 15.46% to 16.33% and from 10.43% to 10.48%, clkbuf_8 from 3.27% to 3.28% and from 12.40% to 12.27%, and sdfrtp_1's delay and slew median from 3.22% to 3.04% (run K against run C13).
+a221oi_2 at tt is left out for its midpoint alone, since its kit median and held-out points pass. dfrtp_1 at tt is also left out for its constraint held-out points, and ebufn_4 has no table at ss. ebufn_4's disable midpoint sits on the step in the 1-to-Z delay between slews 0.427 and 0.478 ns, where the simulated value is 376.8 ps and the table gives 170.1 ps at every load (`oxdroop:midpoint:ebufn_4/ss_n40C_1v28`). Five more grids end their third pass inside the table bound but past half of it: sdfrtp_1's RESET_B to Q at tt (11.31 ps against 11.84 ps), fa_1's B to SUM at tt (5.13 ps against 5.69 ps), a221oi_2's B1 at ss (2.00 ps against 2.46 ps) and C1 at ss (3.71 ps against 4.99 ps), and fa_1's B to COUT at tt (1.31 ps against 2.00 ps).
 
 ## Three-state buffer
 
 ebufn_4 is measured with its data arc (A to Z), its three_state_enable arc and its three_state_disable arc (TE_B to Z), as `method.md` describes. Its tables hold the runs at the kit's external loads and are indexed by the external load plus our Z capacitance, as OpenSTA looks them up (`method.md`, "Load index of a three-state output").
 
-### Kit median, before and after the load index
+Run Z measured it at tt_025C_1v80 and at the six tt steps. It has no table at ss_n40C_1v28, because four of its three_state_enable runs with A=1 fail there (`validate/errors.csv`). In each of them Z reverses by 1.47 to 2.13 mV, and the edge rule takes the reversal for a glitch. It is therefore not measured at the ss steps either, and both stand in `signoff/pending`. At tt and at every tt step it is left out on its 'tool:' row (run Z2). At tt_025C_1v76 its playback misses as well, by 52.88 ps against 28.39 ps (A to Z fall at slew 0.0145 ns, 106 fF outside the cell, run Z2).
 
-Before: run W, which put the whole index on Z, from signoff's reference rows, where the pairing by index then met the kit's points. After: run X, from the project's rows at equal external load (`reference/three_state.CORNER.csv`). The disable arc is not among them. The last column is signoff's own reading of run X's library, which pairs by written index, one pin capacitance (4.4 fF at tt, 3.4 fF at ss) more external load on the kit's side, and leaves out the last load column, which lies past the kit's index.
+### Kit median at equal external load
 
-| Arc | Table | tt, run W | tt, run X | ss, run W | ss, run X | signoff's pairing, run X (tt / ss) |
-|---|---|---|---|---|---|---|
-| A to Z | cell_rise | 4.83% | 4.60% | 8.49% | 19.80% | 13.38% / 28.82% |
-| A to Z | cell_fall | 12.76% | 7.21% | 5.42% | 3.66% | 2.75% / 1.02% |
-| A to Z | rise_transition | 30.40% | 1.57% | 21.09% | 13.24% | 23.06% / 37.12% |
-| A to Z | fall_transition | 19.96% | 4.44% | 17.97% | 7.60% | 10.35% / 8.30% |
-| TE_B to Z, enable | cell_rise | 15.75% | 1.66% | 8.89% | 8.90% | 13.03% / 19.88% |
-| TE_B to Z, enable | cell_fall | 16.92% | 9.16% | 7.18% | 5.56% | 4.06% / 2.73% |
-| TE_B to Z, enable | rise_transition | 25.50% | 3.00% | 21.62% | 12.71% | 20.93% / 34.20% |
-| TE_B to Z, enable | fall_transition | 23.94% | 5.50% | 19.62% | 12.85% | 14.50% / 27.07% |
-| all eight | | 16.33% (588) | 4.40% (588) | 10.48% (504) | 8.77% (504) | 11.56% (504) / 22.94% (432) |
+The project takes ebufn_4's kit median from its own rows, which pair each of our points with the kit's table at the same external load (`reference/three_state.tt_025C_1v80.csv`). The disable arc is not among them. The last column is signoff's own reading of the same library (its rows for ebufn_4 in `reference/reference.tt_025C_1v80.csv`). It pairs by written index, which sets the kit's run 3.9 fF (rise) or 3.7 fF (fall) of external load above ours, the difference between the two Z capacitances. It also leaves out the last load column, which lies past the kit's index.
 
-Paired at equal external load, ebufn_4 meets the 10% bound at both corners. signoff's figure `kit_median_error_CORNER_extracted_pct` of the unreleased libraries holds ebufn_4's rows paired by index, so it moves with this cell: at tt it is taken over run X's 504 rows of ebufn_4 at 11.56% where our own rows give 4.40%. The ss cell_rise tables are the one place where our tables are slower than the kit's at equal load, by 19.8% for the data arc.
+| Arc | Table | Entries | Own rows at equal external load | signoff's pairing |
+|---|---|---|---|---|
+| A to Z | cell_rise | 56 | 2.90% | 10.23% |
+| A to Z | cell_fall | 56 | 10.35% | 6.05% |
+| A to Z | rise_transition | 56 | 2.88% | 21.78% |
+| A to Z | fall_transition | 56 | 8.46% | 4.34% |
+| TE_B to Z, enable | cell_rise | 91 | 3.88% | 14.54% |
+| TE_B to Z, enable | cell_fall | 91 | 14.42% | 8.89% |
+| TE_B to Z, enable | rise_transition | 91 | 2.80% | 20.24% |
+| TE_B to Z, enable | fall_transition | 91 | 7.62% | 8.23% |
+| all eight | | 588 | 4.73% | 10.51% (504 entries) |
+
+Paired at equal external load, ebufn_4 meets the 10% bound at tt (run Z, and run K5 gives the same 588 rows). Our falling tables lie above the kit's at the median (cell_fall by 10.35% on the data arc and 14.42% on the enable arc), and our rising tables a few percent below them. signoff's figure `kit_median_error_tt_025C_1v80_extracted_pct` of the unreleased libraries holds ebufn_4's rows paired by index, so it moves with this cell.
 
 ### OpenSTA's lookup against a transistor-level run
 
-`report_dcalc` on the unreleased library against ngspice at the same external load, at the kit's second slew and the middle of its first two external loads (`sta/dcalc.csv`). OpenSTA's net load is the external load plus Z's written rise or fall capacitance. Run K2 at tt_025C_1v80:
+`report_dcalc` on the unreleased library against ngspice at the same external load, at the kit's second slew (23.05 ps) and the middle of its first two external loads (`sta/dcalc.csv`). OpenSTA's net load is the external load plus Z's written rise or fall capacitance. Run K5 at tt_025C_1v80:
 
 | Arc | Table | External load | Net load | OpenSTA | ngspice |
 |---|---|---|---|---|---|
-| A to Z | cell_rise | 0.939 fF | 10.639 fF | 94.59 ps | 94.60 ps |
-| A to Z | cell_fall | 0.939 fF | 10.386 fF | 132.16 ps | 132.21 ps |
-| A to Z | rise_transition | 0.939 fF | 10.639 fF | 42.10 ps | 42.10 ps |
-| A to Z | fall_transition | 0.939 fF | 10.386 fF | 30.52 ps | 30.53 ps |
-| TE_B to Z, enable | cell_rise | 0.939 fF | 10.639 fF | 69.42 ps | 69.44 ps |
-| TE_B to Z, enable | cell_fall | 0.939 fF | 10.386 fF | 95.46 ps | 95.48 ps |
-| TE_B to Z, enable | rise_transition | 0.939 fF | 10.639 fF | 46.81 ps | 46.80 ps |
-| TE_B to Z, enable | fall_transition | 0.939 fF | 10.386 fF | 23.13 ps | 23.15 ps |
+| A to Z | cell_rise | 0.939 fF | 10.032 fF | 97.65 ps | 97.67 ps |
+| A to Z | cell_fall | 0.939 fF | 9.798 fF | 137.71 ps | 137.75 ps |
+| A to Z | rise_transition | 0.939 fF | 10.032 fF | 40.81 ps | 40.81 ps |
+| A to Z | fall_transition | 0.939 fF | 9.798 fF | 32.74 ps | 32.76 ps |
+| TE_B to Z, enable | cell_rise | 0.939 fF | 10.032 fF | 65.57 ps | 65.63 ps |
+| TE_B to Z, enable | cell_fall | 0.939 fF | 9.798 fF | 101.54 ps | 101.57 ps |
+| TE_B to Z, enable | rise_transition | 0.939 fF | 10.032 fF | 46.21 ps | 46.17 ps |
+| TE_B to Z, enable | fall_transition | 0.939 fF | 9.798 fF | 24.19 ps | 24.21 ps |
 
-Over the 112 rows of run X (eight tables at both kit corners and all twelve steps) the largest difference is 0.112 ps, at ss_n40C_1v23 (A to Z cell_fall). With the planted fault `three_state_whole_index`, the index leaves Z's capacitance out and OpenSTA looks the tables up one Z capacitance too high. On a library of linear tables (`tests/test_dcalc.py`) every one of the eight rows then misses by more than 40 ps, and `make libs-ci` exits with status 1.
+Over the 56 rows of run Z2 (eight tables at tt_025C_1v80 and the six tt steps) the largest difference is 0.072 ps, at tt_025C_1v74 (TE_B to Z enable cell_rise, 69.56 ps against 69.63 ps), which is 2.1% of its bound.
 
-signoff's arcs check on run K2's unreleased tt library, ebufn_4 alone (run S10), passed the two input capacitances and failed 16 of its 18 items. Its deck for the A to Z fall at slew 10 ps sets `alter cload_z = 1.08248535e-14`, the whole written index of 10.82 fF, where the table's run had 1.38 fF outside the cell. ngspice there gives 154.7 ps against the table's 128.3 ps. That reading of the index is why ebufn_4 stands on its 'tool:' rows.
+signoff's arcs check on run K5's unreleased tt library (run S11) has 18 items on ebufn_4. It passed the two input capacitances and six table items, all at the heavier loads, and failed the other ten. It puts the whole written index on Z as an external capacitor. For the A to Z rise at slew 282.3 ps, the written index of 9.593 fF is the kit's first external load (0.5 fF) plus our Z rise capacitance (9.09 fF), and its deck sets `cload_z` to all of it. ngspice there gives 222.4 ps against the table's 176.1 ps. That reading of the index is why ebufn_4 stands on its 'tool:' rows. Run S12 on run Z's unreleased tt library gave the same 18 items with the same figures. signoff notes that it does not simulate three_state_disable, and the second method below stands in for it.
 
 ### Disable arc, capacitances and sample
 
-The disable tables against the kit's (`reference/disable_kit.csv`), as written and with cell_rise and cell_fall swapped, at the kit's points paired at equal external load. The disable delay does not depend on the load, and runs U and X give the same medians:
+The disable tables against the kit's (`reference/disable_kit.csv`), as written and with cell_rise and cell_fall swapped, at the kit's points paired at equal external load, run Z at tt_025C_1v80 (49 entries each):
 
-| Corner | Our table | Median against the kit's same table | Against the other table |
-|---|---|---|---|
-| tt | cell_rise (0 to Z) | 2.35% | 120.92% |
-| tt | cell_fall (1 to Z) | 11.35% | 59.78% |
-| ss | cell_rise (0 to Z) | 14.49% | 67.78% |
-| ss | cell_fall (1 to Z) | 130.36% | 126.29% |
+| Our table | Median against the kit's same table | Against the other table |
+|---|---|---|
+| cell_rise (0 to Z) | 8.16% | 138.95% |
+| cell_fall (1 to Z) | 21.34% | 66.14% |
 
-As written, three of the four tables lie much closer to the kit's, which confirms the convention. The fourth, 1 to Z at ss, agrees with neither: the pull-up drives only 20 uA there, and the inner node of its stack keeps the current above 10% at fast inputs, so our delay steps by about 375 ps between slews 0.427 and 0.478 ns. Three refinement passes leave a midpoint there 171.31 ps off its table at the lightest load, and at ss_n40C_1v26 a held-out point in the step misses by 268.56 ps against 2.21 ps (run X). Both stand in `signoff/pending`.
+As written, both tables lie much closer to the kit's, which confirms the convention.
 
-The second method at the slowest slew and lightest external load, 0.5 fF (`validate/disable.csv`, run X): the disable run repeated with 25 to 200 ohm between the holding source and Z, extrapolated to zero.
+The second method at the slowest slew and lightest external load, 0.5 fF (`validate/disable.csv`, run Z): the disable run repeated with 25 to 200 ohm between the holding source and Z, extrapolated to zero.
 
 | Corner | Table | Table value | Second method | Other table |
 |---|---|---|---|---|
-| tt | cell_rise | 121.896 ps | 121.892 ps | -92.947 ps |
-| tt | cell_fall | -92.947 ps | -92.952 ps | 121.896 ps |
-| ss | cell_rise | 1504.663 ps | 1504.665 ps | -2511.198 ps |
-| ss | cell_fall | -2511.198 ps | -2511.198 ps | 1504.663 ps |
+| tt_025C_1v80 | cell_rise | 133.094 ps | 133.079 ps | -98.008 ps |
+| tt_025C_1v80 | cell_fall | -98.008 ps | -98.003 ps | 133.094 ps |
 
-Pin capacitances, charge over swing, the same in runs U and X (the kit's in brackets):
+At the six tt steps the table and the second method agree within 0.023 ps (tt_025C_1v74, cell_rise), and the other table misses by more than 240 ps.
 
-| Pin | tt rise | tt fall | ss rise | ss fall |
-|---|---|---|---|---|
-| A | 2.759 fF (2.601) | 2.759 fF (2.373) | 2.420 fF (2.112) | 2.420 fF (1.984) |
-| TE_B | 7.077 fF (7.476) | 7.383 fF (6.259) | 5.995 fF (6.196) | 6.128 fF (5.225) |
-| Z, driver off | 9.700 fF (5.204) | 9.446 fF (5.204) | 8.243 fF (4.661) | 7.822 fF (4.661) |
+There is no disable table at ss_n40C_1v28, but the refine stage still simulates the arc there. The 1-to-Z delay steps at the lightest load between slews of 0.427 and 0.478 ns, because the inner node of the pull-up stack keeps the current above 10% at fast inputs. After the third refinement pass the midpoint at 0.452 ns and 0.5 fF misses by 206.69 ps against 18.84 ps (simulated 376.8 ps, table 170.1 ps, run R4). It stands in `signoff/pending` as a method miss.
 
-Z's charge includes the inner node of the output stack, which the input that is on links to Z. A constant current of 1 uA into Z with the driver off gives 9.71 fF at tt from its 10% to 90% slope, averaged over both levels of A (`tests/test_second_simulation.py`).
+Pin capacitances of the tt library, charge over swing (run Z, the kit's in brackets):
 
-Held-out and convergence on the refined grids, the point closest to its bound per arc, with the external load (run X):
+| Pin | Rise | Fall |
+|---|---|---|
+| A | 2.645 fF (2.601) | 2.628 fF (2.373) |
+| TE_B | 6.861 fF (7.476) | 7.179 fF (6.259) |
+| Z, driver off | 9.093 fF (5.204) | 8.859 fF (5.204) |
 
-| Corner | Arc | Held-out, error against bound | Convergence |
-|---|---|---|---|
-| tt | A to Z | 2.04 / 7.36 ps (cell_rise, slew 0.156 ns, load 1.84 fF) | 0.055 / 0.136 ps |
-| tt | TE_B to Z, enable | 1.34 / 14.72 ps (cell_fall, slew 0.226 ns, load 57 fF) | 0.112 / 0.360 ps |
-| tt | TE_B to Z, disable | 0.41 / 2.00 ps (cell_fall, slew 0.164 ns, load 73 fF) | 0.014 / 0.186 ps |
-| ss | A to Z | 11.62 / 44.52 ps (cell_rise, slew 0.899 ns, load 1.7 fF) | 0.120 / 0.267 ps |
-| ss | TE_B to Z, enable | 5.21 / 22.84 ps (rise_transition, slew 3.05 ns, load 4.98 fF) | 0.093 / 0.159 ps |
-| ss | TE_B to Z, disable | 8.76 / 47.51 ps (cell_rise, slew 2.64 ns, load 1.74 fF) | 0.139 / 0.443 ps |
+Z's charge includes the inner node of the output stack, which the input that is on links to Z. signoff's capacitance items agree with A and TE_B (2.636 fF against 2.645 to 2.646 fF in its ngspice, and 7.02 fF against 7.017 to 7.047 fF, run S11).
+
+Held-out and convergence on the refined grids at tt_025C_1v80, the point closest to its bound per arc, with the external load (run Z):
+
+| Arc | Held-out, error against bound | Convergence |
+|---|---|---|
+| A to Z | 2.06 / 7.54 ps (cell_rise, slew 0.156 ns, load 1.84 fF) | 0.051 / 0.139 ps (rise_transition) |
+| TE_B to Z, enable | 1.40 / 15.16 ps (cell_fall, slew 0.226 ns, load 57.0 fF) | 0.084 / 0.352 ps (rise_transition) |
+| TE_B to Z, disable | 1.13 / 4.91 ps (cell_rise, slew 0.164 ns, load 73.0 fF) | 0.003 / 0.107 ps (cell_rise) |
+
+At the six tt steps no held-out point uses more than 0.41 of its bound (tt_025C_1v76, A to Z fall_transition, 1.39 / 3.38 ps) and no convergence point more than 0.39 (tt_025C_1v76, A to Z rise_transition, 0.055 / 0.142 ps).
 
 ## Flip-flops
 
-sdfrtp_1 is measured with its clock-to-Q and clear arcs and its seventeen constraint tables on the kit's grids, as `method.md` describes. The ci figures below are those of run C13 (`.ci/run` on two cores), and the signoff items those of run S6 on C13's unreleased libraries. Both flops at both corners are in run V.
+sdfrtp_1 and dfrtp_1 are measured with their clock-to-Q and clear arcs on the refined grids and their constraint tables (seventeen for sdfrtp_1, nine for dfrtp_1) on the kit's 3 by 3 grids, as `method.md` describes. Run Z measured both at tt_025C_1v80, ss_n40C_1v28 and the six tt steps, with no failed run. At each corner sdfrtp_1 took 246 constraint searches and dfrtp_1 took 66. Both miss their kit median at ss_n40C_1v28, so they are not measured at the ss steps.
 
-In run V, every table of both flops was measured at both corners, with no failed run and no search past its ten evaluations. dfrtp_1's delay and slew median at tt is 3.39%, and at ss the two flops lie 22.99% (dfrtp_1) and 22.67% (sdfrtp_1) from the kit, as the combinational cells do at that corner. Their constraint medians are 14.40% and 14.73% for dfrtp_1 and 6.47% and 18.62% for sdfrtp_1, at tt and ss. Every flop at every corner has constraint held-out points past their bound (7 of 18 for dfrtp_1 at tt, 4 of 18 at ss, 8 of 34 for sdfrtp_1 at tt and 10 of 34 at ss), most of them on the safe side, and the worst in a pulse width or a recovery table. The second method agreed with every table within its bound at both corners, and the other edge's table missed it each time. At ss our holds are much less negative than the kit's (sdfrtp_1's D hold fall -328.9 ps against -1,050.9 ps at the first point) and our setups shorter (D setup fall 3,046.5 ps against 4,123.7 ps). There sdfrtp_1's clock-to-Q lies 2.2% (rise) and 11.5% (fall) below the kit's at the median, and its rise transition 59.9% above it (run V's reference file), so the ss difference is not a slower clock-to-Q. We have not traced it further.
-
-At tt_025C_1v80 sdfrtp_1's delay and slew tables lie 3.22% from the kit's at the median over 294 entries, and its 135 constraint entries 6.47% (signoff's goal figure `kit_median_error_tt_025C_1v80_constraints_pct`, 6.4744). Its held-out delay and slew points and its convergence sample pass (worst held-out 11.38 ps against a bound of 29.83 ps, RESET_B to Q cell_fall at slew 1.08 ns, load 3.29 fF). It is left out of the released library for its constraint held-out points:
-
-| Constraint table | Off-grid point (related, constrained slew) | Table, interpolated | Bisection | Error against bound |
-|---|---|---|---|---|
-| RESET_B min_pulse_width fall | 0.266 ns | 567.15 ps | 443.90 ps (on its floor) | **123.25 / 22.20 ps** |
-| RESET_B against CLK recovery rise | 0.295, 0.371 ns | -141.64 ps | -168.49 ps | **26.85 / 8.42 ps** |
-| SCD against CLK setup rise | 0.199, 0.067 ns | 259.35 ps | 236.08 ps | **23.27 / 11.80 ps** |
-| SCE against CLK setup fall | 0.313, 0.149 ns | 314.47 ps | 294.78 ps | **19.69 / 14.74 ps** |
-| RESET_B against CLK recovery rise | 0.764, 1.158 ns | -42.33 ps | -57.54 ps | **15.22 / 2.88 ps** |
-
-Every miss lies on the safe side, the table above the cell's need, and each comes from the kit's 3 by 3 grid. The RESET_B pulse is the clearest case: at 0.01 ns the cell needs 275 ps, at 0.5 ns the pulse sits on its floor of 833 ps, and between the two the floor (the slew over 0.6) is a straight line that the cell's own need crosses, so the interpolation overstates every point in between. The cell stands in `signoff/pending` with these figures until refinement adds points.
-
-signoff's arcs check of the unreleased library (run S6) passed all 34 of sdfrtp_1's items at tt, and its liberty check the three on pins, tables and senses. The arcs items are the clock-to-Q and clear tables at a grid point and between points, the five input capacitances, and every constraint kind at its point, for example D setup rise 79.94 ps at CLK 500 ps, D 10 ps (works at 88.58 ps, disturbed at 38.28 ps), D hold rise -209.1 ps (works at -198.6 ps, disturbed at -271.8 ps), removal 406.7 ps and the RESET_B pulse 275.1 ps. It takes "30% short" of a negative value as the value less 30% of its size, and it checks the pulse widths at the fastest slew, where no value is on its floor, so the design review's cases F5 and F6 did not arise.
-
-Our constraints against the kit's at tt, at the first point of each table (0.01 ns on both axes) and the median over the table:
-
-| Constraint | Ours | Kit | Median over the table |
+| Cell | Corner | Delay and slew, kit median | Constraints, kit median |
 |---|---|---|---|
-| D setup rise / fall | 152.9 / 282.0 ps | 121.6 / 299.9 ps | 10.8% / 2.4% |
-| D hold rise / fall | -76.8 / -114.5 ps | -84.7 / -179.9 ps | 3.2% / 20.6% |
-| SCD setup rise / fall | 278.0 / 386.6 ps | 246.1 / 396.3 ps | 4.7% / 2.8% |
-| SCD hold rise / fall | -149.1 / -166.2 ps | -181.1 / -245.8 ps | 5.7% / 11.1% |
-| SCE setup rise / fall | 354.6 / 321.5 ps | 370.7 / 335.3 ps | 6.9% / 2.2% |
-| SCE hold rise / fall | -148.1 / -155.3 ps | -233.6 / -215.3 ps | 24.2% / 11.1% |
-| recovery rise | -160.5 ps | -204.3 ps | 18.7% |
-| removal rise | 251.4 ps | 277.9 ps | 2.5% |
-| CLK pulse high / low | 135.2 / 205.9 ps | 139.0 / 267.6 ps | 0.0% / 0.0% |
-| RESET_B pulse | 275.1 ps | 178.6 ps | 0.0% |
+| sdfrtp_1 | tt_025C_1v80 | 5.55% (356 entries) | 7.49% (135 entries) |
+| sdfrtp_1 | ss_n40C_1v28 | 18.21% (308) | 19.90% (135) |
+| dfrtp_1 | tt_025C_1v80 | 3.80% (356) | 12.60% (63) |
+| dfrtp_1 | ss_n40C_1v28 | 19.60% (322) | 17.73% (63) |
 
-The pulse-width medians are zero because two of each table's three points lie on the floor, where ours and the kit's are the same value: 833.3 ps at 0.5 ns and 2,500 ps at 1.5 ns, the full ramp, at which the cell works. Of our nine pulse points at tt, six are on the floor. The RESET_B pulse with CLK high needs 275 ps against 161 ps with CLK low, and the table takes the larger.
+The constraint medians are signoff's reference rows, taken per cell (`constraint_medians.csv`). signoff's goal figure over both flops is 8.55% at tt and 18.82% at ss (run Z), and 12.60% in the ci scope, which holds dfrtp_1 alone (run K5).
 
-The searches of run C13 (`validate/searches.csv`):
+Every held-out delay and slew point and every convergence point of both flops passes at every corner of run Z. At tt_025C_1v80 the worst held-out points are 1.33 ps against 2.00 ps for sdfrtp_1 (RESET_B to Q clear fall_transition at slew 0.359 ns, load 1.04 fF) and 2.15 ps against 4.41 ps for dfrtp_1 (the same table at slew 0.981 ns, load 6.40 fF). dfrtp_1 also misses a refinement midpoint there, 11.56 ps against 11.39 ps (RESET_B to Q clear fall_transition at slew 1.5 ns, load 40.2 fF, run R4).
 
-| Kind | Searches | Searched | Mean evaluations | Most | Bounded by another state |
+At every corner where the flops are measured, constraint held-out points miss between the kit's 3 by 3 points, and each such miss leaves the flop out there. The worst of each corner, by share of its bound (run Z):
+
+| Corner | dfrtp_1 misses | dfrtp_1 worst | sdfrtp_1 misses | sdfrtp_1 worst |
+|---|---|---|---|---|
+| tt_025C_1v80 | 8 of 18 | 112.43 / 17.66 ps (CLK low pulse) | 10 of 34 | 15.44 / 2.00 ps (recovery) |
+| tt_025C_1v79 | 7 of 18 | 118.32 / 16.69 ps (CLK low pulse) | 9 of 34 | 17.29 / 2.30 ps (recovery) |
+| tt_025C_1v78 | 7 of 18 | 119.45 / 14.35 ps (CLK low pulse) | 9 of 34 | 100.33 / 9.23 ps (CLK high pulse) |
+| tt_025C_1v77 | 5 of 18 | 109.70 / 26.45 ps (RESET_B pulse) | 10 of 34 | 130.57 / 13.65 ps (CLK low pulse) |
+| tt_025C_1v76 | 6 of 18 | 121.42 / 24.90 ps (RESET_B pulse) | 11 of 34 | 16.84 / 4.19 ps (recovery) |
+| tt_025C_1v75 | 6 of 18 | 70.40 / 8.34 ps (CLK high pulse) | 5 of 34 | 116.07 / 24.02 ps (RESET_B pulse) |
+| tt_025C_1v74 | 6 of 18 | 90.15 / 23.84 ps (CLK low pulse) | 10 of 34 | 24.61 / 7.80 ps (recovery) |
+| ss_n40C_1v28 | 3 of 18 | 351.12 / 62.64 ps (recovery) | 9 of 34 | 27.67 / 6.17 ps (SCD hold rise) |
+
+Of the 121 misses over all corners, 104 lie on the safe side, with the table above the cell's need. The other 17 are all holds, where the table allows the data to move earlier than the cell tolerates. The four largest misses of each flop at tt_025C_1v80, by share of the bound:
+
+| Cell | Constraint table | Off-grid point (related, constrained slew) | Table, interpolated | Bisection | Error against bound |
 |---|---|---|---|---|---|
-| setup, rise and fall | 108 | 68 | 6.2 | 9 | 40 |
-| hold, rise and fall | 108 | 74 | 6.5 | 9 | 34 |
-| recovery | 9 | 9 | 4.9 | 6 | 0 |
-| removal | 9 | 9 | 7.4 | 9 | 0 |
-| pulse width | 12 | 10 | 4.2 | 10 | 2 |
+| sdfrtp_1 | RESET_B against CLK recovery rise | 0.764, 1.158 ns | -10.29 ps | -25.73 ps | **15.44 / 2.00 ps** |
+| sdfrtp_1 | RESET_B min_pulse_width fall | 0.266 ns | 574.31 ps | 449.27 ps | **125.04 / 22.46 ps** |
+| sdfrtp_1 | RESET_B against CLK recovery rise | 0.295, 0.371 ns | -150.34 ps | -174.96 ps | **24.61 / 8.75 ps** |
+| sdfrtp_1 | SCD against CLK setup rise | 0.199, 0.067 ns | 268.45 ps | 244.29 ps | **24.17 / 12.21 ps** |
+| dfrtp_1 | CLK min_pulse_width fall | 0.212 ns | 465.61 ps | 353.18 ps (on its floor) | **112.43 / 17.66 ps** |
+| dfrtp_1 | CLK min_pulse_width rise | 0.212 ns | 432.21 ps | 353.18 ps (on its floor) | **79.03 / 17.66 ps** |
+| dfrtp_1 | RESET_B min_pulse_width fall | 0.360 ns | 680.92 ps | 599.87 ps (on its floor) | **81.05 / 29.99 ps** |
+| dfrtp_1 | D against CLK hold fall | 0.184, 0.195 ns | -61.40 ps | -54.26 ps | **7.14 / 2.71 ps** |
 
-No search needed an 11th evaluation, and none failed. The second method at the first point of each kind agreed with the table within 1.4 ps, for example D hold fall -114.51 ps against -115.90 ps by bisection, and the other edge's table missed it by more than the bound each time (`validate/constraint_second.csv`).
+The pulse widths are the clearest case. dfrtp_1's low clock pulse needs 207.9 ps at 0.01 ns, and at 0.5 ns it sits on its floor of 833.3 ps (the slew over 0.6). The cell's need comes down onto the floor below 0.212 ns and follows it from there, so the straight line between the two grid points overstates every point past that bend. The cells stand in `signoff/pending` with these figures until refinement adds constraint points.
+
+signoff's arcs check of the unreleased libraries passed every item of both flops: 37 of sdfrtp_1 and 27 of dfrtp_1 at each kit corner (run S12), and the same counts at each tt step (run S13). Its liberty check passed their pins, tables and senses. The arcs items are the clock-to-Q and clear tables at a grid point and between points, the input capacitances, and every constraint kind at one point. For example sdfrtp_1's D setup rise at tt gives 86.23 ps at CLK 500 ps and D 10 ps (the cell works at 95.71 ps and is disturbed at 44.56 ps), its D hold rise -212.4 ps (works at -201.8 ps, disturbed at -276.2 ps), its removal 406.6 ps and its RESET_B pulse 290.1 ps. signoff takes "30% short" of a negative value as the value less 30% of its size, and checks the pulse widths at the fastest slew, where no value is on its floor.
+
+Our constraints against the kit's at tt_025C_1v80, at the first point of each table (0.01 ns on both axes) and the median over the table (run Z):
+
+| Constraint | sdfrtp_1, ours | Kit | Median | dfrtp_1, ours | Kit | Median |
+|---|---|---|---|---|---|---|
+| D setup rise / fall | 158.3 / 289.7 ps | 121.6 / 299.9 ps | 13.2% / 1.2% | 86.3 / 111.2 ps | 56.9 / 107.0 ps | 51.6% / 9.6% |
+| D hold rise / fall | -77.9 / -120.4 ps | -84.7 / -179.9 ps | 2.8% / 18.7% | -38.8 / -24.0 ps | -32.2 / -39.5 ps | 26.2% / 7.4% |
+| SCD setup rise / fall | 287.7 / 398.5 ps | 246.1 / 396.3 ps | 8.1% / 4.0% | | | |
+| SCD hold rise / fall | -148.9 / -173.7 ps | -181.1 / -245.8 ps | 4.7% / 11.5% | | | |
+| SCE setup rise / fall | 376.2 / 316.1 ps | 370.7 / 335.3 ps | 6.6% / 3.8% | | | |
+| SCE hold rise / fall | -151.3 / -149.1 ps | -233.6 / -215.3 ps | 23.8% / 17.6% | | | |
+| recovery rise | -175.4 ps | -204.3 ps | 15.0% | -195.3 ps | -228.7 ps | 17.0% |
+| removal rise | 255.8 ps | 277.9 ps | 2.1% | 272.9 ps | 301.1 ps | 4.1% |
+| CLK pulse high / low | 139.4 / 219.1 ps | 139.0 / 267.6 ps | 0.0% / 0.0% | 151.1 / 207.9 ps | 154.4 / 210.4 ps | 0.0% / 0.0% |
+| RESET_B pulse | 290.1 ps | 178.6 ps | 0.0% | 300.2 ps | 180.8 ps | 0.0% |
+
+The pulse-width medians are zero because two of each table's three points lie on the floor, where ours and the kit's are the same value: 833.3 ps at 0.5 ns and 2,500 ps at 1.5 ns, the full ramp, at which the cell works. Of each flop's nine pulse points at tt, six are on the floor. sdfrtp_1's RESET_B pulse at 0.01 ns needs 290.1 ps with CLK high against 176.4 ps with CLK low (dfrtp_1 300.2 ps against 177.2 ps), and the table takes the larger.
+
+At ss our holds are much less negative than the kit's (sdfrtp_1's D hold fall -359.7 ps against -1,050.9 ps at the first point) and our setups shorter (D setup fall 3,071.7 ps against 4,123.7 ps). There sdfrtp_1's clock-to-Q lies 0.6% (rise) and 2.4% (fall) below the kit's at the median, and its rise transition 59.5% above it (run Z's reference file), so the ss difference is not a slower clock-to-Q. We have not traced it further.
+
+The searches of run Z over both flops (`validate/searches.csv`). A search bounded by another state is not run, and the means are over the searches that ran, the floor trials among them:
+
+| Kind | Searches at a corner | Bounded, tt / ss | Mean / most, tt | Mean / most, ss | Mean / most, six tt steps |
+|---|---|---|---|---|---|
+| setup, rise and fall | 126 | 38 / 26 | 6.9 / 10 | 7.4 / 10 | 7.0 / 10 |
+| hold, rise and fall | 126 | 38 / 52 | 7.4 / 11 | 7.1 / 12 | 7.3 / 12 |
+| recovery | 18 | 0 / 0 | 5.0 / 7 | 5.9 / 9 | 5.1 / 7 |
+| removal | 18 | 0 / 0 | 8.1 / 11 | 7.8 / 10 | 8.1 / 11 |
+| pulse width | 24 | 4 / 0 | 4.5 / 11 | 6.3 / 11 | 4.5 / 11 |
+
+No search failed. 47 of the 2,496 searches took 11 or 12 evaluations, and none reached the limit of 13.
+
+The second method at the first point of each kind agreed with the table at every corner (`validate/constraint_second.csv`, run Z). The largest difference is 5.19 ps against a bound of 15.55 ps (dfrtp_1's recovery at ss), and at tt and its steps none exceeds 1.57 ps. For example sdfrtp_1's D hold fall at tt is -120.42 ps in the table and -120.69 ps by bisection. The other edge's table missed the bisection by more than three times the bound each time, the closest being sdfrtp_1's D hold fall at ss (57.46 ps against 17.97 ps).
 
 ### Reference, tolerance and drift under sag
 
-The flops' refinement review (K1, K2 and K5 in `design_review.rst`) changed three things of every constraint search, and runs C31 and C34 give dfrtp_1's tables at tt before and after them. The ample offset now clears the probe's longest ramp and is read again 1 ns later. At a constrained slew of 1.5 ns, where the RESET_B ramp runs 2.5 ns, the recovery's reference fell to the clock-to-Q of the other columns, and the recovery rose by 50 to 70 ps:
+Every search takes its reference delay from a run at an ample offset, and the build checks each reference against our own clock-to-Q or clear table of its edge at the related slew and the probe's load of 0.5 fF. In run Z every reference of both flops agreed within the table bound at every corner. The closest is sdfrtp_1's RESET_B pulse at 0.01 ns with CLK high, where the reference is 154.23 ps against the clear's 158.04 ps (3.81 ps against 7.71 ps). The tolerance of a search is capped at a quarter of the table's split threshold, and the evaluation counts above stay under the limit of 13 with that cap.
 
-| Related slew | Reference before | Reference after | Recovery before | Recovery after |
-|---|---|---|---|---|
-| 0.01 ns | 284.10 ps | 276.32 ps | 218.87 ps | 289.02 ps |
-| 0.5 ns | 410.98 ps | 401.06 ps | 17.36 ps | 70.18 ps |
-| 1.5 ns | 494.97 ps | 483.88 ps | -104.93 ps | -55.34 ps |
+The constraint drift compares each setup, hold, recovery and removal value at a tt step with our own value at tt_025C_1v80 (`findings/constraint_drift.csv`, run Z2). A change past 5% of the base value or 2 ps is a finding.
 
-The tables were optimistic there by up to 70 ps, which no held-out point caught, because the bisection of the second method used the same reference. Every reference now agrees with our own clock-to-Q or clear table of its edge within the table bound, the worst being the RESET_B pulse at 0.01 ns (144.23 ps against the clear's 147.10 ps, 2.87 ps against 7.21 ps). The tolerance capped at a quarter of the split threshold added a few evaluations to dfrtp_1's searches, and none reached the new limit of 13:
+| Step | dfrtp_1, findings of 54 points | sdfrtp_1, findings of 126 points |
+|---|---|---|
+| tt_025C_1v79 | 5 | 2 |
+| tt_025C_1v78 | 11 | 5 |
+| tt_025C_1v77 | 18 | 21 |
+| tt_025C_1v76 | 30 | 37 |
+| tt_025C_1v75 | 39 | 61 |
+| tt_025C_1v74 | 44 | 72 |
 
-| Kind | Searches | Run C31, mean / most | Run C34, mean / most |
-|---|---|---|---|
-| setup, rise and fall | 18 | 6.7 / 9 | 7.0 / 9 |
-| hold, rise and fall | 18 | 6.8 / 10 | 7.5 / 11 |
-| recovery | 9 | 5.1 / 7 | 5.2 / 7 |
-| removal | 9 | 7.6 / 10 | 8.2 / 11 |
-| pulse width (two bounded by another state) | 10 | 4.2 / 10 | 4.6 / 11 |
+Of the 345 findings, 210 are needs that grow and 135 needs that shrink. The largest is dfrtp_1's removal at related and constrained slews of 1.5 ns at tt_025C_1v74, which grows by 78.10 ps (901.40 to 979.50 ps).
 
-Each search also runs its second reference now. dfrtp_1's held-out worst moved from 101.47 ps to 100.82 ps against 17.66 ps, in the CLK pulse where the table's kit grid misses the floor.
+At tt_025C_1v77, 30 mV below the base, dfrtp_1 has 18 findings. Nine are needs that grow (six holds, two setups and one removal) and nine needs that shrink (four recoveries, three setups and two holds). The largest is the removal at a related slew of 1.5 ns and a constrained slew of 0.01 ns, which grows by 27.97 ps (496.57 to 524.54 ps). The largest hold that grows is D hold fall at the same slews, by 15.07 ps (144.96 to 160.03 ps), and D hold rise at a related slew of 0.01 ns and a constrained slew of 1.5 ns shrinks by 17.34 ps (-194.25 to -211.59 ps). Run F3's libraries of dfrtp_1 at tt_025C_1v80 and tt_025C_1v77 hold the same values as run Z's, table for table.
 
-The constraint drift of dfrtp_1 at tt_025C_1v77 against tt_025C_1v80 (run F2, the libraries of the drift test) has 18 findings over 54 points, 30 mV below the base. Nine are needs that grow (six holds, two setups and one removal) and nine needs that shrink (four recoveries, three setups and two holds). The largest is the removal at related and constrained slews of 1.5 ns, which grows by 37.89 ps (888.50 to 926.39 ps), and the largest hold that grows is D hold fall at a related slew of 1.5 ns and a constrained slew of 0.01 ns, by 14.69 ps (126.12 to 140.80 ps). The setup derate is 1.67 ps per 10 mV at the median over its 18 points and 7.92 ps at the largest (D setup fall at 0.01 and 1.5 ns), and the hold derate -0.47 ps at the median and -5.81 ps at the largest (D hold rise at 0.01 and 1.5 ns), a hold that shrinks under sag. The ci scope builds no flop at a step, so CI runs none of this, and the full scope has not been run with it.
+The derates are fitted through zero over the six steps (`findings/constraint_derates.csv`, run Z2), in ps per 10 mV:
 
-## Terminal resistance, before and after
+| Cell | Kind | Points | Median | Largest | At (related, constrained slew) |
+|---|---|---|---|---|---|
+| dfrtp_1 | setup | 18 | 1.56 | 7.59 | D setup fall at 0.01, 1.5 ns |
+| dfrtp_1 | hold | 18 | -0.41 | -5.90 | D hold rise at 0.01, 1.5 ns |
+| sdfrtp_1 | setup | 54 | 3.51 | 11.55 | SCD setup fall at 0.01, 1.5 ns |
+| sdfrtp_1 | hold | 54 | -1.15 | -6.75 | SCD hold rise at 0.01, 1.5 ns |
 
-The extraction now counts each source and drain resistance once (`method.md`): Magic's licon and diffusion resistors stay, and every FET gets `nrd=0 nrs=0`. Run B is `make libs` at the commit before the change, from an empty cache, and it gave the figures of the earlier run F to the last digit. Run N is `make libs` with the new netlists. Nothing else changed between the two. The held-out and convergence columns give the point closest to its bound or furthest past it, as error against bound.
-
-| Cell | Corner | Kit median, B | Kit median, N | Held-out, B | Held-out, N | Convergence, B | Convergence, N |
-|---|---|---|---|---|---|---|---|
-| clkbuf_8 | tt | 3.57% | 3.27% | 2.30 / 9.84 ps | 2.22 / 9.43 ps | 0.033 / 0.115 ps | 0.035 / 0.113 ps |
-| a221oi_2 | tt | 18.30% | 11.15% | **4.04 / 2.30 ps** | **4.69 / 2.50 ps** | 0.205 / 0.558 ps | 0.241 / 0.538 ps |
-| mux2i_1 | tt | 13.85% | 6.49% | 12.98 / 15.42 ps | 12.53 / 14.73 ps | 0.050 / 0.100 ps | 0.162 / 0.366 ps |
-| fa_1 | tt | 13.30% | 5.82% | 6.07 / 13.71 ps | 5.94 / 13.05 ps | 0.085 / 0.123 ps | 0.080 / 0.120 ps |
-| inv_1 | tt | 15.90% | 12.68% | 30.48 / 36.99 ps | 30.70 / 36.05 ps | 0.145 / 0.304 ps | 0.829 / 1.827 ps |
-| nand2_1 | tt | 20.04% | 14.87% | 6.30 / 7.95 ps | 6.21 / 7.75 ps | 1.824 / 3.794 ps | 0.054 / 0.113 ps |
-| nor2_1 | tt | 17.88% | 13.34% | **11.80 / 10.97 ps** | **11.54 / 10.67 ps** | 0.615 / 1.287 ps | 0.139 / 0.319 ps |
-| xor2_1 | tt | 18.98% | 11.74% | 3.93 / 6.03 ps | 3.79 / 5.72 ps | 0.243 / 0.478 ps | 0.154 / 0.340 ps |
-| clkbuf_8 | ss | 10.62% | 12.40% | 2.57 / 5.72 ps | 2.89 / 5.57 ps | 0.155 / 0.299 ps | 0.136 / 0.231 ps |
-| a221oi_2 | ss | 10.75% | 11.49% | 40.27 / 66.92 ps | 39.86 / 66.48 ps | 0.720 / 0.938 ps | 1.557 / 1.840 ps |
-| mux2i_1 | ss | 16.21% | 16.08% | **37.72 / 30.31 ps** | **37.46 / 29.74 ps** | 1.039 / 1.415 ps | 1.208 / 1.397 ps |
-| fa_1 | ss | 22.56% | 25.14% | 4.85 / 23.03 ps | 4.72 / 22.23 ps | 7.433 / 9.104 ps | 7.260 / 8.785 ps |
-| inv_1 | ss | 28.60% | 30.20% | 62.74 / 102.54 ps | 62.84 / 101.53 ps | **1.083 / 1.062 ps** | 0.993 / 1.148 ps |
-| nand2_1 | ss | 25.62% | 27.82% | 57.78 / 79.63 ps | 55.85 / 75.47 ps | 1.045 / 1.122 ps | 1.095 / 1.158 ps |
-| nor2_1 | ss | 21.70% | 23.88% | 3.72 / 6.45 ps | 3.60 / 6.20 ps | **1.151 / 1.094 ps** | **1.210 / 1.090 ps** |
-| xor2_1 | ss | 15.92% | 18.20% | 44.83 / 97.32 ps | 45.70 / 96.47 ps | 0.175 / 0.270 ps | 0.196 / 0.265 ps |
-
-Every cell moved toward the kit at tt, by 0.3 to 7.5 points, and away from it at ss, by 0.7 to 2.6 points except mux2i_1, which moved 0.1 points closer. With less resistance at every terminal, the median difference from the kit of every arc and table of every cell fell, in all 176 of them (signoff's reference files of runs B and N). At tt all 88 were slower than the kit in run B, so the cells moved toward it. At ss 41 of the 44 falling tables were already faster than the kit, and these moved further from it. fa_1 and mux2i_1 at tt now pass every gate and are released. inv_1's convergence miss at ss is gone, while nor2_1's stays. The held-out misses of a221oi_2 at tt, nor2_1 at tt and mux2i_1 at ss are still there at the same points, and a221oi_2 at tt has a third one (A2 to Y fall_transition, 3.11 ps against 2.16 ps).
+The largest hold derate of each flop is a hold that shrinks under sag. The ci scope builds no flop at a step, so its constraint drift and derate files are empty (run K5).
 
 ## Agreement with the kit
 
-Median of abs(own - kit) / abs(kit) over the delay and transition entries of the kit's grid, per cell and corner, from signoff's reference check on the unreleased library (run N). ebufn_4's are the project's own rows at equal external load on the refined grids (run X), because signoff pairs a three-state output's points by index (see "Three-state buffer"). The bound is 10%.
+Median of abs(own - kit) / abs(kit) over the delay and transition entries, per cell and corner, from signoff's reference check on the unreleased libraries of run Z (`kit_medians.csv`). The check compares at our own grid points with the kit's table interpolated there, so a refined grid gives more entries. ebufn_4's figure is taken over the project's own rows at equal external load (`reference/three_state.tt_025C_1v80.csv`), because signoff pairs a three-state output's entries by the written index, which gives 10.51% over 504 entries. ebufn_4 has no ss figure, because it was not measured at ss in run Z. The flops' figures cover their clock-to-Q and clear tables. The bound is 10%.
 
-| Cell | Entries | tt_025C_1v80 | ss_n40C_1v28 |
-|---|---|---|---|
-| clkbuf_8 | 196 | 3.27% | 12.40% |
-| a221oi_2 | 980 | 11.15% | 11.49% |
-| mux2i_1 | 784 | 6.49% | 16.08% |
-| fa_1 | 1,764 | 5.82% | 25.14% |
-| ebufn_4 | 588 / 504 | 4.40% | 8.77% |
-| inv_1 | 196 | 12.68% | 30.20% |
-| nand2_1 | 392 | 14.87% | 27.82% |
-| nor2_1 | 392 | 13.34% | 23.88% |
-| xor2_1 | 784 | 11.74% | 18.20% |
-| sdfrtp_1 | 294 | 3.22% | 22.67% |
-| dfrtp_1 | 294 | 3.39% | 22.99% |
+| Cell | Entries, tt | tt_025C_1v80 | Entries, ss | ss_n40C_1v28 |
+|---|---|---|---|---|
+| clkbuf_8 | 252 | 3.32% | 252 | 8.75% |
+| a221oi_2 | 2,756 | 7.49% | 2,616 | 10.38% |
+| mux2i_1 | 1,120 | 4.36% | 1,288 | 14.13% |
+| fa_1 | 2,532 | 9.45% | 1,764 | 20.92% |
+| ebufn_4 | 588 | 4.73% | | not measured |
+| inv_1 | 528 | 9.11% | 480 | 31.08% |
+| nand2_1 | 924 | 7.60% | 644 | 25.76% |
+| nor2_1 | 884 | 7.81% | 616 | 23.11% |
+| xor2_1 | 1,120 | 10.92% | 1,288 | 17.24% |
+| sdfrtp_1 | 356 | 5.55% | 308 | 18.21% |
+| dfrtp_1 | 356 | 3.80% | 322 | 19.60% |
 
-The flops' figures are those of run V. Their constraint tables, 135 entries for sdfrtp_1 and 63 for dfrtp_1, are compared apart, as signoff's goal figure: sdfrtp_1 6.47% at tt and 18.62% at ss, dfrtp_1 14.40% and 14.73% (`constraint_medians.csv`). The change to the extraction was chosen from the device models and the layout, and these medians were read after it was made. The side study in `side_study.md` gives the medians of the earlier RC, a C-only extraction and the kit's schematic netlist beside these.
+At tt every cell meets the bound but xor2_1, and our tables are slower than the kit's at the median for every cell, by 0.45% (clkbuf_8) to 10.92% (xor2_1). At ss only clkbuf_8 meets it. Over the eight tables of ebufn_4 the median runs from 2.80% (three_state_enable rise_transition) to 14.42% (three_state_enable cell_fall).
+
+The flops' constraint tables are compared apart, as signoff's goal figure (`constraint_medians.csv`, run Z). sdfrtp_1's 135 entries lie 7.49% from the kit's at tt and 19.90% at ss, and dfrtp_1's 63 entries 12.60% and 17.73%. Over both flops signoff gives 8.5505% at tt and 18.823% at ss, with no bound. The side study in `side_study.md` gives the medians of a C-only extraction and of the kit's schematic netlist beside these for clkbuf_8 and a221oi_2.
 
 ## Held-out gate
 
-Six off-grid points per arc, drawn with seed 1808, simulated in every side state and compared with the bilinear interpolation of the table. The bound is 5% of the simulated value or 2 ps, whichever is larger. The point of each cell and corner closest to its bound or furthest past it (run N):
+Six off-grid points per arc, drawn with seed 1808 strictly inside the refined grid's intervals, are simulated in every side state and compared with the bilinear interpolation of the table. The bound is 5% of the simulated value or 2 ps, whichever is larger. No point at either kit corner is past its bound. The point of each cell and corner closest to its bound, as error against bound (run Z, `validate/heldout.csv`):
 
 | Cell | Corner | Error against bound | Where |
 |---|---|---|---|
-| clkbuf_8 | tt | 2.22 / 9.43 ps | A to X cell_rise, slew 0.147 ns, load 41.0 fF |
-| clkbuf_8 | ss | 2.89 / 5.57 ps | A to X fall_transition, slew 2.67 ns, load 3.76 fF |
-| a221oi_2 | tt | **4.69 / 2.50 ps** | A1 to Y fall_transition, slew 0.0206 ns, load 0.93 fF |
-| a221oi_2 | ss | 39.86 / 66.48 ps | C1 to Y cell_fall, slew 2.64 ns, load 28.2 fF |
-| mux2i_1 | tt | 12.53 / 14.73 ps | A1 to Y cell_fall, slew 0.945 ns, load 9.92 fF |
-| mux2i_1 | ss | **37.46 / 29.74 ps** | A1 to Y rise_transition, slew 3.51 ns, load 0.70 fF |
-| fa_1 | tt | 5.94 / 13.05 ps | CIN to COUT cell_rise, slew 0.441 ns, load 1.84 fF |
-| fa_1 | ss | 4.72 / 22.23 ps | A to COUT fall_transition, slew 0.129 ns, load 11.6 fF |
-| inv_1 | tt | 30.70 / 36.05 ps | A to Y cell_fall, slew 1.08 ns, load 95.8 fF |
-| inv_1 | ss | 62.84 / 101.53 ps | A to Y cell_fall, slew 2.93 ns, load 58.8 fF |
-| nand2_1 | tt | 6.21 / 7.75 ps | B to Y cell_fall, slew 0.790 ns, load 4.48 fF |
-| nand2_1 | ss | 55.85 / 75.47 ps | A to Y fall_transition, slew 2.95 ns, load 86.7 fF |
-| nor2_1 | tt | **11.54 / 10.67 ps** | B to Y cell_fall, slew 0.940 ns, load 11.9 fF |
-| nor2_1 | ss | 3.60 / 6.20 ps | B to Y fall_transition, slew 0.270 ns, load 11.2 fF |
-| xor2_1 | tt | 3.79 / 5.72 ps | B to X (negative_unate) cell_fall, slew 0.452 ns, load 0.85 fF |
-| xor2_1 | ss | 45.70 / 96.47 ps | A to X (negative_unate) cell_fall, slew 3.02 ns, load 26.6 fF |
+| clkbuf_8 | tt | 0.65 / 4.30 ps | A to X rise_transition, slew 0.215 ns, load 41.0 fF |
+| a221oi_2 | tt | 8.39 / 15.19 ps | B1 to Y cell_fall, slew 0.795 ns, load 28.1 fF |
+| mux2i_1 | tt | 6.36 / 13.83 ps | A1 to Y cell_fall, slew 0.798 ns, load 9.92 fF |
+| fa_1 | tt | 4.42 / 12.96 ps | A to COUT cell_rise, slew 0.458 ns, load 1.10 fF |
+| ebufn_4 | tt | 2.06 / 7.54 ps | A to Z cell_rise, slew 0.156 ns, load 1.84 fF outside the cell |
+| inv_1 | tt | 4.73 / 19.87 ps | A to Y cell_fall, slew 0.837 ns, load 39.3 fF |
+| nand2_1 | tt | 20.48 / 41.84 ps | A to Y fall_transition, slew 1.22 ns, load 107 fF |
+| nor2_1 | tt | 2.77 / 6.24 ps | A to Y cell_fall, slew 1.40 ns, load 3.89 fF |
+| xor2_1 | tt | 15.06 / 33.00 ps | B to X (negative_unate) cell_fall, slew 1.12 ns, load 49.6 fF |
+| sdfrtp_1 | tt | 1.33 / 2.00 ps | RESET_B to Q clear fall_transition, slew 0.359 ns, load 1.04 fF |
+| dfrtp_1 | tt | 2.15 / 4.41 ps | RESET_B to Q clear fall_transition, slew 0.981 ns, load 6.40 fF |
+| clkbuf_8 | ss | 14.64 / 53.82 ps | A to X cell_rise, slew 1.23 ns, load 10.0 fF |
+| a221oi_2 | ss | 2.46 / 4.43 ps | C1 to Y fall_transition, slew 0.181 ns, load 14.7 fF |
+| mux2i_1 | ss | 1.38 / 6.42 ps | S to Y (negative_unate) fall_transition, slew 0.297 ns, load 4.85 fF |
+| fa_1 | ss | 5.94 / 24.29 ps | A to COUT fall_transition, slew 0.129 ns, load 11.6 fF |
+| inv_1 | ss | 14.98 / 71.41 ps | A to Y cell_fall, slew 2.26 ns, load 32.0 fF |
+| nand2_1 | ss | 17.46 / 72.46 ps | B to Y fall_transition, slew 3.95 ns, load 79.7 fF |
+| nor2_1 | ss | 14.49 / 53.13 ps | B to Y cell_fall, slew 2.08 ns, load 11.7 fF |
+| xor2_1 | ss | 22.20 / 118.03 ps | A to X (negative_unate) cell_fall, slew 4.01 ns, load 26.6 fF |
+| sdfrtp_1 | ss | 18.71 / 71.83 ps | RESET_B to Q clear cell_fall, slew 0.0165 ns, load 29.3 fF |
+| dfrtp_1 | ss | 2.36 / 16.81 ps | RESET_B to Q clear fall_transition, slew 0.155 ns, load 16.8 fF |
 
-The misses lie where the kit's 7 by 7 grid is too coarse for bilinear interpolation, and refinement is not built yet.
+The only held-out points of run Z past their bound lie at two tt steps, both on a221oi_2's A2 to Y fall_transition at the fastest slews and lightest loads (slew 0.0203 ns and load 1.08 fF at tt_025C_1v79, slew 0.0216 ns and load 0.53 fF at tt_025C_1v74). Their figures are under "Libraries". The flops' constraint tables have held-out points of their own (`validate/constraint_heldout.csv`).
 
 ## Convergence sample
 
-The four corner points of every table, rerun in their slowest side state with half the maximum step and reltol divided by ten (1e-5). Delay and transition must agree within 0.2% or 0.1 ps (run N). Every point passed except one of a left-out cell at ss: nor2_1's B to Y fall_transition at a 5 ns slew into 0.5 fF (1.210 ps against 1.090 ps). It comes from the step bound, which stands in `signoff/pending` as a method miss. inv_1's A to Y fall_transition at the same point, which missed in run B (1.083 ps against 1.062 ps), now passes (0.831 ps against 1.059 ps).
+The four corner points of every table are rerun in their slowest side state with half the maximum step and reltol divided by ten (1e-5). Delay and transition must agree within 0.2% or 0.1 ps. Every point of run Z passed, at both kit corners and every step, except one of inv_1 at ss. Its A to Y fall_transition at a 5 ns slew into 0.5 fF differs by 1.049 ps against a bound of 1.031 ps. The step bound, max(ramp, transition)/25, is longest there, and the miss stands in `signoff/pending` as a method miss. The point of each cell and corner closest to its bound (run Z, `validate/convergence.csv`):
+
+| Cell | Corner | Difference against bound | Where |
+|---|---|---|---|
+| clkbuf_8 | tt | 0.383 / 1.693 ps | A to X fall_transition, slew 0.01 ns, load 909 fF |
+| a221oi_2 | tt | 0.448 / 1.105 ps | A2 to Y fall_transition, slew 1.5 ns, load 96.1 fF |
+| mux2i_1 | tt | 0.049 / 0.100 ps | S to Y (positive_unate) fall_transition, slew 1.5 ns, load 0.5 fF |
+| fa_1 | tt | 0.072 / 0.112 ps | A to COUT rise_transition, slew 1.5 ns, load 0.5 fF |
+| ebufn_4 | tt | 0.051 / 0.139 ps | A to Z rise_transition, slew 1.5 ns, load 0.5 fF outside the cell |
+| inv_1 | tt | 0.860 / 1.825 ps | A to Y fall_transition, slew 1.5 ns, load 181 fF |
+| nand2_1 | tt | 0.169 / 0.326 ps | A to Y fall_transition, slew 1.5 ns, load 0.5 fF |
+| nor2_1 | tt | 0.143 / 0.302 ps | A to Y fall_transition, slew 1.5 ns, load 0.5 fF |
+| xor2_1 | tt | 0.156 / 0.330 ps | A to X (negative_unate) fall_transition, slew 1.5 ns, load 0.5 fF |
+| sdfrtp_1 | tt | 0.022 / 0.100 ps | CLK to Q rise_transition, slew 1.5 ns, load 0.5 fF |
+| dfrtp_1 | tt | 0.035 / 0.132 ps | RESET_B to Q clear fall_transition, slew 1.5 ns, load 0.5 fF |
+| clkbuf_8 | ss | 0.097 / 0.259 ps | A to X fall_transition, slew 5 ns, load 0.5 fF |
+| a221oi_2 | ss | 1.388 / 1.824 ps | C1 to Y fall_transition, slew 5 ns, load 42.7 fF |
+| mux2i_1 | ss | 0.632 / 0.965 ps | A0 to Y fall_transition, slew 5 ns, load 0.5 fF |
+| fa_1 | ss | 5.219 / 9.295 ps | A to SUM (positive_unate) cell_fall, slew 0.01 ns, load 97.7 fF |
+| inv_1 | ss | **1.049 / 1.031 ps** | A to Y fall_transition, slew 5 ns, load 0.5 fF |
+| nand2_1 | ss | 1.020 / 1.048 ps | B to Y rise_transition, slew 5 ns, load 0.5 fF |
+| nor2_1 | ss | 1.288 / 1.419 ps | B to Y rise_transition, slew 5 ns, load 0.5 fF |
+| xor2_1 | ss | 0.643 / 0.998 ps | B to X (negative_unate) fall_transition, slew 5 ns, load 0.5 fF |
+| sdfrtp_1 | ss | 0.079 / 0.272 ps | CLK to Q fall_transition, slew 5 ns, load 0.5 fF |
+| dfrtp_1 | ss | 0.079 / 0.277 ps | RESET_B to Q clear fall_transition, slew 5 ns, load 0.5 fF |
 
 ## Precursor bumps
 
-The largest bump toward the far rail before an edge, over every side state and table point, per cell and corner (`validate/precursors.csv` of runs N and U). A precursor must stay under the lower slew threshold, 20% of the swing, and every one of them does. Each lies at the lightest load of its grid (0.5 fF, and 5.70 fF or 5.16 fF for ebufn_4) and at the fastest slew, except ebufn_4's A to Z fall at tt, at the second slew (0.023 ns).
+The largest bump toward the far rail before an edge, over every side state and table point, per arc and output edge (run Z, `validate/precursors.csv`). A precursor must stay under the lower slew threshold, 20% of the swing, and every one of them does, the largest being xor2_1's at ss. The edge, and its ECSM waveform, start after the bump.
 
 | Cell | Arc and edge | tt_025C_1v80 | ss_n40C_1v28 |
 |---|---|---|---|
-| xor2_1 | B to X fall, A low | 0.157 V (8.7%) | 0.120 V (9.4%) |
-| xor2_1 | B to X rise, A low | 0.104 V (5.8%) | 0.072 V (5.6%) |
-| xor2_1 | A to X fall, B low | 0.083 V (4.6%) | 0.054 V (4.2%) |
-| fa_1 | CIN to SUM fall (positive_unate) | 0.056 V (3.1%) | 0.052 V (4.1%) |
-| mux2i_1 | S to Y (positive_unate) | 0.025 V (1.4%) | 0.019 V (1.5%) |
-| clkbuf_8 | A to X fall | 0.024 V (1.3%) | 0.023 V (1.8%) |
-| ebufn_4 | TE_B to Z enable, fall | 0.046 V (2.6%) | 0.040 V (3.1%) |
-| ebufn_4 | A to Z fall | 0.024 V (1.3%) | 0.020 V (1.5%) |
+| xor2_1 | B to X fall, A low | 0.202 V (11.2%) | 0.163 V (12.7%) |
+| xor2_1 | B to X rise, A low | 0.104 V (5.8%) | 0.075 V (5.9%) |
+| xor2_1 | A to X fall, B low | 0.104 V (5.8%) | 0.073 V (5.7%) |
+| ebufn_4 | TE_B to Z enable, fall | 0.170 V (9.4%) | 0.121 V (9.4%) |
+| fa_1 | A to SUM fall (positive_unate) | 0.075 V (4.2%) | 0.077 V (6.0%) |
+| fa_1 | CIN to SUM fall (positive_unate) | 0.073 V (4.1%) | 0.072 V (5.6%) |
+| sdfrtp_1 | RESET_B to Q clear, fall | 0.053 V (2.9%) | 0.068 V (5.3%) |
+| dfrtp_1 | RESET_B to Q clear, fall | 0.052 V (2.9%) | 0.067 V (5.2%) |
+| ebufn_4 | A to Z fall | 0.052 V (2.9%) | 0.047 V (3.6%) |
+| mux2i_1 | S to Y fall (positive_unate) | 0.039 V (2.2%) | 0.023 V (1.8%) |
+| mux2i_1 | S to Y rise (positive_unate) | 0.032 V (1.8%) | 0.027 V (2.1%) |
+| clkbuf_8 | A to X fall | 0.032 V (1.8%) | 0.033 V (2.6%) |
 
-a221oi_2, inv_1, nand2_1 and nor2_1 have none. The edge, and its ECSM waveform, start after the bump.
+Each of these lies at the fastest slew (0.01 ns) and the lightest load of its grid (0.5 fF outside the cell), except ebufn_4's enable fall at ss, which lies at the second load (1.19 fF). ebufn_4's figures at ss are taken over the points whose runs all passed, and four points of its enable arc failed there (see "Libraries"). fa_1's other arcs have smaller bumps, the largest 0.070 V (3.9%) for A to COUT fall at tt and 0.064 V (5.0%) for B to SUM fall (positive_unate) at ss. a221oi_2, inv_1, nand2_1 and nor2_1 have none, and neither have the flops' clock-to-Q arcs.
 
 ## signoff on the unreleased libraries
 
-As a measurement and not a sign-off, run S4 (`signoff run signoff/oxdroop_hd.toml -D scope=full_unreleased --only liberty,arcs`) judged the unreleased libraries of run U, which hold all nine cells at both corners. Its liberty check passed 62 of 62 items and its arcs check 534 of 534. So signoff's own ngspice runs agree with our tables within 5% or 2 ps at its chosen grid points, between points and at bends, for xor2_1's split arcs and ebufn_4's data and enable arcs too, with an enabled output starting at the other rail. signoff notes that it does not simulate three_state_disable, and that it compares pin capacitance only roughly. The second method of `method.md` and the constant-current test of Z stand in for those two. Run S2 gave 56 of 56 and 498 of 498 on run N's eight cells. Run S7 on run V's unreleased libraries, which add both flops at both corners, passed 74 of 74 liberty items and 650 of 650 arcs items, among them 37 of sdfrtp_1 and 27 of dfrtp_1 at each corner, with every constraint kind at its point.
+As a measurement and not a sign-off, we ran `signoff run signoff/oxdroop_hd.toml -D scope=SCOPE --only liberty,arcs -v` on the unreleased libraries of three scopes:
+
+| Run | Scope | Libraries | liberty | arcs |
+|---|---|---|---|---|
+| S11 | `ci_unreleased` | run K5, tt_025C_1v80 and ss_n40C_1v28 | 29 of 34 | 134 of 144 |
+| S12 | `full_unreleased` | run Z, tt_025C_1v80 and ss_n40C_1v28 | 71 of 72 | 622 of 632 |
+| S13 | `full_steps_unreleased` | run Z, the twelve steps | 222 of 276 | 1,728 of 1,728 |
+
+In runs S11 and S12 every cell but ebufn_4 passed every arcs item, so signoff's own ngspice runs agree with our tables within 5% or 2 ps at its chosen grid points, between points and at bends, for xor2_1's split arcs too. Run S12 passed 34 items of sdfrtp_1 and 24 of dfrtp_1 at each kit corner, with every constraint kind at its point. ebufn_4 passed its two input capacitances and six of its timing items, and failed the other ten in both runs. signoff puts the whole written index on Z as an external capacitor, one Z capacitance more than the table's run, so its runs are slower than the tables. For example, A to Z fall at a slew of 38.09 ps and a written index of 28.55 fF gives 209.2 ps in ngspice against the table's 191.2 ps. This reading of the index is why ebufn_4 stands on its 'tool:' rows.
+
+The liberty items that fail are all presence items. In run S11 they are the five cells that the ci scope builds at tt only (a221oi_2, dfrtp_1, ebufn_4, inv_1 and nand2_1), which the ci scope file also lists at ss. In run S12 the one failure is ebufn_4 at ss_n40C_1v28, where it has no table. Run S13 is described under "Dropped-supply libraries".
+
+signoff notes that it does not simulate three_state_disable, and that it compares setup, hold, recovery, removal, pulse width and pin capacitance only roughly. The second methods of `method.md` stand in for the disable arc and the constraints. It also notes that its device models are those of `libs.tech/combined`, and that those of `libs.tech/ngspice` can give delays 15% apart.
 
 ## Supply sweep and drift
 
-Every arc of the full scope but the disable arc was run at the first, middle and last index of both axes, in every side state, at the family base, six 10 mV steps below it and direct drops of 25 and 45 mV (9,396 transients, run U). The ci scope runs the three points on the diagonal instead of all nine (`method.md`).
+Every arc of the full scope but the disable arc was run at the first, middle and last index of both axes, in every side state, at the family base, six 10 mV steps below it and direct drops of 25 and 45 mV (10,854 transients, run Z). The ci scope runs the three points on the diagonal instead of all nine (`method.md`).
 
-- 805 of 1,080 arc, edge and point combinations set their own delay and were fitted. 274 are ramp-dominated and listed in `derates.csv` with both figures.
-- Every fit but one stayed under the residual limit (worst 0.00054 in the log, limit 0.001) and met the direct runs at 25 and 45 mV (worst 0.00055 on the ratio, limit 0.005). The miss is nor2_1's A to Y rise at ss (slew 0.01 ns, load 0.5 fF) with a residual of 0.00310.
-- xor2_1 is fitted at 108 of its 144 combinations, and ebufn_4 at 56 of its 72. The others are ramp-dominated.
+- 889 of the 1,188 arc, edge and point combinations set their own delay and were fitted. 294 are ramp-dominated and listed in `sweep/derates.csv` with both figures.
+- Every fit but one stayed under the residual limit (worst 0.00059 in the log, limit 0.001) and met the direct runs at 25 and 45 mV (worst 0.00066 on the ratio, limit 0.005), both at fa_1's A to SUM rise at ss (slew 0.01 ns, load 0.5 fF). The miss is nor2_1's A to Y rise at ss (slew 0.01 ns, load 0.5 fF) with a residual of 0.00337.
+- The sweep runs ebufn_4 at ss_n40C_1v28 too. Its enable runs with A=1 fail there at two points (slews 0.01 and 0.224 ns, load 0.5 fF) on the same small reversal as in characterisation, so four combinations have no fit.
+- xor2_1 is fitted at 108 of its 144 combinations, and ebufn_4 at 52 of its 72. The others are ramp-dominated, apart from ebufn_4's four failed ones.
 
-Drop derate per 10 mV, the class's worst over its cells, arcs, edges and points (the layout of Table V in Section 5.1 of the near-threshold study), from run V.
+Drop derate per 10 mV, the class's worst over its cells, arcs, edges and points (the layout of Table V in Section 5.1 of the near-threshold study), from `sweep/classes.csv` of run Z:
 
 | Family base | INV | BUF | NAND | XOR | NOR | MUX | DFF | AOI | FA | TRI |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1.0096 | 1.0118 | 1.0096 | 1.0145 | 1.0121 | 1.0118 | 1.0120 | 1.0126 | 1.0139 | 1.0135 |
-| ss_n40C_1v28 | 1.0687 | 1.0653 | 1.0687 | 1.0723 | 1.0738 | 1.0730 | 1.0673 | 1.0727 | 1.0703 | 1.0692 |
+| tt_025C_1v80 | 1.00960 | 1.01175 | 1.00960 | 1.01448 | 1.01218 | 1.01176 | 1.01188 | 1.01268 | 1.01403 | 1.01345 |
+| ss_n40C_1v28 | 1.06869 | 1.06602 | 1.06869 | 1.07232 | 1.07377 | 1.07304 | 1.06707 | 1.07269 | 1.07080 | 1.06918 |
 
-The eight earlier classes are those of run N, and run V repeated them. DFF's worst point is sdfrtp_1's clock-to-Q rise, at the slowest clock into the heaviest load at tt and at the fastest clock into the heaviest load at ss. The flops degrade per 10 mV like the gates here: above INV, NAND, BUF and MUX and below the other five classes at tt, and below every class but BUF at ss. The study's ordering, with flip-flops degrading most, does not show in these cells at these supplies. TRI's worst point is the data arc's rise at the slowest slew and heaviest load at tt, and the enable arc's rise at the fastest slew and heaviest load at ss.
+DFF's worst point is sdfrtp_1's clock-to-Q rise, at the slowest clock into the heaviest load at tt and at the fastest clock into the heaviest load at ss. The flops degrade per 10 mV like the gates here: above INV, NAND, BUF and MUX and below the other five classes at tt, and below every class but BUF at ss. The study's ordering, with flip-flops degrading most, does not show in these cells at these supplies. TRI's worst point is the data arc's rise at the slowest slew and heaviest load at tt, and the enable arc's rise at the fastest slew and heaviest load at ss.
 
-`drift.csv` compares the extracted delay and transition at each step with the shipped table of the family base at the same point, each sense of a split arc with the kit's table of the same sense, and each three-state arc with the kit's group of the same timing type. Median of the absolute difference over the entries of the nine sweep points, ramp-dominated points included (run N, and run U for ebufn_4):
+`sweep/drift.csv` compares the extracted delay and transition at each step with the shipped table of the family base at the same point, each sense of a split arc with the kit's table of the same sense, and each three-state arc with the kit's group of the same timing type. Median of the absolute difference over the entries of the nine sweep points, ramp-dominated points included (run Z):
 
 | Cell | tt at the base | tt 60 mV below | ss at the base | ss 60 mV below |
 |---|---|---|---|---|
-| clkbuf_8 | 3.6% | 5.0% | 12.3% | 24.0% |
-| a221oi_2 | 11.6% | 16.8% | 12.2% | 20.1% |
-| mux2i_1 | 6.5% | 12.7% | 14.6% | 20.2% |
-| fa_1 | 6.4% | 12.6% | 25.4% | 17.6% |
-| ebufn_4 | 15.2% | 22.4% | 13.1% | 43.8% |
-| inv_1 | 16.8% | 21.6% | 30.2% | 21.8% |
-| nand2_1 | 17.7% | 22.5% | 27.7% | 19.7% |
-| nor2_1 | 14.9% | 22.7% | 23.9% | 17.3% |
-| xor2_1 | 11.4% | 17.5% | 19.1% | 37.2% |
+| clkbuf_8 | 3.9% | 6.1% | 10.1% | 25.2% |
+| a221oi_2 | 7.5% | 13.2% | 10.4% | 18.2% |
+| mux2i_1 | 4.3% | 9.3% | 14.0% | 21.3% |
+| fa_1 | 9.8% | 16.8% | 21.0% | 33.1% |
+| ebufn_4 | 4.6% | 8.7% | 14.5% | 29.7% |
+| inv_1 | 9.8% | 11.2% | 31.9% | 22.0% |
+| nand2_1 | 9.5% | 15.7% | 27.5% | 20.0% |
+| nor2_1 | 8.0% | 12.2% | 25.0% | 17.4% |
+| xor2_1 | 11.5% | 17.1% | 19.1% | 48.3% |
+| sdfrtp_1 | 6.1% | 15.4% | 17.6% | 23.7% |
+| dfrtp_1 | 4.8% | 11.0% | 17.4% | 23.1% |
 
-At tt every cell moves further from the shipped table as the supply sags. At ss the median falls with the sag for fa_1, inv_1, nand2_1 and nor2_1, and rises for the other five.
+ebufn_4's ss figures are taken over 64 entries instead of 72, because the two failed points have no drift rows. At tt every cell moves further from the shipped table as the supply sags. At ss the median falls with the sag for inv_1, nand2_1 and nor2_1, and rises for the other eight.
 
 ## Findings
 
-The findings stage compares every measured cell with the kit's tables at every point of the kit's grid, and every dropped step of the sweep with the shipped table of its family base (`method.md`). A finding is a point past 5% or 2 ps, and its error is the kit's value less ours, negative where the kit is optimistic.
+The findings stage compares every measured cell with the kit's tables at every point of the kit's grid, and every dropped step of the sweep with the shipped table of its family base (`method.md`). A finding is a point past 5% or 2 ps, and its error is the kit's value less ours, negative where the kit is optimistic. The ramp kind compares a ramp of the table's slew with the ECSM waveform, both played into the playback receiver (see "ECSM playback").
 
-In the ci scope (run K4, the stage run on its own at cfb8026 from that run's outputs), 1,480 of 2,293 compared points of the kit's grids are findings, 1,192 of them optimistic, and 537 of the 756 drift points at the six steps of each family. Per cell and corner, with the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
+In the ci scope (run K5), 1,650 of the 2,809 compared points of the kit's grids are findings, 1,387 of them optimistic, and 661 of the 972 drift points at the six steps of each family, 643 of them optimistic. The ramp error adds 5 findings over 123 points, all of them optimistic. Per cell and corner, with the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
 
 | Cell | Corner | Findings | Compared | Median rise | Median fall |
 |---|---|---|---|---|---|
-| a221oi_2 | tt_025C_1v80 | 835 | 980 | -9.91% | -10.20% |
-| clkbuf_8 | tt_025C_1v80 | 48 | 196 | 3.52% | -0.67% |
-| clkbuf_8 | ss_n40C_1v28 | 171 | 196 | 18.67% | 13.30% |
-| ebufn_4 | tt_025C_1v80 | 222 | 492 | 1.77% | -6.64% |
-| sdfrtp_1 | tt_025C_1v80 | 204 | 429 | -17.75% | 0.59% |
+| a221oi_2 | tt_025C_1v80 | 660 | 980 | -6.78% | -6.91% |
+| clkbuf_8 | tt_025C_1v80 | 42 | 196 | 1.95% | -3.20% |
+| clkbuf_8 | ss_n40C_1v28 | 151 | 196 | 15.87% | 6.57% |
+| dfrtp_1 | tt_025C_1v80 | 187 | 357 | -15.65% | -2.26% |
+| ebufn_4 | tt_025C_1v80 | 268 | 492 | 2.94% | -9.63% |
+| inv_1 | tt_025C_1v80 | 110 | 196 | -21.46% | 1.69% |
+| nand2_1 | tt_025C_1v80 | 232 | 392 | -15.95% | -3.16% |
 
-Run C24, the `.ci/run` of the final code, wrote the same findings with the stage inside `oxdroop libs`, where it took 1.0 s on eight workers. Run C24's datasheets give each cell's count and worst finding of both kinds (a221oi_2 at tt_025C_1v80: 835 kit findings, the worst its C1 to Y rise_transition at slew 0.122 ns and load 96.1 fF, 1,618.62 ps in the kit against 1,858.49 ps, 12.91% optimistic).
+Each row is the same as the full scope's row of that cell and corner (run Z2). Run K5's datasheets give each cell's count and worst finding of every kind. For a221oi_2 at tt_025C_1v80 there are 660 kit findings, and the worst is its C1 to Y rise_transition at slew 0.122 ns and load 96.1 fF, 1,618.62 ps in the kit against 1,841.95 ps, 12.12% optimistic. The stage took 0.7 s of run K5.
 
 ### Full scope
 
-The full scope's findings come from the stage run on its own (run F1): `make libs` of run Y measured every cell at both kit corners and wrote their unreleased libraries, and was stopped in its steps stage to free the machine, so it wrote no sweep. Run Y2 ran the sweep stage of the full scope on its own from run Y's cache, and its `drift.csv` was put beside run Y's libraries. A sweep inside `make libs` can take some runs from the steps' cache where their windows agree, which moved one clkbuf_8 point of run K4 by 0.065 ps, so the drift figures of a whole `make libs` may differ from these by that much.
+The full scope's findings come from run Z2. Run Z, the product's `make libs`, stops at the proof's SDF read-back check before the findings are written (see "Proof"). Run Z2 repeated the build from run Z's cache with that check printing its misses instead of stopping, and its findings are those of run Z's libraries and sweep.
 
-10,104 of the 13,532 compared points of the kit's grids are findings, 6,293 of them optimistic, and 11,355 of the 14,256 drift points at the twelve steps, 9,037 of them optimistic. No arc or table is on one side only. The ten worst of each kind, by absolute error:
+In run Z2, 9,424 of the 13,040 compared points of the kit's grids are findings, 6,091 of them optimistic, and 11,519 of the 14,208 drift points at the twelve steps, 9,347 of them optimistic. The ramp error is found at every point of every written table at every corner and step, and gives 2,421 findings over 42,141 points, 2,136 of them optimistic. No arc or table is on one side only. ebufn_4 has no table at ss_n40C_1v28, where four of its enable runs fail as glitches (`oxdroop:miss:small_reversal_before_edge`), and it has no kit or ramp points there. Its drift at the ss steps comes from the sweep and is counted. The ten worst of each kind, by absolute error (run Z2):
 
 | Cell | Arc | Table | Corner | Point | Extracted (ps) | Kit (ps) | Error (ps) | Error | Past in table |
 |---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 1.775 ns, load 0.1198 pF | 8044.49 | 4974.78 | -3069.71 | -38.16% | 43 |
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.07937 ns, load 0.1198 pF | 8045.00 | 4976.28 | -3068.72 | -38.14% | 43 |
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.01 ns, load 0.1198 pF | 8044.86 | 4976.63 | -3068.23 | -38.14% | 43 |
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.2236 ns, load 0.1198 pF | 8044.51 | 4978.48 | -3066.03 | -38.11% | 43 |
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 5 ns, load 0.1198 pF | 8045.44 | 4981.68 | -3063.77 | -38.08% | 43 |
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.02817 ns, load 0.1198 pF | 8044.84 | 4985.02 | -3059.82 | -38.03% | 43 |
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.63 ns, load 0.1198 pF | 8044.83 | 5013.92 | -3030.90 | -37.68% | 43 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.01 ns, load 0.1183 pF | 7944.73 | 4934.19 | -3010.54 | -37.89% | 49 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.2236 ns, load 0.1183 pF | 7944.85 | 4949.72 | -2995.13 | -37.70% | 49 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.02817 ns, load 0.1183 pF | 7945.02 | 4951.74 | -2993.29 | -37.67% | 49 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 1.775 ns, load 0.1198 pF | 8025.60 | 4974.78 | -3050.82 | -38.01% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.07937 ns, load 0.1198 pF | 8025.57 | 4976.28 | -3049.29 | -37.99% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.01 ns, load 0.1198 pF | 8025.41 | 4976.63 | -3048.78 | -37.99% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.2236 ns, load 0.1198 pF | 8025.25 | 4978.48 | -3046.77 | -37.96% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 5 ns, load 0.1198 pF | 8025.54 | 4981.68 | -3043.86 | -37.93% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.02817 ns, load 0.1198 pF | 8025.27 | 4985.02 | -3040.25 | -37.88% | 43 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.63 ns, load 0.1198 pF | 8025.47 | 5013.92 | -3011.55 | -37.52% | 43 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.01 ns, load 0.1183 pF | 7936.06 | 4934.19 | -3001.88 | -37.83% | 49 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.2236 ns, load 0.1183 pF | 7936.17 | 4949.72 | -2986.45 | -37.63% | 49 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.02817 ns, load 0.1183 pF | 7936.14 | 4951.74 | -2984.41 | -37.61% | 49 |
 
 | Cell | Arc | Table | Corner | Step | Point | Extracted (ps) | Kit (ps) | Error (ps) | Error | Past in table |
 |---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1198 pF | 12733.15 | 4976.63 | -7756.52 | -60.92% | 8 |
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1198 pF | 12733.13 | 4978.48 | -7754.65 | -60.90% | 8 |
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1198 pF | 12733.31 | 4981.68 | -7751.64 | -60.88% | 8 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1183 pF | 12571.57 | 4934.19 | -7637.38 | -60.75% | 9 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1183 pF | 12571.56 | 4949.72 | -7621.84 | -60.63% | 9 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1183 pF | 12571.37 | 4991.44 | -7579.93 | -60.30% | 9 |
-| dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1137 pF | 12182.54 | 4997.73 | -7184.81 | -58.98% | 9 |
-| dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1137 pF | 12182.00 | 5010.22 | -7171.79 | -58.87% | 9 |
-| dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1137 pF | 12182.00 | 5035.25 | -7146.75 | -58.67% | 9 |
-| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v23 | slew 0.01 ns, load 0.1198 pF | 11686.22 | 4976.63 | -6709.59 | -57.41% | 8 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1198 pF | 12702.55 | 4976.63 | -7725.92 | -60.82% | 8 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1198 pF | 12702.57 | 4978.48 | -7724.09 | -60.81% | 8 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1198 pF | 12702.80 | 4981.68 | -7721.13 | -60.78% | 8 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1183 pF | 12557.19 | 4934.19 | -7623.00 | -60.71% | 9 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1183 pF | 12557.11 | 4949.72 | -7607.40 | -60.58% | 9 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1183 pF | 12557.46 | 4991.44 | -7566.02 | -60.25% | 9 |
+| dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1137 pF | 12167.75 | 4997.73 | -7170.02 | -58.93% | 9 |
+| dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1137 pF | 12167.20 | 5010.22 | -7156.98 | -58.82% | 9 |
+| dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1137 pF | 12167.22 | 5035.25 | -7131.97 | -58.62% | 9 |
+| inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v23 | slew 0.01 ns, load 0.1198 pF | 11658.33 | 4976.63 | -6681.69 | -57.31% | 8 |
 
-The worst points of both kinds are rise transitions at the heaviest load at ss, where the extracted pull-up is slow. Per cell and corner, the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
+| Cell | Arc | Edge | Corner | Point | Waveform (ps) | Ramp (ps) | Error (ps) | Error | Past in table |
+|---|---|---|---|---|---|---|---|---|---|
+| nand2_1 | A to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.63 ns, load 0.09461 pF | 3653.37 | 3352.39 | -300.98 | -8.24% | 16 |
+| nand2_1 | A to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.01 ns, load 0.09461 pF | 3321.95 | 3020.97 | -300.98 | -9.06% | 16 |
+| nand2_1 | A to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 1.202 ns, load 0.09461 pF | 3960.36 | 3659.44 | -300.92 | -7.60% | 16 |
+| nand2_1 | A to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.07937 ns, load 0.09461 pF | 3358.85 | 3057.97 | -300.89 | -8.96% | 16 |
+| nand2_1 | A to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.4268 ns, load 0.09461 pF | 3544.53 | 3243.79 | -300.74 | -8.48% | 16 |
+| nand2_1 | B to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.02817 ns, load 0.09461 pF | 3339.79 | 3039.21 | -300.58 | -9.00% | 17 |
+| nand2_1 | B to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.63 ns, load 0.09461 pF | 3662.40 | 3361.85 | -300.54 | -8.21% | 17 |
+| nand2_1 | B to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.01 ns, load 0.09461 pF | 3329.28 | 3028.79 | -300.49 | -9.03% | 17 |
+| nand2_1 | A to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.2236 ns, load 0.09461 pF | 3435.78 | 3135.29 | -300.48 | -8.75% | 16 |
+| nand2_1 | B to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 1.202 ns, load 0.09461 pF | 3966.68 | 3666.25 | -300.42 | -7.57% | 17 |
+
+The worst kit and drift points are rise transitions at the heaviest load of the kit's grid at ss, where the kit's value lies about 38% below ours at the base and about 60% below ours at ss_n40C_1v22. The worst ramp points are nand2_1's falls at ss into 94.6 fF, where the ramp arrives about 301 ps before the waveform. Of the 2,421 ramp findings, 2,083 are a221oi_2's and 2,395 lie on falling edges. Per cell and corner (run Z2), the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
 
 | Cell | tt_025C_1v80 rise | fall | ss_n40C_1v28 rise | fall | tt_025C_1v74 rise | fall | ss_n40C_1v22 rise | fall |
 |---|---|---|---|---|---|---|---|---|
-| clkbuf_8 | 3.52% | -0.67% | 18.67% | 13.30% | -2.25% | -6.10% | -19.36% | -19.39% |
-| a221oi_2 | -9.91% | -10.20% | -7.41% | 13.98% | -15.57% | -14.09% | -40.87% | 1.98% |
-| mux2i_1 | -8.64% | -5.17% | -2.79% | 25.62% | -14.42% | -9.26% | -32.71% | 11.58% |
-| fa_1 | -12.79% | -0.52% | -23.48% | 32.57% | -19.36% | -5.45% | -49.45% | -8.98% |
-| ebufn_4 | 1.77% | -6.64% | 17.18% | -1.76% | -3.74% | -11.85% | -23.39% | -25.02% |
-| inv_1 | -23.07% | 0.66% | -37.40% | 29.15% | -27.85% | -3.28% | -60.25% | 15.69% |
-| nand2_1 | -17.27% | -5.85% | -23.08% | 26.58% | -21.88% | -11.22% | -50.83% | 11.31% |
-| nor2_1 | -16.98% | -3.67% | -26.40% | 19.96% | -22.48% | -7.79% | -53.95% | 8.36% |
-| xor2_1 | -14.37% | -6.84% | -22.37% | 14.63% | -20.33% | -10.51% | -50.22% | -2.15% |
-| sdfrtp_1 | -17.75% | 0.59% | -31.39% | 27.19% | -22.19% | -5.05% | -55.50% | -5.73% |
-| dfrtp_1 | -16.84% | 1.72% | -28.72% | 27.72% | -21.51% | -3.11% | -53.73% | -6.81% |
+| clkbuf_8 | 1.95% | -3.20% | 15.87% | 6.57% | -3.44% | -9.00% | -19.52% | -26.67% |
+| a221oi_2 | -6.78% | -6.91% | -4.03% | 18.46% | -11.94% | -10.70% | -39.01% | 5.10% |
+| mux2i_1 | -5.17% | -3.66% | -0.70% | 29.69% | -10.56% | -7.90% | -30.65% | 14.67% |
+| fa_1 | -13.44% | -2.92% | -22.38% | 23.52% | -19.74% | -8.38% | -48.62% | -14.05% |
+| ebufn_4 | 2.94% | -9.63% | no table | no table | -2.94% | -14.30% | -22.22% | -25.44% |
+| inv_1 | -21.46% | 1.69% | -36.36% | 35.12% | -26.65% | -2.06% | -59.27% | 20.29% |
+| nand2_1 | -15.95% | -3.16% | -22.40% | 35.57% | -21.17% | -7.78% | -50.27% | 16.46% |
+| nor2_1 | -15.50% | -1.74% | -24.66% | 25.27% | -21.49% | -5.86% | -52.88% | 12.92% |
+| xor2_1 | -13.47% | -6.83% | -20.17% | 10.84% | -19.15% | -11.32% | -49.79% | -2.71% |
+| sdfrtp_1 | -16.66% | -3.08% | -30.26% | 20.02% | -22.10% | -7.89% | -54.62% | -13.70% |
+| dfrtp_1 | -15.65% | -2.26% | -27.70% | 21.24% | -20.19% | -6.97% | -52.92% | -13.82% |
 
-The two step columns compare the deepest step, 60 mV below its base, with the base's shipped tables at the sweep's nine points a table, and `findings.md` of the run gives every step. At ss the kit is optimistic on rising edges and pessimistic on falling edges for every cell but clkbuf_8 and ebufn_4, the pull-up and pull-down difference that the plan's inv_1 study showed. At tt the rising edges carry most of the disagreement for nine of the eleven cells (a221oi_2 and ebufn_4 are the others). At tt_025C_1v74 the kit is optimistic on both edges of every cell, and at ss_n40C_1v22 on every rising edge and on the falling edges of clkbuf_8, fa_1, ebufn_4, xor2_1 and both flops. The step medians are taken over the sweep's points and the base medians over the kit's whole grid, so the two are not compared here.
+The two step columns compare the deepest step, 60 mV below its base, with the base's shipped tables at the sweep's nine points a table, and `findings.md` of the run gives every step. We read the table as follows:
 
-The stage took 8.6 s on the full scope's two libraries (run F1, with Python's start).
+- At ss the kit is optimistic on rising edges and pessimistic on falling edges for every cell measured there but clkbuf_8, on which it is pessimistic on both edges.
+- At tt the kit is optimistic on the rising edges of every cell but clkbuf_8 and ebufn_4. The rising median is the larger in size for eight of the eleven cells (a221oi_2, clkbuf_8 and ebufn_4 are the others).
+- At tt_025C_1v74 the kit is optimistic on both edges of every cell. At ss_n40C_1v22 it is optimistic on every rising edge and on the falling edges of clkbuf_8, fa_1, ebufn_4, xor2_1 and both flops.
+
+The step medians are taken over the sweep's points and the base medians over the kit's whole grid, so the two are not compared here. `findings.md` of run Z2 also gives the flops' constraint drift at the tt steps, where 345 of 1,080 points are findings. The stage took 18.7 s of run Z2.
 
 ## ECSM playback
 
-The playback stage plays every written ECSM waveform into an extracted clkbuf_8 with 20 fF on X (`method.md`). Runs P1 to P3 built it in the ci scope. Run P1 ran the chain in every side state, and runs P2 and P3 in the states slowest at the four grid points around each point, as the code now does. Run P3 repeated run P2's stage on its stored libraries from an empty cache, and its gate table and receiver figures are run P2's. The full scope's playback has not been run.
+The playback stage plays every written ECSM waveform into an extracted clkbuf_8 with 20 fF on X, and at six off-grid points of each arc and output edge compares its arrival with the transistor-level chain (`method.md`, "Playback"). The bound is 5% of the chain's arrival or 2 ps, whichever is larger. Run K5 gives the ci scope. Run Z2 gives the full scope, whose playback runs were made by run Z and served from its cache.
 
-The receiver's input capacitance (run P3), to its threshold and over the whole swing, and the least load played back, 1.25 times the first:
+The receiver's input capacitance, to its threshold and over the whole swing, and the least load played back, 1.25 times the first (run Z2):
 
-| Corner | Edge | To the threshold | Over the swing | Least load |
-|---|---|---|---|---|
-| tt_025C_1v80 | rise | 3.573 fF | 4.278 fF | 4.466 fF |
-| tt_025C_1v80 | fall | 3.052 fF | 4.277 fF | 3.815 fF |
-| tt_025C_1v77 | rise | 3.593 fF | 4.263 fF | 4.492 fF |
-| tt_025C_1v77 | fall | 3.028 fF | 4.261 fF | 3.784 fF |
-| ss_n40C_1v28 | rise | 3.210 fF | 3.666 fF | 4.012 fF |
-| ss_n40C_1v28 | fall | 2.909 fF | 3.665 fF | 3.636 fF |
+| Corner | To the threshold, rise / fall (fF) | Over the swing, rise / fall (fF) | Least load, rise / fall (fF) |
+|---|---|---|---|
+| tt_025C_1v80 | 3.336 / 2.788 | 4.248 / 4.246 | 4.170 / 3.485 |
+| tt_025C_1v79 | 3.349 / 2.776 | 4.243 / 4.241 | 4.186 / 3.470 |
+| tt_025C_1v78 | 3.353 / 2.748 | 4.238 / 4.236 | 4.191 / 3.435 |
+| tt_025C_1v77 | 3.358 / 2.760 | 4.233 / 4.231 | 4.197 / 3.450 |
+| tt_025C_1v76 | 3.363 / 2.753 | 4.227 / 4.225 | 4.203 / 3.441 |
+| tt_025C_1v75 | 3.368 / 2.746 | 4.222 / 4.220 | 4.211 / 3.432 |
+| tt_025C_1v74 | 3.372 / 2.744 | 4.217 / 4.215 | 4.215 / 3.430 |
+| ss_n40C_1v28 | 2.987 / 2.693 | 3.636 / 3.634 | 3.733 / 3.366 |
+| ss_n40C_1v27 | 2.966 / 2.695 | 3.625 / 3.624 | 3.708 / 3.369 |
+| ss_n40C_1v26 | 2.905 / 2.696 | 3.614 / 3.613 | 3.632 / 3.370 |
+| ss_n40C_1v25 | 2.891 / 2.684 | 3.603 / 3.602 | 3.614 / 3.356 |
+| ss_n40C_1v24 | 2.885 / 2.684 | 3.592 / 3.591 | 3.606 / 3.355 |
+| ss_n40C_1v23 | 2.932 / 2.688 | 3.581 / 3.580 | 3.665 / 3.360 |
+| ss_n40C_1v22 | 2.917 / 2.694 | 3.570 / 3.569 | 3.646 / 3.368 |
 
-Every grid of the ci scope starts at 0.5 fF outside the cell, so each table's loads from 0.5 fF to the least load of its edge and corner are not played back, and the held-out gate covers them. `playback/playback.md` lists them by table.
+Run K5 measured the same figures at its four corners (tt_025C_1v80, tt_025C_1v77, ss_n40C_1v28 and ss_n40C_1v25). Every grid starts at 0.5 fF outside the cell. Each table's loads from 0.5 fF up to the least load of its edge and corner are not played back, and the held-out gate covers them. `playback/playback.md` lists them by table. No waveform in either run failed the check at the grid points against its written delay and transition.
 
-No point is past its bound. The worst point of each cell and corner, by its error over its bound (run P2):
+No point of the ci scope (run K5) is past its bound. The worst point of each cell and corner, by its error over its bound:
 
 | Cell | Corner | Points | Worst | Waveform | Chain | Error | Bound |
 |---|---|---|---|---|---|---|---|
-| a221oi_2 | tt_025C_1v80 | 60 | B1 to Y fall, slew 1.237 ns, 70.0 fF | 877.53 ps | 893.53 ps | 15.99 ps | 44.68 ps |
-| clkbuf_8 | tt_025C_1v80 | 12 | A to X fall, slew 0.3895 ns, 5.01 fF | 415.77 ps | 422.98 ps | 7.21 ps | 21.15 ps |
-| clkbuf_8 | tt_025C_1v77 | 12 | A to X rise, slew 0.507 ns, 5.74 fF | 358.43 ps | 363.75 ps | 5.32 ps | 18.19 ps |
-| clkbuf_8 | ss_n40C_1v28 | 12 | A to X fall, slew 0.04803 ns, 226 fF | 2,232.80 ps | 2,268.31 ps | 35.51 ps | 113.42 ps |
-| ebufn_4 | tt_025C_1v80 | 24 | TE_B to Z enable fall, slew 0.01475 ns, 5.31 fF outside the cell | 250.95 ps | 255.09 ps | 4.15 ps | 12.75 ps |
-| sdfrtp_1 | tt_025C_1v80 | 18 | RESET_B to Q clear fall, slew 0.01871 ns, 6.00 fF | 346.00 ps | 352.49 ps | 6.49 ps | 17.62 ps |
+| a221oi_2 | tt_025C_1v80 | 60 | C1 to Y fall, slew 0.01566 ns, 4.05 fF | 173.82 ps | 177.77 ps | 3.95 ps | 8.89 ps |
+| a221oi_2 | tt_025C_1v77 | 60 | B1 to Y fall, slew 0.01531 ns, 3.94 fF | 210.15 ps | 215.10 ps | 4.96 ps | 10.76 ps |
+| clkbuf_8 | tt_025C_1v80 | 12 | A to X fall, slew 0.3895 ns, 4.86 fF | 425.79 ps | 433.52 ps | 7.73 ps | 21.68 ps |
+| clkbuf_8 | tt_025C_1v77 | 12 | A to X rise, slew 0.507 ns, 5.68 fF | 367.44 ps | 373.24 ps | 5.80 ps | 18.66 ps |
+| clkbuf_8 | ss_n40C_1v28 | 12 | A to X fall, slew 0.04803 ns, 226 fF | 2,329.61 ps | 2,365.98 ps | 36.37 ps | 118.30 ps |
+| clkbuf_8 | ss_n40C_1v25 | 12 | A to X fall, slew 0.07319 ns, 235 fF | 2,789.12 ps | 2,833.74 ps | 44.62 ps | 141.69 ps |
+| dfrtp_1 | tt_025C_1v80 | 18 | RESET_B to Q clear fall, slew 0.01243 ns, 3.49 fF | 340.34 ps | 345.74 ps | 5.40 ps | 17.29 ps |
+| ebufn_4 | tt_025C_1v80 | 24 | TE_B to Z enable fall, slew 0.01475 ns, 3.56 fF outside the cell | 256.55 ps | 261.15 ps | 4.60 ps | 13.06 ps |
+| inv_1 | tt_025C_1v80 | 12 | A to Y fall, slew 0.3732 ns, 5.67 fF | 270.33 ps | 277.99 ps | 7.66 ps | 13.90 ps |
+| nand2_1 | tt_025C_1v80 | 24 | A to Y fall, slew 0.01317 ns, 3.89 fF | 196.86 ps | 202.70 ps | 5.84 ps | 10.13 ps |
 
-In every worst point the waveform arrives before the chain. With the chain in every side state (run P1) no point was past its bound either, and a221oi_2's worst was its A1 to Y fall at slew 1.365 ns and 6.01 fF, where the state B1=1, slowest at none of the four grid points around, arrived at 458.81 ps against the waveform's 438.99 ps (19.82 ps against 22.94 ps). The state slowest around it arrives at 446.07 ps. This is design review row P8.
+In every worst point the waveform arrives before the chain.
 
-The ramp error of the ci scope (run P3) at the sweep's three points a table: 6 of its 69 points are findings, every one of them at the fastest slew and lightest load, where the ramp arrives 9.51 to 18.18 ps early (5.02% to 9.22%), because a ramp of the table's slew leaves out the edge's slow tail. The largest error of each class and corner:
+The ramp error of the ci scope (run K5) is found at the sweep's three points a table. Of its 123 points, 5 are findings, every one of them at the fastest slew and lightest load (0.01 ns, 0.5 fF), where the ramp arrives 9.80 to 17.96 ps early (5.01% to 8.91%), because a ramp of the table's slew leaves out the edge's slow tail. The largest error of each class and corner:
 
 | Class | Corner | Arc | Point | Waveform | Ramp | Error | Past the bound |
 |---|---|---|---|---|---|---|---|
-| AOI | tt_025C_1v80 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,112.96 ps | 1,139.26 ps | +26.30 ps (+2.36%) | no; the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -18.18 ps (-9.22%) |
-| BUF | tt_025C_1v80 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 292.54 ps | 285.91 ps | -6.63 ps (-2.27%) | no |
-| BUF | tt_025C_1v77 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 300.21 ps | 293.35 ps | -6.86 ps (-2.28%) | no |
-| BUF | ss_n40C_1v28 | clkbuf_8 A to X fall | slew 5 ns, 439.5 fF | 6,455.90 ps | 6,260.02 ps | -195.89 ps (-3.03%) | no |
-| DFF | tt_025C_1v80 | sdfrtp_1 CLK to Q rise | slew 0.1225 ns, 9.57 fF | 542.75 ps | 534.51 ps | -8.24 ps (-1.52%) | no |
-| TRI | tt_025C_1v80 | ebufn_4 A to Z rise | slew 0.1225 ns, 10.5 fF outside the cell | 339.78 ps | 327.89 ps | -11.89 ps (-3.50%) | no; the worst past it is A to Z rise at 0.01 ns and 0.5 fF, -11.52 ps (-5.18%) |
+| AOI | tt_025C_1v80 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,115.08 ps | 1,141.30 ps | +26.22 ps (+2.35%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.47 ps (-8.90%) |
+| AOI | tt_025C_1v77 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,150.04 ps | 1,176.58 ps | +26.54 ps (+2.31%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.96 ps (-8.91%) |
+| BUF | tt_025C_1v80 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 299.18 ps | 292.62 ps | -6.56 ps (-2.19%) | no |
+| BUF | tt_025C_1v77 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 307.06 ps | 300.28 ps | -6.78 ps (-2.21%) | no |
+| BUF | ss_n40C_1v28 | clkbuf_8 A to X fall | slew 5 ns, 439.5 fF | 6,550.78 ps | 6,356.05 ps | -194.73 ps (-2.97%) | no |
+| BUF | ss_n40C_1v25 | clkbuf_8 A to X fall | slew 5 ns, 439.5 fF | 7,069.16 ps | 6,854.58 ps | -214.58 ps (-3.04%) | no |
+| DFF | tt_025C_1v80 | dfrtp_1 CLK to Q rise | slew 0.1225 ns, 9.35 fF | 579.55 ps | 570.89 ps | -8.67 ps (-1.50%) | no |
+| INV | tt_025C_1v80 | inv_1 A to Y fall | slew 1.5 ns, 181.3 fF | 1,619.08 ps | 1,645.44 ps | +26.36 ps (+1.63%) | no |
+| NAND | tt_025C_1v80 | nand2_1 A to Y fall | slew 1.5 ns, 166.6 fF | 1,948.85 ps | 1,963.83 ps | +14.98 ps (+0.77%) | no |
+| TRI | tt_025C_1v80 | ebufn_4 A to Z rise | slew 0.1225 ns, 10.5 fF outside the cell | 347.12 ps | 334.71 ps | -12.41 ps (-3.58%) | no, the worst past it is TE_B to Z enable rise at 0.01 ns and 0.5 fF, -9.80 ps (-5.01%) |
 
-Runs C26 and C27, `.ci/run` at ab1b504 and at the final code baad857 on two and six cores, both ended with exit 0 and signoff OPEN only on the rows of `signoff/pending`, and the fault `playback_ns_as_ps` was caught. Run C26 took 106 minutes on two cores, past the 45 that CI may take. Its characterise stage, which this change leaves as it was, took 4,028 s against run C22's 1,512 s on two cores, and its sweep 491 s against 195 s, so the machine ran about 2.6 times slower than on the day of run C22, with run C27 on the other cores. The playback stage took 309 s of run C26, and the new fault entry about 5.5 minutes of its faults check (its clean run of `make libs-ci gate-ci` and its planted run). Scaled by the same factor, the stage and the fault entry add about 4 minutes to run C22's 35.0 minutes, and the new tests some more, which we did not time apart, so we estimate about 40 minutes on two cores of run C22's speed. This is an estimate, not a run. The ci scope was not narrowed for the playback. Run C27 took 52 minutes on six cores, where the playback's 290 s are set by its longest block, a221oi_2's 68 chain runs on one worker.
+The full scope finds the ramp error at every table point, and its findings are given under "Findings".
 
-Run P3, the stage alone on two workers from an empty cache, took 6 minutes 13 seconds: 14 s for the receiver, 89 s for 276 waveform runs (138 at the ramp points, 138 at the gate's points) and 253 s for 150 chain runs. In a probe on one worker, three chain runs at the first three slews and 5 fF with their deck's load took 18.2 s for a221oi_2 and 32.2 s for sdfrtp_1, against 15.4 s and 21.4 s for the bench's own runs of the same points, so a chain costs about twice its driver's run. We did not time the load apart.
+In the full scope (run Z2), 12 of the 2,928 points miss their bound. The worst point of each cell and corner, as error against bound in ps, with the misses in bold:
+
+| Cell | tt_025C_1v80 | tt_025C_1v79 | tt_025C_1v78 | tt_025C_1v77 | tt_025C_1v76 | tt_025C_1v75 | tt_025C_1v74 | ss_n40C_1v28 |
+|---|---|---|---|---|---|---|---|---|
+| clkbuf_8 | 7.73 / 21.68 | 4.75 / 18.54 | 6.23 / 17.28 | 5.80 / 18.66 | **100.03 / 57.21** | 5.72 / 24.20 | 8.01 / 23.26 | 36.37 / 118.30 |
+| a221oi_2 | 3.95 / 8.89 | 4.68 / 10.92 | 7.59 / 16.01 | 4.96 / 10.76 | 5.63 / 13.59 | 5.70 / 11.13 | 5.74 / 11.27 | **48.24 / 46.89** |
+| mux2i_1 | 31.41 / 39.45 | 17.97 / 21.50 | **79.84 / 34.39** | 14.09 / 20.89 | **33.74 / 31.52** | 25.95 / 39.91 | 13.93 / 17.93 | 38.66 / 48.76 |
+| fa_1 | **95.42 / 59.61** | **95.06 / 49.48** | 10.09 / 28.74 | 10.02 / 30.90 | **127.58 / 56.94** | 57.26 / 63.95 | 29.80 / 63.13 | 90.17 / 320.95 |
+| ebufn_4 | 4.60 / 13.06 | 4.46 / 13.25 | 4.53 / 13.37 | 9.53 / 23.79 | **52.88 / 28.39** | 5.34 / 13.78 | 10.16 / 25.17 | no table |
+| inv_1 | 7.66 / 13.90 | 3.87 / 8.78 | 3.91 / 8.83 | 5.70 / 12.00 | 12.84 / 25.86 | 11.42 / 15.87 | 4.13 / 9.26 | 20.58 / 50.92 |
+| nand2_1 | 5.84 / 10.13 | 9.17 / 14.39 | **94.21 / 73.37** | 7.11 / 10.50 | 15.53 / 19.98 | 7.33 / 10.70 | 7.16 / 10.64 | 31.10 / 49.78 |
+| nor2_1 | 12.80 / 16.42 | 4.32 / 9.11 | 10.34 / 16.69 | 8.91 / 14.43 | 9.44 / 18.35 | 15.22 / 18.52 | 11.23 / 21.87 | 27.47 / 61.35 |
+| xor2_1 | 31.18 / 32.81 | not measured | not measured | not measured | not measured | not measured | not measured | 34.22 / 48.31 |
+| sdfrtp_1 | 5.50 / 17.48 | 5.63 / 17.63 | 6.88 / 18.53 | 5.79 / 18.05 | 5.79 / 18.23 | 5.89 / 18.39 | 13.23 / 36.33 | 74.94 / 262.22 |
+| dfrtp_1 | 5.40 / 17.29 | 5.49 / 17.45 | 5.56 / 17.74 | 5.62 / 17.90 | 7.08 / 20.10 | 5.82 / 18.30 | 6.84 / 18.55 | 47.10 / 154.51 |
+
+clkbuf_8, the only cell at the ss steps, passes at each of them, its worst point using 0.21 to 0.32 of its bound.
+
+Run Q built the probe scope (clkbuf_8, fa_1 and mux2i_1 at tt_025C_1v80 and its six steps) with the three cells' netlists of before the re-extraction, and today's code and grids. Of the 1,176 points that each run has for these cells, 771 lie at the same slew and load in both, among them every miss of either run. The misses of run Z2, with run Q's figure at the same point:
+
+| Cell | Corner | Arc and edge | Slew, load | Waveform / chain, run Z2 | Error against bound, run Z2 | Error against bound, run Q |
+|---|---|---|---|---|---|---|
+| fa_1 | tt_025C_1v80 | A to SUM (positive_unate) fall | 0.0282 ns, 112 fF | 1,287.71 / 1,192.29 ps | **95.42 / 59.61 ps** | **103.96 / 57.55 ps** |
+| fa_1 | tt_025C_1v79 | CIN to COUT fall | 0.01468 ns, 87.9 fF | 1,084.67 / 989.61 ps | **95.06 / 49.48 ps** | **100.54 / 47.26 ps** |
+| fa_1 | tt_025C_1v79 | B to COUT fall | 0.02061 ns, 86.2 fF | 1,101.68 / 1,032.91 ps | **68.77 / 51.65 ps** | **73.49 / 50.04 ps** |
+| fa_1 | tt_025C_1v79 | A to COUT fall | 0.06239 ns, 123 fF | 1,325.24 / 1,266.47 ps | 58.77 / 63.32 ps | **70.28 / 59.82 ps** |
+| mux2i_1 | tt_025C_1v78 | S to Y (positive_unate) fall | 0.1052 ns, 50.0 fF | 767.66 / 687.83 ps | **79.84 / 34.39 ps** | **83.67 / 33.79 ps** |
+| nand2_1 | tt_025C_1v78 | B to Y rise | 0.03576 ns, 152 fF | 1,561.54 / 1,467.33 ps | **94.21 / 73.37 ps** | not in the probe scope |
+| clkbuf_8 | tt_025C_1v76 | A to X fall | 0.1366 ns, 832 fF | 1,244.30 / 1,144.27 ps | **100.03 / 57.21 ps** | **104.17 / 56.19 ps** |
+| fa_1 | tt_025C_1v76 | CIN to COUT fall | 0.01916 ns, 116 fF | 1,266.39 / 1,138.80 ps | **127.58 / 56.94 ps** | **135.63 / 54.47 ps** |
+| mux2i_1 | tt_025C_1v76 | S to Y (positive_unate) fall | 0.1121 ns, 36.4 fF | 664.04 / 630.31 ps | **33.74 / 31.52 ps** | **36.33 / 31.01 ps** |
+| ebufn_4 | tt_025C_1v76 | A to Z fall | 0.01449 ns, 106 fF outside the cell | 620.73 / 567.85 ps | **52.88 / 28.39 ps** | not in the probe scope |
+| a221oi_2 | ss_n40C_1v28 | A1 to Y fall | 0.0227 ns, 4.28 fF | 889.60 / 937.83 ps | **48.24 / 46.89 ps** | not in the probe scope |
+| a221oi_2 | ss_n40C_1v28 | A1 to Y fall | 0.06317 ns, 3.76 fF | 903.87 / 952.51 ps | **48.64 / 47.63 ps** | not in the probe scope |
+| a221oi_2 | ss_n40C_1v28 | A2 to Y fall | 0.02216 ns, 3.51 fF | 896.79 / 944.33 ps | **47.54 / 47.22 ps** | not in the probe scope |
+
+Nine of run Z2's misses lie at tt_025C_1v80 and the tt steps, into loads of 36.4 fF to 832 fF at slews of 0.0145 to 0.137 ns. There the waveform arrives 5.35% to 11.61% after the chain. The other three are falls of a221oi_2 at ss_n40C_1v28 into 3.51 to 4.28 fF, just above the least load of 3.366 fF, where the waveform arrives 5.03% to 5.14% before the chain.
+
+Run Q misses at 8 of its 1,176 points. It misses at each of run Z2's seven misses of the three cells, by a little more each time, and also at fa_1's A to COUT fall at tt_025C_1v79, which run Z2 passes 4.64% late. The same arcs and steps miss with both sets of netlists, so the miss belongs to the playback and not to the netlists. Its cause has not been found. Each cell and corner with a miss is left out there and stands in `signoff/pending` with its figure (`oxdroop:miss:playback_heavy_load`). ebufn_4 at tt_025C_1v76 is also left out on its 'tool:' row, and a221oi_2 at ss_n40C_1v28 for its kit median.
+
+The stage took 274.1 s of run K5 on two workers, with no cache hits: 11 s for the eight receiver runs, 74 s for 492 waveform runs (246 at the ramp points and 246 at the gate's points) and 187 s for 264 chain runs. Its workers spent 338.1 s in `tran` and 86.0 s in 18 loads, out of 546.5 s.
+
+In the full scope the ramp error at every table point takes most of the stage's time. Run Z played the full scope on seven workers from an empty cache, taking 15 s for 28 receiver runs, 2,824 s for 87,210 waveform runs and 568 s for 3,033 chain runs. Run Z2 was served every one of these runs from run Z's cache (90,271 hits) and took 181.4 s for the stage. Its workers still spent 333.0 s in `tran` and 425.7 s in 82 loads, as `oxdroop:miss:playback_chain_cache` describes for the ci scope.
 
 ## Proof
 
-Run C31 mapped acc4 onto the ci scope's libraries, timed its three worst setup paths at tt_025C_1v80 and built each as a transistor-level chain (`method.md`, Proof). The full scope has not been run with the stage (`oxdroop:run:full_proof`), so ss_n40C_1v28 has no path yet.
+The proof stage maps acc4 onto every unreleased library of the scope, times its three worst setup paths in OpenSTA, builds each as a transistor-level chain, and reads the SDF back in a fresh session (`method.md`, "Proof"). The error is OpenSTA's arrival less the chain's, over the chain's, and the bound is 10%.
+
+In the ci scope, run K5 mapped acc4 at tt_025C_1v80 only:
 
 | Library | Mapped | Cells of acc4, or what the library lacks |
 |---|---|---|
 | unreleased tt_025C_1v80 | yes | 17 inv_1, 24 nand2_1, 1 a221oi_2, 4 dfrtp_1 |
-| unreleased ss_n40C_1v28 | no | holds clkbuf_8 only, lacks INV, NAND/NOR and dfrtp_1 |
-| unreleased tt_025C_1v77 | no | holds clkbuf_8 only, lacks INV, NAND/NOR and dfrtp_1 |
-| unreleased ss_n40C_1v25 | no | not written, because no cell was measured there |
-| released tt_025C_1v80 and tt_025C_1v77 | no | hold clkbuf_8 only, lack INV, NAND/NOR and dfrtp_1 |
-| released ss_n40C_1v28 and ss_n40C_1v25 | no | not written |
+| unreleased tt_025C_1v77 | no | holds a221oi_2 and clkbuf_8, lacks INV, NAND/NOR and dfrtp_1 |
+| unreleased ss_n40C_1v28 and ss_n40C_1v25 | no | hold clkbuf_8 only, lack INV, NAND/NOR and dfrtp_1 |
+| released tt_025C_1v80 | no | holds clkbuf_8, inv_1 and nand2_1, lacks dfrtp_1 |
+| released tt_025C_1v77, ss_n40C_1v28 and ss_n40C_1v25 | no | hold the cells of the unreleased library of the same corner |
 
-abc needs the buffer (clkbuf_8) in the library to map, and places none in acc4. The paths:
+abc needs the buffer (clkbuf_8) in the library to map, and places none in acc4 in either scope. The paths at tt_025C_1v80:
 
 | Path | Cells | Edges at Q and D | OpenSTA | ngspice chain | Error |
 |---|---|---|---|---|---|
-| _83_ to _85_ | dfrtp_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, a221oi_2, inv_1, nand2_1, dfrtp_1 | fall, rise | 1.2148 ns | 1.1926 ns | +1.87% |
-| _83_ to _84_ | dfrtp_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, inv_1, dfrtp_1 | fall, fall | 1.0823 ns | 1.0654 ns | +1.58% |
-| _83_ to _83_ | dfrtp_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, inv_1, dfrtp_1 | fall, rise | 0.8549 ns | 0.8515 ns | +0.40% |
+| _83_ to _85_ | dfrtp_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, a221oi_2, inv_1, nand2_1, dfrtp_1 | fall, rise | 1.1726 ns | 1.1461 ns | +2.32% |
+| _83_ to _84_ | dfrtp_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, inv_1, dfrtp_1 | fall, fall | 1.0500 ns | 1.0263 ns | +2.30% |
+| _83_ to _83_ | dfrtp_1, inv_1, 2 nand2_1, inv_1, 2 nand2_1, inv_1, dfrtp_1 | fall, rise | 0.8452 ns | 0.8366 ns | +1.03% |
 
-OpenSTA's arrival lies above the chain on all three, by 3.4 to 22.2 ps, within the 10% bound. a221oi_2 took its state 2 on the first path, the slowest at the table points around OpenSTA's slew and load, and every other cell its only state. Every net on the paths loaded its driver with the sum of its pins' capacitance for the edge within 1 aF. The SDF written with six digits and read back in a fresh session gave each arrival within 1 fs of the first session's, against bounds of 8.5 to 12 fs, and neither session printed a warning. The SDF holds dfrtp_1's RESET_B to Q arc as zero (`oxdroop:proof:sdf_clear_arc`). With the planted fault `path_side_input_swapped` in the working tree, `python -m oxdroop proof --scope ci` found no edge at D on all three paths and exited with status 1, and CI's fault entry caught it (run C31).
+OpenSTA's arrival lies above the chain on all three, by 8.6 to 26.6 ps. a221oi_2 took its state 2 on the first path, the slowest at the table points around OpenSTA's slew and load, and every other cell its only state. Every net on the paths loaded its driver with the sum of its pins' capacitance for the edge within 1 aF. The SDF read back gave each arrival within 1 fs of the first session's, against bounds of 8.5 to 11.5 fs, and neither OpenSTA session printed a warning. The SDF holds dfrtp_1's RESET_B to Q arc as zero (`oxdroop:proof:sdf_clear_arc`).
 
-The stage took 42.9 s of run C31 on two workers: three OpenSTA sessions, one Yosys run and three chain runs of 52.9 s in `tran` and 21.7 s in loads.
+The stage took 35.7 s of run K5 on two workers, with 41.0 s in `tran` and 15.1 s in the three chains' loads.
+
+In the full scope, run Z2 mapped acc4 at both kit corners and at every tt step:
+
+| Library | Mapped | Cells of acc4, or what the library lacks |
+|---|---|---|
+| unreleased tt_025C_1v80 and ss_n40C_1v28 | yes | 2 inv_1, 6 nand2_1, 3 nor2_1, 6 xor2_1, 4 dfrtp_1 |
+| unreleased tt_025C_1v79 to tt_025C_1v74 | yes | 9 inv_1, 7 nand2_1, 20 nor2_1, 1 a221oi_2, 4 dfrtp_1 |
+| unreleased ss_n40C_1v27 to ss_n40C_1v22 | no | hold clkbuf_8 only, lack INV, NAND/NOR and dfrtp_1 |
+| released, every corner and step | no | lack dfrtp_1, and every one but tt_025C_1v80 lacks INV too |
+
+The paths, with the figures of the six tt steps given as their range:
+
+| Corner | Path | Cells | Edges at Q and D | OpenSTA | ngspice chain | Error |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | _33_ to _35_ | dfrtp_1, xor2_1, 4 nand2_1, xor2_1, dfrtp_1 | fall, rise | 1.1290 ns | 1.1292 ns | -0.01% |
+| tt_025C_1v80 | _33_ to _34_ | dfrtp_1, xor2_1, 2 nand2_1, xor2_1, dfrtp_1 | fall, rise | 0.9916 ns | 0.9912 ns | +0.04% |
+| tt_025C_1v80 | _33_ to _33_ | dfrtp_1, 2 xor2_1, dfrtp_1 | fall, rise | 0.8234 ns | 0.8273 ns | -0.47% |
+| ss_n40C_1v28 | _33_ to _35_ | dfrtp_1, xor2_1, 4 nand2_1, xor2_1, dfrtp_1 | rise, rise | 6.8904 ns | 6.8444 ns | +0.67% |
+| ss_n40C_1v28 | _33_ to _34_ | dfrtp_1, xor2_1, 2 nand2_1, xor2_1, dfrtp_1 | rise, rise | 6.1679 ns | 6.1203 ns | +0.78% |
+| ss_n40C_1v28 | _33_ to _33_ | dfrtp_1, 2 xor2_1, dfrtp_1 | rise, rise | 5.2698 ns | 5.2554 ns | +0.27% |
+| tt_025C_1v79 to tt_025C_1v74 | _74_ to _75_ | dfrtp_1, inv_1, 2 nor2_1, inv_1, 4 nor2_1, dfrtp_1 | fall, fall | 1.1877 to 1.2594 ns | no edge at D | not measured |
+| tt_025C_1v79 to tt_025C_1v74 | _74_ to _74_ | dfrtp_1, inv_1, 2 nor2_1, inv_1, 2 nor2_1, dfrtp_1 | fall, fall | 1.0383 to 1.1002 ns | 1.0176 to 1.0789 ns | +1.98% to +2.03% |
+| tt_025C_1v79 to tt_025C_1v74 | _73_ to _73_ | dfrtp_1, nor2_1, inv_1, nand2_1, 2 nor2_1, dfrtp_1 | fall, rise | 0.8460 to 0.8940 ns | 0.8354 to 0.8836 ns | +1.18% to +1.27% |
+
+Every chain that gives an edge at D lies within the bound. At the kit corners the two agree within 0.47% at tt and OpenSTA lies 0.27% to 0.78% above the chain at ss. Every net on the 24 paths loaded its driver with the sum of its pins' capacitance for the edge within 1 aF.
+
+The chain of path 1 cannot be measured at any tt step. Its D reads 0.000 V at the clock edge and at the end, because the path runs through nor2_1 _64_ and _65_, whose other inputs follow nets of the same path. OpenSTA times the path as sensitised, and the chain builder has no rule for a side input that a path net drives the other way. The failed chain fails the run, and dfrtp_1, inv_1 and nor2_1 are left out at every tt step with this reason (`oxdroop:proof:reconvergent_path`).
+
+The SDF read back misses at both kit corners. There acc4 maps onto xor2_1, whose two arcs from each input (positive_unate and negative_unate, without `when`) are written as two IOPATHs of the same pins without COND. The fresh session then times the same paths with other arrivals (runs Z and Z2):
+
+| Corner | Path | Without SDF | With SDF | Difference | Bound |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | _33_ to _35_ | 1.129037 ns | 1.160312 ns | +31.3 ps | 7.5 fs |
+| tt_025C_1v80 | _33_ to _34_ | 0.991581 ns | 1.021483 ns | +29.9 ps | 5.5 fs |
+| tt_025C_1v80 | _33_ to _33_ | 0.823437 ns | 0.825893 ns | +2.5 ps | 3.5 fs |
+| ss_n40C_1v28 | _33_ to _35_ | 6.890394 ns | 7.109366 ns | +219.0 ps | 7.5 fs |
+| ss_n40C_1v28 | _33_ to _34_ | 6.167907 ns | 6.338705 ns | +170.8 ps | 5.5 fs |
+| ss_n40C_1v28 | _33_ to _33_ | 5.269770 ns | 5.059432 ns | -210.3 ps | 3.5 fs |
+
+This check stops the product's `make libs` (run Z) in its proof stage, so run Z writes no findings, released libraries or gate verdicts, and no full-scope library is released. Run Z2, which printed these misses and went on, gives the full scope's figures. The tt steps map without xor2_1, and every arrival read back there agrees within 2 fs, against bounds of 6.5 to 9.5 fs. Neither session printed a warning at any mapped library. The SDF needs the arcs' `when` (`oxdroop:proof:sdf_split_arcs`, `oxdroop:arc:when`). Every SDF of run Z2 also holds dfrtp_1's RESET_B to Q arc as zero.
+
+The stage took 72.2 s of run Z2 on seven workers for its 24 chains, with 285.7 s in `tran` and 128.7 s in 24 loads.
 
 ## Bench overhead
 
-Each stage's pools record the time their workers lived, the time ngspice spent in `tran` commands and in circuit loads, the cache hits and the workers' idle tails (`method.md`, Bench). Run M2, `make bench` on two workers from an empty cache on the ci scope of that day (with sdfrtp_1 at tt), gave:
+Each stage's pools record the time their workers lived, the time ngspice spent in `tran` commands and in circuit loads, the cache hits and the workers' idle tails (`method.md`, Bench). Run C36, `.ci/run` on two workers from an empty cache, gave:
 
-| Stage | Wall | Worker time | In `tran` | Loads | In loads | Idle | Rest | Worker time over `tran` |
-|---|---|---|---|---|---|---|---|---|
-| characterise | 2,131.0 s | 4,256.9 s | 3,158.6 s | 22 | 161.3 s | 29.7 s | 907.3 s | 1.35 |
-| characterise steps | 35.6 s | 35.5 s | 14.9 s | 2 | 12.9 s | 0.4 s | 7.2 s | 2.38 |
-| report_dcalc | 7.4 s | 7.3 s | 0.4 s | 1 | 5.5 s | 0.2 s | 1.2 s | 20.44 |
-| sweep | 346.7 s | 692.7 s | 478.4 s | 8 | 70.3 s | 10.9 s | 133.2 s | 1.45 |
-| playback | 171.8 s | 342.4 s | 207.7 s | 11 | 61.0 s | 9.8 s | 63.9 s | 1.65 |
-| all stages | | 5,334.9 s | 3,859.9 s | 44 | 311.1 s | 51.0 s | 1,112.8 s | 1.38 |
+| Stage | Wall | Transients | Worker time | In `tran` | Loads | In loads | Idle | Rest | Worker time over `tran` |
+|---|---|---|---|---|---|---|---|---|---|
+| characterise | 952.2 s | 5,046 | 1,900.6 s | 1,316.4 s | 30 | 131.0 s | 30.4 s | 422.8 s | 1.44 |
+| characterise steps | 444.9 s | 3,161 | 887.4 s | 575.6 s | 8 | 34.0 s | 16.4 s | 261.4 s | 1.54 |
+| report_dcalc | 5.7 s | | 5.6 s | 0.4 s | 1 | 4.3 s | 0.1 s | 0.9 s | 15.78 |
+| sweep | 150.6 s | 864 | 300.6 s | 180.3 s | 10 | 45.7 s | 12.0 s | 62.6 s | 1.67 |
+| playback | 236.5 s | | 471.2 s | 295.8 s | 16 | 72.8 s | 15.0 s | 87.6 s | 1.59 |
+| proof | 37.7 s | | 74.1 s | 42.0 s | 3 | 16.8 s | 13.3 s | 2.0 s | 1.76 |
+| all stages | | 9,932 | 3,639.5 s | 2,410.4 s | 68 | 304.5 s | 87.3 s | 837.4 s | 1.51 |
 
-The workers lived 1.38 times as long as their transients took. A load took 7.1 s on average, and the 44 loads were 6% of the worker time. The rest, 21%, is all else a worker does between its transients and loads (its start, the reading of each run's vectors, the reductions, `alterparam` and `reset`), which we did not time apart. sdfrtp_1's constraint searches hold most of the transients in long blocks of one deck each. The ci scope with inv_1, nand2_1 and dfrtp_1 in its place has more and shorter blocks, and its runs give their own ratio under Stage times. Run M2 shared the machine with runs C29 and C30, so its times are an upper bound. The fourth review's figure of 3.6 came from a scope of clkbuf_8, inv_1 and nand2_1 at tt alone, with ten loads of about 9 s against 71 s of transients.
+The workers lived 1.51 times as long as their transients took. A load took 4.5 s on average, and the 68 loads were 8% of the worker time. The rest, 23%, is all else a worker does between its transients and loads (its start, the reading of each run's vectors, the reductions, `alterparam` and `reset`), which we did not time apart.
 
 ## Stage times
+
+The runs of the current netlists:
+
+| Stage | Run C36, ci scope, 2 workers, empty cache | Run Z, full scope, 7 workers, empty cache |
+|---|---|---|
+| tests | 152 s (1,140 passed and the listed miss) | |
+| refine | | about 2,020 s (32,737 transients over three checks) |
+| characterise the kit corners | 952 s (5,046 transients) | about 1,270 s (13,561 table points and 497 convergence, pull and second-method runs) |
+| characterise the steps | 445 s (3,161 transients) | about 5,360 s (41,832 table points and 1,529 more) |
+| sweep | 151 s (864 transients) | 845 s (10,854 transients) |
+| playback | 237 s | about 3,410 s (28 receiver runs, 87,210 waveform runs and 3,033 chain runs) |
+| proof | 38 s | stopped at the SDF read-back |
+| signoff's faults check | 618 s (10 entries) | |
+| whole `.ci/run` or `make libs` | 2,630 s | 3 hours 37 minutes, beside runs K5, D1, D2 and F3 for part of it |
+
+Run C36 ran on a clean clone with an empty HOME, bound to two cores, while other jobs used the others. Run Z's stage times are read from the progress lines of its log, because it stopped before printing its table. a221oi_2 now meets its kit median at tt, so the ci scope builds it at tt_025C_1v77 as well, and its 2,985 transients there are most of the steps stage.
+
+Earlier runs, on the ci and full scopes of their day:
 
 | Stage | Run C9, ci scope, nine sweep points, 2 workers | Run C11, ci scope, three sweep points, 2 workers | Run C13, ci scope with sdfrtp_1 at tt, 2 workers | Run U, full scope, 5 workers | Run V, full scope with both flops, 5 workers |
 |---|---|---|---|---|---|
@@ -626,9 +848,25 @@ Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, thou
 | C34 | aeac934 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside the end of run C32 and a test run: exit 0 in 2,991 s (tests 205 s, characterise 1,275 s, sweep 211 s, playback 225 s, proof 54 s, signoff's faults check 920 s), 1,096 tests passed and the listed miss, signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | C32 | b6478d3 | `.ci/run` on a clean clone with an empty HOME, bound to two cores beside a run stopped later and test runs: exit 0 in 2,915 s (characterise 1,086 s, sweep 226 s, playback 249 s, proof 46 s, signoff's faults check 1,064 s), signoff OPEN only on the rows of `signoff/pending`, nine fault entries caught and `ebufn_4_enable_swapped` on its 'tool:' row | 2 | 2026-12-21 |
 | F2 | d6a6448 (its tree before the commit) | `python tests/cases/findings/flop_steps.py` on two workers: dfrtp_1 at tt_025C_1v80 and tt_025C_1v77, 230 transients and 66 constraint searches each, with no failed run | 2 | 2026-12-21 |
+| E | fcaf078 | plain ngspice decks of clkbuf_8 (A to X, 10 fF), nand2_1 (A to Y with B high, 5 fF) and mux2i_1 (A0 to Y with S low, 5 fF) at tt, input slew 0.1 ns, with the committed netlists and with copies in which both ends of every coupling capacitor are spread over both networks in proportion to extresist's node figures | 1 | 2026-12-22 |
+| Z | fcaf078 | `make libs` on a clean clone from an empty cache: its refine stage split the grids again, and it stopped in its proof stage at the SDF read-back (exit 2 from make) | 7 | 2026-12-22 |
+| R4 | 83d0eee | the refine stage alone (`refine.refine` on scope `full`) from run Z's cache, on the grids run Z wrote: no split, and each grid's miss of its last check, committed as 0da4b97 | 2 | 2026-12-22 |
+| K5 | 0da4b97 | `make libs-ci gate-ci` on a clean clone, its kit corners served from run Z's cache; the samples and findings cases come from it | 2 | 2026-12-22 |
+| D1 | 0da4b97 | `OXDROOP_JOBS=1 python -m oxdroop.study --kind c --scope study` | 1 | 2026-12-22 |
+| D2 | 0da4b97 | `OXDROOP_JOBS=1 python -m oxdroop.study --kind schematic --scope study` | 1 | 2026-12-22 |
+| F3 | 1d865a3 | `python tests/cases/findings/flop_steps.py` from run Z's cache | 1 | 2026-12-22 |
+| Z2 | a9f9a7a with a measurement change | `oxdroop libs --scope full` and `oxdroop gate --scope full` from run Z's cache, in a copy whose SDF read-back check printed its misses instead of stopping the stage; a measurement, not the product's build | 7 | 2026-12-22 |
+| Q | a9f9a7a with the three netlists of da3707c | `oxdroop libs --scope probe`, a scope of clkbuf_8, fa_1 and mux2i_1 at tt_025C_1v80 and its six steps written for this run, with the netlists of before the capacitance repair and the committed grids | 7 | 2026-12-22 |
+| S11 | 0da4b97 | `signoff run signoff/oxdroop_hd.toml -D scope=ci_unreleased --only liberty,arcs -v` on run K5's unreleased libraries | | 2026-12-22 |
+| S12 | a9f9a7a | the same with `-D scope=full_unreleased` on run Z's unreleased kit-corner libraries | | 2026-12-22 |
+| S13 | a9f9a7a | the same with `-D scope=full_steps_unreleased` on run Z's unreleased step libraries | | 2026-12-22 |
+| S14 | a9f9a7a | `signoff run signoff/oxdroop_hd.toml -D scope=full --only liberty,arcs,reference -v` on run Z2's released libraries | | 2026-12-22 |
+| G1, G2 | the rows of `signoff/pending` at the final commit | `oxdroop gate --scope full` on run Z2's outputs and `oxdroop gate --scope ci` on run K5's: exit 0 | | 2026-12-22 |
+| C36 | 10eb98d | `.ci/run` on a clean clone with an empty HOME, bound to two cores: 2,630 s, 1,140 tests passed and the listed miss, signoff FAIL only on its rebuilt check, which found the two ss sample libraries missing (added after it), liberty and faults OPEN on the rows of `signoff/pending`; its four ci libraries equal run K5's byte for byte after the first line | 2 | 2026-12-22 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
 Commit f53b525 split `release.py` into `gate.py`, `datasheet.py` and `release.py` with no change of behaviour, and commit 36dd3f0 carried its three call sites in `cli.py`. At 284b817, and at 284b817 with the split's files and those call sites, `oxdroop gate --scope full` on run W's outputs and `oxdroop gate --scope ci` on run C19's gave byte-identical output and exit status 0, and the suite gave 732 passed and the listed miss. The same held for planted changes to run C19's outputs (a flipped, doubled and out-of-scope verdict, a missing library, a stray corner folder, missing pending rows, a removed held-out row and a `nan` figure), each of which gave the same output and exit status 1 before and after.
 
 After runs K2, X and S10, the review of the three-state load index (G7 in `design_review.rst`) changed a three-state output's `max_capacitance` to the last external load plus Z's larger capacitance, and the planted patches were brought up to the new writer. Neither changes a table or a figure of those runs.
+
