@@ -73,8 +73,10 @@ def libs(scope, workers=None, cache=None):
     release.write_disable_kit(out, models)
 
     # STEPS
-    # A cell whose family base misses its kit median is not measured at the family's steps.
-    pairs = release_gate.step_pairs(flow, scope, models, medians)
+    # A cell whose family base misses its kit median, or whose grid there misses between points, is not measured at
+    # the family's steps.
+    pairs = release_gate.step_pairs(flow, scope, models, medians,
+                                    {corner.name: headers[corner.name].time_unit for corner in corners})
     models += stages.run("characterise steps", lambda: characterisation.characterise(flow, pairs, workers, out),
                          model_transients)
     stages.run("write unreleased steps", lambda: release.write_unreleased(flow, out, corners + steps, headers, models))

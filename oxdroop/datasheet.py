@@ -53,7 +53,9 @@ def datasheet(path, model, judged, step=False, found=()):
     held = sorted(name for name, pin in model.kit_cell.pins.items() if getattr(pin, "three_state", None))
     loads = (f" The load of {', '.join(held)} is the external load. The library's index adds the pin's own "
              "capacitance, as OpenSTA does when it looks the tables up.") if held else ""
-    lines += ["", "## Arcs", "", f"Delay and transition in ns at the first, middle and last table point.{loads}", "",
+    lines += ["", "## Arcs", "", f"Delay and transition in ns at the first, middle and last table point, each the largest of its "
+              "table over the side states; the ECSM waveform is that of the state of the largest transition, moved "
+              f"to cross the delay threshold at the largest delay.{loads}", "",
               "| arc | slew (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |",
               "|---|---|---|---|---|---|---|"]
     for arc in model.arcs:

@@ -710,16 +710,23 @@ def playback_worst(item):
 
 
 def base_figures(item, family, bound):
-    """What a family base hands to its steps, which the same netlist and bench measure: a missed kit median.
+    """What a family base hands to its steps, which the same netlist, grid and bench measure: a missed kit median
+    and a grid that misses between its points.
 
-    The kit ships no table at a step, so a cell that misses its kit median at the base is not measured there."""
+    The kit ships no table at a step, so a cell that misses its kit median at the base is not measured there. A
+    step has no midpoint check, so a cell whose grid misses between points at the base is not measured there
+    either."""
     if item is None or item.errors:
         return [f"not measured at {family}"]
     if item.median is None:
         return [f"no kit median at {family}"]
+    carried = []
     if median_failures(item, item.median, bound):
-        return [f"kit median {item.median[1]:.2f}% at {family}"]
-    return []
+        carried.append(f"kit median {item.median[1]:.2f}% at {family}")
+    missed = midpoint_misses(item)
+    if missed:
+        carried.append(f"midpoint {describe(worst(missed), 'error')} at {family}")
+    return carried
 
 
 def step_verdict(cell, corner, item, carried, bound):
@@ -737,12 +744,19 @@ def step_verdict(cell, corner, item, carried, bound):
             "playback": playback_worst(item)}
 
 
-def step_pairs(flow, scope, models, medians):
-    """The scope's cells at its steps, leaving out those whose family base missed its kit median."""
+def step_pairs(flow, scope, models, medians, units):
+    """The scope's cells at its steps, leaving out those whose family base missed its kit median or whose grid
+    there missed between points at the last refinement check (`missed` of the grids in flow.toml). units gives
+    each kit corner's time unit in s."""
     bound = float(flow.accuracy["kit_median_pct"])
-    items = {(model.cell, model.corner): Figures(errors=list(model.errors),
-                                                 median=medians.get((model.cell, model.corner)))
-             for model in models}
+    bound_pct, bound_ps = float(flow.accuracy["table_pct"]), float(flow.accuracy["table_ps"])
+    items = {}
+    for model in models:
+        corner = flow.corner(model.corner)
+        midpoints = [] if corner.role != "kit" else committed_misses(
+            flow, model.cell, corner, model.arcs, bound_pct, bound_ps * 1e-12 / units[corner.name])
+        items[(model.cell, model.corner)] = Figures(errors=list(model.errors), midpoints=midpoints,
+                                                    median=medians.get((model.cell, model.corner)))
     pairs = []
     for cell, step in flow.step_pairs(scope):
         if not base_figures(items.get((full_name(cell), step.family)), step.family, bound):

@@ -25,7 +25,8 @@ PLAYBACK_COLUMNS = ["corner", "cell", "arc", "edge", "check", "slew", "load", "r
                     "predicted", "chain", "error"]
 RAMP_COLUMNS = ["corner", "cell", "pin", "related_pin", "timing_sense", "timing_type", "edge", "point", "slew", "load",
                 "table_delay_s", "transition", "ecsm_s", "ramp_s", "error"]
-STATE_COLUMNS = ["corner", "cell", "arc", "edge", "point", "state"]  # the slowest side state of each table point
+# the side states of each table point with the largest delay and with the largest transition
+STATE_COLUMNS = ["corner", "cell", "arc", "edge", "point", "state", "transition_state"]
 RECEIVER_COLUMNS = ["corner", "cell", "load_pf", "slew", "edge", "threshold_capacitance_pf", "swing_capacitance_pf",
                     "least_load_pf"]
 
@@ -306,7 +307,8 @@ def chain_request(setup, table, header, state, slew, extra, name):
 
 
 def read_states(path):
-    """The slowest side state of every table point, by corner, cell, arc and edge, as characterisation found it."""
+    """The side states of every table point with the largest delay and with the largest transition, by corner, cell,
+    arc and edge, as characterisation found them."""
     if not path.is_file():
         raise PlaybackError(f"{path} is missing")
     found = {}
@@ -317,22 +319,23 @@ def read_states(path):
         for line, row in enumerate(reader, start=2):
             try:
                 i, j = (int(value) for value in row["point"].split())
-                state = int(row["state"])
+                states = (int(row["state"]), int(row["transition_state"]))
             except (AttributeError, TypeError, ValueError):
-                raise PlaybackError(f"{path}:{line} does not give a point as two indices and a state") from None
-            found.setdefault((row["corner"], row["cell"], row["arc"], row["edge"]), {})[(i, j)] = state
+                raise PlaybackError(f"{path}:{line} does not give a point as two indices and two states") from None
+            found.setdefault((row["corner"], row["cell"], row["arc"], row["edge"]), {})[(i, j)] = states
     return found
 
 
 def chain_states(table, slew, load, slowest):
-    """The side states that were slowest at the four grid points around an off-grid point, for its edge."""
+    """The side states that were slowest for a table at the four grid points around an off-grid point, for its
+    edge."""
     grid = slowest.get((table.corner.name, table.cell, table.arc.name, table.edge))
     if grid is None:
         raise PlaybackError(f"validate/states.csv holds no slowest states of {table.label}")
     around = [(i, j) for i in interval_ends(table.arc.index_1, slew) for j in interval_ends(table.arc.index_2, load)]
     if any(point not in grid for point in around):
         raise PlaybackError(f"validate/states.csv lacks a point around slew {slew:g} load {load:g} of {table.label}")
-    numbers = sorted({grid[point] for point in around})
+    numbers = sorted({number for point in around for number in grid[point]})
     if any(number >= len(table.arc.states) for number in numbers):
         raise PlaybackError(f"validate/states.csv names a state that {table.arc.name} does not have")
     return [(number, table.arc.states[number]) for number in numbers

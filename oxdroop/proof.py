@@ -94,8 +94,8 @@ def stage_arc(arcs, entering, leaving):
 
 
 def stage_state(arc, edge, slew, load, slowest, corner):
-    """The side state slowest at most of the four table points around OpenSTA's slew and load, and at the nearest of
-    them where two are slowest as often."""
+    """The side state of the largest delay at most of the four table points around OpenSTA's slew and load, and at
+    the nearest of them where two are slowest as often."""
     grid = slowest.get((corner, arc.cell, arc.name, edge))
     if grid is None:
         raise ProofError(f"validate/states.csv holds no slowest states of {arc.name} {edge} at {corner}")
@@ -106,8 +106,8 @@ def stage_state(arc, edge, slew, load, slowest, corner):
     def distance(point):
         i, j = point
         return math.hypot(math.log(arc.index_1[i] / slew), math.log(arc.index_2[j] / load))
-    counts = Counter(grid[point] for point in around)
-    nearest = {grid[point]: distance(point) for point in sorted(around, key=distance, reverse=True)}
+    counts = Counter(grid[point][0] for point in around)
+    nearest = {grid[point][0]: distance(point) for point in sorted(around, key=distance, reverse=True)}
     number = max(counts, key=lambda state: (counts[state], -nearest[state]))
     if number >= len(arc.states):
         raise ProofError(f"validate/states.csv names a state that {arc.name} does not have")

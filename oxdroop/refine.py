@@ -40,7 +40,8 @@ class Site:
 
 # MIDPOINTS
 def midpoint_sites(arc):
-    """Every interval midpoint of both axes, in the states that were slowest at either neighbouring point."""
+    """Every interval midpoint of both axes, in the states that were slowest for a table at either neighbouring
+    point."""
     sites = []
     for i in range(len(arc.index_1) - 1):
         for j in range(len(arc.index_2)):
@@ -58,7 +59,9 @@ def midpoint_count(arc):
 
 
 def slowest_states(arc, first, second):
-    return tuple(sorted({int(arc.slowest[edge][point]) for edge in arc.edges for point in (first, second)}))
+    """The states that were slowest for any table of either output edge at the two points."""
+    return tuple(sorted({int(states[edge][point]) for states in (arc.slowest, arc.slowest_transition)
+                         for edge in arc.edges for point in (first, second)}))
 
 
 def judge_site(arc, site, results, header, bound_pct, bound_time):

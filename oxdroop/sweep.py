@@ -184,9 +184,9 @@ def collect(flow, kit_cell, arcs, owners, results, header, corner, steps, direct
                     if failed:
                         point.reason = failed[0]
                         break
-                    delay, transition, _, _, _ = slowest(values, edge_name == "rise", figures)
-                    point.delays[vdd] = delay
-                    point.transitions[vdd] = transition / header.slew_derate_from_library
+                    found = slowest(values, edge_name == "rise", figures)
+                    point.delays[vdd] = found.delay
+                    point.transitions[vdd] = found.transition / header.slew_derate_from_library
                 points.append(point)
     for point in points:
         judge(point, steps, direct)

@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy
 
 from .arcs import CLEAR, COMBINATIONAL, RISING_EDGE, combinational, sequential, three_state
@@ -14,19 +16,33 @@ class TableError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Slowest:
+    """The tables' values at one point and output edge: each the largest over the side states that give the edge."""
+    delay: float
+    transition: float
+    delay_state: int
+    transition_state: int
+    shaping: tuple  # (edge, supply, delay) of the state of the largest transition, whose waveform the ECSM takes
+
+
 def slowest(results, output_rising, figures):
-    """Pick the state whose edge of the given direction has the largest delay."""
-    best = None
+    """Each table takes the state that is slowest for it: the largest delay, and apart from it the largest
+    transition, so that a table does not jump between states whose delays tie."""
+    found = []
     for state_index, result in enumerate(results):
         for edge in result.edges:
             if edge.output_rising != output_rising:
                 continue
             delay, transition = figures(edge)
-            if best is None or delay > best[0]:
-                best = (delay, transition, state_index, edge, result.supply)
-    if best is None:
+            found.append((delay, transition, state_index, edge, result.supply))
+    if not found:
         raise TableError("no edge of that direction in the runs")
-    return best
+    # The first of equal values is taken, so the choice does not hang on the order of the comparison.
+    by_delay = max(range(len(found)), key=lambda k: (found[k][0], -k))
+    by_transition = max(range(len(found)), key=lambda k: (found[k][1], -k))
+    delay, transition, state_index, edge, supply = found[by_transition]
+    return Slowest(found[by_delay][0], transition, found[by_delay][2], state_index, (edge, supply, delay))
 
 
 def wrong_direction(arc, results):
@@ -57,6 +73,15 @@ def ecsm_times(edge, fractions, supply, time_unit):
     return times
 
 
+def slowest_waveform(found, fractions, time_unit):
+    """The ECSM waveform of a point: the waveform of the state of the largest transition, moved to cross the delay
+    threshold at the largest delay, so that it spans the transition table and crosses at the delay table. Where one
+    state is slowest for both, it is that state's waveform as it was run."""
+    edge, supply, delay = found.shaping
+    shift = (found.delay - delay) / time_unit
+    return [time + shift for time in ecsm_times(edge, fractions, supply, time_unit)]
+
+
 def figures_of(header):
     lower, upper, _, output_threshold = thresholds(header)
     return lambda edge: edge_figures(edge, lower, upper, output_threshold)
@@ -69,9 +94,9 @@ def slowest_figures(results, header, arc):
         raise TableError("; ".join(failed))
     figures = {}
     for edge_name in arc.edges:
-        delay, transition, _, _, _ = slowest(results, edge_name == "rise", figures_of(header))
-        figures[f"cell_{edge_name}"] = delay / header.time_unit
-        figures[f"{edge_name}_transition"] = transition / header.slew_derate_from_library / header.time_unit
+        found = slowest(results, edge_name == "rise", figures_of(header))
+        figures[f"cell_{edge_name}"] = found.delay / header.time_unit
+        figures[f"{edge_name}_transition"] = found.transition / header.slew_derate_from_library / header.time_unit
     return {name: value for name, value in figures.items() if name in arc.table_names}
 
 
@@ -83,6 +108,7 @@ def fill_arc(arc, grid_results, header, fractions):
         if arc.has_ecsm:
             arc.ecsm[edge_name] = [[None] * shape[1] for _ in range(shape[0])]
         arc.slowest[edge_name] = numpy.zeros(shape, dtype=int)
+        arc.slowest_transition[edge_name] = numpy.zeros(shape, dtype=int)
     for (i, j), results in grid_results.items():
         failed = [result.error for result in results if result.failed]
         failed += wrong_direction(arc, results)
@@ -99,21 +125,21 @@ def fill_arc(arc, grid_results, header, fractions):
                                                 "slew": float(arc.index_1[i]), "load": float(arc.index_2[j])}
         for edge_name in arc.edges:
             try:
-                delay, transition, state_index, edge, supply = slowest(results, edge_name == "rise",
-                                                                       figures_of(header))
+                found = slowest(results, edge_name == "rise", figures_of(header))
             except TableError as error:
                 arc.errors.append(f"{arc.name} slew {arc.index_1[i]:g} load {arc.index_2[j]:g}: {error}")
                 continue
-            arc.tables[f"cell_{edge_name}"][i, j] = delay / header.time_unit
+            arc.tables[f"cell_{edge_name}"][i, j] = found.delay / header.time_unit
             if arc.has_ecsm:
                 arc.tables[f"{edge_name}_transition"][i, j] = \
-                    transition / header.slew_derate_from_library / header.time_unit
+                    found.transition / header.slew_derate_from_library / header.time_unit
                 try:
-                    arc.ecsm[edge_name][i][j] = ecsm_times(edge, fractions, supply, header.time_unit)
+                    arc.ecsm[edge_name][i][j] = slowest_waveform(found, fractions, header.time_unit)
                 except TableError as error:
                     arc.errors.append(f"{arc.name} slew {arc.index_1[i]:g} load {arc.index_2[j]:g}: {error}")
                     continue
-            arc.slowest[edge_name][i, j] = state_index
+            arc.slowest[edge_name][i, j] = found.delay_state
+            arc.slowest_transition[edge_name][i, j] = found.transition_state
 
 
 def pin_capacitance(arcs, grids, held=()):

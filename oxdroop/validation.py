@@ -78,7 +78,8 @@ def convergence_blocks(plan, options):
     for arc in plan.arcs:
         points = []
         for i, j in corner_points(arc):
-            states = sorted({int(arc.slowest[edge][i, j]) for edge in arc.edges})
+            states = sorted({int(slowest[edge][i, j]) for slowest in (arc.slowest, arc.slowest_transition)
+                             for edge in arc.edges})
             for state_index in states:
                 table = f"{arc.name}/{state_index}/convergence"
                 points.append(point_request(arc, plan.kit_cell, arc.states[state_index], arc.index_1[i],
@@ -100,13 +101,13 @@ def convergence_rows(plan, owners, results):
             rows.append({"arc": arc.name, "point": [i, j], "error": value.error})
             continue
         for edge in value.edges:
-            if int(arc.slowest[edge.name][i, j]) != state_index:
-                continue
             delay, transition = edge_figures(edge, lower, upper, output_threshold)
-            pairs = ((f"cell_{edge.name}", delay / header.time_unit),
-                     (f"{edge.name}_transition", transition / header.slew_derate_from_library / header.time_unit))
-            for table, tight_value in pairs:
-                if table not in arc.table_names:
+            # Each table is compared with the tight run of the state that was slowest for it.
+            pairs = ((f"cell_{edge.name}", delay / header.time_unit, arc.slowest),
+                     (f"{edge.name}_transition", transition / header.slew_derate_from_library / header.time_unit,
+                      arc.slowest_transition))
+            for table, tight_value, slowest in pairs:
+                if table not in arc.table_names or int(slowest[edge.name][i, j]) != state_index:
                     continue
                 base = arc.tables[table][i, j]
                 difference, bound = table_error(base, tight_value, tolerance_pct, tolerance_time)

@@ -1,4 +1,5 @@
 import importlib
+from types import SimpleNamespace
 
 import numpy
 import pytest
@@ -8,8 +9,8 @@ from oxdroop.arcs import Arc, State
 from oxdroop.bench import reduce
 from oxdroop.bench.work import Edge, Result
 from oxdroop.planning import heldout_points
-from oxdroop.tables import TableError, ecsm_times, readback_miss, slowest, wrong_direction
-from oxdroop.validation import table_error
+from oxdroop.tables import TableError, ecsm_times, readback_miss, slowest, slowest_waveform, wrong_direction
+from oxdroop.validation import convergence_rows, table_error
 from support import planted
 
 SUPPLY = 1.8
@@ -37,17 +38,47 @@ def figures(item):
 def test_slowest_state_is_picked_in_either_order(order):
     runs = [run(100 * PS, 300 * PS), run(200 * PS, 150 * PS)]
     runs = [runs[index] for index in order]
-    delay, _, state, _, _ = slowest(runs, True, figures)
-    assert delay == pytest.approx(200 * PS, abs=1e-3 * PS)
-    assert runs[state].edges[0].crossings[49] == pytest.approx(200 * PS, abs=1e-3 * PS)
-    delay, _, state, _, _ = slowest(runs, False, figures)
-    assert delay == pytest.approx(300 * PS, abs=1e-3 * PS)
+    found = slowest(runs, True, figures)
+    assert found.delay == pytest.approx(200 * PS, abs=1e-3 * PS)
+    assert runs[found.delay_state].edges[0].crossings[49] == pytest.approx(200 * PS, abs=1e-3 * PS)
+    found = slowest(runs, False, figures)
+    assert found.delay == pytest.approx(300 * PS, abs=1e-3 * PS)
 
 
-def test_slowest_without_that_edge_fails():
-    only_rising = [Result(SUPPLY, (edge(0.0, 0.0, True),))]
-    with pytest.raises(TableError):
-        slowest(only_rising, False, figures)
+def shaped(delay, length):
+    """A rising output whose 50% crossing lies at the delay and whose 1% to 99% swing takes the length."""
+    return Result(SUPPLY, (edge(0.0, delay - 0.5 * length, True, length=length),))
+
+
+def slopes(item):
+    return item.crossings[49] - item.input_time, item.crossings[79] - item.crossings[19]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_table_takes_its_own_slowest_state_in_either_order(order):
+    # The first state is 0.1 ps slower and 10 ps faster to swing, so the delay and the transition take different states.
+    runs = [shaped(200.1 * PS, 50 * PS), shaped(200 * PS, 60 * PS)]
+    runs = [runs[index] for index in order]
+    found = slowest(runs, True, slopes)
+    assert found.delay == pytest.approx(200.1 * PS, abs=1e-3 * PS)
+    assert found.transition == pytest.approx(0.6 * 60 * PS, abs=1e-3 * PS)
+    assert found.delay_state == order.index(0)
+    assert found.transition_state == order.index(1)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_ecsm_waveform_spans_the_largest_transition_and_crosses_at_the_largest_delay(order):
+    runs = [shaped(200.1 * PS, 50 * PS), shaped(200 * PS, 60 * PS)]
+    runs = [runs[index] for index in order]
+    waveform = slowest_waveform(slowest(runs, True, slopes), [0.2, 0.5, 0.8], 1e-12)
+    # The second state's waveform, 0.1 ps later: 20% at 200 - 18 ps, 80% at 200 + 18 ps.
+    assert waveform == pytest.approx([182.1, 200.1, 218.1], abs=0.02)
+
+
+def test_one_state_slowest_for_both_gives_its_own_waveform():
+    runs = [shaped(200.1 * PS, 60 * PS), shaped(200 * PS, 50 * PS)]
+    waveform = slowest_waveform(slowest(runs, True, slopes), [0.2, 0.5, 0.8], 1e-12)
+    assert waveform == pytest.approx([182.1, 200.1, 218.1], abs=0.02)
 
 
 # EDGE DIRECTION AGAINST THE SENSE
@@ -130,3 +161,27 @@ def test_the_planted_nominal_vdd_fault_is_caught_by_the_read_back_at_a_step(tmp_
     with pytest.raises(planted.TableError, match="reads back"):
         planted.ecsm_times(item, [0.05, 0.5, 0.95], 1.77, 1e-9, 1.80)
     assert len(planted.ecsm_times(item, [0.05, 0.5, 0.95], 1.80, 1e-9, 1.80)) == 3
+
+
+# STEP CONVERGENCE
+PS_HEADER = SimpleNamespace(slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
+                            slew_lower_threshold_pct_fall=20.0, slew_upper_threshold_pct_fall=80.0,
+                            input_threshold_pct_rise=50.0, input_threshold_pct_fall=50.0,
+                            output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
+                            slew_derate_from_library=1.0, time_unit=PS)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_convergence_compares_each_table_with_the_tight_run_of_its_own_state(order):
+    states = [State({"B": 0}, "positive_unate"), State({"B": 1}, "positive_unate")]
+    arc = Arc("cell", "Y", "A", "positive_unate", states, numpy.array([0.01]), numpy.array([0.001]))
+    arc.tables = {"cell_rise": numpy.array([[200.1]]), "rise_transition": numpy.array([[36.0]])}
+    # The first run is the slower in delay and the second in transition, in the state order given.
+    arc.slowest = {"rise": numpy.array([[order[0]]])}
+    arc.slowest_transition = {"rise": numpy.array([[order[1]]])}
+    plan = SimpleNamespace(header=PS_HEADER, flow=SimpleNamespace(
+        bench={"convergence_tolerance_pct": 1.0, "convergence_tolerance_ps": 0.5}))
+    owners = [(arc, 0, 0, order[0]), (arc, 0, 0, order[1])]
+    rows = convergence_rows(plan, owners, [shaped(200.1 * PS, 50 * PS), shaped(200 * PS, 60 * PS)])
+    assert sorted((row["table"], round(row["tight"], 3), round(row["difference"], 3)) for row in rows) == \
+        [("cell_rise", 200.1, 0.0), ("rise_transition", 36.0, 0.0)]

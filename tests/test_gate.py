@@ -120,6 +120,7 @@ PENDING = (f"oxdroop_hd-ci:liberty:{CELL}/{TT}/present   kit median 18.00%\n"
            f"oxdroop_hd-ci:liberty:ss_n40C_1v25/present   no cell passed; clkbuf_8 kit median 11.00% at {SS}; "
            f"a221oi_2 kit median 12.00% at {SS}\n")
 KIT = Kit("sky130_fd_sc_hd")
+UNITS = {TT: 1e-9, SS: 1e-9}  # the hd headers' time unit in s
 PATH_ROW = f"{TT},1,u1,u2,rise,fall,u1:clkbuf_8 u2:clkbuf_8,,1.0,1.02,-1.96,10.0,"
 
 
@@ -823,18 +824,38 @@ def test_a_step_miss_leaves_the_cell_out_at_that_step_only(built):
 @pytest.mark.parametrize("median, measured", [(10.0, False), (9.98, True)], ids=["just past", "just inside"])
 def test_a_base_just_past_its_kit_median_is_not_measured_at_its_steps(median, measured):
     flow = Flow()
-    models = [SimpleNamespace(cell=CLKBUF, corner=TT, errors=[]), SimpleNamespace(cell=CELL, corner=TT, errors=[]),
-              SimpleNamespace(cell=CLKBUF, corner=SS, errors=[]), SimpleNamespace(cell=CELL, corner=SS, errors=[])]
+    flow.refined = {}
+    models = [SimpleNamespace(cell=cell, corner=corner, errors=[], arcs=[]) for corner in (TT, SS)
+              for cell in (CLKBUF, CELL)]
     medians = {(CLKBUF, TT): (196, median), (CELL, TT): (980, 9.0), (CLKBUF, SS): (196, 9.0), (CELL, SS): (980, median)}
-    pairs = [(cell, step.name) for cell, step in release_gate.step_pairs(flow, "full", models, medians)]
+    pairs = [(cell, step.name) for cell, step in release_gate.step_pairs(flow, "full", models, medians, UNITS)]
     assert (("clkbuf_8", "tt_025C_1v77") in pairs) == measured
     assert (("a221oi_2", "ss_n40C_1v25") in pairs) == measured
     assert ("a221oi_2", "tt_025C_1v77") in pairs and ("clkbuf_8", "ss_n40C_1v25") in pairs
 
 
 def test_a_base_with_failed_runs_is_not_measured_at_its_steps():
-    models = [SimpleNamespace(cell=CLKBUF, corner=TT, errors=["no crossing"])]
-    assert release_gate.step_pairs(Flow(), "full", models, {(CLKBUF, TT): (196, 3.0)}) == []
+    models = [SimpleNamespace(cell=CLKBUF, corner=TT, errors=["no crossing"], arcs=[])]
+    assert release_gate.step_pairs(Flow(), "full", models, {(CLKBUF, TT): (196, 3.0)}, UNITS) == []
+
+
+def missed_grid(arc, simulated):
+    """A grid whose last refinement check missed at one midpoint of the arc, by 0.1 ns against the simulated value."""
+    missed = {"arc": arc.name, "table": "cell_rise", "slew": 0.5, "load": 0.01, "table_value": 0.100,
+              "simulated": simulated, "error": 0.0, "bound": 1.0}
+    return {"passes": 3, "index_1": list(arc.index_1), "index_2": list(arc.index_2), "missed": missed}
+
+
+@pytest.mark.parametrize("simulated, measured", [(0.10527, False), (0.10526, True)], ids=["just past", "just inside"])
+def test_a_base_whose_grid_misses_between_points_is_not_measured_at_its_steps(simulated, measured):
+    flow = Flow()
+    _, arcs = cell_arcs(KIT, flow.corner(TT), CLKBUF, {})
+    flow.refined = {"clkbuf_8": {TT: {"X.A": missed_grid(arcs[0], simulated)}}}
+    models = [SimpleNamespace(cell=CLKBUF, corner=corner, errors=[], arcs=arcs) for corner in (TT, SS)]
+    medians = {(CLKBUF, TT): (196, 3.0), (CLKBUF, SS): (196, 3.0)}
+    pairs = [(cell, step.name) for cell, step in release_gate.step_pairs(flow, "full", models, medians, UNITS)]
+    assert (("clkbuf_8", "tt_025C_1v77") in pairs) == measured
+    assert ("clkbuf_8", "ss_n40C_1v25") in pairs
 
 
 # MIDPOINTS OF THE LAST REFINEMENT CHECK
@@ -844,9 +865,9 @@ def write_midpoints(out, cells, change=None):
         for cell in cells:
             _, arcs = cell_arcs(KIT, Flow().corner(corner), cell, {})
             for arc in arcs:
+                zeros = {"rise": numpy.zeros((len(arc.index_1), len(arc.index_2)), int)}
                 for site in midpoint_sites(SimpleNamespace(index_1=arc.index_1, index_2=arc.index_2, edges=("rise",),
-                                                           slowest={"rise": numpy.zeros((len(arc.index_1),
-                                                                                         len(arc.index_2)), int)})):
+                                                           slowest=zeros, slowest_transition=zeros)):
                     rows += [[corner, cell[17:], arc.name, "Y.A", 0, site.axis, site.interval, site.at, table,
                               site.slew, site.load, 0.100, 0.1024, 0.0024, 0.0025] for table in arc.table_names]
     if change:
@@ -904,7 +925,12 @@ def test_a_committed_midpoint_miss_leaves_the_cell_out_of_a_scope_without_refine
     monkeypatch.setattr(Flow, "__init__", with_grid)
     judged = release_gate.verdicts(Flow(), "ci", built, KIT)
     assert judged[(CLKBUF, TT)]["released"] == released
-    assert judged[(CLKBUF, "tt_025C_1v77")]["released"]
+    # A step has no midpoint check, so the base's miss leaves the cell out at its steps too.
+    step = judged[(CLKBUF, "tt_025C_1v77")]
+    assert step["released"] == released
+    if not released:
+        assert step["figures"] == [f"midpoint 5.27 ps against 5.26 ps at {TT}"]
+        assert step["stray"]
 
 
 def test_a_row_with_a_star_stands_for_every_step_it_matches(built):

@@ -230,7 +230,7 @@ def test_a_transposed_scaled_or_one_point_off_waveform_fails_the_grid_check():
 
 
 # SLOWEST STATES
-def states_file(tmp_path, rows, header="corner,cell,arc,edge,point,state"):
+def states_file(tmp_path, rows, header="corner,cell,arc,edge,point,state,transition_state"):
     path = tmp_path / "states.csv"
     path.write_text("\n".join([header] + rows) + "\n")
     return path
@@ -244,9 +244,11 @@ def state_table():
     return playback.Table("sky130_fd_sc_hd__x", corner, arc, "rise", None, None, None, 0.0)
 
 
-def grid_rows(states):
-    return [f"tt_025C_1v80,sky130_fd_sc_hd__x,x/A-Y/negative_unate,rise,{i} {j},{states.get((i, j), 0)}"
-            for i in range(3) for j in range(3)]
+def grid_rows(states, transitions=None):
+    """Each point's state of the largest delay, and of the largest transition (the same where not given)."""
+    transitions = transitions or {}
+    return [f"tt_025C_1v80,sky130_fd_sc_hd__x,x/A-Y/negative_unate,rise,{i} {j},{states.get((i, j), 0)},"
+            f"{transitions.get((i, j), states.get((i, j), 0))}" for i in range(3) for j in range(3)]
 
 
 def test_the_chain_runs_the_states_slowest_at_the_four_points_around(tmp_path):
@@ -257,13 +259,23 @@ def test_the_chain_runs_the_states_slowest_at_the_four_points_around(tmp_path):
     assert [number for number, _ in playback.chain_states(table, 0.05, 0.01, slowest)] == [0, 2]
 
 
+def test_the_chain_runs_the_states_of_the_largest_transition_too(tmp_path):
+    slowest = playback.read_states(states_file(tmp_path, grid_rows({}, {(2, 2): 3, (0, 0): 1})))
+    table = state_table()
+    assert [number for number, _ in playback.chain_states(table, 0.05, 0.002, slowest)] == [0, 1]
+    assert [number for number, _ in playback.chain_states(table, 0.3, 0.01, slowest)] == [0, 3]
+    assert [number for number, _ in playback.chain_states(table, 0.3, 0.002, slowest)] == [0]
+
+
 @pytest.mark.parametrize("rows, header, message", [
     (None, "corner,cell,arc,edge,point", "has the columns"),
-    (["tt_025C_1v80,sky130_fd_sc_hd__x,x/A-Y/negative_unate,rise,1,0"], None, ":2 does not give a point"),
-    (["tt_025C_1v80,sky130_fd_sc_hd__x,x/A-Y/negative_unate,rise,1 1,a"], None, ":2 does not give a point"),
+    (None, "corner,cell,arc,edge,point,state", "has the columns"),
+    (["tt_025C_1v80,sky130_fd_sc_hd__x,x/A-Y/negative_unate,rise,1,0,0"], None, ":2 does not give a point"),
+    (["tt_025C_1v80,sky130_fd_sc_hd__x,x/A-Y/negative_unate,rise,1 1,a,0"], None, ":2 does not give a point"),
+    (["tt_025C_1v80,sky130_fd_sc_hd__x,x/A-Y/negative_unate,rise,1 1,0,"], None, ":2 does not give a point"),
 ])
 def test_a_garbled_states_file_fails_and_names_its_line(tmp_path, rows, header, message):
-    path = states_file(tmp_path, rows or [], header or "corner,cell,arc,edge,point,state")
+    path = states_file(tmp_path, rows or [], header or "corner,cell,arc,edge,point,state,transition_state")
     with pytest.raises(PlaybackError, match=message):
         playback.read_states(path)
 
@@ -278,6 +290,9 @@ def test_missing_slowest_states_fail(tmp_path):
     with pytest.raises(PlaybackError, match="lacks a point around slew 0.3 load 0.01"):
         playback.chain_states(table, 0.3, 0.01, slowest)
     slowest = playback.read_states(states_file(tmp_path, grid_rows({(2, 2): 4})))
+    with pytest.raises(PlaybackError, match="names a state"):
+        playback.chain_states(table, 0.3, 0.01, slowest)
+    slowest = playback.read_states(states_file(tmp_path, grid_rows({}, {(2, 2): 4})))
     with pytest.raises(PlaybackError, match="names a state"):
         playback.chain_states(table, 0.3, 0.01, slowest)
 

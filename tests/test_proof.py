@@ -174,7 +174,8 @@ def arc_with(grid_states, index_1=(0.01, 0.1, 1.0), index_2=(0.001, 0.01, 0.1)):
     arc = SimpleNamespace(cell="sky130_fd_sc_hd__nand2_1", name="nand2_1/A-Y/negative_unate",
                           index_1=numpy.array(index_1), index_2=numpy.array(index_2),
                           states=[SimpleNamespace(assignment={"B": 1}), SimpleNamespace(assignment={"B": 0})])
-    return arc, {("tt", arc.cell, arc.name, "rise"): grid_states}
+    # Each point holds the state of the largest delay and the state of the largest transition, here the other one.
+    return arc, {("tt", arc.cell, arc.name, "rise"): {point: (state, 1 - state) for point, state in grid_states.items()}}
 
 
 def test_the_state_slowest_at_most_points_around_is_taken():

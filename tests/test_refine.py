@@ -25,7 +25,8 @@ def arc_of(index_1, index_2, scale=1.0):
     values = table(index_1, index_2, scale)
     return SimpleNamespace(name="cell/A-Y/negative_unate", index_1=index_1, index_2=index_2,
                            tables={"cell_rise": values}, table_names=("cell_rise",), edges=("rise",),
-                           slowest={"rise": numpy.zeros(values.shape, dtype=int)})
+                           slowest={"rise": numpy.zeros(values.shape, dtype=int)},
+                           slowest_transition={"rise": numpy.zeros(values.shape, dtype=int)})
 
 
 def judged(monkeypatch, arc, site, simulated):
@@ -52,6 +53,18 @@ def test_a_midpoint_runs_in_each_state_that_was_slowest_beside_it(states):
     arc.slowest["rise"][0, 0], arc.slowest["rise"][1, 0] = states
     site = next(site for site in midpoint_sites(arc) if site.axis == 1 and site.at == 0)
     assert site.states == (0, 2)
+
+
+@pytest.mark.parametrize("states", [(2, 0), (0, 2)], ids=["slower first", "slower second"])
+def test_a_midpoint_runs_in_the_state_of_the_largest_transition_beside_it(states):
+    arc = arc_of([0.01, 0.1], [0.001, 0.01])
+    arc.slowest["rise"][:, :] = 1
+    arc.slowest_transition["rise"][:, :] = 1
+    arc.slowest_transition["rise"][0, 0], arc.slowest_transition["rise"][1, 0] = states
+    site = next(site for site in midpoint_sites(arc) if site.axis == 1 and site.at == 0)
+    assert site.states == (0, 1, 2)
+    site = next(site for site in midpoint_sites(arc) if site.axis == 1 and site.at == 1)
+    assert site.states == (1,)
 
 
 # JUDGING AT HALF THE BOUND

@@ -40,7 +40,8 @@ class Arc:
     timing_type: str = COMBINATIONAL
     tables: dict = field(default_factory=dict)
     ecsm: dict = field(default_factory=dict)
-    slowest: dict = field(default_factory=dict)
+    slowest: dict = field(default_factory=dict)  # by output edge, the state of the largest delay at each point
+    slowest_transition: dict = field(default_factory=dict)  # and the state of the largest transition
     precursor: dict = field(default_factory=dict)
     heldout: list = field(default_factory=list)
     errors: list = field(default_factory=list)

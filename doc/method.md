@@ -48,13 +48,13 @@ Each step of a sweep family is a corner of its own. `flow.toml` gives the famili
 
 A step is characterised exactly as its family base: the same kit cell, arcs, grid (refined or the kit's), thresholds, held-out seed, convergence sample, second methods and constraint searches. Its runs use the base's deck with the step's supply set on every run, which is also how the sweep sets it. A sweep run at a step's supply and grid point then differs from the step's own run only in its window, which follows the previous point of its block, so the cache serves it only where the two windows agree. The ECSM crossing times are taken at the fractions of the run's own supply, read back from the supply source, and every crossing is read back from the edge and must lie within 0.1% of that fraction of the run's supply.
 
-The steps are characterised after the kit medians. A cell whose family base was not measured, or missed the 10% kit median there, is not measured at the family's steps, because the same netlist and bench make both and the kit ships no table at a step to judge it by. It stands in `signoff/pending` at each step with the base's figure (`kit median 12.40% at ss_n40C_1v28`). A cell measured at a step is judged there on its held-out points, convergence sample, second methods and constraint tables, with no kit median, and enters that step's library only when they all pass. signoff's reference check reports a step as not applicable.
+The steps are characterised after the kit medians. A cell whose family base was not measured, or missed the 10% kit median there, is not measured at the family's steps, because the same netlist and bench make both and the kit ships no table at a step to judge it by. Nor is a cell whose grid at the base missed between points at the last refinement check (a grid with `missed` in `flow.toml`), because a step runs the same grid and has no midpoint check of its own. It stands in `signoff/pending` at each step with the base's figure (`kit median 12.40% at ss_n40C_1v28`, or `midpoint 4.78 ps against 2.00 ps at tt_025C_1v80`). A cell measured at a step is judged there on its held-out points, convergence sample, second methods and constraint tables, with no kit median, and enters that step's library only when they all pass. signoff's reference check reports a step as not applicable.
 
 Each step library has its own header. `oxdroop gate` reads the header of every written library back with the project's Liberty parser and fails when the library name, `nom_voltage`, `nom_temperature`, the default and named `operating_conditions` or a `voltage_map` rail differs from the corner by more than 1 nV. It also fails when a step holds figures of a cell that its base left out.
 
 ## Grid refinement
 
-The full scope refines the kit corners' grids before it characterises them. For every cell, corner and arc, the grid is simulated in every side state and the tables are filled. Then every slew interval is simulated at its midpoint at each grid load, and every load interval at its midpoint at each grid slew, in the side states that were slowest for either output edge at the two neighbouring points. Each table's bilinear interpolation at the midpoint is compared with the slowest simulated value, and where it misses by more than half the table bound (2.5% or 1 ps, whichever is larger) the midpoint, rounded to seven significant digits, is added to that axis of the grid. Arcs on the same output and related pin share one grid, so a miss in any of them splits it.
+The full scope refines the kit corners' grids before it characterises them. For every cell, corner and arc, the grid is simulated in every side state and the tables are filled. Then every slew interval is simulated at its midpoint at each grid load, and every load interval at its midpoint at each grid slew, in the side states that were slowest for any table of either output edge at the two neighbouring points. Each table's bilinear interpolation at the midpoint is compared with the largest simulated value of that table, and where it misses by more than half the table bound (2.5% or 1 ps, whichever is larger) the midpoint, rounded to seven significant digits, is added to that axis of the grid. Arcs on the same output and related pin share one grid, so a miss in any of them splits it.
 
 The checks repeat on the grids that changed. `[refinement] passes` in `flow.toml` bounds the passes a grid may have over all runs, and each refined grid keeps its count. The refined grids are written at the end of `flow.toml`, below the line `# REFINED INDICES`, and are committed, so the ci scope simulates them directly and runs no refinement. A later full run checks the committed grids again and adds points only where a check misses with passes to spare. Constraint grids keep the kit's three by three points.
 
@@ -102,7 +102,7 @@ At each table point of each arc and output edge, the ECSM waveform and a straigh
 At six off-grid points of each arc and output edge (`points` in `[playback]`), drawn as the held-out points are with the seed `playback` of `flow.toml` on the load axis clipped at the least load, the prediction is compared with the transistor-level chain:
 
 - The prediction interpolates the written waveform bilinearly per fraction at the point (a three-state output at its external load plus the Z capacitance the library writes), fails the point unless every fraction's time moves the same way, and plays it back. Its arrival is the waveform's own threshold crossing plus the receiver's stage delay.
-- The chain is the driver's own bench run at the point, in the deck of its kind (`comb.sp`, `tristate.sp` or `seq.sp`) with `receiver.sp` added on the driver's output: the receiver, its 20 fF, and the driver's load capacitor set to the point's load less the receiver's capacitance to its threshold in the prediction's own run. The driver then has delivered the same charge at its output's threshold crossing as into the point's load capacitor. Every side state that gives the edge is run, and the latest arrival at the receiver's output, timed from the driver input's threshold crossing, is taken, as a table takes the slowest state.
+- The chain is the driver's own bench run at the point, in the deck of its kind (`comb.sp`, `tristate.sp` or `seq.sp`) with `receiver.sp` added on the driver's output: the receiver, its 20 fF, and the driver's load capacitor set to the point's load less the receiver's capacitance to its threshold in the prediction's own run. The driver then has delivered the same charge at its output's threshold crossing as into the point's load capacitor. The side states that were slowest for the delay or the transition table at the four grid points around are run, and the latest arrival at the receiver's output, timed from the driver input's threshold crossing, is taken, as a table takes the slowest state.
 
 The bound is 5% of the chain's arrival or 2 ps, whichever is larger. The chain's arrival holds the receiver's own delay, about 150 ps at tt, so the bound on the driver's part is looser than 5% of the driver's delay would be. At every grid point, the waveform must also cross the delay threshold at the written cell_rise or cell_fall, and span the written transition between the slew thresholds, within 1 fs. A waveform read on the wrong time scale, swapped with the other edge or transposed fails this at once, whatever points were drawn.
 
@@ -121,7 +121,7 @@ Each timed path is built as a deck from `path.sp` and the committed extracted ne
 | Part | In the chain |
 |---|---|
 | launching flop | its own cell, cleared at time zero and clocked three times by a ramp of the clock's slew (the full ramp, as the bench builds it), with D set so that Q makes the reported edge on the third clock edge after the opposite one on the second |
-| cells on the path | their own cells, side inputs held at the side state slowest at most of the four table points around OpenSTA's slew and load (`validate/states.csv`), and at the nearest of them on a tie; a side input on a net of the path follows that net |
+| cells on the path | their own cells, side inputs held at the side state of the largest delay at most of the four table points around OpenSTA's slew and load (`validate/states.csv`), and at the nearest of them on a tie; a side input on a net of the path follows that net |
 | cells beside the path | every other pin on a path net, as its own cell with its other inputs low and a flop's clear inactive |
 | capturing flop | its own cell on the last net, with its clock low; a copy where it is also the launching flop |
 | output ports | a capacitor of the output load on each path net that is a port |
@@ -178,6 +178,12 @@ An edge begins at the output's last departure from the 1% band of its start rail
 A precursor is allowed as long as it stays below the library's lower slew threshold (20% in every hd header), because a bump that reaches that level would be timed as the edge by a receiver or by any tool that takes the first crossing of a threshold. An overshoot beyond the start rail (Miller feed-through) is allowed at any size. The peak of a precursor toward the far rail is kept with each run, and the datasheet gives each arc's largest one with its side state and table point. xor2_1 has such bumps as B rises with A low, at the fastest slews into the lightest loads, and clkbuf_8's output dips about 1.8% at tt as its input starts to fall (run Z in `results.md`).
 
 Each output edge's direction is measured from the waveform and compared with the sense that the function gives for the side state. A run that moves the other way fails the point.
+
+## Side states
+
+Each table takes the side state that is slowest for it: at every point, `cell_rise` or `cell_fall` holds the largest delay over the states that give the edge, and `rise_transition` or `fall_transition` the largest transition, which may come from another state. Two states whose delays tie can differ in transition by much more than the table bound (a221oi_2's A1 to Y fall with A2=1, C1=0 and B1, B2 at 0, 0 or at 1, 0), and a transition taken from the state of the largest delay would jump between them from point to point. The ECSM waveform is that of the state of the largest transition, moved in time to cross the delay threshold at the largest delay, so that it crosses at the written delay and spans the written transition, as the playback's grid check requires. Where one state is slowest for both, it is that state's own waveform.
+
+`validate/states.csv` gives, for every table point and output edge, the state of the largest delay and the state of the largest transition. The held-out points, the convergence sample, the refinement midpoints and the sweep take each table's value the same way, the convergence sample comparing each table with the tight run of its own state. The playback's chain runs the states slowest for either table at the four points around, and the proof's path holds the side inputs at the state of the largest delay.
 
 ## Pin capacitance
 
