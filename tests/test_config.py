@@ -199,8 +199,8 @@ def test_a_missed_midpoint_holds_the_fields_the_refine_stage_writes():
     ('sweep_points = "diagonal"', 'colour = 1\nsweep_points = "diagonal"', r"\[scope.ci\] colour: unknown key"),
     (CLKBUF_GRID, CLKBUF_GRID.replace("passes = 2,", "passes = 2, colour = 1,"),
      r'\[refined.clkbuf_8.tt_025C_1v80\] "X.A" colour: unknown key'),
-    ('missed = {arc = "dfrtp_1/', 'missed = {colour = 1, arc = "dfrtp_1/',
-     r'\[refined.dfrtp_1.tt_025C_1v80\] "Q.RESET_B".missed colour: unknown key'),
+    ('missed = {arc = "ebufn_4/', 'missed = {colour = 1, arc = "ebufn_4/',
+     r'\[refined.ebufn_4.ss_n40C_1v28\] "Z.TE_B".missed colour: unknown key'),
 ], ids=["seeds", "top-level key", "top-level table", "corner", "bench", "spice", "scope", "refined grid",
         "missed midpoint"])
 def test_an_unknown_key_fails(tmp_path, old, new, message):
