@@ -473,13 +473,13 @@ def test_the_stage_writes_both_kinds_from_a_stored_run(tmp_path):
     points = stage.findings(flow, "ci", KIT, out, lambda corner: out / "unreleased" / corner / f"oxdroop_hd__{corner}.lib")
     assert sorted(path.name for path in (out / "findings").iterdir()) == [
         "constraint_derates.csv", "constraint_drift.csv", "drift.csv", "findings.md", "kit.csv", "ramp.csv"]
-    assert sum(1 for item in points if item.kind == "ramp") == 24
+    assert sum(1 for item in points if item.kind == "ramp") == 54
     assert (out / "findings" / "ramp.csv").read_text().splitlines()[0] == ",".join(stage.finding_columns("ramp"))
     with open(out / "findings" / "kit.csv", newline="") as handle:
         kit_rows = list(csv.DictReader(handle))
     with open(out / "findings" / "drift.csv", newline="") as handle:
         drift_rows_found = list(csv.DictReader(handle))
-    assert len(kit_rows) == sum(item.past for item in points if item.kind == "kit") == 384
+    assert len(kit_rows) == sum(item.past for item in points if item.kind == "kit") == 1091
     assert len(drift_rows_found) == sum(item.past for item in points if item.kind == "drift") > 0
     assert {row["step"] for row in drift_rows_found} <= {f"tt_025C_1v{79 - k}" for k in range(6)}
     errors = [abs(float(row["error_ps"])) for row in kit_rows]
@@ -487,7 +487,8 @@ def test_the_stage_writes_both_kinds_from_a_stored_run(tmp_path):
 
 
 # RAMP ERROR
-RAMP_CELLS = {TT: ["sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]}
+RAMP_CELLS = {TT: ["sky130_fd_sc_hd__a221oi_2", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__inv_1",
+                  "sky130_fd_sc_hd__nand2_1"]}
 
 
 def ramp(tmp_path, text=None, cells=RAMP_CELLS):
@@ -510,7 +511,8 @@ def test_a_ramp_finding_is_the_ramps_arrival_less_the_waveforms():
 @pytest.mark.parametrize("old, new, message", [
     (",0.01,0.0005,8.581971302e-11,", ",0.01,abc,8.581971302e-11,", "load is 'abc'"),
     ("2.0735755815746334e-10,\n", "2.0735755815746334e-10,window short\n", "was not played back: window short"),
-    (",rise,0 0,", ",rise,3 3,", "3 3 1 times|2 times"),
+    ("clkbuf_8,X,A,positive_unate,combinational,rise,0 0,", "clkbuf_8,X,A,positive_unate,combinational,rise,3 3,",
+     "3 3 1 times|2 times"),
     ("tt_025C_1v80,clkbuf_8,X,A,positive_unate,combinational,fall,8 6,", "tt_025C_1v80,clkbuf_8,X,A,positive_unate,"
      "combinational,fall,8 5,", "not \\['0 0', '3 3', '8 6'\\]"),
     ("tt_025C_1v80,clkbuf_8,X,A,positive_unate,combinational,rise,0 0,", "tt_025C_1v77,clkbuf_8,X,A,positive_unate,"
@@ -532,8 +534,8 @@ def test_a_missing_ramp_column_or_file_fails(tmp_path):
 
 
 def test_a_written_cell_without_ramp_rows_fails(tmp_path):
-    with pytest.raises(FindingsError, match="has the points \\[\\] of a221oi_2"):
-        ramp(tmp_path, cells={TT: [*RAMP_CELLS[TT], "sky130_fd_sc_hd__a221oi_2"]})
+    with pytest.raises(FindingsError, match="has the points \\[\\] of mux2i_1"):
+        ramp(tmp_path, cells={TT: [*RAMP_CELLS[TT], "sky130_fd_sc_hd__mux2i_1"]})
 
 
 # CONSTRAINT DRIFT

@@ -310,7 +310,7 @@ def test_the_ns_as_ps_patch_reads_every_waveform_a_thousand_times_too_fast(tmp_p
     flow, kit = Flow(), Kit()
     corner = flow.corner("tt_025C_1v80")
     table = next(item for item in playback.written_tables(playback.setup_of(flow, kit, corner), corner, sample)
-                 if item.edge == "rise")
+                 if item.cell == key[0] and item.edge == "rise")
     assert playback.grid_problems(table, kit.header(corner.name)) == []
     table.waveforms = wrong
     assert len(playback.grid_problems(table, kit.header(corner.name))) == right.times.shape[0] * right.times.shape[1]

@@ -19,11 +19,8 @@ SAMPLE = ROOT / "doc" / "samples" / "oxdroop_hd__tt_025C_1v77.lib"
 CELL = "sky130_fd_sc_hd__a221oi_2"
 SUPPLY = 1.77
 BOUND_PCT, BOUND_PS = 5.0, 2.0
-# The table takes the transition of the state with the largest delay, which flips between states.
-MISS = pytest.mark.xfail(strict=True, reason="oxdroop:miss:side_state_transition")
 # related pin, slew (ns, 20% to 80%), load (pF)
-POINTS = [("A2", 0.02142, 0.0005), pytest.param("A1", 0.02869, 0.0005877, marks=MISS),
-          pytest.param("A1", 0.04561, 0.0005, marks=MISS)]
+POINTS = [("A2", 0.02142, 0.0005), ("A1", 0.02869, 0.0005877), ("A1", 0.04561, 0.0005)]
 # the other pin of the related pin's AND term is 1, C1 is 0, and B1 and B2 do not both hold 1
 SIDE_STATES = [{"B1": 0, "B2": 0}, {"B1": 0, "B2": 1}, {"B1": 1, "B2": 0}]
 
