@@ -49,7 +49,7 @@ Python packages come from PyPI: numpy and InSpice, with pytest for the tests. Wh
 
 ## Scopes and libraries
 
-`flow.toml` names the scopes. `ci` holds clkbuf_8 at both kit corners and a221oi_2, ebufn_4, inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80, with one dropped-supply step per family (tt_025C_1v77 and ss_n40C_1v25), and `full` the eight combinational cells, ebufn_4 and both flops at both corners and all twelve steps (tt_025C_1v79 to 1v74, ss_n40C_1v27 to 1v22). A cell is measured at a step when its family base met the kit median. The full scope first refines the kit corners' grids at interval midpoints and writes them at the end of `flow.toml`, where they are committed for every later run. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median, its drop derates, its ECSM playback and, for a flop, its constraints' held-out points and second method meet their bounds. A three-state output's tables are indexed by the external load plus its own pin capacitance, as OpenSTA looks them up, so signoff's arcs check cannot judge them and ebufn_4 stays out of the released libraries on a 'tool:' row. `libs` removes `build/SCOPE/` when it starts, and exits with status 1 when a cell of the scope has no table, OpenSTA's lookup of a three-state output misses its transistor-level run, or a timed path's chain cannot be measured. A wrong setting in `flow.toml`, a wrong `--scope`, a missing netlist or a missing signoff scope file prints one line naming the file and the key and exits with status 2 before anything runs, and a second command on a scope that another process is building ends at once with status 1 (`doc/method.md`, Checks before a run). `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep (nine points a table in `full`, three in `ci`) writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). The playback stage then plays every written ECSM waveform into an extracted clkbuf_8 receiver. At six off-grid points of each arc and edge, the interpolated waveform's arrival at the receiver's output must lie within 5% or 2 ps of the transistor-level chain of the driver and the receiver, or the cell is left out at that corner (`validate/playback.csv`, `playback/playback.md`). The proof stage maps the accumulator `acc4.v` with Yosys onto every unreleased library that holds an inverter, a buffer, a NAND or NOR and dfrtp_1, times its three worst setup paths in OpenSTA, writes and reads back its SDF, and simulates each path as a chain of extracted cells; a cell on a path whose OpenSTA arrival lies more than 10% from the chain's is left out at that corner (`proof/proof.md`). The findings stage then compares every measured cell with the kit's tables at every point of the kit's grid, every dropped step with the shipped table of its family base, and the receiver's arrival with a ramp of each table's slew with its arrival with the ECSM waveform, and writes the points past 5% or 2 ps worst first to `build/SCOPE/findings/` (`kit.csv`, `drift.csv`, `ramp.csv`, `constraint_drift.csv` with each flop constraint at a step against our value at its base, and `findings.md`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
+`flow.toml` names the scopes. `ci` holds clkbuf_8 at both kit corners and a221oi_2, ebufn_4, inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80, with one dropped-supply step per family (tt_025C_1v77 and ss_n40C_1v25), and `full` the eight combinational cells, ebufn_4 and both flops at both corners and all twelve steps (tt_025C_1v79 to 1v74, ss_n40C_1v27 to 1v22). A cell is measured at a step when its family base met the kit median and its grid there met the table bound at every midpoint of the last refinement check. The full scope first refines the kit corners' grids at interval midpoints and writes them at the end of `flow.toml`, where they are committed for every later run. Every measured cell goes into `build/SCOPE/unreleased/`, signoff's reference check reads the kit medians from there, and a cell enters `build/SCOPE/lib/` only when its held-out points, its convergence sample, its kit median, its drop derates, its ECSM playback and, for a flop, its constraints' held-out points and second method meet their bounds. A three-state output's tables are indexed by the external load plus its own pin capacitance, as OpenSTA looks them up, so signoff's arcs check cannot judge them and ebufn_4 stays out of the released libraries on a 'tool:' row. `libs` removes `build/SCOPE/` when it starts, and exits with status 1 when a cell of the scope has no table, OpenSTA's lookup of a three-state output misses its transistor-level run, or a timed path's chain cannot be measured. A wrong setting in `flow.toml`, a wrong `--scope`, a missing netlist or a missing signoff scope file prints one line naming the file and the key and exits with status 2 before anything runs, and a second command on a scope that another process is building ends at once with status 1 (`doc/method.md`, Checks before a run). `oxdroop gate` judges each cell and corner again from the stored figures and checks the libraries and `signoff/pending` against that. The supply sweep (nine points a table in `full`, three in `ci`) writes `build/SCOPE/sweep/`: drop derates per arc point (`derates.csv`), the class table (`classes.csv`) and the drift of the shipped tables from the extracted cells at every step (`drift.csv`). The playback stage then plays every written ECSM waveform into an extracted clkbuf_8 receiver. At six off-grid points of each arc and edge, the interpolated waveform's arrival at the receiver's output must lie within 5% or 2 ps of the transistor-level chain of the driver and the receiver, or the cell is left out at that corner (`validate/playback.csv`, `playback/playback.md`). The proof stage maps the accumulator `acc4.v` with Yosys onto every unreleased library that holds an inverter, a buffer, a NAND or NOR and dfrtp_1, times its three worst setup paths in OpenSTA, writes and reads back its SDF, and simulates each path as a chain of extracted cells; a cell on a path whose OpenSTA arrival lies more than 10% from the chain's is left out at that corner (`proof/proof.md`). The findings stage then compares every measured cell with the kit's tables at every point of the kit's grid, every dropped step with the shipped table of its family base, and the receiver's arrival with a ramp of each table's slew with its arrival with the ECSM waveform, and writes the points past 5% or 2 ps worst first to `build/SCOPE/findings/` (`kit.csv`, `drift.csv`, `ramp.csv`, `constraint_drift.csv` with each flop constraint at a step against our value at its base, and `findings.md`). `doc/results.md` gives the figures of the last runs, and `doc/method.md` the method as built.
 
 ## Adding a kit cell or a scope
 
