@@ -48,7 +48,7 @@ Each step of a sweep family is a corner of its own. `flow.toml` gives the famili
 
 A step is characterised exactly as its family base: the same kit cell, arcs, grid (refined or the kit's), thresholds, held-out seed, convergence sample, second methods and constraint searches. Its runs use the base's deck with the step's supply set on every run, which is also how the sweep sets it. A sweep run at a step's supply and grid point then differs from the step's own run only in its window, which follows the previous point of its block, so the cache serves it only where the two windows agree. The ECSM crossing times are taken at the fractions of the run's own supply, read back from the supply source, and every crossing is read back from the edge and must lie within 0.1% of that fraction of the run's supply.
 
-The steps are characterised after the kit medians. A cell whose family base was not measured, or missed the 10% kit median there, is not measured at the family's steps, because the same netlist and bench make both and the kit ships no table at a step to judge it by. Nor is a cell whose grid at the base missed between points at the last refinement check (a grid with `missed` in `flow.toml`), because a step runs the same grid and has no midpoint check of its own. It stands in `signoff/pending` at each step with the base's figure (`kit median 12.40% at ss_n40C_1v28`, or `midpoint 4.78 ps against 2.00 ps at tt_025C_1v80`). A cell measured at a step is judged there on its held-out points, convergence sample, second methods and constraint tables, with no kit median, and enters that step's library only when they all pass. signoff's reference check reports a step as not applicable.
+The steps are characterised after the kit medians. A cell whose family base was not measured, or missed the 10% kit median there, is not measured at the family's steps, because the same netlist and bench make both and the kit ships no table at a step to judge it by. Nor is a cell whose grid at the base missed between points at the last refinement check (a grid with `missed` in `flow.toml`), because a step runs the same grid and has no midpoint check of its own. It stands in `signoff/pending` at each step with the base's figure (`kit median 12.40% at ss_n40C_1v28`, or `midpoint 206.69 ps against 18.84 ps at ss_n40C_1v28`). A cell measured at a step is judged there on its held-out points, convergence sample, second methods and constraint tables, with no kit median, and enters that step's library only when they all pass. signoff's reference check reports a step as not applicable.
 
 Each step library has its own header. `oxdroop gate` reads the header of every written library back with the project's Liberty parser and fails when the library name, `nom_voltage`, `nom_temperature`, the default and named `operating_conditions` or a `voltage_map` rail differs from the corner by more than 1 nV. It also fails when a step holds figures of a cell that its base left out.
 

@@ -2,50 +2,54 @@
 
 ## Libraries
 
-Every cell of the full scope is measured at both kit corners on the refined grids, except ebufn_4 at ss_n40C_1v28. There four of its three_state_enable runs with A=1 fail as glitches, the output crossing its level more than once (2.128 mV at 95.9 ps, slew 0.01 ns, 0.5 fF), so the cell has no table at that corner (run Z, `oxdroop:miss:small_reversal_before_edge`). A cell is measured at a family's six steps when its base met the 10% kit median. At tt that is every cell but xor2_1, and at ss it is clkbuf_8 alone.
+Every cell of the full scope is measured at both kit corners on the refined grids, except ebufn_4 at ss_n40C_1v28. There four of its three_state_enable runs with A=1 fail as glitches, the output crossing its level more than once (2.128 mV at 95.9 ps, slew 0.01 ns, 0.5 fF), so the cell has no table at that corner (run Z4, `oxdroop:miss:small_reversal_before_edge`). A cell is measured at a family's six steps when its base met the 10% kit median and its grid met the table bound at every midpoint. At tt that is every cell but xor2_1 and fa_1, and at ss it is clkbuf_8 alone.
 
-The product's own `make libs` (run Z) stops in its proof stage at the SDF read-back check and writes no release verdicts. At both kit corners acc4 maps onto xor2_1, whose two arcs from each input give two IOPATHs of the same pins without COND, and the arrivals read back in a second session move by up to 0.0313 ns at tt and 0.219 ns at ss (`oxdroop:proof:sdf_split_arcs`). The verdicts below therefore come from run Z2, which built the full scope from run Z's cache in a copy whose check printed these misses and went on. Run Z2 is a measurement and not the product's build. Its `libs` exits with status 1, for ebufn_4's failed runs and for the proof's chain at the tt steps.
+The product's own `make libs` stops in its proof stage at the SDF read-back check and writes no release verdicts (run Z, `oxdroop:proof:sdf_split_arcs`): at both kit corners acc4 maps onto xor2_1, whose two arcs from each input give two IOPATHs of the same pins without COND, and the arrivals read back in a second session move by up to 0.0313 ns at tt and 0.219 ns at ss. The verdicts below therefore come from run Z4, which built the full scope in a copy whose check printed these misses and went on, and which found the ramp error at the sweep's nine points of each table instead of at every table point. Run Z4 is a measurement and not the product's build. Its `libs` exits with status 1, for ebufn_4's failed runs and for the proof's chain at the tt steps.
 
-clkbuf_8, inv_1, mux2i_1, nand2_1 and nor2_1 are released at tt_025C_1v80, and clkbuf_8 alone at ss_n40C_1v28. The gate of run Z2 gave each left-out cell the figures below, and each stands in `signoff/pending` with them.
+a221oi_2, clkbuf_8, inv_1, mux2i_1, nand2_1 and nor2_1 are released at tt_025C_1v80, and clkbuf_8 alone at ss_n40C_1v28. The gate of run Z4 gave each left-out cell the figures below, and each stands in `signoff/pending` with them.
 
 | Cell | tt_025C_1v80 | tt steps (1v79 to 1v74) | ss_n40C_1v28 | ss steps (1v27 to 1v22) |
 |---|---|---|---|---|
 | clkbuf_8 | released | released at five, playback 100.03 ps against 57.21 ps at 1v76 | released | released at all six |
-| a221oi_2 | midpoint 4.78 ps against 2.00 ps | released at 1v78 to 1v75, held-out 2.47 ps against 2.01 ps at 1v79 and 2.75 ps against 2.00 ps at 1v74 | kit median 10.38%, playback 48.24 ps against 46.89 ps | not measured |
-| mux2i_1 | released | released at four, playback 79.84 ps against 34.39 ps at 1v78 and 33.74 ps against 31.52 ps at 1v76 | kit median 14.13% | not measured |
-| fa_1 | playback 95.42 ps against 59.61 ps | released at 1v78, 1v77, 1v75 and 1v74, playback 95.06 ps against 49.48 ps at 1v79 and 127.58 ps against 56.94 ps at 1v76 | kit median 20.92% | not measured |
+| a221oi_2 | released | released at all six | kit median 10.39% | not measured |
+| mux2i_1 | released | released at 1v77, 1v75 and 1v74, playback 22.36 ps against 21.56 ps at 1v79, 79.84 ps against 34.39 ps at 1v78 and 27.96 ps against 24.59 ps at 1v76 | kit median 14.49% | not measured |
+| fa_1 | kit median 10.37%, playback 95.42 ps against 59.61 ps | not measured | kit median 20.19% | not measured |
 | ebufn_4 | tool: three-state output | tool: three-state output at all six, and playback 52.88 ps against 28.39 ps at 1v76 | not measured | not measured |
 | inv_1 | released | proof path at all six | kit median 31.08%, convergence 1.049 ps against 1.031 ps | not measured |
 | nand2_1 | released | released at five, playback 94.21 ps against 73.37 ps at 1v78 | kit median 25.76% | not measured |
 | nor2_1 | released | proof path at all six | kit median 23.11%, fit residual 0.00337 (limit 0.001) | not measured |
 | xor2_1 | kit median 10.92% | not measured | kit median 17.24% | not measured |
-| sdfrtp_1 | constraint held-out 15.44 ps against 2.00 ps | constraint held-out at all six | kit median 18.21%, constraint held-out 27.67 ps against 6.17 ps | not measured |
-| dfrtp_1 | constraint held-out 112.43 ps against 17.66 ps, midpoint 11.56 ps against 11.39 ps | constraint held-out and proof path at all six | kit median 19.60%, constraint held-out 351.12 ps against 62.64 ps | not measured |
+| sdfrtp_1 | constraint held-out 15.44 ps against 2.00 ps | constraint held-out at all six | kit median 18.38%, constraint held-out 27.67 ps against 6.17 ps | not measured |
+| dfrtp_1 | constraint held-out 112.43 ps against 17.66 ps | constraint held-out and proof path at all six | kit median 19.60%, constraint held-out 351.12 ps against 62.64 ps | not measured |
+
+The transition tables take the largest transition over the side states (`method.md`, "Side states"). That raises fa_1's kit median at tt to 10.37%, over the bound, where the transition of the state of the largest delay gave 9.45% (run Z2), so fa_1 is not measured at the tt steps. mux2i_1's misses at 1v79 and at 1v76 lie at slow slews into light loads (A0 to Y fall at slew 1.17 ns and 4.33 fF, A1 to Y fall at 1.26 ns and 5.19 fF), where the waveform of the state of the largest transition, moved to the largest delay, arrives 5.2% and 5.7% after the chain. Both stand in `signoff/pending` as `oxdroop:miss:largest_transition_state`.
 
 The flops' constraint held-out worst at each tt step is given per step under "Dropped-supply libraries". The proof path is path 1 of acc4, from _74_ to _75_, which at every tt step runs through two nor2_1 cells whose other inputs follow nets of the same path. Its transistor-level chain never sees a fall edge at D (0.000 V at the clock edge and at the end), so the gate leaves out the cells on the path, dfrtp_1, inv_1 and nor2_1 (`oxdroop:proof:reconvergent_path`). The playback misses at the steps all lie at heavy loads and fast slews (`oxdroop:miss:playback_heavy_load`).
 
-The ci scope (run K5) builds clkbuf_8 at both kit corners, a221oi_2, ebufn_4, inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80, and the steps tt_025C_1v77 (clkbuf_8 and a221oi_2) and ss_n40C_1v25 (clkbuf_8). Its gate released clkbuf_8 at all four corners, inv_1 and nand2_1 at tt_025C_1v80 and a221oi_2 at tt_025C_1v77. It left out a221oi_2 (midpoint 4.78 ps against 2.00 ps), dfrtp_1 (constraint held-out 112.43 ps against 17.66 ps, midpoint 11.56 ps against 11.39 ps) and ebufn_4 (tool: three-state output) at tt_025C_1v80, with the same figures as the full scope. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at every corner and step, with a datasheet for each.
+The ci scope (run K6) builds clkbuf_8 at both kit corners, a221oi_2, ebufn_4, inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80, and the steps tt_025C_1v77 (clkbuf_8 and a221oi_2) and ss_n40C_1v25 (clkbuf_8). Its gate released clkbuf_8 at all four corners, a221oi_2, inv_1 and nand2_1 at tt_025C_1v80 and a221oi_2 at tt_025C_1v77. It left out dfrtp_1 (constraint held-out 112.43 ps against 17.66 ps) and ebufn_4 (tool: three-state output) at tt_025C_1v80. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at every corner and step, with a datasheet for each.
 
 ## Dropped-supply libraries
 
-Each step has a library of its own. The table gives the cells written in each step library of run Z2 and the held-out worst over their tables, which is the point with the largest share of its bound (run Z). The last two columns count the items of signoff's arcs check on the unreleased step libraries (run S13) and on the released ones (run S14).
+Each step has a library of its own. The table gives the cells written in each step library of run Z4 and the held-out worst over their tables, which is the point with the largest share of its bound.
 
-| Step | Cells written | Held-out worst | signoff arcs, unreleased (S13) | signoff arcs, released (S14) |
-|---|---|---|---|---|
-| tt_025C_1v79 | clkbuf_8, mux2i_1, nand2_1 | 16.3 ps against 33.8 ps (mux2i_1 A0 to Y cell_fall at slew 1.18 ns, load 45.0 fF) | 279 of 279 | 62 of 62 |
-| tt_025C_1v78 | a221oi_2, clkbuf_8, fa_1 | 6.07 ps against 11.6 ps (fa_1 B to SUM fall_transition at slew 1.23 ns, load 39.6 fF) | 279 of 279 | 141 of 141 |
-| tt_025C_1v77 | a221oi_2, clkbuf_8, fa_1, mux2i_1, nand2_1 | 1.43 ps against 2.87 ps (a221oi_2 B1 to Y cell_fall at slew 0.0823 ns, load 1.04 fF) | 279 of 279 | 194 of 194 |
-| tt_025C_1v76 | a221oi_2, nand2_1 | 14.3 ps against 30.5 ps (a221oi_2 B1 to Y cell_fall at slew 1.24 ns, load 73.2 fF) | 279 of 279 | 75 of 75 |
-| tt_025C_1v75 | a221oi_2, clkbuf_8, fa_1, mux2i_1, nand2_1 | 19.0 ps against 38.3 ps (nand2_1 A to Y fall_transition at slew 1.17 ns, load 92.5 fF) | 279 of 279 | 194 of 194 |
-| tt_025C_1v74 | clkbuf_8, fa_1, mux2i_1, nand2_1 | 4.76 ps against 11.8 ps (clkbuf_8 A to X cell_rise at slew 0.510 ns, load 1.07 fF) | 279 of 279 | 137 of 137 |
-| ss_n40C_1v27 | clkbuf_8 | 6.09 ps against 36.1 ps (A to X fall_transition at slew 4.65 ns, load 299 fF) | 9 of 9 | 9 of 9 |
-| ss_n40C_1v26 | clkbuf_8 | 1.65 ps against 17.8 ps (A to X fall_transition at slew 0.183 ns, load 112 fF) | 9 of 9 | 9 of 9 |
-| ss_n40C_1v25 | clkbuf_8 | 2.20 ps against 7.61 ps (A to X rise_transition at slew 1.38 ns, load 2.99 fF) | 9 of 9 | 9 of 9 |
-| ss_n40C_1v24 | clkbuf_8 | 6.11 ps against 44.7 ps (A to X fall_transition at slew 4.81 ns, load 341 fF) | 9 of 9 | 9 of 9 |
-| ss_n40C_1v23 | clkbuf_8 | 8.15 ps against 33.9 ps (A to X fall_transition at slew 0.0210 ns, load 236 fF) | 9 of 9 | 9 of 9 |
-| ss_n40C_1v22 | clkbuf_8 | 7.23 ps against 31.4 ps (A to X fall_transition at slew 2.20 ns, load 202 fF) | 9 of 9 | 9 of 9 |
+| Step | Cells written | Held-out worst |
+|---|---|---|
+| tt_025C_1v79 | a221oi_2, clkbuf_8, nand2_1 | 12.6 ps against 25.7 ps (a221oi_2 B2 to Y cell_fall at slew 1.28 ns, load 60.5 fF) |
+| tt_025C_1v78 | a221oi_2, clkbuf_8 | 3.76 ps against 9.40 ps (a221oi_2 B1 to Y cell_fall at slew 0.824 ns, load 8.43 fF) |
+| tt_025C_1v77 | a221oi_2, clkbuf_8, mux2i_1, nand2_1 | 1.43 ps against 2.87 ps (a221oi_2 B1 to Y cell_fall at slew 0.0823 ns, load 1.04 fF) |
+| tt_025C_1v76 | a221oi_2, nand2_1 | 14.3 ps against 30.5 ps (a221oi_2 B1 to Y cell_fall at slew 1.24 ns, load 73.2 fF) |
+| tt_025C_1v75 | a221oi_2, clkbuf_8, mux2i_1, nand2_1 | 19.0 ps against 38.3 ps (nand2_1 A to Y fall_transition at slew 1.17 ns, load 92.5 fF) |
+| tt_025C_1v74 | a221oi_2, clkbuf_8, mux2i_1, nand2_1 | 15.6 ps against 30.9 ps (a221oi_2 B1 to Y cell_fall at slew 1.31 ns, load 69.0 fF) |
+| ss_n40C_1v27 | clkbuf_8 | 6.09 ps against 36.1 ps (A to X fall_transition at slew 4.65 ns, load 299 fF) |
+| ss_n40C_1v26 | clkbuf_8 | 1.65 ps against 17.8 ps (A to X fall_transition at slew 0.183 ns, load 112 fF) |
+| ss_n40C_1v25 | clkbuf_8 | 2.20 ps against 7.61 ps (A to X rise_transition at slew 1.38 ns, load 2.99 fF) |
+| ss_n40C_1v24 | clkbuf_8 | 6.11 ps against 44.7 ps (A to X fall_transition at slew 4.81 ns, load 341 fF) |
+| ss_n40C_1v23 | clkbuf_8 | 8.15 ps against 33.9 ps (A to X fall_transition at slew 0.0210 ns, load 236 fF) |
+| ss_n40C_1v22 | clkbuf_8 | 7.23 ps against 31.4 ps (A to X fall_transition at slew 2.20 ns, load 202 fF) |
 
-The unreleased step libraries hold every cell measured there: ten at each tt step and clkbuf_8 at each ss step. signoff's scope file of these libraries lists nine cells and leaves out ebufn_4, because its arcs check puts the whole load index on a three-state output. Run S13 passed all 1,728 arcs items, among them 34 of sdfrtp_1 and 24 of dfrtp_1 at each tt step with every constraint kind at its point. Its liberty check passed 222 of 276 items. At each tt step it passed 30 of 31 and failed the listing item, because ebufn_4 is in the library and not in the scope's list. At each ss step it passed 7 of 15 and failed the eight listed cells that are not measured there.
+signoff's arcs check was last run on the step libraries of run Z (run S13 on the unreleased ones and run S14 on the released ones), whose transition tables took the state of the largest delay. It was not run on those of run Z4. What follows gives those runs.
+
+The unreleased step libraries of run Z hold every cell measured there: ten at each tt step and clkbuf_8 at each ss step. signoff's scope file of these libraries lists nine cells and leaves out ebufn_4, because its arcs check puts the whole load index on a three-state output. Run S13 passed all 1,728 arcs items, among them 34 of sdfrtp_1 and 24 of dfrtp_1 at each tt step with every constraint kind at its point. Its liberty check passed 222 of 276 items. At each tt step it passed 30 of 31 and failed the listing item, because ebufn_4 is in the library and not in the scope's list. At each ss step it passed 7 of 15 and failed the eight listed cells that are not measured there.
 
 Run S14 judged the released libraries of both kit corners and all twelve steps. Its arcs check passed 955 of 955 items, 89 of them at tt_025C_1v80 and 9 at ss_n40C_1v28. Its liberty check passed 158 of 278 items, and each of the 120 others is the presence item of a left-out cell, which `signoff/pending` lists, so the check stands OPEN. Its reference check passed both kit corners (5.48% over 3,708 entries at tt_025C_1v80, where inv_1 is furthest at 9.11%, and 8.75% over 252 entries at ss_n40C_1v28) and compared no step, because the kit ships no table at a step.
 
@@ -60,42 +64,39 @@ sdfrtp_1 and dfrtp_1 are measured at every tt step. Their delay and slew tables 
 | tt_025C_1v75 | 116.07 ps against 24.02 ps (RESET_B pulse) | 70.40 ps against 8.34 ps (CLK pulse, rise) |
 | tt_025C_1v74 | 24.61 ps against 7.80 ps (recovery) | 90.15 ps against 23.84 ps (CLK pulse, fall) |
 
-ebufn_4 is measured at every tt step and left out at each on its 'tool:' row. It is not measured at the ss steps, because its base has no table. Every other cell but clkbuf_8 misses its kit median at ss_n40C_1v28 and is not measured at its steps.
+ebufn_4 is measured at every tt step and left out at each on its 'tool:' row. It is not measured at the ss steps, because its base has no table. Every other cell but clkbuf_8 misses its kit median at ss_n40C_1v28 and is not measured at its steps, and fa_1 and xor2_1 miss it at tt_025C_1v80 and are not measured at the tt steps (run Z4).
 
-In the ci scope (run K5), tt_025C_1v77 holds a221oi_2 and clkbuf_8 and ss_n40C_1v25 holds clkbuf_8, with the same held-out points and figures as run Z.
+In the ci scope (run K6), tt_025C_1v77 holds a221oi_2 and clkbuf_8 and ss_n40C_1v25 holds clkbuf_8, with the same held-out points and figures as run Z4.
 
 ## Grid refinement
 
-Run Z's refine stage checked the committed grids of both kit corners again, as every full run does. Its first check covered all 22 cells and corners and split 15 grids. The second check split two more, fa_1's B to SUM at tt and inv_1's A to Y at ss, each then at its third pass. The third check split none. The stage ran 32,737 transients. Run R4 ran the stage alone from run Z's cache on the grids that run Z wrote. It made one check of all 22 cells and corners with 25,423 transients, split none, and wrote the grids committed in `flow.toml` with each grid's remaining miss.
+Run Z3 is the product's `make libs` on the tables that take each table's own slowest state. Its refine stage checked the committed grids of both kit corners again, as every full run does. Its first check covered all 22 cells and corners (26,933 transients) and split two grids, mux2i_1's A0 to Y at ss, then at its third pass, and sdfrtp_1's RESET_B to Q at ss, then at its second. Its second check (808 transients) split none, and the stage wrote the grids committed in `flow.toml` with each grid's remaining miss. Run Z3 was stopped after its refine stage, and run Z4, which built the full scope from the same code, made one check of all 22 cells and corners on those grids (27,053 transients) and split none.
 
-Of the 56 grids of the two kit corners (one per cell, corner, output and related pin), 45 hold more points than the kit's: 30 on the slew axis alone, 2 on the load axis alone and 13 on both. The other eleven are fa_1's six grids at ss, ebufn_4's A to Z grid at ss and the clock-to-Q grids of both flops at both corners. Every point of a grid is run in every side state of its arcs, so the transients of one pass over a cell's tables compare as below (the committed grids of run R4 against the kit's).
+Of the 56 grids of the two kit corners (one per cell, corner, output and related pin), 45 hold more points than the kit's: 30 on the slew axis alone, 2 on the load axis alone and 13 on both. The other eleven are fa_1's six grids at ss, ebufn_4's A to Z grid at ss and the clock-to-Q grids of both flops at both corners. Every point of a grid is run in every side state of its arcs, so the transients of one pass over a cell's tables compare as below (the committed grids against the kit's).
 
 | Cell | tt_025C_1v80, kit grid | refined | ss_n40C_1v28, kit grid | refined |
 |---|---|---|---|---|
 | clkbuf_8 | 49 | 63 | 49 | 63 |
 | a221oi_2 | 1,029 | 2,859 | 1,029 | 2,586 |
-| mux2i_1 | 294 | 434 | 294 | 490 |
+| mux2i_1 | 294 | 434 | 294 | 518 |
 | fa_1 | 882 | 1,266 | 882 | 882 |
 | ebufn_4 | 245 | 420 | 245 | 357 |
 | inv_1 | 49 | 132 | 49 | 120 |
 | nand2_1 | 98 | 231 | 98 | 161 |
 | nor2_1 | 98 | 221 | 98 | 154 |
 | xor2_1 | 196 | 280 | 196 | 322 |
-| sdfrtp_1 | 294 | 356 | 294 | 308 |
+| sdfrtp_1 | 294 | 356 | 294 | 322 |
 | dfrtp_1 | 147 | 209 | 147 | 175 |
 
 The median added slew is 0.467 ns at tt and 0.427 ns at ss, each the midpoint of a kit interval. Every one of the 26 refined grids at tt holds 1.075 ns, between the kit's last two slews. The largest grids are a221oi_2's B1 at ss (20 by 17) and A1 at tt (19 by 16), split three times at the fastest slews and lightest loads.
 
-In run R4's last check, four grids still miss a midpoint by more than the table bound after their third pass. The ebufn_4 grid at ss also holds the three_state_enable arc, whose runs failed there, so that arc was not judged.
+In run Z4's check, one grid still misses a midpoint by more than the table bound after its third pass. The ebufn_4 grid at ss also holds the three_state_enable arc, whose runs failed there, so that arc was not judged.
 
 | Cell | Corner | Arc and table | Midpoints past the bound | Worst midpoint (slew, load) | Error against the bound |
 |---|---|---|---|---|---|
 | ebufn_4 | ss | TE_B to Z three_state_disable cell_fall | 7 | 0.452 ns, 0.5 fF outside the cell | 206.69 ps against 18.84 ps |
-| a221oi_2 | tt | A2 to Y fall_transition | 9 | 0.0381 ns, 0.5 fF | 4.78 ps against 2.00 ps |
-| a221oi_2 | tt | A1 to Y fall_transition | 20 | 0.0343 ns, 0.5 fF | 4.50 ps against 2.00 ps |
-| dfrtp_1 | tt | RESET_B to Q clear fall_transition | 1 | 1.5 ns, 40.2 fF | 11.56 ps against 11.39 ps |
 
-a221oi_2 at tt is left out for its midpoint alone, since its kit median and held-out points pass. dfrtp_1 at tt is also left out for its constraint held-out points, and ebufn_4 has no table at ss. ebufn_4's disable midpoint sits on the step in the 1-to-Z delay between slews 0.427 and 0.478 ns, where the simulated value is 376.8 ps and the table gives 170.1 ps at every load (`oxdroop:midpoint:ebufn_4/ss_n40C_1v28`). Five more grids end their third pass inside the table bound but past half of it: sdfrtp_1's RESET_B to Q at tt (11.31 ps against 11.84 ps), fa_1's B to SUM at tt (5.13 ps against 5.69 ps), a221oi_2's B1 at ss (2.00 ps against 2.46 ps) and C1 at ss (3.71 ps against 4.99 ps), and fa_1's B to COUT at tt (1.31 ps against 2.00 ps).
+ebufn_4's disable midpoint sits on the step in the 1-to-Z delay between slews 0.427 and 0.478 ns, where the simulated value is 376.8 ps and the table gives 170.1 ps at every load (`oxdroop:midpoint:ebufn_4/ss_n40C_1v28`). Every grid of a221oi_2 meets the bound at every midpoint, the worst at 0.50 of it at tt. Two grids end their third pass inside the table bound but past half of it: sdfrtp_1's RESET_B to Q at tt (4.11 ps against 5.89 ps) and dfrtp_1's RESET_B to Q at tt (4.06 ps against 6.30 ps), both clear fall_transition.
 
 ## Three-state buffer
 
@@ -292,29 +293,29 @@ The largest hold derate of each flop is a hold that shrinks under sag. The ci sc
 
 ## Agreement with the kit
 
-Median of abs(own - kit) / abs(kit) over the delay and transition entries, per cell and corner, from signoff's reference check on the unreleased libraries of run Z (`kit_medians.csv`). The check compares at our own grid points with the kit's table interpolated there, so a refined grid gives more entries. ebufn_4's figure is taken over the project's own rows at equal external load (`reference/three_state.tt_025C_1v80.csv`), because signoff pairs a three-state output's entries by the written index, which gives 10.51% over 504 entries. ebufn_4 has no ss figure, because it was not measured at ss in run Z. The flops' figures cover their clock-to-Q and clear tables. The bound is 10%.
+Median of abs(own - kit) / abs(kit) over the delay and transition entries, per cell and corner, from signoff's reference check on the unreleased libraries of run Z4 (`kit_medians.csv`). The check compares at our own grid points with the kit's table interpolated there, so a refined grid gives more entries. ebufn_4's figure is taken over the project's own rows at equal external load (`reference/three_state.tt_025C_1v80.csv`), because signoff pairs a three-state output's entries by the written index, which gives 10.51% over 504 entries. ebufn_4 has no ss figure, because it was not measured at ss in run Z4. The flops' figures cover their clock-to-Q and clear tables. The bound is 10%.
 
 | Cell | Entries, tt | tt_025C_1v80 | Entries, ss | ss_n40C_1v28 |
 |---|---|---|---|---|
 | clkbuf_8 | 252 | 3.32% | 252 | 8.75% |
-| a221oi_2 | 2,756 | 7.49% | 2,616 | 10.38% |
-| mux2i_1 | 1,120 | 4.36% | 1,288 | 14.13% |
-| fa_1 | 2,532 | 9.45% | 1,764 | 20.92% |
+| a221oi_2 | 2,756 | 8.08% | 2,616 | 10.39% |
+| mux2i_1 | 1,120 | 6.09% | 1,344 | 14.49% |
+| fa_1 | 2,532 | 10.37% | 1,764 | 20.19% |
 | ebufn_4 | 588 | 4.73% | | not measured |
 | inv_1 | 528 | 9.11% | 480 | 31.08% |
 | nand2_1 | 924 | 7.60% | 644 | 25.76% |
 | nor2_1 | 884 | 7.81% | 616 | 23.11% |
 | xor2_1 | 1,120 | 10.92% | 1,288 | 17.24% |
-| sdfrtp_1 | 356 | 5.55% | 308 | 18.21% |
-| dfrtp_1 | 356 | 3.80% | 322 | 19.60% |
+| sdfrtp_1 | 356 | 5.26% | 322 | 18.38% |
+| dfrtp_1 | 356 | 4.38% | 322 | 19.60% |
 
-At tt every cell meets the bound but xor2_1, and our tables are slower than the kit's at the median for every cell, by 0.45% (clkbuf_8) to 10.92% (xor2_1). At ss only clkbuf_8 meets it. Over the eight tables of ebufn_4 the median runs from 2.80% (three_state_enable rise_transition) to 14.42% (three_state_enable cell_fall).
+At tt every cell meets the bound but xor2_1 and fa_1, and our tables are slower than the kit's at the median for every cell, by 0.45% (clkbuf_8) to 10.92% (xor2_1). At ss only clkbuf_8 meets it. Over the eight tables of ebufn_4 the median runs from 2.80% (three_state_enable rise_transition) to 14.42% (three_state_enable cell_fall).
 
 The flops' constraint tables are compared apart, as signoff's goal figure (`constraint_medians.csv`, run Z). sdfrtp_1's 135 entries lie 7.49% from the kit's at tt and 19.90% at ss, and dfrtp_1's 63 entries 12.60% and 17.73%. Over both flops signoff gives 8.5505% at tt and 18.823% at ss, with no bound. The side study in `side_study.md` gives the medians of a C-only extraction and of the kit's schematic netlist beside these for clkbuf_8 and a221oi_2.
 
 ## Held-out gate
 
-Six off-grid points per arc, drawn with seed 1808 strictly inside the refined grid's intervals, are simulated in every side state and compared with the bilinear interpolation of the table. The bound is 5% of the simulated value or 2 ps, whichever is larger. No point at either kit corner is past its bound. The point of each cell and corner closest to its bound, as error against bound (run Z, `validate/heldout.csv`):
+Six off-grid points per arc, drawn with seed 1808 strictly inside the refined grid's intervals, are simulated in every side state and compared with the bilinear interpolation of the table. The bound is 5% of the simulated value or 2 ps, whichever is larger. No point at either kit corner or at any step is past its bound. The point of each cell and corner closest to its bound, as error against bound (run Z4, `validate/heldout.csv`):
 
 | Cell | Corner | Error against bound | Where |
 |---|---|---|---|
@@ -330,26 +331,26 @@ Six off-grid points per arc, drawn with seed 1808 strictly inside the refined gr
 | sdfrtp_1 | tt | 1.33 / 2.00 ps | RESET_B to Q clear fall_transition, slew 0.359 ns, load 1.04 fF |
 | dfrtp_1 | tt | 2.15 / 4.41 ps | RESET_B to Q clear fall_transition, slew 0.981 ns, load 6.40 fF |
 | clkbuf_8 | ss | 14.64 / 53.82 ps | A to X cell_rise, slew 1.23 ns, load 10.0 fF |
-| a221oi_2 | ss | 2.46 / 4.43 ps | C1 to Y fall_transition, slew 0.181 ns, load 14.7 fF |
-| mux2i_1 | ss | 1.38 / 6.42 ps | S to Y (negative_unate) fall_transition, slew 0.297 ns, load 4.85 fF |
+| a221oi_2 | ss | 34.73 / 71.45 ps | A2 to Y cell_fall, slew 2.74 ns, load 15.4 fF |
+| mux2i_1 | ss | 14.25 / 35.50 ps | A1 to Y rise_transition, slew 3.73 ns, load 1.67 fF |
 | fa_1 | ss | 5.94 / 24.29 ps | A to COUT fall_transition, slew 0.129 ns, load 11.6 fF |
 | inv_1 | ss | 14.98 / 71.41 ps | A to Y cell_fall, slew 2.26 ns, load 32.0 fF |
 | nand2_1 | ss | 17.46 / 72.46 ps | B to Y fall_transition, slew 3.95 ns, load 79.7 fF |
 | nor2_1 | ss | 14.49 / 53.13 ps | B to Y cell_fall, slew 2.08 ns, load 11.7 fF |
 | xor2_1 | ss | 22.20 / 118.03 ps | A to X (negative_unate) cell_fall, slew 4.01 ns, load 26.6 fF |
-| sdfrtp_1 | ss | 18.71 / 71.83 ps | RESET_B to Q clear cell_fall, slew 0.0165 ns, load 29.3 fF |
-| dfrtp_1 | ss | 2.36 / 16.81 ps | RESET_B to Q clear fall_transition, slew 0.155 ns, load 16.8 fF |
+| sdfrtp_1 | ss | 14.33 / 31.82 ps | RESET_B to Q clear fall_transition, slew 0.0165 ns, load 60.3 fF |
+| dfrtp_1 | ss | 7.16 / 45.90 ps | RESET_B to Q clear fall_transition, slew 3.76 ns, load 93.3 fF |
 
-The only held-out points of run Z past their bound lie at two tt steps, both on a221oi_2's A2 to Y fall_transition at the fastest slews and lightest loads (slew 0.0203 ns and load 1.08 fF at tt_025C_1v79, slew 0.0216 ns and load 0.53 fF at tt_025C_1v74). Their figures are under "Libraries". The flops' constraint tables have held-out points of their own (`validate/constraint_heldout.csv`).
+The flops' constraint tables have held-out points of their own (`validate/constraint_heldout.csv`).
 
 ## Convergence sample
 
-The four corner points of every table are rerun in their slowest side state with half the maximum step and reltol divided by ten (1e-5). Delay and transition must agree within 0.2% or 0.1 ps. Every point of run Z passed, at both kit corners and every step, except one of inv_1 at ss. Its A to Y fall_transition at a 5 ns slew into 0.5 fF differs by 1.049 ps against a bound of 1.031 ps. The step bound, max(ramp, transition)/25, is longest there, and the miss stands in `signoff/pending` as a method miss. The point of each cell and corner closest to its bound (run Z, `validate/convergence.csv`):
+The four corner points of every table are rerun in the side state slowest for that table with half the maximum step and reltol divided by ten (1e-5). Delay and transition must agree within 0.2% or 0.1 ps. Every point of run Z4 passed, at both kit corners and every step, except one of inv_1 at ss. Its A to Y fall_transition at a 5 ns slew into 0.5 fF differs by 1.049 ps against a bound of 1.031 ps. The step bound, max(ramp, transition)/25, is longest there, and the miss stands in `signoff/pending` as a method miss. The point of each cell and corner closest to its bound (run Z4, `validate/convergence.csv`):
 
 | Cell | Corner | Difference against bound | Where |
 |---|---|---|---|
 | clkbuf_8 | tt | 0.383 / 1.693 ps | A to X fall_transition, slew 0.01 ns, load 909 fF |
-| a221oi_2 | tt | 0.448 / 1.105 ps | A2 to Y fall_transition, slew 1.5 ns, load 96.1 fF |
+| a221oi_2 | tt | 0.401 / 1.006 ps | C1 to Y fall_transition, slew 1.5 ns, load 96.1 fF |
 | mux2i_1 | tt | 0.049 / 0.100 ps | S to Y (positive_unate) fall_transition, slew 1.5 ns, load 0.5 fF |
 | fa_1 | tt | 0.072 / 0.112 ps | A to COUT rise_transition, slew 1.5 ns, load 0.5 fF |
 | ebufn_4 | tt | 0.051 / 0.139 ps | A to Z rise_transition, slew 1.5 ns, load 0.5 fF outside the cell |
@@ -357,12 +358,12 @@ The four corner points of every table are rerun in their slowest side state with
 | nand2_1 | tt | 0.169 / 0.326 ps | A to Y fall_transition, slew 1.5 ns, load 0.5 fF |
 | nor2_1 | tt | 0.143 / 0.302 ps | A to Y fall_transition, slew 1.5 ns, load 0.5 fF |
 | xor2_1 | tt | 0.156 / 0.330 ps | A to X (negative_unate) fall_transition, slew 1.5 ns, load 0.5 fF |
-| sdfrtp_1 | tt | 0.022 / 0.100 ps | CLK to Q rise_transition, slew 1.5 ns, load 0.5 fF |
+| sdfrtp_1 | tt | 0.381 / 1.698 ps | CLK to Q fall_transition, slew 0.01 ns, load 183 fF |
 | dfrtp_1 | tt | 0.035 / 0.132 ps | RESET_B to Q clear fall_transition, slew 1.5 ns, load 0.5 fF |
 | clkbuf_8 | ss | 0.097 / 0.259 ps | A to X fall_transition, slew 5 ns, load 0.5 fF |
 | a221oi_2 | ss | 1.388 / 1.824 ps | C1 to Y fall_transition, slew 5 ns, load 42.7 fF |
-| mux2i_1 | ss | 0.632 / 0.965 ps | A0 to Y fall_transition, slew 5 ns, load 0.5 fF |
-| fa_1 | ss | 5.219 / 9.295 ps | A to SUM (positive_unate) cell_fall, slew 0.01 ns, load 97.7 fF |
+| mux2i_1 | ss | 1.191 / 1.488 ps | A0 to Y rise_transition, slew 5 ns, load 0.5 fF |
+| fa_1 | ss | 1.475 / 2.417 ps | CIN to COUT fall_transition, slew 0.01 ns, load 98.4 fF |
 | inv_1 | ss | **1.049 / 1.031 ps** | A to Y fall_transition, slew 5 ns, load 0.5 fF |
 | nand2_1 | ss | 1.020 / 1.048 ps | B to Y rise_transition, slew 5 ns, load 0.5 fF |
 | nor2_1 | ss | 1.288 / 1.419 ps | B to Y rise_transition, slew 5 ns, load 0.5 fF |
@@ -447,25 +448,25 @@ ebufn_4's ss figures are taken over 64 entries instead of 72, because the two fa
 
 The findings stage compares every measured cell with the kit's tables at every point of the kit's grid, and every dropped step of the sweep with the shipped table of its family base (`method.md`). A finding is a point past 5% or 2 ps, and its error is the kit's value less ours, negative where the kit is optimistic. The ramp kind compares a ramp of the table's slew with the ECSM waveform, both played into the playback receiver (see "ECSM playback").
 
-In the ci scope (run K5), 1,650 of the 2,809 compared points of the kit's grids are findings, 1,387 of them optimistic, and 661 of the 972 drift points at the six steps of each family, 643 of them optimistic. The ramp error adds 5 findings over 123 points, all of them optimistic. Per cell and corner, with the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
+In the ci scope (run K6), 1,699 of the 2,809 compared points of the kit's grids are findings, 1,436 of them optimistic, and 671 of the 972 drift points at the six steps of each family, 653 of them optimistic. The ramp error adds 7 findings over 123 points, all of them optimistic. Per cell and corner, with the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
 
 | Cell | Corner | Findings | Compared | Median rise | Median fall |
 |---|---|---|---|---|---|
-| a221oi_2 | tt_025C_1v80 | 660 | 980 | -6.78% | -6.91% |
+| a221oi_2 | tt_025C_1v80 | 707 | 980 | -6.82% | -7.80% |
 | clkbuf_8 | tt_025C_1v80 | 42 | 196 | 1.95% | -3.20% |
 | clkbuf_8 | ss_n40C_1v28 | 151 | 196 | 15.87% | 6.57% |
-| dfrtp_1 | tt_025C_1v80 | 187 | 357 | -15.65% | -2.26% |
+| dfrtp_1 | tt_025C_1v80 | 189 | 357 | -15.65% | -2.76% |
 | ebufn_4 | tt_025C_1v80 | 268 | 492 | 2.94% | -9.63% |
 | inv_1 | tt_025C_1v80 | 110 | 196 | -21.46% | 1.69% |
 | nand2_1 | tt_025C_1v80 | 232 | 392 | -15.95% | -3.16% |
 
-Each row is the same as the full scope's row of that cell and corner (run Z2). Run K5's datasheets give each cell's count and worst finding of every kind. For a221oi_2 at tt_025C_1v80 there are 660 kit findings, and the worst is its C1 to Y rise_transition at slew 0.122 ns and load 96.1 fF, 1,618.62 ps in the kit against 1,841.95 ps, 12.12% optimistic. The stage took 0.7 s of run K5.
+Run K6's datasheets give each cell's count and worst finding of every kind. For a221oi_2 at tt_025C_1v80 there are 707 kit findings, and the worst is its C1 to Y rise_transition at slew 0.122 ns and load 96.1 fF, 1,618.62 ps in the kit against 1,853.64 ps, 12.68% optimistic. The stage took 0.7 s of run K5.
 
 ### Full scope
 
-The full scope's findings come from run Z2. Run Z, the product's `make libs`, stops at the proof's SDF read-back check before the findings are written (see "Proof"). Run Z2 repeated the build from run Z's cache with that check printing its misses instead of stopping, and its findings are those of run Z's libraries and sweep.
+The full scope's findings come from run Z4. The product's `make libs` stops at the proof's SDF read-back check before the findings are written (see "Proof"). Run Z4 built the full scope with that check printing its misses instead of stopping, and found the ramp error at the sweep's nine points of each table instead of at every table point.
 
-In run Z2, 9,424 of the 13,040 compared points of the kit's grids are findings, 6,091 of them optimistic, and 11,519 of the 14,208 drift points at the twelve steps, 9,347 of them optimistic. The ramp error is found at every point of every written table at every corner and step, and gives 2,421 findings over 42,141 points, 2,136 of them optimistic. No arc or table is on one side only. ebufn_4 has no table at ss_n40C_1v28, where four of its enable runs fail as glitches (`oxdroop:miss:small_reversal_before_edge`), and it has no kit or ramp points there. Its drift at the ss steps comes from the sweep and is counted. The ten worst of each kind, by absolute error (run Z2):
+In run Z4, 9,655 of the 13,040 compared points of the kit's grids are findings, 6,347 of them optimistic, and 11,639 of the drift points at the twelve steps, 9,496 of them optimistic. The ramp error gives 206 findings at the sweep's points, 198 of them optimistic. No arc or table is on one side only. ebufn_4 has no table at ss_n40C_1v28, where four of its enable runs fail as glitches (`oxdroop:miss:small_reversal_before_edge`), and it has no kit or ramp points there. Its drift at the ss steps comes from the sweep and is counted. The ten worst kit and drift points, by absolute error (run Z4), and the ten worst ramp points of run Z2, which found the ramp error at every point of every written table (2,421 findings over 42,141 points) with the transition tables of the state of the largest delay:
 
 | Cell | Arc | Table | Corner | Point | Extracted (ps) | Kit (ps) | Error (ps) | Error | Past in table |
 |---|---|---|---|---|---|---|---|---|---|
@@ -476,18 +477,18 @@ In run Z2, 9,424 of the 13,040 compared points of the kit's grids are findings, 
 | inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 5 ns, load 0.1198 pF | 8025.54 | 4981.68 | -3043.86 | -37.93% | 43 |
 | inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.02817 ns, load 0.1198 pF | 8025.27 | 4985.02 | -3040.25 | -37.88% | 43 |
 | inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | slew 0.63 ns, load 0.1198 pF | 8025.47 | 5013.92 | -3011.55 | -37.52% | 43 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.01 ns, load 0.1183 pF | 7936.06 | 4934.19 | -3001.88 | -37.83% | 49 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.2236 ns, load 0.1183 pF | 7936.17 | 4949.72 | -2986.45 | -37.63% | 49 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.02817 ns, load 0.1183 pF | 7936.14 | 4951.74 | -2984.41 | -37.61% | 49 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.01 ns, load 0.1183 pF | 7936.41 | 4934.19 | -3002.22 | -37.83% | 49 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.2236 ns, load 0.1183 pF | 7936.20 | 4949.72 | -2986.48 | -37.63% | 49 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | slew 0.02817 ns, load 0.1183 pF | 7936.24 | 4951.74 | -2984.51 | -37.61% | 49 |
 
 | Cell | Arc | Table | Corner | Step | Point | Extracted (ps) | Kit (ps) | Error (ps) | Error | Past in table |
 |---|---|---|---|---|---|---|---|---|---|---|
 | inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1198 pF | 12702.55 | 4976.63 | -7725.92 | -60.82% | 8 |
 | inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1198 pF | 12702.57 | 4978.48 | -7724.09 | -60.81% | 8 |
 | inv_1 | A to Y negative_unate combinational | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1198 pF | 12702.80 | 4981.68 | -7721.13 | -60.78% | 8 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1183 pF | 12557.19 | 4934.19 | -7623.00 | -60.71% | 9 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1183 pF | 12557.11 | 4949.72 | -7607.40 | -60.58% | 9 |
-| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1183 pF | 12557.46 | 4991.44 | -7566.02 | -60.25% | 9 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1183 pF | 12557.25 | 4934.19 | -7623.06 | -60.71% | 9 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1183 pF | 12557.29 | 4949.72 | -7607.57 | -60.58% | 9 |
+| sdfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1183 pF | 12557.54 | 4991.44 | -7566.10 | -60.25% | 9 |
 | dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 5 ns, load 0.1137 pF | 12167.75 | 4997.73 | -7170.02 | -58.93% | 9 |
 | dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.2236 ns, load 0.1137 pF | 12167.20 | 5010.22 | -7156.98 | -58.82% | 9 |
 | dfrtp_1 | CLK to Q non_unate rising_edge | rise_transition | ss_n40C_1v28 | ss_n40C_1v22 | slew 0.01 ns, load 0.1137 pF | 12167.22 | 5035.25 | -7131.97 | -58.62% | 9 |
@@ -506,21 +507,21 @@ In run Z2, 9,424 of the 13,040 compared points of the kit's grids are findings, 
 | nand2_1 | A to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.2236 ns, load 0.09461 pF | 3435.78 | 3135.29 | -300.48 | -8.75% | 16 |
 | nand2_1 | B to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 1.202 ns, load 0.09461 pF | 3966.68 | 3666.25 | -300.42 | -7.57% | 17 |
 
-The worst kit and drift points are rise transitions at the heaviest load of the kit's grid at ss, where the kit's value lies about 38% below ours at the base and about 60% below ours at ss_n40C_1v22. The worst ramp points are nand2_1's falls at ss into 94.6 fF, where the ramp arrives about 301 ps before the waveform. Of the 2,421 ramp findings, 2,083 are a221oi_2's and 2,395 lie on falling edges. Per cell and corner (run Z2), the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
+The worst kit and drift points are rise transitions at the heaviest load of the kit's grid at ss, where the kit's value lies about 38% below ours at the base and about 60% below ours at ss_n40C_1v22. The worst ramp points are nand2_1's falls at ss into 94.6 fF, where the ramp arrives about 301 ps before the waveform. Of run Z2's 2,421 ramp findings, 2,083 are a221oi_2's and 2,395 lie on falling edges. Per cell and corner (run Z4), the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
 
 | Cell | tt_025C_1v80 rise | fall | ss_n40C_1v28 rise | fall | tt_025C_1v74 rise | fall | ss_n40C_1v22 rise | fall |
 |---|---|---|---|---|---|---|---|---|
 | clkbuf_8 | 1.95% | -3.20% | 15.87% | 6.57% | -3.44% | -9.00% | -19.52% | -26.67% |
-| a221oi_2 | -6.78% | -6.91% | -4.03% | 18.46% | -11.94% | -10.70% | -39.01% | 5.10% |
-| mux2i_1 | -5.17% | -3.66% | -0.70% | 29.69% | -10.56% | -7.90% | -30.65% | 14.67% |
-| fa_1 | -13.44% | -2.92% | -22.38% | 23.52% | -19.74% | -8.38% | -48.62% | -14.05% |
+| a221oi_2 | -6.82% | -7.80% | -4.03% | 17.92% | -12.09% | -12.26% | -39.01% | 4.56% |
+| mux2i_1 | -7.14% | -4.40% | -4.31% | 29.05% | -12.80% | -9.25% | -30.65% | 14.60% |
+| fa_1 | -13.59% | -3.01% | -22.38% | 22.36% | -19.83% | -8.46% | -48.64% | -14.05% |
 | ebufn_4 | 2.94% | -9.63% | no table | no table | -2.94% | -14.30% | -22.22% | -25.44% |
 | inv_1 | -21.46% | 1.69% | -36.36% | 35.12% | -26.65% | -2.06% | -59.27% | 20.29% |
 | nand2_1 | -15.95% | -3.16% | -22.40% | 35.57% | -21.17% | -7.78% | -50.27% | 16.46% |
 | nor2_1 | -15.50% | -1.74% | -24.66% | 25.27% | -21.49% | -5.86% | -52.88% | 12.92% |
 | xor2_1 | -13.47% | -6.83% | -20.17% | 10.84% | -19.15% | -11.32% | -49.79% | -2.71% |
-| sdfrtp_1 | -16.66% | -3.08% | -30.26% | 20.02% | -22.10% | -7.89% | -54.62% | -13.70% |
-| dfrtp_1 | -15.65% | -2.26% | -27.70% | 21.24% | -20.19% | -6.97% | -52.92% | -13.82% |
+| sdfrtp_1 | -16.66% | -3.16% | -30.26% | 20.02% | -22.10% | -7.89% | -54.62% | -13.70% |
+| dfrtp_1 | -15.65% | -2.76% | -27.70% | 21.24% | -20.19% | -6.97% | -52.92% | -13.82% |
 
 The two step columns compare the deepest step, 60 mV below its base, with the base's shipped tables at the sweep's nine points a table, and `findings.md` of the run gives every step. We read the table as follows:
 
@@ -532,9 +533,9 @@ The step medians are taken over the sweep's points and the base medians over the
 
 ## ECSM playback
 
-The playback stage plays every written ECSM waveform into an extracted clkbuf_8 with 20 fF on X, and at six off-grid points of each arc and output edge compares its arrival with the transistor-level chain (`method.md`, "Playback"). The bound is 5% of the chain's arrival or 2 ps, whichever is larger. Run K5 gives the ci scope. Run Z2 gives the full scope, whose playback runs were made by run Z and served from its cache.
+The playback stage plays every written ECSM waveform into an extracted clkbuf_8 with 20 fF on X, and at six off-grid points of each arc and output edge compares its arrival with the transistor-level chain (`method.md`, "Playback"). The bound is 5% of the chain's arrival or 2 ps, whichever is larger. Run K6 gives the ci scope and run Z4 the full scope.
 
-The receiver's input capacitance, to its threshold and over the whole swing, and the least load played back, 1.25 times the first (run Z2):
+The receiver's input capacitance, to its threshold and over the whole swing, and the least load played back, 1.25 times the first (run Z4):
 
 | Corner | To the threshold, rise / fall (fF) | Over the swing, rise / fall (fF) | Least load, rise / fall (fF) |
 |---|---|---|---|
@@ -553,9 +554,9 @@ The receiver's input capacitance, to its threshold and over the whole swing, and
 | ss_n40C_1v23 | 2.932 / 2.688 | 3.581 / 3.580 | 3.665 / 3.360 |
 | ss_n40C_1v22 | 2.917 / 2.694 | 3.570 / 3.569 | 3.646 / 3.368 |
 
-Run K5 measured the same figures at its four corners (tt_025C_1v80, tt_025C_1v77, ss_n40C_1v28 and ss_n40C_1v25). Every grid starts at 0.5 fF outside the cell. Each table's loads from 0.5 fF up to the least load of its edge and corner are not played back, and the held-out gate covers them. `playback/playback.md` lists them by table. No waveform in either run failed the check at the grid points against its written delay and transition.
+Run K6 measured the same figures at its four corners (tt_025C_1v80, tt_025C_1v77, ss_n40C_1v28 and ss_n40C_1v25). Every grid starts at 0.5 fF outside the cell. Each table's loads from 0.5 fF up to the least load of its edge and corner are not played back, and the held-out gate covers them. `playback/playback.md` lists them by table. No waveform in either run failed the check at the grid points against its written delay and transition.
 
-No point of the ci scope (run K5) is past its bound. The worst point of each cell and corner, by its error over its bound:
+No point of the ci scope (run K6) is past its bound. The worst point of each cell and corner, by its error over its bound:
 
 | Cell | Corner | Points | Worst | Waveform | Chain | Error | Bound |
 |---|---|---|---|---|---|---|---|
@@ -572,12 +573,12 @@ No point of the ci scope (run K5) is past its bound. The worst point of each cel
 
 In every worst point the waveform arrives before the chain.
 
-The ramp error of the ci scope (run K5) is found at the sweep's three points a table. Of its 123 points, 5 are findings, every one of them at the fastest slew and lightest load (0.01 ns, 0.5 fF), where the ramp arrives 9.80 to 17.96 ps early (5.01% to 8.91%), because a ramp of the table's slew leaves out the edge's slow tail. The largest error of each class and corner:
+The ramp error of the ci scope (run K6) is found at the sweep's three points a table. Of its 123 points, 7 are findings. Five lie at the fastest slew and lightest load (0.01 ns, 0.5 fF), where the ramp arrives 9.80 to 17.96 ps early (5.01% to 8.91%), because a ramp of the table's slew leaves out the edge's slow tail, and two are a221oi_2's A2 to Y fall at slew 0.122 ns and 6.93 fF, 13.97 ps (5.07%) early at tt_025C_1v80 and 14.65 ps (5.18%) at tt_025C_1v77. The largest error of each class and corner:
 
 | Class | Corner | Arc | Point | Waveform | Ramp | Error | Past the bound |
 |---|---|---|---|---|---|---|---|
-| AOI | tt_025C_1v80 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,115.08 ps | 1,141.30 ps | +26.22 ps (+2.35%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.47 ps (-8.90%) |
-| AOI | tt_025C_1v77 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,150.04 ps | 1,176.58 ps | +26.54 ps (+2.31%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.96 ps (-8.91%) |
+| AOI | tt_025C_1v80 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,122.15 ps | 1,144.46 ps | +22.30 ps (+1.99%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.47 ps (-8.90%) |
+| AOI | tt_025C_1v77 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,157.56 ps | 1,179.90 ps | +22.34 ps (+1.93%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.96 ps (-8.91%) |
 | BUF | tt_025C_1v80 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 299.18 ps | 292.62 ps | -6.56 ps (-2.19%) | no |
 | BUF | tt_025C_1v77 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 307.06 ps | 300.28 ps | -6.78 ps (-2.21%) | no |
 | BUF | ss_n40C_1v28 | clkbuf_8 A to X fall | slew 5 ns, 439.5 fF | 6,550.78 ps | 6,356.05 ps | -194.73 ps (-2.97%) | no |
@@ -589,25 +590,27 @@ The ramp error of the ci scope (run K5) is found at the sweep's three points a t
 
 The full scope finds the ramp error at every table point, and its findings are given under "Findings".
 
-In the full scope (run Z2), 12 of the 2,928 points miss their bound. The worst point of each cell and corner, as error against bound in ps, with the misses in bold:
+In the full scope (run Z4), 8 of the 2,280 points miss their bound. The worst point of each cell and corner, as error against bound in ps, with the misses in bold:
 
 | Cell | tt_025C_1v80 | tt_025C_1v79 | tt_025C_1v78 | tt_025C_1v77 | tt_025C_1v76 | tt_025C_1v75 | tt_025C_1v74 | ss_n40C_1v28 |
 |---|---|---|---|---|---|---|---|---|
 | clkbuf_8 | 7.73 / 21.68 | 4.75 / 18.54 | 6.23 / 17.28 | 5.80 / 18.66 | **100.03 / 57.21** | 5.72 / 24.20 | 8.01 / 23.26 | 36.37 / 118.30 |
-| a221oi_2 | 3.95 / 8.89 | 4.68 / 10.92 | 7.59 / 16.01 | 4.96 / 10.76 | 5.63 / 13.59 | 5.70 / 11.13 | 5.74 / 11.27 | **48.24 / 46.89** |
-| mux2i_1 | 31.41 / 39.45 | 17.97 / 21.50 | **79.84 / 34.39** | 14.09 / 20.89 | **33.74 / 31.52** | 25.95 / 39.91 | 13.93 / 17.93 | 38.66 / 48.76 |
-| fa_1 | **95.42 / 59.61** | **95.06 / 49.48** | 10.09 / 28.74 | 10.02 / 30.90 | **127.58 / 56.94** | 57.26 / 63.95 | 29.80 / 63.13 | 90.17 / 320.95 |
-| ebufn_4 | 4.60 / 13.06 | 4.46 / 13.25 | 4.53 / 13.37 | 9.53 / 23.79 | **52.88 / 28.39** | 5.34 / 13.78 | 10.16 / 25.17 | no table |
+| a221oi_2 | 3.95 / 8.89 | 4.68 / 10.92 | 7.59 / 16.01 | 4.96 / 10.76 | 5.63 / 13.59 | 5.70 / 11.13 | 5.74 / 11.27 | 42.66 / 47.95 |
+| mux2i_1 | 31.41 / 39.45 | **22.36 / 21.56** | **79.84 / 34.39** | 14.09 / 20.89 | **27.96 / 24.59** | 25.95 / 39.91 | 11.66 / 17.82 | 38.66 / 48.76 |
+| fa_1 | **95.42 / 59.61** | not measured | not measured | not measured | not measured | not measured | not measured | 42.84 / 158.67 |
+| ebufn_4 | 4.60 / 13.06 | 4.46 / 13.25 | 4.53 / 13.37 | 9.53 / 23.79 | **52.88 / 28.39** | 5.34 / 13.78 | 10.17 / 25.17 | no table |
 | inv_1 | 7.66 / 13.90 | 3.87 / 8.78 | 3.91 / 8.83 | 5.70 / 12.00 | 12.84 / 25.86 | 11.42 / 15.87 | 4.13 / 9.26 | 20.58 / 50.92 |
 | nand2_1 | 5.84 / 10.13 | 9.17 / 14.39 | **94.21 / 73.37** | 7.11 / 10.50 | 15.53 / 19.98 | 7.33 / 10.70 | 7.16 / 10.64 | 31.10 / 49.78 |
 | nor2_1 | 12.80 / 16.42 | 4.32 / 9.11 | 10.34 / 16.69 | 8.91 / 14.43 | 9.44 / 18.35 | 15.22 / 18.52 | 11.23 / 21.87 | 27.47 / 61.35 |
 | xor2_1 | 31.18 / 32.81 | not measured | not measured | not measured | not measured | not measured | not measured | 34.22 / 48.31 |
-| sdfrtp_1 | 5.50 / 17.48 | 5.63 / 17.63 | 6.88 / 18.53 | 5.79 / 18.05 | 5.79 / 18.23 | 5.89 / 18.39 | 13.23 / 36.33 | 74.94 / 262.22 |
-| dfrtp_1 | 5.40 / 17.29 | 5.49 / 17.45 | 5.56 / 17.74 | 5.62 / 17.90 | 7.08 / 20.10 | 5.82 / 18.30 | 6.84 / 18.55 | 47.10 / 154.51 |
+| sdfrtp_1 | 5.50 / 17.48 | 5.63 / 17.63 | 6.88 / 18.53 | 5.79 / 18.05 | 5.79 / 18.23 | 5.89 / 18.39 | 13.23 / 36.33 | 74.95 / 262.22 |
+| dfrtp_1 | 5.40 / 17.29 | 5.49 / 17.45 | 5.56 / 17.74 | 5.62 / 17.90 | 7.08 / 20.10 | 5.82 / 18.30 | 6.84 / 18.55 | 82.06 / 282.15 |
+
+Six of the misses lie into loads of 36.4 fF to 832 fF at slews of 0.0145 to 0.137 ns, where the waveform arrives 5.3% to 10.8% after the chain (`oxdroop:miss:playback_heavy_load`). The other two are mux2i_1's A0 to Y fall at tt_025C_1v79 (slew 1.17 ns, 4.33 fF: 453.55 ps against 431.19 ps) and A1 to Y fall at tt_025C_1v76 (slew 1.26 ns, 5.19 fF: 519.72 ps against 491.76 ps), where the waveform of the state of the largest transition, moved to cross at the largest delay, arrives after every state's chain (`oxdroop:miss:largest_transition_state`).
 
 clkbuf_8, the only cell at the ss steps, passes at each of them, its worst point using 0.21 to 0.32 of its bound.
 
-Run Q built the probe scope (clkbuf_8, fa_1 and mux2i_1 at tt_025C_1v80 and its six steps) with the three cells' netlists of before the re-extraction, and today's code and grids. Of the 1,176 points that each run has for these cells, 771 lie at the same slew and load in both, among them every miss of either run. The misses of run Z2, with run Q's figure at the same point:
+Run Q built the probe scope (clkbuf_8, fa_1 and mux2i_1 at tt_025C_1v80 and its six steps) with the three cells' netlists of before the re-extraction, on the code of run Z2, whose transition tables took the state of the largest delay. Of the 1,176 points that each run has for these cells, 771 lie at the same slew and load in both, among them every miss of either run. The misses of run Z2, with run Q's figure at the same point:
 
 | Cell | Corner | Arc and edge | Slew, load | Waveform / chain, run Z2 | Error against bound, run Z2 | Error against bound, run Q |
 |---|---|---|---|---|---|---|
@@ -637,14 +640,14 @@ In the full scope the ramp error at every table point takes most of the stage's 
 
 The proof stage maps acc4 onto every unreleased library of the scope, times its three worst setup paths in OpenSTA, builds each as a transistor-level chain, and reads the SDF back in a fresh session (`method.md`, "Proof"). The error is OpenSTA's arrival less the chain's, over the chain's, and the bound is 10%.
 
-In the ci scope, run K5 mapped acc4 at tt_025C_1v80 only:
+In the ci scope, run K6 mapped acc4 at tt_025C_1v80 only, as run K5 did, with the same paths and figures:
 
 | Library | Mapped | Cells of acc4, or what the library lacks |
 |---|---|---|
 | unreleased tt_025C_1v80 | yes | 17 inv_1, 24 nand2_1, 1 a221oi_2, 4 dfrtp_1 |
 | unreleased tt_025C_1v77 | no | holds a221oi_2 and clkbuf_8, lacks INV, NAND/NOR and dfrtp_1 |
 | unreleased ss_n40C_1v28 and ss_n40C_1v25 | no | hold clkbuf_8 only, lack INV, NAND/NOR and dfrtp_1 |
-| released tt_025C_1v80 | no | holds clkbuf_8, inv_1 and nand2_1, lacks dfrtp_1 |
+| released tt_025C_1v80 | no | holds a221oi_2, clkbuf_8, inv_1 and nand2_1, lacks dfrtp_1 |
 | released tt_025C_1v77, ss_n40C_1v28 and ss_n40C_1v25 | no | hold the cells of the unreleased library of the same corner |
 
 abc needs the buffer (clkbuf_8) in the library to map, and places none in acc4 in either scope. The paths at tt_025C_1v80:
@@ -863,6 +866,11 @@ Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, thou
 | S14 | a9f9a7a | `signoff run signoff/oxdroop_hd.toml -D scope=full --only liberty,arcs,reference -v` on run Z2's released libraries | | 2026-12-22 |
 | G1, G2 | the rows of `signoff/pending` at the final commit | `oxdroop gate --scope full` on run Z2's outputs and `oxdroop gate --scope ci` on run K5's: exit 0 | | 2026-12-22 |
 | C36 | 10eb98d | `.ci/run` on a clean clone with an empty HOME, bound to two cores: 2,630 s, 1,140 tests passed and the listed miss, signoff FAIL only on its rebuilt check, which found the two ss sample libraries missing (added after it), liberty and faults OPEN on the rows of `signoff/pending`; its four ci libraries equal run K5's byte for byte after the first line | 2 | 2026-12-22 |
+| Z3 | b992f7f | `python -m oxdroop libs --scope full` on a clone, its cache partly filled by an earlier start of the code of 119c03b that was stopped in its characterise stage (the bench's code, which keys the cache, is the same): its refine stage split two grids in its first check and none in its second, committed as eca99ec, and it was then stopped by hand | 7 | 2026-12-23 |
+| K6 | eca99ec | `python -m oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clone, sharing run Z3's cache; the samples and findings cases come from it | 2 | 2026-12-23 |
+| F4 | 64f9505 | `python tests/cases/findings/flop_steps.py`, sharing the same cache | 1 | 2026-12-23 |
+| Z4 | eca99ec with two measurement changes | `oxdroop libs --scope full` and `oxdroop gate --scope full` on a clone sharing the same cache, in a copy whose SDF read-back check printed its misses instead of stopping the stage and whose full scope found the ramp error at the sweep's points (`ramp_points = "sweep"`); a measurement, not the product's build | 6 | 2026-12-23 |
+| C37 | 64f9505 | `.ci/run` on a clean clone with an empty HOME, bound to two cores while run Z4 used six others: 3,179 s, exit 0, SIGNOFF OPEN with liberty and faults open on the rows of `signoff/pending` | 2 | 2026-12-23 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
