@@ -424,6 +424,8 @@ Drop derate per 10 mV, the class's worst over its cells, arcs, edges and points 
 | tt_025C_1v80 | 1.00960 | 1.01175 | 1.00960 | 1.01448 | 1.01218 | 1.01176 | 1.01188 | 1.01268 | 1.01403 | 1.01345 |
 | ss_n40C_1v28 | 1.06869 | 1.06602 | 1.06869 | 1.07232 | 1.07377 | 1.07304 | 1.06707 | 1.07269 | 1.07080 | 1.06918 |
 
+Each figure is the fit's delay ratio at a drop of 10 mV. The fit is quadratic in the log of the ratio, ln r = a x + b x² with x the drop in units of 10 mV, so the ratio at a larger drop is the fit's own, which `sweep/derates.csv` gives with its a and b and at the direct drops of 25 and 45 mV, and not the figure raised to the power of the drop over 10 mV.
+
 DFF's worst point is sdfrtp_1's clock-to-Q rise, at the slowest clock into the heaviest load at tt and at the fastest clock into the heaviest load at ss. The flops degrade per 10 mV like the gates here: above INV, NAND, BUF and MUX and below the other five classes at tt, and below every class but BUF at ss. The study's ordering, with flip-flops degrading most, does not show in these cells at these supplies. TRI's worst point is the data arc's rise at the slowest slew and heaviest load at tt, and the enable arc's rise at the fastest slew and heaviest load at ss.
 
 `sweep/drift.csv` compares the extracted delay and transition at each step with the shipped table of the family base at the same point, each sense of a split arc with the kit's table of the same sense, and each three-state arc with the kit's group of the same timing type. Median of the absolute difference over the entries of the nine sweep points, ramp-dominated points included (run Z):
