@@ -608,7 +608,7 @@ In the full scope (run Z4), 8 of the 2,280 points miss their bound. The worst po
 | sdfrtp_1 | 5.50 / 17.48 | 5.63 / 17.63 | 6.88 / 18.53 | 5.79 / 18.05 | 5.79 / 18.23 | 5.89 / 18.39 | 13.23 / 36.33 | 74.95 / 262.22 |
 | dfrtp_1 | 5.40 / 17.29 | 5.49 / 17.45 | 5.56 / 17.74 | 5.62 / 17.90 | 7.08 / 20.10 | 5.82 / 18.30 | 6.84 / 18.55 | 82.06 / 282.15 |
 
-Six of the misses lie into loads of 36.4 fF to 832 fF at slews of 0.0145 to 0.137 ns, where the waveform arrives 5.3% to 10.8% after the chain (`oxdroop:miss:playback_heavy_load`). The other two are mux2i_1's A0 to Y fall at tt_025C_1v79 (slew 1.17 ns, 4.33 fF: 453.55 ps against 431.19 ps) and A1 to Y fall at tt_025C_1v76 (slew 1.26 ns, 5.19 fF: 519.72 ps against 491.76 ps), where the waveform of the state of the largest transition, moved to cross at the largest delay, arrives after every state's chain (`oxdroop:miss:largest_transition_state`).
+Six of the misses lie into loads of 36.4 fF to 832 fF at slews of 0.0145 to 0.137 ns, where the waveform arrives 5.35% to 11.61% after the chain (`oxdroop:miss:playback_heavy_load`). The other two are mux2i_1's A0 to Y fall at tt_025C_1v79 (slew 1.17 ns, 4.33 fF: 453.55 ps against 431.19 ps) and A1 to Y fall at tt_025C_1v76 (slew 1.26 ns, 5.19 fF: 519.72 ps against 491.76 ps), where the waveform of the state of the largest transition, moved to cross at the largest delay, arrives after every state's chain (`oxdroop:miss:largest_transition_state`).
 
 clkbuf_8, the only cell at the ss steps, passes at each of them, its worst point using 0.21 to 0.32 of its bound.
 
