@@ -13,7 +13,7 @@ from .bench.runner import run_blocks
 from .config import MISSED, short_name
 from .kit import Kit
 from .planning import block_for, cell_circuit, grid_requests, point_request, state_groups
-from .tables import TableError, fill_arc, slowest_figures
+from .tables import TableError, fill_arc, slowest_figures, slowest_states
 from .validation import table_error
 
 MARKER = "# REFINED INDICES"
@@ -46,22 +46,18 @@ def midpoint_sites(arc):
     for i in range(len(arc.index_1) - 1):
         for j in range(len(arc.index_2)):
             slew = 0.5 * (arc.index_1[i] + arc.index_1[i + 1])
-            sites.append(Site(1, i, j, float(slew), float(arc.index_2[j]), slowest_states(arc, (i, j), (i + 1, j))))
+            states = tuple(slowest_states(arc, [(i, j), (i + 1, j)]))
+            sites.append(Site(1, i, j, float(slew), float(arc.index_2[j]), states))
     for i in range(len(arc.index_1)):
         for j in range(len(arc.index_2) - 1):
             load = 0.5 * (arc.index_2[j] + arc.index_2[j + 1])
-            sites.append(Site(2, j, i, float(arc.index_1[i]), float(load), slowest_states(arc, (i, j), (i, j + 1))))
+            states = tuple(slowest_states(arc, [(i, j), (i, j + 1)]))
+            sites.append(Site(2, j, i, float(arc.index_1[i]), float(load), states))
     return sites
 
 
 def midpoint_count(arc):
     return (len(arc.index_1) - 1) * len(arc.index_2) + len(arc.index_1) * (len(arc.index_2) - 1)
-
-
-def slowest_states(arc, first, second):
-    """The states that were slowest for any table of either output edge at the two points."""
-    return tuple(sorted({int(states[edge][point]) for states in (arc.slowest, arc.slowest_transition)
-                         for edge in arc.edges for point in (first, second)}))
 
 
 def judge_site(arc, site, results, header, bound_pct, bound_time):

@@ -35,8 +35,7 @@ def write_figures(out, models):
     for model in models:
         for arc in model.arcs:
             for edge, slowest in sorted(arc.slowest.items()):
-                # A disable arc has no transition table, so its delay's state stands for both.
-                transition = arc.slowest_transition.get(edge, slowest) if arc.has_ecsm else slowest
+                transition = arc.slowest_transition[edge]
                 states += [[model.corner, model.cell, arc.name, edge, f"{i} {j}", int(slowest[i, j]),
                             int(transition[i, j])] for i, j in numpy.ndindex(*slowest.shape)]
         for row in model.disable:

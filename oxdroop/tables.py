@@ -82,6 +82,12 @@ def slowest_waveform(found, fractions, time_unit):
     return [time + shift for time in ecsm_times(edge, fractions, supply, time_unit)]
 
 
+def slowest_states(arc, points):
+    """The states that were slowest for any table of either output edge at the grid points."""
+    return sorted({int(states[edge][point]) for states in (arc.slowest, arc.slowest_transition)
+                   for edge in arc.edges for point in points})
+
+
 def figures_of(header):
     lower, upper, _, output_threshold = thresholds(header)
     return lambda edge: edge_figures(edge, lower, upper, output_threshold)
@@ -139,7 +145,8 @@ def fill_arc(arc, grid_results, header, fractions):
                     arc.errors.append(f"{arc.name} slew {arc.index_1[i]:g} load {arc.index_2[j]:g}: {error}")
                     continue
             arc.slowest[edge_name][i, j] = found.delay_state
-            arc.slowest_transition[edge_name][i, j] = found.transition_state
+            # An arc without transition tables (a disable arc) has no state of its own for them.
+            arc.slowest_transition[edge_name][i, j] = found.transition_state if arc.has_ecsm else found.delay_state
 
 
 def pin_capacitance(arcs, grids, held=()):

@@ -7,7 +7,7 @@ from .config import short_name
 from .bench.runner import edge_figures
 from .planning import block_for, corner_points, heldout_points, point_request, thresholds
 from .sequences import SECOND_LIMIT, search_for, split_threshold
-from .tables import TableError, slowest_figures
+from .tables import TableError, slowest_figures, slowest_states
 
 
 def table_error(table_value, simulated, bound_pct, bound_time):
@@ -78,9 +78,7 @@ def convergence_blocks(plan, options):
     for arc in plan.arcs:
         points = []
         for i, j in corner_points(arc):
-            states = sorted({int(slowest[edge][i, j]) for slowest in (arc.slowest, arc.slowest_transition)
-                             for edge in arc.edges})
-            for state_index in states:
+            for state_index in slowest_states(arc, [(i, j)]):
                 table = f"{arc.name}/{state_index}/convergence"
                 points.append(point_request(arc, plan.kit_cell, arc.states[state_index], arc.index_1[i],
                                             arc.index_2[j], plan.header, table, step_scale=0.5, options=tight))

@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from oxdroop import tables
-from oxdroop.arcs import Arc, State
+from oxdroop.arcs import DISABLE, Arc, State
 from oxdroop.bench import reduce
 from oxdroop.bench.work import Edge, Result
 from oxdroop.planning import heldout_points
@@ -185,3 +185,24 @@ def test_convergence_compares_each_table_with_the_tight_run_of_its_own_state(ord
     rows = convergence_rows(plan, owners, [shaped(200.1 * PS, 50 * PS), shaped(200 * PS, 60 * PS)])
     assert sorted((row["table"], round(row["tight"], 3), round(row["difference"], 3)) for row in rows) == \
         [("cell_rise", 200.1, 0.0), ("rise_transition", 36.0, 0.0)]
+
+
+# A DISABLE ARC'S STATES
+def disable_run(delay, rising=True):
+    edge = Edge(False, rising, 0.0, off_time=delay, driven_current=-1e-3 if rising else 1e-3)
+    return Result(SUPPLY, (edge,))
+
+
+def test_a_disable_arc_keeps_the_state_of_the_largest_delay_for_its_transition():
+    # Two states give the rise and the second is slower; a disable run has no transition, so all tie at zero.
+    states = [State({"A": 0}, "positive_unate", "rise"), State({"A": 0, "B": 1}, "positive_unate", "rise"),
+              State({"A": 1}, "positive_unate", "fall")]
+    arc = Arc("cell", "Z", "TE_B", "positive_unate", states, numpy.array([0.01]), numpy.array([0.001]),
+              timing_type=DISABLE)
+    tables.fill_arc(arc, {(0, 0): [disable_run(100 * PS), disable_run(120 * PS), disable_run(90 * PS, False)]},
+                    PS_HEADER, [0.5])
+    assert not arc.errors
+    assert arc.tables["cell_rise"][0, 0] == pytest.approx(120.0)
+    assert int(arc.slowest["rise"][0, 0]) == 1
+    assert int(arc.slowest_transition["rise"][0, 0]) == 1
+    assert tables.slowest_states(arc, [(0, 0)]) == [1, 2]
