@@ -23,7 +23,7 @@ class Slowest:
     transition: float
     delay_state: int
     transition_state: int
-    shaping: tuple  # (edge, supply, delay) of the state of the largest transition, whose waveform the ECSM takes
+    edges: tuple  # (edge, supply) of every state that gives the edge, whose latest crossings the ECSM waveform follows
 
 
 def slowest(results, output_rising, figures):
@@ -41,8 +41,8 @@ def slowest(results, output_rising, figures):
     # The first of equal values is taken, so the choice does not hang on the order of the comparison.
     by_delay = max(range(len(found)), key=lambda k: (found[k][0], -k))
     by_transition = max(range(len(found)), key=lambda k: (found[k][1], -k))
-    delay, transition, state_index, edge, supply = found[by_transition]
-    return Slowest(found[by_delay][0], transition, found[by_delay][2], state_index, (edge, supply, delay))
+    return Slowest(found[by_delay][0], found[by_transition][1], found[by_delay][2], found[by_transition][2],
+                   tuple((edge, supply) for _, _, _, edge, supply in found))
 
 
 def wrong_direction(arc, results):
@@ -73,13 +73,28 @@ def ecsm_times(edge, fractions, supply, time_unit):
     return times
 
 
-def slowest_waveform(found, fractions, time_unit):
-    """The ECSM waveform of a point: the waveform of the state of the largest transition, moved to cross the delay
-    threshold at the largest delay, so that it spans the transition table and crosses at the delay table. Where one
-    state is slowest for both, it is that state's waveform as it was run."""
-    edge, supply, delay = found.shaping
-    shift = (found.delay - delay) / time_unit
-    return [time + shift for time in ecsm_times(edge, fractions, supply, time_unit)]
+def slowest_waveform(found, fractions, time_unit, levels):
+    """The ECSM waveform of a point, which crosses the delay threshold at the delay table and spans the transition
+    table between the slew thresholds. After its delay threshold crossing, each fraction is crossed at the latest
+    time of any side state. Before it, the latest times are drawn away from the delay threshold by one factor, so
+    that the span between the slew thresholds is the transition table's. With one side state it is that state's
+    waveform as it was run. levels are the lower and upper slew thresholds and the output threshold."""
+    lower, upper, threshold = levels
+    rising = found.edges[0][0].output_rising
+    near, far = (lower, upper) if rising else (upper, lower)
+
+    def latest(fraction):
+        return max(fraction_time(edge.crossings, fraction) - edge.input_time for edge, _ in found.edges) / time_unit
+
+    delay, transition = found.delay / time_unit, found.transition / time_unit
+    spread = (delay - (latest(far) - transition)) / (delay - latest(near))
+    # ecsm_times reads every crossing of every state back against its level.
+    each = numpy.array([ecsm_times(edge, fractions, supply, time_unit) for edge, supply in found.edges])
+    times = []
+    for fraction, moment in zip(fractions, each.max(axis=0)):
+        before = fraction < threshold if rising else fraction > threshold
+        times.append(float(delay - spread * (delay - moment)) if before else float(moment))
+    return times
 
 
 def slowest_states(arc, points):
@@ -107,6 +122,8 @@ def slowest_figures(results, header, arc):
 
 
 def fill_arc(arc, grid_results, header, fractions):
+    lower, upper, _, output_threshold = thresholds(header)
+    levels = (lower, upper, output_threshold)
     shape = (len(arc.index_1), len(arc.index_2))
     for name in arc.table_names:
         arc.tables[name] = numpy.zeros(shape)
@@ -140,7 +157,7 @@ def fill_arc(arc, grid_results, header, fractions):
                 arc.tables[f"{edge_name}_transition"][i, j] = \
                     found.transition / header.slew_derate_from_library / header.time_unit
                 try:
-                    arc.ecsm[edge_name][i][j] = slowest_waveform(found, fractions, header.time_unit)
+                    arc.ecsm[edge_name][i][j] = slowest_waveform(found, fractions, header.time_unit, levels)
                 except TableError as error:
                     arc.errors.append(f"{arc.name} slew {arc.index_1[i]:g} load {arc.index_2[j]:g}: {error}")
                     continue

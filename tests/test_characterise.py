@@ -50,8 +50,16 @@ def shaped(delay, length):
     return Result(SUPPLY, (edge(0.0, delay - 0.5 * length, True, length=length),))
 
 
+def falling(delay, length):
+    """A falling output whose 50% crossing lies at the delay and whose 99% to 1% swing takes the length."""
+    return Result(SUPPLY, (edge(0.0, delay - 0.5 * length, False, length=length),))
+
+
 def slopes(item):
-    return item.crossings[49] - item.input_time, item.crossings[79] - item.crossings[19]
+    return item.crossings[49] - item.input_time, abs(item.crossings[79] - item.crossings[19])
+
+
+LEVELS = (0.2, 0.8, 0.5)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -66,18 +74,35 @@ def test_each_table_takes_its_own_slowest_state_in_either_order(order):
     assert found.transition_state == order.index(1)
 
 
+# Two states worked by hand. The first crosses 50% at 210 ps and swings in 50 ps (20% to 80%: 30 ps), the second
+# crosses at 200 ps and swings in 60 ps (36 ps). The delay table takes 210 ps and the transition table 36 ps.
+# After 50% the first is the later: 80% at 225 ps, 90% at 230 ps. Before it the latest times are 195 ps at 20% and
+# 190 ps at 10%, drawn away from 210 ps by (210 - (225 - 36)) / (210 - 195) = 1.4, to 189 ps and 182 ps.
+# The second state's waveform moved to cross at 210 ps would be 10 ps later after 50%: 228 ps at 80%.
+HAND_FRACTIONS = [0.1, 0.2, 0.5, 0.8, 0.9]
+HAND_RISING = [182.0, 189.0, 210.0, 225.0, 230.0]
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_the_ecsm_waveform_spans_the_largest_transition_and_crosses_at_the_largest_delay(order):
-    runs = [shaped(200.1 * PS, 50 * PS), shaped(200 * PS, 60 * PS)]
+def test_the_ecsm_waveform_follows_the_latest_crossings_in_either_order(order):
+    runs = [shaped(210 * PS, 50 * PS), shaped(200 * PS, 60 * PS)]
     runs = [runs[index] for index in order]
-    waveform = slowest_waveform(slowest(runs, True, slopes), [0.2, 0.5, 0.8], 1e-12)
-    # The second state's waveform, 0.1 ps later: 20% at 200 - 18 ps, 80% at 200 + 18 ps.
-    assert waveform == pytest.approx([182.1, 200.1, 218.1], abs=0.02)
+    waveform = slowest_waveform(slowest(runs, True, slopes), HAND_FRACTIONS, 1e-12, LEVELS)
+    assert waveform == pytest.approx(HAND_RISING, abs=0.02)
+    assert waveform[2] == pytest.approx(210.0, abs=1e-9) and waveform[3] - waveform[1] == pytest.approx(36.0, abs=1e-9)
 
 
-def test_one_state_slowest_for_both_gives_its_own_waveform():
-    runs = [shaped(200.1 * PS, 60 * PS), shaped(200 * PS, 50 * PS)]
-    waveform = slowest_waveform(slowest(runs, True, slopes), [0.2, 0.5, 0.8], 1e-12)
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_falling_ecsm_waveform_follows_the_latest_crossings_in_either_order(order):
+    # The same two states falling: 80% before the 50% crossing, 20% after it.
+    runs = [falling(210 * PS, 50 * PS), falling(200 * PS, 60 * PS)]
+    runs = [runs[index] for index in order]
+    waveform = slowest_waveform(slowest(runs, False, slopes), HAND_FRACTIONS, 1e-12, LEVELS)
+    assert waveform == pytest.approx(HAND_RISING[::-1], abs=0.02)
+
+
+def test_one_state_gives_its_own_waveform():
+    waveform = slowest_waveform(slowest([shaped(200.1 * PS, 60 * PS)], True, slopes), [0.2, 0.5, 0.8], 1e-12, LEVELS)
     assert waveform == pytest.approx([182.1, 200.1, 218.1], abs=0.02)
 
 
