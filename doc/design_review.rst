@@ -581,10 +581,10 @@ The design of the step libraries, the grid refinement, the header check and the 
      - Both are keyed on the family's deck and corner with the supply as a parameter, but a run's window follows the previous point of its block, and the sweep orders its points by supply, so its runs at a step miss the cache wherever the two windows differ. How many did was not counted. The time is recorded with run W, and sharing the windows is not built.
      - run W's stage times in ``doc/results.md``
    * - D13
-     - Transitions from the largest delay's state jump where delays tie (a221oi_2 A1 fall), and steps carried no midpoint miss.
+     - Transitions of the largest delay's state jump where delays tie (a221oi_2 A1 fall); steps carried no midpoint miss.
      - high
-     - Each table takes its largest state; a base's midpoint miss leaves its steps out.
-     - ``tests/test_side_state_tables.py``, ``tests/test_gate.py``
+     - Each table takes its largest state, the ECSM the latest crossings; a base's midpoint miss leaves its steps out.
+     - ``tests/test_side_state_tables.py``, ``tests/test_gate.py``, ``tests/test_characterise.py``
 
 Review of the three-state load index
 ------------------------------------

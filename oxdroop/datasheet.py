@@ -54,8 +54,9 @@ def datasheet(path, model, judged, step=False, found=()):
     loads = (f" The load of {', '.join(held)} is the external load. The library's index adds the pin's own "
              "capacitance, as OpenSTA does when it looks the tables up.") if held else ""
     lines += ["", "## Arcs", "", f"Delay and transition in ns at the first, middle and last table point, each the largest of its "
-              "table over the side states; the ECSM waveform is that of the state of the largest transition, moved "
-              f"to cross the delay threshold at the largest delay.{loads}", "",
+              "table over the side states. The ECSM waveform crosses the delay threshold at the largest delay and spans the "
+              "largest transition, and after that crossing it follows the latest crossing of any side state."
+              f"{loads}", "",
               "| arc | slew (ns) | load (pF) | cell_rise | cell_fall | rise_transition | fall_transition |",
               "|---|---|---|---|---|---|---|"]
     for arc in model.arcs:

@@ -181,7 +181,7 @@ Each output edge's direction is measured from the waveform and compared with the
 
 ## Side states
 
-Each table takes the side state that is slowest for it: at every point, `cell_rise` or `cell_fall` holds the largest delay over the states that give the edge, and `rise_transition` or `fall_transition` the largest transition, which may come from another state. Two states whose delays tie can differ in transition by much more than the table bound (a221oi_2's A1 to Y fall with A2=1, C1=0 and B1, B2 at 0, 0 or at 1, 0), and a transition taken from the state of the largest delay would jump between them from point to point. The ECSM waveform is that of the state of the largest transition, moved in time to cross the delay threshold at the largest delay, so that it crosses at the written delay and spans the written transition, as the playback's grid check requires. Where one state is slowest for both, it is that state's own waveform.
+Each table takes the side state that is slowest for it: at every point, `cell_rise` or `cell_fall` holds the largest delay over the states that give the edge, and `rise_transition` or `fall_transition` the largest transition, which may come from another state. Two states whose delays tie can differ in transition by much more than the table bound (a221oi_2's A1 to Y fall with A2=1, C1=0 and B1, B2 at 0, 0 or at 1, 0), and a transition taken from the state of the largest delay would jump between them from point to point. The ECSM waveform crosses the delay threshold at the written delay and spans the written transition between the slew thresholds, as the playback's grid check requires. After its delay threshold crossing, each fraction is crossed at the latest time of any state that gives the edge. Before it, the latest times are drawn away from the delay threshold by one factor, the one that makes the span between the slew thresholds the written transition; the factor is at least 1, because the latest crossing at the far slew threshold less the largest transition lies at or before that state's own crossing at the near one. With one state it is that state's own waveform, and every crossing of every state is read back against its level.
 
 `validate/states.csv` gives, for every table point and output edge, the state of the largest delay and the state of the largest transition. The held-out points, the convergence sample, the refinement midpoints and the sweep take each table's value the same way, the convergence sample comparing each table with the tight run of its own state. The playback's chain runs the states slowest for either table at the four points around, and the proof's path holds the side inputs at the state of the largest delay.
 

@@ -4,15 +4,15 @@
 
 Every cell of the full scope is measured at both kit corners on the refined grids, except ebufn_4 at ss_n40C_1v28. There four of its three_state_enable runs with A=1 fail as glitches, the output crossing its level more than once (2.128 mV at 95.9 ps, slew 0.01 ns, 0.5 fF), so the cell has no table at that corner (run Z4, `oxdroop:miss:small_reversal_before_edge`). A cell is measured at a family's six steps when its base met the 10% kit median and its grid met the table bound at every midpoint. At tt that is every cell but xor2_1 and fa_1, and at ss it is clkbuf_8 alone.
 
-The product's own `make libs` stops in its proof stage at the SDF read-back check and writes no release verdicts (run Z, `oxdroop:proof:sdf_split_arcs`): at both kit corners acc4 maps onto xor2_1, whose two arcs from each input give two IOPATHs of the same pins without COND, and the arrivals read back in a second session move by up to 0.0313 ns at tt and 0.219 ns at ss. The verdicts below therefore come from run Z4, which built the full scope in a copy whose check printed these misses and went on, and which found the ramp error at the sweep's nine points of each table instead of at every table point. Run Z4 is a measurement and not the product's build. Its `libs` exits with status 1, for ebufn_4's failed runs and for the proof's chain at the tt steps.
+The product's own `make libs` stops in its proof stage at the SDF read-back check and writes no release verdicts (run Z, `oxdroop:proof:sdf_split_arcs`): at both kit corners acc4 maps onto xor2_1, whose two arcs from each input give two IOPATHs of the same pins without COND, and the arrivals read back in a second session move by up to 0.0313 ns at tt and 0.219 ns at ss. The verdicts below therefore come from run Z5, which built the full scope in a copy whose check printed these misses and went on, and which found the ramp error at the sweep's nine points of each table instead of at every table point, as run Z4 did before the ECSM waveform took the latest crossing of every side state. Run Z5's kit medians, held-out and convergence points, midpoints, sweep, kit and drift findings and proof paths equal run Z4's byte for byte, so the figures below that name run Z4 are run Z5's too; its ECSM waveforms, playback, ramp error, datasheets and release verdicts differ. Run Z5 is a measurement and not the product's build. Its `libs` exits with status 1, for ebufn_4's failed runs and for the proof's chain at the tt steps.
 
-a221oi_2, clkbuf_8, inv_1, mux2i_1, nand2_1 and nor2_1 are released at tt_025C_1v80, and clkbuf_8 alone at ss_n40C_1v28. The gate of run Z4 gave each left-out cell the figures below, and each stands in `signoff/pending` with them.
+a221oi_2, clkbuf_8, inv_1, mux2i_1, nand2_1 and nor2_1 are released at tt_025C_1v80, and clkbuf_8 alone at ss_n40C_1v28. The gate of run Z5 gave each left-out cell the figures below, and each stands in `signoff/pending` with them.
 
 | Cell | tt_025C_1v80 | tt steps (1v79 to 1v74) | ss_n40C_1v28 | ss steps (1v27 to 1v22) |
 |---|---|---|---|---|
 | clkbuf_8 | released | released at five, playback 100.03 ps against 57.21 ps at 1v76 | released | released at all six |
 | a221oi_2 | released | released at all six | kit median 10.39% | not measured |
-| mux2i_1 | released | released at 1v77, 1v75 and 1v74, playback 22.36 ps against 21.56 ps at 1v79, 79.84 ps against 34.39 ps at 1v78 and 27.96 ps against 24.59 ps at 1v76 | kit median 14.49% | not measured |
+| mux2i_1 | released | released at 1v79, 1v77, 1v75 and 1v74, playback 79.84 ps against 34.39 ps at 1v78 and 33.74 ps against 31.52 ps at 1v76 | kit median 14.49% | not measured |
 | fa_1 | kit median 10.37%, playback 95.42 ps against 59.61 ps | not measured | kit median 20.19% | not measured |
 | ebufn_4 | tool: three-state output | tool: three-state output at all six, and playback 52.88 ps against 28.39 ps at 1v76 | not measured | not measured |
 | inv_1 | released | proof path at all six | kit median 31.08%, convergence 1.049 ps against 1.031 ps | not measured |
@@ -22,19 +22,19 @@ a221oi_2, clkbuf_8, inv_1, mux2i_1, nand2_1 and nor2_1 are released at tt_025C_1
 | sdfrtp_1 | constraint held-out 15.44 ps against 2.00 ps | constraint held-out at all six | kit median 18.38%, constraint held-out 27.67 ps against 6.17 ps | not measured |
 | dfrtp_1 | constraint held-out 112.43 ps against 17.66 ps | constraint held-out and proof path at all six | kit median 19.60%, constraint held-out 351.12 ps against 62.64 ps | not measured |
 
-The transition tables take the largest transition over the side states (`method.md`, "Side states"). That raises fa_1's kit median at tt to 10.37%, over the bound, where the transition of the state of the largest delay gave 9.45% (run Z2), so fa_1 is not measured at the tt steps. mux2i_1's misses at 1v79 and at 1v76 lie at slow slews into light loads (A0 to Y fall at slew 1.17 ns and 4.33 fF, A1 to Y fall at 1.26 ns and 5.19 fF), where the waveform of the state of the largest transition, moved to the largest delay, arrives 5.2% and 5.7% after the chain. Both stand in `signoff/pending` as `oxdroop:miss:largest_transition_state`.
+The transition tables take the largest transition over the side states (`method.md`, "Side states"). That raises fa_1's kit median at tt to 10.37%, over the bound, where the transition of the state of the largest delay gave 9.45% (run Z2), so fa_1 is not measured at the tt steps. It stands in `signoff/pending` as `oxdroop:miss:largest_transition_state`.
 
 The flops' constraint held-out worst at each tt step is given per step under "Dropped-supply libraries". The proof path is path 1 of acc4, from _74_ to _75_, which at every tt step runs through two nor2_1 cells whose other inputs follow nets of the same path. Its transistor-level chain never sees a fall edge at D (0.000 V at the clock edge and at the end), so the gate leaves out the cells on the path, dfrtp_1, inv_1 and nor2_1 (`oxdroop:proof:reconvergent_path`). The playback misses at the steps all lie at heavy loads and fast slews (`oxdroop:miss:playback_heavy_load`).
 
-The ci scope (run K6) builds clkbuf_8 at both kit corners, a221oi_2, ebufn_4, inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80, and the steps tt_025C_1v77 (clkbuf_8 and a221oi_2) and ss_n40C_1v25 (clkbuf_8). Its gate released clkbuf_8 at all four corners, a221oi_2, inv_1 and nand2_1 at tt_025C_1v80 and a221oi_2 at tt_025C_1v77. It left out dfrtp_1 (constraint held-out 112.43 ps against 17.66 ps) and ebufn_4 (tool: three-state output) at tt_025C_1v80. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at every corner and step, with a datasheet for each.
+The ci scope (run K7) builds clkbuf_8 at both kit corners, a221oi_2, ebufn_4, inv_1, nand2_1 and dfrtp_1 at tt_025C_1v80, and the steps tt_025C_1v77 (clkbuf_8 and a221oi_2) and ss_n40C_1v25 (clkbuf_8). Its gate released clkbuf_8 at all four corners, a221oi_2, inv_1 and nand2_1 at tt_025C_1v80 and a221oi_2 at tt_025C_1v77. It left out dfrtp_1 (constraint held-out 112.43 ps against 17.66 ps) and ebufn_4 (tool: three-state output) at tt_025C_1v80. The unreleased libraries in `build/SCOPE/unreleased/` hold every measured cell at every corner and step, with a datasheet for each.
 
 ## Dropped-supply libraries
 
-Each step has a library of its own. The table gives the cells written in each step library of run Z4 and the held-out worst over their tables, which is the point with the largest share of its bound.
+Each step has a library of its own. The table gives the cells written in each step library of run Z5 and the held-out worst over their tables, which is the point with the largest share of its bound.
 
 | Step | Cells written | Held-out worst |
 |---|---|---|
-| tt_025C_1v79 | a221oi_2, clkbuf_8, nand2_1 | 12.6 ps against 25.7 ps (a221oi_2 B2 to Y cell_fall at slew 1.28 ns, load 60.5 fF) |
+| tt_025C_1v79 | a221oi_2, clkbuf_8, mux2i_1, nand2_1 | 12.6 ps against 25.7 ps (a221oi_2 B2 to Y cell_fall at slew 1.28 ns, load 60.5 fF) |
 | tt_025C_1v78 | a221oi_2, clkbuf_8 | 3.76 ps against 9.40 ps (a221oi_2 B1 to Y cell_fall at slew 0.824 ns, load 8.43 fF) |
 | tt_025C_1v77 | a221oi_2, clkbuf_8, mux2i_1, nand2_1 | 1.43 ps against 2.87 ps (a221oi_2 B1 to Y cell_fall at slew 0.0823 ns, load 1.04 fF) |
 | tt_025C_1v76 | a221oi_2, nand2_1 | 14.3 ps against 30.5 ps (a221oi_2 B1 to Y cell_fall at slew 1.24 ns, load 73.2 fF) |
@@ -66,7 +66,7 @@ sdfrtp_1 and dfrtp_1 are measured at every tt step. Their delay and slew tables 
 
 ebufn_4 is measured at every tt step and left out at each on its 'tool:' row. It is not measured at the ss steps, because its base has no table. Every other cell but clkbuf_8 misses its kit median at ss_n40C_1v28 and is not measured at its steps, and fa_1 and xor2_1 miss it at tt_025C_1v80 and are not measured at the tt steps (run Z4).
 
-In the ci scope (run K6), tt_025C_1v77 holds a221oi_2 and clkbuf_8 and ss_n40C_1v25 holds clkbuf_8, with the same held-out points and figures as run Z4.
+In the ci scope (run K7), tt_025C_1v77 holds a221oi_2 and clkbuf_8 and ss_n40C_1v25 holds clkbuf_8, with the same held-out points and figures as run Z4.
 
 ## Grid refinement
 
@@ -450,7 +450,7 @@ ebufn_4's ss figures are taken over 64 entries instead of 72, because the two fa
 
 The findings stage compares every measured cell with the kit's tables at every point of the kit's grid, and every dropped step of the sweep with the shipped table of its family base (`method.md`). A finding is a point past 5% or 2 ps, and its error is the kit's value less ours, negative where the kit is optimistic. The ramp kind compares a ramp of the table's slew with the ECSM waveform, both played into the playback receiver (see "ECSM playback").
 
-In the ci scope (run K6), 1,699 of the 2,809 compared points of the kit's grids are findings, 1,436 of them optimistic, and 671 of the 972 drift points at the six steps of each family, 653 of them optimistic. The ramp error adds 7 findings over 123 points, all of them optimistic. Per cell and corner, with the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
+In the ci scope (run K7), 1,699 of the 2,809 compared points of the kit's grids are findings, 1,436 of them optimistic, and 671 of the 972 drift points at the six steps of each family, 653 of them optimistic. The ramp error adds 5 findings over 123 points, all of them optimistic. Per cell and corner, with the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
 
 | Cell | Corner | Findings | Compared | Median rise | Median fall |
 |---|---|---|---|---|---|
@@ -462,13 +462,13 @@ In the ci scope (run K6), 1,699 of the 2,809 compared points of the kit's grids 
 | inv_1 | tt_025C_1v80 | 110 | 196 | -21.46% | 1.69% |
 | nand2_1 | tt_025C_1v80 | 232 | 392 | -15.95% | -3.16% |
 
-Run K6's datasheets give each cell's count and worst finding of every kind. For a221oi_2 at tt_025C_1v80 there are 707 kit findings, and the worst is its C1 to Y rise_transition at slew 0.122 ns and load 96.1 fF, 1,618.62 ps in the kit against 1,853.64 ps, 12.68% optimistic. The stage took 0.7 s of run K5.
+Run K7's datasheets give each cell's count and worst finding of every kind. For a221oi_2 at tt_025C_1v80 there are 707 kit findings, and the worst is its C1 to Y rise_transition at slew 0.122 ns and load 96.1 fF, 1,618.62 ps in the kit against 1,853.64 ps, 12.68% optimistic. The stage took 0.7 s of run K5.
 
 ### Full scope
 
-The full scope's findings come from run Z4. The product's `make libs` stops at the proof's SDF read-back check before the findings are written (see "Proof"). Run Z4 built the full scope with that check printing its misses instead of stopping, and found the ramp error at the sweep's nine points of each table instead of at every table point.
+The full scope's findings come from run Z5. The product's `make libs` stops at the proof's SDF read-back check before the findings are written (see "Proof"). Run Z5 built the full scope with that check printing its misses instead of stopping, and found the ramp error at the sweep's nine points of each table instead of at every table point.
 
-In run Z4, 9,655 of the 13,040 compared points of the kit's grids are findings, 6,347 of them optimistic, and 11,639 of the drift points at the twelve steps, 9,496 of them optimistic. The ramp error gives 206 findings at the sweep's points, 198 of them optimistic. No arc or table is on one side only. ebufn_4 has no table at ss_n40C_1v28, where four of its enable runs fail as glitches (`oxdroop:miss:small_reversal_before_edge`), and it has no kit or ramp points there. Its drift at the ss steps comes from the sweep and is counted. The ten worst kit and drift points, by absolute error (run Z4), and the ten worst ramp points of run Z2, which found the ramp error at every point of every written table (2,421 findings over 42,141 points) with the transition tables of the state of the largest delay:
+In run Z5, 9,655 of the 13,040 compared points of the kit's grids are findings, 6,347 of them optimistic, and 11,639 of the drift points at the twelve steps, 9,496 of them optimistic. The ramp error gives 176 findings at the sweep's points, 116 of them optimistic. No arc or table is on one side only. ebufn_4 has no table at ss_n40C_1v28, where four of its enable runs fail as glitches (`oxdroop:miss:small_reversal_before_edge`), and it has no kit or ramp points there. Its drift at the ss steps comes from the sweep and is counted. The ten worst kit and drift points, by absolute error (run Z5), and the ten worst ramp points of run Z2, which found the ramp error at every point of every written table (2,421 findings over 42,141 points) with the transition tables of the state of the largest delay:
 
 | Cell | Arc | Table | Corner | Point | Extracted (ps) | Kit (ps) | Error (ps) | Error | Past in table |
 |---|---|---|---|---|---|---|---|---|---|
@@ -509,7 +509,7 @@ In run Z4, 9,655 of the 13,040 compared points of the kit's grids are findings, 
 | nand2_1 | A to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.2236 ns, load 0.09461 pF | 3435.78 | 3135.29 | -300.48 | -8.75% | 16 |
 | nand2_1 | B to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 1.202 ns, load 0.09461 pF | 3966.68 | 3666.25 | -300.42 | -7.57% | 17 |
 
-The worst kit and drift points are rise transitions at the heaviest load of the kit's grid at ss, where the kit's value lies about 38% below ours at the base and about 60% below ours at ss_n40C_1v22. The worst ramp points are nand2_1's falls at ss into 94.6 fF, where the ramp arrives about 301 ps before the waveform. Of run Z2's 2,421 ramp findings, 2,083 are a221oi_2's and 2,395 lie on falling edges. Per cell and corner (run Z4), the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
+The worst kit and drift points are rise transitions at the heaviest load of the kit's grid at ss, where the kit's value lies about 38% below ours at the base and about 60% below ours at ss_n40C_1v22. The worst ramp points are nand2_1's falls at ss into 94.6 fF, where the ramp arrives about 301 ps before the waveform. Of run Z2's 2,421 ramp findings, 2,083 are a221oi_2's and 2,395 lie on falling edges. Per cell and corner (run Z5), the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
 
 | Cell | tt_025C_1v80 rise | fall | ss_n40C_1v28 rise | fall | tt_025C_1v74 rise | fall | ss_n40C_1v22 rise | fall |
 |---|---|---|---|---|---|---|---|---|
@@ -535,7 +535,7 @@ The step medians are taken over the sweep's points and the base medians over the
 
 ## ECSM playback
 
-The playback stage plays every written ECSM waveform into an extracted clkbuf_8 with 20 fF on X, and at six off-grid points of each arc and output edge compares its arrival with the transistor-level chain (`method.md`, "Playback"). The bound is 5% of the chain's arrival or 2 ps, whichever is larger. Run K6 gives the ci scope and run Z4 the full scope.
+The playback stage plays every written ECSM waveform into an extracted clkbuf_8 with 20 fF on X, and at six off-grid points of each arc and output edge compares its arrival with the transistor-level chain (`method.md`, "Playback"). The bound is 5% of the chain's arrival or 2 ps, whichever is larger. Run K7 gives the ci scope and run Z5 the full scope.
 
 The receiver's input capacitance, to its threshold and over the whole swing, and the least load played back, 1.25 times the first (run Z4):
 
@@ -556,14 +556,14 @@ The receiver's input capacitance, to its threshold and over the whole swing, and
 | ss_n40C_1v23 | 2.932 / 2.688 | 3.581 / 3.580 | 3.665 / 3.360 |
 | ss_n40C_1v22 | 2.917 / 2.694 | 3.570 / 3.569 | 3.646 / 3.368 |
 
-Run K6 measured the same figures at its four corners (tt_025C_1v80, tt_025C_1v77, ss_n40C_1v28 and ss_n40C_1v25). Every grid starts at 0.5 fF outside the cell. Each table's loads from 0.5 fF up to the least load of its edge and corner are not played back, and the held-out gate covers them. `playback/playback.md` lists them by table. No waveform in either run failed the check at the grid points against its written delay and transition.
+Runs Z5 and K7 measured the same figures, K7 at its four corners (tt_025C_1v80, tt_025C_1v77, ss_n40C_1v28 and ss_n40C_1v25). Every grid starts at 0.5 fF outside the cell. Each table's loads from 0.5 fF up to the least load of its edge and corner are not played back, and the held-out gate covers them. `playback/playback.md` lists them by table. No waveform in either run failed the check at the grid points against its written delay and transition.
 
-No point of the ci scope (run K6) is past its bound. The worst point of each cell and corner, by its error over its bound:
+No point of the ci scope (run K7) is past its bound. The worst point of each cell and corner, by its error over its bound:
 
 | Cell | Corner | Points | Worst | Waveform | Chain | Error | Bound |
 |---|---|---|---|---|---|---|---|
-| a221oi_2 | tt_025C_1v80 | 60 | C1 to Y fall, slew 0.01566 ns, 4.05 fF | 173.82 ps | 177.77 ps | 3.95 ps | 8.89 ps |
-| a221oi_2 | tt_025C_1v77 | 60 | B1 to Y fall, slew 0.01531 ns, 3.94 fF | 210.15 ps | 215.10 ps | 4.96 ps | 10.76 ps |
+| a221oi_2 | tt_025C_1v80 | 60 | B1 to Y fall, slew 0.5862 ns, 4.56 fF | 330.22 ps | 337.06 ps | 6.85 ps | 16.85 ps |
+| a221oi_2 | tt_025C_1v77 | 60 | B1 to Y fall, slew 0.01531 ns, 3.94 fF | 210.15 ps | 215.62 ps | 5.47 ps | 10.78 ps |
 | clkbuf_8 | tt_025C_1v80 | 12 | A to X fall, slew 0.3895 ns, 4.86 fF | 425.79 ps | 433.52 ps | 7.73 ps | 21.68 ps |
 | clkbuf_8 | tt_025C_1v77 | 12 | A to X rise, slew 0.507 ns, 5.68 fF | 367.44 ps | 373.24 ps | 5.80 ps | 18.66 ps |
 | clkbuf_8 | ss_n40C_1v28 | 12 | A to X fall, slew 0.04803 ns, 226 fF | 2,329.61 ps | 2,365.98 ps | 36.37 ps | 118.30 ps |
@@ -575,12 +575,12 @@ No point of the ci scope (run K6) is past its bound. The worst point of each cel
 
 In every worst point the waveform arrives before the chain.
 
-The ramp error of the ci scope (run K6) is found at the sweep's three points a table. Of its 123 points, 7 are findings. Five lie at the fastest slew and lightest load (0.01 ns, 0.5 fF), where the ramp arrives 9.80 to 17.96 ps early (5.01% to 8.91%), because a ramp of the table's slew leaves out the edge's slow tail, and two are a221oi_2's A2 to Y fall at slew 0.122 ns and 6.93 fF, 13.97 ps (5.07%) early at tt_025C_1v80 and 14.65 ps (5.18%) at tt_025C_1v77. The largest error of each class and corner:
+The ramp error of the ci scope (run K7) is found at the sweep's three points a table. Of its 123 points, 5 are findings, all at the fastest slew and lightest load (0.01 ns, 0.5 fF), where the ramp arrives 9.80 to 17.96 ps early (5.01% to 8.91%), because a ramp of the table's slew leaves out the edge's slow tail. The largest error of each class and corner:
 
 | Class | Corner | Arc | Point | Waveform | Ramp | Error | Past the bound |
 |---|---|---|---|---|---|---|---|
-| AOI | tt_025C_1v80 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,122.15 ps | 1,144.46 ps | +22.30 ps (+1.99%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.47 ps (-8.90%) |
-| AOI | tt_025C_1v77 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,157.56 ps | 1,179.90 ps | +22.34 ps (+1.93%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.96 ps (-8.91%) |
+| AOI | tt_025C_1v80 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,117.14 ps | 1,144.46 ps | +27.31 ps (+2.44%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.47 ps (-8.90%) |
+| AOI | tt_025C_1v77 | a221oi_2 A1 to Y fall | slew 1.5 ns, 96.1 fF | 1,152.30 ps | 1,179.90 ps | +27.60 ps (+2.40%) | no, the worst past it is A1 to Y fall at 0.01 ns and 0.5 fF, -17.96 ps (-8.91%) |
 | BUF | tt_025C_1v80 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 299.18 ps | 292.62 ps | -6.56 ps (-2.19%) | no |
 | BUF | tt_025C_1v77 | clkbuf_8 A to X rise | slew 0.1225 ns, 21.3 fF | 307.06 ps | 300.28 ps | -6.78 ps (-2.21%) | no |
 | BUF | ss_n40C_1v28 | clkbuf_8 A to X fall | slew 5 ns, 439.5 fF | 6,550.78 ps | 6,356.05 ps | -194.73 ps (-2.97%) | no |
@@ -592,23 +592,23 @@ The ramp error of the ci scope (run K6) is found at the sweep's three points a t
 
 The full scope finds the ramp error at every table point, and its findings are given under "Findings".
 
-In the full scope (run Z4), 8 of the 2,280 points miss their bound. The worst point of each cell and corner, as error against bound in ps, with the misses in bold:
+In the full scope (run Z5), 6 of the 2,280 points miss their bound. The worst point of each cell and corner, as error against bound in ps, with the misses in bold:
 
 | Cell | tt_025C_1v80 | tt_025C_1v79 | tt_025C_1v78 | tt_025C_1v77 | tt_025C_1v76 | tt_025C_1v75 | tt_025C_1v74 | ss_n40C_1v28 |
 |---|---|---|---|---|---|---|---|---|
 | clkbuf_8 | 7.73 / 21.68 | 4.75 / 18.54 | 6.23 / 17.28 | 5.80 / 18.66 | **100.03 / 57.21** | 5.72 / 24.20 | 8.01 / 23.26 | 36.37 / 118.30 |
-| a221oi_2 | 3.95 / 8.89 | 4.68 / 10.92 | 7.59 / 16.01 | 4.96 / 10.76 | 5.63 / 13.59 | 5.70 / 11.13 | 5.74 / 11.27 | 42.66 / 47.95 |
-| mux2i_1 | 31.41 / 39.45 | **22.36 / 21.56** | **79.84 / 34.39** | 14.09 / 20.89 | **27.96 / 24.59** | 25.95 / 39.91 | 11.66 / 17.82 | 38.66 / 48.76 |
-| fa_1 | **95.42 / 59.61** | not measured | not measured | not measured | not measured | not measured | not measured | 42.84 / 158.67 |
+| a221oi_2 | 6.85 / 16.85 | 4.05 / 9.13 | 7.73 / 16.02 | 5.47 / 10.78 | 5.05 / 11.51 | 5.67 / 11.13 | 5.13 / 11.24 | 43.20 / 47.95 |
+| mux2i_1 | 31.41 / 39.45 | 8.01 / 12.53 | **79.84 / 34.39** | 14.09 / 20.89 | **33.74 / 31.52** | 25.95 / 39.91 | 10.55 / 17.84 | 38.66 / 48.76 |
+| fa_1 | **95.42 / 59.61** | not measured | not measured | not measured | not measured | not measured | not measured | 89.00 / 320.88 |
 | ebufn_4 | 4.60 / 13.06 | 4.46 / 13.25 | 4.53 / 13.37 | 9.53 / 23.79 | **52.88 / 28.39** | 5.34 / 13.78 | 10.17 / 25.17 | no table |
 | inv_1 | 7.66 / 13.90 | 3.87 / 8.78 | 3.91 / 8.83 | 5.70 / 12.00 | 12.84 / 25.86 | 11.42 / 15.87 | 4.13 / 9.26 | 20.58 / 50.92 |
 | nand2_1 | 5.84 / 10.13 | 9.17 / 14.39 | **94.21 / 73.37** | 7.11 / 10.50 | 15.53 / 19.98 | 7.33 / 10.70 | 7.16 / 10.64 | 31.10 / 49.78 |
 | nor2_1 | 12.80 / 16.42 | 4.32 / 9.11 | 10.34 / 16.69 | 8.91 / 14.43 | 9.44 / 18.35 | 15.22 / 18.52 | 11.23 / 21.87 | 27.47 / 61.35 |
 | xor2_1 | 31.18 / 32.81 | not measured | not measured | not measured | not measured | not measured | not measured | 34.22 / 48.31 |
-| sdfrtp_1 | 5.50 / 17.48 | 5.63 / 17.63 | 6.88 / 18.53 | 5.79 / 18.05 | 5.79 / 18.23 | 5.89 / 18.39 | 13.23 / 36.33 | 74.95 / 262.22 |
-| dfrtp_1 | 5.40 / 17.29 | 5.49 / 17.45 | 5.56 / 17.74 | 5.62 / 17.90 | 7.08 / 20.10 | 5.82 / 18.30 | 6.84 / 18.55 | 82.06 / 282.15 |
+| sdfrtp_1 | 5.50 / 17.48 | 9.82 / 30.46 | 6.88 / 18.53 | 5.79 / 18.05 | 5.79 / 18.23 | 5.89 / 18.39 | 13.23 / 36.33 | 74.93 / 262.22 |
+| dfrtp_1 | 5.40 / 17.29 | 5.49 / 17.45 | 5.56 / 17.74 | 5.62 / 17.90 | 7.08 / 20.10 | 5.82 / 18.30 | 6.84 / 18.55 | 47.16 / 154.51 |
 
-Six of the misses lie into loads of 36.4 fF to 832 fF at slews of 0.0145 to 0.137 ns, where the waveform arrives 5.35% to 11.61% after the chain (`oxdroop:miss:playback_heavy_load`). The other two are mux2i_1's A0 to Y fall at tt_025C_1v79 (slew 1.17 ns, 4.33 fF: 453.55 ps against 431.19 ps) and A1 to Y fall at tt_025C_1v76 (slew 1.26 ns, 5.19 fF: 519.72 ps against 491.76 ps), where the waveform of the state of the largest transition, moved to cross at the largest delay, arrives after every state's chain (`oxdroop:miss:largest_transition_state`).
+All six misses lie into loads of 36.4 fF to 832 fF at slews of 0.0145 to 0.137 ns, where the waveform arrives 5.35% to 11.61% after the chain (`oxdroop:miss:playback_heavy_load`).
 
 clkbuf_8, the only cell at the ss steps, passes at each of them, its worst point using 0.21 to 0.32 of its bound.
 
@@ -869,10 +869,14 @@ Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, thou
 | G1, G2 | the rows of `signoff/pending` at the final commit | `oxdroop gate --scope full` on run Z2's outputs and `oxdroop gate --scope ci` on run K5's: exit 0 | | 2026-12-22 |
 | C36 | 10eb98d | `.ci/run` on a clean clone with an empty HOME, bound to two cores: 2,630 s, 1,140 tests passed and the listed miss, signoff FAIL only on its rebuilt check, which found the two ss sample libraries missing (added after it), liberty and faults OPEN on the rows of `signoff/pending`; its four ci libraries equal run K5's byte for byte after the first line | 2 | 2026-12-22 |
 | Z3 | b992f7f | `python -m oxdroop libs --scope full` on a clone, its cache partly filled by an earlier start of the code of 119c03b that was stopped in its characterise stage (the bench's code, which keys the cache, is the same): its refine stage split two grids in its first check and none in its second, committed as eca99ec, and it was then stopped by hand | 7 | 2026-12-23 |
-| K6 | eca99ec | `python -m oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clone, sharing run Z3's cache; the samples and findings cases come from it | 2 | 2026-12-23 |
+| K6 | eca99ec | `python -m oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clone, sharing run Z3's cache | 2 | 2026-12-23 |
 | F4 | 64f9505 | `python tests/cases/findings/flop_steps.py`, sharing the same cache | 1 | 2026-12-23 |
 | Z4 | eca99ec with two measurement changes | `oxdroop libs --scope full` and `oxdroop gate --scope full` on a clone sharing the same cache, in a copy whose SDF read-back check printed its misses instead of stopping the stage and whose full scope found the ramp error at the sweep's points (`ramp_points = "sweep"`); a measurement, not the product's build | 6 | 2026-12-23 |
 | C37 | 64f9505 | `.ci/run` on a clean clone with an empty HOME, bound to two cores while run Z4 used six others: 3,179 s, exit 0, SIGNOFF OPEN with liberty and faults open on the rows of `signoff/pending` | 2 | 2026-12-23 |
+| C38 | 24c0a30 | `.ci/run` on a clean clone with an empty HOME, bound to two cores with the machine otherwise idle: 3,003 s, exit 0, 1,156 tests passed and the listed miss, SIGNOFF OPEN with liberty and faults open on the rows of `signoff/pending` | 2 | 2026-12-23 |
+| C39 | d63140f | `.ci/run` on a clean clone with an empty HOME, on seven workers and not bound: 1,701 s, exit 0, 1,157 tests passed and the listed miss, SIGNOFF OPEN with liberty and faults open on the rows of `signoff/pending` | 7 | 2026-12-23 |
+| K7 | 2ceddda | `python -m oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clone, sharing run Z4's cache; the samples and the findings cases come from it; its files equal run K6's byte for byte but a221oi_2's ECSM waveforms and datasheets, the playback, the ramp error and the release verdicts' playback figures | 2 | 2026-12-23 |
+| Z5 | 2ceddda with the two measurement changes of run Z4 | `oxdroop libs --scope full` and `oxdroop gate --scope full` on a clone sharing the same cache; its figure files equal run Z4's byte for byte but the ECSM waveforms, the playback, the ramp error, the datasheets and the release; a measurement, not the product's build | 6 | 2026-12-23 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
