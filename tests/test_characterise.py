@@ -74,7 +74,7 @@ def test_each_table_takes_its_own_slowest_state_in_either_order(order):
     assert found.transition_state == order.index(1)
 
 
-# Two states worked by hand. The first crosses 50% at 210 ps and swings in 50 ps (20% to 80%: 30 ps), the second
+# A hand calculation on two states. The first crosses 50% at 210 ps and swings in 50 ps (20% to 80%: 30 ps), the second
 # crosses at 200 ps and swings in 60 ps (36 ps). The delay table takes 210 ps and the transition table 36 ps.
 # After 50% the first is the later: 80% at 225 ps, 90% at 230 ps. Before it the latest times are 195 ps at 20% and
 # 190 ps at 10%, drawn away from 210 ps by (210 - (225 - 36)) / (210 - 195) = 1.4, to 189 ps and 182 ps.
