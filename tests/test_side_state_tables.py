@@ -3,7 +3,8 @@
 A table takes the slowest state for that table, its largest value over the side states, so each table value
 must lie within the table bound (5% or 2 ps, whichever is larger) of the largest fall transition of the
 direct runs. The points lie at fast slews into the lightest loads, where the states of A2=1 (or A1=1) with
-B1=0, B2=0 and B1=1, B2=0 give delays within 0.2 ps of each other and fall transitions 9 ps apart.
+B1=0, B2=0 and B1=1, B2=0 give delays within 0.2 ps of each other and fall transitions 9 ps apart. The last test
+holds the sample's ECSM waveform at one grid point against the latest crossings of the same runs.
 """
 import os
 import subprocess
@@ -12,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from oxdroop import interp, planning
-from oxdroop.liberty.reader import read_written
+from oxdroop.liberty.reader import read_waveforms, read_written
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "doc" / "samples" / "oxdroop_hd__tt_025C_1v77.lib"
@@ -38,15 +39,16 @@ X_DUT a1 a2 b1 b2 c1 vgnd vnb vpb vpwr y {cell}
 C_LOAD y 0 {load}
 .tran 0.05p {stop} 0 0.25p
 .meas tran input_mid when v({node})={mid} rise=1
-.meas tran output_mid when v(y)={mid} fall=1
-.meas tran output_high when v(y)={high} fall=1
-.meas tran output_low when v(y)={low} fall=1
+{measures}
 .end
 """
+# a falling output's level as a share of the supply, by measure name
+TABLE_LEVELS = {"output_mid": 0.5, "output_high": 0.8, "output_low": 0.2}
 
 
-def direct_run(folder, pin, slew_ns, load_pf, side):
-    """Delay and fall transition in ns of one side state: an ideal ramp of the slew's full swing on the pin."""
+def crossings(folder, pin, slew_ns, load_pf, side, shares):
+    """The output's first fall through each level (a share of the supply) in ns after the input's threshold
+    crossing, in one side state with an ideal ramp of the slew's full swing on the pin."""
     other = {"A1": "A2", "A2": "A1"}[pin]
     levels = dict(side, **{other: 1, "C1": 0})
     start, ramp = 50e-12, slew_ns * 1e-9 / 0.6
@@ -54,7 +56,9 @@ def direct_run(folder, pin, slew_ns, load_pf, side):
     sources += [f"V_{name} {name.lower()} 0 {SUPPLY * level}" for name, level in sorted(levels.items())]
     deck = DECK.format(pin=pin, models=planning.MODELS, netlist=planning.netlist_path(CELL), vdd=SUPPLY,
                        sources="\n".join(sources), cell=CELL, load=load_pf * 1e-12, stop=start + ramp + 1.5e-9,
-                       node=pin.lower(), mid=0.5 * SUPPLY, high=0.8 * SUPPLY, low=0.2 * SUPPLY)
+                       node=pin.lower(), mid=0.5 * SUPPLY,
+                       measures="\n".join(f".meas tran {name} when v(y)={share * SUPPLY} fall=1"
+                                           for name, share in shares.items()))
     path = folder / "direct.sp"
     path.write_text(deck)
     finished = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
@@ -62,12 +66,16 @@ def direct_run(folder, pin, slew_ns, load_pf, side):
     values = {}
     for line in finished.stdout.splitlines():
         fields = line.split()
-        if len(fields) >= 3 and fields[1] == "=" and fields[0] in ("input_mid", "output_mid", "output_high",
-                                                                    "output_low"):
+        if len(fields) >= 3 and fields[1] == "=" and (fields[0] == "input_mid" or fields[0] in shares):
             values[fields[0]] = float(fields[2])
-    assert len(values) == 4, finished.stdout[-2000:] + finished.stderr[-2000:]
-    return ((values["output_mid"] - values["input_mid"]) / 1e-9,
-            (values["output_low"] - values["output_high"]) / 1e-9)
+    assert len(values) == len(shares) + 1, finished.stdout[-2000:] + finished.stderr[-2000:]
+    return {name: (values[name] - values["input_mid"]) / 1e-9 for name in shares}
+
+
+def direct_run(folder, pin, slew_ns, load_pf, side):
+    """Delay and fall transition in ns of one side state."""
+    found = crossings(folder, pin, slew_ns, load_pf, side, TABLE_LEVELS)
+    return found["output_mid"], found["output_low"] - found["output_high"]
 
 
 def table_value(pin, slew, load):
@@ -86,3 +94,36 @@ def test_fall_transition_is_the_largest_of_every_side_state(tmp_path, pin, slew,
     assert abs(table - largest) <= bound, (
         f"{pin} to Y fall_transition at slew {slew} ns, load {load} pF: table {table * 1e3:.2f} ps, largest "
         f"direct {largest * 1e3:.2f} ps of {[round(value * 1e3, 2) for value in transitions]}, bound {bound * 1e3:.2f} ps")
+
+
+# The ECSM waveform of A1 to Y fall at the sample's slowest slew into its lightest load against the same runs.
+# From the delay threshold's crossing on, each fraction is crossed at the latest time of any side state; the
+# waveform crosses 50% at the largest delay and spans the largest transition from 80% to 20%. At this point the
+# waveform of the state of the largest transition, moved to cross at the largest delay, lies 15 ps later after 50%.
+# The limit, 0.5 ps or 1%, is far inside that, a factor of 2 or a swapped edge.
+AGREEMENT_PS, AGREEMENT_PCT = 0.5, 1.0
+
+
+def agrees(value, wanted):
+    return abs(value - wanted) <= max(AGREEMENT_PS * 1e-3, AGREEMENT_PCT / 100.0 * abs(wanted))
+
+
+def test_ecsm_waveform_follows_the_latest_crossing_of_every_side_state(tmp_path):
+    cell = read_waveforms(SAMPLE)
+    key = next(key for key in cell if key[0] == CELL and key[2] == "A1" and key[5] == "fall")
+    table = cell[key]
+    slew, load = float(table.index_1[-1]), float(table.index_2[0])
+    fractions = list(table.fractions)
+    shares = {f"output_{round(share * 100)}": share for share in fractions}
+    runs = [crossings(tmp_path, "A1", slew, load, side, shares) for side in SIDE_STATES]
+    written = table.times[-1, 0, :] / 1e-9
+    problems = []
+    for position, share in enumerate(fractions):
+        latest = max(run[f"output_{round(share * 100)}"] for run in runs)
+        if share <= 0.5 and not agrees(written[position], latest):
+            problems.append(f"{share}: written {written[position] * 1e3:.2f} ps, latest {latest * 1e3:.2f} ps")
+    span = written[fractions.index(0.2)] - written[fractions.index(0.8)]
+    largest = max(run["output_20"] - run["output_80"] for run in runs)
+    if not agrees(span, largest):
+        problems.append(f"80% to 20%: written {span * 1e3:.2f} ps, largest {largest * 1e3:.2f} ps")
+    assert not problems, f"A1 to Y fall at slew {slew} ns, load {load} pF: " + "; ".join(problems)
