@@ -468,7 +468,7 @@ Run K7's datasheets give each cell's count and worst finding of every kind. For 
 
 The full scope's findings come from run Z5. The product's `make libs` stops at the proof's SDF read-back check before the findings are written (see "Proof"). Run Z5 built the full scope with that check printing its misses instead of stopping, and found the ramp error at the sweep's nine points of each table instead of at every table point.
 
-In run Z5, 9,655 of the 13,040 compared points of the kit's grids are findings, 6,347 of them optimistic, and 11,639 of the drift points at the twelve steps, 9,496 of them optimistic. The ramp error gives 176 findings at the sweep's points, 116 of them optimistic. No arc or table is on one side only. ebufn_4 has no table at ss_n40C_1v28, where four of its enable runs fail as glitches (`oxdroop:miss:small_reversal_before_edge`), and it has no kit or ramp points there. Its drift at the ss steps comes from the sweep and is counted. The ten worst kit and drift points, by absolute error (run Z5), and the ten worst ramp points of run Z2, which found the ramp error at every point of every written table (2,421 findings over 42,141 points) with the transition tables of the state of the largest delay:
+In run Z5, 9,655 of the 13,040 compared points of the kit's grids are findings, 6,347 of them optimistic, and 11,639 of the drift points at the twelve steps, 9,496 of them optimistic. The ramp error gives 176 findings at the sweep's points, 116 of them optimistic. No arc or table is on one side only. ebufn_4 has no table at ss_n40C_1v28, where four of its enable runs fail as glitches (`oxdroop:miss:small_reversal_before_edge`), and it has no kit or ramp points there. Its drift at the ss steps comes from the sweep and is counted. The ten worst kit and drift points, by absolute error (run Z5), and the ten worst ramp points of run Y1, which played run Z5's libraries again with the ramp error at every point of every written table (2,653 findings over 34,580 points):
 
 | Cell | Arc | Table | Corner | Point | Extracted (ps) | Kit (ps) | Error (ps) | Error | Past in table |
 |---|---|---|---|---|---|---|---|---|---|
@@ -509,7 +509,7 @@ In run Z5, 9,655 of the 13,040 compared points of the kit's grids are findings, 
 | nand2_1 | A to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 0.2236 ns, load 0.09461 pF | 3435.78 | 3135.29 | -300.48 | -8.75% | 16 |
 | nand2_1 | B to Y negative_unate combinational | fall | ss_n40C_1v28 | slew 1.202 ns, load 0.09461 pF | 3966.68 | 3666.25 | -300.42 | -7.57% | 17 |
 
-The worst kit and drift points are rise transitions at the heaviest load of the kit's grid at ss, where the kit's value lies about 38% below ours at the base and about 60% below ours at ss_n40C_1v22. The worst ramp points are nand2_1's falls at ss into 94.6 fF, where the ramp arrives about 301 ps before the waveform. Of run Z2's 2,421 ramp findings, 2,083 are a221oi_2's and 2,395 lie on falling edges. Per cell and corner (run Z5), the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
+The worst kit and drift points are rise transitions at the heaviest load of the kit's grid at ss, where the kit's value lies about 38% below ours at the base and about 60% below ours at ss_n40C_1v22. The worst ramp points are nand2_1's falls at ss into 94.6 fF, where the ramp arrives about 301 ps before the waveform. Of run Y1's 2,653 ramp findings, 2,146 are a221oi_2's, 2,606 lie on falling edges and 2,269 are optimistic. Per cell and corner (run Z5), the median signed error of rising and falling output edges over every compared point of the delay and transition tables:
 
 | Cell | tt_025C_1v80 rise | fall | ss_n40C_1v28 rise | fall | tt_025C_1v74 rise | fall | ss_n40C_1v22 rise | fall |
 |---|---|---|---|---|---|---|---|---|
@@ -636,7 +636,7 @@ Run Q misses at 8 of its 1,176 points. It misses at each of run Z2's seven misse
 
 The stage took 274.1 s of run K5 on two workers, with no cache hits: 11 s for the eight receiver runs, 74 s for 492 waveform runs (246 at the ramp points and 246 at the gate's points) and 187 s for 264 chain runs. Its workers spent 338.1 s in `tran` and 86.0 s in 18 loads, out of 546.5 s.
 
-In the full scope the ramp error at every table point takes most of the stage's time. Run Z played the full scope on seven workers from an empty cache, taking 15 s for 28 receiver runs, 2,824 s for 87,210 waveform runs and 568 s for 3,033 chain runs. Run Z2 was served every one of these runs from run Z's cache (90,271 hits) and took 181.4 s for the stage. Its workers still spent 333.0 s in `tran` and 425.7 s in 82 loads, as `oxdroop:miss:playback_chain_cache` describes for the ci scope.
+In the full scope the ramp error at every table point takes most of the stage's time. Run Z played the full scope on seven workers from an empty cache, taking 15 s for 28 receiver runs, 2,824 s for 87,210 waveform runs and 568 s for 3,033 chain runs. Run Z2 was served every one of these runs from run Z's cache (90,271 hits) and took 181.4 s for the stage. Its workers still spent 333.0 s in `tran` and 425.7 s in 82 loads, as `oxdroop:miss:playback_chain_cache` describes for the ci scope. Run Y1, on six workers sharing the cache of runs Z3 to Z5, took 2,816 s for 71,440 waveform runs and 181 s for 2,979 chain runs.
 
 ## Proof
 
@@ -877,6 +877,7 @@ Run C31 ended in 38.8 minutes, within the 45 that CI may take on two cores, thou
 | C39 | d63140f | `.ci/run` on a clean clone with an empty HOME, on seven workers and not bound: 1,701 s, exit 0, 1,157 tests passed and the listed miss, SIGNOFF OPEN with liberty and faults open on the rows of `signoff/pending` | 7 | 2026-12-23 |
 | K7 | 2ceddda | `python -m oxdroop libs --scope ci` and `oxdroop gate --scope ci` on a clone, sharing run Z4's cache; the samples and the findings cases come from it; its files equal run K6's byte for byte but a221oi_2's ECSM waveforms and datasheets, the playback, the ramp error and the release verdicts' playback figures | 2 | 2026-12-23 |
 | Z5 | 2ceddda with the two measurement changes of run Z4 | `oxdroop libs --scope full` and `oxdroop gate --scope full` on a clone sharing the same cache; its figure files equal run Z4's byte for byte but the ECSM waveforms, the playback, the ramp error, the datasheets and the release; a measurement, not the product's build | 6 | 2026-12-23 |
+| Y1 | 2ceddda | `oxdroop playback --scope full` and `oxdroop findings --scope full` on a copy of run Z5's build whose flow.toml takes back the measurement change of the ramp error, so that it is found at every table point as the product does, sharing the same cache; its chain rows equal run Z5's | 6 | 2026-12-23 |
 
 The commits after ce1af00 changed the step's handling of a terminal outside the network (now an error), the tests and the documents. The extraction at the final commit writes the same eleven netlists byte for byte. The commits after 75fcb61 changed the tests, the documents, the ci scope's sweep points and the cache key (which now holds the kind of run), none of which changes a measured value. The commits after a9f38c0 moved the constraints' goal to the unreleased scope files, renamed the datasheet's constraint rows, keyed the output threshold in the cache, derived the clock arc's sense from next_state and wrote the pending rows and documents, none of which changes a measured value either. Run C14 gave run C13's verdicts and pending rows.
 
