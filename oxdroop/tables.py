@@ -83,15 +83,15 @@ def slowest_waveform(found, fractions, time_unit, levels):
     rising = found.edges[0][0].output_rising
     near, far = (lower, upper) if rising else (upper, lower)
 
-    def latest(fraction):
-        return max(fraction_time(edge.crossings, fraction) - edge.input_time for edge, _ in found.edges) / time_unit
+    def latest(shares):
+        # ecsm_times reads every crossing of every state back against its level.
+        return numpy.max([ecsm_times(edge, shares, supply, time_unit) for edge, supply in found.edges], axis=0)
 
     delay, transition = found.delay / time_unit, found.transition / time_unit
-    spread = (delay - (latest(far) - transition)) / (delay - latest(near))
-    # ecsm_times reads every crossing of every state back against its level.
-    each = numpy.array([ecsm_times(edge, fractions, supply, time_unit) for edge, supply in found.edges])
+    near_time, far_time = latest([near, far])
+    spread = (delay - (far_time - transition)) / (delay - near_time)
     times = []
-    for fraction, moment in zip(fractions, each.max(axis=0)):
+    for fraction, moment in zip(fractions, latest(fractions)):
         before = fraction < threshold if rising else fraction > threshold
         times.append(float(delay - spread * (delay - moment)) if before else float(moment))
     return times

@@ -78,7 +78,7 @@ def test_each_table_takes_its_own_slowest_state_in_either_order(order):
 # crosses at 200 ps and swings in 60 ps (36 ps). The delay table takes 210 ps and the transition table 36 ps.
 # After 50% the first is the later: 80% at 225 ps, 90% at 230 ps. Before it the latest times are 195 ps at 20% and
 # 190 ps at 10%, drawn away from 210 ps by (210 - (225 - 36)) / (210 - 195) = 1.4, to 189 ps and 182 ps.
-# The second state's waveform moved to cross at 210 ps would be 10 ps later after 50%: 228 ps at 80%.
+# The second state's waveform moved 10 ps to cross at 210 ps would lie later after 50%: 228 ps at 80% and 234 ps at 90%.
 HAND_FRACTIONS = [0.1, 0.2, 0.5, 0.8, 0.9]
 HAND_RISING = [182.0, 189.0, 210.0, 225.0, 230.0]
 
